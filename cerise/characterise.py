@@ -1,0 +1,235 @@
+"""NLDM characterisation: arcs and side states from cells.toml, slew x load tables, pin capacitances.
+
+For each related pin, sense and output edge, every side state in which the output follows
+the pin is simulated at the four grid corners and the reference point. The full table is
+run for the slowest state and for every state within 5 % of it at any of those points
+(design review R1). The default arc takes the slowest of those at every table point; each
+fully tabled state is also written as its own `when` arc, when there is more than one.
+
+Units inside are SI: s, F, V. Delay is output 50 % minus input 50 %, positive when the
+output is later. Slew is |t80 - t20| of the output.
+"""
+
+import dataclasses
+import re
+
+import numpy as np
+
+from . import logic
+from .spice import measure, pool
+
+EDGES = ("rise", "fall")
+# The cells characterised so far; the others are not built yet and stand on signoff/pending.
+BUILT = ("sg13g2_buf_8", "sg13g2_nand2b_2")
+# Input slews in s: the kit's range, 18.6 ps to 2.5074 ns, denser at the fast end where delay bends.
+SLEWS = tuple(x * 1e-12 for x in (18.6, 40.0, 96.6, 174.0, 329.4, 500.0, 750.0, 1100.0, 1700.0, 2507.4))
+# Loads as shares of the cell's max_capacitance, from 1 fF; denser at the light end.
+LOAD_SHARES = (0.02, 0.05, 0.1, 0.17, 0.27, 0.4, 0.55, 0.75, 1.0)
+LIGHTEST = 1e-15
+REFERENCE_SLEW = 96.6e-12  # the kit's second index point
+BAND = 0.05
+RELTOL = "1e-4"
+PIN_CAP_SLEW = 50e-12
+T0 = 10e-12
+
+
+def loads_for(cell):
+    """The load axis in F of a cell: 1 fF, then shares of its max_capacitance."""
+    top = cell.max_capacitance * 1e-12
+    return (LIGHTEST,) + tuple(share * top for share in LOAD_SHARES)
+
+
+def netlist_ports(path):
+    """{cell: port order} from the kit's SPICE netlist."""
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            found[words[1]] = tuple(words[2:])
+    return found
+
+
+def node(pin):
+    return pin.lower()
+
+
+def _sides(levels, drive):
+    return "\n".join(f"vside_{node(pin)} {node(pin)} 0 {{{'vdd' if level else '0'}}}"
+                     for pin, level in levels.items() if pin != drive)
+
+
+def _common(kit, corner, cell):
+    return dict(MODELS=kit.model_lines(corner), NETLIST=kit.cell_spice, TEMP=f"{corner.temp:g}", VDD=f"{corner.vdd:g}",
+                CELL=cell.name, PORTS=" ".join(node(port) for port in cell.ports), RELTOL=RELTOL)
+
+
+def delay_job(kit, corner, cell, arc, in_edge, slew, loads):
+    """One ngspice run: the arc at one input slew (s), looping over loads (F)."""
+    out_edge = arc.out_edge(in_edge)
+    ramp = measure.ramp_time(slew)
+    tmax = min(slew / 20, 10e-12)
+    ceiling = T0 + 2 * ramp + 40e-9
+    deck = pool.fill(pool.template("delay_slew"), **_common(kit, corner, cell),
+                     PIN=arc.pin, OUT=cell.output, IN_EDGE=in_edge, OUT_EDGE=out_edge,
+                     SLEW=f"{slew:.6g}", T0=f"{T0:.6g}", LOAD0=f"{loads[0]:.6g}",
+                     SIDES=_sides(arc.levels, arc.pin), PIN_NODE=node(arc.pin), OUT_NODE=node(cell.output),
+                     V0="0" if in_edge == "rise" else "{vdd}", V1="{vdd}" if in_edge == "rise" else "0",
+                     LOADS=" ".join(f"{load:.6g}" for load in loads),
+                     TSTEP=f"{tmax:.6g}", TSTOP=f"{ceiling:.6g}", TMAX=f"{tmax:.6g}")
+    return pool.Job(deck, needs=("tin", "t50", "t20", "t80"), points=tuple(f"{load:.6g}" for load in loads),
+                    name=f"{cell.name} {arc.pin} {arc.when} {in_edge} {slew:.3g}")
+
+
+def pin_cap_job(kit, corner, cell, pin, load):
+    """One ngspice run: charge over swing of one pin in its sink state, rising then falling."""
+    sides = dict(cell.pins[pin].get("sink", {}))
+    ramp = measure.ramp_time(PIN_CAP_SLEW)
+    t1 = T0 + ramp + 3e-9
+    tend = t1 + ramp + 3e-9
+    tmax = PIN_CAP_SLEW / 20
+    load_line = "" if pin == cell.output else f"cload {node(cell.output)} 0 {load:.6g}"
+    deck = pool.fill(pool.template("pin_cap"), **_common(kit, corner, cell), PIN=pin, PIN_NODE=node(pin),
+                     SLEW=f"{PIN_CAP_SLEW:.6g}", T0=f"{T0:.6g}", T1=f"{t1:.6g}", TEND=f"{tend:.6g}",
+                     SIDES=_sides(sides, pin), LOAD_LINE=load_line, TSTEP=f"{tmax:.6g}", TMAX=f"{tmax:.6g}")
+    return pool.Job(deck, needs=("qrise", "qfall"), name=f"{cell.name} {pin} pin_cap")
+
+
+def tables(figures):
+    """(delay, transition) arrays in s, slews x loads, from the runs of one arc and input edge."""
+    delay, transition = [], []
+    for run in figures:
+        delay.append([measure.cross_delay(point["tin"], point["t50"]) for point in run["points"]])
+        transition.append([measure.slew(point["t20"], point["t80"]) for point in run["points"]])
+    return np.array(delay), np.array(transition)
+
+
+def select_states(samples, band=BAND):
+    """(slowest state, states to table in full) from {state: delays in s at the sample points}.
+
+    The slowest state has the largest mean delay. A state is tabled in full when, at any
+    sample point, its delay is at least (1 - band) times the slowest state's delay there.
+    """
+    if not samples:
+        raise ValueError("no side state to choose from")
+    lengths = {len(values) for values in samples.values()}
+    if len(lengths) != 1 or 0 in lengths:
+        raise ValueError("every state needs the same, non-zero number of sample points")
+    for state, values in samples.items():
+        if not all(np.isfinite(values)):
+            raise ValueError(f"state {state} has a delay that is no number")
+    slowest = max(samples, key=lambda state: (float(np.mean(samples[state])), str(state)))
+    top = np.asarray(samples[slowest], float)
+    tabled = [state for state in samples
+              if state == slowest or np.any(np.asarray(samples[state], float) >= (1 - band) * top)]
+    return slowest, tabled
+
+
+def slowest_of(tabled):
+    """(delay, transition) of the default arc: at each point, the slowest tabled state's delay and its transition."""
+    delays = np.array([delay for delay, _ in tabled])
+    transitions = np.array([transition for _, transition in tabled])
+    pick = np.argmax(delays, axis=0)
+    rows, cols = np.indices(pick.shape)
+    return delays[pick, rows, cols], transitions[pick, rows, cols]
+
+
+@dataclasses.dataclass
+class TimingGroup:
+    """One Liberty timing group: related pin, sense, when, and tables by output edge (s)."""
+
+    related: str
+    sense: str
+    when: str
+    delay: dict
+    transition: dict
+
+
+@dataclasses.dataclass
+class CellResult:
+    """The characterised cell: its grid (s, F), timing groups and pin capacitances (F)."""
+
+    cell: logic.Cell
+    slews: tuple
+    loads: tuple
+    groups: list
+    caps: dict
+    notes: list
+
+
+def sample_points(slews, loads):
+    """The four grid corners and the reference point, as (slew index, load index)."""
+    middle = len(loads) // 2
+    reference = int(np.argmin([abs(slew - REFERENCE_SLEW) for slew in slews]))
+    return [(0, 0), (0, len(loads) - 1), (len(slews) - 1, 0), (len(slews) - 1, len(loads) - 1), (reference, middle)]
+
+
+def characterise_cell(run, kit, corner, cell, slews=SLEWS, loads=None):
+    """Characterise one cell at one corner. run(jobs) -> figures, in order (a Pool's run)."""
+    loads = tuple(loads or loads_for(cell))
+    points = sample_points(slews, loads)
+    by_group = {}
+    for arc in cell.arcs():
+        by_group.setdefault((arc.pin, arc.sense), []).append(arc)
+    groups, notes = [], []
+    for (pin, sense), arcs in by_group.items():
+        tabled_by_edge = {}
+        for in_edge in EDGES:
+            if len(arcs) == 1:
+                tabled_by_edge[in_edge] = arcs
+                continue
+            jobs = []
+            for arc in arcs:
+                for slew_at in sorted({s for s, _ in points}):
+                    chosen = tuple(loads[l] for s, l in points if s == slew_at)
+                    jobs.append((arc, slew_at, chosen, delay_job(kit, corner, cell, arc, in_edge, slews[slew_at], chosen)))
+            figures = run([job for *_, job in jobs])
+            samples = {arc: [] for arc in arcs}
+            for (arc, slew_at, chosen, _), result in zip(jobs, figures):
+                for point in result["points"]:
+                    samples[arc].append(measure.cross_delay(point["tin"], point["t50"]))
+            slowest, tabled = select_states(samples)
+            tabled_by_edge[in_edge] = tabled
+            notes.append(f"{pin} {sense} input {in_edge}: {len(arcs)} side states sampled, {len(tabled)} tabled, "
+                         f"slowest {slowest.when}")
+        full = {}
+        wanted = {(arc, in_edge) for in_edge, tabled in tabled_by_edge.items() for arc in tabled}
+        jobs = [(arc, in_edge, delay_job(kit, corner, cell, arc, in_edge, slew, loads))
+                for arc, in_edge in sorted(wanted, key=lambda pair: (pair[0].when, pair[1])) for slew in slews]
+        figures = run([job for *_, job in jobs])
+        for count, (arc, in_edge) in enumerate(sorted(wanted, key=lambda pair: (pair[0].when, pair[1]))):
+            full[arc, in_edge] = tables(figures[count * len(slews):(count + 1) * len(slews)])
+        delay, transition = {}, {}
+        for in_edge, tabled in tabled_by_edge.items():
+            out_edge = arcs[0].out_edge(in_edge)
+            delay[out_edge], transition[out_edge] = slowest_of([full[arc, in_edge] for arc in tabled])
+        groups.append(TimingGroup(pin, sense, "", delay, transition))
+        whens = {arc for arc, _ in full}
+        if len(arcs) > 1:
+            for arc in sorted(whens, key=lambda arc: arc.when):
+                edges = [in_edge for in_edge in EDGES if (arc, in_edge) in full]
+                groups.append(TimingGroup(pin, sense, arc.when,
+                                          {arc.out_edge(e): full[arc, e][0] for e in edges},
+                                          {arc.out_edge(e): full[arc, e][1] for e in edges}))
+    caps = pin_caps(run, kit, corner, cell, loads[0])
+    return CellResult(cell, tuple(slews), loads, groups, caps, notes)
+
+
+def pin_caps(run, kit, corner, cell, load):
+    """{pin: {'rise_capacitance': F, 'fall_capacitance': F, 'capacitance': F}} by charge over swing."""
+    pins = [pin for pin in cell.pins]
+    figures = run([pin_cap_job(kit, corner, cell, pin, load) for pin in pins])
+    found = {}
+    for pin, result in zip(pins, figures):
+        rise = measure.charge_over_swing(result["head"]["qrise"], corner.vdd)
+        fall = measure.charge_over_swing(result["head"]["qfall"], corner.vdd)
+        found[pin] = {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
+    return found
+
+
+def cell_area(lef_path, name):
+    """The cell's area in um2 from the kit's cell LEF (SIZE W BY H)."""
+    text = lef_path.read_text()
+    match = re.search(rf"MACRO\s+{re.escape(name)}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
+    if not match:
+        raise ValueError(f"{lef_path} has no SIZE for {name}")
+    return float(match[1]) * float(match[2])

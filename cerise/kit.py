@@ -1,0 +1,122 @@
+"""Where the kit's files are, the corners, and the model-section lines.
+
+The corners are the specification's: they are read from the locked
+signoff/cerise.limits.toml, never typed in here. Only the section of
+cornerMOSlv.lib that names the corner's process is loaded (design review R11).
+"""
+
+import dataclasses
+import os
+import tomllib
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "cerise.limits.toml"
+
+
+class KitError(Exception):
+    """A kit, corner or kit file that is not there."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    """One corner: name, process section, supply in V, temperature in C."""
+
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def section(self):
+        """The cornerMOSlv.lib section of this corner's process."""
+        return f"mos_{self.process}"
+
+
+@dataclasses.dataclass(frozen=True)
+class Kit:
+    """The installed kit's files. Paths are absolute."""
+
+    name: str
+    root: Path
+
+    @property
+    def models(self):
+        return self.root / "libs.tech" / "ngspice" / "models"
+
+    @property
+    def mos_lib(self):
+        return self.models / "cornerMOSlv.lib"
+
+    @property
+    def spiceinit(self):
+        return self.root / "libs.tech" / "ngspice" / ".spiceinit"
+
+    @property
+    def osdi(self):
+        return sorted((self.root / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
+
+    @property
+    def cell_spice(self):
+        return self.root / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+    @property
+    def tech_lef(self):
+        return self.root / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
+
+    def liberty(self, stem):
+        """The kit's shipped Liberty file of that stem, e.g. typ_1p20V_25C."""
+        return self.root / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{stem}.lib"
+
+    def model_lines(self, corner):
+        """The deck lines that load the device models of a corner: one section of cornerMOSlv.lib."""
+        return f".lib {self.mos_lib} {corner.section}"
+
+    def check(self):
+        """Raise KitError naming the first kit file that is missing."""
+        for path in (self.mos_lib, self.spiceinit, self.cell_spice, *self.osdi):
+            if not path.is_file():
+                raise KitError(f"kit {self.name}: missing file {path}")
+        if not self.osdi:
+            raise KitError(f"kit {self.name}: no compiled device models (*.osdi) under {self.root}")
+        return self
+
+
+def kit(name=KIT, pdk_root=None):
+    """The installed kit of that name. Only ihp-sg13g2 is supported; any other name is an error."""
+    if name != KIT:
+        raise KitError(f"unknown kit {name!r}: Cerise characterises {KIT} only")
+    base = pdk_root or os.environ.get("PDK_ROOT")
+    if not base:
+        raise KitError("PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2")
+    root = Path(base) / name
+    if not root.is_dir():
+        raise KitError(f"kit {name} is not installed under {base}")
+    return Kit(name, root).check()
+
+
+def corners(path=LIMITS):
+    """{name: Corner} from the specification's limits file, in its order."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise KitError(f"the limits file {path} is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"the limits file {path} cannot be read: {error}") from None
+    if data.get("kit") != KIT:
+        raise KitError(f"the limits file {path} names kit {data.get('kit')!r}, not {KIT}")
+    found = {}
+    for entry in data.get("corner", []):
+        try:
+            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+        except KeyError as error:
+            raise KitError(f"a corner of {path} has no {error.args[0]}") from None
+    if not found:
+        raise KitError(f"the limits file {path} names no corner")
+    return found
+
+
+def cell_names(path=LIMITS):
+    """The specification's six cells, in its order."""
+    return list(tomllib.loads(Path(path).read_text())["library"]["cells"])

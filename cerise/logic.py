@@ -1,0 +1,196 @@
+"""Liberty functions and the cell data of cells.toml.
+
+A function is read in Liberty's syntax: ! and ' for not, * & and a space for and,
++ and | for or, ^ for exclusive or, 0 and 1, and parentheses.
+"""
+
+import dataclasses
+import itertools
+import re
+import tomllib
+from pathlib import Path
+
+CELLS = Path(__file__).resolve().parent / "cells.toml"
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(\S))")
+
+
+class FunctionError(ValueError):
+    """A Liberty function that cannot be read."""
+
+
+def parse(text):
+    """A callable f(levels) -> 0 or 1 of the function, and the names it reads."""
+    tokens = []
+    for match in TOKEN.finditer(text):
+        name, const, sym = match.groups()
+        if name:
+            tokens.append(("name", name))
+        elif const:
+            tokens.append(("const", int(const)))
+        elif sym:
+            if sym not in "!'*&+|^()":
+                raise FunctionError(f"{text!r}: unknown symbol {sym!r}")
+            tokens.append(("sym", sym))
+    if not tokens:
+        raise FunctionError("an empty function")
+    at = 0
+
+    def peek():
+        return tokens[at] if at < len(tokens) else (None, None)
+
+    def take():
+        nonlocal at
+        at += 1
+        return tokens[at - 1]
+
+    def primary():
+        kind, value = take() if at < len(tokens) else (None, None)
+        if kind == "sym" and value == "!":
+            inner = primary()
+            node = lambda levels: 1 - inner(levels)
+        elif kind == "sym" and value == "(":
+            node = orexpr()
+            if peek() != ("sym", ")"):
+                raise FunctionError(f"{text!r}: a parenthesis is not closed")
+            take()
+        elif kind == "name":
+            node = lambda levels, name=value: int(levels[name])
+        elif kind == "const":
+            node = lambda levels, const=value: const
+        else:
+            raise FunctionError(f"{text!r}: unexpected {value!r}")
+        while peek() == ("sym", "'"):
+            take()
+            node = lambda levels, inner=node: 1 - inner(levels)
+        return node
+
+    def xorexpr():
+        node = primary()
+        while peek() == ("sym", "^"):
+            take()
+            right = primary()
+            node = lambda levels, a=node, b=right: a(levels) ^ b(levels)
+        return node
+
+    def andexpr():
+        node = xorexpr()
+        while peek() in (("sym", "*"), ("sym", "&")) or peek()[0] in ("name", "const") or peek() in (("sym", "!"), ("sym", "(")):
+            if peek()[0] == "sym" and peek()[1] in "*&":
+                take()
+            right = xorexpr()
+            node = lambda levels, a=node, b=right: a(levels) & b(levels)
+        return node
+
+    def orexpr():
+        node = andexpr()
+        while peek() in (("sym", "+"), ("sym", "|")):
+            take()
+            right = andexpr()
+            node = lambda levels, a=node, b=right: a(levels) | b(levels)
+        return node
+
+    tree = orexpr()
+    if at != len(tokens):
+        raise FunctionError(f"{text!r}: unexpected {tokens[at][1]!r}")
+    names = sorted({value for kind, value in tokens if kind == "name"})
+    return tree, names
+
+
+def when(levels):
+    """Liberty's when string of a full side state, e.g. {'A': 1, 'B': 0} -> 'A&!B'."""
+    return "&".join(("" if level else "!") + pin for pin, level in levels.items()) or "1"
+
+
+@dataclasses.dataclass(frozen=True)
+class Arc:
+    """One side state of one input pin: the pin, its side state, its sense.
+
+    sense is 'positive_unate' when the output moves with the pin, else 'negative_unate'.
+    """
+
+    pin: str
+    side: tuple
+    sense: str
+
+    @property
+    def levels(self):
+        return dict(self.side)
+
+    @property
+    def when(self):
+        return when(self.levels)
+
+    def out_edge(self, in_edge):
+        """The output edge ('rise' or 'fall') that the input edge makes."""
+        if self.sense == "positive_unate":
+            return in_edge
+        return "fall" if in_edge == "rise" else "rise"
+
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    """A cell of cells.toml with its Liberty function and port order."""
+
+    name: str
+    ports: tuple
+    output: str
+    function: str
+    three_state: str
+    max_capacitance: float
+    pins: dict
+
+    @property
+    def inputs(self):
+        """Input pins in port order."""
+        return [port for port in self.ports if port in self.pins and self.pins[port]["class"] != "three_state_output"]
+
+    def evaluate(self, levels):
+        tree, _ = parse(self.function)
+        return tree(levels)
+
+    def arcs(self):
+        """Every (pin, side state) in which the output follows the pin, with its sense.
+
+        For a three-state cell, the enable pin is left out here, and the side states keep the driver on.
+        """
+        tree, names = parse(self.function)
+        found = []
+        for pin in self.inputs:
+            if pin == self.three_state:
+                continue
+            others = [other for other in self.inputs if other != pin]
+            for values in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, values))
+                if self.three_state and side.get(self.three_state, 0) != 0:
+                    continue
+                low, high = tree(side | {pin: 0}), tree(side | {pin: 1})
+                if low != high:
+                    found.append(Arc(pin, tuple(side.items()), "positive_unate" if high else "negative_unate"))
+        return found
+
+
+def load_cells(path=CELLS, ports=None):
+    """{name: Cell} from cells.toml. ports maps a cell to its netlist port order; without it, pins order."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
+        raise FunctionError(f"cannot read {path}: {error}") from None
+    found = {}
+    for name, entry in data.items():
+        for key in ("output", "function", "pins", "max_capacitance"):
+            if key not in entry:
+                raise FunctionError(f"{path}: {name} has no {key}")
+        _, names = parse(entry["function"])
+        order = tuple(ports[name]) if ports and name in ports else tuple(entry["pins"]) + (entry["output"],)
+        for pin, pin_entry in entry["pins"].items():
+            if pin_entry.get("class") not in ("data", "select", "enable", "three_state_output"):
+                raise FunctionError(f"{path}: {name} pin {pin} has class {pin_entry.get('class')!r}")
+            unknown = set(pin_entry.get("sink", {})) - set(entry["pins"])
+            if unknown:
+                raise FunctionError(f"{path}: {name} pin {pin} ties unknown pins {sorted(unknown)}")
+        missing = set(names) - set(entry["pins"])
+        if missing:
+            raise FunctionError(f"{path}: {name}'s function reads {sorted(missing)}, which are not pins")
+        found[name] = Cell(name, order, entry["output"], entry["function"], entry.get("three_state", ""),
+                           float(entry["max_capacitance"]), entry["pins"])
+    return found

@@ -1,0 +1,81 @@
+"""The rules of signoff/pending, the one list of what is not met or not built.
+
+A row is `KEY  reason`. The list fails when:
+- a row names an accuracy check: arcs, reference or spec (architecture section 12);
+- a brief:proof:X row stands while a bench X, or a bench named by X's first word, is in the configuration;
+- a row of a left-out cell, corner or arc carries no measured number. A cell row is a left-out
+  row once the cell is characterised (characterise.BUILT); brief:arc and brief:miss rows always are,
+  but for the locked wildcard rows that only name the form.
+"""
+
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from . import characterise
+
+ACCURACY = re.compile(r"^[^:\s]+:(arcs|reference|spec)(:|$)")
+MEASURED = re.compile(r"\d+(\.\d+)?\s*(%|ps|ns|fF|pF|ohm|kohm)")
+
+
+class PendingError(Exception):
+    """A pending list that cannot be read."""
+
+
+def rows(text):
+    """[(key, reason)] of the list; comments and blank lines are skipped. A row with no reason is an error."""
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("#"):
+            continue
+        parts = stripped.split(None, 1)
+        if len(parts) < 2 or len(parts[1].split()) < 3:
+            raise PendingError(f"line {number}: a row is KEY and a reason of three words or more: {stripped!r}")
+        found.append((parts[0], parts[1]))
+    return found
+
+
+def benches(config_text):
+    """The bench names of a signoff configuration."""
+    try:
+        data = tomllib.loads(config_text)
+    except tomllib.TOMLDecodeError as error:
+        raise PendingError(f"the configuration cannot be read: {error}") from None
+    return {entry.get("name") for entry in data.get("bench", [])}
+
+
+def faults(entries, bench_names, built=characterise.BUILT):
+    """The broken rules, one line each, for [(key, reason)]."""
+    found = []
+    for key, reason in entries:
+        if ACCURACY.match(key):
+            found.append(f"{key}: an accuracy check never stands on the list")
+        if key.startswith("brief:proof:"):
+            item = key.split(":", 2)[2]
+            if item in bench_names or item.split("_")[0] in bench_names:
+                found.append(f"{key}: bench {item.split('_')[0] if item not in bench_names else item} exists, so the proof is built")
+        left_out = (key.startswith(("brief:arc:", "brief:miss:")) and not key.endswith(":*")) or (
+            re.match(r"^[^:]+:liberty:", key) and key.split(":", 2)[2].split("/")[0] in built)
+        if left_out and not MEASURED.search(reason):
+            found.append(f"{key}: a left-out cell, corner or arc, or a listed miss, carries its measured number")
+    return found
+
+
+def main(path="signoff/pending", config="signoff/cerise.toml"):
+    """Print the list and its broken rules. Returns 0 when it keeps the rules, 1 when not, 2 when unreadable."""
+    try:
+        text = Path(path).read_text()
+        config_text = Path(config).read_text()
+        entries = rows(text)
+        broken = faults(entries, benches(config_text))
+    except (OSError, PendingError) as error:
+        print(f"cerise pending: {error}", file=sys.stderr)
+        return 2
+    print(f"signoff/pending: {len(entries)} rows")
+    for key, reason in entries:
+        print(f"  {key}  {reason}")
+    for line in broken:
+        print(f"pending rule broken: {line}", file=sys.stderr)
+    return 1 if broken else 0

@@ -1,0 +1,30 @@
+* cerise delay_slew: {CELL}, {PIN} {IN_EDGE} makes {OUT} {OUT_EDGE}; one input slew, the loads looped in one process
+* Input: a straight ramp whose 20-80 % time is the slew; the full ramp lasts slew / 0.6.
+* Printed at each load: tin (input 50 %), t50, t20, t80 (output), all in s.
+{MODELS}
+.include {NETLIST}
+.temp {TEMP}
+.param vdd={VDD}
+.param slew={SLEW} t0={T0} cl={LOAD0}
+.option autostop method=gear reltol={RELTOL}
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+{SIDES}
+vin {PIN_NODE} 0 pwl(0 {V0} {t0} {V0} {t0+slew/0.6} {V1})
+xdut {PORTS} {CELL}
+cload {OUT_NODE} 0 {cl}
+.meas tran tin when v({PIN_NODE})={vdd/2} {IN_EDGE}=1
+.meas tran t50 when v({OUT_NODE})={0.5*vdd} {OUT_EDGE}=1
+.meas tran t20 when v({OUT_NODE})={0.2*vdd} {OUT_EDGE}=1
+.meas tran t80 when v({OUT_NODE})={0.8*vdd} {OUT_EDGE}=1
+.control
+set num_threads=1
+foreach load {LOADS}
+  alterparam cl=$load
+  reset
+  echo "cerise_point = $load"
+  tran {TSTEP} {TSTOP} 0 {TMAX}
+end
+quit
+.endc
+.end

@@ -1,0 +1,80 @@
+"""Reading ngspice's printed figures, and the figures made from them.
+
+A deck prints every figure as `name = value`. A deck that loops over points prints
+`cerise_point = LABEL` before each point; the figures after it belong to that point.
+A failed `.meas` is an error: nothing gets a default value.
+"""
+
+import math
+import re
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(?:\s+from=.*)?\s*$")
+POINT = "cerise_point"
+ERROR = re.compile(r"^\s*error\b|\bfailed\b|timestep too small|simulation interrupted|\baborted\b|no simulations run|"
+                   r"singular matrix|could not be loaded|couldn't be loaded|can't find|cannot open|not found", re.I)
+
+
+class MeasureError(Exception):
+    """A figure that is missing, failed or not a number."""
+
+
+def errors(text):
+    """The log's error lines, in order."""
+    return [line.strip() for line in text.splitlines() if ERROR.search(line)]
+
+
+def number(text):
+    """A float of ngspice's print, or MeasureError."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"not a finite number: {text!r}")
+    return value
+
+
+def parse(text):
+    """(figures before any point, [(label, {name: value}) for each point]) of a log.
+
+    A name printed twice within one point is an error, as is a value that is no number.
+    """
+    head, points, current = {}, [], None
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if name == POINT:
+            current = {}
+            points.append((value, current))
+            continue
+        target = head if current is None else current
+        if name in target:
+            raise MeasureError(f"{name} is printed twice in one point")
+        target[name] = number(value)
+    return head, points
+
+
+def cross_delay(t_in, t_out):
+    """Delay in s: output 50 % crossing minus input 50 % crossing. Positive when the output is later."""
+    return t_out - t_in
+
+
+def slew(t_low, t_high):
+    """Slew in s: |t80 - t20| of the output, for either edge, with slew_derate_from_library 1."""
+    return abs(t_high - t_low)
+
+
+def ramp_time(slew_s, lower=0.2, upper=0.8):
+    """Full 0-100 % time in s of a straight ramp whose lower-to-upper time is slew_s."""
+    if not 0 <= lower < upper <= 1:
+        raise ValueError("thresholds must satisfy 0 <= lower < upper <= 1")
+    return slew_s / (upper - lower)
+
+
+def charge_over_swing(charge_c, swing_v):
+    """Capacitance in F: |charge| drawn from the driving source over the voltage swing."""
+    if swing_v <= 0:
+        raise ValueError("the swing must be positive")
+    return abs(charge_c) / swing_v
