@@ -76,7 +76,7 @@ def delay_job(kit, corner, cell, arc, in_edge, slew, loads):
                      V0="0" if in_edge == "rise" else "{vdd}", V1="{vdd}" if in_edge == "rise" else "0",
                      LOADS=" ".join(f"{load:.6g}" for load in loads),
                      TSTEP=f"{tmax:.6g}", TSTOP=f"{ceiling:.6g}", TMAX=f"{tmax:.6g}")
-    return pool.Job(deck, needs=("tin", "t50", "t20", "t80"), points=tuple(f"{load:.6g}" for load in loads),
+    return pool.Job(deck, needs=("tin", "tin20", "tin80", "t50", "t20", "t80"), points=tuple(f"{load:.6g}" for load in loads),
                     name=f"{cell.name} {arc.pin} {arc.when} {in_edge} {slew:.3g}")
 
 
@@ -94,10 +94,24 @@ def pin_cap_job(kit, corner, cell, pin, load):
     return pool.Job(deck, needs=("qrise", "qfall"), name=f"{cell.name} {pin} pin_cap")
 
 
-def tables(figures):
-    """(delay, transition) arrays in s, slews x loads, from the runs of one arc and input edge."""
+class InputError(Exception):
+    """An input edge whose 20-80 % time is not the table's slew."""
+
+
+def check_input(point, slew_s, tolerance=1e-3):
+    """Raise InputError unless the input's 20-80 % time, as ngspice saw it, is slew_s within tolerance (relative)."""
+    seen = measure.slew(point["tin20"], point["tin80"])
+    if abs(seen - slew_s) > tolerance * slew_s:
+        raise InputError(f"the input's 20-80 % time is {seen * 1e12:.4g} ps, not the table's {slew_s * 1e12:.4g} ps")
+    return seen
+
+
+def tables(figures, slews):
+    """(delay, transition) arrays in s, slews x loads, from the runs of one arc and input edge, one run a slew."""
     delay, transition = [], []
-    for run in figures:
+    for run, slew_s in zip(figures, slews, strict=True):
+        for point in run["points"]:
+            check_input(point, slew_s)
         delay.append([measure.cross_delay(point["tin"], point["t50"]) for point in run["points"]])
         transition.append([measure.slew(point["t20"], point["t80"]) for point in run["points"]])
     return np.array(delay), np.array(transition)
@@ -197,7 +211,7 @@ def characterise_cell(run, kit, corner, cell, slews=SLEWS, loads=None):
                 for arc, in_edge in sorted(wanted, key=lambda pair: (pair[0].when, pair[1])) for slew in slews]
         figures = run([job for *_, job in jobs])
         for count, (arc, in_edge) in enumerate(sorted(wanted, key=lambda pair: (pair[0].when, pair[1]))):
-            full[arc, in_edge] = tables(figures[count * len(slews):(count + 1) * len(slews)])
+            full[arc, in_edge] = tables(figures[count * len(slews):(count + 1) * len(slews)], slews)
         delay, transition = {}, {}
         for in_edge, tabled in tabled_by_edge.items():
             out_edge = arcs[0].out_edge(in_edge)

@@ -41,7 +41,7 @@ def characterise_all(corners, cells, build, workers=None):
                 began, before = time.time(), runner.transients
                 try:
                     result = characterise.characterise_cell(runner.run, kit, corner, table[name])
-                except pool.RunError as error:
+                except (pool.RunError, characterise.InputError) as error:
                     failures.append((name, corner_name, str(error)))
                     say(f"{corner_name} {name}: FAILED, left out: {error}")
                     continue

@@ -1,6 +1,6 @@
 * cerise delay_slew: {CELL}, {PIN} {IN_EDGE} makes {OUT} {OUT_EDGE}; one input slew, the loads looped in one process
 * Input: a straight ramp whose 20-80 % time is the slew; the full ramp lasts slew / 0.6.
-* Printed at each load: tin (input 50 %), t50, t20, t80 (output), all in s.
+* Printed at each load: tin, tin20, tin80 (input 50, 20 and 80 %), t50, t20, t80 (output), all in s.
 {MODELS}
 .include {NETLIST}
 .temp {TEMP}
@@ -14,6 +14,8 @@ vin {PIN_NODE} 0 pwl(0 {V0} {t0} {V0} {t0+slew/0.6} {V1})
 xdut {PORTS} {CELL}
 cload {OUT_NODE} 0 {cl}
 .meas tran tin when v({PIN_NODE})={vdd/2} {IN_EDGE}=1
+.meas tran tin20 when v({PIN_NODE})={0.2*vdd} {IN_EDGE}=1
+.meas tran tin80 when v({PIN_NODE})={0.8*vdd} {IN_EDGE}=1
 .meas tran t50 when v({OUT_NODE})={0.5*vdd} {OUT_EDGE}=1
 .meas tran t20 when v({OUT_NODE})={0.2*vdd} {OUT_EDGE}=1
 .meas tran t80 when v({OUT_NODE})={0.8*vdd} {OUT_EDGE}=1

@@ -1,0 +1,17 @@
+"""Shared fixtures: the kit and a job pool whose build folder is the test's own."""
+
+import pytest
+
+from cerise import kit as kitmod
+from cerise.spice import pool
+
+
+@pytest.fixture(scope="session")
+def kit():
+    return kitmod.kit()
+
+
+@pytest.fixture
+def runner(kit, tmp_path):
+    with pool.Pool(kit, build=tmp_path / "build", workers=2) as made:
+        yield made

@@ -1,0 +1,87 @@
+"""The measurement code against hand calculations, through ngspice and the job pool."""
+
+import math
+
+import pytest
+
+from cerise import characterise, logic
+from cerise.spice import measure, pool
+
+
+def rc_job(r_ohm, c_farad):
+    tau = r_ohm * c_farad
+    deck = pool.fill(pool.template("rc_step"), R=f"{r_ohm:g}", C=f"{c_farad:g}", T0=f"{tau / 100:g}",
+                     TRISE=f"{tau / 1000:g}", TSTEP=f"{tau / 2000:g}", TSTOP=f"{4 * tau:g}", TMAX=f"{tau / 2000:g}")
+    return pool.Job(deck, needs=("tin", "t50", "t20", "t80"))
+
+
+def test_rc_step_delay_and_slew(runner):
+    """50 % delay is R C ln 2 and 20-80 % slew is R C ln 4, each within 0.5 %."""
+    r_ohm, c_farad = 1000.0, 100e-15
+    (result,) = runner.run([rc_job(r_ohm, c_farad)])
+    head, tau = result["head"], r_ohm * c_farad
+    delay = measure.cross_delay(head["tin"], head["t50"])
+    rise = measure.slew(head["t20"], head["t80"])
+    assert delay == pytest.approx(tau * math.log(2), rel=5e-3)
+    assert rise == pytest.approx(tau * math.log(4), rel=5e-3)
+
+
+def test_ramp_time_by_hand():
+    """A 100 ps slew at 20/80 % is a 166.67 ps ramp: 20 % at 33.33 ps, 80 % at 133.33 ps."""
+    full = measure.ramp_time(100e-12)
+    assert full == pytest.approx(166.6667e-12, rel=1e-6)
+    assert 0.8 * full - 0.2 * full == pytest.approx(100e-12, rel=1e-9)
+    with pytest.raises(ValueError):
+        measure.ramp_time(1e-12, lower=0.8, upper=0.2)
+
+
+def test_input_ramp_in_ngspice_equals_table_slew(kit, runner):
+    """The delay deck's input, as ngspice sees it, has the table's 20-80 % time (hand value 100 ps)."""
+    from cerise import kit as kitmod
+    cells = logic.load_cells(ports=characterise.netlist_ports(kit.cell_spice))
+    cell = cells["sg13g2_buf_8"]
+    arc = cell.arcs()[0]
+    corner = kitmod.corners()["tt_27"]
+    (result,) = runner.run([characterise.delay_job(kit, corner, cell, arc, "fall", 100e-12, (10e-15,))])
+    point = result["points"][0]
+    assert characterise.check_input(point, 100e-12) == pytest.approx(100e-12, rel=1e-3)
+    with pytest.raises(characterise.InputError):
+        characterise.check_input(point, 100.2e-12)
+
+
+def test_charge_over_swing_of_plain_capacitor(kit, runner, tmp_path):
+    """A plain 10 fF capacitor reads 10 fF within 1 %, on both edges, through the pin_cap deck."""
+    from cerise import kit as kitmod
+    netlist = tmp_path / "cap.spice"
+    netlist.write_text(".subckt cap10f Y A VDD VSS\nc1 A VSS 10f\nr1 Y VSS 1k\n.ends\n")
+    cell = logic.Cell("cap10f", ("Y", "A", "VDD", "VSS"), "Y", "A", "", 0.3, {"A": {"class": "data", "sink": {}}})
+
+    class Plain:
+        cell_spice, spiceinit, root = netlist, kit.spiceinit, kit.root
+
+        def model_lines(self, corner):
+            return ""
+
+    corner = kitmod.corners()["tt_27"]
+    caps = characterise.pin_caps(runner.run, Plain(), corner, cell, 1e-15)
+    assert caps["A"]["rise_capacitance"] == pytest.approx(10e-15, rel=0.01)
+    assert caps["A"]["fall_capacitance"] == pytest.approx(10e-15, rel=0.01)
+
+
+def test_charge_over_swing_needs_a_swing():
+    assert measure.charge_over_swing(-2.4e-15, 1.2) == pytest.approx(2e-15)
+    with pytest.raises(ValueError):
+        measure.charge_over_swing(1e-15, 0)
+
+
+def test_parse_points_and_failures():
+    text = "tin = 1e-10\ncerise_point = 1e-15\nt50 = 2e-10\ncerise_point = 2e-15\nt50 = 3e-10\n"
+    head, points = measure.parse(text)
+    assert head == {"tin": 1e-10}
+    assert [label for label, _ in points] == ["1e-15", "2e-15"]
+    assert points[1][1]["t50"] == 3e-10
+    with pytest.raises(measure.MeasureError):
+        measure.parse("d_r = failed\n")
+    with pytest.raises(measure.MeasureError):
+        measure.parse("t50 = 1\nt50 = 2\n")
+    assert measure.errors("ok\nError: measure  tout  when(WHEN) : out of interval\n")

@@ -1,0 +1,54 @@
+# Cerise
+
+Cerise characterises six SG13G2 standard cells with ngspice, reduces RC nets to pi
+models with fitted driver models, and proves both against ngspice and OpenSTA, per sink,
+per corner and per class of arc. Every number in its models comes from its own ngspice
+runs on the installed ihp-sg13g2 kit.
+
+Two commands do all set-up:
+
+    make run     # create .venv, install, characterise the cells built so far at all corners
+    make test    # the same, then the tests, `signoff run signoff/cerise.toml`, and the pending list
+
+`make run` writes one NLDM Liberty per corner: `build/lib/cerise_ff_m40.lib`,
+`build/lib/cerise_tt_27.lib` and `build/lib/cerise_ss_125.lib`.
+
+## What the project needs on the machine
+
+- Python 3.11 or newer, with `venv`; `pip` installs numpy and pytest into `.venv`.
+- ngspice 45 with the OSDI device models of the kit.
+- The kit ihp-sg13g2 under `$PDK_ROOT`. Every ngspice run sets `PDK=ihp-sg13g2` itself.
+- OpenSTA (`sta`) and Yosys, which `signoff` runs on the written Liberty.
+- `signoff`, the sign-off command. Its last line is the verdict, and only
+  `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands
+  on `signoff/pending`; `make test` accepts it, and no release is made while the list
+  holds a row.
+
+`.ci/run` installs `make` and `patch` from Debian where they are missing, checks for the
+tools above, and calls `make test`.
+
+## Layout
+
+- `cerise/kit.py`: the kit's files; the corners, read from the locked `signoff/cerise.limits.toml`.
+- `cerise/cells.toml`: the six cells, their Liberty functions, pin classes and sink states.
+- `cerise/spice/decks/*.sp`: ngspice deck templates (`delay_slew`, `pin_cap`, `rc_step`).
+- `cerise/spice/pool.py`: the job pool over `concurrent.futures`, run folders and the cache.
+- `cerise/spice/measure.py`: reading `name = value` figures; delay, slew, charge over swing.
+- `cerise/characterise.py`, `cerise/liberty.py`: side states, tables, pin capacitances, Liberty.
+- `cerise/pending.py`: the rules of `signoff/pending` (`cerise pending`).
+- `signoff/`: `cerise.limits.toml` (locked), `cerise.toml`, `pending`.
+- `samples/`: one committed Liberty sample, compared with the rebuilt one by signoff.
+- `docs/review.md`: each design-review finding and the test or run for it.
+- `doc/design_review.rst`: the cases of the second review of the plan and what became of them.
+
+## Method, in short
+
+See the architecture (sections 6 and 7). Each input edge is a straight ramp whose 20–80 %
+time is the table's slew; delay is output 50 % minus input 50 %; slew is the output's
+20–80 % time. The loads of one slew run in one ngspice process, under `.option autostop`.
+Side states are sampled at the four grid corners and the reference point; the slowest
+state, and every state within 5 % of it at any of those points, is tabled in full. Pin
+capacitance is charge over swing, rise and fall, in each input's sink state.
+
+The cache lives in `build/cache`; a hit starts no ngspice. `CERISE_WORKERS` sets the
+number of worker processes (default: the cores this process may use).
