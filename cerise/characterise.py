@@ -21,10 +21,13 @@ from .spice import measure, pool
 EDGES = ("rise", "fall")
 # The cells characterised so far; the others are not built yet and stand on signoff/pending.
 BUILT = ("sg13g2_buf_8", "sg13g2_nand2b_2")
-# Input slews in s: the kit's range, 18.6 ps to 2.5074 ns, denser at the fast end where delay bends.
-SLEWS = tuple(x * 1e-12 for x in (18.6, 40.0, 96.6, 174.0, 329.4, 500.0, 750.0, 1100.0, 1700.0, 2507.4))
-# Loads as shares of the cell's max_capacitance, from 1 fF; denser at the light end.
-LOAD_SHARES = (0.02, 0.05, 0.1, 0.17, 0.27, 0.4, 0.55, 0.75, 1.0)
+# Input slews in s: the kit's range, 18.6 ps to 2.5074 ns, with the kit's second point (96.6 ps, the
+# reference slew) on the grid; spaced about 1.45 apart, so that every interval is short where delay bends.
+SLEWS = tuple(x * 1e-12 for x in (18.6, 40.0, 66.0, 96.6, 140.0, 200.0, 290.0, 420.0, 600.0, 850.0, 1200.0,
+                                  1750.0, 2507.4))
+# Loads: 1 fF, then shares of the way from 1 fF to the cell's max_capacitance, denser at the light end,
+# where delay bends most under slow input slews.
+LOAD_SHARES = (0.004, 0.01, 0.02, 0.04, 0.07, 0.11, 0.17, 0.25, 0.36, 0.5, 0.67, 0.85, 1.0)
 LIGHTEST = 1e-15
 REFERENCE_SLEW = 96.6e-12  # the kit's second index point
 BAND = 0.05
@@ -34,9 +37,9 @@ T0 = 10e-12
 
 
 def loads_for(cell):
-    """The load axis in F of a cell: 1 fF, then shares of its max_capacitance."""
+    """The load axis in F of a cell: 1 fF, then shares of the way to its max_capacitance."""
     top = cell.max_capacitance * 1e-12
-    return (LIGHTEST,) + tuple(share * top for share in LOAD_SHARES)
+    return (LIGHTEST,) + tuple(LIGHTEST + share * (top - LIGHTEST) for share in LOAD_SHARES)
 
 
 def netlist_ports(path):

@@ -89,3 +89,19 @@ def test_sink_states_make_the_output_follow():
             side = dict(entry["sink"])
             assert set(side) == set(cell.inputs) - {pin}, (cell.name, pin)
             assert cell.evaluate(side | {pin: 0}) != cell.evaluate(side | {pin: 1}), (cell.name, pin)
+
+
+def test_select_pin_gets_an_arc_for_each_sense(kit, runner):
+    """Second review, case 1: mux2_2 S to X rising is one arc for each input edge, each with its own table.
+
+    S rising (A0=0, A1=1) and S falling (A0=1, A1=0) both make X rise; they are not one arc.
+    At 18.6 ps and 1 fF the falling S is measured well over 20 % slower (tt_27).
+    """
+    from cerise import kit as kitmod
+    cell = logic.load_cells(ports=characterise.netlist_ports(kit.cell_spice))["sg13g2_mux2_2"]
+    corner = kitmod.corners()["tt_27"]
+    result = characterise.characterise_cell(runner.run, kit, corner, cell, slews=(18.6e-12, 2507.4e-12), loads=(1e-15, 600e-15))
+    defaults = {group.sense: group for group in result.groups if group.related == "S" and not group.when}
+    assert set(defaults) == {"positive_unate", "negative_unate"}
+    rising_with_s, rising_against_s = defaults["positive_unate"].delay["rise"], defaults["negative_unate"].delay["rise"]
+    assert rising_against_s[0, 0] > 1.2 * rising_with_s[0, 0]

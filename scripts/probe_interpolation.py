@@ -1,0 +1,54 @@
+"""Probe: the written tables, interpolated bilinearly at the middle of every interval, against fresh ngspice runs.
+
+It informed the choice of the slew and load axes in cerise/characterise.py. It prints, for each
+cell, corner, arc and output edge, the largest |table - ngspice| as a share of max(5 %, 2 ps).
+Run: python scripts/probe_interpolation.py > reports/probe_interpolation.txt
+"""
+
+import sys
+
+import numpy as np
+
+from cerise import characterise, kit as kitmod, logic
+from cerise.spice import pool
+
+
+def bilinear(slews, loads, table, slew, load):
+    i = min(max(np.searchsorted(slews, slew) - 1, 0), len(slews) - 2)
+    j = min(max(np.searchsorted(loads, load) - 1, 0), len(loads) - 2)
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    v = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return ((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j]
+            + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
+
+
+def main():
+    kit = kitmod.kit()
+    cells = logic.load_cells(ports=characterise.netlist_ports(kit.cell_spice))
+    print("corner cell pin edge kind worst_share_of_tolerance points_over_half")
+    with pool.Pool(kit) as runner:
+        for corner in kitmod.corners().values():
+            for name in characterise.BUILT:
+                cell = cells[name]
+                result = characterise.characterise_cell(runner.run, kit, corner, cell)
+                slews, loads = np.array(result.slews), np.array(result.loads)
+                middle_slews, middle_loads = (slews[:-1] + slews[1:]) / 2, tuple((loads[:-1] + loads[1:]) / 2)
+                for group in (group for group in result.groups if not group.when):
+                    arc = next(arc for arc in cell.arcs() if (arc.pin, arc.sense) == (group.related, group.sense))
+                    for in_edge in characterise.EDGES:
+                        edge = arc.out_edge(in_edge)
+                        runs = runner.run([characterise.delay_job(kit, corner, cell, arc, in_edge, slew, middle_loads)
+                                           for slew in middle_slews])
+                        for kind, table in (("delay", group.delay[edge]), ("slew", group.transition[edge])):
+                            shares = []
+                            for slew, run in zip(middle_slews, runs):
+                                for load, point in zip(middle_loads, run["points"]):
+                                    seen = (point["t50"] - point["tin"]) if kind == "delay" else abs(point["t80"] - point["t20"])
+                                    written = bilinear(slews, loads, table, slew, load)
+                                    shares.append(abs(written - seen) / max(0.05 * abs(seen), 2e-12))
+                            print(corner.name, name, group.related, edge, kind, f"{max(shares):.2f}", sum(s > 0.5 for s in shares))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
