@@ -1,0 +1,234 @@
+"""RC trees from recipes, by seed, to SPEF and Verilog (architecture section 5).
+
+A recipe in tests/cases/recipes.toml names a class of net, layers, lengths, the driver cell
+and pin, and the sink cells and pins. With its fixed seed it becomes tests/cases/<case>.spef
+(*D_NET; every wire cut into segments of at most 10 um, each segment a pi: R between its
+ends, C/2 at each end; every via stack a resistor) and tests/cases/<case>.v (the driver, the
+sinks with their other inputs tied to their sink states, and a sg13g2_buf_8 repeater in the
+class `repeated`). Cell pins are on Metal1; a wire on another layer reaches them through
+the via stack between. No fit reads a case.
+"""
+
+import dataclasses
+import math
+import random
+import tomllib
+from pathlib import Path
+
+from . import logic, tech as techmod
+from .formats import spef
+
+CLASSES = ("short", "long", "tree", "repeated")
+SEGMENT_UM = 10.0
+PIN_LAYER = "Metal1"
+REPEATER = ("sg13g2_buf_8", "A", "X")
+ROUTING_ORDER = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+
+
+class CaseError(Exception):
+    """A recipe that cannot be built."""
+
+
+@dataclasses.dataclass
+class NetBuild:
+    """One net as it is built: name, pins [(pin, direction, cell)], caps {node: F}, resistors [(a, b, ohm)]."""
+
+    name: str
+    pins: list = dataclasses.field(default_factory=list)
+    caps: dict = dataclasses.field(default_factory=dict)
+    resistors: list = dataclasses.field(default_factory=list)
+    count: int = 0
+
+    def node(self):
+        self.count += 1
+        return f"{self.name}:{self.count}"
+
+    def wire(self, tech, start, layer, length_um, end=None):
+        """A wire of length_um from node start on layer, in pi segments of at most 10 um. Returns its end node."""
+        pieces = max(1, math.ceil(length_um / SEGMENT_UM - 1e-9))
+        ohms, farads = tech.wire(layer, length_um)
+        node = start
+        for piece in range(pieces):
+            after = end if (end and piece == pieces - 1) else self.node()
+            self.resistors.append((node, after, ohms / pieces))
+            for where in (node, after):
+                self.caps[where] = self.caps.get(where, 0.0) + farads / pieces / 2
+            node = after
+        return node
+
+    def via(self, tech, start, lower, upper, end=None):
+        """The via stack between two routing layers, as one resistor. Returns its end node (start if none)."""
+        cuts = via_stack(tech, lower, upper)
+        if not cuts:
+            return start
+        after = end or self.node()
+        self.resistors.append((start, after, sum(tech.via_r(cut) for cut in cuts)))
+        return after
+
+
+def via_stack(tech, lower, upper):
+    """The cut layers between two routing layers, in the LEF's order."""
+    names = list(tech.layers)
+    try:
+        a, b = sorted((names.index(lower), names.index(upper)))
+    except ValueError as error:
+        raise CaseError(f"{tech.path}: no layer {str(error).split()[0]}") from None
+    return [name for name in names[a:b] if tech.layers[name].kind == "CUT"]
+
+
+def driver_side(cell, pin):
+    """The side state that makes the output follow a driver's pin with the driver on."""
+    wanted = dict(cell.pins[pin].get("sink", {}))
+    arcs = [arc for arc in cell.arcs() if arc.pin == pin]
+    if not arcs:
+        raise CaseError(f"{cell.name} has no arc from {pin}")
+    return next((arc.levels for arc in arcs if arc.levels == wanted), arcs[0].levels)
+
+
+def _draw(rng, bounds, what):
+    low, high = bounds
+    if not 0 <= low <= high:
+        raise CaseError(f"{what} must be [low, high] with 0 <= low <= high")
+    return rng.uniform(low, high)
+
+
+def build(recipe, tech, cells):
+    """(nets, instances) of a recipe. instances: [(name, cell, {pin: net or 0 or 1})]."""
+    kind = recipe.get("class")
+    if kind not in CLASSES:
+        raise CaseError(f"case {recipe.get('name')}: class {kind!r} is not one of {', '.join(CLASSES)}")
+    rng = random.Random(recipe["seed"])
+    driver_cell, driver_pin = recipe["driver"]
+    if driver_cell not in cells:
+        raise CaseError(f"case {recipe['name']}: unknown driver cell {driver_cell}")
+    driver = cells[driver_cell]
+    layers = recipe["layers"]
+    sink_pool = recipe["sinks"]
+    fanout = 1 if kind in ("short", "long") else int(rng.randint(*recipe.get("fanout", [2, 2])))
+    if kind == "tree" and not 2 <= fanout <= 8:
+        raise CaseError(f"case {recipe['name']}: a tree has fanout 2 to 8")
+    sinks = [sink_pool[k % len(sink_pool)] for k in range(fanout)]
+    for cell, pin in sinks:
+        if cell not in cells or pin not in cells[cell].pins:
+            raise CaseError(f"case {recipe['name']}: unknown sink {cell} {pin}")
+    instances = [("drv", driver, {pin: level for pin, level in driver_side(driver, driver_pin).items()} | {driver_pin: "in", driver.output: "n0"})]
+    first = NetBuild("n0")
+    first.pins.append((f"drv:{driver.output}", "O", driver.name))
+    nets = [first]
+
+    def add_sink(net, start, layer, index, cell_name, pin, length_um):
+        cell = cells[cell_name]
+        name = f"s{index}"
+        end = f"{name}:{pin}"
+        reach(net, start, layer, length_um, end)
+        net.pins.append((end, "I", cell.name))
+        ties = dict(cell.pins[pin].get("sink", {}))
+        instances.append((name, cell, ties | {pin: net.name, cell.output: f"out{index}"}))
+
+    def reach(net, start, layer, length_um, end):
+        """A wire on layer from start, then down to the pin named end on Metal1."""
+        if layer == PIN_LAYER:
+            net.wire(tech, start, layer, length_um, end=end)
+        else:
+            net.via(tech, net.wire(tech, start, layer, length_um), PIN_LAYER, layer, end=end)
+
+    layer = layers[0]
+    start = first.via(tech, f"drv:{driver.output}", PIN_LAYER, layer)
+    if kind in ("short", "long"):
+        length = _draw(rng, recipe["length_um"], "length_um")
+        if kind == "short" and length >= 50:
+            raise CaseError(f"case {recipe['name']}: a short net is under 50 um")
+        if kind == "long" and not (1000 <= length <= 2000 and layer in ("Metal1", "Metal2")):
+            raise CaseError(f"case {recipe['name']}: a long net is 1-2 mm of Metal1 or Metal2")
+        add_sink(first, start, layer, 0, *sinks[0], length)
+    elif kind == "tree":
+        trunk = _draw(rng, recipe["length_um"], "length_um")
+        taps = sorted(rng.uniform(0.1, 1.0) * trunk for _ in range(fanout))
+        node, done = start, 0.0
+        for index, (tap, (cell, pin)) in enumerate(zip(taps, sinks)):
+            if tap - done > 1e-6:
+                node = first.wire(tech, node, layer, tap - done)
+                done = tap
+            branch_layer = rng.choice(layers[1:] or layers)
+            branch_start = first.via(tech, node, layer, branch_layer)
+            add_sink(first, branch_start, branch_layer, index, cell, pin, _draw(rng, recipe["branch_um"], "branch_um"))
+    else:
+        cell_name, in_pin, out_pin = REPEATER
+        repeater = cells[cell_name]
+        length = _draw(rng, recipe["length_um"], "length_um")
+        end = f"rep:{in_pin}"
+        reach(first, start, layer, length, end)
+        first.pins.append((end, "I", repeater.name))
+        second = NetBuild("n1")
+        second.pins.append((f"rep:{out_pin}", "O", repeater.name))
+        nets.append(second)
+        instances.append(("rep", repeater, {in_pin: "n0", out_pin: "n1"}))
+        layer2 = layers[-1]
+        start2 = second.via(tech, f"rep:{out_pin}", PIN_LAYER, layer2)
+        trunk = _draw(rng, recipe["length_um2"], "length_um2")
+        node, done = start2, 0.0
+        taps = sorted(rng.uniform(0.2, 1.0) * trunk for _ in range(fanout))
+        for index, (tap, (cell, pin)) in enumerate(zip(taps, sinks)):
+            if tap - done > 1e-6:
+                node = second.wire(tech, node, layer2, tap - done)
+                done = tap
+            add_sink(second, node, layer2, index, cell, pin, _draw(rng, recipe.get("branch_um", [1, 5]), "branch_um"))
+    return nets, instances
+
+
+def spef_text(name, nets, comment):
+    lines = spef.header(name, comment)
+    for net in nets:
+        spef.write_dnet(lines, net.name, net.pins, net.caps, net.resistors)
+    return "\n".join(lines)
+
+
+def _value(value):
+    """A net name, or a tie to 1'b0 or 1'b1."""
+    return value if isinstance(value, str) else ("1'b1" if value else "1'b0")
+
+
+def verilog_text(name, instances, comment):
+    nets = sorted({value for _, _, pins in instances for value in pins.values() if isinstance(value, str)})
+    outputs = [value for value in nets if value.startswith("out")]
+    wires = [value for value in nets if value != "in" and value not in outputs]
+    lines = [f"// {comment}", f"module {name} (in, {', '.join(outputs)});", "  input in;"]
+    lines += [f"  output {value};" for value in outputs]
+    lines += [f"  wire {value};" for value in wires]
+    for instance, cell, pins in instances:
+        ports = ", ".join(f".{pin}({_value(value)})" for pin, value in sorted(pins.items(), key=lambda item: cell.ports.index(item[0])))
+        lines.append(f"  {cell.name} {instance} ({ports});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def read_recipes(path):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CaseError(f"{path}: cannot be read: {error}") from None
+    recipes = data.get("case", [])
+    if not recipes:
+        raise CaseError(f"{path}: no [[case]]")
+    names = [recipe.get("name") for recipe in recipes]
+    if len(set(names)) != len(names) or not all(names):
+        raise CaseError(f"{path}: every case needs a name of its own")
+    return recipes
+
+
+def generate(recipes_path, out_dir, tech_lef, cell_spice):
+    """Write <case>.spef and <case>.v for every recipe. Returns the case names."""
+    from .characterise import netlist_ports
+    tech = techmod.read_lef(tech_lef)
+    cells = logic.load_cells(ports=netlist_ports(Path(cell_spice)))
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    written = []
+    for recipe in read_recipes(recipes_path):
+        nets, instances = build(recipe, tech, cells)
+        comment = (f"Generated by `cerise cases` from tests/cases/recipes.toml, case {recipe['name']} "
+                   f"(class {recipe['class']}, seed {recipe['seed']}); do not edit.")
+        (out_dir / f"{recipe['name']}.spef").write_text(spef_text(recipe["name"], nets, comment))
+        (out_dir / f"{recipe['name']}.v").write_text(verilog_text(recipe["name"], instances, comment))
+        written.append(recipe["name"])
+    return written

@@ -1,0 +1,259 @@
+"""The route-timing tree: five node kinds, downstream capacitance, Elmore per sink.
+
+The node kinds are those of the reference's route timing model ("Route timing delay
+definitions", module docstring):
+
+| kind           | intrinsic delay | resistance        | capacitance                       |
+|----------------|-----------------|-------------------|-----------------------------------|
+| OutPin         | yes             | drive resistance  | -                                 |
+| Buffer         | yes             | output resistance | internal, seen by the net above   |
+| PassTransistor | yes (may be 0)  | series R          | - (non-isolating)                 |
+| Wire           | -               | R                 | C: all seen upstream, C/2 below R |
+| InPin          | yes (may be 0)  | -                 | sink capacitance                  |
+
+An OutPin roots a net. A Buffer ends the net above it, where its internal capacitance is a
+sink capacitance, and roots the net below it. Units are SI: s, ohm, F. All arithmetic goes
+through a math backend (model.math), so one tree serves floats and sympy.
+
+propagate_downstream_capacitance(math) returns the capacitance that the parent sees; each
+node keeps in downstream_cap the capacitance that its own R drives. rc_delay = R x
+downstream_cap. The stage Elmore of a sink is the sum of intrinsic delays and rc_delay from
+its net's root to the sink; the wire Elmore is the same sum without the root's terms.
+"""
+
+
+class Node:
+    """A node of the tree. parent is None at the root."""
+
+    kind = "node"
+
+    def __init__(self, name=None):
+        self.name = name
+        self.parent = None
+        self.downstream_cap = None
+        self.rc_delay = None
+
+    @property
+    def intrinsic(self):
+        return 0
+
+    @property
+    def children(self):
+        return []
+
+    def _adopt(self, child):
+        if child.parent is not None:
+            raise ValueError(f"{child.kind} {child.name or ''} already has a parent")
+        if isinstance(child, OutPin):
+            raise ValueError("an OutPin is a root and has no parent")
+        child.parent = self
+        return child
+
+    def __repr__(self):
+        return f"{self.kind}({self.name or ''})"
+
+
+class _OneChild(Node):
+    def __init__(self, name=None):
+        super().__init__(name)
+        self.sink = None
+
+    def set_sink(self, child):
+        if self.sink is not None:
+            raise ValueError(f"{self.kind} {self.name or ''} already drives a node")
+        self.sink = self._adopt(child)
+        return child
+
+    @property
+    def children(self):
+        return [self.sink] if self.sink is not None else []
+
+    def _sink_cap(self, math):
+        if self.sink is None:
+            raise ValueError(f"{self.kind} {self.name or ''} drives nothing")
+        return self.sink.propagate_downstream_capacitance(math)
+
+
+class OutPin(_OneChild):
+    """The driving cell's output: intrinsic delay (s) and drive resistance (ohm). A root."""
+
+    kind = "OutPin"
+
+    def __init__(self, resistance, delay, name=None):
+        super().__init__(name)
+        self.resistance, self.delay = resistance, delay
+
+    @property
+    def intrinsic(self):
+        return self.delay
+
+    def propagate_downstream_capacitance(self, math):
+        self.downstream_cap = self._sink_cap(math)
+        self.rc_delay = math.multiply(self.resistance, self.downstream_cap)
+        return self.downstream_cap
+
+
+class Buffer(_OneChild):
+    """A repeater: internal capacitance (F) seen by the net above, intrinsic delay (s) and drive resistance (ohm)."""
+
+    kind = "Buffer"
+
+    def __init__(self, internal_capacitance, resistance, delay, name=None):
+        super().__init__(name)
+        self.internal_capacitance, self.resistance, self.delay = internal_capacitance, resistance, delay
+
+    @property
+    def intrinsic(self):
+        return self.delay
+
+    def propagate_downstream_capacitance(self, math):
+        self.downstream_cap = self._sink_cap(math)
+        self.rc_delay = math.multiply(self.resistance, self.downstream_cap)
+        return self.internal_capacitance
+
+
+class PassTransistor(_OneChild):
+    """A series resistance (ohm) with an intrinsic delay (s, may be 0) and no capacitance: a via or via stack."""
+
+    kind = "PassTransistor"
+
+    def __init__(self, resistance, delay=0, name=None):
+        super().__init__(name)
+        self.resistance, self.delay = resistance, delay
+
+    @property
+    def intrinsic(self):
+        return self.delay
+
+    def propagate_downstream_capacitance(self, math):
+        self.downstream_cap = self._sink_cap(math)
+        self.rc_delay = math.multiply(self.resistance, self.downstream_cap)
+        return self.downstream_cap
+
+
+class Wire(Node):
+    """A wire segment as one pi: R (ohm) and C (F); its R drives C/2 and all below; upstream sees all of C."""
+
+    kind = "Wire"
+
+    def __init__(self, resistance, capacitance, name=None):
+        super().__init__(name)
+        self.resistance, self.capacitance = resistance, capacitance
+        self._children = []
+
+    @property
+    def children(self):
+        return list(self._children)
+
+    def add_child(self, child):
+        self._children.append(self._adopt(child))
+        return child
+
+    def propagate_downstream_capacitance(self, math):
+        below = math.sum(child.propagate_downstream_capacitance(math) for child in self._children)
+        self.downstream_cap = math.plus(math.divide(self.capacitance, 2), below)
+        self.rc_delay = math.multiply(self.resistance, self.downstream_cap)
+        return math.plus(below, self.capacitance)
+
+
+class InPin(Node):
+    """A load: sink capacitance (F) and intrinsic delay (s, may be 0). Unnamed, a node's grounded C from SPEF."""
+
+    kind = "InPin"
+
+    def __init__(self, capacitance, delay=0, name=None):
+        super().__init__(name)
+        self.capacitance, self.delay = capacitance, delay
+
+    @property
+    def intrinsic(self):
+        return self.delay
+
+    def propagate_downstream_capacitance(self, math):
+        return self.capacitance
+
+
+def walk(root):
+    """Every node below root, root first, crossing Buffers."""
+    found, todo = [], [root]
+    while todo:
+        node = todo.pop()
+        found.append(node)
+        todo.extend(reversed(node.children))
+    return found
+
+
+def net_nodes(root):
+    """The nodes of root's net: root, then all below it down to and including the Buffers that end it."""
+    found, todo = [root], list(reversed(root.children))
+    while todo:
+        node = todo.pop()
+        found.append(node)
+        if not isinstance(node, Buffer):
+            todo.extend(reversed(node.children))
+    return found
+
+
+def net_sinks(root):
+    """The named InPins and the Buffers that end root's net, in tree order."""
+    return [node for node in net_nodes(root)[1:] if isinstance(node, Buffer) or (isinstance(node, InPin) and node.name)]
+
+
+def net_total_c(root, math):
+    """The net's total capacitance, summed node by node: wire C, InPin C and the internal C of the Buffers that end it."""
+    parts = []
+    for node in net_nodes(root)[1:]:
+        if isinstance(node, Wire):
+            parts.append(node.capacitance)
+        elif isinstance(node, InPin):
+            parts.append(node.capacitance)
+        elif isinstance(node, Buffer):
+            parts.append(node.internal_capacitance)
+    return math.sum(parts)
+
+
+def net_roots(root):
+    """The roots of every net under a tree's root: the root itself and every Buffer."""
+    return [root] + [node for node in walk(root) if isinstance(node, Buffer)]
+
+
+def stage_path(sink):
+    """The nodes whose terms make a sink's stage delay, net root first.
+
+    The path climbs from the sink to its net's root (an OutPin, or the Buffer that roots the
+    net). A sink InPin adds its intrinsic delay; a Buffer as a sink adds none of its own
+    terms, which belong to the net that it drives.
+    """
+    nodes = [sink] if isinstance(sink, InPin) else []
+    node = sink.parent
+    while node is not None:
+        nodes.append(node)
+        if isinstance(node, (OutPin, Buffer)):
+            return nodes[::-1]
+        node = node.parent
+    raise ValueError(f"{sink!r} has no OutPin or Buffer above it")
+
+
+def _terms(node, math):
+    if node.rc_delay is None and not isinstance(node, InPin):
+        raise ValueError(f"{node!r} has no rc_delay: propagate the downstream capacitance from the root first")
+    parts = [node.intrinsic]
+    if not isinstance(node, InPin):
+        parts.append(node.rc_delay)
+    return math.sum(parts)
+
+
+def elmore(sink, math):
+    """(stage Elmore, wire Elmore) of a sink, in s. Propagate the root's downstream capacitance first."""
+    path = stage_path(sink)
+    stage = math.sum(_terms(node, math) for node in path)
+    wire = math.sum(_terms(node, math) for node in path[1:])
+    return stage, wire
+
+
+def analyse(root, math):
+    """Propagate downstream capacitance from the root, then {sink: (stage, wire)} for every sink of every net."""
+    if not isinstance(root, OutPin):
+        raise ValueError("a tree is rooted at an OutPin")
+    root.propagate_downstream_capacitance(math)
+    return {sink: elmore(sink, math) for net_root in net_roots(root) for sink in net_sinks(net_root)}
