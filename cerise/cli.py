@@ -5,10 +5,13 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterise, kit as kitmod, liberty, logic, pending
+from . import cases as casesmod, characterise, drivers, kit as kitmod, liberty, logic, pending, reduce as reducemod, tech
+from .formats import spef
 from .spice import pool
 
 GENERATOR = "`cerise characterise` (cerise/characterise.py, cerise/liberty.py)"
+DRIVER_GENERATOR = "`cerise characterise` (cerise/characterise.py, cerise/drivers.py)"
+RECIPES, CASES = Path("tests/cases/recipes.toml"), Path("tests/cases")
 SAMPLE = ("tt_27", "sg13g2_buf_8")
 
 
@@ -48,6 +51,7 @@ def characterise_all(corners, cells, build, workers=None):
                 results.append(result)
                 say(f"{corner_name} {name}: {runner.transients - before} transients, {time.time() - began:.1f} s"
                     + "".join(f"; {note}" for note in result.notes))
+            write_drivers(runner, kit, corner, table, results, build)
             name = f"cerise_{corner_name}"
             (build / "lib" / f"{name}.lib").write_text(liberty.library_text(name, corner, results, areas, GENERATOR))
             if corner_name == SAMPLE[0]:
@@ -60,6 +64,22 @@ def characterise_all(corners, cells, build, workers=None):
     return failures
 
 
+def write_drivers(runner, kit, corner, table, results, build):
+    """build/drivers/<corner>/<cell>.toml for all six cells: sink capacitances, and driver fits where characterised."""
+    folder = Path(build) / "drivers" / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    done = {result.cell.name: result for result in results}
+    for name, cell in table.items():
+        result = done.get(name)
+        if result:
+            caps, fits, slews, note = result.caps, drivers.arc_fits(result), result.slews, ""
+        else:
+            caps = characterise.pin_caps(runner.run, kit, corner, cell, characterise.LIGHTEST)
+            fits, slews, note = [], (), "sink capacitances only: the cell is not characterised yet, so it has no driver model"
+        text = drivers.file_text(cell, corner, caps, fits, slews, characterise.REFERENCE_SLEW, DRIVER_GENERATOR, note)
+        (folder / f"{name}.toml").write_text(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cerise", description=__doc__)
     sub = parser.add_subparsers(dest="command", required=True)
@@ -69,6 +89,10 @@ def main(argv=None):
         command.add_argument("--cell", action="append", help="a cell (default: the cells built so far)")
         command.add_argument("--build", default="build")
         command.add_argument("--workers", type=int, default=None)
+    sub.add_parser("cases", help="generate tests/cases/<case>.spef and .v from tests/cases/recipes.toml")
+    red = sub.add_parser("reduce", help="per-sink Elmore tables in build/reduced/<corner>/")
+    red.add_argument("--corner", action="append")
+    red.add_argument("--build", default="build")
     check = sub.add_parser("pending", help="print signoff/pending and check its rules")
     check.add_argument("path", nargs="?", default="signoff/pending")
     check.add_argument("--config", default="signoff/cerise.toml")
@@ -76,14 +100,30 @@ def main(argv=None):
     if args.command == "pending":
         return pending.main(args.path, args.config)
     try:
+        if args.command == "cases":
+            kit = kitmod.kit()
+            names = casesmod.generate(RECIPES, CASES, kit.tech_lef, kit.cell_spice)
+            say(f"wrote {len(names)} cases in {CASES}")
+            return 0
         corners = args.corner or list(kitmod.corners())
+        if args.command == "reduce":
+            return reduce_step(corners, args.build)
         failures = characterise_all(corners, args.cell or list(characterise.BUILT), args.build, args.workers)
-    except (kitmod.KitError, logic.FunctionError) as error:
+        for name, corner, error in failures:
+            say(f"left out: {name} at {corner}: {error}")
+        if args.command == "all":
+            reduce_step(corners, args.build)
+        return 1 if failures else 0
+    except (kitmod.KitError, logic.FunctionError, casesmod.CaseError, tech.TechError, spef.SpefError, drivers.FitError) as error:
         say(f"cerise: {error}")
         return 2
-    for name, corner, error in failures:
-        say(f"left out: {name} at {corner}: {error}")
-    return 1 if failures else 0
+
+
+def reduce_step(corners, build):
+    kit = kitmod.kit()
+    written = reducemod.reduce_all(RECIPES, CASES, Path(build) / "drivers", corners, Path(build) / "reduced", kit.cell_spice)
+    say(f"wrote {len(written)} Elmore tables in {Path(build) / 'reduced'}")
+    return 0
 
 
 if __name__ == "__main__":

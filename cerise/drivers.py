@@ -1,0 +1,180 @@
+"""Driver models: intrinsic delay d0 and drive resistance Rd, fitted on the NLDM load axis.
+
+For each cell, default arc, output edge and table slew, the table's loads give d(C). The
+model is d(C) = d0 + Rd * C, with d0 in s, Rd in ohm and C in F; Rd is positive when delay
+grows with load. The load axis of the table is the sweep: no run of its own (design review
+R2). The symbolic backend builds OutPin(Rd, d0) -> Wire(0, 0) -> InPin(C) with sympy
+Symbols, forms the least-squares normal equations over the sweep and solves them; the float
+backend solves the same least squares with numpy. Both must agree to 1e-9 relative.
+
+Driver files are TOML in Liberty's names and units (1ns, 1pF, 1kohm), written with their
+unit header; the reader converts from that header.
+"""
+
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from .model import math as mathmod, tree
+
+NS, PF, KOHM = 1e-9, 1e-12, 1e3
+AGREE = 1e-9
+
+
+class FitError(ValueError):
+    """A sweep that cannot give a line: fewer than two distinct loads, or values that are no numbers."""
+
+
+def _check(loads, delays):
+    loads, delays = np.asarray(loads, float), np.asarray(delays, float)
+    if loads.shape != delays.shape or loads.ndim != 1:
+        raise FitError("loads and delays must be two lists of the same length")
+    if not (np.isfinite(loads).all() and np.isfinite(delays).all()):
+        raise FitError("a load or delay is no number")
+    if len(np.unique(loads)) < 2:
+        raise FitError(f"a line needs at least two distinct loads; the sweep has {len(np.unique(loads))}")
+    return loads, delays
+
+
+def fit_float(loads, delays):
+    """(d0 in s, Rd in ohm, rms error in s) by least squares with numpy."""
+    loads, delays = _check(loads, delays)
+    matrix = np.column_stack([np.ones_like(loads), loads])
+    (d0, rd), *_ = np.linalg.lstsq(matrix, delays, rcond=None)
+    rms = float(np.sqrt(np.mean((d0 + rd * loads - delays) ** 2)))
+    return float(d0), float(rd), rms
+
+
+def fit_symbolic(loads, delays):
+    """(d0 in s, Rd in ohm, rms error in s): the tree OutPin(Rd, d0) -> Wire(0, 0) -> InPin(C) in sympy, back-solved.
+
+    The tree's stage Elmore at the InPin is an expression in Rd, d0 and C. The sum of its
+    squared misses over the sweep is minimised by the normal equations d/dRd = d/dd0 = 0,
+    solved exactly over Rationals of the given floats.
+    """
+    import sympy
+    loads, delays = _check(loads, delays)
+    rd, d0, load = sympy.symbols("Rd d0 C")
+    symbolic = mathmod.SymbolicMath()
+    root = tree.OutPin(rd, d0, name="out")
+    sink = root.set_sink(tree.Wire(0, 0)).add_child(tree.InPin(load, name="in"))
+    stage, _ = tree.analyse(root, symbolic)[sink]
+    # In ps, fF and kohm the exact arithmetic works on numbers near one: Rd * C in kohm * fF is ps.
+    misses = [stage.subs(load, sympy.Rational(repr(float(c) / 1e-15))) - sympy.Rational(repr(float(d) / 1e-12)) for c, d in zip(loads, delays)]
+    total = sum(miss ** 2 for miss in misses)
+    found = sympy.solve([sympy.diff(total, rd), sympy.diff(total, d0)], [rd, d0], dict=True)
+    if len(found) != 1:
+        raise FitError("the normal equations have no single solution")
+    rd_value = float(found[0][rd]) * KOHM
+    d0_value = float(found[0][d0]) * 1e-12
+    rms = float(np.sqrt(np.mean((d0_value + rd_value * loads - delays) ** 2)))
+    return d0_value, rd_value, rms
+
+
+def fit(loads, delays):
+    """The symbolic fit, after checking that the float fit gives the same d0 and Rd to 1e-9 relative."""
+    d0, rd, rms = fit_symbolic(loads, delays)
+    d0_float, rd_float, _ = fit_float(loads, delays)
+    for name, exact, other, scale in (("d0", d0, d0_float, 1e-12), ("Rd", rd, rd_float, 1.0)):
+        if abs(exact - other) > AGREE * max(abs(exact), scale):
+            raise FitError(f"the float and sympy fits of {name} differ: {other!r} against {exact!r}")
+    return d0, rd, rms
+
+
+def at_slew(slews, values, slew):
+    """values (one a table slew) interpolated linearly at slew (s). A slew outside the table is an error."""
+    slews, values = np.asarray(slews, float), np.asarray(values, float)
+    if slews.ndim != 1 or slews.shape != values.shape or len(slews) < 2 or np.any(np.diff(slews) <= 0):
+        raise FitError("slews must rise strictly, with a value each")
+    if not slews[0] <= slew <= slews[-1]:
+        raise FitError(f"slew {slew * 1e12:.4g} ps is outside the table's {slews[0] * 1e12:.4g} to {slews[-1] * 1e12:.4g} ps")
+    return float(np.interp(slew, slews, values))
+
+
+def arc_fits(result):
+    """[(related pin, sense, output edge, [(slew, d0, Rd, rms)])] of a CellResult's default arcs."""
+    found = []
+    for group in result.groups:
+        if group.when:
+            continue
+        for edge, table in group.delay.items():
+            rows = [(slew, *fit(result.loads, table[index])) for index, slew in enumerate(result.slews)]
+            found.append((group.related, group.sense, edge, rows))
+    return found
+
+
+def _numbers(values, scale):
+    return "[" + ", ".join(f"{value / scale:.8g}" for value in values) + "]"
+
+
+def file_text(cell, corner, caps, fits, slews, reference_slew, generator, note=""):
+    """A driver file: unit header, each input's sink capacitance, each default arc's fits per slew."""
+    lines = [f"# Generated by {generator}; do not edit.",
+             "# Driver model d(C) = intrinsic + resistance * C, fitted on the NLDM table's loads at each input slew.",
+             f'cell = "{cell.name}"', f'corner = "{corner.name}"',
+             'time_unit = "1ns"', 'capacitive_load_unit = "1pF"', 'resistance_unit = "1kohm"']
+    if note:
+        lines.append(f'note = "{note}"')
+    if fits:
+        lines.append(f"reference_slew = {reference_slew / NS:.8g}")
+    lines.append("")
+    for pin, values in caps.items():
+        lines += [f"[pins.{pin}]", f'class = "{cell.pins[pin]["class"]}"',
+                  f"capacitance = {values['capacitance'] / PF:.8g}",
+                  f"rise_capacitance = {values['rise_capacitance'] / PF:.8g}",
+                  f"fall_capacitance = {values['fall_capacitance'] / PF:.8g}", ""]
+    for pin, sense, edge, rows in fits:
+        lines += ["[[arcs]]", f'related_pin = "{pin}"', f'timing_sense = "{sense}"', 'timing_type = "combinational"',
+                  f'edge = "{edge}"', f"input_slews = {_numbers([row[0] for row in rows], NS)}",
+                  f"intrinsic_{edge} = {_numbers([row[1] for row in rows], NS)}",
+                  f"{edge}_resistance = {_numbers([row[2] for row in rows], KOHM)}",
+                  f"rms_error = {_numbers([row[3] for row in rows], NS)}", ""]
+    return "\n".join(lines)
+
+
+UNITS = {"time_unit": {"1ns": NS, "1ps": 1e-12, "1s": 1.0},
+         "capacitive_load_unit": {"1pF": PF, "1fF": 1e-15, "1F": 1.0},
+         "resistance_unit": {"1kohm": KOHM, "1ohm": 1.0}}
+
+
+class Driver:
+    """A read driver file, in SI: pins {pin: {capacitance...: F}}, arcs [(pin, sense, edge, slews s, d0 s, Rd ohm)]."""
+
+    def __init__(self, path):
+        path = Path(path)
+        try:
+            data = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise FitError(f"{path}: cannot be read: {error}") from None
+        scale = {}
+        for key, table in UNITS.items():
+            if data.get(key) not in table:
+                raise FitError(f"{path}: {key} is {data.get(key)!r}; expected one of {', '.join(table)}")
+            scale[key] = table[data[key]]
+        self.path, self.cell, self.corner = path, data["cell"], data["corner"]
+        self.pins = {pin: {key: value * scale["capacitive_load_unit"] for key, value in entry.items() if key.endswith("capacitance")}
+                     for pin, entry in data.get("pins", {}).items()}
+        self.arcs = []
+        for entry in data.get("arcs", []):
+            edge = entry["edge"]
+            self.arcs.append((entry["related_pin"], entry["timing_sense"], edge,
+                              [value * scale["time_unit"] for value in entry["input_slews"]],
+                              [value * scale["time_unit"] for value in entry[f"intrinsic_{edge}"]],
+                              [value * scale["resistance_unit"] for value in entry[f"{edge}_resistance"]]))
+        self.reference_slew = data.get("reference_slew", math.nan) * scale["time_unit"]
+
+    def model(self, pin, sense, edge, slew=None):
+        """(Rd in ohm, d0 in s) of an arc and output edge at slew (default: the reference slew)."""
+        slew = self.reference_slew if slew is None else slew
+        for related, arc_sense, arc_edge, slews, d0s, rds in self.arcs:
+            if (related, arc_sense, arc_edge) == (pin, sense, edge):
+                return at_slew(slews, rds, slew), at_slew(slews, d0s, slew)
+        raise FitError(f"{self.path}: no driver model for {pin} {sense} output {edge}")
+
+    def cap(self, pin, edge=None):
+        """A sink pin's capacitance in F: rise_ or fall_capacitance for an edge, else capacitance."""
+        if pin not in self.pins:
+            raise FitError(f"{self.path}: no pin {pin}")
+        return self.pins[pin][f"{edge}_capacitance" if edge else "capacitance"]

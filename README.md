@@ -7,15 +7,18 @@ runs on the installed ihp-sg13g2 kit.
 
 Two commands do all set-up:
 
-    make run     # create .venv, install, characterise the cells built so far at all corners
+    make run     # create .venv, install, characterise the cells built so far at all corners, reduce the cases
     make test    # the same, then the tests, `signoff run signoff/cerise.toml`, and the pending list
 
-`make run` writes one NLDM Liberty per corner: `build/lib/cerise_ff_m40.lib`,
-`build/lib/cerise_tt_27.lib` and `build/lib/cerise_ss_125.lib`.
+`make run` writes one NLDM Liberty per corner (`build/lib/cerise_ff_m40.lib`,
+`build/lib/cerise_tt_27.lib`, `build/lib/cerise_ss_125.lib`), a driver file per cell and
+corner (`build/drivers/<corner>/<cell>.toml`), and a per-sink Elmore table per case and
+corner (`build/reduced/<corner>/<case>.elmore.csv`). `cerise cases` regenerates the
+committed cases in `tests/cases/` from `tests/cases/recipes.toml`.
 
 ## What the project needs on the machine
 
-- Python 3.11 or newer, with `venv`; `pip` installs numpy and pytest into `.venv`.
+- Python 3.11 or newer, with `venv`; `pip` installs numpy, sympy, pytest and hypothesis into `.venv`.
 - ngspice 45 with the OSDI device models of the kit.
 - The kit ihp-sg13g2 under `$PDK_ROOT`. Every ngspice run sets `PDK=ihp-sg13g2` itself.
 - OpenSTA (`sta`) and Yosys, which `signoff` runs on the written Liberty.
@@ -35,7 +38,16 @@ tools above, and calls `make test`.
 - `cerise/spice/pool.py`: the job pool over `concurrent.futures`, run folders and the cache.
 - `cerise/spice/measure.py`: reading `name = value` figures; delay, slew, charge over swing.
 - `cerise/characterise.py`, `cerise/liberty.py`: side states, tables, pin capacitances, Liberty.
+- `cerise/tech.py`: per-layer wire R and C and via R from the kit's technology LEF.
+- `cerise/model/`: `math.py` (FloatMath, SymbolicMath) and `tree.py` (OutPin, Buffer,
+  PassTransistor, Wire, InPin; downstream capacitance; Elmore per sink).
+- `cerise/formats/spef.py`: read and write `*D_NET`; a net read as a tree of the five kinds.
+- `cerise/cases.py`, `tests/cases/`: recipes and the generated SPEF and Verilog cases.
+- `cerise/drivers.py`: d(C) = d0 + Rd C on the NLDM load axis, float and sympy; driver files.
+- `cerise/reduce.py`: the per-sink Elmore tables.
 - `cerise/pending.py`: the rules of `signoff/pending` (`cerise pending`).
+- `tests/faults/*.patch`: planted faults, each a deliberate test bug that signoff plants in a copy.
+- `scripts/probe_*.py`: one-off probes whose output is in `reports/`.
 - `signoff/`: `cerise.limits.toml` (locked), `cerise.toml`, `pending`.
 - `samples/`: one committed Liberty sample, compared with the rebuilt one by signoff.
 - `docs/review.md`: each design-review finding and the test or run for it.
