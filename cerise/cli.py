@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import cases as casesmod, characterise, drivers, kit as kitmod, liberty, logic, pending, reduce as reducemod, tech
 from .formats import spef
+from .prove.kit import KitBenchError
 from .spice import pool
 
 GENERATOR = "`cerise characterise` (cerise/characterise.py, cerise/liberty.py)"
@@ -78,6 +79,11 @@ def write_drivers(runner, kit, corner, table, results, build):
             fits, slews, note = [], (), "sink capacitances only: the cell is not characterised yet, so it has no driver model"
         text = drivers.file_text(cell, corner, caps, fits, slews, characterise.REFERENCE_SLEW, DRIVER_GENERATOR, note)
         (folder / f"{name}.toml").write_text(text)
+    files = {name: drivers.Driver(folder / f"{name}.toml") for name in table}
+    lef = kit.root / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+    areas = {name: characterise.cell_area(lef, name) for name in table}
+    name = f"cerise_{corner.name}_linear"
+    (folder.parent / f"{name}.lib").write_text(liberty.linear_library_text(name, corner, list(table.values()), files, areas, DRIVER_GENERATOR))
 
 
 def main(argv=None):
@@ -90,6 +96,10 @@ def main(argv=None):
         command.add_argument("--build", default="build")
         command.add_argument("--workers", type=int, default=None)
     sub.add_parser("cases", help="generate tests/cases/<case>.spef and .v from tests/cases/recipes.toml")
+    prove = sub.add_parser("prove", help="run a proof bench and print its figures as name = value")
+    prove.add_argument("bench", choices=["kit"])
+    prove.add_argument("--corner", default="tt_27")
+    prove.add_argument("--build", default="build")
     red = sub.add_parser("reduce", help="per-sink Elmore tables in build/reduced/<corner>/")
     red.add_argument("--corner", action="append")
     red.add_argument("--build", default="build")
@@ -100,6 +110,10 @@ def main(argv=None):
     if args.command == "pending":
         return pending.main(args.path, args.config)
     try:
+        if args.command == "prove":
+            from .prove import kit as kitbench
+            kitbench.bench(args.corner, Path(args.build) / "drivers", out=print)
+            return 0
         if args.command == "cases":
             kit = kitmod.kit()
             names = casesmod.generate(RECIPES, CASES, kit.tech_lef, kit.cell_spice)
@@ -114,7 +128,8 @@ def main(argv=None):
         if args.command == "all":
             reduce_step(corners, args.build)
         return 1 if failures else 0
-    except (kitmod.KitError, logic.FunctionError, casesmod.CaseError, tech.TechError, spef.SpefError, drivers.FitError) as error:
+    except (kitmod.KitError, logic.FunctionError, casesmod.CaseError, tech.TechError, spef.SpefError, drivers.FitError,
+            liberty.LibertyError, KitBenchError) as error:
         say(f"cerise: {error}")
         return 2
 

@@ -101,7 +101,7 @@ def arc_fits(result):
             continue
         for edge, table in group.delay.items():
             rows = [(slew, *fit(result.loads, table[index])) for index, slew in enumerate(result.slews)]
-            found.append((group.related, group.sense, edge, rows))
+            found.append((group.related, group.sense, edge, rows, (result.loads[0], result.loads[-1])))
     return found
 
 
@@ -125,9 +125,10 @@ def file_text(cell, corner, caps, fits, slews, reference_slew, generator, note="
                   f"capacitance = {values['capacitance'] / PF:.8g}",
                   f"rise_capacitance = {values['rise_capacitance'] / PF:.8g}",
                   f"fall_capacitance = {values['fall_capacitance'] / PF:.8g}", ""]
-    for pin, sense, edge, rows in fits:
+    for pin, sense, edge, rows, load_range in fits:
         lines += ["[[arcs]]", f'related_pin = "{pin}"', f'timing_sense = "{sense}"', 'timing_type = "combinational"',
-                  f'edge = "{edge}"', f"input_slews = {_numbers([row[0] for row in rows], NS)}",
+                  f'edge = "{edge}"', f"load_range = {_numbers(load_range, PF)}",
+                  f"input_slews = {_numbers([row[0] for row in rows], NS)}",
                   f"intrinsic_{edge} = {_numbers([row[1] for row in rows], NS)}",
                   f"{edge}_resistance = {_numbers([row[2] for row in rows], KOHM)}",
                   f"rms_error = {_numbers([row[3] for row in rows], NS)}", ""]
@@ -140,7 +141,10 @@ UNITS = {"time_unit": {"1ns": NS, "1ps": 1e-12, "1s": 1.0},
 
 
 class Driver:
-    """A read driver file, in SI: pins {pin: {capacitance...: F}}, arcs [(pin, sense, edge, slews s, d0 s, Rd ohm)]."""
+    """A read driver file, in SI: pins {pin: {capacitance...: F}}, arcs [(pin, sense, edge, slews s, d0 s, Rd ohm)].
+
+    load_ranges[(pin, sense, edge)] is the (first, last) load in F of the sweep that the fit saw.
+    """
 
     def __init__(self, path):
         path = Path(path)
@@ -156,9 +160,11 @@ class Driver:
         self.path, self.cell, self.corner = path, data["cell"], data["corner"]
         self.pins = {pin: {key: value * scale["capacitive_load_unit"] for key, value in entry.items() if key.endswith("capacitance")}
                      for pin, entry in data.get("pins", {}).items()}
-        self.arcs = []
+        self.arcs, self.load_ranges = [], {}
         for entry in data.get("arcs", []):
             edge = entry["edge"]
+            self.load_ranges[entry["related_pin"], entry["timing_sense"], edge] = tuple(
+                value * scale["capacitive_load_unit"] for value in entry["load_range"])
             self.arcs.append((entry["related_pin"], entry["timing_sense"], edge,
                               [value * scale["time_unit"] for value in entry["input_slews"]],
                               [value * scale["time_unit"] for value in entry[f"intrinsic_{edge}"]],

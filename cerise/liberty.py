@@ -1,8 +1,11 @@
-"""Writing NLDM Liberty.
+"""Writing NLDM and generic_cmos Liberty, and reading the kit's shipped Liberty.
 
-Units: 1ns, 1pF, 1kohm, 1V, 1uA. Thresholds: 50 % for delay, 20/80 % for slew,
-slew_derate_from_library 1. Values inside Cerise are SI and are converted here only.
+Units written: 1ns, 1pF, 1kohm, 1V, 1uA. Thresholds: 50 % for delay, 20/80 % for slew,
+slew_derate_from_library 1. Values inside Cerise are SI; they are converted only here,
+from each file's own header when it is read.
 """
+
+from pathlib import Path
 
 NS, PF = 1e-9, 1e-12
 
@@ -115,3 +118,131 @@ def library_text(name, corner, results, areas, generator):
     for result in results:
         text += cell_text(result, areas[result.cell.name])
     return text + "}\n"
+
+
+def linear_library_text(name, corner, cells, driver_files, areas, generator):
+    """A `delay_model : generic_cmos` library of the drivers at their reference slew.
+
+    Each default arc becomes intrinsic_rise/fall (ns) and rise/fall_resistance (kohm), so that
+    delay = intrinsic + resistance * load. Only cells whose driver files hold arcs are written.
+    """
+    lines = header(name, corner, [], generator).replace("delay_model : table_lookup;", "delay_model : generic_cmos;").splitlines()
+    lines[1] = "/* The same drivers as build/drivers/<corner>/<cell>.toml, at the reference input slew. */"
+    for cell in cells:
+        driver = driver_files[cell.name]
+        if not driver.arcs:
+            continue
+        lines += [f"  cell ({cell.name}) {{", f"    area : {areas[cell.name]:.6g};",
+                  "    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
+                  "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
+        for pin in cell.inputs:
+            caps = driver.pins[pin]
+            lines += [f"    pin ({pin}) {{", "      direction : input;", "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+                      f"      capacitance : {caps['capacitance'] / PF:.6g};",
+                      f"      rise_capacitance : {caps['rise_capacitance'] / PF:.6g};",
+                      f"      fall_capacitance : {caps['fall_capacitance'] / PF:.6g};", "    }"]
+        lines += [f"    pin ({cell.output}) {{", "      direction : output;", "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+                  f'      function : "{cell.function}";']
+        if cell.three_state:
+            lines.append(f'      three_state : "{cell.three_state}";')
+        senses = dict.fromkeys((pin, sense) for pin, sense, *_ in driver.arcs)
+        for pin, sense in senses:
+            lines += ["      timing () {", f'        related_pin : "{pin}";', f"        timing_sense : {sense};",
+                      "        timing_type : combinational;"]
+            for edge in ("rise", "fall"):
+                resistance, delay = driver.model(pin, sense, edge)
+                lines += [f"        intrinsic_{edge} : {delay / NS:.6g};", f"        {edge}_resistance : {resistance / 1e3:.6g};"]
+            lines.append("      }")
+        lines += ["    }", "  }"]
+    return "\n".join(lines) + "\n}\n"
+
+
+class LibertyError(Exception):
+    """A Liberty file that cannot be read as Cerise reads it."""
+
+
+TIME_UNITS = {"1ns": 1e-9, "1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1us": 1e-6}
+CAP_UNITS = {"pf": 1e-12, "ff": 1e-15, "nf": 1e-9}
+
+
+class KitLibrary:
+    """A shipped Liberty file, read with liberty-parser: its units, thresholds and cells.
+
+    time (s) and cap (F) are the sizes of one unit; slew_scale turns an index slew into the
+    20-80 % time of the same straight ramp, so that it can be set against Cerise's slews.
+    """
+
+    def __init__(self, path):
+        from liberty.parser import parse_liberty
+        self.path = Path(path)
+        try:
+            self.group = parse_liberty(self.path.read_text())
+        except OSError as error:
+            raise LibertyError(f"{path}: cannot be read: {error.strerror}") from None
+        except Exception as error:  # liberty-parser raises its own parse errors
+            raise LibertyError(f"{path}: cannot be parsed: {str(error)[:200]}") from None
+        unit = str(self.group.get("time_unit") or "").strip('"').lower()
+        if unit not in {key.lower() for key in TIME_UNITS}:
+            raise LibertyError(f"{path}: no time_unit, or one that is not read here: {unit!r}")
+        self.time = {key.lower(): value for key, value in TIME_UNITS.items()}[unit]
+        load = self.group.get("capacitive_load_unit")
+        try:
+            number, name = load
+            self.cap = float(number) * CAP_UNITS[str(name).strip('"').lower()]
+        except (TypeError, ValueError, KeyError):
+            raise LibertyError(f"{path}: no capacitive_load_unit, or one that is not read here: {load!r}") from None
+        thresholds = {}
+        for key in ("slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                    "slew_upper_threshold_pct_fall", "input_threshold_pct_rise", "input_threshold_pct_fall",
+                    "output_threshold_pct_rise", "output_threshold_pct_fall"):
+            if self.group.get(key) is None:
+                raise LibertyError(f"{path}: no {key}")
+            thresholds[key] = float(self.group.get(key))
+        for key in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall"):
+            if thresholds[key] != 50:
+                raise LibertyError(f"{path}: {key} is {thresholds[key]:g}; Cerise's delays are taken at 50 %")
+        derate = float(self.group.get("slew_derate_from_library") or 1.0)
+        spans = {(thresholds[f"slew_upper_threshold_pct_{edge}"] - thresholds[f"slew_lower_threshold_pct_{edge}"]) / 100 for edge in ("rise", "fall")}
+        if len(spans) != 1:
+            raise LibertyError(f"{path}: rise and fall slew thresholds differ, which is not read here")
+        self.slew_scale = derate / spans.pop() * 0.6
+        self.thresholds = thresholds
+
+    def cell(self, name):
+        found = [cell for cell in self.group.get_groups("cell") if str(cell.args[0]).strip('"') == name]
+        if not found:
+            raise LibertyError(f"{self.path}: no cell {name}")
+        return found[0]
+
+    def delay_tables(self, name):
+        """{(related pin, timing_sense, output edge): (slews s, loads F, delays s [slew, load])} of a cell's default arcs."""
+        found = {}
+        for pin in self.cell(name).get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                if timing.get("when") is not None or str(timing.get("timing_type") or "combinational") != "combinational":
+                    continue
+                key = (str(timing["related_pin"]).strip('"'), str(timing["timing_sense"]))
+                for edge in ("rise", "fall"):
+                    table = timing.get_group(f"cell_{edge}")
+                    if table is None:
+                        continue
+                    template = self.template(table.args[0] if table.args else None)
+                    first, second = (template or ["input_net_transition", "total_output_net_capacitance"])
+                    index_1, index_2 = table.get_array("index_1")[0], table.get_array("index_2")[0]
+                    values = table.get_array("values")
+                    if (first, second) == ("total_output_net_capacitance", "input_net_transition"):
+                        index_1, index_2, values = index_2, index_1, values.T
+                    elif (first, second) != ("input_net_transition", "total_output_net_capacitance"):
+                        raise LibertyError(f"{self.path}: {name} table variables {first}, {second} are not read here")
+                    if (*key, edge) in found:
+                        raise LibertyError(f"{self.path}: {name} has two default arcs from {key[0]} with sense {key[1]}")
+                    found[(*key, edge)] = (index_1 * self.time * self.slew_scale, index_2 * self.cap, values * self.time)
+        return found
+
+    def template(self, name):
+        if name is None:
+            return None
+        for group in self.group.get_groups("lu_table_template"):
+            if str(group.args[0]).strip('"') == str(name).strip('"'):
+                return [str(group.get("variable_1")), str(group.get("variable_2"))]
+        raise LibertyError(f"{self.path}: no lu_table_template {name}")

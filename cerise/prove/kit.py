@@ -1,0 +1,95 @@
+"""Bench `kit`: the driver models against the kit's shipped Liberty of the same corner.
+
+At each grid point of the kit's cell_rise and cell_fall that lies inside the fit's load
+range and the table's slew range, the model's d0 + Rd C (d0 and Rd interpolated linearly in
+slew) is set against the kit's delay. Error = (model - kit) / kit, signed; the gate uses
+|error|. A group is corner x driver cell x arc x output edge; each group's median |error| is
+printed, and the worst group's median is the gated figure, `worst_median_pct`. Beside each
+group, Rd and d0 fitted on the kit's own table at the reference slew (the same least squares
+over the kit's loads inside the range). The kit's thresholds and units come from its header.
+"""
+
+import statistics
+
+import numpy as np
+
+from pathlib import Path
+
+from .. import drivers, kit as kitmod, liberty
+
+PREFIX = {"tt": "typ", "ff": "fast", "ss": "slow"}
+
+
+class KitBenchError(Exception):
+    """A comparison that cannot be made: no driver model, no shipped table, nothing inside the ranges."""
+
+
+def kit_liberty(kit, corner):
+    """The kit's Liberty of the corner's process and supply; exactly one file must match."""
+    volts = f"{corner.vdd:.2f}".replace(".", "p")
+    found = sorted((kit.root / "libs.ref" / "sg13g2_stdcell" / "lib").glob(f"sg13g2_stdcell_{PREFIX[corner.process]}_{volts}V_*.lib"))
+    if len(found) != 1:
+        raise KitBenchError(f"the kit ships {len(found)} Liberty files for {corner.name} ({corner.process}, {corner.vdd:g} V); one is needed")
+    return found[0]
+
+
+def compare_group(driver, key, table):
+    """(errors, model (Rd, d0), kit-fitted (Rd, d0)) of one group at the reference slew for the fits.
+
+    driver: a drivers.Driver; key: (pin, sense, edge); table: (slews s, loads F, delays s) of the kit.
+    """
+    slews, loads, values = table
+    pin, sense, edge = key
+    arc = next(arc for arc in driver.arcs if arc[:3] == key)
+    low, high = driver.load_ranges[key]
+    ours = np.asarray(arc[3])
+    errors = []
+    for i, slew in enumerate(slews):
+        if not ours[0] * (1 - 1e-9) <= slew <= ours[-1] * (1 + 1e-9):
+            continue
+        rd, d0 = driver.model(pin, sense, edge, min(max(slew, ours[0]), ours[-1]))
+        for j, load in enumerate(loads):
+            if low * (1 - 1e-9) <= load <= high * (1 + 1e-9):
+                errors.append((d0 + rd * load - values[i, j]) / values[i, j])
+    if not errors:
+        raise KitBenchError(f"{driver.cell} {key}: no kit grid point lies inside the fit's slews and loads")
+    reference = int(np.argmin(np.abs(slews - driver.reference_slew)))
+    inside = [j for j, load in enumerate(loads) if low * (1 - 1e-9) <= load <= high * (1 + 1e-9)]
+    if len(inside) < 2:
+        raise KitBenchError(f"{driver.cell} {key}: fewer than two kit loads inside the fit's range")
+    kit_d0, kit_rd, _ = drivers.fit_float(loads[inside], values[reference, inside])
+    return errors, driver.model(pin, sense, edge), (kit_rd, kit_d0)
+
+
+def bench(corner_name, drivers_dir="build/drivers", out=print):
+    """Print every group's figures and the gated worst_median_pct. Returns the worst median in %."""
+    kit = kitmod.kit()
+    corner = kitmod.corners()[corner_name]
+    path = kit_liberty(kit, corner)
+    shipped = liberty.KitLibrary(path)
+    files = sorted((Path(drivers_dir) / corner_name).glob("*.toml"))
+    if not files:
+        raise KitBenchError(f"no driver files in {drivers_dir}/{corner_name}; run `cerise characterise` first")
+    out(f"# kit bench at {corner_name} against {path.name}; delay thresholds 50 %, slews scaled by {shipped.slew_scale:g}")
+    medians = {}
+    for file in files:
+        driver = drivers.Driver(file)
+        if not driver.arcs:
+            continue
+        tables = shipped.delay_tables(driver.cell)
+        for key in dict.fromkeys(arc[:3] for arc in driver.arcs):
+            if key not in tables:
+                raise KitBenchError(f"the kit has no default arc {key} of {driver.cell}")
+            errors, (rd, d0), (kit_rd, kit_d0) = compare_group(driver, key, tables[key])
+            name = "_".join([driver.cell, *key])
+            medians[name] = 100 * statistics.median(abs(error) for error in errors)
+            signed = 100 * statistics.median(errors)
+            out(f"# group {name}: {len(errors)} points, median signed {signed:+.2f} %; at the reference slew "
+                f"Rd {rd / 1e3:.4g} kohm and d0 {d0 * 1e12:.4g} ps; kit-fitted Rd {kit_rd / 1e3:.4g} kohm and d0 {kit_d0 * 1e12:.4g} ps")
+            out(f"median_pct_{name} = {medians[name]:.4f}")
+    if not medians:
+        raise KitBenchError(f"no driver file in {drivers_dir}/{corner_name} holds a driver model")
+    worst = max(medians, key=medians.get)
+    out(f"# worst group: {worst}")
+    out(f"worst_median_pct = {medians[worst]:.4f}")
+    return medians[worst]

@@ -12,13 +12,14 @@ Two commands do all set-up:
 
 `make run` writes one NLDM Liberty per corner (`build/lib/cerise_ff_m40.lib`,
 `build/lib/cerise_tt_27.lib`, `build/lib/cerise_ss_125.lib`), a driver file per cell and
-corner (`build/drivers/<corner>/<cell>.toml`), and a per-sink Elmore table per case and
+corner (`build/drivers/<corner>/<cell>.toml`), the same drivers as a `generic_cmos`
+library (`build/drivers/cerise_<corner>_linear.lib`), and a per-sink Elmore table per case and
 corner (`build/reduced/<corner>/<case>.elmore.csv`). `cerise cases` regenerates the
 committed cases in `tests/cases/` from `tests/cases/recipes.toml`.
 
 ## What the project needs on the machine
 
-- Python 3.11 or newer, with `venv`; `pip` installs numpy, sympy, pytest and hypothesis into `.venv`.
+- Python 3.11 or newer, with `venv`; `pip` installs numpy, sympy, liberty-parser, pytest and hypothesis into `.venv`.
 - ngspice 45 with the OSDI device models of the kit.
 - The kit ihp-sg13g2 under `$PDK_ROOT`. Every ngspice run sets `PDK=ihp-sg13g2` itself.
 - OpenSTA (`sta`) and Yosys, which `signoff` runs on the written Liberty.
@@ -45,6 +46,8 @@ tools above, and calls `make test`.
 - `cerise/cases.py`, `tests/cases/`: recipes and the generated SPEF and Verilog cases.
 - `cerise/drivers.py`: d(C) = d0 + Rd C on the NLDM load axis, float and sympy; driver files.
 - `cerise/reduce.py`: the per-sink Elmore tables.
+- `cerise/prove/kit.py`: bench `kit` (`cerise prove kit --corner tt_27`), the driver models
+  against the kit's shipped Liberty, read with liberty-parser.
 - `cerise/pending.py`: the rules of `signoff/pending` (`cerise pending`).
 - `tests/faults/*.patch`: planted faults, each a deliberate test bug that signoff plants in a copy.
 - `scripts/probe_*.py`: one-off probes whose output is in `reports/`.
