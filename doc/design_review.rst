@@ -19,7 +19,8 @@ rising takes 72.7 ps with A rising and 56.3 ps with A falling at 18.6 ps.
 *Fixed* in ``cerise/characterise.py``: states compete per related pin, sense and input
 edge. Each sense is its own default arc with its own ``timing_sense``, and its fully
 tabled states are its ``when`` arcs. The test
-``test_states.py::test_select_pin_gets_an_arc_for_each_sense`` keeps the case. mux2_2
+``test_states.py::test_select_pin_gets_an_arc_for_each_sense`` keeps the case, and the
+planted fault ``senses_merged`` (a ``[[fault]]`` of ``signoff/cerise.toml``) must fail it. mux2_2
 and xnor2_1 are not in the library yet. A driver fit for each sense, and the input edge
 in the proof groups, wait for their parts; the rule stands in the pending rows
 ``brief:drivers:backsolve`` and ``brief:proof:playback``.

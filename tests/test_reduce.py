@@ -1,0 +1,45 @@
+"""The per-sink Elmore tables of `cerise reduce`, at one point, against a hand calculation."""
+
+import csv
+from pathlib import Path
+
+import pytest
+
+from cerise import drivers
+from cerise.formats import spef
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def rows(corner, case):
+    path = ROOT / "build" / "reduced" / corner / f"{case}.elmore.csv"
+    assert path.is_file(), f"{path} is missing: run `cerise reduce` first"
+    with open(path) as stream:
+        return list(csv.DictReader(stream))
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_stage_elmore_of_long_a_by_hand(edge):
+    """long_a at ss_125: stage = d0 + Rd (SPEF wire C + the sink's edge capacitance) + wire Elmore.
+
+    The driver is sg13g2_buf_8 A (positive unate); the sink is sg13g2_nand2b_2 B. The wire Elmore
+    itself is checked against a second path in test_model.py.
+    """
+    (row,) = [row for row in rows("ss_125", "long_a") if row["edge"] == edge]
+    folder = ROOT / "build" / "drivers" / "ss_125"
+    rd, d0 = drivers.Driver(folder / "sg13g2_buf_8.toml").model("A", "positive_unate", edge)
+    sink = drivers.Driver(folder / "sg13g2_nand2b_2.toml").cap("B", edge)
+    wire_c = sum(spef.read(ROOT / "tests" / "cases" / "long_a.spef").nets["n0"].caps.values())
+    hand = d0 + rd * (wire_c + sink) + float(row["wire_elmore_ps"]) * 1e-12
+    assert float(row["stage_elmore_ps"]) * 1e-12 == pytest.approx(hand, rel=1e-5)
+
+
+def test_rows_cover_every_sink_and_say_why_a_stage_is_missing():
+    table = rows("tt_27", "tree_c")
+    assert {row["edge"] for row in table} == {"rise", "fall"}
+    for row in table:
+        assert float(row["wire_elmore_ps"]) > 0
+        assert row["stage_elmore_ps"] == "" and "sg13g2_a221oi_1" in row["note"]
+    repeated = rows("tt_27", "repeated_a")
+    assert {row["net"] for row in repeated} == {"n0", "n1"}
+    assert any(row["sink"] == "rep:A" for row in repeated)
