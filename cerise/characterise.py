@@ -31,8 +31,13 @@ LOAD_SHARES = (0.004, 0.01, 0.02, 0.04, 0.07, 0.11, 0.17, 0.25, 0.36, 0.5, 0.67,
 LIGHTEST = 1e-15
 REFERENCE_SLEW = 96.6e-12  # the kit's second index point
 BAND = 0.05
-RELTOL = "1e-4"
+# reltol 1e-6: under a slow input the output edge can still be fast (23 ps at 1 fF behind a 1.75 ns
+# input on mux2_2); at reltol 1e-4 the solver crossed it in 10 ps steps and put its 20-80 % time
+# 2.6 ps off. A 1 ps step cap also cures it, at four to five times the run time (reports/probe_step.txt).
+RELTOL = "1e-6"
 PIN_CAP_SLEW = 50e-12
+# The .tran step is at most slew / 20 and at most 10 ps.
+MAX_STEP = 10e-12
 T0 = 10e-12
 
 
@@ -70,7 +75,7 @@ def delay_job(kit, corner, cell, arc, in_edge, slew, loads):
     """One ngspice run: the arc at one input slew (s), looping over loads (F)."""
     out_edge = arc.out_edge(in_edge)
     ramp = measure.ramp_time(slew)
-    tmax = min(slew / 20, 10e-12)
+    tmax = min(slew / 20, MAX_STEP)
     ceiling = T0 + 2 * ramp + 40e-9
     deck = pool.fill(pool.template("delay_slew"), **_common(kit, corner, cell),
                      PIN=arc.pin, OUT=cell.output, IN_EDGE=in_edge, OUT_EDGE=out_edge,

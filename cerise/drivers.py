@@ -62,9 +62,11 @@ def fit_symbolic(loads, delays):
     sink = root.set_sink(tree.Wire(0, 0)).add_child(tree.InPin(load, name="in"))
     stage, _ = tree.analyse(root, symbolic)[sink]
     # In ps, fF and kohm the exact arithmetic works on numbers near one: Rd * C in kohm * fF is ps.
-    misses = [stage.subs(load, sympy.Rational(repr(float(c) / 1e-15))) - sympy.Rational(repr(float(d) / 1e-12)) for c, d in zip(loads, delays)]
-    total = sum(miss ** 2 for miss in misses)
-    found = sympy.solve([sympy.diff(total, rd), sympy.diff(total, d0)], [rd, d0], dict=True)
+    # Normal equations: for each unknown u, the sum over the sweep of (d stage / d u) * (stage - d) is 0.
+    points = [(sympy.Rational(repr(float(c) / 1e-15)), sympy.Rational(repr(float(d) / 1e-12))) for c, d in zip(loads, delays)]
+    equations = [sympy.Add(*[sympy.diff(stage, unknown).subs(load, c) * (stage.subs(load, c) - d) for c, d in points])
+                 for unknown in (rd, d0)]
+    found = sympy.solve(equations, [rd, d0], dict=True)
     if len(found) != 1:
         raise FitError("the normal equations have no single solution")
     rd_value = float(found[0][rd]) * KOHM
