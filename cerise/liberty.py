@@ -24,6 +24,22 @@ def _table(kind, template, slews, loads, values, indent):
             f"{pad}}}\n")
 
 
+def _pin_lines(pin, direction, caps=None, extra=()):
+    """A pin group's opening lines: direction, supplies, capacitances (F) if given, and extra lines."""
+    lines = [f"    pin ({pin}) {{", f"      direction : {direction};", "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+    if caps:
+        lines += [f"      capacitance : {caps['capacitance'] / PF:.6g};",
+                  f"      rise_capacitance : {caps['rise_capacitance'] / PF:.6g};",
+                  f"      fall_capacitance : {caps['fall_capacitance'] / PF:.6g};"]
+    return lines + [f"      {line}" for line in extra]
+
+
+def _cell_head(name, area):
+    return [f"  cell ({name}) {{", f"    area : {area:.6g};",
+            "    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
+            "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
+
+
 def template_name(slews, loads):
     """The template's name: its size and its last load in fF, so that cells of other load ranges differ."""
     return f"delay_template_{len(slews)}x{len(loads)}_{round(loads[-1] / 1e-15)}ff"
@@ -77,25 +93,13 @@ def cell_text(result, area):
     """One cell group from a characterise.CellResult."""
     cell, slews, loads = result.cell, result.slews, result.loads
     template = template_name(slews, loads)
-    out = [f"  cell ({cell.name}) {{", f"    area : {area:.6g};",
-           "    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
-           "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
+    out = _cell_head(cell.name, area)
     for pin in cell.inputs:
-        caps = result.caps[pin]
-        out += [f"    pin ({pin}) {{", "      direction : input;", "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-                f"      capacitance : {caps['capacitance'] / PF:.6g};",
-                f"      rise_capacitance : {caps['rise_capacitance'] / PF:.6g};",
-                f"      fall_capacitance : {caps['fall_capacitance'] / PF:.6g};",
-                f"      max_transition : {slews[-1] / NS:.6g};", "    }"]
-    out += [f"    pin ({cell.output}) {{", "      direction : output;", "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-            f'      function : "{cell.function}";', f"      max_capacitance : {loads[-1] / PF:.6g};"]
+        out += _pin_lines(pin, "input", result.caps[pin], [f"max_transition : {slews[-1] / NS:.6g};"]) + ["    }"]
+    extra = [f'function : "{cell.function}";', f"max_capacitance : {loads[-1] / PF:.6g};"]
     if cell.three_state:
-        caps = result.caps.get(cell.output)
-        out += [f'      three_state : "{cell.three_state}";']
-        if caps:
-            out += [f"      capacitance : {caps['capacitance'] / PF:.6g};",
-                    f"      rise_capacitance : {caps['rise_capacitance'] / PF:.6g};",
-                    f"      fall_capacitance : {caps['fall_capacitance'] / PF:.6g};"]
+        extra.append(f'three_state : "{cell.three_state}";')
+    out += _pin_lines(cell.output, "output", result.caps.get(cell.output) if cell.three_state else None, extra)
     for group in result.groups:
         out += ["      timing () {", f'        related_pin : "{group.related}";', f"        timing_sense : {group.sense};",
                 "        timing_type : combinational;"]
@@ -132,19 +136,11 @@ def linear_library_text(name, corner, cells, driver_files, areas, generator):
         driver = driver_files[cell.name]
         if not driver.arcs:
             continue
-        lines += [f"  cell ({cell.name}) {{", f"    area : {areas[cell.name]:.6g};",
-                  "    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
-                  "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
+        lines += _cell_head(cell.name, areas[cell.name])
         for pin in cell.inputs:
-            caps = driver.pins[pin]
-            lines += [f"    pin ({pin}) {{", "      direction : input;", "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-                      f"      capacitance : {caps['capacitance'] / PF:.6g};",
-                      f"      rise_capacitance : {caps['rise_capacitance'] / PF:.6g};",
-                      f"      fall_capacitance : {caps['fall_capacitance'] / PF:.6g};", "    }"]
-        lines += [f"    pin ({cell.output}) {{", "      direction : output;", "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-                  f'      function : "{cell.function}";']
-        if cell.three_state:
-            lines.append(f'      three_state : "{cell.three_state}";')
+            lines += _pin_lines(pin, "input", driver.pins[pin]) + ["    }"]
+        extra = [f'function : "{cell.function}";'] + [f'three_state : "{cell.three_state}";'] * bool(cell.three_state)
+        lines += _pin_lines(cell.output, "output", driver.pins.get(cell.output) if cell.three_state else None, extra)
         senses = dict.fromkeys((pin, sense) for pin, sense, *_ in driver.arcs)
         for pin, sense in senses:
             lines += ["      timing () {", f'        related_pin : "{pin}";', f"        timing_sense : {sense};",

@@ -198,7 +198,7 @@ def test_kit_reader_fails_on_garbled_liberty(tmp_path):
 
 
 def test_kit_bench_error_at_one_point_by_hand(kit):
-    """One kit point by hand: nand2b_2 B to Y rising at the kit's second slew and second load, from the raw texts."""
+    """One kit point on a second path: nand2b_2 B to Y rising at the kit's second slew and second load, read from the raw texts."""
     shipped = kit.liberty("typ_1p20V_25C").read_text()
     cell = shipped[shipped.index("cell (sg13g2_nand2b_2)"):]
     block = cell[cell.index('related_pin : "B"'):]

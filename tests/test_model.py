@@ -160,7 +160,7 @@ def test_elmore_from_tree_equals_direct_network(name):
 
 
 def test_long_wire_one_point_check():
-    """R5: far-end wire Elmore of 2 mm of Metal1 is R (C/2 + C_pin), within 2 %, from the LEF's values by hand.
+    """R5: far-end wire Elmore of 2 mm of Metal1 is R (C/2 + C_pin), within 2 %, by a hand calculation from the LEF's values.
 
     The technology LEF gives Metal1 WIDTH 0.16, RESISTANCE RPERSQ 0.135, CAPACITANCE CPERSQDIST 3.49E-05 and
     EDGECAPACITANCE 3.16E-05 (pF). Hand: R = 0.135 / 0.16 * 2000 = 1687.5 ohm; C = (3.49e-5 * 0.16 + 2 * 3.16e-5)

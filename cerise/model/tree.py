@@ -68,10 +68,17 @@ class _OneChild(Node):
     def children(self):
         return [self.sink] if self.sink is not None else []
 
-    def _sink_cap(self, math):
+    @property
+    def intrinsic(self):
+        return self.delay
+
+    def _drive(self, math):
+        """Set downstream_cap (what the sink presents) and rc_delay = R x downstream_cap; return downstream_cap."""
         if self.sink is None:
             raise ValueError(f"{self.kind} {self.name or ''} drives nothing")
-        return self.sink.propagate_downstream_capacitance(math)
+        self.downstream_cap = self.sink.propagate_downstream_capacitance(math)
+        self.rc_delay = math.multiply(self.resistance, self.downstream_cap)
+        return self.downstream_cap
 
 
 class OutPin(_OneChild):
@@ -83,14 +90,8 @@ class OutPin(_OneChild):
         super().__init__(name)
         self.resistance, self.delay = resistance, delay
 
-    @property
-    def intrinsic(self):
-        return self.delay
-
     def propagate_downstream_capacitance(self, math):
-        self.downstream_cap = self._sink_cap(math)
-        self.rc_delay = math.multiply(self.resistance, self.downstream_cap)
-        return self.downstream_cap
+        return self._drive(math)
 
 
 class Buffer(_OneChild):
@@ -102,13 +103,8 @@ class Buffer(_OneChild):
         super().__init__(name)
         self.internal_capacitance, self.resistance, self.delay = internal_capacitance, resistance, delay
 
-    @property
-    def intrinsic(self):
-        return self.delay
-
     def propagate_downstream_capacitance(self, math):
-        self.downstream_cap = self._sink_cap(math)
-        self.rc_delay = math.multiply(self.resistance, self.downstream_cap)
+        self._drive(math)
         return self.internal_capacitance
 
 
@@ -121,14 +117,8 @@ class PassTransistor(_OneChild):
         super().__init__(name)
         self.resistance, self.delay = resistance, delay
 
-    @property
-    def intrinsic(self):
-        return self.delay
-
     def propagate_downstream_capacitance(self, math):
-        self.downstream_cap = self._sink_cap(math)
-        self.rc_delay = math.multiply(self.resistance, self.downstream_cap)
-        return self.downstream_cap
+        return self._drive(math)
 
 
 class Wire(Node):

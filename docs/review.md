@@ -10,7 +10,7 @@ nothing here covers it yet; its part stands on `signoff/pending`.
 | R2 | driver load sweeps were a second characterisation | `drivers.arc_fits` fits d0 + Rd C on the NLDM table's own loads at each table slew; `cerise characterise` starts no run for it (the `ngspice runs started` line of a warm run is 0); the one-point check `test_drivers.py::test_one_point_check_every_arc_and_edge` runs its off-grid loads in a test, never in the fits | built |
 | R3 | a fixed tstop makes every run as long as the slowest | deck `delay_slew`: `.option autostop` under a tstop ceiling, `.tran` step at most min(slew / 20, 10 ps), the loads of one slew looped in one ngspice process; test `test_measure.py::test_input_ramp_in_ngspice_equals_table_slew`; every delay run checks that the input's 20–80 % time is the table's slew (`characterise.check_input`) | built |
 | R4 | a gated proof could stand on the list as "not built" | `cerise/pending.py`, run by `make test`; tests `test_pending.py` | built |
-| R5 | pooled medians hide a one-cell or one-class fault | the long-wire one-point check `test_model.py::test_long_wire_one_point_check` (2 mm of Metal1, far-end wire Elmore against R (C/2 + C_pin) from the LEF's values by hand, 2 %); the driver one-point check `test_drivers.py::test_one_point_check_every_arc_and_edge` (every characterised cell, arc and edge, one off-grid load, 5 %, all three corners); the kit bench gates its worst group (cell x arc x edge); faults `drive_resistance_x1000` (one-point check and spec `kit_drivers`) and `nand2b_edges_swapped` (one-point check), both caught in `signoff run` | built for the long wire, the drivers and the kit; the playback groups and the fault `lumped_far_end` wait for the playback proof |
+| R5 | pooled medians hide a one-cell or one-class fault | the long-wire one-point check `test_model.py::test_long_wire_one_point_check` (2 mm of Metal1, far-end wire Elmore against R (C/2 + C_pin), a hand calculation from the LEF's values written in the test, 2 %); the driver one-point check `test_drivers.py::test_one_point_check_every_arc_and_edge` (every characterised cell, arc and edge, one off-grid load, 5 %, all three corners); the kit bench gates its worst group (cell x arc x edge); faults `drive_resistance_x1000` (one-point check and spec `kit_drivers`) and `nand2b_edges_swapped` (one-point check), both caught in `signoff run` | built for the long wire, the drivers and the kit; the playback groups and the fault `lumped_far_end` wait for the playback proof |
 | R6 | one folder per worker is shared under threads | `pool.run_job`: a subfolder per job named by its cache key, figures through the future, the cache written by the caller only (temporary name, `os.replace`); test `test_pool.py::test_two_jobs_with_one_key_in_parallel` | built |
 | R7 | three-state arcs measure nothing or a leakage level | — | waits for the characterisation of sg13g2_ebufn_2, with its enable and disable templates; its driver file holds sink capacitances only, and no arc, until then (its rows stand on `signoff/pending`) |
 | R8 | OpenSTA black-boxes a left-out cell | — | waits for the `sta` bench |
