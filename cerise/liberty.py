@@ -7,6 +7,8 @@ from each file's own header when it is read.
 
 from pathlib import Path
 
+import numpy as np
+
 NS, PF = 1e-9, 1e-12
 
 
@@ -211,29 +213,48 @@ class KitLibrary:
         return found[0]
 
     def delay_tables(self, name):
-        """{(related pin, timing_sense, output edge): (slews s, loads F, delays s [slew, load])} of a cell's default arcs."""
-        found = {}
+        """{(related pin, timing_sense, output edge): (slews s, loads F, delays s [slew, load])} of a cell.
+
+        A default arc (no `when`) of that sense gives its table. Where the kit's default arc of a pin has
+        another sense (non_unate), the `when` arcs of the sense give the table: their largest delay at each
+        point, as Cerise's default arc of a sense takes its slowest state.
+        """
+        found, states = {}, {}
         for pin in self.cell(name).get_groups("pin"):
             for timing in pin.get_groups("timing"):
-                if timing.get("when") is not None or str(timing.get("timing_type") or "combinational") != "combinational":
+                if str(timing.get("timing_type") or "combinational") != "combinational":
                     continue
                 key = (str(timing["related_pin"]).strip('"'), str(timing["timing_sense"]))
                 for edge in ("rise", "fall"):
-                    table = timing.get_group(f"cell_{edge}")
-                    if table is None:
+                    tables = timing.get_groups(f"cell_{edge}")
+                    if not tables:
                         continue
-                    template = self.template(table.args[0] if table.args else None)
-                    first, second = (template or ["input_net_transition", "total_output_net_capacitance"])
-                    index_1, index_2 = table.get_array("index_1")[0], table.get_array("index_2")[0]
-                    values = table.get_array("values")
-                    if (first, second) == ("total_output_net_capacitance", "input_net_transition"):
-                        index_1, index_2, values = index_2, index_1, values.T
-                    elif (first, second) != ("input_net_transition", "total_output_net_capacitance"):
-                        raise LibertyError(f"{self.path}: {name} table variables {first}, {second} are not read here")
-                    if (*key, edge) in found:
+                    read = self._table(name, tables[0])
+                    if timing.get("when") is not None:
+                        states.setdefault((*key, edge), []).append(read)
+                    elif (*key, edge) in found:
                         raise LibertyError(f"{self.path}: {name} has two default arcs from {key[0]} with sense {key[1]}")
-                    found[(*key, edge)] = (index_1 * self.time * self.slew_scale, index_2 * self.cap, values * self.time)
+                    else:
+                        found[(*key, edge)] = read
+        for key, tables in states.items():
+            if key in found:
+                continue
+            slews, loads = tables[0][0], tables[0][1]
+            if any(len(t[0]) != len(slews) or len(t[1]) != len(loads) or (t[0] != slews).any() or (t[1] != loads).any() for t in tables):
+                raise LibertyError(f"{self.path}: {name}'s when arcs {key} have different axes")
+            found[key] = (slews, loads, np.max([t[2] for t in tables], axis=0))
         return found
+
+    def _table(self, name, table):
+        template = self.template(table.args[0] if table.args else None)
+        first, second = (template or ["input_net_transition", "total_output_net_capacitance"])
+        index_1, index_2 = table.get_array("index_1")[0], table.get_array("index_2")[0]
+        values = table.get_array("values")
+        if (first, second) == ("total_output_net_capacitance", "input_net_transition"):
+            index_1, index_2, values = index_2, index_1, values.T
+        elif (first, second) != ("input_net_transition", "total_output_net_capacitance"):
+            raise LibertyError(f"{self.path}: {name} table variables {first}, {second} are not read here")
+        return index_1 * self.time * self.slew_scale, index_2 * self.cap, values * self.time
 
     def template(self, name):
         if name is None:

@@ -62,10 +62,15 @@ def elmore_rows(recipe, spef_path, corner, driver_files, cells):
     return rows
 
 
+def characterise_ports(cell_spice=None):
+    """The port order of the kit's cells, from its netlist."""
+    from . import characterise, kit as kitmod
+    return characterise.netlist_ports(Path(cell_spice) if cell_spice else kitmod.kit().cell_spice)
+
+
 def reduce_all(recipes_path, cases_dir, drivers_dir, corners, out_dir, cell_spice):
     """Write out_dir/<corner>/<case>.elmore.csv for every case and corner. Returns the files written."""
-    from .characterise import netlist_ports
-    cells = logic.load_cells(ports=netlist_ports(Path(cell_spice)))
+    cells = logic.load_cells(ports=characterise_ports(cell_spice))
     written = []
     for corner in corners:
         files = {path.stem: drivers.Driver(path) for path in sorted(Path(drivers_dir, corner).glob("*.toml"))}

@@ -21,9 +21,11 @@ edge. Each sense is its own default arc with its own ``timing_sense``, and its f
 tabled states are its ``when`` arcs. The test
 ``test_states.py::test_select_pin_gets_an_arc_for_each_sense`` keeps the case, and the
 planted fault ``senses_merged`` (a ``[[fault]]`` of ``signoff/cerise.toml``) must fail it. mux2_2
-and xnor2_1 are not in the library yet. A driver fit for each sense, and the input edge
-in the proof groups, wait for their parts; the rule stands in the pending rows
-``brief:drivers:backsolve`` and ``brief:proof:playback``.
+and xnor2_1 are in the library with an arc for each sense, and signoff's ``arcs`` check
+passes them at the three corners. The driver files hold one fit for each sense, and the kit
+bench compares each sense with the kit's arcs of that sense. The input edge in the
+playback and sta proof groups waits for those proofs; the rule stands in the pending row
+``brief:proof:playback``.
 
 2. No proof had to use a slow input slew
 ----------------------------------------

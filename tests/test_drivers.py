@@ -29,7 +29,7 @@ def cells(kit):
 @pytest.mark.parametrize("corner_name", ["ff_m40", "tt_27", "ss_125"])
 def test_one_point_check_every_arc_and_edge(kit, runner, corner_name):
     """R5: d0 + Rd C of every characterised cell, arc and edge at one off-grid load, at the reference slew,
-    within 5 % of a fresh ngspice run."""
+    within 5 % of fresh ngspice runs of every side state of the arc's sense (the slowest of them)."""
     corner = kitmod.corners()[corner_name]
     table, files = cells(kit), built(corner_name)
     jobs, wanted = [], []
@@ -39,14 +39,16 @@ def test_one_point_check_every_arc_and_edge(kit, runner, corner_name):
         load = 0.3 * cell.max_capacitance * 1e-12
         assert load not in characterise.loads_for(cell)
         for pin, sense, edge, *_ in driver.arcs:
-            arc = next(arc for arc in cell.arcs() if (arc.pin, arc.sense) == (pin, sense))
-            in_edge = next(e for e in characterise.EDGES if arc.out_edge(e) == edge)
+            states = [arc for arc in cell.arcs() if (arc.pin, arc.sense) == (pin, sense)]
+            in_edge = next(e for e in characterise.EDGES if states[0].out_edge(e) == edge)
             rd, d0 = driver.model(pin, sense, edge)
-            jobs.append(characterise.delay_job(kit, corner, cell, arc, in_edge, driver.reference_slew, (load,)))
-            wanted.append((f"{name} {pin} {sense} {edge}", d0 + rd * load))
-    for (what, model), result in zip(wanted, runner.run(jobs)):
-        point = result["points"][0]
-        fresh = measure.cross_delay(point["tin"], point["t50"])
+            jobs += [characterise.delay_job(kit, corner, cell, arc, in_edge, driver.reference_slew, (load,)) for arc in states]
+            wanted.append((f"{name} {pin} {sense} {edge}", d0 + rd * load, len(states)))
+    results = iter(runner.run(jobs))
+    for what, model, count in wanted:
+        # The default arc is the slowest side state of its sense: the fresh figure is the largest of them.
+        fresh = max(measure.cross_delay(point["tin"], point["t50"]) for result in [next(results) for _ in range(count)]
+                    for point in result["points"])
         assert model == pytest.approx(fresh, rel=0.05), f"{what} at {corner_name}: model {model * 1e12:.4g} ps, ngspice {fresh * 1e12:.4g} ps"
 
 
@@ -158,7 +160,8 @@ def test_linear_library_in_opensta_and_yosys(tmp_path):
     assert not re.search(r"(?im)^\s*(warning|error)", done.stdout + done.stderr), done.stdout + done.stderr
     delay = float(re.search(r"^\s*([\d.]+)\s+[\d.]+ v u/Y", done.stdout, re.M)[1]) * 1e-9
     text = lib.read_text()
-    block = text[text.index('related_pin : "B"'):]
+    cell = text[text.index("cell (sg13g2_nand2b_2)"):]
+    block = cell[cell.index('related_pin : "B"'):]
     d0 = float(re.search(r"intrinsic_fall : ([\d.eE+-]+)", block)[1]) * 1e-9
     rd = float(re.search(r"fall_resistance : ([\d.eE+-]+)", block)[1]) * 1e3
     assert delay == pytest.approx(d0 + rd * 50e-15, rel=1e-4)
@@ -217,4 +220,33 @@ def test_kit_bench_prints_its_gated_figure():
     lines = []
     worst = kitbench.bench("tt_27", BUILD, out=lines.append)
     assert lines[-1] == f"worst_median_pct = {worst:.4f}"
-    assert sum(line.startswith("median_pct_") for line in lines) == 6
+    groups = sum(len({arc[:3] for arc in driver.arcs}) for driver in built("tt_27").values())
+    assert sum(line.startswith("median_pct_") for line in lines) == groups >= 6
+
+
+SENSES = KIT_HEAD.replace("  cell (c) { pin (Y) { direction : output; } }\n", """  lu_table_template (s) { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance; }
+  cell (c) {
+    pin (Y) {
+      direction : output;
+      timing () { related_pin : "S"; timing_sense : non_unate;
+        cell_rise (s) { index_1 ("0.1, 0.2"); index_2 ("0.01, 0.02"); values ("9, 9", "9, 9"); } }
+      timing () { related_pin : "S"; timing_sense : positive_unate; when : "A";
+        cell_rise (s) { index_1 ("0.1, 0.2"); index_2 ("0.01, 0.02"); values ("FIRST"); } }
+      timing () { related_pin : "S"; timing_sense : positive_unate; when : "!A";
+        cell_rise (s) { index_1 ("0.1, 0.2"); index_2 ("0.01, 0.02"); values ("SECOND"); } }
+      timing () { related_pin : "S"; timing_sense : negative_unate; when : "B";
+        cell_rise (s) { index_1 ("0.1, 0.2"); index_2 ("0.01, 0.02"); values ("5, 6", "7, 8"); } }
+    }
+  }
+""")
+
+
+@pytest.mark.parametrize("first, second", [('1, 4", "3, 2', '2, 3", "1, 5'), ('2, 3", "1, 5', '1, 4", "3, 2')])
+def test_kit_sense_tables_take_the_slowest_when_arc(tmp_path, first, second):
+    """Where the kit's default arc is non_unate, a sense's table is the largest of its when arcs at each point, in either order."""
+    path = tmp_path / "k.lib"
+    path.write_text(SENSES.replace("FIRST", first).replace("SECOND", second))
+    tables = liberty.KitLibrary(path).delay_tables("c")
+    assert tables[("S", "positive_unate", "rise")][2] == pytest.approx(np.array([[2e-9, 4e-9], [3e-9, 5e-9]]))
+    assert tables[("S", "negative_unate", "rise")][2] == pytest.approx(np.array([[5e-9, 6e-9], [7e-9, 8e-9]]))
+    assert ("S", "non_unate", "rise") in tables

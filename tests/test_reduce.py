@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from cerise import drivers
+from cerise import drivers, reduce
 from cerise.formats import spef
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,12 +34,25 @@ def test_stage_elmore_of_long_a_by_hand(edge):
     assert float(row["stage_elmore_ps"]) * 1e-12 == pytest.approx(hand, rel=1e-5)
 
 
-def test_rows_cover_every_sink_and_say_why_a_stage_is_missing():
+def test_rows_cover_every_sink():
     table = rows("tt_27", "tree_c")
     assert {row["edge"] for row in table} == {"rise", "fall"}
     for row in table:
-        assert float(row["wire_elmore_ps"]) > 0
-        assert row["stage_elmore_ps"] == "" and "sg13g2_a221oi_1" in row["note"]
+        assert float(row["wire_elmore_ps"]) > 0 and float(row["stage_elmore_ps"]) > float(row["wire_elmore_ps"])
     repeated = rows("tt_27", "repeated_a")
     assert {row["net"] for row in repeated} == {"n0", "n1"}
     assert any(row["sink"] == "rep:A" for row in repeated)
+
+
+def test_a_driver_without_a_model_leaves_the_stage_empty_and_says_why(tmp_path):
+    """sg13g2_ebufn_2 has no driver model yet: its stage Elmore is empty, with the reason; the wire Elmore stands."""
+    text = (ROOT / "tests" / "cases" / "short_a.spef").read_text()
+    path = tmp_path / "x.spef"
+    path.write_text(text.replace("drv:Y O *D sg13g2_nand2b_2", "drv:Z O *D sg13g2_ebufn_2").replace("drv:Y", "drv:Z"))
+    files = {p.stem: drivers.Driver(p) for p in (ROOT / "build" / "drivers" / "tt_27").glob("*.toml")}
+    cells = reduce.logic.load_cells(ports=reduce.characterise_ports())
+    recipe = {"name": "x", "class": "short", "driver": ["sg13g2_ebufn_2", "A"]}
+    found = reduce.elmore_rows(recipe, path, "tt_27", files, cells)
+    assert len(found) == 2
+    for row in found:
+        assert row[8] == "" and "no driver model of sg13g2_ebufn_2" in row[9] and float(row[7]) > 0

@@ -10,7 +10,9 @@ Two commands do all set-up:
     make run     # create .venv, install, characterise the cells built so far at all corners, reduce the cases
     make test    # the same, then the tests, `signoff run signoff/cerise.toml`, and the pending list
 
-`make run` writes one NLDM Liberty per corner (`build/lib/cerise_ff_m40.lib`,
+The cells built so far are sg13g2_buf_8, sg13g2_a221oi_1, sg13g2_mux2_2, sg13g2_xnor2_1 and
+sg13g2_nand2b_2 (`characterise.BUILT`); sg13g2_ebufn_2, whose three-state arcs are not
+built, stands on `signoff/pending`. `make run` writes one NLDM Liberty per corner (`build/lib/cerise_ff_m40.lib`,
 `build/lib/cerise_tt_27.lib`, `build/lib/cerise_ss_125.lib`), a driver file per cell and
 corner (`build/drivers/<corner>/<cell>.toml`), the same drivers as a `generic_cmos`
 library (`build/drivers/cerise_<corner>_linear.lib`), and a per-sink Elmore table per case and

@@ -6,7 +6,7 @@ nothing here covers it yet; its part stands on `signoff/pending`.
 
 | id | finding, in short | covered by | state |
 |---|---|---|---|
-| R1 | every side state at every table point blows the budget | `characterise.select_states` and `characterise_cell`: each state at the four grid corners and the reference point, full tables for the slowest and those within 5 %; tests `test_states.py::test_slowest_state_either_order`, `::test_band_edge_just_inside_and_just_past`, `::test_slower_at_one_point_only_is_tabled`, `::test_default_arc_takes_the_slowest_at_every_point` | built; exercised on buf_8 and nand2b_2, whose arcs have one side state each, and in `test_select_pin_gets_an_arc_for_each_sense` (mux2_2, two states a pin) |
+| R1 | every side state at every table point blows the budget | `characterise.select_states` and `characterise_cell`: each state at the four grid corners and the reference point, full tables for the slowest and those within 5 %; tests `test_states.py::test_slowest_state_either_order`, `::test_band_edge_just_inside_and_just_past`, `::test_slower_at_one_point_only_is_tabled`, `::test_default_arc_takes_the_slowest_at_every_point` | built; exercised on the five combinational cells: a221oi_1 has 21 side states (C1 alone 9, all tabled for its falling output), mux2_2 and xnor2_1 two a pin and sense |
 | R2 | driver load sweeps were a second characterisation | `drivers.arc_fits` fits d0 + Rd C on the NLDM table's own loads at each table slew; `cerise characterise` starts no run for it (the `ngspice runs started` line of a warm run is 0); the one-point check `test_drivers.py::test_one_point_check_every_arc_and_edge` runs its off-grid loads in a test, never in the fits | built |
 | R3 | a fixed tstop makes every run as long as the slowest | deck `delay_slew`: `.option autostop` under a tstop ceiling, `.tran` step at most min(slew / 20, 10 ps), the loads of one slew looped in one ngspice process; test `test_measure.py::test_input_ramp_in_ngspice_equals_table_slew`; every delay run checks that the input's 20–80 % time is the table's slew (`characterise.check_input`) | built |
 | R4 | a gated proof could stand on the list as "not built" | `cerise/pending.py`, run by `make test`; tests `test_pending.py` | built |
