@@ -37,10 +37,11 @@ slow, because the cell switches during the ramp.
 at tt_27, each pin in its sink state, a line over 31 loads from 1 to 300 fF. At 10 fF the
 line is 32 % to 62 % above ngspice at a 2507.4 ps slew, and 0 % to 4 % above at 96.6 ps.
 
-*Not built yet.* The driver fits and the playback and sta proofs come later. Their rule:
-each case runs at a fast, a middle off-grid and a last-interval slew, each slew is gated
-apart, and d(C) is fitted piecewise in load wherever one line misses. The rule stands in
-the pending rows ``brief:drivers:backsolve`` and ``brief:proof:playback``.
+*Not built yet.* The driver fits are built, one line over the table's loads at each
+table slew; the playback and sta proofs, which would show the miss, come later. Their
+rule: each case runs at a fast, a middle off-grid and a last-interval slew, each slew is
+gated apart, and d(C) is fitted piecewise in load wherever one line misses. The rule
+stands in the pending row ``brief:proof:playback``.
 
 3. The capacitance row gated a median
 -------------------------------------
