@@ -17,6 +17,7 @@ first error.
 
 import concurrent.futures
 import dataclasses
+import functools
 import hashlib
 import json
 import os
@@ -86,22 +87,43 @@ def deck_files(deck, search=()):
 
     A file that is named and not found is a RunError.
     """
-    found, todo = [], [(_unquote(a or b), None) for a, b in INCLUDE.findall(deck)]
-    while todo:
-        name, base = todo.pop(0)
-        path = Path(name)
-        if not path.is_absolute():
-            candidates = [(base or Path.cwd()) / name, *(Path(folder) / name for folder in search)]
-            path = next((candidate for candidate in candidates if candidate.is_file()), candidates[0])
-        path = path.resolve()
-        if not path.is_file():
-            raise RunError(f"the deck needs {name}, which does not exist")
-        if path in found:
-            continue
-        found.append(path)
-        if path.suffix != ".osdi":
-            todo += [(_unquote(a or b), path.parent) for a, b in INCLUDE.findall(path.read_text(errors="replace"))]
+    found = []
+    for name in (_unquote(a or b) for a, b in INCLUDE.findall(deck)):
+        path = _resolve(name, None, search)
+        for item in (path, *_included_by(path, tuple(search))):
+            if item not in found:
+                found.append(item)
     return found
+
+
+def _resolve(name, base, search):
+    path = Path(name)
+    if not path.is_absolute():
+        candidates = [(base or Path.cwd()) / name, *(Path(folder) / name for folder in search)]
+        path = next((candidate for candidate in candidates if candidate.is_file()), candidates[0])
+    path = path.resolve()
+    if not path.is_file():
+        raise RunError(f"the deck needs {name}, which does not exist")
+    return path
+
+
+def _included_by(path, search):
+    """The files that a file includes, all the way down; read once for each file's size and time."""
+    stat = path.stat()
+    return _included_by_stamp(path, stat.st_size, stat.st_mtime_ns, search)
+
+
+@functools.lru_cache(maxsize=None)
+def _included_by_stamp(path, size, mtime, search):
+    if path.suffix == ".osdi":
+        return ()
+    found = []
+    for a, b in INCLUDE.findall(path.read_text(errors="replace")):
+        child = _resolve(_unquote(a or b), path.parent, search)
+        for item in (child, *_included_by(child, search)):
+            if item not in found and item != path:
+                found.append(item)
+    return tuple(found)
 
 
 def _digest(path):
@@ -250,7 +272,7 @@ class Pool:
                      self._file_digest(spiceinit), self._version):
             digest.update(part.encode())
             digest.update(b"\0")
-        for path in files:
+        for path in sorted(set(files)):
             if not path.is_file():
                 raise RunError(f"the deck needs {path}, which does not exist")
             digest.update(f"{path.name}:{self._file_digest(path)}\0".encode())
@@ -285,14 +307,13 @@ class Pool:
             futures[key] = self.executor.submit(run_job, job, key, self.kit.spiceinit, self.run_root, self.kit.root.parent)
             self.started += 1
             self.transients += max(1, len(job.points))
+        keyed = {future: key for key, future in futures.items()}
         try:
-            for future in concurrent.futures.as_completed(futures.values()):
-                future.result()
+            for future in concurrent.futures.as_completed(keyed):
+                results[keyed[future]] = future.result()
+                self._store(keyed[future], results[keyed[future]])
         except BaseException:
-            for future in futures.values():
+            for future in keyed:
                 future.cancel()
             raise
-        for key, future in futures.items():
-            results[key] = future.result()
-            self._store(key, results[key])
         return [results[key] for key in keys]
