@@ -1,21 +1,25 @@
 # Cerise: `make run` sets up and runs everything built so far; `make test` passes the tests.
+# .venv holds only the packages that Cerise imports (pyproject.toml's dependencies and test
+# extras); Cerise itself runs from this folder, so no build tool is fetched to install it.
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
+CERISE := $(BIN)/python -m cerise.cli
+DEPS = $(shell $(PYTHON) -c "import tomllib; p = tomllib.load(open('pyproject.toml', 'rb'))['project']; print(' '.join(repr(d) for d in p['dependencies'] + p['optional-dependencies']['test']))")
 
 .PHONY: run test setup characterise pytest signoff pending
 
-$(BIN)/cerise: pyproject.toml
+$(VENV)/ready: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(BIN)/python -m pip install -q -e '.[test]'
+	$(BIN)/python -m pip install -q $(DEPS)
 	touch $@
 
-setup: $(BIN)/cerise
+setup: $(VENV)/ready
 
 characterise: setup
-	$(BIN)/cerise all
+	$(CERISE) all
 
 run: characterise
 
@@ -30,6 +34,6 @@ signoff: characterise
 	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 pending: setup
-	$(BIN)/cerise pending
+	$(CERISE) pending
 
 test: characterise pytest signoff pending

@@ -3,8 +3,9 @@
 For each related pin, sense and output edge, every side state in which the output follows
 the pin is simulated at the four grid corners and the reference point. The full table is
 run for the slowest state and for every state within 5 % of it at any of those points
-(design review R1). The default arc takes the slowest of those at every table point; each
-fully tabled state is also written as its own `when` arc, when there is more than one.
+(design review R1). The default arc takes, at every table point, the largest delay and the
+largest transition of those states; each fully tabled state is also written as its own
+`when` arc, when there is more than one.
 
 Units inside are SI: s, F, V. Delay is output 50 % minus input 50 %, positive when the
 output is later. Slew is |t80 - t20| of the output.
@@ -147,12 +148,14 @@ def select_states(samples, band=BAND):
 
 
 def slowest_of(tabled):
-    """(delay, transition) of the default arc: at each point, the slowest tabled state's delay and its transition."""
+    """(delay, transition) of the default arc: at each point, the largest delay and the largest transition of the tabled states.
+
+    Each is taken on its own. The transition of the slowest-delay state alone jumps where two states
+    trade places, and a table of it misses between its points (reports/probe_interpolation.txt).
+    """
     delays = np.array([delay for delay, _ in tabled])
     transitions = np.array([transition for _, transition in tabled])
-    pick = np.argmax(delays, axis=0)
-    rows, cols = np.indices(pick.shape)
-    return delays[pick, rows, cols], transitions[pick, rows, cols]
+    return delays.max(axis=0), transitions.max(axis=0)
 
 
 @dataclasses.dataclass

@@ -1,4 +1,4 @@
-"""`cerise characterise | pending | all`. Progress goes to stderr."""
+"""`python -m cerise.cli characterise | cases | reduce | prove kit | pending | all`. Progress goes to stderr."""
 
 import argparse
 import sys

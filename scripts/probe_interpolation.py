@@ -1,7 +1,9 @@
 """Probe: the written tables, interpolated bilinearly at the middle of every interval, against fresh ngspice runs.
 
-It informed the choice of the slew and load axes in cerise/characterise.py. It prints, for each
-cell, corner, arc and output edge, the largest |table - ngspice| as a share of max(5 %, 2 ps).
+It informed the choice of the slew and load axes in cerise/characterise.py. A default arc is the
+slowest side state of its sense, so every state of the sense is run at each middle point and the
+largest delay and the largest transition are taken, each on its own, as the characteriser does. It prints, for each cell, corner, arc and output edge, the largest
+|table - ngspice| as a share of max(5 %, 2 ps), and how many middle points exceed half of that.
 Run: python scripts/probe_interpolation.py > reports/probe_interpolation.txt
 """
 
@@ -25,7 +27,7 @@ def bilinear(slews, loads, table, slew, load):
 def main():
     kit = kitmod.kit()
     cells = logic.load_cells(ports=characterise.netlist_ports(kit.cell_spice))
-    print("corner cell pin edge kind worst_share_of_tolerance points_over_half")
+    print("corner cell pin sense edge kind worst_share_of_tolerance points_over_half")
     with pool.Pool(kit) as runner:
         for corner in kitmod.corners().values():
             for name in characterise.BUILT:
@@ -34,19 +36,27 @@ def main():
                 slews, loads = np.array(result.slews), np.array(result.loads)
                 middle_slews, middle_loads = (slews[:-1] + slews[1:]) / 2, tuple((loads[:-1] + loads[1:]) / 2)
                 for group in (group for group in result.groups if not group.when):
-                    arc = next(arc for arc in cell.arcs() if (arc.pin, arc.sense) == (group.related, group.sense))
+                    # A default arc takes, at each point, the largest delay and the largest transition of its sense's states.
+                    states = [arc for arc in cell.arcs() if (arc.pin, arc.sense) == (group.related, group.sense)]
                     for in_edge in characterise.EDGES:
-                        edge = arc.out_edge(in_edge)
+                        edge = states[0].out_edge(in_edge)
                         runs = runner.run([characterise.delay_job(kit, corner, cell, arc, in_edge, slew, middle_loads)
-                                           for slew in middle_slews])
+                                           for arc in states for slew in middle_slews])
+                        count = len(middle_slews)
+                        by_state = [runs[k * count:(k + 1) * count] for k in range(len(states))]
                         for kind, table in (("delay", group.delay[edge]), ("slew", group.transition[edge])):
                             shares = []
-                            for slew, run in zip(middle_slews, runs):
-                                for load, point in zip(middle_loads, run["points"]):
-                                    seen = (point["t50"] - point["tin"]) if kind == "delay" else abs(point["t80"] - point["t20"])
+                            for i, slew in enumerate(middle_slews):
+                                for j, load in enumerate(middle_loads):
+                                    points = [runs_of[i]["points"][j] for runs_of in by_state]
+                                    if kind == "delay":
+                                        seen = max(point["t50"] - point["tin"] for point in points)
+                                    else:
+                                        seen = max(abs(point["t80"] - point["t20"]) for point in points)
                                     written = bilinear(slews, loads, table, slew, load)
                                     shares.append(abs(written - seen) / max(0.05 * abs(seen), 2e-12))
-                            print(corner.name, name, group.related, edge, kind, f"{max(shares):.2f}", sum(s > 0.5 for s in shares))
+                            print(corner.name, name, group.related, group.sense, edge, kind, f"{max(shares):.2f}", sum(s > 0.5 for s in shares),
+                                  flush=True)
     return 0
 
 

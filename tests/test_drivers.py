@@ -115,8 +115,8 @@ def ebufn_a_caps(kit, runner):
     return off_caps["capacitance"], on_caps["capacitance"]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss brief:miss:ebufn_a_cap_te_b: A sees 3.296 fF with TE_B = 1 and "
-                                       "3.298 fF with TE_B = 0 at tt_27, 0.06 % apart, not the 5 % asked")
+@pytest.mark.xfail(strict=True, reason="listed miss brief:miss:ebufn_a_cap_te_b: A sees 3.297 fF with TE_B = 1 and "
+                                       "3.298 fF with TE_B = 0 at tt_27, 0.03 % apart, not the 5 % asked")
 def test_ebufn_a_charge_differs_with_the_driver_off(kit, runner):
     """The issue's case: A's charge over swing with TE_B = 1 differs from TE_B = 0 (by 5 % or more here)."""
     off, on = ebufn_a_caps(kit, runner)

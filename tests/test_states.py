@@ -39,12 +39,13 @@ def test_selection_refuses_bad_samples():
 
 
 def test_default_arc_takes_the_slowest_at_every_point():
-    one = (np.array([[1.0, 5.0], [3.0, 2.0]]), np.array([[10.0, 50.0], [30.0, 20.0]]))
-    two = (np.array([[2.0, 4.0], [1.0, 6.0]]), np.array([[20.0, 40.0], [10.0, 60.0]]))
+    """Largest delay and largest transition at each point, each on its own, in either order."""
+    one = (np.array([[1.0, 5.0], [3.0, 2.0]]), np.array([[10.0, 50.0], [30.0, 70.0]]))
+    two = (np.array([[2.0, 4.0], [1.0, 6.0]]), np.array([[20.0, 40.0], [40.0, 60.0]]))
     for pair in ((one, two), (two, one)):
         delay, transition = characterise.slowest_of(list(pair))
         assert delay.tolist() == [[2.0, 5.0], [3.0, 6.0]]
-        assert transition.tolist() == [[20.0, 50.0], [30.0, 60.0]]
+        assert transition.tolist() == [[20.0, 50.0], [40.0, 70.0]]
 
 
 def test_functions_and_senses():

@@ -16,7 +16,7 @@ built, stands on `signoff/pending`. `make run` writes one NLDM Liberty per corne
 `build/lib/cerise_tt_27.lib`, `build/lib/cerise_ss_125.lib`), a driver file per cell and
 corner (`build/drivers/<corner>/<cell>.toml`), the same drivers as a `generic_cmos`
 library (`build/drivers/cerise_<corner>_linear.lib`), and a per-sink Elmore table per case and
-corner (`build/reduced/<corner>/<case>.elmore.csv`). `cerise cases` regenerates the
+corner (`build/reduced/<corner>/<case>.elmore.csv`). `python -m cerise.cli cases` regenerates the
 committed cases in `tests/cases/` from `tests/cases/recipes.toml`.
 
 ## What the project needs on the machine
@@ -31,7 +31,9 @@ committed cases in `tests/cases/` from `tests/cases/recipes.toml`.
   holds a row.
 
 `.ci/run` installs `make` and `patch` from Debian where they are missing, checks for the
-tools above, and calls `make test`.
+tools above, and calls `make test`. `.venv` holds only the packages that Cerise imports;
+Cerise runs from this folder as `.venv/bin/python -m cerise.cli COMMAND`, with the commands
+`characterise`, `cases`, `reduce`, `prove kit`, `pending` and `all` (progress on stderr).
 
 ## Layout
 
@@ -48,9 +50,9 @@ tools above, and calls `make test`.
 - `cerise/cases.py`, `tests/cases/`: recipes and the generated SPEF and Verilog cases.
 - `cerise/drivers.py`: d(C) = d0 + Rd C on the NLDM load axis, float and sympy; driver files.
 - `cerise/reduce.py`: the per-sink Elmore tables.
-- `cerise/prove/kit.py`: bench `kit` (`cerise prove kit --corner tt_27`), the driver models
+- `cerise/prove/kit.py`: bench `kit` (`python -m cerise.cli prove kit --corner tt_27`), the driver models
   against the kit's shipped Liberty, read with liberty-parser.
-- `cerise/pending.py`: the rules of `signoff/pending` (`cerise pending`).
+- `cerise/pending.py`: the rules of `signoff/pending` (`python -m cerise.cli pending`).
 - `tests/faults/*.patch`: planted faults, each a deliberate test bug that signoff plants in a copy.
 - `scripts/probe_*.py`: one-off probes whose output is in `reports/`.
 - `signoff/`: `cerise.limits.toml` (locked), `cerise.toml`, `pending`.
