@@ -1,0 +1,32 @@
+# Runs and their figures
+
+Each figure names the run that made it. All runs were on 2026-12-19, on a machine with the
+kit ihp-sg13g2 0.3.0 and ngspice 45. "2 cores" means the run was held to two cores with
+`taskset -c 0,1`, as CI has.
+
+## `.ci/run` on a clean clone, empty HOME, 2 cores (commit 54c71ef)
+
+- Whole run: 1,616 s wall (26.9 min) of CI's 120 min.
+- `cerise all`, cold cache: 2,799 ngspice runs, 33,012 transients, for sg13g2_buf_8,
+  sg13g2_a221oi_1, sg13g2_mux2_2, sg13g2_xnor2_1 and sg13g2_nand2b_2 at ff_m40, tt_27 and
+  ss_125, with the sink capacitances of all six cells.
+- pytest: 115 passed, 1 xfailed (the listed miss `brief:miss:ebufn_a_cap_te_b`).
+- `signoff run signoff/cerise.toml`: SIGNOFF OPEN; open only `liberty` for sg13g2_ebufn_2,
+  which stands on `signoff/pending`; `arcs` 915 of 915; `reference` 3 of 3; spec
+  `kit_drivers` passed; faults 5 of 5 caught.
+
+## Cold and warm characterisation (commit 54c71ef, 6 workers)
+
+- `rm -rf build; CERISE_WORKERS=6 python -m cerise.cli all`: 534.9 s wall, 2,741 s of CPU;
+  2,799 ngspice runs, 33,012 transients.
+- The same command again (warm): 0 ngspice runs, 2,799 cache hits; 13.2 s wall for
+  `characterise` alone at commit 1879cfe, most of it the sympy fits.
+
+## signoff figures (commit 1879cfe, local run)
+
+- kit_median_error_ff_m40_plain_pct = 3.8603, tt_27 = 3.5842, ss_125 = 3.0948 (limit 25).
+- spec.kit_drivers = 16.611 % (limit 25): worst group sg13g2_a221oi_1 C1 to Y rising.
+
+## Probes
+
+`reports/probe_*.txt`, each with its script under `scripts/` named in its first line.
