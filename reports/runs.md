@@ -22,10 +22,12 @@ kit ihp-sg13g2 0.3.0 and ngspice 45. "2 cores" means the run was held to two cor
 - The same command again (warm): 0 ngspice runs, 2,799 cache hits; 13.2 s wall for
   `characterise` alone at commit 1879cfe, most of it the sympy fits.
 
-## signoff figures (commit 1879cfe, local run)
+## signoff figures (commit 1879cfe, local run of `signoff run signoff/cerise.toml`)
 
-- kit_median_error_ff_m40_plain_pct = 3.8603, tt_27 = 3.5842, ss_125 = 3.0948 (limit 25).
+- kit_median_error_ff_m40_plain_pct = 3.782, tt_27 = 3.4927, ss_125 = 3.0062 (limit 25), each
+  the median of 26,572 entries.
 - spec.kit_drivers = 16.611 % (limit 25): worst group sg13g2_a221oi_1 C1 to Y rising.
+- arcs 915 of 915; faults 5 of 5 caught.
 
 ## Probes
 
