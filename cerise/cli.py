@@ -32,8 +32,7 @@ def characterise_all(corners, cells, build, workers=None):
     missing = [name for name in cells if name not in table or name not in ports]
     if missing:
         raise SystemExit(f"cerise: unknown cell {missing[0]!r}; cells.toml and the kit's netlist name {', '.join(table)}")
-    lef = kit.root / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
-    areas = {name: characterise.cell_area(lef, name) for name in cells}
+    areas = {name: characterise.cell_area(kit.cell_lef, name) for name in table}
     failures = []
     build = Path(build)
     (build / "lib").mkdir(parents=True, exist_ok=True)
@@ -52,7 +51,7 @@ def characterise_all(corners, cells, build, workers=None):
                 results.append(result)
                 say(f"{corner_name} {name}: {runner.transients - before} transients, {time.time() - began:.1f} s"
                     + "".join(f"; {note}" for note in result.notes))
-            write_drivers(runner, kit, corner, table, results, build)
+            write_drivers(runner, kit, corner, table, results, areas, build)
             name = f"cerise_{corner_name}"
             (build / "lib" / f"{name}.lib").write_text(liberty.library_text(name, corner, results, areas, GENERATOR))
             if corner_name == SAMPLE[0]:
@@ -65,7 +64,7 @@ def characterise_all(corners, cells, build, workers=None):
     return failures
 
 
-def write_drivers(runner, kit, corner, table, results, build):
+def write_drivers(runner, kit, corner, table, results, areas, build):
     """build/drivers/<corner>/<cell>.toml for all six cells: sink capacitances, and driver fits where characterised."""
     folder = Path(build) / "drivers" / corner.name
     folder.mkdir(parents=True, exist_ok=True)
@@ -80,8 +79,6 @@ def write_drivers(runner, kit, corner, table, results, build):
         text = drivers.file_text(cell, corner, caps, fits, slews, characterise.REFERENCE_SLEW, DRIVER_GENERATOR, note)
         (folder / f"{name}.toml").write_text(text)
     files = {name: drivers.Driver(folder / f"{name}.toml") for name in table}
-    lef = kit.root / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
-    areas = {name: characterise.cell_area(lef, name) for name in table}
     name = f"cerise_{corner.name}_linear"
     (folder.parent / f"{name}.lib").write_text(liberty.linear_library_text(name, corner, list(table.values()), files, areas, DRIVER_GENERATOR))
 

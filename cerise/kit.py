@@ -62,6 +62,10 @@ class Kit:
         return self.root / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
     @property
+    def cell_lef(self):
+        return self.root / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+
+    @property
     def tech_lef(self):
         return self.root / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
 

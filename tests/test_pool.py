@@ -136,3 +136,10 @@ def test_fill_refuses_missing_and_unused_values():
     with pytest.raises(pool.DeckError):
         pool.fill("x {A}", A=1, B=2)
     assert pool.fill("x {A} {vdd}", A=1) == "x 1 {vdd}"
+
+
+def test_include_loop_raises(tmp_path, runner):
+    (tmp_path / "a.spice").write_text(".include b.spice\n")
+    (tmp_path / "b.spice").write_text(".include a.spice\n")
+    with pytest.raises(pool.RunError, match="includes itself"):
+        runner.key(pool.Job(f".include {tmp_path / 'a.spice'}\n.end\n"))

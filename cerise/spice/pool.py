@@ -107,21 +107,26 @@ def _resolve(name, base, search):
     return path
 
 
-def _included_by(path, search):
-    """The files that a file includes, all the way down; read once for each file's size and time."""
+def _included_by(path, search, chain=()):
+    """The files that a file includes, all the way down; read once for each file's size and time.
+
+    A file that includes itself, directly or through others, is a RunError.
+    """
+    if path in chain:
+        raise RunError(f"{path} includes itself through {' -> '.join(item.name for item in chain)}")
     stat = path.stat()
-    return _included_by_stamp(path, stat.st_size, stat.st_mtime_ns, search)
+    return _included_by_stamp(path, stat.st_size, stat.st_mtime_ns, search, chain + (path,))
 
 
 @functools.lru_cache(maxsize=None)
-def _included_by_stamp(path, size, mtime, search):
+def _included_by_stamp(path, size, mtime, search, chain):
     if path.suffix == ".osdi":
         return ()
     found = []
     for a, b in INCLUDE.findall(path.read_text(errors="replace")):
         child = _resolve(_unquote(a or b), path.parent, search)
-        for item in (child, *_included_by(child, search)):
-            if item not in found and item != path:
+        for item in (child, *_included_by(child, search, chain)):
+            if item not in found:
                 found.append(item)
     return tuple(found)
 
@@ -232,7 +237,7 @@ class Pool:
         self._executor, self._own = executor, executor is None
         self.use_cache = cache
         self.started = self.transients = self.hits = 0
-        self._version = None
+        self._version = self._osdi = None
         self._digests = {}
 
     def __enter__(self):
@@ -264,9 +269,10 @@ class Pool:
         if self._version is None:
             self._version = ngspice_version(self.cache_dir)
         spiceinit = self.kit.spiceinit
-        osdi = [self.kit.root / "libs.tech" / "ngspice" / "osdi" / Path(_unquote(word)).name
-                for word in OSDI.findall(spiceinit.read_text())]
-        files = deck_files(job.deck) + [path for path in osdi]
+        if self._osdi is None:
+            self._osdi = [self.kit.root / "libs.tech" / "ngspice" / "osdi" / Path(_unquote(word)).name
+                          for word in OSDI.findall(spiceinit.read_text())]
+        files = deck_files(job.deck) + self._osdi
         digest = hashlib.sha256()
         for part in (normalise(job.deck), json.dumps([list(job.needs), [str(p) for p in job.points]]),
                      self._file_digest(spiceinit), self._version):
