@@ -20,8 +20,6 @@ from . import logic
 from .spice import measure, pool
 
 EDGES = ("rise", "fall")
-# The cells characterised so far; the others are not built yet and stand on signoff/pending.
-BUILT = ("sg13g2_buf_8", "sg13g2_a221oi_1", "sg13g2_mux2_2", "sg13g2_xnor2_1", "sg13g2_nand2b_2")
 # Input slews in s: the kit's range, 18.6 ps to 2.5074 ns, with the kit's second point (96.6 ps, the
 # reference slew) on the grid; spaced about 1.45 apart, so that every interval is short where delay bends.
 SLEWS = tuple(x * 1e-12 for x in (18.6, 40.0, 66.0, 96.6, 140.0, 200.0, 290.0, 420.0, 600.0, 850.0, 1200.0,

@@ -119,7 +119,7 @@ def main(argv=None):
         corners = args.corner or list(kitmod.corners())
         if args.command == "reduce":
             return reduce_step(corners, args.build)
-        failures = characterise_all(corners, args.cell or list(characterise.BUILT), args.build, args.workers)
+        failures = characterise_all(corners, args.cell or list(logic.built_cells()), args.build, args.workers)
         for name, corner, error in failures:
             say(f"left out: {name} at {corner}: {error}")
         if args.command == "all":

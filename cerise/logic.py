@@ -6,6 +6,7 @@ A function is read in Liberty's syntax: ! and ' for not, * & and a space for and
 
 import dataclasses
 import itertools
+import math
 import re
 import tomllib
 from pathlib import Path
@@ -138,6 +139,7 @@ class Cell:
     three_state: str
     max_capacitance: float
     pins: dict
+    built: bool = False
 
     @property
     def inputs(self):
@@ -191,6 +193,17 @@ def load_cells(path=CELLS, ports=None):
         missing = set(names) - set(entry["pins"])
         if missing:
             raise FunctionError(f"{path}: {name}'s function reads {sorted(missing)}, which are not pins")
+        limit = entry["max_capacitance"]
+        if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not math.isfinite(limit) or limit <= 0:
+            raise FunctionError(f"{path}: {name} has max_capacitance {limit!r}; it must be a positive number of pF")
+        built = entry.get("built", False)
+        if not isinstance(built, bool):
+            raise FunctionError(f"{path}: {name} has built {built!r}; it must be true or false")
         found[name] = Cell(name, order, entry["output"], entry["function"], entry.get("three_state", ""),
-                           float(entry["max_capacitance"]), entry["pins"])
+                           float(limit), entry["pins"], built)
     return found
+
+
+def built_cells(path=CELLS):
+    """The names of the cells that cells.toml marks built, in its order."""
+    return tuple(name for name, cell in load_cells(path).items() if cell.built)

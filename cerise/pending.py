@@ -4,7 +4,7 @@ A row is `KEY  reason`. The list fails when:
 - a row names an accuracy check: arcs, reference or spec (architecture section 12);
 - a brief:proof:X row stands while a bench X, or a bench named by X's first word, is in the configuration;
 - a row of a left-out cell, corner or arc carries no measured number. A cell row is a left-out
-  row once the cell is characterised (characterise.BUILT); brief:arc and brief:miss rows always are,
+  row once cells.toml marks the cell built; brief:arc and brief:miss rows always are,
   but for the locked wildcard rows that only name the form.
 """
 
@@ -13,7 +13,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import characterise
+from . import logic
 
 ACCURACY = re.compile(r"^[^:\s]+:(arcs|reference|spec)(:|$)")
 MEASURED = re.compile(r"\d+(\.\d+)?\s*(%|ps|ns|fF|pF|ohm|kohm)")
@@ -46,8 +46,9 @@ def benches(config_text):
     return {entry.get("name") for entry in data.get("bench", [])}
 
 
-def faults(entries, bench_names, built=characterise.BUILT):
-    """The broken rules, one line each, for [(key, reason)]."""
+def faults(entries, bench_names, built=None):
+    """The broken rules, one line each, for [(key, reason)]. built: the built cells (default: cells.toml's)."""
+    built = logic.built_cells() if built is None else built
     found = []
     for key, reason in entries:
         if ACCURACY.match(key):

@@ -30,7 +30,7 @@ def main():
     print("corner cell pin sense edge kind worst_share_of_tolerance points_over_half")
     with pool.Pool(kit) as runner:
         for corner in kitmod.corners().values():
-            for name in characterise.BUILT:
+            for name in logic.built_cells():
                 cell = cells[name]
                 result = characterise.characterise_cell(runner.run, kit, corner, cell)
                 slews, loads = np.array(result.slews), np.array(result.loads)

@@ -33,7 +33,7 @@ def test_one_point_check_every_arc_and_edge(kit, runner, corner_name):
     corner = kitmod.corners()[corner_name]
     table, files = cells(kit), built(corner_name)
     jobs, wanted = [], []
-    for name in characterise.BUILT:
+    for name in logic.built_cells():
         cell, driver = table[name], files[name]
         assert driver.arcs, f"{name} has no driver model at {corner_name}"
         load = 0.3 * cell.max_capacitance * 1e-12
