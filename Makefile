@@ -1,4 +1,4 @@
-# Cerise: `make run` sets up and runs everything built so far; `make test` passes the tests.
+# `make run` sets up and runs everything built so far; `make test` passes the tests.
 # .venv holds only the packages that Cerise imports (pyproject.toml's dependencies and test
 # extras); Cerise itself runs from this folder, so no build tool is fetched to install it.
 SHELL := /bin/bash
@@ -7,33 +7,38 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 CERISE := $(BIN)/python -m cerise.cli
+# Each stage prints its time, so that the budget can be read from every CI log.
+STAGE := scripts/stage
 DEPS = $(shell $(PYTHON) -c "import tomllib; p = tomllib.load(open('pyproject.toml', 'rb'))['project']; print(' '.join(repr(d) for d in p['dependencies'] + p['optional-dependencies']['test']))")
 
-.PHONY: run test setup characterise pytest signoff pending
+.PHONY: run test setup characterise reduce pytest signoff pending
 
 $(VENV)/ready: pyproject.toml
-	$(PYTHON) -m venv $(VENV)
-	$(BIN)/python -m pip install -q $(DEPS)
+	$(STAGE) setup-venv $(PYTHON) -m venv $(VENV)
+	$(STAGE) setup $(BIN)/python -m pip install -q $(DEPS)
 	touch $@
 
 setup: $(VENV)/ready
 
 characterise: setup
-	$(CERISE) all
+	$(STAGE) characterise $(CERISE) characterise
 
-run: characterise
+reduce: characterise
+	$(STAGE) reduce $(CERISE) reduce
 
-pytest: setup
-	$(BIN)/python -m pytest -q tests
+run: reduce
+
+pytest: reduce
+	$(STAGE) pytest $(BIN)/python -m pytest -q tests
 
 # signoff prints its verdict on the last line; only SIGNOFF PASS is signed off.
 # SIGNOFF OPEN is accepted while every open item stands on signoff/pending.
-signoff: characterise
+signoff: reduce
 	mkdir -p build
-	signoff run signoff/cerise.toml | tee build/signoff.txt
+	$(STAGE) signoff bash -o pipefail -c 'signoff run signoff/cerise.toml | tee build/signoff.txt'
 	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 pending: setup
-	$(CERISE) pending
+	$(STAGE) pending $(CERISE) pending
 
-test: characterise pytest signoff pending
+test: pytest signoff pending

@@ -101,7 +101,14 @@ def pin_cap_job(kit, corner, cell, pin, load):
     return pool.Job(deck, needs=("qrise", "qfall"), name=f"{cell.name} {pin} pin_cap")
 
 
-class InputError(Exception):
+class Miss(Exception):
+    """A measured figure of a cell that misses its bound; the message gives the figure.
+
+    The cell is left out of the corner's library and listed on signoff/pending with it.
+    """
+
+
+class InputError(Miss):
     """An input edge whose 20-80 % time is not the table's slew."""
 
 
@@ -220,7 +227,10 @@ def characterise_cell(run, kit, corner, cell, slews=SLEWS, loads=None):
                 for arc, in_edge in sorted(wanted, key=lambda pair: (pair[0].when, pair[1])) for slew in slews]
         figures = run([job for *_, job in jobs])
         for count, (arc, in_edge) in enumerate(sorted(wanted, key=lambda pair: (pair[0].when, pair[1]))):
-            full[arc, in_edge] = tables(figures[count * len(slews):(count + 1) * len(slews)], slews)
+            try:
+                full[arc, in_edge] = tables(figures[count * len(slews):(count + 1) * len(slews)], slews)
+            except InputError as error:
+                raise InputError(f"{cell.name} {pin} when {arc.when} input {in_edge}: {error}") from None
         delay, transition = {}, {}
         for in_edge, tabled in tabled_by_edge.items():
             out_edge = arcs[0].out_edge(in_edge)

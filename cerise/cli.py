@@ -1,97 +1,193 @@
-"""`python -m cerise.cli characterise | cases | reduce | prove kit | pending | all`. Progress goes to stderr."""
-
 import argparse
 import sys
 import time
 from pathlib import Path
 
-from . import cases as casesmod, characterise, drivers, kit as kitmod, liberty, logic, pending, reduce as reducemod, tech
+from . import (cases as casesmod, characterise, drivers, kit as kitmod, liberty, logic, outputs, pending,
+               reduce as reducemod, tech)
 from .formats import spef
-from .prove.kit import KitBenchError
-from .spice import pool
+from .prove import kit as kitbench
+from .spice import measure, pool
 
 GENERATOR = "`cerise characterise` (cerise/characterise.py, cerise/liberty.py)"
 DRIVER_GENERATOR = "`cerise characterise` (cerise/characterise.py, cerise/drivers.py)"
 RECIPES, CASES = Path("tests/cases/recipes.toml"), Path("tests/cases")
+PENDING = Path("signoff/pending")
 SAMPLE = ("tt_27", "sg13g2_buf_8")
+
+
+class UsageError(Exception):
+    """A command line that names an unknown corner or cell, or a cell that is not built."""
+
+
+# Every error of the project's own kinds is printed as one line; any other exception keeps its traceback.
+ERRORS = (UsageError, kitmod.KitError, logic.FunctionError, casesmod.CaseError, tech.TechError, spef.SpefError,
+          drivers.FitError, liberty.LibertyError, kitbench.KitBenchError, pool.RunError, pool.DeckError,
+          measure.MeasureError, characterise.Miss, outputs.OutputError, pending.PendingError)
 
 
 def say(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def characterise_all(corners, cells, build, workers=None):
-    """Characterise cells at corners and write build/lib/cerise_<corner>.lib. Returns [(cell, corner, error)]."""
-    kit = kitmod.kit()
+# CHARACTERISATION
+
+def check_names(corners, cells, table):
+    """The corners and cells asked, each once, in the order asked; unknown or unbuilt names are a UsageError."""
     known = kitmod.corners()
-    unknown = [name for name in corners if name not in known]
-    if unknown:
-        raise SystemExit(f"cerise: unknown corner {unknown[0]!r}; the corners are {', '.join(known)}")
-    ports = characterise.netlist_ports(kit.cell_spice)
-    table = logic.load_cells(ports=ports)
-    missing = [name for name in cells if name not in table or name not in ports]
-    if missing:
-        raise SystemExit(f"cerise: unknown cell {missing[0]!r}; cells.toml and the kit's netlist name {', '.join(table)}")
+    for name in corners:
+        if name not in known:
+            raise UsageError(f"unknown corner {name!r}; the corners are {', '.join(known)}")
+    for name in cells:
+        if name not in table:
+            raise UsageError(f"unknown cell {name!r}; cells.toml names {', '.join(table)}")
+        if not table[name].built:
+            raise UsageError(f"{name} is not built yet (cells.toml: built = false), so it cannot be characterised")
+    return [known[name] for name in dict.fromkeys(corners)], list(dict.fromkeys(cells))
+
+
+def characterise_into(stage, corners, names, table, workers=None):
+    """Characterise cells at corners into the stage. Returns the failures [(corner, cell, error)].
+
+    A measured miss is no failure: the cell is stored as left out, with its error. A failed run is
+    one; the run goes on, so that every failure is named, and the caller swaps nothing in.
+    """
+    kit = kitmod.kit()
     areas = {name: characterise.cell_area(kit.cell_lef, name) for name in table}
+    results = stage.path("results")
     failures = []
-    build = Path(build)
-    (build / "lib").mkdir(parents=True, exist_ok=True)
-    with pool.Pool(kit, build=build, workers=workers) as runner:
-        for corner_name in corners:
-            corner = known[corner_name]
-            results = []
-            for name in cells:
+    with pool.Pool(kit, build=stage.build, workers=workers) as runner:
+        for corner in corners:
+            failed = len(failures)
+            for name in names:
                 began, before = time.time(), runner.transients
                 try:
                     result = characterise.characterise_cell(runner.run, kit, corner, table[name])
-                except (pool.RunError, characterise.InputError) as error:
-                    failures.append((name, corner_name, str(error)))
-                    say(f"{corner_name} {name}: FAILED, left out: {error}")
+                except characterise.Miss as miss:
+                    outputs.save_left_out(results, corner.name, name, str(miss))
+                    say(f"{corner.name} {name}: left out: {miss}")
                     continue
-                results.append(result)
-                say(f"{corner_name} {name}: {runner.transients - before} transients, {time.time() - began:.1f} s"
+                except (pool.RunError, pool.DeckError, drivers.FitError) as error:
+                    failures.append((corner.name, name, str(error)))
+                    say(f"{corner.name} {name}: FAILED: {error}")
+                    continue
+                outputs.save_result(results, corner.name, result)
+                say(f"{corner.name} {name}: {runner.transients - before} transients, {time.time() - began:.1f} s"
                     + "".join(f"; {note}" for note in result.notes))
-            write_drivers(runner, kit, corner, table, results, areas, build)
-            name = f"cerise_{corner_name}"
-            (build / "lib" / f"{name}.lib").write_text(liberty.library_text(name, corner, results, areas, GENERATOR))
-            if corner_name == SAMPLE[0]:
-                chosen = [result for result in results if result.cell.name == SAMPLE[1]]
-                if chosen:
-                    (build / "samples").mkdir(parents=True, exist_ok=True)
-                    stem = f"cerise_{corner_name}_{SAMPLE[1]}"
-                    (build / "samples" / f"{stem}.lib").write_text(liberty.library_text(stem, corner, chosen, areas, GENERATOR))
+            if len(failures) == failed:
+                try:
+                    write_corner(stage, runner, kit, corner, table, areas)
+                except (pool.RunError, pool.DeckError, drivers.FitError) as error:
+                    failures.append((corner.name, "driver files", str(error)))
+                    say(f"{corner.name} driver files: FAILED: {error}")
         say(f"ngspice runs started: {runner.started}; transients: {runner.transients}; cache hits: {runner.hits}")
     return failures
 
 
-def write_drivers(runner, kit, corner, table, results, areas, build):
-    """build/drivers/<corner>/<cell>.toml for all six cells: sink capacitances, and driver fits where characterised."""
-    folder = Path(build) / "drivers" / corner.name
+def write_corner(stage, runner, kit, corner, table, areas):
+    """The corner's library, sample, driver files and linear library, from the stored result of every built cell."""
+    stored = {}
+    for cell in table.values():
+        if not cell.built:
+            continue
+        found = outputs.load(stage.path("results"), corner.name, cell)
+        if found is None:
+            raise outputs.OutputError(f"{stage.build / 'results' / corner.name / (cell.name + '.json')}: no result of "
+                                      f"{cell.name} at {corner.name}, so a library would lack it; characterise it too")
+        stored[cell.name] = found
+    kept = [found for found in stored.values() if isinstance(found, characterise.CellResult)]
+    write_drivers(runner, kit, corner, table, stored, areas, stage.path("drivers"))
+    name = f"cerise_{corner.name}"
+    stage.path("lib").mkdir(parents=True, exist_ok=True)
+    stage.path("lib", f"{name}.lib").write_text(liberty.library_text(name, corner, kept, areas, GENERATOR))
+    chosen = [result for result in kept if result.cell.name == SAMPLE[1]]
+    if corner.name == SAMPLE[0] and chosen:
+        stem = f"cerise_{corner.name}_{SAMPLE[1]}"
+        stage.path("samples").mkdir(parents=True, exist_ok=True)
+        stage.path("samples", f"{stem}.lib").write_text(liberty.library_text(stem, corner, chosen, areas, GENERATOR))
+
+
+def write_drivers(runner, kit, corner, table, stored, areas, folder):
+    """<folder>/<corner>/<cell>.toml for all six cells, and the corner's linear library.
+
+    A characterised cell gets its sink capacitances and driver fits; a cell left out or not built
+    gets its sink capacitances only, and the file says why.
+    """
+    folder = Path(folder) / corner.name
     folder.mkdir(parents=True, exist_ok=True)
-    done = {result.cell.name: result for result in results}
     for name, cell in table.items():
-        result = done.get(name)
-        if result:
+        result = stored.get(name)
+        if isinstance(result, characterise.CellResult):
             caps, fits, slews, note = result.caps, drivers.arc_fits(result), result.slews, ""
         else:
             caps = characterise.pin_caps(runner.run, kit, corner, cell, characterise.LIGHTEST)
-            fits, slews, note = [], (), "sink capacitances only: the cell is not characterised yet, so it has no driver model"
+            fits, slews = [], ()
+            note = (f"sink capacitances only: left out of the library at {corner.name}: {result.error}" if result
+                    else "sink capacitances only: the cell is not characterised yet, so it has no driver model")
         text = drivers.file_text(cell, corner, caps, fits, slews, characterise.REFERENCE_SLEW, DRIVER_GENERATOR, note)
         (folder / f"{name}.toml").write_text(text)
     files = {name: drivers.Driver(folder / f"{name}.toml") for name in table}
     name = f"cerise_{corner.name}_linear"
-    (folder.parent / f"{name}.lib").write_text(liberty.linear_library_text(name, corner, list(table.values()), files, areas, DRIVER_GENERATOR))
+    (folder.parent / f"{name}.lib").write_text(liberty.linear_library_text(name, corner, list(table.values()), files, areas,
+                                                                          DRIVER_GENERATOR))
 
+
+def left_out_rows(stage, table):
+    """[(pending key, reason)] of every built cell that the stored results leave out, at any corner."""
+    found = []
+    for corner in kitmod.corners():
+        for cell in table.values():
+            stored = outputs.load(stage.path("results"), corner, cell) if cell.built else None
+            if isinstance(stored, outputs.LeftOut):
+                found.append((f"cerise:liberty:{cell.name}/{corner}/present", f"left out by the last run: {stored.error}"))
+    return found
+
+
+def reduce_into(stage, corners):
+    kit = kitmod.kit()
+    written = reducemod.reduce_all(RECIPES, CASES, stage.path("drivers"), [corner.name for corner in corners],
+                                   stage.path("reduced"), kit.cell_spice)
+    say(f"wrote {len(written)} Elmore tables")
+
+
+def run(command, corners, cells, build, workers=None, pending_path=PENDING):
+    """`characterise`, `all` or `reduce`: every output staged, and swapped in only when nothing failed. Returns the exit code."""
+    table = logic.load_cells(ports=characterise.netlist_ports(kitmod.kit().cell_spice))
+    corners, cells = check_names(corners, cells, table)
+    with outputs.Stage(build) as stage:
+        if command in ("characterise", "all"):
+            failures = characterise_into(stage, corners, cells, table, workers)
+            if failures:
+                for corner, name, error in failures:
+                    say(f"cerise: FAILED {corner} {name}: {error}")
+                say(f"cerise: {len(failures)} failed; no output in {stage.build} was replaced")
+                return 1
+        if command in ("reduce", "all"):
+            reduce_into(stage, corners)
+        files = []
+        if command in ("characterise", "all"):
+            try:
+                text = Path(pending_path).read_text()
+            except OSError as error:
+                raise pending.PendingError(f"{pending_path}: cannot be read: {error.strerror}") from None
+            files.append((pending_path, pending.with_left_out(text, left_out_rows(stage, table))))
+        stage.commit(files)
+    return 0
+
+
+# COMMAND LINE
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="cerise", description=__doc__)
+    parser = argparse.ArgumentParser(prog="cerise", description="Cerise: characterise, reduce and prove (progress on stderr)")
     sub = parser.add_subparsers(dest="command", required=True)
     for name in ("characterise", "all"):
-        command = sub.add_parser(name, help="characterise cells into build/lib/cerise_<corner>.lib")
+        command = sub.add_parser(name, help="characterise cells into build/lib/cerise_<corner>.lib"
+                                 + (" and reduce the cases" if name == "all" else ""))
         command.add_argument("--corner", action="append", help="a corner (default: all three)")
-        command.add_argument("--cell", action="append", help="a cell (default: the cells built so far)")
+        command.add_argument("--cell", action="append", help="a cell, merged into the libraries (default: the built cells)")
         command.add_argument("--build", default="build")
         command.add_argument("--workers", type=int, default=None)
+        command.add_argument("--pending", default=str(PENDING), help="the pending list that left-out cells are written to")
     sub.add_parser("cases", help="generate tests/cases/<case>.spef and .v from tests/cases/recipes.toml")
     prove = sub.add_parser("prove", help="run a proof bench and print its figures as name = value")
     prove.add_argument("bench", choices=["kit"])
@@ -101,14 +197,13 @@ def main(argv=None):
     red.add_argument("--corner", action="append")
     red.add_argument("--build", default="build")
     check = sub.add_parser("pending", help="print signoff/pending and check its rules")
-    check.add_argument("path", nargs="?", default="signoff/pending")
+    check.add_argument("path", nargs="?", default=str(PENDING))
     check.add_argument("--config", default="signoff/cerise.toml")
     args = parser.parse_args(argv)
     if args.command == "pending":
         return pending.main(args.path, args.config)
     try:
         if args.command == "prove":
-            from .prove import kit as kitbench
             kitbench.bench(args.corner, Path(args.build) / "drivers", out=print)
             return 0
         if args.command == "cases":
@@ -118,24 +213,11 @@ def main(argv=None):
             return 0
         corners = args.corner or list(kitmod.corners())
         if args.command == "reduce":
-            return reduce_step(corners, args.build)
-        failures = characterise_all(corners, args.cell or list(logic.built_cells()), args.build, args.workers)
-        for name, corner, error in failures:
-            say(f"left out: {name} at {corner}: {error}")
-        if args.command == "all":
-            reduce_step(corners, args.build)
-        return 1 if failures else 0
-    except (kitmod.KitError, logic.FunctionError, casesmod.CaseError, tech.TechError, spef.SpefError, drivers.FitError,
-            liberty.LibertyError, KitBenchError) as error:
+            return run("reduce", corners, [], args.build)
+        return run(args.command, corners, args.cell or list(logic.built_cells()), args.build, args.workers, args.pending)
+    except ERRORS as error:
         say(f"cerise: {error}")
         return 2
-
-
-def reduce_step(corners, build):
-    kit = kitmod.kit()
-    written = reducemod.reduce_all(RECIPES, CASES, Path(build) / "drivers", corners, Path(build) / "reduced", kit.cell_spice)
-    say(f"wrote {len(written)} Elmore tables in {Path(build) / 'reduced'}")
-    return 0
 
 
 if __name__ == "__main__":

@@ -64,6 +64,34 @@ def faults(entries, bench_names, built=None):
     return found
 
 
+# LEFT-OUT ROWS
+
+BEGIN = "# LEFT OUT BY THE LAST RUN: written by `cerise characterise` from build/results; do not edit"
+END = "# END OF LEFT OUT"
+
+
+def with_left_out(text, left_out):
+    """The list's text with its block of left-out rows replaced by [(key, reason)]; no block when there are none.
+
+    The block is the run's: it is rewritten whole from the cells it left out, so a cell that passes again
+    leaves the list. The rows outside it are kept as they are.
+    """
+    lines = text.splitlines()
+    starts = [number for number, line in enumerate(lines) if line.strip() == BEGIN]
+    ends = [number for number, line in enumerate(lines) if line.strip() == END]
+    if len(starts) > 1 or len(ends) != len(starts) or (starts and ends[0] < starts[0]):
+        raise PendingError(f"the left-out block is garbled: {len(starts)} openings and {len(ends)} endings")
+    if starts:
+        lines = lines[:starts[0]] + lines[ends[0] + 1:]
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if left_out:
+        width = max(len(key) for key, _ in left_out) + 2
+        lines += ["", BEGIN] + [f"{key:<{width}}{reason}" for key, reason in left_out] + [END]
+    rows("\n".join(lines))
+    return "\n".join(lines) + "\n"
+
+
 def main(path="signoff/pending", config="signoff/cerise.toml"):
     """Print the list and its broken rules. Returns 0 when it keeps the rules, 1 when not, 2 when unreadable."""
     try:

@@ -1,15 +1,11 @@
-"""The command line: bad input is a clear error and writes nothing."""
-
-import pytest
-
 from cerise import cli
 
 
-@pytest.mark.parametrize("words, said", [(["--corner", "nocorner"], "unknown corner"), (["--cell", "sg13g2_nocell"], "unknown cell")])
-def test_unknown_names_fail_and_write_nothing(tmp_path, words, said):
-    with pytest.raises(SystemExit, match=said):
-        cli.main(["characterise", "--build", str(tmp_path / "build"), *words])
-    assert not (tmp_path / "build" / "lib").exists() or not list((tmp_path / "build" / "lib").iterdir())
+def test_unknown_names_fail_and_write_nothing(tmp_path, capsys):
+    for words, said in ((["--corner", "nocorner"], "unknown corner"), (["--cell", "sg13g2_nocell"], "unknown cell")):
+        assert cli.main(["characterise", "--build", str(tmp_path / "build"), *words]) == 2
+        assert said in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
 
 
 def test_unknown_kit_root_fails(tmp_path, monkeypatch, capsys):

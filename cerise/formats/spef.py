@@ -12,6 +12,7 @@ instance drives another net of the file (architecture section 4: a Buffer starts
 """
 
 import dataclasses
+import math
 import re
 from pathlib import Path
 
@@ -28,19 +29,27 @@ class SpefError(Exception):
 
 @dataclasses.dataclass
 class Net:
-    """One *D_NET: total C (F) as declared, its pins, grounded caps (F) and resistors (ohm)."""
+    """One *D_NET: total C (F) as declared, its pins, grounded caps (F) and resistors (ohm).
+
+    source is "file:line" of the *D_NET line; errors of the net begin with it.
+    """
 
     name: str
     total_c: float
     pins: dict  # pin -> (direction, cell or None)
     caps: dict  # node -> F
     resistors: list  # (node, node, ohm)
+    source: str = dataclasses.field(default="", compare=False)
+
+    def error(self, text):
+        """A SpefError about this net, naming its file and line where they are known."""
+        return SpefError(f"{self.source}: net {self.name}{text}" if self.source else f"net {self.name}{text}")
 
     @property
     def driver(self):
         drivers = [pin for pin, (direction, _) in self.pins.items() if direction in ("O", "B")]
         if len(drivers) != 1:
-            raise SpefError(f"net {self.name} has {len(drivers)} driving pins; one is needed")
+            raise self.error(f" has {len(drivers)} driving pins; one is needed")
         return drivers[0]
 
     @property
@@ -68,10 +77,10 @@ class Net:
                 below[node].append((other, ohms))
                 todo.append(other)
             if parent_links > (0 if node == root else 1):
-                raise SpefError(f"net {self.name}: a resistor loop closes at node {node}")
+                raise self.error(f": a resistor loop closes at node {node}")
         stray = sorted((set(links) | set(self.caps) | set(self.pins)) - seen)
         if stray:
-            raise SpefError(f"net {self.name}: node {stray[0]} is joined to the driver by no resistor path")
+            raise self.error(f": node {stray[0]} is joined to the driver by no resistor path")
         return below, order
 
 
@@ -84,71 +93,143 @@ class Spef:
     units: dict
 
 
-def _unit(text, key, table, path):
-    match = re.search(rf"^\*{key}\s+([\d.eE+-]+)\s+(\w+)", text, re.M)
-    if not match:
-        raise SpefError(f"{path}: no *{key} line")
-    scale = table.get(match[2].upper())
-    if scale is None:
-        raise SpefError(f"{path}: *{key} has unknown unit {match[2]}")
-    return float(match[1]) * scale
+# The declared total of a *D_NET may differ from the sum of its caps by this share.
+TOTAL_TOLERANCE = 1e-3
+UNITS = {"*T_UNIT": ("t", T_UNITS), "*C_UNIT": ("c", C_UNITS), "*R_UNIT": ("r", R_UNITS)}
+
+
+def _amount(word, scale, where, what):
+    """A finite, non-negative number of the file times scale."""
+    try:
+        value = float(word)
+    except ValueError:
+        raise SpefError(f"{where}: {what} {word!r} is not a number") from None
+    if not math.isfinite(value) or value < 0:
+        raise SpefError(f"{where}: {what} {word} is not a finite number of zero or more")
+    return value * scale
+
+
+def _header(path, lines):
+    """Units (s, F, ohm per unit), delimiter and design from the header lines."""
+    units, seen, delimiter, design = {}, {}, None, None
+    for number, line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0] in UNITS:
+            key, table = UNITS[words[0]]
+            if words[0] in seen:
+                raise SpefError(f"{path}:{number}: second {words[0]} line (first at line {seen[words[0]]})")
+            seen[words[0]] = number
+            if len(words) != 3:
+                raise SpefError(f"{path}:{number}: garbled {words[0]} line {line.strip()!r}; "
+                                f"give {words[0]} <scale> <unit>")
+            try:
+                scale = float(words[1])
+            except ValueError:
+                scale = math.nan
+            if not math.isfinite(scale) or scale <= 0:
+                raise SpefError(f"{path}:{number}: {words[0]} scale {words[1]!r} is not a positive number")
+            unit = table.get(words[2].upper())
+            if unit is None:
+                raise SpefError(f"{path}:{number}: {words[0]} has unknown unit {words[2]}")
+            units[key] = scale * unit
+        elif delimiter is None and (match := re.match(r"\*DELIMITER\s+(\S)", line.lstrip())):
+            delimiter = match[1]
+        elif design is None and (match := re.match(r'\*DESIGN\s+"([^"]*)"', line.lstrip())):
+            design = match[1]
+    for keyword, (key, _) in UNITS.items():
+        if key not in units:
+            raise SpefError(f"{path}: no {keyword} line")
+    return {key: units[key] for key in ("t", "c", "r")}, delimiter or ":", design or ""
 
 
 def read(path):
-    """A Spef from a file. Errors name the file and what is wrong."""
+    """A Spef from a file. Errors name the file, and the line and net where there is one."""
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
         raise SpefError(f"{path}: cannot be read: {error.strerror}") from None
-    text = re.sub(r"//[^\n]*", "", text)
-    units = {"t": _unit(text, "T_UNIT", T_UNITS, path), "c": _unit(text, "C_UNIT", C_UNITS, path),
-             "r": _unit(text, "R_UNIT", R_UNITS, path)}
-    delimiter = (re.search(r"^\*DELIMITER\s+(\S)", text, re.M) or [None, ":"])[1]
-    design = (re.search(r'^\*DESIGN\s+"([^"]*)"', text, re.M) or [None, ""])[1]
-    if re.search(r"^\*R_NET\b", text, re.M):
-        raise SpefError(f"{path}: *R_NET is written by Cerise but not read; give *D_NET")
-    nets = {}
-    for match in re.finditer(r"^\*D_NET\s+(\S+)\s+([\d.eE+-]+)\s*$(.*?)^\*END\s*$", text, re.S | re.M):
-        name, total, body = match[1], float(match[2]) * units["c"], match[3]
-        net = Net(name, total, {}, {}, [])
-        section = None
-        for number, line in enumerate(body.splitlines(), 1):
-            words = line.split()
-            if not words:
-                continue
-            if words[0] in ("*CONN", "*CAP", "*RES"):
-                section = words[0]
-                continue
-            if section == "*CONN" and words[0] in ("*I", "*P"):
-                if len(words) < 3:
-                    raise SpefError(f"{path}: net {name}: garbled *CONN line {line.strip()!r}")
-                cell = words[words.index("*D") + 1] if "*D" in words else None
-                net.pins[words[1]] = (words[2], cell)
-            elif section == "*CAP" and len(words) == 3:
-                node = _known(net, words[1], delimiter, path)
-                net.caps[node] = net.caps.get(node, 0.0) + float(words[2]) * units["c"]
-            elif section == "*CAP" and len(words) == 4:
-                raise SpefError(f"{path}: net {name}: coupling capacitor {words[0]} is not read")
-            elif section == "*RES" and len(words) == 4:
-                net.resistors.append((_known(net, words[1], delimiter, path), _known(net, words[2], delimiter, path),
-                                      float(words[3]) * units["r"]))
-            else:
-                raise SpefError(f"{path}: net {name}: cannot read {line.strip()!r}")
-        net.children()
-        nets[name] = net
+    except UnicodeDecodeError:
+        raise SpefError(f"{path}: is not text") from None
+    lines = [(number, line.split("//", 1)[0]) for number, line in enumerate(text.split("\n"), 1)]
+    units, delimiter, design = _header(path, lines)
+    nets, starts, net, section = {}, {}, None, None
+    for number, line in lines:
+        words = line.split()
+        if not words:
+            continue
+        where = f"{path}:{number}"
+        if words[0] == "*R_NET":
+            raise SpefError(f"{where}: *R_NET is written by Cerise but not read; give *D_NET")
+        if words[0] == "*D_NET":
+            if net is not None:
+                raise net.error(f" has no *END before the *D_NET of line {number}")
+            if len(words) != 3:
+                raise SpefError(f"{where}: garbled *D_NET line {line.strip()!r}; give *D_NET <net> <total C>")
+            name = words[1]
+            if name in starts:
+                raise SpefError(f"{where}: net {name} is declared again (first at line {starts[name]})")
+            starts[name] = number
+            total = _amount(words[2], units["c"], f"{where}: net {name}", "total C")
+            net, section = Net(name, total, {}, {}, [], source=where), None
+            continue
+        if net is None:
+            # Net sections outside a net would be lost.
+            if words[0] in ("*CONN", "*CAP", "*RES", "*END"):
+                raise SpefError(f"{where}: {words[0]} outside a *D_NET")
+            continue
+        where = f"{where}: net {net.name}"
+        if words[0] in ("*CONN", "*CAP", "*RES", "*END") and len(words) != 1:
+            raise SpefError(f"{where}: garbled {words[0]} line {line.strip()!r}")
+        if words[0] == "*END":
+            _close(net)
+            nets[net.name], net = net, None
+        elif words[0] in ("*CONN", "*CAP", "*RES"):
+            section = words[0]
+        elif section == "*CONN" and words[0] in ("*I", "*P"):
+            if len(words) < 3 or words[-1] == "*D":
+                raise SpefError(f"{where}: garbled *CONN line {line.strip()!r}")
+            if words[2] not in ("I", "O", "B"):
+                raise SpefError(f"{where}: pin {words[1]} has direction {words[2]}; give I, O or B")
+            if words[1] in net.pins:
+                raise SpefError(f"{where}: pin {words[1]} is given twice")
+            cell = words[words.index("*D") + 1] if "*D" in words else None
+            net.pins[words[1]] = (words[2], cell)
+        elif section == "*CAP" and len(words) == 3:
+            node = _known(net, words[1], delimiter, where)
+            net.caps[node] = net.caps.get(node, 0.0) + _amount(words[2], units["c"], where, f"cap {words[0]}")
+        elif section == "*CAP" and len(words) == 4:
+            raise SpefError(f"{where}: coupling capacitor {words[0]} is not read")
+        elif section == "*RES" and len(words) == 4:
+            net.resistors.append((_known(net, words[1], delimiter, where), _known(net, words[2], delimiter, where),
+                                  _amount(words[3], units["r"], where, f"resistor {words[0]}")))
+        else:
+            raise SpefError(f"{where}: cannot read {line.strip()!r}")
+    if net is not None:
+        raise net.error(" has no *END")
     if not nets:
         raise SpefError(f"{path}: no *D_NET")
     return Spef(design, nets, units)
 
 
-def _known(net, node, delimiter, path):
+def _close(net):
+    """The checks of a whole net: one driver, a tree of resistors, and its declared total."""
+    net.children()
+    total = sum(net.caps.values())
+    if abs(net.total_c - total) > TOTAL_TOLERANCE * total:
+        raise net.error(f": declared total C {net.total_c:.6g} F differs from its caps' sum {total:.6g} F "
+                        f"by more than {TOTAL_TOLERANCE:.1%}")
+
+
+def _known(net, node, delimiter, where):
     if node in net.pins:
         return node
     head, _, tail = node.rpartition(delimiter)
     if head == net.name and tail.isdigit():
         return node
-    raise SpefError(f"{path}: net {net.name}: unknown node {node}")
+    raise SpefError(f"{where}: unknown node {node}")
 
 
 def build_trees(spef, driver_model, sink_cap):
@@ -161,9 +242,13 @@ def build_trees(spef, driver_model, sink_cap):
     for net in spef.nets.values():
         instance = net.driver.split(":")[0]
         driven_by[instance] = net
-    built, sinks = {}, {}
+    built, sinks, growing = {}, {}, []
 
     def grow(net, root):
+        if net.name in growing:
+            loop = growing[growing.index(net.name):] + [net.name]
+            raise net.error(f": buffers close a loop of nets {' -> '.join(loop)}")
+        growing.append(net.name)
         below, order = net.children()
         hubs = {net.driver: root}
         for node in order:
@@ -186,6 +271,7 @@ def build_trees(spef, driver_model, sink_cap):
                     sinks[node] = hub.add_child(treemod.InPin(sink_cap(cell, pin), name=node))
             for child, ohms in below[node]:
                 hubs[child] = hub.add_child(treemod.Wire(ohms, 0, name=child))
+        growing.pop()
 
     roots = {}
     for net in spef.nets.values():
@@ -199,7 +285,7 @@ def build_trees(spef, driver_model, sink_cap):
         built[net.name] = root
     missing = [name for name in spef.nets if name not in built]
     if missing:
-        raise SpefError(f"net {missing[0]} is driven by a buffer that no net reaches")
+        raise spef.nets[missing[0]].error(" is driven by a buffer that no net reaches")
     return roots, built, sinks
 
 

@@ -1,0 +1,271 @@
+import hashlib
+import os
+import subprocess
+import types
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cerise import characterise, cli, drivers, logic, outputs, pending
+from cerise.spice import pool
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILT = ["sg13g2_buf_8", "sg13g2_a221oi_1", "sg13g2_mux2_2", "sg13g2_xnor2_1", "sg13g2_nand2b_2"]
+# Three slews keep the fits of a made-up run short; the reference slew must be among them.
+SLEWS = (18.6e-12, characterise.REFERENCE_SLEW, 2507.4e-12)
+
+
+# MADE-UP RESULTS
+
+def made_up(cell, scale=1.0):
+    """A CellResult of plausible tables, delay = scale (10 ps + 1 kohm C + 0.1 slew), without ngspice."""
+    loads = characterise.loads_for(cell)
+    slew, load = np.meshgrid(SLEWS, loads, indexing="ij")
+    delay = scale * (10e-12 + 1e3 * load + 0.1 * slew)
+    groups = [characterise.TimingGroup(pin, sense, "", {"rise": delay, "fall": 1.1 * delay},
+                                       {"rise": 2 * delay, "fall": 2.2 * delay})
+              for pin, sense in dict.fromkeys((arc.pin, arc.sense) for arc in cell.arcs())]
+    caps = {pin: {"rise_capacitance": 2e-15, "fall_capacitance": 2.2e-15, "capacitance": 2.1e-15} for pin in cell.pins}
+    return characterise.CellResult(cell, SLEWS, loads, groups, caps, [])
+
+
+def fake_caps(run, kit, corner, cell, load):
+    return {pin: {"rise_capacitance": 3e-15, "fall_capacitance": 3.3e-15, "capacitance": 3.15e-15} for pin in cell.pins}
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    """A build folder and a pending list of the test's own; characterisation is made up unless a test says otherwise."""
+    space = types.SimpleNamespace(build=tmp_path / "build", pending=tmp_path / "pending", calls=[], behaviour={}, scale=1.0)
+    space.pending.write_text((ROOT / "signoff" / "pending").read_text())
+
+    def characterise_cell(run, kit, corner, cell, slews=None, loads=None):
+        space.calls.append((corner.name, cell.name))
+        behaviour = space.behaviour.get((corner.name, cell.name))
+        if behaviour:
+            return behaviour(run, kit, corner, cell)
+        return made_up(cell, space.scale)
+
+    monkeypatch.setattr(characterise, "characterise_cell", characterise_cell)
+    monkeypatch.setattr(characterise, "pin_caps", fake_caps)
+    monkeypatch.chdir(ROOT)
+    return space
+
+
+def command(project, *words):
+    return cli.main([*words, "--build", str(project.build), "--pending", str(project.pending), "--workers", "1"])
+
+
+def snapshot(build):
+    """{path: sha256} of every output file under build/."""
+    return {str(path.relative_to(build)): hashlib.sha256(path.read_bytes()).hexdigest()
+            for folder in outputs.FOLDERS for path in sorted((build / folder).rglob("*")) if path.is_file()}
+
+
+def library_cells(path):
+    return [line.split("(")[1].split(")")[0] for line in path.read_text().splitlines() if line.startswith("  cell (")]
+
+
+# A FAILED RUN
+
+def test_a_failed_run_exits_non_zero_names_every_failure_and_keeps_every_output(project, capsys):
+    assert command(project, "all") == 0
+    before = snapshot(project.build)
+    pending_before = project.pending.read_text()
+
+    def rejected(run, kit, corner, cell):
+        bad = pool.Job("* a deck that ngspice rejects\nxbad in out no_such_subckt\n.end\n", needs=("t50",))
+        return run([bad])
+
+    def killed(run, kit, corner, cell):
+        raise pool.RunError("the worker running a job died (signal 9)")
+
+    project.behaviour = {("ss_125", "sg13g2_xnor2_1"): rejected, ("tt_27", "sg13g2_mux2_2"): killed}
+    project.scale = 2.0
+    assert command(project, "all") == 1
+    said = capsys.readouterr().err
+    assert "FAILED ss_125 sg13g2_xnor2_1" in said and "deck.sp" in said
+    assert "FAILED tt_27 sg13g2_mux2_2" in said and "worker" in said
+    assert "2 failed; no output" in said
+    assert snapshot(project.build) == before
+    assert project.pending.read_text() == pending_before
+    assert not list(project.build.parent.glob("build.stage-*"))
+
+
+# A RUN LIMITED TO SOME CELLS
+
+def test_a_run_with_cell_merges_into_every_library(project):
+    assert command(project, "characterise", "--corner", "tt_27") == 0
+    nand = (project.build / "drivers" / "tt_27" / "sg13g2_nand2b_2.toml").read_text()
+    project.scale = 3.0
+    project.calls.clear()
+    assert command(project, "characterise", "--corner", "tt_27", "--cell", "sg13g2_buf_8", "--cell", "sg13g2_buf_8") == 0
+    assert project.calls == [("tt_27", "sg13g2_buf_8")]
+    library = project.build / "lib" / "cerise_tt_27.lib"
+    assert library_cells(library) == BUILT
+    assert (project.build / "drivers" / "tt_27" / "sg13g2_nand2b_2.toml").read_text() == nand
+    fresh = drivers.Driver(project.build / "drivers" / "tt_27" / "sg13g2_buf_8.toml")
+    rd, d0 = fresh.model("A", "positive_unate", "rise")
+    assert rd == pytest.approx(3e3, rel=1e-9) and d0 == pytest.approx(3 * (10e-12 + 0.1 * characterise.REFERENCE_SLEW), rel=1e-9)
+
+
+def test_a_run_with_cell_on_an_empty_build_writes_nothing(project, capsys):
+    assert command(project, "characterise", "--corner", "tt_27", "--cell", "sg13g2_buf_8") == 2
+    assert "no result of sg13g2_a221oi_1 at tt_27" in capsys.readouterr().err
+    assert not project.build.exists() or snapshot(project.build) == {}
+
+
+@pytest.mark.parametrize("words, said", [
+    (["--cell", "sg13g2_ebufn_2"], "sg13g2_ebufn_2 is not built yet"),
+    (["--cell", "sg13g2_nocell"], "unknown cell 'sg13g2_nocell'"),
+    (["--corner", "nocorner"], "unknown corner 'nocorner'; the corners are ff_m40, tt_27, ss_125"),
+])
+def test_unknown_or_unbuilt_names_fail_and_write_nothing(project, capsys, words, said):
+    assert command(project, "characterise", *words) == 2
+    assert said in capsys.readouterr().err
+    assert project.calls == [] and not project.build.exists()
+
+
+# A MEASURED MISS
+
+def test_a_measured_miss_leaves_the_cell_out_lists_it_and_exits_zero(project):
+    def missed(run, kit, corner, cell):
+        raise characterise.InputError("sg13g2_mux2_2 S when A0&!A1 input rise: the input's 20-80 % time is 40.2 ps, "
+                                      "not the table's 40 ps")
+
+    project.behaviour = {("ss_125", "sg13g2_mux2_2"): missed}
+    assert command(project, "all") == 0
+    assert library_cells(project.build / "lib" / "cerise_ss_125.lib") == [name for name in BUILT if name != "sg13g2_mux2_2"]
+    assert library_cells(project.build / "lib" / "cerise_tt_27.lib") == BUILT
+    text = (project.build / "drivers" / "ss_125" / "sg13g2_mux2_2.toml").read_text()
+    assert "left out of the library at ss_125" in text and "[[arcs]]" not in text
+    rows = dict(pending.rows(project.pending.read_text()))
+    assert "40.2 ps" in rows["cerise:liberty:sg13g2_mux2_2/ss_125/present"]
+    assert pending.faults(pending.rows(project.pending.read_text()), {"kit"}) == []
+    assert (project.build / "reduced" / "ss_125" / "short_a.elmore.csv").is_file()
+
+    # The cell passes again: its row leaves the list, and the rest of the list is as it was.
+    project.behaviour = {}
+    assert command(project, "characterise", "--corner", "ss_125", "--cell", "sg13g2_mux2_2") == 0
+    assert project.pending.read_text() == (ROOT / "signoff" / "pending").read_text()
+    assert library_cells(project.build / "lib" / "cerise_ss_125.lib") == BUILT
+
+
+# THE SWAP
+
+def test_a_swap_cut_short_is_finished_by_the_next_run(tmp_path):
+    build = tmp_path / "build"
+    (build / "lib").mkdir(parents=True)
+    (build / "lib" / "old.lib").write_text("old")
+    (build / "drivers").mkdir()
+    (build / "drivers" / "old.toml").write_text("old")
+    gone = subprocess.Popen(["true"])
+    gone.wait()
+    root = tmp_path / f"build.stage-{gone.pid}"
+    (root / "new" / "lib").mkdir(parents=True)
+    (root / "new" / "lib" / "new.lib").write_text("new")
+    (root / "new" / "drivers").mkdir()
+    (root / "new" / "drivers" / "new.toml").write_text("new")
+    (root / "old").mkdir()
+    # Cut short after the first folder moved aside.
+    (build / "lib").rename(root / "old" / "lib")
+    (root / outputs.SWAPPING).write_text('{"folders": ["lib", "drivers"], "files": []}')
+    outputs.recover(build)
+    assert sorted(path.name for path in build.rglob("*") if path.is_file()) == ["new.lib", "new.toml"]
+    assert not root.exists()
+
+
+def test_a_stage_of_a_run_that_is_gone_is_dropped_and_a_live_one_kept(tmp_path):
+    build = tmp_path / "build"
+    build.mkdir()
+    gone = subprocess.Popen(["true"])
+    gone.wait()
+    (tmp_path / f"build.stage-{gone.pid}" / "new").mkdir(parents=True)
+    live = tmp_path / f"build.stage-{os.getppid()}"
+    (live / "new").mkdir(parents=True)
+    outputs.recover(build)
+    assert not (tmp_path / f"build.stage-{gone.pid}").exists() and live.exists()
+
+
+def test_a_garbled_swap_plan_fails(tmp_path):
+    build = tmp_path / "build"
+    build.mkdir()
+    gone = subprocess.Popen(["true"])
+    gone.wait()
+    root = tmp_path / f"build.stage-{gone.pid}"
+    root.mkdir()
+    (root / outputs.SWAPPING).write_bytes(b"\x00\xff")
+    with pytest.raises(outputs.OutputError, match="cannot be read"):
+        outputs.recover(build)
+
+
+# STORED RESULTS
+
+def test_a_stored_result_reads_back_exactly(tmp_path, kit):
+    cell = logic.load_cells(ports=characterise.netlist_ports(kit.cell_spice))["sg13g2_mux2_2"]
+    result = made_up(cell, 1 / 3)
+    outputs.save_result(tmp_path, "tt_27", result)
+    again = outputs.load(tmp_path, "tt_27", cell)
+    assert again.slews == result.slews and again.loads == result.loads and again.caps == result.caps
+    for one, other in zip(result.groups, again.groups, strict=True):
+        assert (one.related, one.sense, one.when) == (other.related, other.sense, other.when)
+        assert all((one.delay[edge] == other.delay[edge]).all() for edge in one.delay)
+    assert outputs.load(tmp_path, "ss_125", cell) is None
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text[: len(text) // 2],
+    lambda text: text.replace('"tt_27"', '"ss_125"'),
+    lambda text: text.replace("[[", "[[NaN, ", 1),
+    lambda text: text.replace('"slews": [', '"slews": [1.0, ', 1),
+])
+def test_a_garbled_stored_result_fails(tmp_path, kit, garble):
+    cell = logic.load_cells(ports=characterise.netlist_ports(kit.cell_spice))["sg13g2_mux2_2"]
+    outputs.save_result(tmp_path, "tt_27", made_up(cell))
+    path = tmp_path / "tt_27" / "sg13g2_mux2_2.json"
+    path.write_text(garble(path.read_text()))
+    with pytest.raises(outputs.OutputError, match="sg13g2_mux2_2.json: cannot be read"):
+        outputs.load(tmp_path, "tt_27", cell)
+
+
+# THE PENDING LIST'S LEFT-OUT BLOCK
+
+def test_left_out_block_is_rewritten_whole_and_garbled_blocks_fail():
+    base = "brief:model:tree  five node kinds not built\n"
+    one = pending.with_left_out(base, [("cerise:liberty:x/tt_27/present", "left out: 7.1 % at 2.5 ns")])
+    assert one.startswith(base) and pending.BEGIN in one and "7.1 %" in one
+    two = pending.with_left_out(one, [("cerise:liberty:y/ss_125/present", "left out: 3 ps off")])
+    assert "7.1 %" not in two and "3 ps off" in two and two.count(pending.BEGIN) == 1
+    assert pending.with_left_out(two, []) == base
+    with pytest.raises(pending.PendingError, match="garbled"):
+        pending.with_left_out(one.replace(pending.END, ""), [])
+    with pytest.raises(pending.PendingError, match="garbled"):
+        pending.with_left_out(one + pending.BEGIN + "\n", [])
+
+
+# THE COMMAND LINE'S ERRORS
+
+def test_every_error_kind_of_the_project_is_one_line():
+    import importlib
+    import inspect
+    import pkgutil
+    import cerise
+    kinds = []
+    for info in pkgutil.walk_packages(cerise.__path__, "cerise."):
+        module = importlib.import_module(info.name)
+        kinds += [item for _, item in inspect.getmembers(module, inspect.isclass)
+                  if issubclass(item, Exception) and item.__module__ == info.name]
+    assert kinds
+    missing = [kind.__qualname__ for kind in kinds if not issubclass(kind, cli.ERRORS)]
+    assert missing == []
+
+
+def test_an_unexpected_exception_keeps_its_traceback(project, monkeypatch):
+    def broken(run, kit, corner, cell):
+        raise ZeroDivisionError("a bug")
+
+    project.behaviour = {("tt_27", "sg13g2_buf_8"): broken}
+    with pytest.raises(ZeroDivisionError):
+        command(project, "characterise", "--corner", "tt_27")
+    assert not project.build.exists() or snapshot(project.build) == {}

@@ -10,14 +10,22 @@ Two commands do all set-up:
     make run     # create .venv, install, characterise the cells built so far at all corners, reduce the cases
     make test    # the same, then the tests, `signoff run signoff/cerise.toml`, and the pending list
 
-The cells built so far are sg13g2_buf_8, sg13g2_a221oi_1, sg13g2_mux2_2, sg13g2_xnor2_1 and
-sg13g2_nand2b_2 (`characterise.BUILT`); sg13g2_ebufn_2, whose three-state arcs are not
-built, stands on `signoff/pending`. `make run` writes one NLDM Liberty per corner (`build/lib/cerise_ff_m40.lib`,
-`build/lib/cerise_tt_27.lib`, `build/lib/cerise_ss_125.lib`), a driver file per cell and
-corner (`build/drivers/<corner>/<cell>.toml`), the same drivers as a `generic_cmos`
-library (`build/drivers/cerise_<corner>_linear.lib`), and a per-sink Elmore table per case and
-corner (`build/reduced/<corner>/<case>.elmore.csv`). `python -m cerise.cli cases` regenerates the
+The cells built so far are those that `cerise/cells.toml` marks `built = true`: sg13g2_buf_8,
+sg13g2_a221oi_1, sg13g2_mux2_2, sg13g2_xnor2_1 and sg13g2_nand2b_2. sg13g2_ebufn_2, whose
+three-state arcs are not built, stands on `signoff/pending`. `make run` writes one NLDM Liberty per
+corner (`build/lib/cerise_ff_m40.lib`, `build/lib/cerise_tt_27.lib`, `build/lib/cerise_ss_125.lib`),
+a driver file per cell and corner (`build/drivers/<corner>/<cell>.toml`), the same drivers as a
+`generic_cmos` library (`build/drivers/cerise_<corner>_linear.lib`), each characterised cell's tables
+(`build/results/<corner>/<cell>.json`), and a per-sink Elmore table per case and corner
+(`build/reduced/<corner>/<case>.elmore.csv`). `python -m cerise.cli cases` regenerates the
 committed cases in `tests/cases/` from `tests/cases/recipes.toml`.
+
+A run writes all its outputs in a folder beside `build/` and swaps them in together at its end.
+A run that fails (a deck that ngspice rejects, a worker that dies) names every failure, exits 1 and
+leaves every output as it was. `--cell` merges the cells named into the existing libraries and
+driver files. A measured miss is no failure: the cell is left out of that corner's library, the
+run writes it with its measured error into the block of `signoff/pending` that it owns, and
+exits 0. Every error of the project's own kinds is one line naming the file, cell or corner.
 
 ## What the project needs on the machine
 
@@ -34,6 +42,7 @@ committed cases in `tests/cases/` from `tests/cases/recipes.toml`.
 tools above, and calls `make test`. `.venv` holds only the packages that Cerise imports;
 Cerise runs from this folder as `.venv/bin/python -m cerise.cli COMMAND`, with the commands
 `characterise`, `cases`, `reduce`, `prove kit`, `pending` and `all` (progress on stderr).
+`make test` prints the time of each stage (`stage NAME: N s`), and `.ci/run` the whole.
 
 ## Layout
 
@@ -50,9 +59,11 @@ Cerise runs from this folder as `.venv/bin/python -m cerise.cli COMMAND`, with t
 - `cerise/cases.py`, `tests/cases/`: recipes and the generated SPEF and Verilog cases.
 - `cerise/drivers.py`: d(C) = d0 + Rd C on the NLDM load axis, float and sympy; driver files.
 - `cerise/reduce.py`: the per-sink Elmore tables.
+- `cerise/outputs.py`: the staged outputs of a run, swapped in together; each cell's stored tables.
 - `cerise/prove/kit.py`: bench `kit` (`python -m cerise.cli prove kit --corner tt_27`), the driver models
   against the kit's shipped Liberty, read with liberty-parser.
-- `cerise/pending.py`: the rules of `signoff/pending` (`python -m cerise.cli pending`).
+- `cerise/pending.py`: the rules of `signoff/pending` (`python -m cerise.cli pending`), and the block of
+  left-out cells that a run writes.
 - `tests/faults/*.patch`: planted faults, each a deliberate test bug that signoff plants in a copy.
 - `scripts/probe_*.py`: one-off probes whose output is in `reports/`.
 - `signoff/`: `cerise.limits.toml` (locked), `cerise.toml`, `pending`.
