@@ -85,3 +85,29 @@ def test_parse_points_and_failures():
     with pytest.raises(measure.MeasureError):
         measure.parse("t50 = 1\nt50 = 2\n")
     assert measure.errors("ok\nError: measure  tout  when(WHEN) : out of interval\n")
+
+
+def test_printed_windows():
+    text = ("qrise               =   -1.16229e-14 from=  5.00000e-12 to=  1.59333e-09\n"
+            "t50 = 1e-10\nqpast               =   0.00000e+00 from=  nan to=  5.00000e-09\n")
+    (name, start, end), (past, nan, stop) = measure.windows(text)
+    assert (name, start, end) == ("qrise", 5e-12, 1.59333e-09)
+    assert past == "qpast" and math.isnan(nan) and stop == 5e-9
+    with pytest.raises(measure.MeasureError, match="window of q"):
+        measure.windows("q = 1 from= soon to= 5e-9\n")
+
+
+def test_real_decks_pass_the_window_check(kit, runner):
+    """pin_cap's qfall ends at the stop time, just inside; both real decks run and pass the pool's checks."""
+    from cerise import kit as kitmod
+    cell = logic.load_cells(ports=characterise.netlist_ports(kit.cell_spice))["sg13g2_buf_8"]
+    corner = kitmod.corners()["tt_27"]
+    caps = characterise.pin_cap_job(kit, corner, cell, "A", 5e-15)
+    delay = characterise.delay_job(kit, corner, cell, cell.arcs()[0], "rise", 50e-12, (5e-15, 2e-14))
+    windows = pool._windows(caps.deck, "pin_cap")
+    stop = float(caps.deck.split("\ntran ")[1].split()[1])
+    assert dict(windows["qfall"])["to"] == stop
+    assert pool._windows(delay.deck, "delay_slew") == {name: [] for name in delay.needs}
+    first, second = runner.run([caps, delay])
+    assert first["head"]["qrise"] < 0 < first["head"]["qfall"]
+    assert [sorted(point) for point in second["points"]] == [sorted(delay.needs)] * 2

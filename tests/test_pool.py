@@ -1,6 +1,10 @@
 """The job pool and its cache (architecture section 6; design review R6, R11)."""
 
 import concurrent.futures
+import dataclasses
+import json
+import os
+import signal
 import subprocess
 
 import pytest
@@ -24,6 +28,36 @@ quit
 """
 
 
+POINTS = """* cerise test deck: two points
+vin in 0 pwl(0 0 10p 0 11p 1)
+r1 in out 1k
+c1 out 0 100f
+.meas tran t50 when v(out)=0.5 rise=1
+.control
+foreach point 1 2
+  echo "cerise_point = $point"
+  tran 1p 1n
+end
+quit
+.endc
+.end
+"""
+
+WINDOW = """* cerise test deck: one window
+.param tstop=1n tw=0.5n
+.include {INCLUDE}
+vin in 0 pwl(0 0 10p 0 11p 1)
+r1 in out 1k
+c1 out 0 100f
+.meas tran q integ i(vin) from={FROM} to={TO}
+.control
+tran 1p 1n
+quit
+.endc
+.end
+"""
+
+
 def job(tmp_path, extra="", part="r1 a b 1k"):
     netlist = tmp_path / "part.spice"
     netlist.write_text(f".subckt rc_part a b\n{part}\n.ends\n")
@@ -32,6 +66,12 @@ def job(tmp_path, extra="", part="r1 a b 1k"):
 
 def entries(runner):
     return sorted(runner.cache_dir.glob("*/*.json"))
+
+
+def window_job(tmp_path, start, end, include=""):
+    included = tmp_path / "window.spice"
+    included.write_text(include + "\n")
+    return pool.Job(pool.fill(WINDOW, INCLUDE=included, FROM=start, TO=end), needs=("q",))
 
 
 def test_key_changes_with_included_file(tmp_path, runner):
@@ -49,18 +89,23 @@ def test_key_ignores_comments_and_spaces(tmp_path, runner):
 
 
 def test_hit_starts_no_ngspice(tmp_path, runner, kit, monkeypatch):
+    """A cache hit starts no ngspice simulation; the new pool's one `ngspice --version` is the only process."""
     (first,) = runner.run([job(tmp_path)])
     assert runner.started == 1
     second = pool.Pool(kit, build=runner.build, workers=1)
+    real, asked = subprocess.Popen, []
 
-    def refuse(*args, **kwargs):
-        raise AssertionError("a process was started on a cache hit")
+    def version_only(args, *rest, **kwargs):
+        if list(args)[1:] != ["--version"]:
+            raise AssertionError("a process was started on a cache hit")
+        asked.append(args)
+        return real(args, *rest, **kwargs)
 
-    monkeypatch.setattr(subprocess, "run", refuse)
-    monkeypatch.setattr(subprocess, "Popen", refuse)
+    monkeypatch.setattr(subprocess, "Popen", version_only)
     (again,) = second.run([job(tmp_path)])
     assert again == first
     assert second.started == 0 and second.hits == 1
+    assert len(asked) == 1
     second.close()
 
 
@@ -143,3 +188,160 @@ def test_include_loop_raises(tmp_path, runner):
     (tmp_path / "b.spice").write_text(".include a.spice\n")
     with pytest.raises(pool.RunError, match="includes itself"):
         runner.key(pool.Job(f".include {tmp_path / 'a.spice'}\n.end\n"))
+
+
+# CACHE ENTRIES
+
+def bad_entry(kind, good):
+    """The text of a cache entry of one kind of fault, made from a good entry."""
+    head, points = good["head"], good["points"]
+    made = {
+        "binary": lambda: b"\xff\xfe\x80\x00 not text",
+        "empty": lambda: b"",
+        "not json": lambda: b'{"head": {',
+        "a list": lambda: b"[]",
+        "no points": lambda: {"head": head},
+        "a point that is no table": lambda: {"head": head, "points": [1.0, 2.0]},
+        "points that are no list": lambda: {"head": head, "points": dict(enumerate(points))},
+        "a value that is not finite": lambda: {"head": head, "points": [{**points[0], "t50": float("nan")}, points[1]]},
+        "a value that is text": lambda: {"head": head, "points": [{**points[0], "t50": "1e-10"}, points[1]]},
+        "a point short": lambda: {"head": head, "points": points[:1]},
+        "a figure short at a point": lambda: {"head": head, "points": [{}, points[1]]},
+        "a figure short": lambda: {"head": {}, "points": points},
+        "points for a job without": lambda: {"head": head, "points": [head]},
+    }[kind]()
+    return made if isinstance(made, bytes) else json.dumps(made).encode()
+
+
+@pytest.mark.parametrize("kind, plain", [
+    ("binary", False), ("empty", False), ("not json", False), ("a list", False), ("no points", False),
+    ("a point that is no table", False), ("points that are no list", False), ("a value that is not finite", False),
+    ("a value that is text", False), ("a point short", False), ("a figure short at a point", False),
+    ("a figure short", True), ("points for a job without", True)])
+def test_bad_cache_entry_runs_again(tmp_path, runner, kind, plain):
+    """An entry that a fresh run could not have given is discarded: the job runs again and its result is stored."""
+    one = job(tmp_path) if plain else pool.Job(POINTS, needs=("t50",), points=("1", "2"))
+    (first,) = runner.run([one])
+    (path,) = entries(runner)
+    path.write_bytes(bad_entry(kind, first))
+    (again,) = runner.run([one])
+    assert runner.started == 2 and runner.hits == 0
+    assert again == first
+    assert json.loads(path.read_text()) == first
+
+
+def test_good_cache_entry_is_used(tmp_path, runner):
+    one = pool.Job(POINTS, needs=("t50",), points=("1", "2"))
+    (first,) = runner.run([one])
+    (again,) = runner.run([one])
+    assert again == first
+    assert runner.started == 1 and runner.hits == 1
+
+
+# NGSPICE VERSION
+
+@pytest.mark.parametrize("memo", [b"\xff\xfe\x80 binary", b"not json {", b'["stamp", "version"]',
+                                  b'{"stamp": [], "version": "ngspice-0"}'])
+def test_version_is_asked_once_a_pool(tmp_path, kit, monkeypatch, memo):
+    """Two keys of one pool start `ngspice --version` once; a second pool asks again; an old memo is not read."""
+    clean = pool.Pool(kit, build=tmp_path / "clean", workers=1)
+    expected = clean.key(job(tmp_path))
+    build = tmp_path / "build"
+    (build / "cache").mkdir(parents=True)
+    (build / "cache" / "ngspice-version.json").write_bytes(memo)
+    real, asked = subprocess.run, []
+
+    def counting(args, *rest, **kwargs):
+        asked.append(list(args)[1:])
+        return real(args, *rest, **kwargs)
+
+    monkeypatch.setattr(subprocess, "run", counting)
+    first = pool.Pool(kit, build=build, workers=1)
+    assert first.key(job(tmp_path)) == expected
+    assert first.key(job(tmp_path, part="r1 a b 2k")) != expected
+    assert asked == [["--version"]]
+    second = pool.Pool(kit, build=build, workers=1)
+    assert second.key(job(tmp_path)) == expected
+    assert asked == [["--version"]] * 2
+
+
+# MEASURE WINDOWS
+
+@pytest.mark.parametrize("start, end", [("0.1n", "0.9n"), ("0.1n", "{tstop}"), ("0.1n", "{tstop*(1+0.5e-9)}")])
+def test_window_within_the_transient_passes(tmp_path, runner, start, end):
+    """A window inside, one that ends at the stop time, and one past it by float rounding alone."""
+    (result,) = runner.run([window_job(tmp_path, start, end)])
+    assert result["head"]["q"] < -1e-14
+
+
+@pytest.mark.parametrize("start, end, word", [("1.5n", "2n", "from"), ("0.1n", "{tstop*(1+2e-9)}", "to"),
+                                              ("0.1n", "1.000001n", "to")])
+def test_window_past_the_transient_raises(tmp_path, runner, start, end, word):
+    """ngspice prints 0 or clips such a window without a word; the pool fails the run instead."""
+    with pytest.raises(pool.RunError, match=rf"deck.sp: measure q: {word}=.* past the transient's stop time 1e-09 s"):
+        runner.run([window_job(tmp_path, start, end)])
+    assert entries(runner) == []
+
+
+@pytest.mark.parametrize("end, include, reason", [
+    ("{tx}", "", "no .param tx"),
+    ("{sqrt(tstop)}", "", "not plain arithmetic"),
+    ("{tstop/0}", "", "no value"),
+    ("tstop", "", "not a number"),
+    ("{tw}", ".param tw=0.6n", "ngspice used to=6e-10 s, the deck asks to=5e-10 s")])
+def test_window_that_cannot_be_checked_raises(tmp_path, runner, end, include, reason):
+    """A window that the pool cannot evaluate, or that ngspice evaluates otherwise, fails the run."""
+    with pytest.raises(pool.RunError, match=rf"deck.sp: .*{reason}"):
+        runner.run([window_job(tmp_path, "0.1n", end, include)])
+    assert entries(runner) == []
+
+
+def test_window_changed_by_alterparam_cannot_be_checked():
+    deck = WINDOW.replace("tran 1p 1n", "alterparam tstop=2n\nreset\ntran 1p 1n")
+    with pytest.raises(pool.RunError, match="cannot check the window of measure q: .*alterparam"):
+        pool._windows(pool.fill(deck, INCLUDE="x.spice", FROM="0.1n", TO="{tstop}"), "deck.sp")
+
+
+def test_window_without_a_tran_cannot_be_checked():
+    deck = pool.fill(WINDOW, INCLUDE="x.spice", FROM="0.1n", TO="0.5n").replace("tran 1p 1n", "op")
+    with pytest.raises(pool.RunError, match="deck.sp: cannot check the measure windows: the deck has no tran"):
+        pool._windows(deck, "deck.sp")
+
+
+def test_stored_result_of_a_window_past_the_transient_is_not_used(tmp_path, runner):
+    """A result that older code stored for such a deck is discarded, and the run fails."""
+    bad = window_job(tmp_path, "1.5n", "2n")
+    path = runner.cache_dir / runner.key(bad)[:2] / f"{runner.key(bad)}.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"head": {"q": 0.0}, "points": []}))
+    with pytest.raises(pool.RunError, match="measure q: from="):
+        runner.run([bad])
+
+
+# DEAD WORKERS
+
+RUN_JOB = pool.run_job
+
+
+def kill_or_run(job, *args):
+    """run_job, except that a job named `kill`, or whose deck opens `* kill`, kills the worker process that runs it."""
+    if job.name == "kill" or job.deck.startswith("* kill"):
+        os.kill(os.getpid(), signal.SIGKILL)
+    return RUN_JOB(job, *args)
+
+
+def test_dead_worker_raises_and_the_pool_goes_on(tmp_path, kit, monkeypatch):
+    """The job is named by its name, or else by its deck's first line; the next call of the pool runs."""
+    monkeypatch.setattr(pool, "run_job", kill_or_run)
+    with pool.Pool(kit, build=tmp_path / "build", workers=1) as runner:
+        with pytest.raises(pool.RunError, match="^kill: the worker process died"):
+            runner.run([dataclasses.replace(job(tmp_path), name="kill")])
+        killer = pool.Job("* kill the worker\n" + POINTS, needs=("t50",), points=("1", "2"))
+        with pytest.raises(pool.RunError, match=r"^\* kill the worker: the worker process died.*(?<!unfinished)$"):
+            runner.run([job(tmp_path, part="r1 a b 3k"), killer])
+        assert len(entries(runner)) == 1
+        with pytest.raises(pool.RunError, match=r"^\* kill the worker: .*; 1 other jobs of the call were left unfinished"):
+            runner.run([killer, job(tmp_path, part="r1 a b 4k")])
+        (result,) = runner.run([job(tmp_path)])
+    assert result["head"]["t50"] > 0
+    assert runner.started == 6

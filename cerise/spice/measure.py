@@ -2,13 +2,15 @@
 
 A deck prints every figure as `name = value`. A deck that loops over points prints
 `cerise_point = LABEL` before each point; the figures after it belong to that point.
-A failed `.meas` is an error: nothing gets a default value.
+A failed `.meas` is an error: nothing gets a default value. A measure over a window
+prints it after the value, as `name = value from= START to= END`.
 """
 
 import math
 import re
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(?:\s+from=.*)?\s*$")
+WINDOW = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*\S+\s+from=\s*(\S+)\s+to=\s*(\S+)\s*$")
 POINT = "cerise_point"
 ERROR = re.compile(r"^\s*error\b|\bfailed\b|timestep too small|simulation interrupted|\baborted\b|no simulations run|"
                    r"singular matrix|could not be loaded|couldn't be loaded|can't find|cannot open|not found", re.I)
@@ -32,6 +34,21 @@ def number(text):
     if not math.isfinite(value):
         raise MeasureError(f"not a finite number: {text!r}")
     return value
+
+
+def windows(text):
+    """[(name, start, end)] in s of every window that the log prints, in order; nan where ngspice printed nan."""
+    found = []
+    for line in text.splitlines():
+        match = WINDOW.match(line)
+        if not match:
+            continue
+        name, start, end = match.groups()
+        try:
+            found.append((name, float(start), float(end)))
+        except ValueError:
+            raise MeasureError(f"the window of {name} is not a number: from={start} to={end}") from None
+    return found
 
 
 def parse(text):

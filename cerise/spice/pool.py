@@ -9,17 +9,30 @@ environment, one thread a run. A job returns its figures through its future.
 
 The cache key is sha256 over the normalised deck, the content of every file that the
 deck includes or loads (the model library and what it includes, the cell netlist, the
-compiled device models that .spiceinit loads), the .spiceinit, and `ngspice --version`.
-Only the calling process writes the cache, to a unique temporary name and then
-os.replace. A failed run is never cached; it raises with the deck's path and the log's
-first error.
+compiled device models that .spiceinit loads), the .spiceinit, and `ngspice --version`,
+asked of the binary once a pool. Only the calling process writes the cache, to a unique
+temporary name and then os.replace. A failed run is never cached; it raises with the
+deck's path and the log's first error. A cache entry that a fresh run could not have
+given (unreadable, of the wrong shape, short of a needed figure or point) is discarded
+and its job runs again.
+
+Every time of a `.meas tran` window (from, to, td, at) must lie within the transient:
+past its stop time ngspice clips the window, or integrates nothing and prints 0, and
+says nothing. The pool evaluates each window over the deck's .param values before the
+run, and checks the windows that ngspice prints against them after it. A window that
+it cannot evaluate (a function, a name that no .param of the deck gives just once) fails
+the run.
 """
 
+import ast
 import concurrent.futures
+import concurrent.futures.process
 import dataclasses
 import functools
 import hashlib
 import json
+import math
+import operator
 import os
 import re
 import shutil
@@ -34,6 +47,21 @@ DECKS = Path(__file__).resolve().parent / "decks"
 PLACEHOLDER = re.compile(r"\{([A-Z][A-Z0-9_]*)\}")
 INCLUDE = re.compile(r"^[ \t]*\.(?:include|inc)[ \t]+(\"[^\"]+\"|'[^']+'|\S+)|^[ \t]*\.lib[ \t]+(\"[^\"]+\"|'[^']+'|\S+)[ \t]+\S+", re.I | re.M)
 OSDI = re.compile(r"^\s*osdi\s+(\S+)", re.M)
+MEAS = re.compile(r"^\.?meas(?:ure)?\s+tran\s+([A-Za-z_]\w*)\b(.*)$", re.I)
+TRAN = re.compile(r"^\.?tran\s+(.*)$", re.I)
+ASSIGNMENT = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)")
+TIME_WORD = re.compile(r"\b(from|to|td|at)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)", re.I)
+NUMBER = re.compile(r"(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?", re.I)
+SCALE = re.compile(r"(meg|mil|[tgkmunpfa])?[a-z]*", re.I)
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15, "a": 1e-18}
+TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|(\d|\.\d)|(\*\*|[-+*/^()]))")
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+             ast.Pow: operator.pow}
+# A window may end past the stop time by this share of it: float rounding, not a lost stretch.
+ROUNDING = 1e-9
+# ngspice prints a window's times to six significant digits.
+PRINTED = 1e-5
 
 
 class RunError(Exception):
@@ -135,23 +163,18 @@ def _digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def ngspice_version(cache_dir):
-    """`ngspice --version`, read once for each binary; later calls start no ngspice."""
+def ngspice_version(cache_dir=None):
+    """`ngspice --version` of the binary on PATH, asked of it at each call.
+
+    cache_dir is not read: a memo of the version that older code left there is not trusted.
+    """
     binary = shutil.which("ngspice")
     if not binary:
         raise RunError("ngspice is not on PATH")
-    stat = os.stat(binary)
-    memo = Path(cache_dir) / "ngspice-version.json"
-    stamp = [str(Path(binary).resolve()), stat.st_size, stat.st_mtime_ns]
-    if memo.is_file():
-        saved = json.loads(memo.read_text())
-        if saved.get("stamp") == stamp:
-            return saved["version"]
     done = subprocess.run([binary, "--version"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
     version = done.stdout.strip()
     if done.returncode != 0 or "ngspice" not in version:
         raise RunError(f"`ngspice --version` failed: {done.stderr.strip() or version}")
-    _write_atomic(memo, json.dumps({"stamp": stamp, "version": version}))
     return version
 
 
@@ -178,8 +201,166 @@ class Job:
     name: str = ""
 
 
-def _check(job, text, returncode, deck_path):
-    """The figures of a finished run, or RunError naming the deck and the first error."""
+# MEASURE WINDOWS
+
+def _cards(deck):
+    """(card, inside .control) for each line of the deck, continuations joined, comments and subcircuits left out."""
+    cards, control, depth = [], False, 0
+    for raw in deck.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and cards:
+            cards[-1] = (cards[-1][0] + " " + line[1:].strip(), cards[-1][1])
+            continue
+        word = line.split()[0].lower()
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        elif word == ".subckt":
+            depth += 1
+        elif word == ".ends":
+            depth = max(depth - 1, 0)
+        elif depth == 0:
+            card = line if control else re.sub(r"(^|\s)[$;].*$", "", line).strip()
+            if card:
+                cards.append((card, control))
+    return cards
+
+
+def _number(text):
+    """A SPICE number with its scale (5n, 1.2meg, 3e-9); ValueError for anything else."""
+    sign = -1.0 if text.startswith("-") else 1.0
+    text = text[1:] if text.startswith(("-", "+")) else text
+    match = NUMBER.match(text)
+    scale = SCALE.fullmatch(text, match.end()) if match else None
+    if not scale:
+        raise ValueError(f"{text!r} is not a number")
+    return sign * float(match[0]) * SCALES.get((scale[1] or "").lower(), 1.0)
+
+
+def _evaluate(text, params, chain=()):
+    """The value of a number, {expression} or 'expression' of + - * / ** ^ over params; ValueError when it has none."""
+    if not text.startswith(("{", "'")):
+        return _number(text)
+    body, python, at = text[1:-1], [], 0
+    while body[at:].strip():
+        match = TOKEN.match(body, at)
+        if not match:
+            raise ValueError(f"{text!r} is not plain arithmetic")
+        name, digit, sign = match.groups()
+        if name:
+            python.append(name.lower())
+            at = match.end()
+        elif digit:
+            number = NUMBER.match(body, match.start(2))
+            scale = SCALE.match(body, number.end())
+            python.append(repr(_number(body[number.start():scale.end()])))
+            at = scale.end()
+        else:
+            python.append("**" if sign == "^" else sign)
+            at = match.end()
+    try:
+        tree = ast.parse(" ".join(python), mode="eval")
+    except SyntaxError:
+        raise ValueError(f"{text!r} is not plain arithmetic") from None
+
+    def value(node):
+        if isinstance(node, ast.Constant) and type(node.value) is float:
+            return node.value
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.UAdd, ast.USub)):
+            return -value(node.operand) if isinstance(node.op, ast.USub) else value(node.operand)
+        if isinstance(node, ast.Name):
+            if node.id in chain:
+                raise ValueError(f".param {node.id} is defined through itself")
+            if node.id not in params:
+                raise ValueError(f"no .param {node.id} in the deck")
+            if params[node.id] is None:
+                raise ValueError(f".param {node.id} is given more than once or changed by alterparam")
+            return _evaluate(params[node.id], params, chain + (node.id,))
+        raise ValueError(f"{text!r} is not plain arithmetic")
+
+    try:
+        result = value(tree.body)
+    except (ZeroDivisionError, OverflowError):
+        raise ValueError(f"{text!r} has no value") from None
+    if type(result) is not float or not math.isfinite(result):
+        raise ValueError(f"{text!r} has no finite value")
+    return result
+
+
+def _windows(deck, where):
+    """{measure: [(word, s)]} of the deck's .meas tran times, each within the transient; or RunError naming where.
+
+    A measure without times maps to []. The stop time is the least of the deck's tran stop times.
+    """
+    params, measures, stops = {}, {}, []
+    for card, control in _cards(deck):
+        words = card.split()
+        if not control and words[0].lower() == ".param":
+            for name, text in ASSIGNMENT.findall(card[len(words[0]):]):
+                params[name.lower()] = None if name.lower() in params else text
+        elif control and words[0].lower() == "alterparam":
+            for name, _ in ASSIGNMENT.findall(card[len(words[0]):]):
+                params[name.lower()] = None
+        elif MEAS.match(card) and (words[0].startswith(".") != control):
+            name, rest = MEAS.match(card).groups()
+            measures[name.lower()] = [(word.lower(), text) for word, text in TIME_WORD.findall(rest)]
+        elif TRAN.match(card) and (words[0].startswith(".") != control):
+            stops.append(words[2] if len(words) > 2 else "")
+    found = {}
+    for name, times in measures.items():
+        try:
+            found[name] = [(word, _evaluate(text, params)) for word, text in times]
+        except ValueError as error:
+            raise RunError(f"{where}: cannot check the window of measure {name}: {error}") from None
+    if not any(found.values()):
+        return found
+    try:
+        stop = min(_evaluate(text, params) for text in stops) if stops else None
+    except ValueError as error:
+        raise RunError(f"{where}: cannot check the measure windows: tran stop time {error}") from None
+    if stop is None:
+        raise RunError(f"{where}: cannot check the measure windows: the deck has no tran")
+    for name, times in found.items():
+        for word, seconds in times:
+            if seconds > stop * (1 + ROUNDING):
+                raise RunError(f"{where}: measure {name}: {word}={seconds:.6g} s lies past the transient's stop "
+                               f"time {stop:.6g} s")
+    return found
+
+
+def _check_printed(windows, text, deck_path):
+    """RunError unless every window that ngspice printed is the one that the deck asks for."""
+    try:
+        printed = measure.windows(text)
+    except measure.MeasureError as error:
+        raise RunError(f"{deck_path}: {error}") from None
+    for name, start, end in printed:
+        if math.isnan(start) or math.isnan(end):
+            raise RunError(f"{deck_path}: measure {name}: ngspice printed the window from={start} to={end}: "
+                           "it lies past the transient")
+        if name not in windows:
+            raise RunError(f"{deck_path}: cannot check the window of measure {name}: the deck has no .meas tran {name}")
+        asked = dict(reversed(windows[name]))
+        for word, seen in (("from", start), ("to", end)):
+            if word in asked and not math.isclose(seen, asked[word], rel_tol=PRINTED):
+                raise RunError(f"{deck_path}: measure {name}: ngspice used {word}={seen:.6g} s, "
+                               f"the deck asks {word}={asked[word]:.6g} s")
+
+
+# RUNS
+
+def _check(job, text, returncode, deck_path, windows=None):
+    """The figures of a finished run, or RunError naming the deck and the first error.
+
+    windows: the deck's measure windows, as _windows gives them; found again when not given.
+    """
+    if windows is None:
+        windows = _windows(job.deck, deck_path)
     bad = measure.errors(text)
     if returncode != 0 or bad:
         first = bad[0] if bad else f"ngspice exited with {returncode}"
@@ -188,6 +369,7 @@ def _check(job, text, returncode, deck_path):
         head, points = measure.parse(text)
     except measure.MeasureError as error:
         raise RunError(f"{deck_path}: {error}") from None
+    _check_printed(windows, text, deck_path)
     labels = [label for label, _ in points]
     if job.points:
         if labels != [str(label) for label in job.points]:
@@ -203,6 +385,28 @@ def _check(job, text, returncode, deck_path):
     return {"head": head, "points": []}
 
 
+def _table(figures):
+    return isinstance(figures, dict) and all(
+        isinstance(name, str) and type(value) in (int, float) and math.isfinite(value) for name, value in figures.items())
+
+
+def _valid(job, figures):
+    """Whether a cache entry has the shape and the figures that _check gives a fresh run of the job."""
+    if not isinstance(figures, dict) or set(figures) != {"head", "points"}:
+        return False
+    head, points = figures["head"], figures["points"]
+    if not _table(head) or not isinstance(points, list) or not all(_table(point) for point in points):
+        return False
+    if job.points:
+        return len(points) == len(job.points) and all(name in point for point in points for name in job.needs)
+    return points == [] and all(name in head for name in job.needs)
+
+
+def _label(job):
+    """The job's name, or else its deck's first line."""
+    return job.name or next((line.strip() for line in job.deck.splitlines() if line.strip()), "a job with an empty deck")
+
+
 def run_job(job, key, spiceinit, run_root, pdk_root):
     """Run one job in this worker's run folder. Returns its figures; raises RunError. Worker side."""
     worker = Path(run_root) / f"{socket.gethostname()}-{os.getpid()}"
@@ -210,6 +414,7 @@ def run_job(job, key, spiceinit, run_root, pdk_root):
     folder = Path(tempfile.mkdtemp(prefix=f"{key}.", dir=worker))
     deck_path = folder / "deck.sp"
     deck_path.write_text(job.deck)
+    windows = _windows(job.deck, deck_path)
     shutil.copyfile(spiceinit, folder / ".spiceinit")
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1",
                SPICE_USERINIT_DIR=str(folder), HOME=str(folder))
@@ -217,7 +422,7 @@ def run_job(job, key, spiceinit, run_root, pdk_root):
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL)
     text = (folder / "deck.log").read_text(errors="replace")
-    figures = _check(job, text, done.returncode, deck_path)
+    figures = _check(job, text, done.returncode, deck_path, windows)
     shutil.rmtree(folder, ignore_errors=True)
     return figures
 
@@ -284,40 +489,76 @@ class Pool:
             digest.update(f"{path.name}:{self._file_digest(path)}\0".encode())
         return digest.hexdigest()
 
-    def _cached(self, key):
+    def _cached(self, key, job):
+        """The stored figures of a job, or None: none stored, or an entry that a fresh run could not have given."""
         path = self.cache_dir / key[:2] / f"{key}.json"
-        if self.use_cache and path.is_file():
-            try:
-                return json.loads(path.read_text())
-            except json.JSONDecodeError:
-                return None
-        return None
+        if not (self.use_cache and path.is_file()):
+            return None
+        try:
+            figures = json.loads(path.read_bytes().decode("utf-8"))
+        except ValueError:
+            return None
+        if not _valid(job, figures):
+            return None
+        try:
+            _windows(job.deck, path)
+        except RunError:
+            return None
+        return figures
+
+    def _broken(self, jobs):
+        """RunError for the jobs, first to last submitted, that a dead worker process left unfinished.
+
+        The next run gets a fresh executor, when the executor is the pool's own.
+        """
+        if self._own and self._executor is not None:
+            self._executor.shutdown(wait=True, cancel_futures=True)
+            self._executor = None
+        others = f"; {len(jobs) - 1} other jobs of the call were left unfinished" if len(jobs) > 1 else ""
+        return RunError(f"{_label(jobs[0])}: the worker process died before the job finished (killed or crashed){others}")
 
     def _store(self, key, figures):
         if self.use_cache:
             _write_atomic(self.cache_dir / key[:2] / f"{key}.json", json.dumps(figures))
 
     def run(self, jobs):
-        """The figures of each job, in order. The first failed run raises RunError; nothing is cached for it."""
+        """The figures of each job, in order. The first failed run raises RunError; nothing is cached for it.
+
+        A worker process that dies is a RunError naming a job that it left unfinished.
+        """
         jobs = list(jobs)
         keys = [self.key(job) for job in jobs]
-        results, futures = {}, {}
+        results, futures, named = {}, {}, {}
         for job, key in zip(jobs, keys):
             if key in results or key in futures:
                 continue
-            cached = self._cached(key)
+            cached = self._cached(key, job)
             if cached is not None:
                 results[key] = cached
                 self.hits += 1
                 continue
-            futures[key] = self.executor.submit(run_job, job, key, self.kit.spiceinit, self.run_root, self.kit.root.parent)
+            try:
+                futures[key] = self.executor.submit(run_job, job, key, self.kit.spiceinit, self.run_root,
+                                                    self.kit.root.parent)
+            except concurrent.futures.process.BrokenProcessPool:
+                for future in futures.values():
+                    future.cancel()
+                raise self._broken([job]) from None
+            named[key] = job
             self.started += 1
             self.transients += max(1, len(job.points))
         keyed = {future: key for key, future in futures.items()}
         try:
             for future in concurrent.futures.as_completed(keyed):
-                results[keyed[future]] = future.result()
-                self._store(keyed[future], results[keyed[future]])
+                key = keyed[future]
+                try:
+                    results[key] = future.result()
+                except concurrent.futures.process.BrokenProcessPool:
+                    concurrent.futures.wait(keyed)
+                    lost = [named[other] for other, pending in futures.items() if not pending.cancelled()
+                            and isinstance(pending.exception(), concurrent.futures.process.BrokenProcessPool)]
+                    raise self._broken(lost) from None
+                self._store(key, results[key])
         except BaseException:
             for future in keyed:
                 future.cancel()
