@@ -1,5 +1,6 @@
 import hashlib
 import os
+import signal
 import subprocess
 import types
 from pathlib import Path
@@ -12,6 +13,7 @@ from cerise.spice import pool
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = ["sg13g2_buf_8", "sg13g2_a221oi_1", "sg13g2_mux2_2", "sg13g2_xnor2_1", "sg13g2_nand2b_2"]
+RUN_JOB = pool.run_job
 # Three slews keep the fits of a made-up run short; the reference slew must be among them.
 SLEWS = (18.6e-12, characterise.REFERENCE_SLEW, 2507.4e-12)
 
@@ -69,7 +71,14 @@ def library_cells(path):
 
 # A FAILED RUN
 
-def test_a_failed_run_exits_non_zero_names_every_failure_and_keeps_every_output(project, capsys):
+def kill_or_run(job, *args):
+    """Worker side: a job named "killed job" kills its own worker, as an out-of-memory kill would."""
+    if job.name == "killed job":
+        os.kill(os.getpid(), signal.SIGKILL)
+    return RUN_JOB(job, *args)
+
+
+def test_a_failed_run_exits_non_zero_names_every_failure_and_keeps_every_output(project, capsys, monkeypatch):
     assert command(project, "all") == 0
     before = snapshot(project.build)
     pending_before = project.pending.read_text()
@@ -79,14 +88,15 @@ def test_a_failed_run_exits_non_zero_names_every_failure_and_keeps_every_output(
         return run([bad])
 
     def killed(run, kit, corner, cell):
-        raise pool.RunError("the worker running a job died (signal 9)")
+        return run([pool.Job("* a job whose worker dies\n.end\n", name="killed job")])
 
+    monkeypatch.setattr(pool, "run_job", kill_or_run)
     project.behaviour = {("ss_125", "sg13g2_xnor2_1"): rejected, ("tt_27", "sg13g2_mux2_2"): killed}
     project.scale = 2.0
     assert command(project, "all") == 1
     said = capsys.readouterr().err
     assert "FAILED ss_125 sg13g2_xnor2_1" in said and "deck.sp" in said
-    assert "FAILED tt_27 sg13g2_mux2_2" in said and "worker" in said
+    assert "FAILED tt_27 sg13g2_mux2_2: killed job: the worker process died" in said
     assert "2 failed; no output" in said
     assert snapshot(project.build) == before
     assert project.pending.read_text() == pending_before
