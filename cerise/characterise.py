@@ -176,7 +176,10 @@ class TimingGroup:
 
 @dataclasses.dataclass
 class CellResult:
-    """The characterised cell: its grid (s, F), timing groups and pin capacitances (F)."""
+    """The characterised cell: its grid (s, F), timing groups, pin capacitances (F), and arcs left out.
+
+    left_out: [(related pin, sense, measured error)] of each arc whose tables missed.
+    """
 
     cell: logic.Cell
     slews: tuple
@@ -184,6 +187,7 @@ class CellResult:
     groups: list
     caps: dict
     notes: list
+    left_out: list = dataclasses.field(default_factory=list)
 
 
 def sample_points(slews, loads):
@@ -200,7 +204,7 @@ def characterise_cell(run, kit, corner, cell, slews=SLEWS, loads=None):
     by_group = {}
     for arc in cell.arcs():
         by_group.setdefault((arc.pin, arc.sense), []).append(arc)
-    groups, notes = [], []
+    groups, notes, left_out = [], [], []
     for (pin, sense), arcs in by_group.items():
         tabled_by_edge = {}
         for in_edge in EDGES:
@@ -226,11 +230,17 @@ def characterise_cell(run, kit, corner, cell, slews=SLEWS, loads=None):
         jobs = [(arc, in_edge, delay_job(kit, corner, cell, arc, in_edge, slew, loads))
                 for arc, in_edge in sorted(wanted, key=lambda pair: (pair[0].when, pair[1])) for slew in slews]
         figures = run([job for *_, job in jobs])
+        missed = []
         for count, (arc, in_edge) in enumerate(sorted(wanted, key=lambda pair: (pair[0].when, pair[1]))):
             try:
                 full[arc, in_edge] = tables(figures[count * len(slews):(count + 1) * len(slews)], slews)
             except InputError as error:
-                raise InputError(f"{cell.name} {pin} when {arc.when} input {in_edge}: {error}") from None
+                missed.append(f"when {arc.when} input {in_edge}: {error}")
+
+        # A missed state leaves its whole arc out: a timing group keeps both edges or is not written.
+        if missed:
+            left_out.append((pin, sense, "; ".join(missed)))
+            continue
         delay, transition = {}, {}
         for in_edge, tabled in tabled_by_edge.items():
             out_edge = arcs[0].out_edge(in_edge)
@@ -243,8 +253,10 @@ def characterise_cell(run, kit, corner, cell, slews=SLEWS, loads=None):
                 groups.append(TimingGroup(pin, sense, arc.when,
                                           {arc.out_edge(e): full[arc, e][0] for e in edges},
                                           {arc.out_edge(e): full[arc, e][1] for e in edges}))
+    if left_out and not groups:
+        raise Miss(f"{cell.name}: every arc missed; " + "; ".join(f"{pin} {sense} {error}" for pin, sense, error in left_out))
     caps = pin_caps(run, kit, corner, cell, loads[0])
-    return CellResult(cell, tuple(slews), loads, groups, caps, notes)
+    return CellResult(cell, tuple(slews), loads, groups, caps, notes, left_out)
 
 
 def pin_caps(run, kit, corner, cell, load):

@@ -13,6 +13,7 @@ GENERATOR = "`cerise characterise` (cerise/characterise.py, cerise/liberty.py)"
 DRIVER_GENERATOR = "`cerise characterise` (cerise/characterise.py, cerise/drivers.py)"
 RECIPES, CASES = Path("tests/cases/recipes.toml"), Path("tests/cases")
 PENDING = Path("signoff/pending")
+BUILD = Path("build")
 SAMPLE = ("tt_27", "sg13g2_buf_8")
 
 
@@ -55,6 +56,7 @@ def characterise_into(stage, corners, names, table, workers=None):
     kit = kitmod.kit()
     areas = {name: characterise.cell_area(kit.cell_lef, name) for name in table}
     results = stage.path("results")
+    source = outputs.made_by(kit, pool.ngspice_version())
     failures = []
     with pool.Pool(kit, build=stage.build, workers=workers) as runner:
         for corner in corners:
@@ -64,19 +66,19 @@ def characterise_into(stage, corners, names, table, workers=None):
                 try:
                     result = characterise.characterise_cell(runner.run, kit, corner, table[name])
                 except characterise.Miss as miss:
-                    outputs.save_left_out(results, corner.name, name, str(miss))
+                    outputs.save_left_out(results, corner.name, name, str(miss), source)
                     say(f"{corner.name} {name}: left out: {miss}")
                     continue
                 except (pool.RunError, pool.DeckError, drivers.FitError) as error:
                     failures.append((corner.name, name, str(error)))
                     say(f"{corner.name} {name}: FAILED: {error}")
                     continue
-                outputs.save_result(results, corner.name, result)
+                outputs.save_result(results, corner.name, result, source)
                 say(f"{corner.name} {name}: {runner.transients - before} transients, {time.time() - began:.1f} s"
                     + "".join(f"; {note}" for note in result.notes))
             if len(failures) == failed:
                 try:
-                    write_corner(stage, runner, kit, corner, table, areas)
+                    write_corner(stage, runner, kit, corner, table, areas, source)
                 except (pool.RunError, pool.DeckError, drivers.FitError) as error:
                     failures.append((corner.name, "driver files", str(error)))
                     say(f"{corner.name} driver files: FAILED: {error}")
@@ -84,13 +86,16 @@ def characterise_into(stage, corners, names, table, workers=None):
     return failures
 
 
-def write_corner(stage, runner, kit, corner, table, areas):
-    """The corner's library, sample, driver files and linear library, from the stored result of every built cell."""
+def write_corner(stage, runner, kit, corner, table, areas, source):
+    """The corner's library, sample, driver files and linear library, from the stored result of every built cell.
+
+    A corner whose every built cell is left out has no library: its files are dropped.
+    """
     stored = {}
     for cell in table.values():
         if not cell.built:
             continue
-        found = outputs.load(stage.path("results"), corner.name, cell)
+        found = outputs.load(stage.path("results"), corner.name, cell, source)
         if found is None:
             raise outputs.OutputError(f"{stage.build / 'results' / corner.name / (cell.name + '.json')}: no result of "
                                       f"{cell.name} at {corner.name}, so a library would lack it; characterise it too")
@@ -98,13 +103,22 @@ def write_corner(stage, runner, kit, corner, table, areas):
     kept = [found for found in stored.values() if isinstance(found, characterise.CellResult)]
     write_drivers(runner, kit, corner, table, stored, areas, stage.path("drivers"))
     name = f"cerise_{corner.name}"
-    stage.path("lib").mkdir(parents=True, exist_ok=True)
-    stage.path("lib", f"{name}.lib").write_text(liberty.library_text(name, corner, kept, areas, GENERATOR))
+    library = stage.path("lib", f"{name}.lib")
+    sample = stage.path("samples", f"cerise_{corner.name}_{SAMPLE[1]}.lib")
+    linear = stage.path("drivers", f"{name}_linear.lib")
+    if not kept:
+        for path in (library, sample, linear):
+            path.unlink(missing_ok=True)
+        return
+    library.parent.mkdir(parents=True, exist_ok=True)
+    library.write_text(liberty.library_text(name, corner, kept, areas, GENERATOR))
     chosen = [result for result in kept if result.cell.name == SAMPLE[1]]
-    if corner.name == SAMPLE[0] and chosen:
-        stem = f"cerise_{corner.name}_{SAMPLE[1]}"
-        stage.path("samples").mkdir(parents=True, exist_ok=True)
-        stage.path("samples", f"{stem}.lib").write_text(liberty.library_text(stem, corner, chosen, areas, GENERATOR))
+    if corner.name == SAMPLE[0]:
+        # A sample cell left out drops its sample, so that signoff's rebuilt check sees it gone.
+        sample.unlink(missing_ok=True)
+        if chosen:
+            sample.parent.mkdir(parents=True, exist_ok=True)
+            sample.write_text(liberty.library_text(sample.stem, corner, chosen, areas, GENERATOR))
 
 
 def write_drivers(runner, kit, corner, table, stored, areas, folder):
@@ -133,13 +147,23 @@ def write_drivers(runner, kit, corner, table, stored, areas, folder):
 
 
 def left_out_rows(stage, table):
-    """[(pending key, reason)] of every built cell that the stored results leave out, at any corner."""
+    """[(pending key, reason)] of every corner, cell and arc that the stored results leave out."""
     found = []
     for corner in kitmod.corners():
-        for cell in table.values():
-            stored = outputs.load(stage.path("results"), corner, cell) if cell.built else None
-            if isinstance(stored, outputs.LeftOut):
-                found.append((f"cerise:liberty:{cell.name}/{corner}/present", f"left out by the last run: {stored.error}"))
+        stored = {cell.name: outputs.load(stage.path("results"), corner, cell) for cell in table.values() if cell.built}
+        if not any(stored.values()):
+            continue
+        gone = {name: item for name, item in stored.items() if isinstance(item, outputs.LeftOut)}
+        if len(gone) == len(stored):
+            found.append((f"cerise:liberty:{corner}/present", "left out by the last run, every built cell missed: "
+                          + "; ".join(item.error for item in gone.values())))
+            continue
+        for name, item in stored.items():
+            if isinstance(item, outputs.LeftOut):
+                found.append((f"cerise:liberty:{name}/{corner}/present", f"left out by the last run: {item.error}"))
+            elif item is not None:
+                found += [(f"brief:arc:{name}/{pin}/{sense}/{corner}", f"left out by the last run: {error}")
+                          for pin, sense, error in item.left_out]
     return found
 
 
@@ -150,10 +174,23 @@ def reduce_into(stage, corners):
     say(f"wrote {len(written)} Elmore tables")
 
 
-def run(command, corners, cells, build, workers=None, pending_path=PENDING):
-    """`characterise`, `all` or `reduce`: every output staged, and swapped in only when nothing failed. Returns the exit code."""
+def run(command, corners, cells, build, workers=None, pending_path=None):
+    """`characterise`, `all` or `reduce`: every output staged, and swapped in only when nothing failed. Returns the exit code.
+
+    The left-out rows go to pending_path; without one, to signoff/pending for the project's own build/
+    only, since the list speaks of the libraries that signoff judges.
+    """
     table = logic.load_cells(ports=characterise.netlist_ports(kitmod.kit().cell_spice))
     corners, cells = check_names(corners, cells, table)
+    if pending_path is None and Path(build).resolve() == BUILD.resolve():
+        pending_path = PENDING
+    listed = None
+    if pending_path is not None and command != "reduce":
+        try:
+            listed = Path(pending_path).read_text()
+        except OSError as error:
+            raise pending.PendingError(f"{pending_path}: cannot be read: {error.strerror}") from None
+        pending.with_left_out(listed, [])
     with outputs.Stage(build) as stage:
         if command in ("characterise", "all"):
             failures = characterise_into(stage, corners, cells, table, workers)
@@ -165,12 +202,13 @@ def run(command, corners, cells, build, workers=None, pending_path=PENDING):
         if command in ("reduce", "all"):
             reduce_into(stage, corners)
         files = []
-        if command in ("characterise", "all"):
-            try:
-                text = Path(pending_path).read_text()
-            except OSError as error:
-                raise pending.PendingError(f"{pending_path}: cannot be read: {error.strerror}") from None
-            files.append((pending_path, pending.with_left_out(text, left_out_rows(stage, table))))
+        if command != "reduce":
+            rows = left_out_rows(stage, table)
+            if listed is None:
+                for key, reason in rows:
+                    say(f"left out (not written to a pending list, for a build of its own): {key}  {reason}")
+            else:
+                files.append((pending_path, pending.with_left_out(listed, rows)))
         stage.commit(files)
     return 0
 
@@ -187,7 +225,8 @@ def main(argv=None):
         command.add_argument("--cell", action="append", help="a cell, merged into the libraries (default: the built cells)")
         command.add_argument("--build", default="build")
         command.add_argument("--workers", type=int, default=None)
-        command.add_argument("--pending", default=str(PENDING), help="the pending list that left-out cells are written to")
+        command.add_argument("--pending", help="the pending list that left-out items are written to (default: "
+                             "signoff/pending for the build folder build, none for another)")
     sub.add_parser("cases", help="generate tests/cases/<case>.spef and .v from tests/cases/recipes.toml")
     prove = sub.add_parser("prove", help="run a proof bench and print its figures as name = value")
     prove.add_argument("bench", choices=["kit"])

@@ -12,6 +12,8 @@ import tomllib
 from pathlib import Path
 
 CELLS = Path(__file__).resolve().parent / "cells.toml"
+CELL_KEYS = {"output", "function", "three_state", "max_capacitance", "built", "pins"}
+PIN_KEYS = {"class", "sink"}
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(\S))")
 
 
@@ -179,9 +181,16 @@ def load_cells(path=CELLS, ports=None):
         raise FunctionError(f"cannot read {path}: {error}") from None
     found = {}
     for name, entry in data.items():
-        for key in ("output", "function", "pins", "max_capacitance"):
+        for key in ("output", "function", "pins", "max_capacitance", "built"):
             if key not in entry:
                 raise FunctionError(f"{path}: {name} has no {key}")
+        unknown = sorted(set(entry) - CELL_KEYS)
+        if unknown:
+            raise FunctionError(f"{path}: {name} has unknown keys {unknown}")
+        for pin, pin_entry in entry["pins"].items():
+            strange = sorted(set(pin_entry) - PIN_KEYS)
+            if strange:
+                raise FunctionError(f"{path}: {name} pin {pin} has unknown keys {strange}")
         _, names = parse(entry["function"])
         order = tuple(ports[name]) if ports and name in ports else tuple(entry["pins"]) + (entry["output"],)
         for pin, pin_entry in entry["pins"].items():
@@ -196,7 +205,7 @@ def load_cells(path=CELLS, ports=None):
         limit = entry["max_capacitance"]
         if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not math.isfinite(limit) or limit <= 0:
             raise FunctionError(f"{path}: {name} has max_capacitance {limit!r}; it must be a positive number of pF")
-        built = entry.get("built", False)
+        built = entry["built"]
         if not isinstance(built, bool):
             raise FunctionError(f"{path}: {name} has built {built!r}; it must be true or false")
         found[name] = Cell(name, order, entry["output"], entry["function"], entry.get("three_state", ""),

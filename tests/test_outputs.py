@@ -1,4 +1,5 @@
 import hashlib
+import json
 import os
 import signal
 import subprocess
@@ -40,7 +41,7 @@ def fake_caps(run, kit, corner, cell, load):
 def project(tmp_path, monkeypatch):
     """A build folder and a pending list of the test's own; characterisation is made up unless a test says otherwise."""
     space = types.SimpleNamespace(build=tmp_path / "build", pending=tmp_path / "pending", calls=[], behaviour={}, scale=1.0)
-    space.pending.write_text((ROOT / "signoff" / "pending").read_text())
+    space.pending.write_text(pending.with_left_out((ROOT / "signoff" / "pending").read_text(), []))
 
     def characterise_cell(run, kit, corner, cell, slews=None, loads=None):
         space.calls.append((corner.name, cell.name))
@@ -158,8 +159,81 @@ def test_a_measured_miss_leaves_the_cell_out_lists_it_and_exits_zero(project):
     # The cell passes again: its row leaves the list, and the rest of the list is as it was.
     project.behaviour = {}
     assert command(project, "characterise", "--corner", "ss_125", "--cell", "sg13g2_mux2_2") == 0
-    assert project.pending.read_text() == (ROOT / "signoff" / "pending").read_text()
+    assert project.pending.read_text() == pending.with_left_out((ROOT / "signoff" / "pending").read_text(), [])
     assert library_cells(project.build / "lib" / "cerise_ss_125.lib") == BUILT
+
+
+def test_a_left_out_sample_cell_drops_the_sample(project):
+    assert command(project, "characterise", "--corner", "tt_27") == 0
+    sample = project.build / "samples" / "cerise_tt_27_sg13g2_buf_8.lib"
+    assert sample.is_file()
+
+    def missed(run, kit, corner, cell):
+        raise characterise.Miss("sg13g2_buf_8: every arc missed; A positive_unate the input is 40.2 ps")
+
+    project.behaviour = {("tt_27", "sg13g2_buf_8"): missed}
+    assert command(project, "characterise", "--corner", "tt_27", "--cell", "sg13g2_buf_8") == 0
+    assert not sample.exists()
+    assert "cerise:liberty:sg13g2_buf_8/tt_27/present" in dict(pending.rows(project.pending.read_text()))
+
+
+def test_a_missed_arc_leaves_the_arc_out_and_lists_it(project):
+    def one_arc_missed(run, kit, corner, cell):
+        result = made_up(cell)
+        result.groups = [group for group in result.groups if (group.related, group.sense) != ("S", "negative_unate")]
+        result.left_out.append(("S", "negative_unate", "when A0&!A1 input rise: the input is 40.2 ps, not 40 ps"))
+        return result
+
+    project.behaviour = {("tt_27", "sg13g2_mux2_2"): one_arc_missed}
+    assert command(project, "characterise", "--corner", "tt_27") == 0
+    text = (project.build / "lib" / "cerise_tt_27.lib").read_text()
+    mux = text[text.index("cell (sg13g2_mux2_2)"):text.index("cell (sg13g2_xnor2_1)")]
+    assert "timing_sense : negative_unate" not in mux and "timing_sense : positive_unate" in mux
+    rows = dict(pending.rows(project.pending.read_text()))
+    assert "40.2 ps" in rows["brief:arc:sg13g2_mux2_2/S/negative_unate/tt_27"]
+    assert pending.faults(pending.rows(project.pending.read_text()), {"kit"}) == []
+
+
+def test_a_corner_whose_every_cell_missed_has_no_library_and_is_listed(project):
+    def missed(run, kit, corner, cell):
+        raise characterise.Miss(f"{cell.name}: every arc missed; the input is 40.2 ps, not 40 ps")
+
+    project.behaviour = {("ss_125", name): missed for name in BUILT}
+    assert command(project, "characterise") == 0
+    assert not (project.build / "lib" / "cerise_ss_125.lib").exists()
+    assert not (project.build / "drivers" / "cerise_ss_125_linear.lib").exists()
+    assert (project.build / "lib" / "cerise_tt_27.lib").is_file()
+    rows = dict(pending.rows(project.pending.read_text()))
+    assert "40.2 ps" in rows["cerise:liberty:ss_125/present"]
+    assert not [key for key in rows if key.startswith("cerise:liberty:sg13g2_") and "/ss_125/" in key]
+
+
+def test_a_build_of_its_own_writes_no_pending_list_unless_one_is_named(project, capsys):
+    def missed(run, kit, corner, cell):
+        raise characterise.Miss("sg13g2_buf_8: every arc missed; the input is 40.2 ps")
+
+    project.behaviour = {("tt_27", "sg13g2_buf_8"): missed}
+    before = (ROOT / "signoff" / "pending").read_text()
+    words = ["characterise", "--corner", "tt_27", "--build", str(project.build), "--workers", "1"]
+    assert cli.main(words) == 0
+    assert (ROOT / "signoff" / "pending").read_text() == before
+    assert "not written to a pending list" in capsys.readouterr().err
+
+
+def test_a_pending_list_that_cannot_be_written_stops_the_run_before_the_swap(project, capsys):
+    assert command(project, "characterise", "--corner", "tt_27") == 0
+    before = snapshot(project.build)
+    (project.pending.parent / f".{project.pending.name}.staged").mkdir()
+    project.scale = 2.0
+    assert command(project, "characterise", "--corner", "tt_27") == 2
+    assert "cannot be written" in capsys.readouterr().err
+    assert snapshot(project.build) == before
+
+
+def test_a_missing_pending_list_fails_before_any_run(project, capsys):
+    project.pending.unlink()
+    assert command(project, "characterise", "--corner", "tt_27") == 2
+    assert "cannot be read" in capsys.readouterr().err and project.calls == []
 
 
 # THE SWAP
@@ -181,21 +255,23 @@ def test_a_swap_cut_short_is_finished_by_the_next_run(tmp_path):
     # Cut short after the first folder moved aside.
     (build / "lib").rename(root / "old" / "lib")
     (root / outputs.SWAPPING).write_text('{"folders": ["lib", "drivers"], "files": []}')
-    outputs.recover(build)
+    outputs.recover(build, locked=True)
     assert sorted(path.name for path in build.rglob("*") if path.is_file()) == ["new.lib", "new.toml"]
     assert not root.exists()
 
 
-def test_a_stage_of_a_run_that_is_gone_is_dropped_and_a_live_one_kept(tmp_path):
+def test_a_second_run_waits_for_none_and_fails_while_the_first_holds_the_lock(tmp_path):
     build = tmp_path / "build"
-    build.mkdir()
-    gone = subprocess.Popen(["true"])
-    gone.wait()
-    (tmp_path / f"build.stage-{gone.pid}" / "new").mkdir(parents=True)
-    live = tmp_path / f"build.stage-{os.getppid()}"
-    (live / "new").mkdir(parents=True)
-    outputs.recover(build)
-    assert not (tmp_path / f"build.stage-{gone.pid}").exists() and live.exists()
+    with outputs.Stage(build) as first:
+        first.path("lib").mkdir()
+        with pytest.raises(outputs.OutputError, match=f"another run \\(pid {os.getpid()}\\) is writing"):
+            with outputs.Stage(build):
+                pass
+        assert first.root.exists()
+    with outputs.Stage(build):
+        pass
+    with pytest.raises(outputs.OutputError, match="only a run that holds"):
+        outputs.recover(build)
 
 
 def test_a_garbled_swap_plan_fails(tmp_path):
@@ -207,7 +283,7 @@ def test_a_garbled_swap_plan_fails(tmp_path):
     root.mkdir()
     (root / outputs.SWAPPING).write_bytes(b"\x00\xff")
     with pytest.raises(outputs.OutputError, match="cannot be read"):
-        outputs.recover(build)
+        outputs.recover(build, locked=True)
 
 
 # STORED RESULTS
@@ -215,28 +291,50 @@ def test_a_garbled_swap_plan_fails(tmp_path):
 def test_a_stored_result_reads_back_exactly(tmp_path, kit):
     cell = logic.load_cells(ports=characterise.netlist_ports(kit.cell_spice))["sg13g2_mux2_2"]
     result = made_up(cell, 1 / 3)
-    outputs.save_result(tmp_path, "tt_27", result)
-    again = outputs.load(tmp_path, "tt_27", cell)
+    result.left_out.append(("S", "negative_unate", "the input's 20-80 % time is 40.2 ps, not the table's 40 ps"))
+    result.groups = [group for group in result.groups if (group.related, group.sense) != ("S", "negative_unate")]
+    outputs.save_result(tmp_path, "tt_27", result, "made by this test")
+    again = outputs.load(tmp_path, "tt_27", cell, "made by this test")
+    assert again.left_out == result.left_out
     assert again.slews == result.slews and again.loads == result.loads and again.caps == result.caps
     for one, other in zip(result.groups, again.groups, strict=True):
         assert (one.related, one.sense, one.when) == (other.related, other.sense, other.when)
         assert all((one.delay[edge] == other.delay[edge]).all() for edge in one.delay)
     assert outputs.load(tmp_path, "ss_125", cell) is None
+    with pytest.raises(outputs.OutputError, match="made by other sources"):
+        outputs.load(tmp_path, "tt_27", cell, "made by another version")
 
 
 @pytest.mark.parametrize("garble", [
-    lambda text: text[: len(text) // 2],
-    lambda text: text.replace('"tt_27"', '"ss_125"'),
-    lambda text: text.replace("[[", "[[NaN, ", 1),
-    lambda text: text.replace('"slews": [', '"slews": [1.0, ', 1),
+    lambda data: "{" + json.dumps(data)[: 200],
+    lambda data: data | {"corner": "ss_125"},
+    lambda data: data | {"slews": [1.0] + data["slews"]},
+    lambda data: data | {"loads": [float("nan")] + data["loads"][1:]},
+    lambda data: data | {"groups": []},
+    lambda data: data | {"groups": data["groups"][1:]},
+    lambda data: data | {"groups": [data["groups"][0] | {"related": "Q"}] + data["groups"][1:]},
+    lambda data: data | {"groups": [data["groups"][0] | {"delay": {"rise": data["groups"][0]["delay"]["rise"]}}]
+                         + data["groups"][1:]},
+    lambda data: data | {"groups": [data["groups"][0] | {"delay": data["groups"][0]["delay"] | {"rise": [[1e-11]]}}]
+                         + data["groups"][1:]},
+    lambda data: data | {"caps": {}},
+    lambda data: data | {"caps": data["caps"] | {"S": {"capacitance": float("nan"), "rise_capacitance": 1e-15,
+                                                        "fall_capacitance": 1e-15}}},
+    lambda data: data | {"caps": data["caps"] | {"S": {"capacitance": -1e-15, "rise_capacitance": 1e-15,
+                                                        "fall_capacitance": 1e-15}}},
+    lambda data: data | {"notes": "a note"},
+    lambda data: data | {"left_out": [["S", "negative_unate", ""]]},
+    lambda data: {"cell": data["cell"], "corner": data["corner"], "made_by": data["made_by"], "left_out_cell": ""},
+    lambda data: [data],
 ])
 def test_a_garbled_stored_result_fails(tmp_path, kit, garble):
     cell = logic.load_cells(ports=characterise.netlist_ports(kit.cell_spice))["sg13g2_mux2_2"]
-    outputs.save_result(tmp_path, "tt_27", made_up(cell))
+    outputs.save_result(tmp_path, "tt_27", made_up(cell), "made by this test")
     path = tmp_path / "tt_27" / "sg13g2_mux2_2.json"
-    path.write_text(garble(path.read_text()))
+    changed = garble(json.loads(path.read_text()))
+    path.write_text(changed if isinstance(changed, str) else json.dumps(changed))
     with pytest.raises(outputs.OutputError, match="sg13g2_mux2_2.json: cannot be read"):
-        outputs.load(tmp_path, "tt_27", cell)
+        outputs.load(tmp_path, "tt_27", cell, "made by this test")
 
 
 # THE PENDING LIST'S LEFT-OUT BLOCK
