@@ -6,6 +6,7 @@ cornerMOSlv.lib that names the corner's process is loaded (design review R11).
 """
 
 import dataclasses
+import math
 import os
 import tomllib
 from pathlib import Path
@@ -113,12 +114,35 @@ def corners(path=LIMITS):
     found = {}
     for entry in data.get("corner", []):
         try:
-            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+            name, process, vdd, temp = entry["name"], entry["process"], entry["vdd"], entry["temp"]
         except KeyError as error:
             raise KitError(f"a corner of {path} has no {error.args[0]}") from None
+        for key, value in (("name", name), ("process", process)):
+            if not isinstance(value, str) or not value:
+                raise KitError(f"the limits file {path}: a corner has {key} {value!r}; it must be a name")
+        if name in found:
+            raise KitError(f"the limits file {path} names corner {name!r} twice")
+        if not finite_number(vdd) or vdd <= 0:
+            raise KitError(f"the limits file {path}: corner {name} has vdd {vdd!r}; it must be a positive number of V")
+        if not finite_number(temp):
+            raise KitError(f"the limits file {path}: corner {name} has temp {temp!r}; it must be a number of C")
+        found[name] = Corner(name, process, float(vdd), float(temp))
     if not found:
         raise KitError(f"the limits file {path} names no corner")
     return found
+
+
+def finite_number(value):
+    """True for a finite int or float of TOML; a boolean or a text is no number."""
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def corner(name, path=LIMITS):
+    """The Corner of that name from the limits file; an unknown name is an error that lists the corners."""
+    found = corners(path)
+    if name not in found:
+        raise KitError(f"unknown corner {name!r}; the corners are {', '.join(found)}")
+    return found[name]
 
 
 def cell_names(path=LIMITS):

@@ -229,7 +229,8 @@ class KitLibrary:
                     tables = timing.get_groups(f"cell_{edge}")
                     if not tables:
                         continue
-                    read = self._table(name, tables[0])
+                    state = "" if timing.get("when") is None else ", when " + str(timing.get("when")).strip('"')
+                    read = self._table(name, tables[0], f"cell_{edge} from {key[0]} ({key[1]}{state})")
                     if timing.get("when") is not None:
                         states.setdefault((*key, edge), []).append(read)
                     elif (*key, edge) in found:
@@ -245,16 +246,48 @@ class KitLibrary:
             found[key] = (slews, loads, np.max([t[2] for t in tables], axis=0))
         return found
 
-    def _table(self, name, table):
+    def _table(self, name, table, label):
         template = self.template(table.args[0] if table.args else None)
         first, second = (template or ["input_net_transition", "total_output_net_capacitance"])
-        index_1, index_2 = table.get_array("index_1")[0], table.get_array("index_2")[0]
-        values = table.get_array("values")
+        where = f"{self.path}: {name} {label}"
+        index_1, index_2 = (self._numbers(where, table, key) for key in ("index_1", "index_2"))
+        for key, index in (("index_1", index_1), ("index_2", index_2)):
+            if len(index) != 1:
+                raise LibertyError(f"{where}: {key} has {len(index)} rows; one is read here")
+            if any(b <= a for a, b in zip(index[0], index[0][1:])):
+                raise LibertyError(f"{where}: {key} does not rise strictly: {', '.join(f'{v:g}' for v in index[0])}")
+        index_1, index_2 = np.array(index_1[0]), np.array(index_2[0])
+        rows = self._numbers(where, table, "values")
+        if len(rows) != len(index_1):
+            raise LibertyError(f"{where}: values has {len(rows)} rows; index_1 has {len(index_1)}")
+        for number, row in enumerate(rows, 1):
+            if len(row) != len(index_2):
+                raise LibertyError(f"{where}: values row {number} has {len(row)} numbers; index_2 has {len(index_2)}")
+        values = np.array(rows)
         if (first, second) == ("total_output_net_capacitance", "input_net_transition"):
             index_1, index_2, values = index_2, index_1, values.T
         elif (first, second) != ("input_net_transition", "total_output_net_capacitance"):
             raise LibertyError(f"{self.path}: {name} table variables {first}, {second} are not read here")
         return index_1 * self.time * self.slew_scale, index_2 * self.cap, values * self.time
+
+    def _numbers(self, where, table, key):
+        """The rows of an index or values attribute as lists of finite floats; anything else is an error."""
+        if table.get(key) is None:
+            raise LibertyError(f"{where}: no {key}")
+        texts = table[key] if isinstance(table[key], list) else [table[key]]
+        rows = []
+        for number, text in enumerate(texts, 1):
+            row = []
+            for item in str(getattr(text, "value", text)).replace("\\\n", "").split(","):
+                try:
+                    value = float(item)
+                except ValueError:
+                    raise LibertyError(f"{where}: {key} row {number} has {item.strip()!r}, which is no number") from None
+                if not np.isfinite(value):
+                    raise LibertyError(f"{where}: {key} row {number} has {item.strip()!r}, which is not finite")
+                row.append(value)
+            rows.append(row)
+        return rows
 
     def template(self, name):
         if name is None:

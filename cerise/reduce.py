@@ -70,6 +70,10 @@ def characterise_ports(cell_spice=None):
 
 def reduce_all(recipes_path, cases_dir, drivers_dir, corners, out_dir, cell_spice):
     """Write out_dir/<corner>/<case>.elmore.csv for every case and corner. Returns the files written."""
+    from . import kit as kitmod
+    # Every corner known before anything is written
+    for corner in corners:
+        kitmod.corner(corner)
     cells = logic.load_cells(ports=characterise_ports(cell_spice))
     written = []
     for corner in corners:

@@ -49,3 +49,64 @@ def test_cells_toml_matches_the_netlists(kit):
     assert sorted(cells) == sorted(kitmod.cell_names())
     for cell in cells.values():
         assert set(cell.pins) | {cell.output, "VDD", "VSS"} == set(ports[cell.name])
+
+
+def limits(tmp_path, *corners):
+    """A limits file of the given (name, vdd, temp) corners, each value written as TOML text."""
+    text = 'kind = "models"\nkit = "ihp-sg13g2"\n'
+    for name, vdd, temp in corners:
+        text += f'\n[[corner]]\nname = "{name}"\nprocess = "tt"\nvdd = {vdd}\ntemp = {temp}\n'
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    return path
+
+
+def test_a_corner_named_twice_fails(tmp_path):
+    path = limits(tmp_path, ("tt_27", "1.2", "27"), ("tt_27", "1.08", "125"))
+    with pytest.raises(kitmod.KitError, match=r"limits.toml names corner 'tt_27' twice"):
+        kitmod.corners(path)
+
+
+@pytest.mark.parametrize("vdd", ['"1.2"', "true", "0", "-1e-6", "-1.2", "nan", "inf"])
+def test_a_supply_that_is_no_positive_number_fails(tmp_path, vdd):
+    with pytest.raises(kitmod.KitError, match=r"limits.toml: corner tt_27 has vdd .*positive number"):
+        kitmod.corners(limits(tmp_path, ("tt_27", vdd, "27")))
+
+
+@pytest.mark.parametrize("vdd, volts", [("1e-6", 1e-6), ("1", 1.0), ("1.2", 1.2)])
+def test_a_positive_supply_is_read(tmp_path, vdd, volts):
+    assert kitmod.corners(limits(tmp_path, ("tt_27", vdd, "27")))["tt_27"].vdd == volts
+
+
+@pytest.mark.parametrize("temp", ['"27"', '"hot"', "false", "nan"])
+def test_a_temperature_that_is_no_number_fails(tmp_path, temp):
+    with pytest.raises(kitmod.KitError, match=r"limits.toml: corner tt_27 has temp .*number of C"):
+        kitmod.corners(limits(tmp_path, ("tt_27", "1.2", temp)))
+
+
+@pytest.mark.parametrize("temp, degrees", [("-40", -40.0), ("0", 0.0), ("27.5", 27.5)])
+def test_a_numeric_temperature_is_read(tmp_path, temp, degrees):
+    assert kitmod.corners(limits(tmp_path, ("tt_27", "1.2", temp)))["tt_27"].temp == degrees
+
+
+def test_a_corner_by_name():
+    assert kitmod.corner("ss_125") == kitmod.corners()["ss_125"]
+    with pytest.raises(kitmod.KitError) as error:
+        kitmod.corner("nocorner")
+    assert str(error.value) == "unknown corner 'nocorner'; the corners are ff_m40, tt_27, ss_125"
+
+
+def test_an_unknown_corner_lists_the_files_corners_in_order(tmp_path):
+    path = limits(tmp_path, ("b_2", "1.2", "27"), ("a_1", "1.2", "27"))
+    assert kitmod.corner("a_1", path).name == "a_1"
+    with pytest.raises(kitmod.KitError, match=r"^unknown corner 'c_3'; the corners are b_2, a_1$"):
+        kitmod.corner("c_3", path)
+
+
+@pytest.mark.parametrize("key, value", [("name", "5"), ("name", '""'), ("process", "true"), ("process", "1.2")])
+def test_a_corner_name_or_process_that_is_no_name_fails(tmp_path, key, value):
+    path = limits(tmp_path, ("tt_27", "1.2", "27"))
+    text = path.read_text()
+    path.write_text(text.replace('name = "tt_27"', f"name = {value}") if key == "name" else text.replace('process = "tt"', f"process = {value}"))
+    with pytest.raises(kitmod.KitError, match=rf"limits.toml: a corner has {key} .*; it must be a name$"):
+        kitmod.corners(path)

@@ -159,7 +159,7 @@ def test_elmore_from_tree_equals_direct_network(name):
             assert wire == pytest.approx(direct[pin], rel=1e-9), pin
 
 
-def test_long_wire_one_point_check():
+def test_long_wire_one_point_check(tmp_path):
     """R5: far-end wire Elmore of 2 mm of Metal1 is R (C/2 + C_pin), within 2 %, by a hand calculation from the LEF's values.
 
     The technology LEF gives Metal1 WIDTH 0.16, RESISTANCE RPERSQ 0.135, CAPACITANCE CPERSQDIST 3.49E-05 and
@@ -173,8 +173,7 @@ def test_long_wire_one_point_check():
     net.wire(technology, "drv:X", "Metal1", 2000.0, end="s0:A")
     lines = spef.header("wire", "test")
     spef.write_dnet(lines, "n0", net.pins, net.caps, net.resistors)
-    path = Path(__file__).parent.parent / "build" / "test_long_wire.spef"
-    path.parent.mkdir(exist_ok=True)
+    path = tmp_path / "long_wire.spef"
     path.write_text("\n".join(lines))
     read = spef.read(path)
     roots, _, sinks = spef.build_trees(read, lambda cell, pin: (0.0, 0.0), lambda cell, pin: 5e-15)

@@ -7,6 +7,10 @@ slew) is set against the kit's delay. Error = (model - kit) / kit, signed; the g
 printed, and the worst group's median is the gated figure, `worst_median_pct`. Beside each
 group, Rd and d0 fitted on the kit's own table at the reference slew (the same least squares
 over the kit's loads inside the range). The kit's thresholds and units come from its header.
+
+Every default arc of every cell that cells.toml marks built must have its driver model: a
+driver file that lacks one fails the bench, so that no group drops out of the gated figure.
+The driver files of cells not built hold sink capacitances only and are left out.
 """
 
 import statistics
@@ -15,7 +19,7 @@ import numpy as np
 
 from pathlib import Path
 
-from .. import drivers, kit as kitmod, liberty
+from .. import drivers, kit as kitmod, liberty, logic
 
 PREFIX = {"tt": "typ", "ff": "fast", "ss": "slow"}
 
@@ -26,6 +30,8 @@ class KitBenchError(Exception):
 
 def kit_liberty(kit, corner):
     """The kit's Liberty of the corner's process and supply; exactly one file must match."""
+    if corner.process not in PREFIX:
+        raise KitBenchError(f"corner {corner.name} has process {corner.process!r}; the kit's Liberty files are for {', '.join(PREFIX)}")
     volts = f"{corner.vdd:.2f}".replace(".", "p")
     found = sorted((kit.root / "libs.ref" / "sg13g2_stdcell" / "lib").glob(f"sg13g2_stdcell_{PREFIX[corner.process]}_{volts}V_*.lib"))
     if len(found) != 1:
@@ -61,21 +67,55 @@ def compare_group(driver, key, table):
     return errors, driver.model(pin, sense, edge), (kit_rd, kit_d0)
 
 
-def bench(corner_name, drivers_dir="build/drivers", out=print):
-    """Print every group's figures and the gated worst_median_pct. Returns the worst median in %."""
-    kit = kitmod.kit()
-    corner = kitmod.corners()[corner_name]
-    path = kit_liberty(kit, corner)
-    shipped = liberty.KitLibrary(path)
+def default_groups(cell):
+    """(related pin, sense, output edge) of every default arc that the driver file of a built cell holds."""
+    return {(arc.pin, arc.sense, arc.out_edge(edge)) for arc in cell.arcs() for edge in ("rise", "fall")}
+
+
+def driver_models(corner_name, drivers_dir, cells_path=logic.CELLS):
+    """The drivers.Driver of every driver file of the corner that holds arcs, in file order.
+
+    A file of a cell that cells.toml marks built must hold every default arc of the cell, and every
+    built cell must have a file; a file of a cell not built holds sink capacitances only and is left out.
+    """
+    cells = logic.load_cells(cells_path)
+    built = logic.built_cells(cells_path)
     files = sorted((Path(drivers_dir) / corner_name).glob("*.toml"))
     if not files:
         raise KitBenchError(f"no driver files in {drivers_dir}/{corner_name}; run `cerise characterise` first")
-    out(f"# kit bench at {corner_name} against {path.name}; delay thresholds 50 %, slews scaled by {shipped.slew_scale:g}")
-    medians = {}
+    models, seen = [], {}
     for file in files:
         driver = drivers.Driver(file)
-        if not driver.arcs:
-            continue
+        if driver.cell not in cells:
+            raise KitBenchError(f"{file}: cell {driver.cell} is not in {cells_path}")
+        if driver.cell in seen:
+            raise KitBenchError(f"{file}: a second driver file of {driver.cell}, after {seen[driver.cell]}")
+        seen[driver.cell] = file
+        if driver.cell in built:
+            if not driver.arcs:
+                raise KitBenchError(f"{file}: {driver.cell} is built but its driver file holds no arc")
+            held = {arc[:3] for arc in driver.arcs}
+            lacking = sorted(default_groups(cells[driver.cell]) - held)
+            if lacking:
+                raise KitBenchError(f"{file}: {driver.cell} has no driver model of arc {' '.join(lacking[0])}")
+        if driver.arcs:
+            models.append(driver)
+    lacking = [name for name in built if name not in seen]
+    if lacking:
+        raise KitBenchError(f"no driver file of built cell {lacking[0]} in {drivers_dir}/{corner_name}")
+    return models
+
+
+def bench(corner_name, drivers_dir="build/drivers", out=print, cells_path=logic.CELLS):
+    """Print every group's figures and the gated worst_median_pct. Returns the worst median in %."""
+    corner = kitmod.corner(corner_name)
+    models = driver_models(corner_name, drivers_dir, cells_path)
+    kit = kitmod.kit()
+    path = kit_liberty(kit, corner)
+    shipped = liberty.KitLibrary(path)
+    out(f"# kit bench at {corner_name} against {path.name}; delay thresholds 50 %, slews scaled by {shipped.slew_scale:g}")
+    medians = {}
+    for driver in models:
         tables = shipped.delay_tables(driver.cell)
         for key in dict.fromkeys(arc[:3] for arc in driver.arcs):
             if key not in tables:
