@@ -75,13 +75,19 @@ def fit_symbolic(loads, delays):
     return d0_value, rd_value, rms
 
 
+def agree(name, exact, other, scale):
+    """Raise FitError unless other is within AGREE of exact, relative to the larger of |exact| and scale."""
+    # Written as "not within" so that a NaN on either side fails.
+    if not abs(exact - other) <= AGREE * max(abs(exact), scale):
+        raise FitError(f"the float and sympy fits of {name} differ: {other!r} against {exact!r}")
+
+
 def fit(loads, delays):
     """The symbolic fit, after checking that the float fit gives the same d0 and Rd to 1e-9 relative."""
     d0, rd, rms = fit_symbolic(loads, delays)
     d0_float, rd_float, _ = fit_float(loads, delays)
-    for name, exact, other, scale in (("d0", d0, d0_float, 1e-12), ("Rd", rd, rd_float, 1.0)):
-        if abs(exact - other) > AGREE * max(abs(exact), scale):
-            raise FitError(f"the float and sympy fits of {name} differ: {other!r} against {exact!r}")
+    agree("d0", d0, d0_float, 1e-12)
+    agree("Rd", rd, rd_float, 1.0)
     return d0, rd, rms
 
 

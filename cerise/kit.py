@@ -147,4 +147,13 @@ def corner(name, path=LIMITS):
 
 def cell_names(path=LIMITS):
     """The specification's six cells, in its order."""
-    return list(tomllib.loads(Path(path).read_text())["library"]["cells"])
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise KitError(f"the limits file {path} is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"the limits file {path} cannot be read: {error}") from None
+    cells = data.get("library", {}).get("cells") if isinstance(data.get("library"), dict) else None
+    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) and cell for cell in cells):
+        raise KitError(f"the limits file {path} names no list of cells under [library]")
+    return list(cells)

@@ -64,3 +64,17 @@ def test_bad_recipes_fail(tmp_path):
     path.write_text("")
     with pytest.raises(cases.CaseError, match="no \\[\\[case\\]\\]"):
         cases.read_recipes(path)
+
+
+RECIPE = 'class = "short"\nseed = 1\ndriver = ["sg13g2_buf_8", "A"]\nlayers = ["Metal2"]\nlength_um = [10, 20]\nsinks = [["sg13g2_buf_8", "A"]]\n'
+
+
+@pytest.mark.parametrize("first, second", [("a", "a"), ("", "b"), ("b", "")])
+def test_duplicate_or_empty_case_name_alone_fails(tmp_path, first, second):
+    """A duplicate name (both names non-empty) fails on its own, and so does an empty name (no duplicate)."""
+    path = tmp_path / "r.toml"
+    path.write_text(f'[[case]]\nname = "a"\n{RECIPE}\n[[case]]\nname = "b"\n{RECIPE}')
+    assert [recipe["name"] for recipe in cases.read_recipes(path)] == ["a", "b"]
+    path.write_text(f'[[case]]\nname = "{first}"\n{RECIPE}\n[[case]]\nname = "{second}"\n{RECIPE}')
+    with pytest.raises(cases.CaseError, match="r.toml: every case needs a name of its own"):
+        cases.read_recipes(path)

@@ -250,3 +250,64 @@ def test_kit_sense_tables_take_the_slowest_when_arc(tmp_path, first, second):
     assert tables[("S", "positive_unate", "rise")][2] == pytest.approx(np.array([[2e-9, 4e-9], [3e-9, 5e-9]]))
     assert tables[("S", "negative_unate", "rise")][2] == pytest.approx(np.array([[5e-9, 6e-9], [7e-9, 8e-9]]))
     assert ("S", "non_unate", "rise") in tables
+
+
+@pytest.mark.parametrize("method", ["fit_symbolic", "fit_float", "fit"])
+def test_rms_error_of_a_sweep_with_known_misses(method):
+    """d = 30 ps + 2 kohm * C + r at C = 10, 20, 30, 40 fF, with r = 0.5 ps * (1, -1, -1, 1).
+
+    r sums to zero and 10 - 20 - 30 + 40 = 0, so r is orthogonal to both columns [1, C] of the
+    least-squares matrix A: A^T (A (d0, Rd) - d) = -A^T r = 0, and (30 ps, 2 kohm) solves the
+    normal equations exactly. The misses of that line are -r, so the rms error is
+    sqrt((4 * 0.25) / 4) ps = 0.5 ps.
+    """
+    loads = np.array([10.0, 20.0, 30.0, 40.0]) * 1e-15
+    misses = np.array([1.0, -1.0, -1.0, 1.0]) * 0.5e-12
+    delays = 30e-12 + 2000.0 * loads + misses
+    d0, rd, rms = getattr(drivers, method)(loads, delays)
+    assert d0 == pytest.approx(30e-12, rel=1e-9)
+    assert rd == pytest.approx(2000.0, rel=1e-9)
+    assert rms == pytest.approx(0.5e-12, rel=1e-9)
+
+
+AGREE_CASES = [
+    # name, exact, scale, limit: the floor governs below the scale, the relative part above it.
+    ("d0", 0.5e-12, 1e-12, 1e-21),
+    ("d0", 30e-12, 1e-12, 3e-20),
+    ("d0", -30e-12, 1e-12, 3e-20),
+    ("Rd", 0.5, 1.0, 1e-9),
+    ("Rd", 1e3, 1.0, 1e-6),
+]
+
+
+@pytest.mark.parametrize("name, exact, scale, limit", AGREE_CASES)
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_agree_just_inside_and_just_past(name, exact, scale, limit, sign):
+    drivers.agree(name, exact, exact + sign * 0.9 * limit, scale)
+    with pytest.raises(drivers.FitError, match=f"fits of {name} differ"):
+        drivers.agree(name, exact, exact + sign * 1.1 * limit, scale)
+
+
+def test_agree_fails_on_no_number():
+    for exact, other in ((1e3, float("nan")), (float("nan"), 1e3), (float("nan"), float("nan"))):
+        with pytest.raises(drivers.FitError, match="differ"):
+            drivers.agree("Rd", exact, other, 1.0)
+
+
+@pytest.mark.parametrize("name, index", [("d0", 0), ("Rd", 1)])
+def test_fit_refuses_a_float_fit_that_differs(monkeypatch, name, index):
+    """fit() checks d0 and Rd: a float fit 0.9e-9 off passes, 1.1e-9 off fails (both well above their floors)."""
+    loads = np.array([10.0, 20.0, 30.0, 40.0]) * 1e-15
+    delays = 30e-12 + 2000.0 * loads + np.array([0.3, -0.2, 0.5, -0.1]) * 1e-12
+    exact = drivers.fit_symbolic(loads, delays)
+
+    def shifted(factor):
+        values = list(exact)
+        values[index] *= 1 + factor
+        return lambda *_: tuple(values)
+
+    monkeypatch.setattr(drivers, "fit_float", shifted(0.9e-9))
+    assert drivers.fit(loads, delays) == exact
+    monkeypatch.setattr(drivers, "fit_float", shifted(1.1e-9))
+    with pytest.raises(drivers.FitError, match=f"fits of {name} differ"):
+        drivers.fit(loads, delays)

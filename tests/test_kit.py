@@ -110,3 +110,14 @@ def test_a_corner_name_or_process_that_is_no_name_fails(tmp_path, key, value):
     path.write_text(text.replace('name = "tt_27"', f"name = {value}") if key == "name" else text.replace('process = "tt"', f"process = {value}"))
     with pytest.raises(kitmod.KitError, match=rf"limits.toml: a corner has {key} .*; it must be a name$"):
         kitmod.corners(path)
+
+
+def test_a_garbled_cell_list_fails(tmp_path):
+    assert kitmod.cell_names()[0] == "sg13g2_buf_8"
+    limits = tmp_path / "limits.toml"
+    with pytest.raises(kitmod.KitError, match="missing"):
+        kitmod.cell_names(limits)
+    for text in ("[library\n", "kind = 1\n", "[library]\ncells = []\n", "[library]\ncells = [1]\n", "[library]\ncells = 'x'\n"):
+        limits.write_text(text)
+        with pytest.raises(kitmod.KitError, match="limits file"):
+            kitmod.cell_names(limits)

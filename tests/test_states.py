@@ -106,3 +106,15 @@ def test_select_pin_gets_an_arc_for_each_sense(kit, runner):
     assert set(defaults) == {"positive_unate", "negative_unate"}
     rising_with_s, rising_against_s = defaults["positive_unate"].delay["rise"], defaults["negative_unate"].delay["rise"]
     assert rising_against_s[0, 0] > 1.2 * rising_with_s[0, 0]
+
+
+@pytest.mark.parametrize("slews, reference", [
+    ((18.6e-12, 96.6e-12, 500e-12), 1),
+    ((20e-12, 60e-12, 300e-12), 1),
+    ((10e-12, 30e-12, 100e-12), 2),
+    ((90e-12, 400e-12, 900e-12), 0),
+])
+def test_sample_points_are_the_corners_and_the_reference(slews, reference):
+    """3 slews x 4 loads: the four corners and (slew nearest 96.6 ps, load 4 // 2), the reference slew on or off the grid."""
+    loads = (1e-15, 5e-15, 20e-15, 80e-15)
+    assert characterise.sample_points(slews, loads) == [(0, 0), (0, 3), (2, 0), (2, 3), (reference, 2)]

@@ -59,3 +59,14 @@ def test_garbled_lefs_fail(tmp_path):
         tech.read_lef(path).r_per_um("Via1")
     with pytest.raises(tech.TechError, match="negative"):
         tech.read_lef(path).wire("Metal1", -1)
+
+
+def test_wire_length_just_inside_and_just_past_zero(tmp_path):
+    """Lengths of 0 and 0.5 um give R and C in proportion (0.5 ohm/um, 6.4e-17 F/um); -1e-6 um fails."""
+    path = tmp_path / "t.lef"
+    path.write_text(LEF)
+    found = tech.read_lef(path)
+    assert found.wire("Metal1", 0.0) == (0.0, 0.0)
+    assert found.wire("Metal1", 0.5) == pytest.approx((0.25, 0.5 * 6.4e-17), rel=1e-12)
+    with pytest.raises(tech.TechError, match="Metal1 of negative length"):
+        found.wire("Metal1", -1e-6)
