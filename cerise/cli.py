@@ -131,14 +131,17 @@ def write_drivers(runner, kit, corner, table, stored, areas, folder):
     folder.mkdir(parents=True, exist_ok=True)
     for name, cell in table.items():
         result = stored.get(name)
+        gone, arcs_gone = "", []
         if isinstance(result, characterise.CellResult):
-            caps, fits, slews, note = result.caps, drivers.arc_fits(result), result.slews, ""
+            caps, fits, slews, note, arcs_gone = result.caps, drivers.arc_fits(result), result.slews, "", result.left_out
         else:
             caps = characterise.pin_caps(runner.run, kit, corner, cell, characterise.LIGHTEST)
             fits, slews = [], ()
-            note = (f"sink capacitances only: left out of the library at {corner.name}: {result.error}" if result
+            note = (f"sink capacitances only: left out of the library at {corner.name}" if result
                     else "sink capacitances only: the cell is not characterised yet, so it has no driver model")
-        text = drivers.file_text(cell, corner, caps, fits, slews, characterise.REFERENCE_SLEW, DRIVER_GENERATOR, note)
+            gone = result.error if result else ""
+        text = drivers.file_text(cell, corner, caps, fits, slews, characterise.REFERENCE_SLEW, DRIVER_GENERATOR, note,
+                                 gone, arcs_gone)
         (folder / f"{name}.toml").write_text(text)
     files = {name: drivers.Driver(folder / f"{name}.toml") for name in table}
     name = f"cerise_{corner.name}_linear"

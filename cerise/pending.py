@@ -64,6 +64,15 @@ def faults(entries, bench_names, built=None):
     return found
 
 
+def listed(key, path="signoff/pending"):
+    """Whether the list holds a row of exactly this key; a wildcard row does not count."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise PendingError(f"{path}: cannot be read: {error.strerror}") from None
+    return any(found == key for found, _ in rows(text))
+
+
 # LEFT-OUT ROWS
 
 BEGIN = "# LEFT OUT BY THE LAST RUN: written by `cerise characterise` from build/results; do not edit"

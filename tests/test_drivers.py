@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cerise import characterise, drivers, kit as kitmod, liberty, logic
+from cerise import characterise, drivers, kit as kitmod, liberty, logic, pending
 from cerise.prove import kit as kitbench
 from cerise.spice import measure
 
@@ -35,6 +35,14 @@ def test_one_point_check_every_arc_and_edge(kit, runner, corner_name):
     jobs, wanted = [], []
     for name in logic.built_cells():
         cell, driver = table[name], files[name]
+        # A cell or arc that the run left out is passed over only while its own row stands on the list.
+        if driver.left_out_cell:
+            assert any(pending.listed(key) for key in (f"cerise:liberty:{name}/{corner_name}/present",
+                                                       f"cerise:liberty:{corner_name}/present")), name
+            print(f"left out and listed: {name} at {corner_name}: {driver.left_out_cell}")
+            continue
+        for pin, sense in driver.left_out:
+            assert pending.listed(f"brief:arc:{name}/{pin}/{sense}/{corner_name}"), (name, pin, sense)
         assert driver.arcs, f"{name} has no driver model at {corner_name}"
         load = 0.3 * cell.max_capacitance * 1e-12
         assert load not in characterise.loads_for(cell)

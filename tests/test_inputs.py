@@ -210,6 +210,75 @@ def test_a_driver_file_of_an_unknown_cell_or_a_second_file_of_a_cell_fails(tmp_p
         kitbench.driver_models("tt_27", folder, cells_path)
 
 
+# LEFT OUT BY A RUN
+
+def left_out_files(tmp_path, rows, arc=False):
+    """Driver files in which a run left out buf_8 (or nand2b_2's B negative_unate arc), and a pending list of rows."""
+    error = "the input's 20-80 % time is 40.2 ps, not the table's 40 ps"
+    if arc:
+        gone = [("sg13g2_nand2b_2", one) for one in ARCS["sg13g2_nand2b_2"] if one[0] == "B"]
+        folder, cells_path = driver_files(tmp_path, leave_out=gone)
+        path = folder / "tt_27" / "sg13g2_nand2b_2.toml"
+        path.write_text(path.read_text() + "\n".join(["[[left_out]]", 'related_pin = "B"', 'timing_sense = "negative_unate"',
+                                                      f'error = "{error}"', ""]))
+    else:
+        folder, cells_path = driver_files(tmp_path, leave_out=[("sg13g2_buf_8", one) for one in ARCS["sg13g2_buf_8"]])
+        cell = logic.load_cells(cells_path)["sg13g2_buf_8"]
+        caps = {"A": {"capacitance": 2e-15, "rise_capacitance": 2e-15, "fall_capacitance": 2e-15}}
+        text = drivers.file_text(cell, kitmod.corner("tt_27"), caps, [], (), 1e-10, "a test", left_out_cell=error)
+        (folder / "tt_27" / "sg13g2_buf_8.toml").write_text(text)
+    listed = tmp_path / "pending"
+    listed.write_text("".join(f"{key}  left out by the last run: {error}\n" for key in rows))
+    return folder, cells_path, listed
+
+
+@pytest.mark.parametrize("key", ["cerise:liberty:sg13g2_buf_8/tt_27/present", "cerise:liberty:tt_27/present"])
+def test_a_left_out_cell_on_the_list_is_passed_over_and_printed(tmp_path, key):
+    folder, cells_path, listed = left_out_files(tmp_path, [key])
+    lines = []
+    models = kitbench.driver_models("tt_27", folder, cells_path, listed, out=lines.append)
+    assert [driver.cell for driver in models] == ["sg13g2_nand2b_2"]
+    assert lines == ["# left out of the library and listed: sg13g2_buf_8: the input's 20-80 % time is 40.2 ps, "
+                     "not the table's 40 ps"]
+
+
+@pytest.mark.parametrize("rows", [[], ["cerise:liberty:sg13g2_buf_8/*/present"], ["cerise:liberty:sg13g2_buf_8/ss_125/present"]])
+def test_a_left_out_cell_not_on_the_list_by_its_own_row_fails(tmp_path, rows):
+    folder, cells_path, listed = left_out_files(tmp_path, rows)
+    with pytest.raises(kitbench.KitBenchError, match="sg13g2_buf_8/tt_27/present is not on"):
+        kitbench.driver_models("tt_27", folder, cells_path, listed, out=lambda line: None)
+
+
+def test_a_left_out_arc_on_the_list_is_passed_over_and_one_not_listed_fails(tmp_path):
+    folder, cells_path, listed = left_out_files(tmp_path, ["brief:arc:sg13g2_nand2b_2/B/negative_unate/tt_27"], arc=True)
+    lines = []
+    models = kitbench.driver_models("tt_27", folder, cells_path, listed, out=lines.append)
+    assert [driver.cell for driver in models] == ["sg13g2_buf_8", "sg13g2_nand2b_2"]
+    assert lines == ["# left out of the library and listed: sg13g2_nand2b_2 B negative_unate: the input's 20-80 % time "
+                     "is 40.2 ps, not the table's 40 ps"]
+    listed.write_text("brief:arc:*  an arc left out, with its measured error\n")
+    with pytest.raises(kitbench.KitBenchError, match="brief:arc:sg13g2_nand2b_2/B/negative_unate/tt_27 is not on"):
+        kitbench.driver_models("tt_27", folder, cells_path, listed, out=lambda line: None)
+
+
+def test_a_driver_file_of_another_corner_fails(tmp_path):
+    folder, cells_path = driver_files(tmp_path)
+    path = folder / "tt_27" / "sg13g2_buf_8.toml"
+    path.write_text(path.read_text().replace('corner = "tt_27"', 'corner = "ss_125"'))
+    with pytest.raises(kitbench.KitBenchError, match="a driver file of corner ss_125 in the folder of tt_27"):
+        kitbench.driver_models("tt_27", folder, cells_path)
+
+
+@pytest.mark.parametrize("change", [('cell = "sg13g2_buf_8"\n', ""), ('edge = "rise"', 'edge = "up"'),
+                                    ("intrinsic_rise", "intrinsic_upward")])
+def test_a_garbled_driver_file_fails_naming_it(tmp_path, change):
+    folder, _ = driver_files(tmp_path)
+    path = folder / "tt_27" / "sg13g2_buf_8.toml"
+    path.write_text(path.read_text().replace(*change, 1))
+    with pytest.raises(drivers.FitError, match=r"sg13g2_buf_8\.toml: (garbled driver file|cannot be read)"):
+        drivers.Driver(path)
+
+
 # UNKNOWN CORNERS
 
 KNOWN = "the corners are ff_m40, tt_27, ss_125"

@@ -69,16 +69,48 @@ def test_garbled_functions_fail(text):
         logic.parse(text)
 
 
+GOOD_CELL = '[x]\noutput = "Y"\nfunction = "A"\nmax_capacitance = 0.3\nbuilt = true\n[x.pins.A]\nclass = "data"\n'
+
+
 def test_garbled_cells_file_fails(tmp_path):
     bad = tmp_path / "cells.toml"
-    bad.write_text('[x]\noutput = "Y"\nfunction = "A*Q"\nmax_capacitance = 0.3\n[x.pins.A]\nclass = "data"\n')
+    bad.write_text(GOOD_CELL.replace('"A"', '"A*Q"'))
     with pytest.raises(logic.FunctionError, match="Q"):
         logic.load_cells(bad)
-    bad.write_text('[x]\noutput = "Y"\nfunction = "A"\nmax_capacitance = 0.3\n[x.pins.A]\nclass = "clock"\n')
+    bad.write_text(GOOD_CELL.replace('"data"', '"clock"'))
     with pytest.raises(logic.FunctionError, match="clock"):
         logic.load_cells(bad)
     with pytest.raises(logic.FunctionError):
         logic.load_cells(tmp_path / "none.toml")
+
+
+@pytest.mark.parametrize("change, said", [
+    (("max_capacitance = 0.3", 'max_capacitance = "0.3pF"'), "max_capacitance '0.3pF'"),
+    (("max_capacitance = 0.3", "max_capacitance = 0"), "max_capacitance 0"),
+    (("max_capacitance = 0.3", "max_capacitance = -1e-06"), "max_capacitance -1e-06"),
+    (("max_capacitance = 0.3", "max_capacitance = nan"), "max_capacitance nan"),
+    (("max_capacitance = 0.3", "max_capacitance = true"), "max_capacitance True"),
+    (("built = true\n", ""), "x has no built"),
+    (("built = true", 'built = "yes"'), "built 'yes'"),
+    (("built = true", "biult = true"), "x has no built"),
+    (("built = true", "built = true\nbulit = false"), "unknown keys \\['bulit'\\]"),
+    (('class = "data"', 'class = "data"\nsnik = {}'), "pin A has unknown keys"),
+])
+def test_garbled_cell_entry_fails(tmp_path, change, said):
+    path = tmp_path / "cells.toml"
+    path.write_text(GOOD_CELL)
+    assert logic.load_cells(path)["x"].built is True
+    assert logic.built_cells(path) == ("x",)
+    path.write_text(GOOD_CELL.replace(*change))
+    with pytest.raises(logic.FunctionError, match=said):
+        logic.load_cells(path)
+
+
+def test_max_capacitance_just_above_zero_is_read(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text(GOOD_CELL.replace("max_capacitance = 0.3", "max_capacitance = 1e-06").replace("true", "false"))
+    assert logic.load_cells(path)["x"].max_capacitance == 1e-06
+    assert logic.built_cells(path) == ()
 
 
 def test_sink_states_make_the_output_follow():

@@ -10,7 +10,9 @@ over the kit's loads inside the range). The kit's thresholds and units come from
 
 Every default arc of every cell that cells.toml marks built must have its driver model: a
 driver file that lacks one fails the bench, so that no group drops out of the gated figure.
-The driver files of cells not built hold sink capacitances only and are left out.
+The driver files of cells not built hold sink capacitances only and are left out. A cell or
+arc that a run left out of the library is passed over, and printed, only while its own row
+stands on signoff/pending.
 """
 
 import statistics
@@ -19,9 +21,10 @@ import numpy as np
 
 from pathlib import Path
 
-from .. import drivers, kit as kitmod, liberty, logic
+from .. import drivers, kit as kitmod, liberty, logic, pending
 
 PREFIX = {"tt": "typ", "ff": "fast", "ss": "slow"}
+PENDING = "signoff/pending"
 
 
 class KitBenchError(Exception):
@@ -72,11 +75,13 @@ def default_groups(cell):
     return {(arc.pin, arc.sense, arc.out_edge(edge)) for arc in cell.arcs() for edge in ("rise", "fall")}
 
 
-def driver_models(corner_name, drivers_dir, cells_path=logic.CELLS):
+def driver_models(corner_name, drivers_dir, cells_path=logic.CELLS, pending_path=PENDING, out=print):
     """The drivers.Driver of every driver file of the corner that holds arcs, in file order.
 
     A file of a cell that cells.toml marks built must hold every default arc of the cell, and every
     built cell must have a file; a file of a cell not built holds sink capacitances only and is left out.
+    A cell or arc that the run left out of the library is passed over only while its own row (not a
+    wildcard) stands on the pending list; each is printed.
     """
     cells = logic.load_cells(cells_path)
     built = logic.built_cells(cells_path)
@@ -91,10 +96,25 @@ def driver_models(corner_name, drivers_dir, cells_path=logic.CELLS):
         if driver.cell in seen:
             raise KitBenchError(f"{file}: a second driver file of {driver.cell}, after {seen[driver.cell]}")
         seen[driver.cell] = file
+        if driver.corner != corner_name:
+            raise KitBenchError(f"{file}: a driver file of corner {driver.corner} in the folder of {corner_name}")
+        if driver.cell in built and driver.left_out_cell:
+            keys = (f"cerise:liberty:{driver.cell}/{corner_name}/present", f"cerise:liberty:{corner_name}/present")
+            if not any(pending.listed(key, pending_path) for key in keys):
+                raise KitBenchError(f"{file}: {driver.cell} was left out ({driver.left_out_cell}) but {keys[0]} is not "
+                                    f"on {pending_path}")
+            out(f"# left out of the library and listed: {driver.cell}: {driver.left_out_cell}")
+            continue
         if driver.cell in built:
+            for (pin, sense), error in driver.left_out.items():
+                key = f"brief:arc:{driver.cell}/{pin}/{sense}/{corner_name}"
+                if not pending.listed(key, pending_path):
+                    raise KitBenchError(f"{file}: arc {pin} {sense} was left out ({error}) but {key} is not on {pending_path}")
+                out(f"# left out of the library and listed: {driver.cell} {pin} {sense}: {error}")
             if not driver.arcs:
                 raise KitBenchError(f"{file}: {driver.cell} is built but its driver file holds no arc")
-            held = {arc[:3] for arc in driver.arcs}
+            held = {arc[:3] for arc in driver.arcs} | {(pin, sense, edge) for pin, sense in driver.left_out
+                                                        for edge in ("rise", "fall")}
             lacking = sorted(default_groups(cells[driver.cell]) - held)
             if lacking:
                 raise KitBenchError(f"{file}: {driver.cell} has no driver model of arc {' '.join(lacking[0])}")
@@ -106,10 +126,10 @@ def driver_models(corner_name, drivers_dir, cells_path=logic.CELLS):
     return models
 
 
-def bench(corner_name, drivers_dir="build/drivers", out=print, cells_path=logic.CELLS):
+def bench(corner_name, drivers_dir="build/drivers", out=print, cells_path=logic.CELLS, pending_path=PENDING):
     """Print every group's figures and the gated worst_median_pct. Returns the worst median in %."""
     corner = kitmod.corner(corner_name)
-    models = driver_models(corner_name, drivers_dir, cells_path)
+    models = driver_models(corner_name, drivers_dir, cells_path, pending_path, out)
     kit = kitmod.kit()
     path = kit_liberty(kit, corner)
     shipped = liberty.KitLibrary(path)
