@@ -239,9 +239,12 @@ def _result(cell, data):
             raise ValueError(f"left-out arc {list(item)} is not an arc of the cell with its measured error")
     groups = []
     for group in data["groups"]:
-        for key in ("delay", "transition"):
-            if set(group[key]) != {"rise", "fall"}:
-                raise ValueError(f"{group['related']} {group['sense']} {group['when']!r} lacks a {key} edge")
+        # A default arc holds both edges; a when arc holds the edges whose state was tabled.
+        edges = set(group["delay"])
+        if edges != set(group["transition"]) or not edges <= {"rise", "fall"} or not edges or (
+                not group["when"] and edges != {"rise", "fall"}):
+            raise ValueError(f"{group['related']} {group['sense']} {group['when']!r} has delay edges {sorted(edges)} "
+                             f"and transition edges {sorted(group['transition'])}")
         groups.append(characterise.TimingGroup(
             group["related"], group["sense"], group["when"],
             {edge: np.array(table, float) for edge, table in group["delay"].items()},

@@ -291,6 +291,10 @@ def test_a_garbled_swap_plan_fails(tmp_path):
 def test_a_stored_result_reads_back_exactly(tmp_path, kit):
     cell = logic.load_cells(ports=characterise.netlist_ports(kit.cell_spice))["sg13g2_mux2_2"]
     result = made_up(cell, 1 / 3)
+    # A when arc whose state was tabled for one edge only holds that edge.
+    first = result.groups[0]
+    result.groups.append(characterise.TimingGroup(first.related, first.sense, "!A1&!S", {"fall": first.delay["fall"]},
+                                                  {"fall": first.transition["fall"]}))
     result.left_out.append(("S", "negative_unate", "the input's 20-80 % time is 40.2 ps, not the table's 40 ps"))
     result.groups = [group for group in result.groups if (group.related, group.sense) != ("S", "negative_unate")]
     outputs.save_result(tmp_path, "tt_27", result, "made by this test")
@@ -313,8 +317,14 @@ def test_a_stored_result_reads_back_exactly(tmp_path, kit):
     lambda data: data | {"groups": []},
     lambda data: data | {"groups": data["groups"][1:]},
     lambda data: data | {"groups": [data["groups"][0] | {"related": "Q"}] + data["groups"][1:]},
+    lambda data: data | {"groups": [data["groups"][0] | {"delay": {"rise": data["groups"][0]["delay"]["rise"]},
+                                                          "transition": {"rise": data["groups"][0]["delay"]["rise"]}}]
+                         + data["groups"][1:]},
     lambda data: data | {"groups": [data["groups"][0] | {"delay": {"rise": data["groups"][0]["delay"]["rise"]}}]
                          + data["groups"][1:]},
+    lambda data: data | {"groups": data["groups"] + [data["groups"][0] | {"when": "S", "delay": {}, "transition": {}}]},
+    lambda data: data | {"groups": data["groups"] + [data["groups"][0] | {"when": "S", "delay": {"up": [[0.0]]},
+                                                                          "transition": {"up": [[0.0]]}}]},
     lambda data: data | {"groups": [data["groups"][0] | {"delay": data["groups"][0]["delay"] | {"rise": [[1e-11]]}}]
                          + data["groups"][1:]},
     lambda data: data | {"caps": {}},
