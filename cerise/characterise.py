@@ -225,8 +225,10 @@ def characterise_cell(run, kit, corner, cell, slews=SLEWS, loads=None):
             tabled_by_edge[in_edge] = tabled
             notes.append(f"{pin} {sense} input {in_edge}: {len(arcs)} side states sampled, {len(tabled)} tabled, "
                          f"slowest {slowest.when}")
+        # A state tabled for one input edge is tabled for the other too, so that its when arc holds both
+        # output edges: constants that select the state disable the default arc in OpenSTA.
         full = {}
-        wanted = {(arc, in_edge) for in_edge, tabled in tabled_by_edge.items() for arc in tabled}
+        wanted = {(arc, in_edge) for tabled in tabled_by_edge.values() for arc in tabled for in_edge in EDGES}
         jobs = [(arc, in_edge, delay_job(kit, corner, cell, arc, in_edge, slew, loads))
                 for arc, in_edge in sorted(wanted, key=lambda pair: (pair[0].when, pair[1])) for slew in slews]
         figures = run([job for *_, job in jobs])
