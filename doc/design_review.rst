@@ -1,139 +1,431 @@
-Second review of the plan: the cases that held
-==============================================
+Design review
+=============
 
-Three cases came from a second reading of the plan and the specification. Each was
-checked with the shortest simulation that shows it, where a simulation can. The runs are
-the probe scripts under ``scripts/``; their output is in ``reports/``.
+Every finding of every review of the design stands in one table below: its failing case,
+its severity, what we did about it, and the test or run that covers it. A finding was
+taken only after we checked it against the kit, the tools, the code or the plan. No
+requirement was eased for one.
 
-1. Arc choice ignored the input edge
-------------------------------------
+The reviews
+-----------
 
-The plan let side states compete per related pin and output edge. On a pin whose output
-follows it in both senses, the two senses then share one arc.
+- **First review of the plan** (R1 to R12), before any code. Three readers read the whole
+  plan side by side, each hunting one kind of failure: ordinary operation; limits, errors
+  and mode changes; budgets. R12 came up while we checked the others.
+- **Second review of the plan** (C1 to C3; the pending list and the code call them the
+  second review's cases 1 to 3). One reader, against the plan and the specification. We
+  checked each case with the shortest simulation that shows it, where a simulation can
+  show it. The runs are ``scripts/probe_senses.py`` and ``scripts/probe_slow_slew.py``;
+  their output is in ``reports/``.
+- **Review of the changes** (R13 to R20), held after the first cells were built. Runs on
+  a routed design and on bad input had shown faults, and the plan changed to mend them:
+  Buffers, reading a router's SPEF, staged outputs and the budget. One reader read the
+  specification, the whole plan and the diff. R13 to R15 came from the runs that prompted
+  the change: a routed gcd of the kit's flow, and runs on bad input. R16 to R20 came from
+  the reader.
+- **Review of the staged outputs** (S1 to S10). One reader read the staging change against
+  the repairs that it makes. The reader ran each case in a scratch copy, with a made-up
+  characterisation where ngspice was not needed; S9 and S10 were found by reading. We
+  mended each of them in the same change.
 
-*Held.* Run: ``scripts/probe_senses.py`` (``reports/probe_senses.txt``), tt_27, 1 fF.
-mux2_2 S to X rising takes 86.6 ps with S rising and 119.0 ps with S falling at an
-18.6 ps slew; at 2507.4 ps the order turns (424.4 ps against 359.8 ps). xnor2_1 A to Y
-rising takes 72.7 ps with A rising and 56.3 ps with A falling at 18.6 ps.
+Severity
+--------
 
-*Fixed* in ``cerise/characterise.py``: states compete per related pin, sense and input
-edge. Each sense is its own default arc with its own ``timing_sense``, and its fully
-tabled states are its ``when`` arcs. The test
-``test_states.py::test_select_pin_gets_an_arc_for_each_sense`` keeps the case, and the
-planted fault ``senses_merged`` (a ``[[fault]]`` of ``signoff/cerise.toml``) must fail it. mux2_2
-and xnor2_1 are in the library with an arc for each sense, and signoff's ``arcs`` check
-passes them at the three corners. The driver files hold one fit for each sense, and the kit
-bench compares each sense with the kit's arcs of that sense. The input edge in the
-playback and sta proof groups waits for those proofs; the rule stands in the pending row
-``brief:proof:playback``.
+- **high**: in ordinary use, something wrong is written or timed with no error, a gate
+  passes what it should fail, or good outputs are lost. "Something wrong" is a figure, a
+  model or a circuit.
+- **medium**: a run stops or fails loudly, a budget breaks, or a silent fault needs an
+  unusual event (a misspelt key, a run killed in its swap).
+- **low**: found by reading. It needs the sources to change between two runs, and every
+  table written is still one that ngspice made for its cell.
 
-2. No proof had to use a slow input slew
-----------------------------------------
+In the last column, "not yet" names the row of ``signoff/pending`` or the later work that
+takes the finding up. Tests are named as ``file::function`` under ``tests/``.
 
-A straight line d(C) = d0 + Rd C over the table's loads fails where the input ramp is
-slow, because the cell switches during the ramp.
-
-*Held.* Run: ``scripts/probe_slow_slew.py`` (``reports/probe_slow_slew.txt``), a221oi_1
-at tt_27, each pin in its sink state, a line over 31 loads from 1 to 300 fF. At 10 fF the
-line is 32 % to 62 % above ngspice at a 2507.4 ps slew, and 0 % to 4 % above at 96.6 ps.
-
-*Not built yet.* The driver fits are built, one line over the table's loads at each
-table slew; the playback and sta proofs, which would show the miss, come later. Their
-rule: each case runs at a fast, a middle off-grid and a last-interval slew, each slew is
-gated apart, and d(C) is fitted piecewise in load wherever one line misses. The rule
-stands in the pending row ``brief:proof:playback``.
-
-3. The capacitance row gated a median
--------------------------------------
-
-The specification bounds capacitance at 0.3 fF absolute for each class, with no median.
-A median over a group hides one pin that is far out.
-
-*Held*, by reading: a gate rule shows in no simulation, and the ``caps`` bench is not
-built. Its rule: gate the largest ``|error|`` over every sink pin, three-state output
-and net total, in each class and corner; keep medians only where the specification's
-bound is a median. The rule stands in the pending row ``brief:proof:caps``.
-
-Review of the staged outputs
-============================
-
-Outputs are staged beside ``build/``, rebuilt from each cell's stored tables and swapped in
-together; a measured miss leaves its arc, cell or corner out and writes its row. One
-reviewer read the change against the repairs it makes and ran each case below in a
-scratch copy, with a made-up characterisation where ngspice was not needed (S9 and S10
-by reading). Each finding was mended in the same change.
+Findings
+--------
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 26 30 8 32
+   :widths: 4 18 26 7 25 20
 
    * - id
      - finding
      - failing case
      - severity
-     - fix, and the test that covers it
+     - fix, or the reason for none
+     - test or run that covers it
+   * - R1
+     - Tabling every side state at every table point breaks the budget
+     - a221oi_1 has 21 side states. On the plan's first 8 x 8 grid, that is 74 tables x 64
+       points x 3 corners = 14,208 transients, 36 to 62 min on 2 cores
+     - medium
+     - We sample each state at five points. Only the slowest state and those near it get
+       full tables, and only those become ``when`` arcs (Method, section Side states)
+     - ``test_states.py::test_slowest_state_either_order``,
+       ``::test_band_edge_just_inside_and_just_past``,
+       ``::test_slower_at_one_point_only_is_tabled``,
+       ``::test_default_arc_takes_the_slowest_at_every_point``,
+       ``::test_sample_points_are_the_corners_and_the_reference``
+   * - R2
+     - Driver load sweeps were a second characterisation, with no budget
+     - 74 tables x 8 slews x 3 corners = 1,776 sweeps, about 27 min more, past CI's
+       120 min
+     - medium
+     - We fit on the NLDM table's own loads at each table slew, so
+       ``cerise characterise`` starts no run for a fit. Loads off the grid serve only the
+       checks (Method, section Driver fits)
+     - ``test_drivers.py::test_one_point_check_every_arc_and_edge`` runs its off-grid
+       load in the test, never in the fits
+   * - R3
+     - A fixed tstop makes every run as long as the slowest, and a fixed step misses
+       fast edges
+     - a221oi_1 at ss_125 with a 2.5 ns slew into 300 fF needs 15 ns, while buf_8 at
+       ff_m40 is done in 0.1 ns. A 50 ps step puts a slew 4.9 ps off, past signoff's
+       bound
+     - high
+     - We stop on ``.option autostop`` under a tstop ceiling, with a step bound that
+       follows the slew. The loads of one slew loop in one process. Every delay run checks
+       its own input ramp (Method, section Decks)
+     - ``test_measure.py::test_input_ramp_in_ngspice_equals_table_slew``;
+       ``characterise.check_input`` on every delay run; run ``scripts/probe_step.py``
+       (``reports/probe_step.txt``)
+   * - R4
+     - A gated proof could stand on the pending list as "not built" for ever
+     - No ``playback`` bench yet, with ``brief:proof:playback`` on the list: signoff
+       OPEN and CI green, so the gate is never run
+     - high
+     - ``cerise pending``, run by ``make test``, fails on any of three rows: one that names
+       ``arcs``, ``reference`` or ``spec``; a ``brief:proof:X`` row while a bench X exists;
+       a left-out row with no measured number. The reader proposed writing all four
+       accuracy rows in the first commit. We did not: a gate comes with the part that it
+       guards, and the list refuses its pending row from then on
+     - ``test_pending.py::test_accuracy_rows_fail``,
+       ``::test_proof_row_with_its_bench_fails``, ``::test_left_out_rows_need_a_number``
+   * - R5
+     - Pooled medians hide a fault of one cell or one class
+     - nand2b_2 B to Y with its edges swapped is off by +39 % and -28 % at 100 fF. Yet it
+       stays under 10 % in a class shared with four cells. Lumping a 2 mm Metal1 wire's C
+       at its far end doubles its Elmore (116 to 232 ps) on one sink of a case
+     - high
+     - We add one-point checks:
+
+       - the long wire's far-end Elmore against R (C/2 + C_pin) from the LEF's values,
+         within 2 %;
+       - d0 + Rd C of every characterised cell, arc and edge at one off-grid load, at
+         three corners, within 5 %.
+
+       The kit bench gates its worst group (cell x arc x edge). Each planted fault names
+       its check
+     - ``test_model.py::test_long_wire_one_point_check``;
+       ``test_drivers.py::test_one_point_check_every_arc_and_edge``; faults
+       ``drive_resistance_x1000`` (that test and spec ``kit_drivers``) and
+       ``nand2b_edges_swapped`` (that test). Not yet: the playback groups and the fault
+       ``lumped_far_end`` (``brief:proof:playback``, ``brief:fault:lumped_far_end``)
+   * - R6
+     - One run folder for each worker is shared when the executor runs threads
+     - Two threads of one Dask worker write the same deck. A parses B's figures, and the
+       cache keeps them under A's key
+     - high
+     - Each job gets its own subfolder, whose name starts with its cache key. Figures come
+       back through the future. Only the caller writes the cache: to a unique temporary
+       name, then ``os.replace``
+     - ``test_pool.py::test_two_jobs_with_one_key_in_parallel``
+   * - R7
+     - Three-state arcs measure nothing, or a leakage level
+     - TE_B rising: Z floats at its rail into C and never crosses 50 %, so the run fails
+       at every corner. An enable edge starts from a leakage level that differs by corner
+     - high
+     - Each gets its own template. Enable holds Z at the other rail until the edge.
+       Disable loads Z with a pull resistor and takes its delay at a stated threshold.
+       There is no driver model for disable
+     - Not yet: the characterisation of ebufn_2
+       (``cerise:liberty:sg13g2_ebufn_2/*/present``). Until then its driver file holds
+       sink capacitances only
+   * - R8
+     - OpenSTA black-boxes a left-out cell and goes on
+     - ebufn_2 left out at ss_125: OpenSTA warns STA-0198 (black box), its A pin has no
+       capacitance, and the bench times another circuit
+     - high
+     - The bench uses ``link_design -no_black_boxes``. Any OpenSTA warning fails it, and
+       so does any unannotated net. A case that needs a left-out cell is listed by name
+     - Not yet: the sta proof (``brief:proof:sta_dcalc``)
+   * - R9
+     - One pin capacitance for each input misses the capacitance bound, depending on the
+       side state
+     - nand2b_2 B at tt_27: 6.64 fF with A_N = 0; 4.02 and 4.24 fF with A_N = 1
+     - high
+     - ``cells.toml`` names each input's sink state. The ``pin_cap`` deck measures in it,
+       and the cases tie every sink to it (Method, section Pin capacitances)
+     - ``test_states.py::test_sink_states_make_the_output_follow``,
+       ``test_cases.py::test_sinks_are_tied_to_their_sink_states``,
+       ``test_measure.py::test_charge_over_swing_of_plain_capacitor``,
+       ``test_drivers.py::test_ebufn_a_file_holds_the_driver_off_value``,
+       ``::test_sink_cap_against_a_second_simulation``. Not yet: the caps proof
+       (``brief:proof:caps``)
+   * - R10
+     - Where a net ends at a Buffer was defined two ways
+     - A repeated case: y1 over the joined tree puts 93 fF of net 2 into net 1's pi, about
+       200 ps slow. Stopping at the Buffer instead breaks the rule that the root sees the
+       net's total C
+     - high
+     - Nets are joined through a Buffer by instance name. A net ends at its Buffers, and
+       a Buffer's internal C is a sink C of the net above. Total C, moments and the pi are
+       per net (Method, section The model tree)
+     - ``test_model.py::test_invariant_1_root_downstream_c_on_cases`` (the three
+       repeated cases among them). Not yet: moments and the pi
+       (``brief:model:moments_pi``)
+   * - R11
+     - A model section that the plan named does not exist
+     - ``.lib cornerDIO.lib dio_typ``: ngspice 45 stops with a fatal error, and every
+       deck fails
+     - medium
+     - We load only the corner's section of ``cornerMOSlv.lib``. The six cells use only
+       sg13_lv_nmos and sg13_lv_pmos
+     - ``test_kit.py::test_model_lines_load_one_cornermoslv_section``,
+       ``::test_six_cells_use_only_lv_devices``
+   * - R12
+     - Sink pin capacitance is counted twice, or never, in OpenSTA
+     - The pi includes the sink pins (its total is y1), and OpenSTA may add the Liberty
+       pin capacitances again
+     - high
+     - OpenSTA reads the reduced SPEF with ``read_spef -pin_cap_included``. A test
+       checks OpenSTA's net total against y1 within 1 %, on the SPEF path and on the Tcl
+       path
+     - Not yet: the reduced SPEF (``brief:output:reduced_spef``) and the sta proof
+       (``brief:proof:sta_dcalc``)
+   * - C1
+     - Side states competed for each related pin and output edge only, so a pin that the
+       output follows in both senses had one arc for both
+     - Run ``scripts/probe_senses.py`` (``reports/probe_senses.txt``), tt_27, 1 fF.
+       mux2_2 S to X rising takes 86.6 ps with S rising and 119.0 ps with S falling at
+       an 18.6 ps slew. At 2507.4 ps the order turns (424.4 against 359.8 ps). xnor2_1 A
+       to Y rising takes 72.7 ps with A rising and 56.3 ps with A falling at 18.6 ps
+     - high
+     - States now compete for each related pin, sense and input edge. Each sense is its
+       own default arc, with its own ``timing_sense`` and its own ``when`` arcs. The
+       driver files hold one fit for each sense. The kit bench compares each sense with
+       the kit's arcs of that sense
+     - ``test_states.py::test_select_pin_gets_an_arc_for_each_sense``, which the planted
+       fault ``senses_merged`` must fail; signoff's ``arcs`` check on mux2_2 and xnor2_1
+       at three corners. Not yet: the input edge in the groups of the playback and sta
+       proofs (``brief:proof:playback``)
+   * - C2
+     - No proof had to use a slow input slew. There, one line d0 + Rd C over the table's
+       loads fails, because the cell switches during the ramp
+     - Run ``scripts/probe_slow_slew.py`` (``reports/probe_slow_slew.txt``): a221oi_1 at
+       tt_27, each pin in its sink state, a line over 31 loads from 1 to 300 fF. At 10 fF
+       the line is 32 % to 62 % above ngspice at a 2507.4 ps slew, and 0 % to 4 % above
+       at 96.6 ps
+     - high
+     - Rule for the playback and sta proofs:
+
+       - each case runs at a fast slew, a middle slew off the grid and a slew in the last
+         interval;
+       - each slew is gated on its own;
+       - d(C) is fitted piecewise in load wherever one line misses
+     - Not yet: ``brief:proof:playback``
+   * - C3
+     - The capacitance gate was a median, but the specification bounds each class at
+       0.3 fF absolute
+     - By reading: a median over a class passes one pin that is far out. No simulation
+       shows a gate rule, and the ``caps`` bench is not built
+     - high
+     - Gate the largest \|error\| over every sink pin, three-state output and net total,
+       in each class and corner. Keep medians only where the specification's bound is a
+       median
+     - Not yet: ``brief:proof:caps``
+   * - R13
+     - Every gate whose instance drives another net became a Buffer
+     - A routed gcd (ihp-sg13g2, 430 nets): the reader joined nets through gates and
+       flip-flops. The loop ``_001_`` to ``_036_`` to ``_037_`` to ``_038_`` to
+       ``_001_`` recursed until a RecursionError
+     - medium
+     - Only a repeater arc makes a Buffer. Every walk over a tree is iterative, with a
+       test on a chain of 10,000 nodes
+     - Not yet: reading a router's SPEF (later work). Today a loop of nets through
+       Buffers is refused, naming its nets
+       (``test_spef.py::test_buffer_loop_fails``). But any instance that drives another
+       net of the file is still a Buffer, and the reader's join and the
+       downstream-capacitance walk still recurse
+   * - R14
+     - A router's SPEF is refused whole
+     - In the same file:
+
+       - the first coupling ``*CAP`` line stops the reader. 427 of 430 nets have
+         couplings, and 70 % of those lines are 0;
+       - ``*P clk I`` counts as a sink, so 54 port nets have 0 or 2 drivers;
+       - ``*NAME_MAP`` is ignored
+     - medium
+     - Couplings are grounded at factor 1, as OpenSTA grounds them. The node of this net
+       is taken, and zeros are skipped. A port's direction is the design's, and names are
+       mapped. Every value is checked, and a malformed net is refused by name, with file
+       and line
+     - Partly: the checks of values, units and nets, each error naming file and line:
+       ``test_spef.py::test_bad_value_fails``, ``::test_bad_unit_fails``,
+       ``::test_total_just_inside_the_tolerance_reads``,
+       ``::test_total_just_past_the_tolerance_fails``,
+       ``::test_garbled_net_fails_at_its_line``,
+       ``::test_net_error_names_file_and_line``. Not yet: couplings, ports and the name
+       map (reading a router's SPEF). A coupling line is still refused, with its file and
+       line
+   * - R15
+     - A limited or failed run replaced good outputs
+     - ``characterise --cell sg13g2_buf_8 --corner tt_27`` exited 0 and left a tt_27
+       library of buf_8 alone. nand2b_2's driver file lost its 4 arcs, and ``reduce``
+       then exited 0 with a blank stage column
+     - high
+     - Outputs are staged beside ``build/`` and swapped in together at the end.
+       ``--cell`` merges through the stored results. A failed run exits 1 and keeps
+       every old output (Method, section Outputs)
+     - ``test_outputs.py::test_a_run_with_cell_merges_into_every_library``,
+       ``::test_a_run_with_cell_on_an_empty_build_writes_nothing``,
+       ``::test_a_failed_run_exits_non_zero_names_every_failure_and_keeps_every_output``;
+       ``test_reduce.py::test_a_driver_without_a_model_leaves_the_stage_empty_and_says_why``
+   * - R16
+     - The delay gates were to take a median, but the specification bounds the worst
+       error
+     - An example, tree_a at ss_125, with sink errors of 1, 2, 3, 4, 7, 8 and 9 %: a
+       median row passes it at 4 %, while three sinks break 5 %
+     - high
+     - Rule for the proofs:
+
+       - playback gates the largest \|error\| of any sink against the larger of 5 % and
+         2 ps;
+       - sta gates the worst whole path at 10 %;
+       - each bench prints every group's largest and median beside that figure;
+       - a wider bound needs a measured reason. It is one figure for a class of arcs, at
+         most twice the specification's
+     - Not yet: the playback and sta proofs (``brief:proof:playback``,
+       ``brief:proof:sta_dcalc``)
+   * - R17
+     - Nets of a routed design have no sink capacitance for cells outside the six
+     - gcd's ``clknet_3_4__leaf_clk``: 7.56 fF of wire and coupling, plus five dfrbpq_1
+       CLK pins (about 13.8 fF) that the SPEF (``PIN_CAP NONE``) leaves at 0. That drops
+       65 % of the load
+     - high
+     - Such a net is listed by name, with its unmodelled cell, and never given a zero. A
+       routed fixture of ours is synthesised to the six cells only. The reader also
+       offered to measure the pin capacitance of every cell that a SPEF names. We did not
+       take that up: the specification's cells are six, and we take no value from the
+       kit
+     - Not yet: reading a router's SPEF (later work)
+   * - R18
+     - A repeater named for each cell is wrong for ebufn_2
+     - tree_b's ebufn_2 sink is tied TE_B = 1, yet would become a Buffer. A net reaching
+       ebufn_2 on TE_B would be joined through TE_B to Z, with the A to Z drive
+     - high
+     - The repeater is an arc: A to Z, and only where the case ties TE_B to 0. TE_B ends
+       its net. A disabled Z is a three-state load with its driver-off capacitance. A net
+       with two drivers is refused by name
+     - Not yet: the characterisation of ebufn_2, and reading a router's SPEF. Today the
+       reader makes a Buffer of any instance that drives another net of the file. In the
+       cases, the only such instance is the buf_8 repeater
+   * - R19
+     - Keeping the old outputs on any miss blocked the rule that leaves a miss out, and
+       outputs were replaced file by file
+     - A disable arc that misses at ss_125 would keep the old ss_125 library and exit
+       non-zero, so ``make test`` never reaches signoff. A run that fails in ss_125 leaves
+       new ff_m40 and tt_27 libraries beside an old ss_125 one
+     - high
+     - A measured miss writes the library without the item, lists the item with its
+       error and exits 0. All outputs of a run swap in together (Method, section Outputs)
+     - ``test_outputs.py::test_a_measured_miss_leaves_the_cell_out_lists_it_and_exits_zero``,
+       ``::test_a_missed_arc_leaves_the_arc_out_and_lists_it``,
+       ``::test_a_corner_whose_every_cell_missed_has_no_library_and_is_listed``,
+       ``::test_a_failed_run_exits_non_zero_names_every_failure_and_keeps_every_output``
+   * - R20
+     - The budget no longer adds up
+     - We measured 33,012 transients for five cells (a221oi_1 alone took 6,221 of 11,001
+       at one corner), where the budget counted 8,400 for six. With the budgeted 15 min
+       of proofs and 20 min of signoff, the whole came to about 69 min on 2 cores, past
+       the 60 min allowed
+     - medium
+     - The budget is rebuilt from measured times. Every stage of ``make test`` prints
+       its time, and ``.ci/run`` prints the whole. The work that builds the proofs
+       reports the whole on 2 cores
+     - ``scripts/stage`` in the ``Makefile``, and ``.ci/run`` (``stage NAME: N s``). Run:
+       ``.ci/run`` on a clean clone at commit 54c71ef took 26.9 min on 2 cores, with no
+       proofs (Runs and their figures, first section). Not yet: the whole with the
+       proofs, on 2 cores
    * - S1
      - Two runs at once lose the results of the first
-     - ``--cell sg13g2_buf_8`` and ``--cell sg13g2_mux2_2`` at once: both exit 0; the second
-       run's copy predates the first's swap, so buf_8's old figures come back
+     - ``--cell sg13g2_buf_8`` and ``--cell sg13g2_mux2_2`` at once: both exit 0. The
+       second run's copy predates the first's swap, so buf_8's old figures come back
      - high
-     - ``build/run.lock`` is held from the copy to the end of the swap; a second run fails at
-       once naming the holder (``test_a_second_run_waits_for_none_and_fails_while_the_first_holds_the_lock``)
+     - ``build/run.lock`` is held from the copy to the end of the swap. A second run fails
+       at once and names the holder
+     - ``test_outputs.py::test_a_second_run_waits_for_none_and_fails_while_the_first_holds_the_lock``
    * - S2
-     - A left-out sample cell kept the last run's sample, so the rebuilt comparison saw an old file
-     - buf_8 left out at tt_27: ``samples/cerise_tt_27_sg13g2_buf_8.lib`` unchanged
+     - A left-out sample cell kept the last run's sample, so the rebuilt comparison saw an
+       old file
+     - buf_8 left out at tt_27: ``samples/cerise_tt_27_sg13g2_buf_8.lib`` is unchanged
      - high
-     - the sample is dropped when its cell is left out (``test_a_left_out_sample_cell_drops_the_sample``)
+     - The sample is dropped when its cell is left out
+     - ``test_outputs.py::test_a_left_out_sample_cell_drops_the_sample``
    * - S3
      - Stored tables were checked for shape only
-     - a NaN capacitance, no groups, or no caps merged into the library at exit 0, or a traceback
+     - A NaN capacitance, no groups, or no capacitances were merged into the library
+       at exit 0, or raised a traceback
      - high
-     - a stored result must fit its cell: every default arc not left out, both edges, finite
-       tables on rising axes, three positive capacitances on every pin
-       (``test_a_garbled_stored_result_fails``, 16 cases)
+     - A stored result must fit its cell:
+
+       - every default arc that is not left out;
+       - both edges of a default arc;
+       - finite tables on rising axes;
+       - three positive capacitances on every pin
+     - ``test_outputs.py::test_a_garbled_stored_result_fails``
    * - S4
      - A miss stopped ``make test`` before signoff
-     - a cell left out at tt_27: the driver one-point test and ``prove kit`` fail on its empty
-       driver file
+     - A cell left out at tt_27: the driver one-point test and ``prove kit`` fail on its
+       empty driver file
      - medium
-     - the driver file of a left-out cell or arc says so; ``prove kit`` and the one-point test
-       pass it over only while its row stands on ``signoff/pending``
+     - The driver file of a left-out cell or arc says so. ``prove kit`` and the one-point
+       test pass it over only while its row stands on ``signoff/pending``
+     - ``test_inputs.py::test_a_left_out_cell_on_the_list_is_passed_over_and_printed``,
+       ``::test_a_left_out_cell_not_on_the_list_by_its_own_row_fails``,
+       ``::test_a_left_out_arc_on_the_list_is_passed_over_and_one_not_listed_fails``
    * - S5
      - The left-out rows followed ``--build``
-     - a run on a scratch build rewrote the rows of the project's build
+     - A run on a scratch build rewrote the rows of the project's build
      - medium
-     - the list is written for the project's ``build/`` or a list named with ``--pending``;
-       another build prints its rows (``test_a_build_of_its_own_writes_no_pending_list_unless_one_is_named``)
+     - The list is written for the project's ``build/``, or a list named with
+       ``--pending``. Another build prints its rows
+     - ``test_outputs.py::test_a_build_of_its_own_writes_no_pending_list_unless_one_is_named``
    * - S6
      - A list that cannot be written broke the swap halfway
-     - an immutable list: folders swapped in, then a traceback, and every later run failed
+     - An immutable list: the folders were swapped in, then a traceback, and every later
+       run failed
      - medium
-     - the list is read before the run and its new text written beside it before the swap
-       (``test_a_pending_list_that_cannot_be_written_stops_the_run_before_the_swap``,
-       ``test_a_missing_pending_list_fails_before_any_run``)
+     - The list is read before the run. Its new text is written beside it before the
+       swap
+     - ``test_outputs.py::test_a_pending_list_that_cannot_be_written_stops_the_run_before_the_swap``,
+       ``::test_a_missing_pending_list_fails_before_any_run``
    * - S7
      - ``built`` had a default
-     - ``biult = true``: buf_8 left out of every library with no row
+     - ``biult = true``: buf_8 was left out of every library, with no row
      - medium
-     - ``built`` is required and unknown keys of a cell or pin are errors
+     - ``built`` is required. Unknown keys of a cell or a pin are errors
+     - ``test_states.py::test_garbled_cell_entry_fails``
    * - S8
      - Only whole cells could be left out
-     - every cell missed at ss_125: an empty library and five rows
+     - Every cell missed at ss_125: an empty library and five rows
      - medium
-     - an arc whose tables miss is left out with a ``brief:arc`` row; a corner whose every
-       cell misses has no library and one ``cerise:liberty:CORNER/present`` row
-       (``test_a_missed_arc_leaves_the_arc_out_and_lists_it``,
-       ``test_a_corner_whose_every_cell_missed_has_no_library_and_is_listed``)
+     - An arc whose tables miss is left out, with a ``brief:arc`` row. A corner where
+       every cell misses has no library, and one ``cerise:liberty:CORNER/present`` row
+     - ``test_outputs.py::test_a_missed_arc_leaves_the_arc_out_and_lists_it``,
+       ``::test_a_corner_whose_every_cell_missed_has_no_library_and_is_listed``
    * - S9
      - A stage's owner was judged by its pid
-     - a run killed in its swap whose pid is reused is never recovered (by reading)
+     - By reading: a run killed in its swap, whose pid is then reused, is never recovered
      - medium
-     - the lock decides: its holder finishes or drops every other stage
-       (``test_a_swap_cut_short_is_finished_by_the_next_run``)
+     - The lock decides. Its holder finishes or drops every other stage
+     - ``test_outputs.py::test_a_swap_cut_short_is_finished_by_the_next_run``
    * - S10
      - Stored tables did not say what made them
-     - changed slews or decks, then ``--cell``: a library of two generations (by reading)
+     - By reading: change the slews or the decks, then run ``--cell``, and the library
+       holds two generations
      - low
-     - each result carries a hash of the characterisation's sources, the kit's models and
-       cells and ngspice's version; a merge refuses another hash
-       (``test_a_stored_result_reads_back_exactly``)
+     - Each result carries a hash of what made it (Method, section Outputs). A merge
+       refuses a result with another hash
+     - ``test_outputs.py::test_a_stored_result_reads_back_exactly``

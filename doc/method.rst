@@ -1,0 +1,301 @@
+Method
+======
+
+We characterise each built cell at each corner with ngspice, from the kit's plain cell
+netlists and its ``cornerMOSlv.lib`` section for the corner. The tables go into one NLDM
+Liberty for each corner. We fit a driver model d(C) = d0 + Rd C on each default arc's table,
+and read RC nets into a tree of five node kinds for the Elmore delay of each sink. Every
+figure comes from our own runs.
+
+- Two deck templates under ``cerise/spice/decks/`` make every figure of the
+  characterisation: ``delay_slew`` gives delay and transition, and ``pin_cap`` gives
+  charge over swing. The job pool fills a template, runs it in a folder of its own and
+  caches its figures.
+- For each cell, related pin and sense, we sample the side states and table the slow ones.
+  We then write a default arc, and a ``when`` arc for each tabled state.
+- Each pin's capacitance is measured in that pin's sink state.
+- The driver fits take the default arcs' tables, so they need no runs of their own.
+- A run stages its outputs beside ``build/`` and swaps them in together.
+
+Grid
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - axis
+     - points
+   * - input slew
+     - 13 points, each the 20-80 % time of the input ramp: 18.6, 40, 66, 96.6, 140, 200,
+       290, 420, 600, 850, 1200, 1750 and 2507.4 ps. This is the kit's range. 96.6 ps, the
+       kit's second index point, is the reference slew
+   * - load
+     - 14 points: 1 fF, then 1 fF plus 0.004, 0.01, 0.02, 0.04, 0.07, 0.11, 0.17, 0.25,
+       0.36, 0.5, 0.67, 0.85 and 1 of the way from 1 fF to the cell's ``max_capacitance``.
+       That is the kit's own figure, written in ``cells.toml``: 2.4 pF for buf_8; 0.3 pF
+       for a221oi_1 and xnor2_1; 0.6 pF for mux2_2, nand2b_2 and ebufn_2
+
+The points are denser at the light end, where delay bends most under a slow input.
+
+Decks
+-----
+
+- **Input.** The input is a straight ramp whose 20-80 % time is the table's slew. The full
+  ramp takes slew / 0.6 and starts at 10 ps. The side inputs are held at their rails, and
+  ``set num_threads=1`` keeps each ngspice run on one thread.
+- **delay_slew.** One process runs one arc, one input edge and one input slew. It loops
+  over the loads with ``alterparam``, ``reset`` and ``tran``, so start-up is paid once
+  for each slew.
+
+  - It stops on ``.option autostop`` once every ``.meas`` is met. A ``.meas`` still
+    missing at the ceiling fails the run. The ceiling is 10 ps + 2 ramps + 40 ns.
+  - The ``.tran`` step is at most slew / 20 and at most 10 ps.
+  - The deck prints the input's 50, 20 and 80 % crossings, and the output's.
+  - Every run checks that the input's 20-80 % time, as ngspice saw it, is the table's
+    slew within 0.1 %. If not, the arc is a miss (see Outputs).
+- **pin_cap.** This deck drives one pin up, then down, with a 50 ps ramp. The fall starts
+  3 ns after the rise ends. It integrates the current from the pin's source over each
+  edge's window.
+
+  - It runs its full time, since its figures are integrals over fixed windows.
+  - The step is slew / 20.
+  - The output carries the first table load, 1 fF, unless the pin measured is the output
+    itself.
+- **Method and reltol.** Both decks run with ``method=gear`` and ``reltol=1e-6``.
+
+Why reltol is 1e-6: under a slow input, the output edge can still be fast. With reltol
+1e-4, the solver crossed that edge in 10 ps steps and put its 20-80 % time 2.7 ps off, past
+the 2 ps that signoff's ``arcs`` check allows. A smaller step also cures it, but at 4.6
+times the run time. The run is ``scripts/probe_step.py`` (``reports/probe_step.txt``):
+mux2_2 S to X rising with S falling, at 1750 ps and 1 fF, tt_27.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 24 24
+
+   * - reltol
+     - step bound
+     - output 20-80 % time
+     - run time, 14 loads
+   * - 1e-4
+     - 10 ps
+     - 25.31 ps
+     - 1.80 s
+   * - 1e-6
+     - 10 ps
+     - 22.86 ps
+     - 1.74 s
+   * - 1e-4
+     - 1 ps
+     - 22.68 ps
+     - 8.29 s
+   * - 1e-6
+     - 0.2 ps
+     - 22.65 ps (converged)
+     - 47.82 s
+
+Thresholds and units
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - figure
+     - definition
+     - unit in Liberty and driver files
+   * - delay
+     - The output's 50 % crossing minus the input's 50 % crossing. It is positive when the
+       output is later
+     - 1ns
+   * - transition
+     - The output's \|t80 - t20\|, with ``slew_derate_from_library : 1``
+     - 1ns
+   * - input slew
+     - The input ramp's 20-80 % time
+     - 1ns
+   * - capacitance
+     - Charge over swing (see Pin capacitances)
+     - 1pF
+   * - drive resistance
+     - Rd of the driver fit
+     - 1kohm
+
+Voltage is in 1V and current in 1uA. Inside Cerise every value is SI (s, F, ohm, V). A
+value is converted only where a file is written or read, and a file that we read gives its
+own units in its header.
+
+Side states
+-----------
+
+A side state fixes the levels of a pin's other inputs. An arc of a pin is a side state in
+which the output follows the pin; its sense is ``positive_unate`` or ``negative_unate``.
+States compete for each related pin, sense and input edge.
+
+- **Sampling.** Where a pin and sense have more than one state, each state is run at five
+  points for each input edge: the four grid corners, and the reference point. The
+  reference point is the reference slew at the middle load (load 8 of 14). That makes 3
+  runs and 5 transients for each state and input edge.
+- **Tabling.** The slowest state has the largest mean delay over the five points. A state
+  is tabled in full when its delay at any of the points is at least 95 % of the slowest
+  state's delay there.
+- **Both edges.** A state tabled for one input edge is tabled for the other too. Then
+  every ``when`` arc carries both output edges.
+- **Default arc.** At each table point, the default arc (no ``when``) takes the largest
+  delay and the largest transition of the tabled states. Each is taken on its own. The
+  transition of the slowest-delay state alone jumps where two states trade places, and a
+  table of it misses between its points (``reports/probe_interpolation.txt``).
+- **When arcs.** Each tabled state is written as a ``when`` arc, with ``sdf_cond``, when
+  the pin and sense have more than one state.
+- **Misses.** A miss in any tabled state leaves the whole arc out (see Outputs): a timing
+  group holds both edges or is not written.
+
+Why both edges: when constants in the design select a ``when`` state, OpenSTA disables
+the default arc of that pin. A ``when`` arc that holds one output edge then leaves the
+other edge with no arc, and OpenSTA finds no path. We chose to table the other edge
+rather than write such a state's ``when`` arc only where both of its edges were tabled.
+That way a case that ties its driver in a state is timed on that state's own tables.
+
+The cost of this choice: before it, a221oi_1 had 9 ``when`` arcs with one edge at each
+corner, among its 21. Tabling their other edges costs 9 x 13 slews x 14 loads = 1,638
+transients for each corner, 4,914 in all. For comparison, the characterisation at commit
+54c71ef took 33,012 transients. The other choice costs no run, but it leaves those states
+to the default arc.
+
+Pin capacitances
+----------------
+
+- **Sink state.** Each input is measured in the sink state that ``cells.toml`` names for
+  it: the side state in which the output follows the pin. The cases tie every sink's other
+  inputs to it.
+- **Charge over swing.** ``rise_capacitance`` and ``fall_capacitance`` are the \|charge\|
+  that the pin's source delivers over each edge's window, divided by the supply.
+  ``capacitance`` is their mean.
+- **ebufn_2.** A is measured with the driver off (TE_B = 1), the load that another driver
+  of the net sees. TE_B is measured while it switches the driver, with A = 1. Z is measured
+  in its off state (TE_B = 1, A = 0), as a three-state load.
+- **Where they are written.** The Liberty carries all three figures on each input; a
+  three-state output carries them too. The driver files carry them for every pin of the
+  six cells at every corner, including a cell that is not built.
+
+Driver fits
+-----------
+
+- **The fit.** For each default arc, output edge and table slew, we fit d(C) = d0 + Rd C
+  by least squares over the table's 14 loads. There are no runs of their own; ``when``
+  arcs get no fit.
+- **Two backends.** The sympy backend builds the tree OutPin(Rd, d0) to Wire(0, 0) to
+  InPin(C) with symbols. Its stage Elmore is d0 + Rd C. It then sets the derivatives of
+  the summed squared miss, with respect to Rd and to d0, to zero (the normal equations),
+  and solves them exactly over rationals of the table's values in ps, fF and kohm. numpy
+  solves the same least squares.
+- **Agreement.** The two must agree to 1e-9, relative to the larger of the value and
+  1 ps for d0, or 1 ohm for Rd. If they do not, the fit fails. We keep the sympy values,
+  with the fit's rms error.
+- **Driver file.** Each cell and corner gets a driver file. It holds each pin's three
+  capacitances, and each default arc's d0, Rd and rms error at each table slew, with the
+  load range of the fit. Between table slews, values are interpolated linearly. A slew
+  outside the table is an error.
+- **generic_cmos library.** The same drivers at the reference slew form a
+  ``delay_model : generic_cmos`` library for each corner.
+
+The model tree
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 18 26 26
+
+   * - kind
+     - intrinsic delay
+     - resistance
+     - capacitance
+     - in a net read from SPEF
+   * - OutPin
+     - yes
+     - drive resistance
+     - \-
+     - the driving pin; the root
+   * - Buffer
+     - yes
+     - output resistance
+     - internal, seen by the net above
+     - a sink pin whose instance drives another net of the file
+   * - PassTransistor
+     - yes (may be 0)
+     - series R
+     - \- (non-isolating)
+     - none; the reader makes none
+   * - Wire
+     - \-
+     - R
+     - C: all seen upstream, C/2 below R
+     - each node, with R the resistor from its parent (0 at the driver's node) and C 0
+   * - InPin
+     - yes (may be 0)
+     - \-
+     - sink capacitance
+     - each grounded capacitance, unnamed; each sink pin, named
+
+- **Nets and Buffers.** An OutPin roots a net. A Buffer ends the net above it, where its
+  internal capacitance is a sink capacitance, and it roots the net below it. Nets are
+  joined through a Buffer by instance name. All arithmetic goes through a math backend,
+  FloatMath or SymbolicMath, so one tree serves both floats and sympy.
+- **Downstream capacitance.** ``propagate_downstream_capacitance`` returns the
+  capacitance that a node's parent sees. Each node keeps, as ``downstream_cap``, the
+  capacitance that its own R drives, and ``rc_delay`` = R x ``downstream_cap``. The root's
+  downstream capacitance is the net's total C.
+- **Elmore.** The stage Elmore of a sink is the sum of the intrinsic delays and
+  ``rc_delay`` from its net's root to the sink. The wire Elmore is the same sum without
+  the root's terms.
+- **In ``cerise reduce``.** Sink pins load the tree with their ``rise_capacitance`` for a
+  rising net and their ``fall_capacitance`` for a falling one. The root takes the driver
+  model of the case's arc and edge at the reference slew. Where a driver file holds no
+  model, the stage Elmore is left empty and the table says why.
+
+Outputs
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - folder
+     - what
+   * - ``lib/``
+     - ``cerise_<corner>.lib``: the NLDM library of each corner
+   * - ``drivers/``
+     - ``<corner>/<cell>.toml``: the driver files. ``cerise_<corner>_linear.lib``: the
+       generic_cmos library
+   * - ``samples/``
+     - ``cerise_tt_27_sg13g2_buf_8.lib``, which signoff compares with the committed sample
+   * - ``results/``
+     - ``<corner>/<cell>.json``: each cell's stored tables and capacitances, or its
+       left-out error
+   * - ``reduced/``
+     - ``<corner>/<case>.elmore.csv``: wire and stage Elmore of every sink, both edges
+
+- **Staging.** A run takes ``build/run.lock`` and copies these folders into a stage beside
+  ``build/``, then writes its outputs there. At its end it writes its swap plan and moves
+  every folder in together, with the pending list. It holds the lock until the swap is
+  done. A second run fails at once. The next run to hold the lock finishes a swap that was
+  cut short.
+- **Failures.** A run that fails exits 1 and names every failure; examples are a deck that
+  ngspice rejects and a worker that dies. Nothing is swapped in.
+- **Stored results.** Libraries and driver files are rebuilt from the stored results of
+  every built cell, so ``--cell`` merges its cells into the rest. A stored result carries a
+  sha256 over what made it: the characterisation's sources and decks, the kit's models,
+  cell netlist, ``.spiceinit`` and OSDI files, and ngspice's version. A result made
+  otherwise is refused, and so is one that does not fit its cell.
+- **Misses.** A measured miss is no failure. The run leaves the item out, lists it with its
+  measured error and exits 0:
+
+  - an arc that misses is left out, with its ``when`` arcs (``brief:arc`` row);
+  - a cell whose every arc misses is left out (``cerise:liberty:CELL/CORNER/present``);
+  - a corner whose every cell misses has no library (``cerise:liberty:CORNER/present``).
+
+  The rows go into a block of ``signoff/pending`` that each run rewrites whole. A run
+  writes that block only for the project's ``build/``, or for a list named with
+  ``--pending``. The driver file of a left-out cell holds its sink capacitances and its
+  error.

@@ -42,13 +42,13 @@ exits 0. Every error of the project's own kinds is one line naming the file, cel
 tools above, and calls `make test`. `.venv` holds only the packages that Cerise imports;
 Cerise runs from this folder as `.venv/bin/python -m cerise.cli COMMAND`, with the commands
 `characterise`, `cases`, `reduce`, `prove kit`, `pending` and `all` (progress on stderr).
-`make test` prints the time of each stage (`stage NAME: N s`), and `.ci/run` the whole.
+`make test` prints the time of each stage (`stage NAME: N s, exit CODE`), and `.ci/run` the whole (`stage all: N s`).
 
 ## Layout
 
 - `cerise/kit.py`: the kit's files; the corners, read from the locked `signoff/cerise.limits.toml`.
 - `cerise/cells.toml`: the six cells, their Liberty functions, pin classes and sink states.
-- `cerise/spice/decks/*.sp`: ngspice deck templates (`delay_slew`, `pin_cap`, `rc_step`).
+- `cerise/spice/decks/*.sp`: ngspice deck templates; `delay_slew` and `pin_cap` characterise the cells.
 - `cerise/spice/pool.py`: the job pool over `concurrent.futures`, run folders and the cache.
 - `cerise/spice/measure.py`: reading `name = value` figures; delay, slew, charge over swing.
 - `cerise/characterise.py`, `cerise/liberty.py`: side states, tables, pin capacitances, Liberty.
@@ -68,17 +68,16 @@ Cerise runs from this folder as `.venv/bin/python -m cerise.cli COMMAND`, with t
 - `scripts/probe_*.py`: one-off probes whose output is in `reports/`.
 - `signoff/`: `cerise.limits.toml` (locked), `cerise.toml`, `pending`.
 - `samples/`: one committed Liberty sample, compared with the rebuilt one by signoff.
-- `docs/review.md`: each design-review finding and the test or run for it.
-- `doc/design_review.rst`: the cases of the second review of the plan and what became of them.
+- `doc/method.rst`: the method: decks, thresholds, side states, pin capacitances, fits, the model tree, outputs.
+- `doc/design_review.rst`: every design-review finding, its failing case and severity, its fix, and the test or run that covers it.
+- `reports/runs.md`: the runs and their figures.
 
 ## Method, in short
 
-See the architecture (sections 6 and 7). Each input edge is a straight ramp whose 20–80 %
-time is the table's slew; delay is output 50 % minus input 50 %; slew is the output's
-20–80 % time. The loads of one slew run in one ngspice process, under `.option autostop`.
-Side states are sampled at the four grid corners and the reference point; the slowest
-state, and every state within 5 % of it at any of those points, is tabled in full. Pin
-capacitance is charge over swing, rise and fall, in each input's sink state.
+Each input edge is a straight ramp, and each side state of a pin is sampled before the slow
+ones are tabled in full; pin capacitance is charge over swing in each input's sink state. The
+note *Method* in `doc/` gives the decks, thresholds, side states, pin capacitances, fits,
+model tree and outputs, with every figure that a check needs.
 
 The cache lives in `build/cache`; a hit starts no ngspice. `CERISE_WORKERS` sets the
 number of worker processes (default: the cores this process may use).

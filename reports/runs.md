@@ -6,7 +6,7 @@ kit ihp-sg13g2 0.3.0 and ngspice 45. "2 cores" means the run was held to two cor
 
 ## `.ci/run` on a clean clone, empty HOME, 2 cores (commit 54c71ef)
 
-- Whole run: 1,616 s wall (26.9 min) of CI's 120 min.
+- Whole run: 1,616 s wall (26.9 min) of the specification's 60 min.
 - `cerise all`, cold cache: 2,799 ngspice runs, 33,012 transients, for sg13g2_buf_8,
   sg13g2_a221oi_1, sg13g2_mux2_2, sg13g2_xnor2_1 and sg13g2_nand2b_2 at ff_m40, tt_27 and
   ss_125, with the sink capacitances of all six cells.
@@ -28,6 +28,22 @@ kit ihp-sg13g2 0.3.0 and ngspice 45. "2 cores" means the run was held to two cor
   the median of 26,572 entries.
 - spec.kit_drivers = 16.611 % (limit 25): worst group sg13g2_a221oi_1 C1 to Y rising.
 - arcs 915 of 915; faults 5 of 5 caught.
+
+## Repairs of outputs and inputs (2026-12-20)
+
+- Baseline: a cold `make run` of commit 8f2cde7 (the code of 72c5a97 with cells.toml's
+  `built` key), 6 workers shared with other work: 2,799 ngspice runs, 33,012 transients.
+- The repaired code, cold, into a build folder of its own (`cerise all --build ... --workers
+  6`): ff_m40 in a first attempt at 0379382, whose stored-result check refused a221oi_1's
+  one-edge `when` arcs (mended in 889c3d8); the second attempt, at 889c3d8, took 947 s wall
+  for 22,011 transients (930 cache hits, ff_m40's).
+- Compared with `cmp`: 61 of 61 files identical (three libraries, the sample, 18 driver files,
+  three linear libraries, 36 Elmore tables).
+- `signoff run signoff/cerise.toml` on the baseline build with the code of 72c5a97: SIGNOFF OPEN
+  (open only sg13g2_ebufn_2's `liberty` rows); arcs 915 of 915; reference 3 of 3 with
+  kit_median_error ff_m40 3.7820 %, tt_27 3.4927 %, ss_125 3.0062 %; spec kit_drivers
+  16.6115 %; faults 5 of 5.
+- Probes of bad input and interrupted runs, each before (72c5a97) and after: `reports/repairs.md`.
 
 ## Probes
 
