@@ -1,14 +1,3 @@
-"""RC trees from recipes, by seed, to SPEF and Verilog (architecture section 5).
-
-A recipe in tests/cases/recipes.toml names a class of net, layers, lengths, the driver cell
-and pin, and the sink cells and pins. With its fixed seed it becomes tests/cases/<case>.spef
-(*D_NET; every wire cut into segments of at most 10 um, each segment a pi: R between its
-ends, C/2 at each end; every via stack a resistor) and tests/cases/<case>.v (the driver, the
-sinks with their other inputs tied to their sink states, and a sg13g2_buf_8 repeater in the
-class `repeated`). Cell pins are on Metal1; a wire on another layer reaches them through
-the via stack between. No fit reads a case.
-"""
-
 import dataclasses
 import math
 import random
@@ -19,10 +8,11 @@ from . import logic, tech as techmod
 from .formats import spef
 
 CLASSES = ("short", "long", "tree", "repeated")
-SEGMENT_UM = 10.0
+SEGMENT_UM = 10.0  # um
+# Cell pins are on Metal1; a wire on another layer reaches them through the via stack between.
 PIN_LAYER = "Metal1"
+# The repeater of the class repeated: cell, input pin, output pin.
 REPEATER = ("sg13g2_buf_8", "A", "X")
-ROUTING_ORDER = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 
 class CaseError(Exception):
@@ -44,7 +34,10 @@ class NetBuild:
         return f"{self.name}:{self.count}"
 
     def wire(self, tech, start, layer, length_um, end=None):
-        """A wire of length_um from node start on layer, in pi segments of at most 10 um. Returns its end node."""
+        """A wire of length_um from node start on layer, in segments of at most 10 um. Returns its end node.
+
+        Each segment is a pi: its R between its ends, half its C at each end.
+        """
         pieces = max(1, math.ceil(length_um / SEGMENT_UM - 1e-9))
         ohms, farads = tech.wire(layer, length_um)
         node = start
@@ -93,29 +86,41 @@ def _draw(rng, bounds, what):
 
 
 def build(recipe, tech, cells):
-    """(nets, instances) of a recipe. instances: [(name, cell, {pin: net or 0 or 1})]."""
+    """(nets, instances) of a recipe. instances: [(name, cell, {pin: net or 0 or 1})].
+
+    The recipe's seed draws the fanout, lengths, taps and branch layers, so a recipe always builds the same case.
+    """
+    # Class and seed
     kind = recipe.get("class")
     if kind not in CLASSES:
         raise CaseError(f"case {recipe.get('name')}: class {kind!r} is not one of {', '.join(CLASSES)}")
     rng = random.Random(recipe["seed"])
+
+    # Driver and sinks
     driver_cell, driver_pin = recipe["driver"]
     if driver_cell not in cells:
         raise CaseError(f"case {recipe['name']}: unknown driver cell {driver_cell}")
     driver = cells[driver_cell]
     layers = recipe["layers"]
     sink_pool = recipe["sinks"]
-    fanout = 1 if kind in ("short", "long") else int(rng.randint(*recipe.get("fanout", [2, 2])))
+    for key in ("fanout", "branch_um") if kind in ("tree", "repeated") else ():
+        if key not in recipe:
+            raise CaseError(f"case {recipe['name']}: a {kind} case needs {key}")
+    fanout = 1 if kind in ("short", "long") else int(rng.randint(*recipe["fanout"]))
     if kind == "tree" and not 2 <= fanout <= 8:
         raise CaseError(f"case {recipe['name']}: a tree has fanout 2 to 8")
     sinks = [sink_pool[k % len(sink_pool)] for k in range(fanout)]
     for cell, pin in sinks:
         if cell not in cells or pin not in cells[cell].pins:
             raise CaseError(f"case {recipe['name']}: unknown sink {cell} {pin}")
+
+    # Driver instance and first net
     instances = [("drv", driver, {pin: level for pin, level in driver_side(driver, driver_pin).items()} | {driver_pin: "in", driver.output: "n0"})]
     first = NetBuild("n0")
     first.pins.append((f"drv:{driver.output}", "O", driver.name))
     nets = [first]
 
+    # Sink instances, tied to their sink states
     def add_sink(net, start, layer, index, cell_name, pin, length_um):
         cell = cells[cell_name]
         name = f"s{index}"
@@ -132,8 +137,11 @@ def build(recipe, tech, cells):
         else:
             net.via(tech, net.wire(tech, start, layer, length_um), PIN_LAYER, layer, end=end)
 
+    # Up from the driver's pin
     layer = layers[0]
     start = first.via(tech, f"drv:{driver.output}", PIN_LAYER, layer)
+
+    # Short or long: one sink
     if kind in ("short", "long"):
         length = _draw(rng, recipe["length_um"], "length_um")
         if kind == "short" and length >= 50:
@@ -141,6 +149,8 @@ def build(recipe, tech, cells):
         if kind == "long" and not (1000 <= length <= 2000 and layer in ("Metal1", "Metal2")):
             raise CaseError(f"case {recipe['name']}: a long net is 1-2 mm of Metal1 or Metal2")
         add_sink(first, start, layer, 0, *sinks[0], length)
+
+    # Tree: branches off a trunk
     elif kind == "tree":
         trunk = _draw(rng, recipe["length_um"], "length_um")
         taps = sorted(rng.uniform(0.1, 1.0) * trunk for _ in range(fanout))
@@ -152,6 +162,8 @@ def build(recipe, tech, cells):
             branch_layer = rng.choice(layers[1:] or layers)
             branch_start = first.via(tech, node, layer, branch_layer)
             add_sink(first, branch_start, branch_layer, index, cell, pin, _draw(rng, recipe["branch_um"], "branch_um"))
+
+    # Repeated: a repeater, then branches off a second trunk
     else:
         cell_name, in_pin, out_pin = REPEATER
         repeater = cells[cell_name]
@@ -159,6 +171,8 @@ def build(recipe, tech, cells):
         end = f"rep:{in_pin}"
         reach(first, start, layer, length, end)
         first.pins.append((end, "I", repeater.name))
+
+        # Second net, from the repeater
         second = NetBuild("n1")
         second.pins.append((f"rep:{out_pin}", "O", repeater.name))
         nets.append(second)
@@ -172,9 +186,11 @@ def build(recipe, tech, cells):
             if tap - done > 1e-6:
                 node = second.wire(tech, node, layer2, tap - done)
                 done = tap
-            add_sink(second, node, layer2, index, cell, pin, _draw(rng, recipe.get("branch_um", [1, 5]), "branch_um"))
+            add_sink(second, node, layer2, index, cell, pin, _draw(rng, recipe["branch_um"], "branch_um"))
     return nets, instances
 
+
+# FILES
 
 def spef_text(name, nets, comment):
     lines = spef.header(name, comment)
@@ -217,8 +233,8 @@ def read_recipes(path):
 
 
 def generate(recipes_path, out_dir, tech_lef, cell_spice):
-    """Write <case>.spef and <case>.v for every recipe. Returns the case names."""
-    from .characterise import netlist_ports
+    """Write <case>.spef and <case>.v for every recipe. Returns the case names. No fit reads a case."""
+    from .kit import netlist_ports
     tech = techmod.read_lef(tech_lef)
     cells = logic.load_cells(ports=netlist_ports(Path(cell_spice)))
     out_dir = Path(out_dir)

@@ -1,59 +1,46 @@
-"""NLDM characterisation: arcs and side states from cells.toml, slew x load tables, pin capacitances.
-
-For each related pin, sense and output edge, every side state in which the output follows
-the pin is simulated at the four grid corners and the reference point. The full table is
-run for the slowest state and for every state within 5 % of it at any of those points
-(design review R1). The default arc takes, at every table point, the largest delay and the
-largest transition of those states; each fully tabled state is also written as its own
-`when` arc, when there is more than one.
-
-Units inside are SI: s, F, V. Delay is output 50 % minus input 50 %, positive when the
-output is later. Slew is |t80 - t20| of the output.
-"""
-
 import dataclasses
-import re
 
 import numpy as np
 
 from . import logic
+from .kit import netlist_ports  # cases, reduce, the tests and the probes read it from here
 from .spice import measure, pool
+from .units import PF, PS
+
+# GRID
 
 EDGES = ("rise", "fall")
-# Input slews in s: the kit's range, 18.6 ps to 2.5074 ns, with the kit's second point (96.6 ps, the
-# reference slew) on the grid; spaced about 1.45 apart, so that every interval is short where delay bends.
-SLEWS = tuple(x * 1e-12 for x in (18.6, 40.0, 66.0, 96.6, 140.0, 200.0, 290.0, 420.0, 600.0, 850.0, 1200.0,
-                                  1750.0, 2507.4))
-# Loads: 1 fF, then shares of the way from 1 fF to the cell's max_capacitance, denser at the light end,
+# The kit's slew range, 18.6 ps to 2.5074 ns, with its second point (96.6 ps, the reference slew) on the grid;
+# spaced about 1.45 apart, so that every interval is short where delay bends.
+SLEWS = tuple(x * PS for x in (18.6, 40.0, 66.0, 96.6, 140.0, 200.0, 290.0, 420.0, 600.0, 850.0, 1200.0,
+                               1750.0, 2507.4))  # s
+# Shares of the way from 1 fF to the cell's max_capacitance, denser at the light end,
 # where delay bends most under slow input slews.
 LOAD_SHARES = (0.004, 0.01, 0.02, 0.04, 0.07, 0.11, 0.17, 0.25, 0.36, 0.5, 0.67, 0.85, 1.0)
-LIGHTEST = 1e-15
-REFERENCE_SLEW = 96.6e-12  # the kit's second index point
-BAND = 0.05
-# reltol 1e-6: under a slow input the output edge can still be fast (23 ps at 1 fF behind a 1.75 ns
-# input on mux2_2); at reltol 1e-4 the solver crossed it in 10 ps steps and put its 20-80 % time
-# 2.6 ps off. A 1 ps step cap also cures it, at four to five times the run time (reports/probe_step.txt).
-RELTOL = "1e-6"
-PIN_CAP_SLEW = 50e-12
-# The .tran step is at most slew / 20 and at most 10 ps.
-MAX_STEP = 10e-12
-T0 = 10e-12
+LIGHTEST = 1e-15  # F
+REFERENCE_SLEW = 96.6e-12  # s; the kit's second index point
 
 
 def loads_for(cell):
     """The load axis in F of a cell: 1 fF, then shares of the way to its max_capacitance."""
-    top = cell.max_capacitance * 1e-12
+    top = cell.max_capacitance * PF
     return (LIGHTEST,) + tuple(LIGHTEST + share * (top - LIGHTEST) for share in LOAD_SHARES)
 
 
-def netlist_ports(path):
-    """{cell: port order} from the kit's SPICE netlist."""
-    found = {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt":
-            found[words[1]] = tuple(words[2:])
-    return found
+def sample_points(slews, loads):
+    """The four grid corners and the reference point, as (slew index, load index)."""
+    middle = len(loads) // 2
+    reference = int(np.argmin([abs(slew - REFERENCE_SLEW) for slew in slews]))
+    return [(0, 0), (0, len(loads) - 1), (len(slews) - 1, 0), (len(slews) - 1, len(loads) - 1), (reference, middle)]
+
+
+# DECKS
+
+# A fast output edge behind a slow input needs reltol 1e-6 (Method, Decks).
+RELTOL = 1e-6
+MAX_STEP = 10e-12  # s; the .tran step is also at most slew / 20
+PIN_CAP_SLEW = 50e-12  # s
+T0 = 10e-12  # s; the input ramp's start
 
 
 def node(pin):
@@ -65,20 +52,24 @@ def _sides(levels, drive):
                      for pin, level in levels.items() if pin != drive)
 
 
-def _common(kit, corner, cell):
+def _common(kit, corner, cell, reltol):
     return dict(MODELS=kit.model_lines(corner), NETLIST=kit.cell_spice, TEMP=f"{corner.temp:g}", VDD=f"{corner.vdd:g}",
-                CELL=cell.name, PORTS=" ".join(node(port) for port in cell.ports), RELTOL=RELTOL)
+                CELL=cell.name, PORTS=" ".join(node(port) for port in cell.ports), RELTOL=f"{reltol:g}")
 
 
-def delay_job(kit, corner, cell, arc, in_edge, slew, loads):
-    """One ngspice run: the arc at one input slew (s), looping over loads (F)."""
+def delay_job(kit, corner, cell, arc, in_edge, slew, loads, reltol=RELTOL, max_step=MAX_STEP):
+    """One ngspice run: the arc at one input slew (s), looping over loads (F).
+
+    reltol is ngspice's relative tolerance; the .tran step is at most slew / 20 and at most max_step (s).
+    """
     out_edge = arc.out_edge(in_edge)
     ramp = measure.ramp_time(slew)
-    tmax = min(slew / 20, MAX_STEP)
+    tmax = min(slew / 20, max_step)
     ceiling = T0 + 2 * ramp + 40e-9
-    deck = pool.fill(pool.template("delay_slew"), **_common(kit, corner, cell),
+    # The ramp goes in with all 17 digits (repr), so that the input ends exactly slew / 0.6 after t0.
+    deck = pool.fill(pool.template("delay_slew"), **_common(kit, corner, cell, reltol),
                      PIN=arc.pin, OUT=cell.output, IN_EDGE=in_edge, OUT_EDGE=out_edge,
-                     SLEW=f"{slew:.6g}", T0=f"{T0:.6g}", LOAD0=f"{loads[0]:.6g}",
+                     RAMP=repr(ramp), T0=f"{T0:.6g}", LOAD0=f"{loads[0]:.6g}",
                      SIDES=_sides(arc.levels, arc.pin), PIN_NODE=node(arc.pin), OUT_NODE=node(cell.output),
                      V0="0" if in_edge == "rise" else "{vdd}", V1="{vdd}" if in_edge == "rise" else "0",
                      LOADS=" ".join(f"{load:.6g}" for load in loads),
@@ -87,19 +78,24 @@ def delay_job(kit, corner, cell, arc, in_edge, slew, loads):
                     name=f"{cell.name} {arc.pin} {arc.when} {in_edge} {slew:.3g}")
 
 
-def pin_cap_job(kit, corner, cell, pin, load):
-    """One ngspice run: charge over swing of one pin in its sink state, rising then falling."""
+def pin_cap_job(kit, corner, cell, pin, load, slew=PIN_CAP_SLEW, reltol=RELTOL):
+    """One ngspice run: charge over swing of one pin in its sink state, rising then falling.
+
+    slew is the 20-80 % time (s) of both edges; reltol is ngspice's relative tolerance.
+    """
     sides = dict(cell.pins[pin].get("sink", {}))
-    ramp = measure.ramp_time(PIN_CAP_SLEW)
+    ramp = measure.ramp_time(slew)
     t1 = T0 + ramp + 3e-9
     tend = t1 + ramp + 3e-9
-    tmax = PIN_CAP_SLEW / 20
+    tmax = slew / 20
     load_line = "" if pin == cell.output else f"cload {node(cell.output)} 0 {load:.6g}"
-    deck = pool.fill(pool.template("pin_cap"), **_common(kit, corner, cell), PIN=pin, PIN_NODE=node(pin),
-                     SLEW=f"{PIN_CAP_SLEW:.6g}", T0=f"{T0:.6g}", T1=f"{t1:.6g}", TEND=f"{tend:.6g}",
+    deck = pool.fill(pool.template("pin_cap"), **_common(kit, corner, cell, reltol), PIN=pin, PIN_NODE=node(pin),
+                     RAMP=repr(ramp), T0=f"{T0:.6g}", T1=f"{t1:.6g}", TEND=f"{tend:.6g}",
                      SIDES=_sides(sides, pin), LOAD_LINE=load_line, TSTEP=f"{tmax:.6g}", TMAX=f"{tmax:.6g}")
     return pool.Job(deck, needs=("qrise", "qfall"), name=f"{cell.name} {pin} pin_cap")
 
+
+# TABLES
 
 class Miss(Exception):
     """A measured figure of a cell that misses its bound; the message gives the figure.
@@ -131,6 +127,11 @@ def tables(figures, slews):
     return np.array(delay), np.array(transition)
 
 
+# SIDE STATES
+
+BAND = 0.05  # of the slowest state's delay
+
+
 def select_states(samples, band=BAND):
     """(slowest state, states to table in full) from {state: delays in s at the sample points}.
 
@@ -155,13 +156,15 @@ def select_states(samples, band=BAND):
 def slowest_of(tabled):
     """(delay, transition) of the default arc: at each point, the largest delay and the largest transition of the tabled states.
 
-    Each is taken on its own. The transition of the slowest-delay state alone jumps where two states
-    trade places, and a table of it misses between its points (reports/probe_interpolation.txt).
+    Each is taken on its own: the transition of the slowest-delay state alone jumps where two
+    states trade places, and a table of it misses between its points (Method, Side states).
     """
     delays = np.array([delay for delay, _ in tabled])
     transitions = np.array([transition for _, transition in tabled])
     return delays.max(axis=0), transitions.max(axis=0)
 
+
+# RESULTS
 
 @dataclasses.dataclass
 class TimingGroup:
@@ -190,22 +193,22 @@ class CellResult:
     left_out: list = dataclasses.field(default_factory=list)
 
 
-def sample_points(slews, loads):
-    """The four grid corners and the reference point, as (slew index, load index)."""
-    middle = len(loads) // 2
-    reference = int(np.argmin([abs(slew - REFERENCE_SLEW) for slew in slews]))
-    return [(0, 0), (0, len(loads) - 1), (len(slews) - 1, 0), (len(slews) - 1, len(loads) - 1), (reference, middle)]
-
+# CHARACTERISATION
 
 def characterise_cell(run, kit, corner, cell, slews=SLEWS, loads=None):
     """Characterise one cell at one corner. run(jobs) -> figures, in order (a Pool's run)."""
     loads = tuple(loads or loads_for(cell))
     points = sample_points(slews, loads)
+
+    # Side states by pin and sense
     by_group = {}
     for arc in cell.arcs():
         by_group.setdefault((arc.pin, arc.sense), []).append(arc)
+
     groups, notes, left_out = [], [], []
     for (pin, sense), arcs in by_group.items():
+
+        # Sample states, choose those to table
         tabled_by_edge = {}
         for in_edge in EDGES:
             if len(arcs) == 1:
@@ -215,68 +218,69 @@ def characterise_cell(run, kit, corner, cell, slews=SLEWS, loads=None):
             for arc in arcs:
                 for slew_at in sorted({s for s, _ in points}):
                     chosen = tuple(loads[l] for s, l in points if s == slew_at)
-                    jobs.append((arc, slew_at, chosen, delay_job(kit, corner, cell, arc, in_edge, slews[slew_at], chosen)))
-            figures = run([job for *_, job in jobs])
+                    jobs.append((arc, delay_job(kit, corner, cell, arc, in_edge, slews[slew_at], chosen)))
+            figures = run([job for _, job in jobs])
             samples = {arc: [] for arc in arcs}
-            for (arc, slew_at, chosen, _), result in zip(jobs, figures):
+            for (arc, _), result in zip(jobs, figures):
                 for point in result["points"]:
                     samples[arc].append(measure.cross_delay(point["tin"], point["t50"]))
             slowest, tabled = select_states(samples)
             tabled_by_edge[in_edge] = tabled
             notes.append(f"{pin} {sense} input {in_edge}: {len(arcs)} side states sampled, {len(tabled)} tabled, "
                          f"slowest {slowest.when}")
+
+        # Full tables, both input edges
         # A state tabled for one input edge is tabled for the other too, so that its when arc holds both
         # output edges: constants that select the state disable the default arc in OpenSTA.
-        full = {}
-        wanted = {(arc, in_edge) for tabled in tabled_by_edge.values() for arc in tabled for in_edge in EDGES}
-        jobs = [(arc, in_edge, delay_job(kit, corner, cell, arc, in_edge, slew, loads))
-                for arc, in_edge in sorted(wanted, key=lambda pair: (pair[0].when, pair[1])) for slew in slews]
-        figures = run([job for *_, job in jobs])
-        missed = []
-        for count, (arc, in_edge) in enumerate(sorted(wanted, key=lambda pair: (pair[0].when, pair[1]))):
+        wanted = sorted({(arc, in_edge) for tabled in tabled_by_edge.values() for arc in tabled for in_edge in EDGES},
+                        key=lambda pair: (pair[0].when, pair[1]))
+        figures = run([delay_job(kit, corner, cell, arc, in_edge, slew, loads) for arc, in_edge in wanted for slew in slews])
+        full, missed = {}, []
+        for count, (arc, in_edge) in enumerate(wanted):
             try:
                 full[arc, in_edge] = tables(figures[count * len(slews):(count + 1) * len(slews)], slews)
             except InputError as error:
                 missed.append(f"when {arc.when} input {in_edge}: {error}")
 
+        # Missed arc left out
         # A missed state leaves its whole arc out: a timing group keeps both edges or is not written.
         if missed:
             left_out.append((pin, sense, "; ".join(missed)))
             continue
+
+        # Default arc
         delay, transition = {}, {}
         for in_edge, tabled in tabled_by_edge.items():
             out_edge = arcs[0].out_edge(in_edge)
             delay[out_edge], transition[out_edge] = slowest_of([full[arc, in_edge] for arc in tabled])
         groups.append(TimingGroup(pin, sense, "", delay, transition))
-        whens = {arc for arc, _ in full}
+
+        # When arcs
         if len(arcs) > 1:
-            for arc in sorted(whens, key=lambda arc: arc.when):
-                edges = [in_edge for in_edge in EDGES if (arc, in_edge) in full]
+            for arc in sorted({arc for arc, _ in full}, key=lambda arc: arc.when):
                 groups.append(TimingGroup(pin, sense, arc.when,
-                                          {arc.out_edge(e): full[arc, e][0] for e in edges},
-                                          {arc.out_edge(e): full[arc, e][1] for e in edges}))
+                                          {arc.out_edge(edge): full[arc, edge][0] for edge in EDGES},
+                                          {arc.out_edge(edge): full[arc, edge][1] for edge in EDGES}))
+
+    # Every arc missed
     if left_out and not groups:
         raise Miss(f"{cell.name}: every arc missed; " + "; ".join(f"{pin} {sense} {error}" for pin, sense, error in left_out))
+
+    # Pin capacitances
     caps = pin_caps(run, kit, corner, cell, loads[0])
     return CellResult(cell, tuple(slews), loads, groups, caps, notes, left_out)
 
 
-def pin_caps(run, kit, corner, cell, load):
-    """{pin: {'rise_capacitance': F, 'fall_capacitance': F, 'capacitance': F}} by charge over swing."""
-    pins = [pin for pin in cell.pins]
-    figures = run([pin_cap_job(kit, corner, cell, pin, load) for pin in pins])
+def pin_caps(run, kit, corner, cell, load, slew=PIN_CAP_SLEW):
+    """{pin: {'rise_capacitance': F, 'fall_capacitance': F, 'capacitance': F}} by charge over swing.
+
+    load is the output's load (F); slew is the 20-80 % time (s) of the pin's edges.
+    """
+    pins = list(cell.pins)
+    figures = run([pin_cap_job(kit, corner, cell, pin, load, slew) for pin in pins])
     found = {}
     for pin, result in zip(pins, figures):
         rise = measure.charge_over_swing(result["head"]["qrise"], corner.vdd)
         fall = measure.charge_over_swing(result["head"]["qfall"], corner.vdd)
         found[pin] = {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
     return found
-
-
-def cell_area(lef_path, name):
-    """The cell's area in um2 from the kit's cell LEF (SIZE W BY H)."""
-    text = lef_path.read_text()
-    match = re.search(rf"MACRO\s+{re.escape(name)}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
-    if not match:
-        raise ValueError(f"{lef_path} has no SIZE for {name}")
-    return float(match[1]) * float(match[2])

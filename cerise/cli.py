@@ -10,7 +10,6 @@ from .prove import kit as kitbench
 from .spice import measure, pool
 
 GENERATOR = "`cerise characterise` (cerise/characterise.py, cerise/liberty.py)"
-DRIVER_GENERATOR = "`cerise characterise` (cerise/characterise.py, cerise/drivers.py)"
 RECIPES, CASES = Path("tests/cases/recipes.toml"), Path("tests/cases")
 PENDING = Path("signoff/pending")
 BUILD = Path("build")
@@ -54,7 +53,7 @@ def characterise_into(stage, corners, names, table, workers=None):
     one; the run goes on, so that every failure is named, and the caller swaps nothing in.
     """
     kit = kitmod.kit()
-    areas = {name: characterise.cell_area(kit.cell_lef, name) for name in table}
+    areas = {name: kitmod.cell_area(kit.cell_lef, name) for name in table}
     results = stage.path("results")
     source = outputs.made_by(kit, pool.ngspice_version())
     failures = []
@@ -101,7 +100,7 @@ def write_corner(stage, runner, kit, corner, table, areas, source):
                                       f"{cell.name} at {corner.name}, so a library would lack it; characterise it too")
         stored[cell.name] = found
     kept = [found for found in stored.values() if isinstance(found, characterise.CellResult)]
-    write_drivers(runner, kit, corner, table, stored, areas, stage.path("drivers"))
+    drivers.write_drivers(runner, kit, corner, table, stored, areas, stage.path("drivers"))
     name = f"cerise_{corner.name}"
     library = stage.path("lib", f"{name}.lib")
     sample = stage.path("samples", f"cerise_{corner.name}_{SAMPLE[1]}.lib")
@@ -119,34 +118,6 @@ def write_corner(stage, runner, kit, corner, table, areas, source):
         if chosen:
             sample.parent.mkdir(parents=True, exist_ok=True)
             sample.write_text(liberty.library_text(sample.stem, corner, chosen, areas, GENERATOR))
-
-
-def write_drivers(runner, kit, corner, table, stored, areas, folder):
-    """<folder>/<corner>/<cell>.toml for all six cells, and the corner's linear library.
-
-    A characterised cell gets its sink capacitances and driver fits; a cell left out or not built
-    gets its sink capacitances only, and the file says why.
-    """
-    folder = Path(folder) / corner.name
-    folder.mkdir(parents=True, exist_ok=True)
-    for name, cell in table.items():
-        result = stored.get(name)
-        gone, arcs_gone = "", []
-        if isinstance(result, characterise.CellResult):
-            caps, fits, slews, note, arcs_gone = result.caps, drivers.arc_fits(result), result.slews, "", result.left_out
-        else:
-            caps = characterise.pin_caps(runner.run, kit, corner, cell, characterise.LIGHTEST)
-            fits, slews = [], ()
-            note = (f"sink capacitances only: left out of the library at {corner.name}" if result
-                    else "sink capacitances only: the cell is not characterised yet, so it has no driver model")
-            gone = result.error if result else ""
-        text = drivers.file_text(cell, corner, caps, fits, slews, characterise.REFERENCE_SLEW, DRIVER_GENERATOR, note,
-                                 gone, arcs_gone)
-        (folder / f"{name}.toml").write_text(text)
-    files = {name: drivers.Driver(folder / f"{name}.toml") for name in table}
-    name = f"cerise_{corner.name}_linear"
-    (folder.parent / f"{name}.lib").write_text(liberty.linear_library_text(name, corner, list(table.values()), files, areas,
-                                                                          DRIVER_GENERATOR))
 
 
 def left_out_rows(stage, table):
@@ -170,6 +141,8 @@ def left_out_rows(stage, table):
     return found
 
 
+# REDUCTION
+
 def reduce_into(stage, corners):
     kit = kitmod.kit()
     written = reducemod.reduce_all(RECIPES, CASES, stage.path("drivers"), [corner.name for corner in corners],
@@ -177,13 +150,15 @@ def reduce_into(stage, corners):
     say(f"wrote {len(written)} Elmore tables")
 
 
+# RUN
+
 def run(command, corners, cells, build, workers=None, pending_path=None):
     """`characterise`, `all` or `reduce`: every output staged, and swapped in only when nothing failed. Returns the exit code.
 
     The left-out rows go to pending_path; without one, to signoff/pending for the project's own build/
     only, since the list speaks of the libraries that signoff judges.
     """
-    table = logic.load_cells(ports=characterise.netlist_ports(kitmod.kit().cell_spice))
+    table = logic.load_cells(ports=kitmod.netlist_ports(kitmod.kit().cell_spice))
     corners, cells = check_names(corners, cells, table)
     if pending_path is None and Path(build).resolve() == BUILD.resolve():
         pending_path = PENDING

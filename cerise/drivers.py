@@ -1,16 +1,3 @@
-"""Driver models: intrinsic delay d0 and drive resistance Rd, fitted on the NLDM load axis.
-
-For each cell, default arc, output edge and table slew, the table's loads give d(C). The
-model is d(C) = d0 + Rd * C, with d0 in s, Rd in ohm and C in F; Rd is positive when delay
-grows with load. The load axis of the table is the sweep: no run of its own (design review
-R2). The symbolic backend builds OutPin(Rd, d0) -> Wire(0, 0) -> InPin(C) with sympy
-Symbols, forms the least-squares normal equations over the sweep and solves them; the float
-backend solves the same least squares with numpy. Both must agree to 1e-9 relative.
-
-Driver files are TOML in Liberty's names and units (1ns, 1pF, 1kohm), written with their
-unit header; the reader converts from that header.
-"""
-
 import json
 import math
 import tomllib
@@ -18,11 +5,15 @@ from pathlib import Path
 
 import numpy as np
 
+from . import characterise, liberty, units
 from .model import math as mathmod, tree
+from .units import FF, KOHM, NS, PF, PS
 
-NS, PF, KOHM = 1e-9, 1e-12, 1e3
-AGREE = 1e-9
+GENERATOR = "`cerise characterise` (cerise/characterise.py, cerise/drivers.py)"
+AGREE = 1e-9  # relative
 
+
+# FITS
 
 class FitError(ValueError):
     """A sweep that cannot give a line: fewer than two distinct loads, or values that are no numbers."""
@@ -64,14 +55,14 @@ def fit_symbolic(loads, delays):
     stage, _ = tree.analyse(root, symbolic)[sink]
     # In ps, fF and kohm the exact arithmetic works on numbers near one: Rd * C in kohm * fF is ps.
     # Normal equations: for each unknown u, the sum over the sweep of (d stage / d u) * (stage - d) is 0.
-    points = [(sympy.Rational(repr(float(c) / 1e-15)), sympy.Rational(repr(float(d) / 1e-12))) for c, d in zip(loads, delays)]
+    points = [(sympy.Rational(repr(float(c) / FF)), sympy.Rational(repr(float(d) / PS))) for c, d in zip(loads, delays)]
     equations = [sympy.Add(*[sympy.diff(stage, unknown).subs(load, c) * (stage.subs(load, c) - d) for c, d in points])
                  for unknown in (rd, d0)]
     found = sympy.solve(equations, [rd, d0], dict=True)
     if len(found) != 1:
         raise FitError("the normal equations have no single solution")
     rd_value = float(found[0][rd]) * KOHM
-    d0_value = float(found[0][d0]) * 1e-12
+    d0_value = float(found[0][d0]) * PS
     rms = float(np.sqrt(np.mean((d0_value + rd_value * loads - delays) ** 2)))
     return d0_value, rd_value, rms
 
@@ -84,11 +75,14 @@ def agree(name, exact, other, scale):
 
 
 def fit(loads, delays):
-    """The symbolic fit, after checking that the float fit gives the same d0 and Rd to 1e-9 relative."""
+    """(d0 in s, Rd in ohm, rms error in s) of d(C) = d0 + Rd C, C in F; Rd is positive when delay grows with load.
+
+    The symbolic fit, after checking that the float fit gives the same d0 and Rd within AGREE (relative).
+    """
     d0, rd, rms = fit_symbolic(loads, delays)
     d0_float, rd_float, _ = fit_float(loads, delays)
-    agree("d0", d0, d0_float, 1e-12)
-    agree("Rd", rd, rd_float, 1.0)
+    agree("d0", d0, d0_float, PS)
+    agree("Rd", rd, rd_float, units.OHM)
     return d0, rd, rms
 
 
@@ -103,7 +97,10 @@ def at_slew(slews, values, slew):
 
 
 def arc_fits(result):
-    """[(related pin, sense, output edge, [(slew, d0, Rd, rms)])] of a CellResult's default arcs."""
+    """The fits of a CellResult's default arcs, one a table slew.
+
+    [(related pin, sense, output edge, [(slew s, d0 s, Rd ohm, rms error s)], (first load F, last load F))]
+    """
     found = []
     for group in result.groups:
         if group.when:
@@ -113,6 +110,8 @@ def arc_fits(result):
             found.append((group.related, group.sense, edge, rows, (result.loads[0], result.loads[-1])))
     return found
 
+
+# DRIVER FILES
 
 def _numbers(values, scale):
     return "[" + ", ".join(f"{value / scale:.8g}" for value in values) + "]"
@@ -152,9 +151,10 @@ def file_text(cell, corner, caps, fits, slews, reference_slew, generator, note="
     return "\n".join(lines)
 
 
-UNITS = {"time_unit": {"1ns": NS, "1ps": 1e-12, "1s": 1.0},
-         "capacitive_load_unit": {"1pF": PF, "1fF": 1e-15, "1F": 1.0},
-         "resistance_unit": {"1kohm": KOHM, "1ohm": 1.0}}
+# The units that a driver file may give, to their SI size.
+UNITS = {"time_unit": {f"1{name}": units.TIME[name] for name in ("ns", "ps", "s")},
+         "capacitive_load_unit": {f"1{name}": units.CAPACITANCE[name.lower()] for name in ("pF", "fF", "F")},
+         "resistance_unit": {f"1{name}": units.RESISTANCE[name] for name in ("kohm", "ohm")}}
 
 
 class Driver:
@@ -208,3 +208,32 @@ class Driver:
         if pin not in self.pins:
             raise FitError(f"{self.path}: no pin {pin}")
         return self.pins[pin][f"{edge}_capacitance" if edge else "capacitance"]
+
+
+# CORNER FILES
+
+def write_drivers(runner, kit, corner, table, stored, areas, folder):
+    """<folder>/<corner>/<cell>.toml for all six cells, and the corner's linear library.
+
+    A characterised cell gets its sink capacitances and driver fits; a cell left out or not built
+    gets its sink capacitances only, and the file says why.
+    """
+    folder = Path(folder) / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, cell in table.items():
+        result = stored.get(name)
+        gone, arcs_gone = "", []
+        if isinstance(result, characterise.CellResult):
+            caps, fits, slews, note, arcs_gone = result.caps, arc_fits(result), result.slews, "", result.left_out
+        else:
+            caps = characterise.pin_caps(runner.run, kit, corner, cell, characterise.LIGHTEST)
+            fits, slews = [], ()
+            note = (f"sink capacitances only: left out of the library at {corner.name}" if result
+                    else "sink capacitances only: the cell is not characterised yet, so it has no driver model")
+            gone = result.error if result else ""
+        text = file_text(cell, corner, caps, fits, slews, characterise.REFERENCE_SLEW, GENERATOR, note, gone, arcs_gone)
+        (folder / f"{name}.toml").write_text(text)
+    files = {name: Driver(folder / f"{name}.toml") for name in table}
+    name = f"cerise_{corner.name}_linear"
+    (folder.parent / f"{name}.lib").write_text(liberty.linear_library_text(name, corner, list(table.values()), files, areas,
+                                                                          GENERATOR))

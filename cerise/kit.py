@@ -1,24 +1,23 @@
-"""Where the kit's files are, the corners, and the model-section lines.
-
-The corners are the specification's: they are read from the locked
-signoff/cerise.limits.toml, never typed in here. Only the section of
-cornerMOSlv.lib that names the corner's process is loaded (design review R11).
-"""
-
 import dataclasses
 import math
 import os
+import re
 import tomllib
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
 ROOT = Path(__file__).resolve().parent.parent
+# The corners and the six cells are the specification's, read from its locked limits file.
 LIMITS = ROOT / "signoff" / "cerise.limits.toml"
+# Kit Liberty files by process: sg13g2_stdcell_<prefix>_<supply>V_<temperature>.lib
+LIBERTY_PREFIX = {"tt": "typ", "ff": "fast", "ss": "slow"}
 
 
 class KitError(Exception):
     """A kit, corner or kit file that is not there."""
 
+
+# KIT
 
 @dataclasses.dataclass(frozen=True)
 class Corner:
@@ -101,14 +100,56 @@ def kit(name=KIT, pdk_root=None):
     return Kit(name, root).check()
 
 
-def corners(path=LIMITS):
-    """{name: Corner} from the specification's limits file, in its order."""
+# KIT FILE READERS
+
+def netlist_ports(path):
+    """{cell: port order} from the kit's SPICE netlist."""
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            found[words[1]] = tuple(words[2:])
+    return found
+
+
+def cell_area(lef_path, name):
+    """The cell's area in um2 from the kit's cell LEF (SIZE W BY H)."""
+    text = lef_path.read_text()
+    match = re.search(rf"MACRO\s+{re.escape(name)}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
+    if not match:
+        raise KitError(f"{lef_path} has no SIZE for {name}")
+    return float(match[1]) * float(match[2])
+
+
+def kit_liberty(kit, corner):
+    """The kit's Liberty of the corner's process and supply; exactly one file must match."""
+    if corner.process not in LIBERTY_PREFIX:
+        raise KitError(f"corner {corner.name} has process {corner.process!r}; the kit's Liberty files are for "
+                       f"{', '.join(LIBERTY_PREFIX)}")
+    volts = f"{corner.vdd:.2f}".replace(".", "p")
+    pattern = kit.liberty(f"{LIBERTY_PREFIX[corner.process]}_{volts}V_*")
+    found = sorted(pattern.parent.glob(pattern.name))
+    if len(found) != 1:
+        raise KitError(f"the kit ships {len(found)} Liberty files for {corner.name} ({corner.process}, {corner.vdd:g} V); "
+                       "one is needed")
+    return found[0]
+
+
+# LIMITS FILE
+
+def _limits(path):
+    """The limits file as read; a missing or garbled one is a KitError."""
     try:
-        data = tomllib.loads(Path(path).read_text())
+        return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
         raise KitError(f"the limits file {path} is missing") from None
     except tomllib.TOMLDecodeError as error:
         raise KitError(f"the limits file {path} cannot be read: {error}") from None
+
+
+def corners(path=LIMITS):
+    """{name: Corner} from the specification's limits file, in its order."""
+    data = _limits(path)
     if data.get("kit") != KIT:
         raise KitError(f"the limits file {path} names kit {data.get('kit')!r}, not {KIT}")
     found = {}
@@ -147,12 +188,7 @@ def corner(name, path=LIMITS):
 
 def cell_names(path=LIMITS):
     """The specification's six cells, in its order."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise KitError(f"the limits file {path} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise KitError(f"the limits file {path} cannot be read: {error}") from None
+    data = _limits(path)
     cells = data.get("library", {}).get("cells") if isinstance(data.get("library"), dict) else None
     if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) and cell for cell in cells):
         raise KitError(f"the limits file {path} names no list of cells under [library]")

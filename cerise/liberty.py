@@ -1,16 +1,13 @@
-"""Writing NLDM and generic_cmos Liberty, and reading the kit's shipped Liberty.
-
-Units written: 1ns, 1pF, 1kohm, 1V, 1uA. Thresholds: 50 % for delay, 20/80 % for slew,
-slew_derate_from_library 1. Values inside Cerise are SI; they are converted only here,
-from each file's own header when it is read.
-"""
-
 from pathlib import Path
 
 import numpy as np
 
-NS, PF = 1e-9, 1e-12
+from . import units
+from .spice import measure
+from .units import FF, KOHM, NS, PF
 
+
+# WRITING
 
 def _numbers(values, scale):
     return ", ".join(f"{value / scale:.6g}" for value in values)
@@ -44,7 +41,7 @@ def _cell_head(name, area):
 
 def template_name(slews, loads):
     """The template's name: its size and its last load in fF, so that cells of other load ranges differ."""
-    return f"delay_template_{len(slews)}x{len(loads)}_{round(loads[-1] / 1e-15)}ff"
+    return f"delay_template_{len(slews)}x{len(loads)}_{round(loads[-1] / FF)}ff"
 
 
 def header(name, corner, templates, generator):
@@ -149,18 +146,22 @@ def linear_library_text(name, corner, cells, driver_files, areas, generator):
                       "        timing_type : combinational;"]
             for edge in ("rise", "fall"):
                 resistance, delay = driver.model(pin, sense, edge)
-                lines += [f"        intrinsic_{edge} : {delay / NS:.6g};", f"        {edge}_resistance : {resistance / 1e3:.6g};"]
+                lines += [f"        intrinsic_{edge} : {delay / NS:.6g};", f"        {edge}_resistance : {resistance / KOHM:.6g};"]
             lines.append("      }")
         lines += ["    }", "  }"]
     return "\n".join(lines) + "\n}\n"
 
 
+# READING
+
 class LibertyError(Exception):
     """A Liberty file that cannot be read as Cerise reads it."""
 
 
-TIME_UNITS = {"1ns": 1e-9, "1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1us": 1e-6}
-CAP_UNITS = {"pf": 1e-12, "ff": 1e-15, "nf": 1e-9}
+# The units read, to their SI size: time_unit values, and capacitive_load_unit names.
+TIME_UNITS = {f"{count}{name}": count * units.TIME[name] for count, name in ((1, "ns"), (1, "ps"), (10, "ps"), (100, "ps"),
+                                                                              (1, "us"))}
+CAP_UNITS = {name: units.CAPACITANCE[name] for name in ("pf", "ff", "nf")}
 
 
 class KitLibrary:
@@ -203,7 +204,7 @@ class KitLibrary:
         spans = {(thresholds[f"slew_upper_threshold_pct_{edge}"] - thresholds[f"slew_lower_threshold_pct_{edge}"]) / 100 for edge in ("rise", "fall")}
         if len(spans) != 1:
             raise LibertyError(f"{path}: rise and fall slew thresholds differ, which is not read here")
-        self.slew_scale = derate / spans.pop() * 0.6
+        self.slew_scale = derate / spans.pop() * measure.ramp_share()
         self.thresholds = thresholds
 
     def cell(self, name):

@@ -1,9 +1,3 @@
-"""Liberty functions and the cell data of cells.toml.
-
-A function is read in Liberty's syntax: ! and ' for not, * & and a space for and,
-+ and | for or, ^ for exclusive or, 0 and 1, and parentheses.
-"""
-
 import dataclasses
 import itertools
 import math
@@ -17,12 +11,18 @@ PIN_KEYS = {"class", "sink"}
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(\S))")
 
 
+# FUNCTIONS
+
 class FunctionError(ValueError):
     """A Liberty function that cannot be read."""
 
 
 def parse(text):
-    """A callable f(levels) -> 0 or 1 of the function, and the names it reads."""
+    """A callable f(levels) -> 0 or 1 of the function, and the names it reads.
+
+    Liberty's syntax: ! and ' for not, * & and a space for and, + and | for or, ^ for exclusive or,
+    0 and 1, and parentheses.
+    """
     tokens = []
     for match in TOKEN.finditer(text):
         name, const, sym = match.groups()
@@ -103,6 +103,8 @@ def when(levels):
     """Liberty's when string of a full side state, e.g. {'A': 1, 'B': 0} -> 'A&!B'."""
     return "&".join(("" if level else "!") + pin for pin, level in levels.items()) or "1"
 
+
+# CELLS
 
 @dataclasses.dataclass(frozen=True)
 class Arc:

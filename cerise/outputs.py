@@ -39,6 +39,7 @@ class Stage:
         self._lock = None
 
     def __enter__(self):
+        # Lock, or fail at once
         self.build.mkdir(parents=True, exist_ok=True)
         self._lock = open(self.build / LOCK, "a+")
         try:
@@ -53,6 +54,8 @@ class Stage:
         self._lock.truncate()
         self._lock.write(f"pid {os.getpid()}\n")
         self._lock.flush()
+
+        # Stage as a copy of build/
         try:
             recover(self.build, locked=True)
             self.new.mkdir(parents=True)
@@ -147,7 +150,7 @@ def _write(path, text):
 
 # WHAT MADE A RESULT
 
-SOURCES = ("characterise.py", "logic.py", "cells.toml", "spice/measure.py", "spice/pool.py")
+SOURCES = ("characterise.py", "logic.py", "kit.py", "units.py", "cells.toml", "spice/measure.py", "spice/pool.py")
 
 
 def made_by(kit, version):
@@ -231,24 +234,28 @@ def _number(value):
 
 def _result(cell, data):
     """A CellResult from stored data, checked against the cell's arcs and pins."""
+    # Grid and left-out arcs
     slews, loads = _axis(data["slews"], "slews"), _axis(data["loads"], "loads")
     senses = set(dict.fromkeys((arc.pin, arc.sense) for arc in cell.arcs()))
     left_out = [tuple(item) for item in data["left_out"]]
     for item in left_out:
         if len(item) != 3 or item[:2] not in senses or not isinstance(item[2], str) or not item[2]:
             raise ValueError(f"left-out arc {list(item)} is not an arc of the cell with its measured error")
+
+    # Timing groups
     groups = []
     for group in data["groups"]:
-        # A default arc holds both edges; a when arc holds the edges whose state was tabled.
+        # Every arc, default or when, holds both output edges.
         edges = set(group["delay"])
-        if edges != set(group["transition"]) or not edges <= {"rise", "fall"} or not edges or (
-                not group["when"] and edges != {"rise", "fall"}):
+        if edges != {"rise", "fall"} or set(group["transition"]) != {"rise", "fall"}:
             raise ValueError(f"{group['related']} {group['sense']} {group['when']!r} has delay edges {sorted(edges)} "
                              f"and transition edges {sorted(group['transition'])}")
         groups.append(characterise.TimingGroup(
             group["related"], group["sense"], group["when"],
             {edge: np.array(table, float) for edge, table in group["delay"].items()},
             {edge: np.array(table, float) for edge, table in group["transition"].items()}))
+
+    # Arcs of the cell, tables of the grid
     shape = (len(slews), len(loads))
     for group in groups:
         if (group.related, group.sense) not in senses:
@@ -256,10 +263,14 @@ def _result(cell, data):
         for table in (*group.delay.values(), *group.transition.values()):
             if table.shape != shape or not np.isfinite(table).all():
                 raise ValueError(f"a table of {group.related} is not {shape[0]} x {shape[1]} finite numbers")
+
+    # A default arc for each arc not left out
     defaults = [(group.related, group.sense) for group in groups if not group.when]
     wanted = senses - {item[:2] for item in left_out}
     if sorted(defaults) != sorted(wanted):
         raise ValueError(f"its default arcs are {sorted(defaults)}, not the cell's {sorted(wanted)}")
+
+    # Pin capacitances and notes
     caps = data["caps"]
     if set(caps) != set(cell.pins):
         raise ValueError(f"its pin capacitances are of {sorted(caps)}, not of {sorted(cell.pins)}")

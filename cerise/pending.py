@@ -1,13 +1,3 @@
-"""The rules of signoff/pending, the one list of what is not met or not built.
-
-A row is `KEY  reason`. The list fails when:
-- a row names an accuracy check: arcs, reference or spec (architecture section 12);
-- a brief:proof:X row stands while a bench X, or a bench named by X's first word, is in the configuration;
-- a row of a left-out cell, corner or arc carries no measured number. A cell row is a left-out
-  row once cells.toml marks the cell built; brief:arc and brief:miss rows always are,
-  but for the locked wildcard rows that only name the form.
-"""
-
 import re
 import sys
 import tomllib
@@ -51,12 +41,18 @@ def faults(entries, bench_names, built=None):
     built = logic.built_cells() if built is None else built
     found = []
     for key, reason in entries:
+        # Accuracy checks, never waived
         if ACCURACY.match(key):
             found.append(f"{key}: an accuracy check never stands on the list")
+
+        # Proof whose bench exists
         if key.startswith("brief:proof:"):
             item = key.split(":", 2)[2]
             if item in bench_names or item.split("_")[0] in bench_names:
                 found.append(f"{key}: bench {item.split('_')[0] if item not in bench_names else item} exists, so the proof is built")
+
+        # Left-out rows carry a number. A cell row is one once the cell is built; brief:arc and brief:miss rows
+        # always are, but for the locked wildcard rows that only name the form.
         left_out = (key.startswith(("brief:arc:", "brief:miss:")) and not key.endswith(":*")) or (
             re.match(r"^[^:]+:liberty:", key) and key.split(":", 2)[2].split("/")[0] in built)
         if left_out and not MEASURED.search(reason):

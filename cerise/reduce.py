@@ -1,22 +1,10 @@
-"""`cerise reduce`: per case and corner, the Elmore delay of every sink, wire and stage, for both edges.
-
-Each case's SPEF becomes a tree (formats.spef.build_trees). Sink pins load it with their
-rise_capacitance for a rising net and fall_capacitance for a falling one, from the driver
-files of the corner. The root is the case's driving pin, with the driver model (Rd, d0) of
-its arc and output edge at the reference slew; a repeater's Buffer has its own. Where the
-driver file holds no model (a cell not characterised yet), the stage Elmore is left empty
-and the table says why; the wire Elmore needs no driver model.
-
-Edges are those of the net: `rise` is a rising net. sg13g2_buf_8 is positive unate, so the
-net after a repeater moves with the net before it.
-"""
-
 import csv
 from pathlib import Path
 
 from . import cases as casesmod, drivers, logic
 from .formats import spef
 from .model import math as mathmod, tree
+from .units import PS
 
 COLUMNS = ["case", "class", "corner", "net", "sink", "cell", "edge", "wire_elmore_ps", "stage_elmore_ps", "note"]
 
@@ -29,15 +17,17 @@ def driver_arc(cell, pin):
 
 
 def elmore_rows(recipe, spef_path, corner, driver_files, cells):
-    """The table rows of one case at one corner."""
+    """The table rows of one case at one corner. An edge is the net's: `rise` is a rising net."""
     read = spef.read(spef_path)
     driver_cell, driver_pin = recipe["driver"]
     pin, sense = driver_arc(cells[driver_cell], driver_pin)
     rows = []
     for edge in ("rise", "fall"):
+        # Driver models and sink caps of the edge
         missing = []
 
         def model(cell, out_pin, edge=edge):
+            # The repeater, sg13g2_buf_8, is positive unate: the net after it moves with the net before it.
             wanted = (pin, sense) if cell == driver_cell and out_pin == cells[driver_cell].output else (casesmod.REPEATER[1], "positive_unate")
             try:
                 return driver_files[cell].model(*wanted, edge)
@@ -48,6 +38,7 @@ def elmore_rows(recipe, spef_path, corner, driver_files, cells):
         def cap(cell, sink_pin, edge=edge):
             return driver_files[cell].cap(sink_pin, edge)
 
+        # Elmore of every sink
         roots, built, _ = spef.build_trees(read, model, cap)
         numbers = mathmod.FloatMath()
         for net_name, root in roots.items():
@@ -57,15 +48,15 @@ def elmore_rows(recipe, spef_path, corner, driver_files, cells):
                 name = sink.name if isinstance(sink, tree.InPin) else f"{sink.name}:{casesmod.REPEATER[1]}"
                 cell = read.nets[net].pins[name][1]
                 note = f"no driver model of {', '.join(sorted(set(missing)))} at {corner}" if missing else ""
-                rows.append([recipe["name"], recipe["class"], corner, net, name, cell, edge, f"{wire * 1e12:.6g}",
-                             "" if missing else f"{stage * 1e12:.6g}", note])
+                rows.append([recipe["name"], recipe["class"], corner, net, name, cell, edge, f"{wire / PS:.6g}",
+                             "" if missing else f"{stage / PS:.6g}", note])
     return rows
 
 
 def characterise_ports(cell_spice=None):
     """The port order of the kit's cells, from its netlist."""
-    from . import characterise, kit as kitmod
-    return characterise.netlist_ports(Path(cell_spice) if cell_spice else kitmod.kit().cell_spice)
+    from . import kit as kitmod
+    return kitmod.netlist_ports(Path(cell_spice) if cell_spice else kitmod.kit().cell_spice)
 
 
 def reduce_all(recipes_path, cases_dir, drivers_dir, corners, out_dir, cell_spice):

@@ -1,18 +1,8 @@
-"""Per-layer wire R and C, and via R, read from the kit's technology LEF.
-
-Per routing layer, at its default WIDTH unless one is given:
-r = RPERSQ / W (ohm/um) and c = CPERSQDIST * W + 2 * EDGECAPACITANCE (F/um inside).
-Per cut layer: its RESISTANCE (ohm a cut). Units come from the LEF's UNITS block; where
-it states no CAPACITANCE or RESISTANCE unit, the LEF default holds (picofarads and ohms,
-LEF/DEF Language Reference, "UNITS"). Nothing here is typed in. The kit's files carry no
-temperature coefficient for metal, so R and C are the same at every corner.
-"""
-
 import dataclasses
 import re
 from pathlib import Path
 
-PF = 1e-12
+from .units import OHM, PF
 
 
 class TechError(Exception):
@@ -32,6 +22,7 @@ class Layer:
     resistance: float
 
 
+# The kit's files give no temperature coefficient for metal, so R and C are the same at every corner.
 @dataclasses.dataclass(frozen=True)
 class Tech:
     """The layers of one technology LEF, with its capacitance (F) and resistance (ohm) units."""
@@ -50,14 +41,14 @@ class Tech:
         return layer
 
     def r_per_um(self, name, width=None):
-        """Wire resistance of a routing layer in ohm/um, at its default width or at width (um)."""
+        """Wire resistance of a routing layer in ohm/um, at its default width or at width (um): RPERSQ / width."""
         layer = self._layer(name, "ROUTING")
         if layer.rpersq is None:
             raise TechError(f"{self.path}: layer {name} has no RESISTANCE RPERSQ")
         return layer.rpersq * self.res_unit / self._width(layer, width)
 
     def c_per_um(self, name, width=None):
-        """Wire capacitance of a routing layer in F/um: area part at the width plus both edges."""
+        """Wire capacitance of a routing layer in F/um: CPERSQDIST x width + 2 x EDGECAPACITANCE."""
         layer = self._layer(name, "ROUTING")
         if layer.cpersqdist is None:
             raise TechError(f"{self.path}: layer {name} has no CAPACITANCE CPERSQDIST")
@@ -85,6 +76,8 @@ class Tech:
         return chosen
 
 
+# READING
+
 NUMBER = r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)"
 
 
@@ -101,13 +94,17 @@ def read_lef(path):
     except OSError as error:
         raise TechError(f"{path}: cannot be read: {error.strerror}") from None
     text = re.sub(r"#[^\n]*", "", text)
+
+    # Units
     units = re.search(r"^\s*UNITS\b(.*?)^\s*END\s+UNITS\b", text, re.S | re.M)
     if not units:
         raise TechError(f"{path}: no UNITS block")
     cap = _statement(units[1], r"CAPACITANCE\s+PICOFARADS\s+" + NUMBER)
     res = _statement(units[1], r"RESISTANCE\s+OHMS\s+" + NUMBER)
-    # In UNITS, a number is how many database units make one picofarad or one ohm.
-    cap_unit, res_unit = PF / (cap or 1.0), 1.0 / (res or 1.0)
+    # A UNITS number is how many database units make one picofarad or one ohm; the LEF default is 1.
+    cap_unit, res_unit = PF / (cap or 1.0), OHM / (res or 1.0)
+
+    # Layers
     layers = {}
     for name, body in re.findall(r"^\s*LAYER\s+(\S+)\s*$(.*?)^\s*END\s+\1\b", text, re.S | re.M):
         kind = re.search(r"^\s*TYPE\s+(\w+)\s*;", body, re.M)

@@ -1,12 +1,3 @@
-"""Probe: the written tables, interpolated bilinearly at the middle of every interval, against fresh ngspice runs.
-
-It informed the choice of the slew and load axes in cerise/characterise.py. A default arc is the
-slowest side state of its sense, so every state of the sense is run at each middle point and the
-largest delay and the largest transition are taken, each on its own, as the characteriser does. It prints, for each cell, corner, arc and output edge, the largest
-|table - ngspice| as a share of max(5 %, 2 ps), and how many middle points exceed half of that.
-Run: python scripts/probe_interpolation.py > reports/probe_interpolation.txt
-"""
-
 import sys
 
 import numpy as np
@@ -25,8 +16,16 @@ def bilinear(slews, loads, table, slew, load):
 
 
 def main():
+    """The written tables, interpolated bilinearly at the middle of every interval, against fresh ngspice runs.
+
+    It informed the choice of the slew and load axes. A default arc takes, at each point, the largest delay and
+    the largest transition of its sense's side states, each on its own, so every state of the sense is run at
+    each middle point. It prints, for each cell, corner, arc and output edge, the largest |table - ngspice| as a
+    share of max(5 %, 2 ps), and how many middle points exceed half of that.
+    Run: python scripts/probe_interpolation.py > reports/probe_interpolation.txt
+    """
     kit = kitmod.kit()
-    cells = logic.load_cells(ports=characterise.netlist_ports(kit.cell_spice))
+    cells = logic.load_cells(ports=kitmod.netlist_ports(kit.cell_spice))
     print("corner cell pin sense edge kind worst_share_of_tolerance points_over_half")
     with pool.Pool(kit) as runner:
         for corner in kitmod.corners().values():

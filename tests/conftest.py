@@ -1,5 +1,3 @@
-"""Shared fixtures: the kit and a job pool whose build folder is the test's own."""
-
 import pytest
 
 from cerise import kit as kitmod
@@ -13,5 +11,6 @@ def kit():
 
 @pytest.fixture
 def runner(kit, tmp_path):
+    """A job pool of two workers whose build folder is the test's own."""
     with pool.Pool(kit, build=tmp_path / "build", workers=2) as made:
         yield made

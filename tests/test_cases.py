@@ -1,5 +1,3 @@
-"""Generated cases: regenerated and compared, with the rules of each class (architecture section 5)."""
-
 import collections
 import re
 from pathlib import Path
@@ -56,6 +54,8 @@ def test_bad_recipes_fail(tmp_path):
         'class = "long"\nseed = 1\ndriver = ["sg13g2_buf_8", "A"]\nlayers = ["Metal3"]\nlength_um = [1000, 1100]\nsinks = [["sg13g2_buf_8", "A"]]': "Metal1 or Metal2",
         'class = "ring"\nseed = 1\ndriver = ["sg13g2_buf_8", "A"]\nlayers = ["Metal2"]\nlength_um = [10, 20]\nsinks = [["sg13g2_buf_8", "A"]]': "class",
         'class = "short"\nseed = 1\ndriver = ["sg13g2_buf_8", "A"]\nlayers = ["Metal2"]\nlength_um = [10, 20]\nsinks = [["sg13g2_buf_8", "Q"]]': "unknown sink",
+        'class = "tree"\nseed = 1\ndriver = ["sg13g2_buf_8", "A"]\nlayers = ["Metal2"]\nlength_um = [10, 20]\nbranch_um = [5, 9]\nsinks = [["sg13g2_buf_8", "A"]]': "needs fanout",
+        'class = "repeated"\nseed = 1\ndriver = ["sg13g2_buf_8", "A"]\nlayers = ["Metal2"]\nlength_um = [10, 20]\nlength_um2 = [10, 20]\nfanout = [1, 2]\nsinks = [["sg13g2_buf_8", "A"]]': "needs branch_um",
     }
     for body, said in bad.items():
         path.write_text(f'[[case]]\nname = "x"\n{body}\n')

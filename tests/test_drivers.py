@@ -1,5 +1,3 @@
-"""Driver fits, driver files, the linear library and the kit bench (architecture section 8 and section 10, kit)."""
-
 import re
 import subprocess
 from pathlib import Path
@@ -10,6 +8,7 @@ import pytest
 from cerise import characterise, drivers, kit as kitmod, liberty, logic, pending
 from cerise.prove import kit as kitbench
 from cerise.spice import measure
+from cerise.units import FF, KOHM, NS, PF, PS
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "drivers"
@@ -23,13 +22,16 @@ def built(corner):
 
 
 def cells(kit):
-    return logic.load_cells(ports=characterise.netlist_ports(kit.cell_spice))
+    return logic.load_cells(ports=kitmod.netlist_ports(kit.cell_spice))
 
 
 @pytest.mark.parametrize("corner_name", ["ff_m40", "tt_27", "ss_125"])
 def test_one_point_check_every_arc_and_edge(kit, runner, corner_name):
-    """R5: d0 + Rd C of every characterised cell, arc and edge at one off-grid load, at the reference slew,
-    within 5 % of fresh ngspice runs of every side state of the arc's sense (the slowest of them)."""
+    """d0 + Rd C of every characterised cell, arc and edge at one off-grid load, at the reference slew,
+    within 5 % of fresh ngspice runs of every side state of the arc's sense (the slowest of them).
+
+    A median pooled over cells would hide one cell's fault; a check of each arc does not.
+    """
     corner = kitmod.corners()[corner_name]
     table, files = cells(kit), built(corner_name)
     jobs, wanted = [], []
@@ -44,7 +46,7 @@ def test_one_point_check_every_arc_and_edge(kit, runner, corner_name):
         for pin, sense in driver.left_out:
             assert pending.listed(f"brief:arc:{name}/{pin}/{sense}/{corner_name}"), (name, pin, sense)
         assert driver.arcs, f"{name} has no driver model at {corner_name}"
-        load = 0.3 * cell.max_capacitance * 1e-12
+        load = 0.3 * cell.max_capacitance * PF
         assert load not in characterise.loads_for(cell)
         for pin, sense, edge, *_ in driver.arcs:
             states = [arc for arc in cell.arcs() if (arc.pin, arc.sense) == (pin, sense)]
@@ -57,12 +59,12 @@ def test_one_point_check_every_arc_and_edge(kit, runner, corner_name):
         # The default arc is the slowest side state of its sense: the fresh figure is the largest of them.
         fresh = max(measure.cross_delay(point["tin"], point["t50"]) for result in [next(results) for _ in range(count)]
                     for point in result["points"])
-        assert model == pytest.approx(fresh, rel=0.05), f"{what} at {corner_name}: model {model * 1e12:.4g} ps, ngspice {fresh * 1e12:.4g} ps"
+        assert model == pytest.approx(fresh, rel=0.05), f"{what} at {corner_name}: model {model / PS:.4g} ps, ngspice {fresh / PS:.4g} ps"
 
 
 def test_backends_agree_on_unequal_spacing():
-    loads = np.array([1.0, 2.5, 9.0, 40.0, 41.0, 300.0]) * 1e-15
-    delays = 31e-12 + 1700.0 * loads + np.array([0.3, -0.2, 0.5, -0.4, 0.1, 0.2]) * 1e-12
+    loads = np.array([1.0, 2.5, 9.0, 40.0, 41.0, 300.0]) * FF
+    delays = 31e-12 + 1700.0 * loads + np.array([0.3, -0.2, 0.5, -0.4, 0.1, 0.2]) * PS
     exact = drivers.fit_symbolic(loads, delays)
     quick = drivers.fit_float(loads, delays)
     assert exact[0] == pytest.approx(quick[0], rel=1e-9)
@@ -141,12 +143,8 @@ def test_sink_cap_against_a_second_simulation(kit, runner):
     """a221oi_1 A1's file capacitance against charge over swing at a 4x slower edge (a second simulation), within 10 %."""
     corner = kitmod.corners()["tt_27"]
     cell = cells(kit)["sg13g2_a221oi_1"]
-    original = characterise.PIN_CAP_SLEW
-    try:
-        characterise.PIN_CAP_SLEW = 4 * original
-        slow = characterise.pin_caps(runner.run, kit, corner, cell, characterise.LIGHTEST)["A1"]["capacitance"]
-    finally:
-        characterise.PIN_CAP_SLEW = original
+    slow = characterise.pin_caps(runner.run, kit, corner, cell, characterise.LIGHTEST,
+                                 4 * characterise.PIN_CAP_SLEW)["A1"]["capacitance"]
     assert built("tt_27")["sg13g2_a221oi_1"].cap("A1") == pytest.approx(slow, rel=0.10)
 
 
@@ -166,12 +164,12 @@ def test_linear_library_in_opensta_and_yosys(tmp_path):
     done = run_tool(["sta", "-no_init", "-exit", "t.tcl"], tmp_path)
     assert done.returncode == 0, done.stdout + done.stderr
     assert not re.search(r"(?im)^\s*(warning|error)", done.stdout + done.stderr), done.stdout + done.stderr
-    delay = float(re.search(r"^\s*([\d.]+)\s+[\d.]+ v u/Y", done.stdout, re.M)[1]) * 1e-9
+    delay = float(re.search(r"^\s*([\d.]+)\s+[\d.]+ v u/Y", done.stdout, re.M)[1]) * NS
     text = lib.read_text()
     cell = text[text.index("cell (sg13g2_nand2b_2)"):]
     block = cell[cell.index('related_pin : "B"'):]
-    d0 = float(re.search(r"intrinsic_fall : ([\d.eE+-]+)", block)[1]) * 1e-9
-    rd = float(re.search(r"fall_resistance : ([\d.eE+-]+)", block)[1]) * 1e3
+    d0 = float(re.search(r"intrinsic_fall : ([\d.eE+-]+)", block)[1]) * NS
+    rd = float(re.search(r"fall_resistance : ([\d.eE+-]+)", block)[1]) * KOHM
     assert delay == pytest.approx(d0 + rd * 50e-15, rel=1e-4)
     done = run_tool(["yosys", "-q", "-p", f"read_liberty -lib {lib}"], tmp_path)
     assert done.returncode == 0, done.stderr
@@ -214,7 +212,7 @@ def test_kit_bench_error_at_one_point_by_hand(kit):
     cell = shipped[shipped.index("cell (sg13g2_nand2b_2)"):]
     block = cell[cell.index('related_pin : "B"'):]
     rows = re.search(r"cell_rise \(\w+\) \{.*?values \((.*?)\);", block, re.S)[1]
-    value = float(re.findall(r'"([^"]*)"', rows)[1].split(",")[1]) * 1e-9
+    value = float(re.findall(r'"([^"]*)"', rows)[1].split(",")[1]) * NS
     slew, load = 0.0966e-9, 0.0468e-12
     driver = built("tt_27")["sg13g2_nand2b_2"]
     rd, d0 = driver.model("B", "negative_unate", "rise", slew)
@@ -269,7 +267,7 @@ def test_rms_error_of_a_sweep_with_known_misses(method):
     normal equations exactly. The misses of that line are -r, so the rms error is
     sqrt((4 * 0.25) / 4) ps = 0.5 ps.
     """
-    loads = np.array([10.0, 20.0, 30.0, 40.0]) * 1e-15
+    loads = np.array([10.0, 20.0, 30.0, 40.0]) * FF
     misses = np.array([1.0, -1.0, -1.0, 1.0]) * 0.5e-12
     delays = 30e-12 + 2000.0 * loads + misses
     d0, rd, rms = getattr(drivers, method)(loads, delays)
@@ -280,9 +278,9 @@ def test_rms_error_of_a_sweep_with_known_misses(method):
 
 AGREE_CASES = [
     # name, exact, scale, limit: the floor governs below the scale, the relative part above it.
-    ("d0", 0.5e-12, 1e-12, 1e-21),
-    ("d0", 30e-12, 1e-12, 3e-20),
-    ("d0", -30e-12, 1e-12, 3e-20),
+    ("d0", 0.5e-12, PS, 1e-21),
+    ("d0", 30e-12, PS, 3e-20),
+    ("d0", -30e-12, PS, 3e-20),
     ("Rd", 0.5, 1.0, 1e-9),
     ("Rd", 1e3, 1.0, 1e-6),
 ]
@@ -305,8 +303,8 @@ def test_agree_fails_on_no_number():
 @pytest.mark.parametrize("name, index", [("d0", 0), ("Rd", 1)])
 def test_fit_refuses_a_float_fit_that_differs(monkeypatch, name, index):
     """fit() checks d0 and Rd: a float fit 0.9e-9 off passes, 1.1e-9 off fails (both well above their floors)."""
-    loads = np.array([10.0, 20.0, 30.0, 40.0]) * 1e-15
-    delays = 30e-12 + 2000.0 * loads + np.array([0.3, -0.2, 0.5, -0.1]) * 1e-12
+    loads = np.array([10.0, 20.0, 30.0, 40.0]) * FF
+    delays = 30e-12 + 2000.0 * loads + np.array([0.3, -0.2, 0.5, -0.1]) * PS
     exact = drivers.fit_symbolic(loads, delays)
 
     def shifted(factor):

@@ -1,15 +1,12 @@
-"""Invariant 3: on linear RC trees with a step source, Elmore is never below ngspice's 50 % delay.
-
-A fixed count of trees, drawn with a fixed seed, through the job pool (architecture section 11).
-"""
-
 import random
+from pathlib import Path
 
 import pytest
 
 from cerise.model import math as mathmod, tree
 from cerise.spice import measure, pool
 
+DECKS = Path(__file__).parent / "decks"
 TREES, SEED = 12, 20261219
 
 
@@ -41,13 +38,17 @@ def job(resistors, caps, sinks, elmore):
     elements += [f"c{k} {node} 0 {farads:.9g}" for k, (node, farads) in enumerate(caps.items())]
     measures = [f".meas tran t_{node} when v({node})={{v/2}} rise=1" for node in sinks.values()]
     step = longest / 4000
-    deck = pool.fill(pool.template("tree"), ROOT="n0", TRISE=f"{step:.6g}", T0=f"{step:.6g}", T1=f"{2 * step:.6g}",
-                     ELEMENTS="\n".join(elements), MEASURES="\n".join(measures),
+    deck = pool.fill((DECKS / "tree.sp").read_text(), ROOT="n0", TRISE=f"{step:.6g}", T0=f"{step:.6g}",
+                     T1=f"{2 * step:.6g}", ELEMENTS="\n".join(elements), MEASURES="\n".join(measures),
                      TSTEP=f"{step:.6g}", TSTOP=f"{6 * longest:.6g}", TMAX=f"{step:.6g}")
     return pool.Job(deck, needs=("tin", *(f"t_{node}" for node in sinks.values())))
 
 
 def test_elmore_is_never_below_t50(runner):
+    """Invariant 3: on linear RC trees with a step source, Elmore is never below ngspice's 50 % delay.
+
+    A fixed count of trees, drawn with a fixed seed, through the job pool.
+    """
     numbers = mathmod.FloatMath()
     trees = [drawn(SEED + k) for k in range(TREES)]
     elmores = [{node: tree.analyse(root, numbers)[sink][1] for sink, node in sinks.items()} for root, _, _, sinks in trees]

@@ -1,5 +1,3 @@
-"""Bad input on the kit side: the shipped Liberty tables, the driver files of `prove kit`, unknown corners."""
-
 import numpy as np
 import pytest
 
@@ -299,5 +297,5 @@ def test_reduce_refuses_an_unknown_corner_before_writing(tmp_path):
 
 
 def test_a_corner_of_no_kit_process_fails():
-    with pytest.raises(kitbench.KitBenchError, match=r"^corner xx_27 has process 'xx'; the kit's Liberty files are for tt, ff, ss$"):
-        kitbench.kit_liberty(None, kitmod.Corner("xx_27", "xx", 1.2, 27.0))
+    with pytest.raises(kitmod.KitError, match=r"^corner xx_27 has process 'xx'; the kit's Liberty files are for tt, ff, ss$"):
+        kitmod.kit_liberty(None, kitmod.Corner("xx_27", "xx", 1.2, 27.0))

@@ -1,10 +1,8 @@
-"""The kit, its corners and its cell netlists (design review R11)."""
-
 import re
 
 import pytest
 
-from cerise import characterise, kit as kitmod, logic
+from cerise import kit as kitmod, logic
 
 
 def test_six_cells_use_only_lv_devices(kit):
@@ -44,7 +42,7 @@ def test_garbled_or_missing_limits_fail(tmp_path):
 
 
 def test_cells_toml_matches_the_netlists(kit):
-    ports = characterise.netlist_ports(kit.cell_spice)
+    ports = kitmod.netlist_ports(kit.cell_spice)
     cells = logic.load_cells(ports=ports)
     assert sorted(cells) == sorted(kitmod.cell_names())
     for cell in cells.values():
@@ -121,3 +119,9 @@ def test_a_garbled_cell_list_fails(tmp_path):
         limits.write_text(text)
         with pytest.raises(kitmod.KitError, match="limits file"):
             kitmod.cell_names(limits)
+
+
+def test_cell_area_of_an_unknown_cell_fails(kit, tmp_path):
+    assert kitmod.cell_area(kit.cell_lef, "sg13g2_buf_8") > 0
+    with pytest.raises(kitmod.KitError, match="no SIZE for sg13g2_nocell"):
+        kitmod.cell_area(kit.cell_lef, "sg13g2_nocell")

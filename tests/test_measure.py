@@ -1,16 +1,17 @@
-"""The measurement code against hand calculations, through ngspice and the job pool."""
-
 import math
+from pathlib import Path
 
 import pytest
 
 from cerise import characterise, logic
 from cerise.spice import measure, pool
 
+DECKS = Path(__file__).parent / "decks"
+
 
 def rc_job(r_ohm, c_farad):
     tau = r_ohm * c_farad
-    deck = pool.fill(pool.template("rc_step"), R=f"{r_ohm:g}", C=f"{c_farad:g}", T0=f"{tau / 100:g}",
+    deck = pool.fill((DECKS / "rc_step.sp").read_text(), R=f"{r_ohm:g}", C=f"{c_farad:g}", T0=f"{tau / 100:g}",
                      TRISE=f"{tau / 1000:g}", TSTEP=f"{tau / 2000:g}", TSTOP=f"{4 * tau:g}", TMAX=f"{tau / 2000:g}")
     return pool.Job(deck, needs=("tin", "t50", "t20", "t80"))
 
@@ -38,7 +39,7 @@ def test_ramp_time_by_hand():
 def test_input_ramp_in_ngspice_equals_table_slew(kit, runner):
     """The delay deck's input, as ngspice sees it, has the table's 20-80 % time (hand value 100 ps)."""
     from cerise import kit as kitmod
-    cells = logic.load_cells(ports=characterise.netlist_ports(kit.cell_spice))
+    cells = logic.load_cells(ports=kitmod.netlist_ports(kit.cell_spice))
     cell = cells["sg13g2_buf_8"]
     arc = cell.arcs()[0]
     corner = kitmod.corners()["tt_27"]
@@ -100,7 +101,7 @@ def test_printed_windows():
 def test_real_decks_pass_the_window_check(kit, runner):
     """pin_cap's qfall ends at the stop time, just inside; both real decks run and pass the pool's checks."""
     from cerise import kit as kitmod
-    cell = logic.load_cells(ports=characterise.netlist_ports(kit.cell_spice))["sg13g2_buf_8"]
+    cell = logic.load_cells(ports=kitmod.netlist_ports(kit.cell_spice))["sg13g2_buf_8"]
     corner = kitmod.corners()["tt_27"]
     caps = characterise.pin_cap_job(kit, corner, cell, "A", 5e-15)
     delay = characterise.delay_job(kit, corner, cell, cell.arcs()[0], "rise", 50e-12, (5e-15, 2e-14))
@@ -111,3 +112,12 @@ def test_real_decks_pass_the_window_check(kit, runner):
     first, second = runner.run([caps, delay])
     assert first["head"]["qrise"] < 0 < first["head"]["qfall"]
     assert [sorted(point) for point in second["points"]] == [sorted(delay.needs)] * 2
+
+
+def test_ramp_share_and_time_are_those_of_a_20_80_ramp():
+    assert measure.ramp_share() == 0.6
+    assert measure.ramp_share(0.1, 0.9) == 0.8
+    for slew in characterise.SLEWS:
+        assert measure.ramp_time(slew) == slew / 0.6
+    with pytest.raises(ValueError):
+        measure.ramp_share(0.8, 0.2)

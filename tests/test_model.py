@@ -1,17 +1,10 @@
-"""The route-timing tree: invariants 1 and 4, both backends, and Elmore against a second path.
-
-Architecture section 4 and section 11 (invariants 1 and 4); design review R10.
-"""
-
-import math
 from pathlib import Path
 
-import numpy as np
 import pytest
 import sympy
 from hypothesis import HealthCheck, given, settings, strategies as st
 
-from cerise import cases, characterise, drivers, kit as kitmod, logic
+from cerise import cases, kit as kitmod
 from cerise.formats import spef
 from cerise.model import math as mathmod, tree
 
@@ -65,7 +58,10 @@ def check_invariant_1(root):
 
 @pytest.mark.parametrize("name", case_names())
 def test_invariant_1_root_downstream_c_on_cases(name):
-    """Invariant 1 on every case: each net's root sees the net's total C (wire C in the SPEF plus sink pins)."""
+    """Invariant 1 on every case: each net's root sees the net's total C (wire C in the SPEF plus sink pins).
+
+    A Buffer ends the net above it, where its internal C is a sink C; the repeated cases cross one.
+    """
     read, roots, built, _ = case_trees(name)
     for root in roots.values():
         check_invariant_1(root)
@@ -160,7 +156,9 @@ def test_elmore_from_tree_equals_direct_network(name):
 
 
 def test_long_wire_one_point_check(tmp_path):
-    """R5: far-end wire Elmore of 2 mm of Metal1 is R (C/2 + C_pin), within 2 %, by a hand calculation from the LEF's values.
+    """Far-end wire Elmore of 2 mm of Metal1 is R (C/2 + C_pin), within 2 %, by a hand calculation from the LEF.
+
+    A median over many sinks would hide a wire whose C is lumped at one end; one point does not.
 
     The technology LEF gives Metal1 WIDTH 0.16, RESISTANCE RPERSQ 0.135, CAPACITANCE CPERSQDIST 3.49E-05 and
     EDGECAPACITANCE 3.16E-05 (pF). Hand: R = 0.135 / 0.16 * 2000 = 1687.5 ohm; C = (3.49e-5 * 0.16 + 2 * 3.16e-5)

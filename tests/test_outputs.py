@@ -9,14 +9,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cerise import characterise, cli, drivers, logic, outputs, pending
+from cerise import characterise, cli, drivers, kit as kitmod, logic, outputs, pending
 from cerise.spice import pool
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = ["sg13g2_buf_8", "sg13g2_a221oi_1", "sg13g2_mux2_2", "sg13g2_xnor2_1", "sg13g2_nand2b_2"]
 RUN_JOB = pool.run_job
 # Three slews keep the fits of a made-up run short; the reference slew must be among them.
-SLEWS = (18.6e-12, characterise.REFERENCE_SLEW, 2507.4e-12)
+SLEWS = (18.6e-12, characterise.REFERENCE_SLEW, 2507.4e-12)  # s
 
 
 # MADE-UP RESULTS
@@ -289,12 +289,10 @@ def test_a_garbled_swap_plan_fails(tmp_path):
 # STORED RESULTS
 
 def test_a_stored_result_reads_back_exactly(tmp_path, kit):
-    cell = logic.load_cells(ports=characterise.netlist_ports(kit.cell_spice))["sg13g2_mux2_2"]
+    cell = logic.load_cells(ports=kitmod.netlist_ports(kit.cell_spice))["sg13g2_mux2_2"]
     result = made_up(cell, 1 / 3)
-    # A when arc whose state was tabled for one edge only holds that edge.
     first = result.groups[0]
-    result.groups.append(characterise.TimingGroup(first.related, first.sense, "!A1&!S", {"fall": first.delay["fall"]},
-                                                  {"fall": first.transition["fall"]}))
+    result.groups.append(characterise.TimingGroup(first.related, first.sense, "!A1&!S", first.delay, first.transition))
     result.left_out.append(("S", "negative_unate", "the input's 20-80 % time is 40.2 ps, not the table's 40 ps"))
     result.groups = [group for group in result.groups if (group.related, group.sense) != ("S", "negative_unate")]
     outputs.save_result(tmp_path, "tt_27", result, "made by this test")
@@ -323,6 +321,9 @@ def test_a_stored_result_reads_back_exactly(tmp_path, kit):
     lambda data: data | {"groups": [data["groups"][0] | {"delay": {"rise": data["groups"][0]["delay"]["rise"]}}]
                          + data["groups"][1:]},
     lambda data: data | {"groups": data["groups"] + [data["groups"][0] | {"when": "S", "delay": {}, "transition": {}}]},
+    lambda data: data | {"groups": data["groups"] + [data["groups"][0] | {
+        "when": "S", "delay": {"fall": data["groups"][0]["delay"]["fall"]},
+        "transition": {"fall": data["groups"][0]["transition"]["fall"]}}]},
     lambda data: data | {"groups": data["groups"] + [data["groups"][0] | {"when": "S", "delay": {"up": [[0.0]]},
                                                                           "transition": {"up": [[0.0]]}}]},
     lambda data: data | {"groups": [data["groups"][0] | {"delay": data["groups"][0]["delay"] | {"rise": [[1e-11]]}}]
@@ -338,7 +339,7 @@ def test_a_stored_result_reads_back_exactly(tmp_path, kit):
     lambda data: [data],
 ])
 def test_a_garbled_stored_result_fails(tmp_path, kit, garble):
-    cell = logic.load_cells(ports=characterise.netlist_ports(kit.cell_spice))["sg13g2_mux2_2"]
+    cell = logic.load_cells(ports=kitmod.netlist_ports(kit.cell_spice))["sg13g2_mux2_2"]
     outputs.save_result(tmp_path, "tt_27", made_up(cell), "made by this test")
     path = tmp_path / "tt_27" / "sg13g2_mux2_2.json"
     changed = garble(json.loads(path.read_text()))

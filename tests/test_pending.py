@@ -1,5 +1,3 @@
-"""The rules of signoff/pending (architecture section 12; design review R4)."""
-
 import pytest
 
 from cerise import pending

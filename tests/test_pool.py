@@ -1,5 +1,3 @@
-"""The job pool and its cache (architecture section 6; design review R6, R11)."""
-
 import concurrent.futures
 import dataclasses
 import json
@@ -169,7 +167,7 @@ def test_caller_pdk_does_not_matter(tmp_path, kit, monkeypatch):
     from cerise import characterise, logic
     monkeypatch.setenv("PDK", "sky130A")
     corner = kitmod.corners()["tt_27"]
-    cell = logic.load_cells(ports=characterise.netlist_ports(kit.cell_spice))["sg13g2_buf_8"]
+    cell = logic.load_cells(ports=kitmod.netlist_ports(kit.cell_spice))["sg13g2_buf_8"]
     with pool.Pool(kit, build=tmp_path / "build", workers=1) as runner:
         (result,) = runner.run([characterise.delay_job(kit, corner, cell, cell.arcs()[0], "rise", 50e-12, (5e-15,))])
     assert 1e-12 < characterise.measure.cross_delay(result["points"][0]["tin"], result["points"][0]["t50"]) < 1e-9

@@ -1,5 +1,3 @@
-"""The per-sink Elmore tables of `cerise reduce`, at one point, against a hand calculation."""
-
 import csv
 from pathlib import Path
 
@@ -7,6 +5,7 @@ import pytest
 
 from cerise import drivers, reduce
 from cerise.formats import spef
+from cerise.units import PS
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -30,8 +29,8 @@ def test_stage_elmore_of_long_a_by_hand(edge):
     rd, d0 = drivers.Driver(folder / "sg13g2_buf_8.toml").model("A", "positive_unate", edge)
     sink = drivers.Driver(folder / "sg13g2_nand2b_2.toml").cap("B", edge)
     wire_c = sum(spef.read(ROOT / "tests" / "cases" / "long_a.spef").nets["n0"].caps.values())
-    hand = d0 + rd * (wire_c + sink) + float(row["wire_elmore_ps"]) * 1e-12
-    assert float(row["stage_elmore_ps"]) * 1e-12 == pytest.approx(hand, rel=1e-5)
+    hand = d0 + rd * (wire_c + sink) + float(row["wire_elmore_ps"]) * PS
+    assert float(row["stage_elmore_ps"]) * PS == pytest.approx(hand, rel=1e-5)
 
 
 def test_rows_cover_every_sink():

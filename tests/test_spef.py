@@ -1,9 +1,8 @@
-"""Reading SPEF: units from the header, and garbled files that must fail."""
-
 import pytest
 
 from cerise.formats import spef
 from cerise.model import math as mathmod, tree
+from cerise.units import PF
 
 GOOD = """*SPEF "IEEE 1481-1998"
 *DESIGN "t"
@@ -109,7 +108,7 @@ def test_bad_unit_fails(tmp_path, change, said):
 @pytest.mark.parametrize("total", ["0.0030029", "0.0029971"])
 def test_total_just_inside_the_tolerance_reads(tmp_path, total):
     net = read(tmp_path, GOOD.replace("*D_NET n0 0.003", f"*D_NET n0 {total}")).nets["n0"]
-    assert net.total_c == pytest.approx(float(total) * 1e-12)
+    assert net.total_c == pytest.approx(float(total) * PF)
 
 
 @pytest.mark.parametrize("total", ["0.0030031", "0.0029969"])

@@ -1,5 +1,3 @@
-"""Side-state selection (architecture section 7; design review R1) and the cell functions."""
-
 import numpy as np
 import pytest
 
@@ -114,7 +112,10 @@ def test_max_capacitance_just_above_zero_is_read(tmp_path):
 
 
 def test_sink_states_make_the_output_follow():
-    """Every input but ebufn_2's (measured with the driver off) is tied so that the output follows it (R9)."""
+    """Every input but ebufn_2's (measured with the driver off) is tied so that the output follows it.
+
+    A pin's capacitance depends on the side state, so each is measured in this one.
+    """
     for cell in logic.load_cells().values():
         for pin, entry in cell.pins.items():
             if entry["class"] == "three_state_output" or cell.three_state:
@@ -131,7 +132,7 @@ def test_select_pin_gets_an_arc_for_each_sense(kit, runner):
     At 18.6 ps and 1 fF the falling S is measured well over 20 % slower (tt_27).
     """
     from cerise import kit as kitmod
-    cell = logic.load_cells(ports=characterise.netlist_ports(kit.cell_spice))["sg13g2_mux2_2"]
+    cell = logic.load_cells(ports=kitmod.netlist_ports(kit.cell_spice))["sg13g2_mux2_2"]
     corner = kitmod.corners()["tt_27"]
     result = characterise.characterise_cell(runner.run, kit, corner, cell, slews=(18.6e-12, 2507.4e-12), loads=(1e-15, 600e-15))
     defaults = {group.sense: group for group in result.groups if group.related == "S" and not group.when}

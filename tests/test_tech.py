@@ -1,8 +1,7 @@
-"""Wire R and C from the technology LEF (architecture section 5)."""
-
 import pytest
 
 from cerise import kit as kitmod, tech
+from cerise.units import FF, PF
 
 LEF = """VERSION 5.7 ;
 UNITS
@@ -36,10 +35,10 @@ def test_units_and_width(tmp_path):
     found = tech.read_lef(path)
     assert found.r_per_um("Metal1") == pytest.approx(0.5)
     assert found.r_per_um("Metal1", width=0.4) == pytest.approx(0.25)
-    assert found.c_per_um("Metal1") == pytest.approx((2e-5 * 0.2 + 6e-5) * 1e-12)
-    assert found.wire("Metal1", 10.0) == pytest.approx((5.0, 10 * 6.4e-5 * 1e-12))
+    assert found.c_per_um("Metal1") == pytest.approx((2e-5 * 0.2 + 6e-5) * PF)
+    assert found.wire("Metal1", 10.0) == pytest.approx((5.0, 10 * 6.4e-5 * PF))
     path.write_text(LEF.replace("DATABASE MICRONS 1000 ;", "DATABASE MICRONS 1000 ;\n  CAPACITANCE PICOFARADS 1000 ;"))
-    assert tech.read_lef(path).c_per_um("Metal1") == pytest.approx(6.4e-5 * 1e-15)
+    assert tech.read_lef(path).c_per_um("Metal1") == pytest.approx(6.4e-5 * FF)
 
 
 def test_garbled_lefs_fail(tmp_path):

@@ -1,26 +1,10 @@
-"""SPEF: read and write *D_NET (IEEE 1481, detailed nets).
-
-Units come from each file's own *T_UNIT, *C_UNIT and *R_UNIT lines; inside Cerise they are
-s, F and ohm. A missing unit line, a node that is neither a pin of the net's *CONN nor one
-of its own internal nodes (NET:N), a resistor loop, a node that no resistor path joins to
-the driver, and a coupling capacitor are errors.
-
-A net read from SPEF becomes a tree of the five node kinds: every node is a Wire whose R is
-the resistor from its parent (the driver's node has R = 0), every grounded capacitance is an
-unnamed InPin at its node, and every sink pin is a named InPin, or a Buffer where the pin's
-instance drives another net of the file (architecture section 4: a Buffer starts a new net).
-"""
-
 import dataclasses
 import math
 import re
 from pathlib import Path
 
 from ..model import tree as treemod
-
-T_UNITS = {"S": 1.0, "MS": 1e-3, "US": 1e-6, "NS": 1e-9, "PS": 1e-12, "FS": 1e-15}
-C_UNITS = {"F": 1.0, "MF": 1e-3, "UF": 1e-6, "NF": 1e-9, "PF": 1e-12, "FF": 1e-15}
-R_UNITS = {"OHM": 1.0, "KOHM": 1e3, "MOHM": 1e6}
+from ..units import CAPACITANCE, FF, OHM, RESISTANCE, TIME
 
 
 class SpefError(Exception):
@@ -86,16 +70,17 @@ class Net:
 
 @dataclasses.dataclass
 class Spef:
-    """A read SPEF file: design name, nets in file order, and the units as read (s, F, ohm per unit)."""
+    """A read SPEF file: its nets in file order."""
 
-    design: str
     nets: dict
-    units: dict
 
+
+# READING
 
 # The declared total of a *D_NET may differ from the sum of its caps by this share.
-TOTAL_TOLERANCE = 1e-3
-UNITS = {"*T_UNIT": ("t", T_UNITS), "*C_UNIT": ("c", C_UNITS), "*R_UNIT": ("r", R_UNITS)}
+TOTAL_TOLERANCE = 1e-3  # share of the sum
+# Each unit line's table of unit names; a name is looked up in lower case, and only an ASCII one.
+UNITS = {"*T_UNIT": ("t", TIME), "*C_UNIT": ("c", CAPACITANCE), "*R_UNIT": ("r", RESISTANCE)}
 
 
 def _amount(word, scale, where, what):
@@ -110,8 +95,9 @@ def _amount(word, scale, where, what):
 
 
 def _header(path, lines):
-    """Units (s, F, ohm per unit), delimiter and design from the header lines."""
-    units, seen, delimiter, design = {}, {}, None, None
+    """Units (s, F, ohm per unit) and delimiter from the header lines."""
+    # Unit and delimiter lines
+    units, seen, delimiter = {}, {}, None
     for number, line in lines:
         words = line.split()
         if not words:
@@ -130,22 +116,23 @@ def _header(path, lines):
                 scale = math.nan
             if not math.isfinite(scale) or scale <= 0:
                 raise SpefError(f"{path}:{number}: {words[0]} scale {words[1]!r} is not a positive number")
-            unit = table.get(words[2].upper())
+            unit = table.get(words[2].lower()) if words[2].isascii() else None
             if unit is None:
                 raise SpefError(f"{path}:{number}: {words[0]} has unknown unit {words[2]}")
             units[key] = scale * unit
         elif delimiter is None and (match := re.match(r"\*DELIMITER\s+(\S)", line.lstrip())):
             delimiter = match[1]
-        elif design is None and (match := re.match(r'\*DESIGN\s+"([^"]*)"', line.lstrip())):
-            design = match[1]
+
+    # Every unit given
     for keyword, (key, _) in UNITS.items():
         if key not in units:
             raise SpefError(f"{path}: no {keyword} line")
-    return {key: units[key] for key in ("t", "c", "r")}, delimiter or ":", design or ""
+    return {key: units[key] for key in ("t", "c", "r")}, delimiter or ":"
 
 
 def read(path):
     """A Spef from a file. Errors name the file, and the line and net where there is one."""
+    # Text and header
     path = Path(path)
     try:
         text = path.read_text()
@@ -154,7 +141,9 @@ def read(path):
     except UnicodeDecodeError:
         raise SpefError(f"{path}: is not text") from None
     lines = [(number, line.split("//", 1)[0]) for number, line in enumerate(text.split("\n"), 1)]
-    units, delimiter, design = _header(path, lines)
+    units, delimiter = _header(path, lines)
+
+    # Nets, line by line
     nets, starts, net, section = {}, {}, None, None
     for number, line in lines:
         words = line.split()
@@ -162,7 +151,9 @@ def read(path):
             continue
         where = f"{path}:{number}"
         if words[0] == "*R_NET":
-            raise SpefError(f"{where}: *R_NET is written by Cerise but not read; give *D_NET")
+            raise SpefError(f"{where}: *R_NET is not read; give *D_NET")
+
+        # A net's first line
         if words[0] == "*D_NET":
             if net is not None:
                 raise net.error(f" has no *END before the *D_NET of line {number}")
@@ -175,11 +166,15 @@ def read(path):
             total = _amount(words[2], units["c"], f"{where}: net {name}", "total C")
             net, section = Net(name, total, {}, {}, [], source=where), None
             continue
+
+        # Between nets
         if net is None:
             # Net sections outside a net would be lost.
             if words[0] in ("*CONN", "*CAP", "*RES", "*END"):
                 raise SpefError(f"{where}: {words[0]} outside a *D_NET")
             continue
+
+        # Sections of a net
         where = f"{where}: net {net.name}"
         if words[0] in ("*CONN", "*CAP", "*RES", "*END") and len(words) != 1:
             raise SpefError(f"{where}: garbled {words[0]} line {line.strip()!r}")
@@ -207,11 +202,13 @@ def read(path):
                                   _amount(words[3], units["r"], where, f"resistor {words[0]}")))
         else:
             raise SpefError(f"{where}: cannot read {line.strip()!r}")
+
+    # Whole file
     if net is not None:
         raise net.error(" has no *END")
     if not nets:
         raise SpefError(f"{path}: no *D_NET")
-    return Spef(design, nets, units)
+    return Spef(nets)
 
 
 def _close(net):
@@ -232,23 +229,31 @@ def _known(net, node, delimiter, where):
     raise SpefError(f"{where}: unknown node {node}")
 
 
+# TREES
+
 def build_trees(spef, driver_model, sink_cap):
-    """{net: root node} of every net not driven through a Buffer, and {pin: sink node}.
+    """(roots, built, sinks): {net: OutPin} of every net not driven through a Buffer, {net: the OutPin or
+    Buffer that roots it} of every net, and {pin: sink node}.
 
     driver_model(cell, pin) -> (drive resistance in ohm, intrinsic delay in s) of a driving pin.
     sink_cap(cell, pin) -> capacitance in F of a sink pin. Values may be floats or sympy numbers.
     """
+    # Driving instance of each net
     driven_by = {}
     for net in spef.nets.values():
         instance = net.driver.split(":")[0]
         driven_by[instance] = net
     built, sinks, growing = {}, {}, []
 
+    # One net, and the nets below its buffers
     def grow(net, root):
+        # Loop of nets
         if net.name in growing:
             loop = growing[growing.index(net.name):] + [net.name]
             raise net.error(f": buffers close a loop of nets {' -> '.join(loop)}")
         growing.append(net.name)
+
+        # Each node, parent first
         below, order = net.children()
         hubs = {net.driver: root}
         for node in order:
@@ -258,6 +263,7 @@ def build_trees(spef, driver_model, sink_cap):
             if node in net.pins and net.pins[node][0] == "I":
                 instance, _, pin = node.rpartition(":")
                 cell = net.pins[node][1]
+                # A sink whose instance drives another net is a Buffer, and that net starts below it.
                 if instance in driven_by and driven_by[instance] is not net:
                     inner = driven_by[instance]
                     resistance, delay = driver_model(inner.pins[inner.driver][1], inner.driver.split(":")[-1])
@@ -273,6 +279,7 @@ def build_trees(spef, driver_model, sink_cap):
                 hubs[child] = hub.add_child(treemod.Wire(ohms, 0, name=child))
         growing.pop()
 
+    # Nets with no buffer above them
     roots = {}
     for net in spef.nets.values():
         instance = net.driver.split(":")[0]
@@ -283,13 +290,17 @@ def build_trees(spef, driver_model, sink_cap):
         grow(net, root.set_sink(treemod.Wire(0, 0, name=net.driver)))
         roots[net.name] = root
         built[net.name] = root
+
+    # Nets that no root reaches
     missing = [name for name in spef.nets if name not in built]
     if missing:
         raise spef.nets[missing[0]].error(" is driven by a buffer that no net reaches")
     return roots, built, sinks
 
 
-def write_dnet(lines, name, pins, caps, resistors, cap_unit=1e-15, res_unit=1.0):
+# WRITING
+
+def write_dnet(lines, name, pins, caps, resistors, cap_unit=FF, res_unit=OHM):
     """Append one *D_NET to lines. pins: [(pin, direction, cell)]; caps: {node: F}; resistors: [(a, b, ohm)]."""
     total = sum(caps.values())
     lines.append(f"*D_NET {name} {total / cap_unit:.6g}")

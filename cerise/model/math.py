@@ -1,11 +1,3 @@
-"""Math backends for the route-timing model.
-
-The tree code (model.tree) does all its arithmetic through one of these, so that one tree
-gives numbers with FloatMath and exact numbers or expressions with SymbolicMath. This is
-the split of the reference's math models ("Math models are used to represent abstract
-operations", math_models docstring); both backends offer the same five operations.
-"""
-
 import functools
 import operator
 
@@ -24,10 +16,6 @@ class FloatMath:
 
     def divide(self, a, b):
         return a / b
-
-    def eval(self, value):
-        """A plain float of a value."""
-        return float(value)
 
 
 class SymbolicMath:
@@ -48,7 +36,3 @@ class SymbolicMath:
 
     def divide(self, a, b):
         return self.sympy.sympify(a) / b
-
-    def eval(self, value):
-        """The expression, expanded; a number stays exact."""
-        return self.sympy.expand(self.sympy.sympify(value))

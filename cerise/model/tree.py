@@ -1,27 +1,3 @@
-"""The route-timing tree: five node kinds, downstream capacitance, Elmore per sink.
-
-The node kinds are those of the reference's route timing model ("Route timing delay
-definitions", module docstring):
-
-| kind           | intrinsic delay | resistance        | capacitance                       |
-|----------------|-----------------|-------------------|-----------------------------------|
-| OutPin         | yes             | drive resistance  | -                                 |
-| Buffer         | yes             | output resistance | internal, seen by the net above   |
-| PassTransistor | yes (may be 0)  | series R          | - (non-isolating)                 |
-| Wire           | -               | R                 | C: all seen upstream, C/2 below R |
-| InPin          | yes (may be 0)  | -                 | sink capacitance                  |
-
-An OutPin roots a net. A Buffer ends the net above it, where its internal capacitance is a
-sink capacitance, and roots the net below it. Units are SI: s, ohm, F. All arithmetic goes
-through a math backend (model.math), so one tree serves floats and sympy.
-
-propagate_downstream_capacitance(math) returns the capacitance that the parent sees; each
-node keeps in downstream_cap the capacitance that its own R drives. rc_delay = R x
-downstream_cap. The stage Elmore of a sink is the sum of intrinsic delays and rc_delay from
-its net's root to the sink; the wire Elmore is the same sum without the root's terms.
-"""
-
-
 class Node:
     """A node of the tree. parent is None at the root."""
 
@@ -163,6 +139,8 @@ class InPin(Node):
         return self.capacitance
 
 
+# NETS
+
 def walk(root):
     """Every node below root, root first, crossing Buffers."""
     found, todo = [], [root]
@@ -206,6 +184,8 @@ def net_roots(root):
     """The roots of every net under a tree's root: the root itself and every Buffer."""
     return [root] + [node for node in walk(root) if isinstance(node, Buffer)]
 
+
+# ELMORE
 
 def stage_path(sink):
     """The nodes whose terms make a sink's stage delay, net root first.

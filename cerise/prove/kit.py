@@ -1,29 +1,10 @@
-"""Bench `kit`: the driver models against the kit's shipped Liberty of the same corner.
-
-At each grid point of the kit's cell_rise and cell_fall that lies inside the fit's load
-range and the table's slew range, the model's d0 + Rd C (d0 and Rd interpolated linearly in
-slew) is set against the kit's delay. Error = (model - kit) / kit, signed; the gate uses
-|error|. A group is corner x driver cell x arc x output edge; each group's median |error| is
-printed, and the worst group's median is the gated figure, `worst_median_pct`. Beside each
-group, Rd and d0 fitted on the kit's own table at the reference slew (the same least squares
-over the kit's loads inside the range). The kit's thresholds and units come from its header.
-
-Every default arc of every cell that cells.toml marks built must have its driver model: a
-driver file that lacks one fails the bench, so that no group drops out of the gated figure.
-The driver files of cells not built hold sink capacitances only and are left out. A cell or
-arc that a run left out of the library is passed over, and printed, only while its own row
-stands on signoff/pending.
-"""
-
 import statistics
+from pathlib import Path
 
 import numpy as np
 
-from pathlib import Path
-
 from .. import drivers, kit as kitmod, liberty, logic, pending
 
-PREFIX = {"tt": "typ", "ff": "fast", "ss": "slow"}
 PENDING = "signoff/pending"
 
 
@@ -31,21 +12,16 @@ class KitBenchError(Exception):
     """A comparison that cannot be made: no driver model, no shipped table, nothing inside the ranges."""
 
 
-def kit_liberty(kit, corner):
-    """The kit's Liberty of the corner's process and supply; exactly one file must match."""
-    if corner.process not in PREFIX:
-        raise KitBenchError(f"corner {corner.name} has process {corner.process!r}; the kit's Liberty files are for {', '.join(PREFIX)}")
-    volts = f"{corner.vdd:.2f}".replace(".", "p")
-    found = sorted((kit.root / "libs.ref" / "sg13g2_stdcell" / "lib").glob(f"sg13g2_stdcell_{PREFIX[corner.process]}_{volts}V_*.lib"))
-    if len(found) != 1:
-        raise KitBenchError(f"the kit ships {len(found)} Liberty files for {corner.name} ({corner.process}, {corner.vdd:g} V); one is needed")
-    return found[0]
-
+# COMPARISON
 
 def compare_group(driver, key, table):
-    """(errors, model (Rd, d0), kit-fitted (Rd, d0)) of one group at the reference slew for the fits.
+    """(errors, model (Rd, d0), kit-fitted (Rd, d0)) of one group: corner x cell x arc x output edge.
 
     driver: a drivers.Driver; key: (pin, sense, edge); table: (slews s, loads F, delays s) of the kit.
+    At each kit grid point inside the fit's load range and the driver's slew range, the model's
+    d0 + Rd C (d0 and Rd interpolated linearly in slew) is set against the kit's delay: error =
+    (model - kit) / kit, signed. The kit-fitted Rd and d0 are the same least squares on the kit's
+    own table at the reference slew, over its loads inside the range.
     """
     slews, loads, values = table
     pin, sense, edge = key
@@ -69,6 +45,8 @@ def compare_group(driver, key, table):
     kit_d0, kit_rd, _ = drivers.fit_float(loads[inside], values[reference, inside])
     return errors, driver.model(pin, sense, edge), (kit_rd, kit_d0)
 
+
+# DRIVER FILES
 
 def default_groups(cell):
     """(related pin, sense, output edge) of every default arc that the driver file of a built cell holds."""
@@ -126,12 +104,18 @@ def driver_models(corner_name, drivers_dir, cells_path=logic.CELLS, pending_path
     return models
 
 
+# BENCH
+
 def bench(corner_name, drivers_dir="build/drivers", out=print, cells_path=logic.CELLS, pending_path=PENDING):
-    """Print every group's figures and the gated worst_median_pct. Returns the worst median in %."""
+    """Print every group's figures and the gated worst_median_pct. Returns the worst median in %.
+
+    A group's figure is its median |error|; the gated figure is the worst group's. A driver file that
+    lacks a default arc of a built cell fails the bench, so that no group drops out of it.
+    """
     corner = kitmod.corner(corner_name)
     models = driver_models(corner_name, drivers_dir, cells_path, pending_path, out)
     kit = kitmod.kit()
-    path = kit_liberty(kit, corner)
+    path = kitmod.kit_liberty(kit, corner)
     shipped = liberty.KitLibrary(path)
     out(f"# kit bench at {corner_name} against {path.name}; delay thresholds 50 %, slews scaled by {shipped.slew_scale:g}")
     medians = {}

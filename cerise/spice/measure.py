@@ -1,16 +1,11 @@
-"""Reading ngspice's printed figures, and the figures made from them.
-
-A deck prints every figure as `name = value`. A deck that loops over points prints
-`cerise_point = LABEL` before each point; the figures after it belong to that point.
-A failed `.meas` is an error: nothing gets a default value. A measure over a window
-prints it after the value, as `name = value from= START to= END`.
-"""
-
 import math
 import re
 
+# LOG
+# A deck prints each figure as `name = value`; a measure over a window adds `from= START to= END`.
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(?:\s+from=.*)?\s*$")
 WINDOW = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*\S+\s+from=\s*(\S+)\s+to=\s*(\S+)\s*$")
+# A deck that loops over points prints `cerise_point = LABEL` before each; the figures after it are that point's.
 POINT = "cerise_point"
 ERROR = re.compile(r"^\s*error\b|\bfailed\b|timestep too small|simulation interrupted|\baborted\b|no simulations run|"
                    r"singular matrix|could not be loaded|couldn't be loaded|can't find|cannot open|not found", re.I)
@@ -73,6 +68,8 @@ def parse(text):
     return head, points
 
 
+# FIGURES
+
 def cross_delay(t_in, t_out):
     """Delay in s: output 50 % crossing minus input 50 % crossing. Positive when the output is later."""
     return t_out - t_in
@@ -83,11 +80,17 @@ def slew(t_low, t_high):
     return abs(t_high - t_low)
 
 
-def ramp_time(slew_s, lower=0.2, upper=0.8):
-    """Full 0-100 % time in s of a straight ramp whose lower-to-upper time is slew_s."""
+def ramp_share(lower=0.2, upper=0.8):
+    """The share of a straight ramp's full time that lies between two thresholds (shares of the swing)."""
     if not 0 <= lower < upper <= 1:
         raise ValueError("thresholds must satisfy 0 <= lower < upper <= 1")
-    return slew_s / (upper - lower)
+    # Rounded, since 0.8 - 0.2 is 0.6000000000000001 in binary floats.
+    return round(upper - lower, 12)
+
+
+def ramp_time(slew_s, lower=0.2, upper=0.8):
+    """Full 0-100 % time in s of a straight ramp whose lower-to-upper time is slew_s."""
+    return slew_s / ramp_share(lower, upper)
 
 
 def charge_over_swing(charge_c, swing_v):

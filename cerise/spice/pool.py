@@ -1,29 +1,3 @@
-"""Deck templates, the job pool and its cache.
-
-A job is a filled deck. The pool runs jobs on a concurrent.futures executor: a local
-process pool by default, with as many workers as cores; any Executor can be passed in.
-Each worker process owns one run folder, build/runs/<host>-<pid>/; each job runs in a
-subfolder of it whose name starts with the job's cache key, with a copy of the kit's
-.spiceinit beside the deck. ngspice runs with PDK=ihp-sg13g2 whatever the caller's
-environment, one thread a run. A job returns its figures through its future.
-
-The cache key is sha256 over the normalised deck, the content of every file that the
-deck includes or loads (the model library and what it includes, the cell netlist, the
-compiled device models that .spiceinit loads), the .spiceinit, and `ngspice --version`,
-asked of the binary once a pool. Only the calling process writes the cache, to a unique
-temporary name and then os.replace. A failed run is never cached; it raises with the
-deck's path and the log's first error. A cache entry that a fresh run could not have
-given (unreadable, of the wrong shape, short of a needed figure or point) is discarded
-and its job runs again.
-
-Every time of a `.meas tran` window (from, to, td, at) must lie within the transient:
-past its stop time ngspice clips the window, or integrates nothing and prints 0, and
-says nothing. The pool evaluates each window over the deck's .param values before the
-run, and checks the windows that ngspice prints against them after it. A window that
-it cannot evaluate (a function, a name that no .param of the deck gives just once) fails
-the run.
-"""
-
 import ast
 import concurrent.futures
 import concurrent.futures.process
@@ -59,9 +33,9 @@ TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|(\d|\.\d)|(\*\*|[-+*/^()]))")
 OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
              ast.Pow: operator.pow}
 # A window may end past the stop time by this share of it: float rounding, not a lost stretch.
-ROUNDING = 1e-9
+ROUNDING = 1e-9  # share of the stop time
 # ngspice prints a window's times to six significant digits.
-PRINTED = 1e-5
+PRINTED = 1e-5  # share of the time
 
 
 class RunError(Exception):
@@ -163,11 +137,8 @@ def _digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def ngspice_version(cache_dir=None):
-    """`ngspice --version` of the binary on PATH, asked of it at each call.
-
-    cache_dir is not read: a memo of the version that older code left there is not trusted.
-    """
+def ngspice_version():
+    """`ngspice --version` of the binary on PATH, asked of it at each call; no memo of it is trusted."""
     binary = shutil.which("ngspice")
     if not binary:
         raise RunError("ngspice is not on PATH")
@@ -202,6 +173,10 @@ class Job:
 
 
 # MEASURE WINDOWS
+# Past its stop time, ngspice clips a .meas tran window (from, to, td, at), or integrates nothing and
+# prints 0, and says nothing. So the pool evaluates each window over the deck's .param values before
+# the run and checks the windows that ngspice prints against them after it. A window that it cannot
+# evaluate (a function, a name that no .param of the deck gives just once) fails the run.
 
 def _cards(deck):
     """(card, inside .control) for each line of the deck, continuations joined, comments and subcircuits left out."""
@@ -244,6 +219,8 @@ def _evaluate(text, params, chain=()):
     """The value of a number, {expression} or 'expression' of + - * / ** ^ over params; ValueError when it has none."""
     if not text.startswith(("{", "'")):
         return _number(text)
+
+    # Tokens to Python
     body, python, at = text[1:-1], [], 0
     while body[at:].strip():
         match = TOKEN.match(body, at)
@@ -261,6 +238,8 @@ def _evaluate(text, params, chain=()):
         else:
             python.append("**" if sign == "^" else sign)
             at = match.end()
+
+    # Its value, by plain arithmetic only
     try:
         tree = ast.parse(" ".join(python), mode="eval")
     except SyntaxError:
@@ -297,6 +276,7 @@ def _windows(deck, where):
 
     A measure without times maps to []. The stop time is the least of the deck's tran stop times.
     """
+    # Params, measures and stop times
     params, measures, stops = {}, {}, []
     for card, control in _cards(deck):
         words = card.split()
@@ -311,6 +291,8 @@ def _windows(deck, where):
             measures[name.lower()] = [(word.lower(), text) for word, text in TIME_WORD.findall(rest)]
         elif TRAN.match(card) and (words[0].startswith(".") != control):
             stops.append(words[2] if len(words) > 2 else "")
+
+    # Window times
     found = {}
     for name, times in measures.items():
         try:
@@ -319,6 +301,8 @@ def _windows(deck, where):
             raise RunError(f"{where}: cannot check the window of measure {name}: {error}") from None
     if not any(found.values()):
         return found
+
+    # Each within the transient
     try:
         stop = min(_evaluate(text, params) for text in stops) if stops else None
     except ValueError as error:
@@ -361,6 +345,8 @@ def _check(job, text, returncode, deck_path, windows=None):
     """
     if windows is None:
         windows = _windows(job.deck, deck_path)
+
+    # Errors and windows
     bad = measure.errors(text)
     if returncode != 0 or bad:
         first = bad[0] if bad else f"ngspice exited with {returncode}"
@@ -370,6 +356,8 @@ def _check(job, text, returncode, deck_path, windows=None):
     except measure.MeasureError as error:
         raise RunError(f"{deck_path}: {error}") from None
     _check_printed(windows, text, deck_path)
+
+    # Every point and needed figure
     labels = [label for label, _ in points]
     if job.points:
         if labels != [str(label) for label in job.points]:
@@ -408,7 +396,11 @@ def _label(job):
 
 
 def run_job(job, key, spiceinit, run_root, pdk_root):
-    """Run one job in this worker's run folder. Returns its figures; raises RunError. Worker side."""
+    """Run one job in this worker's run folder. Returns its figures; raises RunError. Worker side.
+
+    Each worker process owns one run folder, <run_root>/<host>-<pid>/; each job runs in a subfolder whose
+    name starts with its cache key, with a copy of the kit's .spiceinit beside the deck.
+    """
     worker = Path(run_root) / f"{socket.gethostname()}-{os.getpid()}"
     worker.mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix=f"{key}.", dir=worker))
@@ -416,6 +408,7 @@ def run_job(job, key, spiceinit, run_root, pdk_root):
     deck_path.write_text(job.deck)
     windows = _windows(job.deck, deck_path)
     shutil.copyfile(spiceinit, folder / ".spiceinit")
+    # The kit's PDK whatever the caller's environment, and one thread a run
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1",
                SPICE_USERINIT_DIR=str(folder), HOME=str(folder))
     with open(folder / "deck.log", "w") as log:
@@ -430,6 +423,8 @@ def run_job(job, key, spiceinit, run_root, pdk_root):
 class Pool:
     """Runs jobs through the cache and an executor.
 
+    The executor is a local process pool with a worker for each core that the process may use, unless
+    workers or CERISE_WORKERS says otherwise; any concurrent.futures Executor can be passed in.
     started counts ngspice runs started by this pool; transients counts their points.
     """
 
@@ -470,9 +465,14 @@ class Pool:
         return self._digests[stamp]
 
     def key(self, job):
-        """The cache key of a job: sha256 over the normalised deck and everything it reads."""
+        """The cache key of a job: sha256 over the normalised deck and everything it reads.
+
+        Besides the deck: the figures and points that the job asks for, every file that the deck includes
+        or loads (all the way down), the compiled device models that .spiceinit loads, the .spiceinit, and
+        `ngspice --version`, asked once a pool.
+        """
         if self._version is None:
-            self._version = ngspice_version(self.cache_dir)
+            self._version = ngspice_version()
         spiceinit = self.kit.spiceinit
         if self._osdi is None:
             self._osdi = [self.kit.root / "libs.tech" / "ngspice" / "osdi" / Path(_unquote(word)).name
@@ -518,6 +518,7 @@ class Pool:
         return RunError(f"{_label(jobs[0])}: the worker process died before the job finished (killed or crashed){others}")
 
     def _store(self, key, figures):
+        # Only the calling process writes the cache, to a name of its own, then renames it into place.
         if self.use_cache:
             _write_atomic(self.cache_dir / key[:2] / f"{key}.json", json.dumps(figures))
 
@@ -526,6 +527,7 @@ class Pool:
 
         A worker process that dies is a RunError naming a job that it left unfinished.
         """
+        # Cache hits, then the rest submitted once a key
         jobs = list(jobs)
         keys = [self.key(job) for job in jobs]
         results, futures, named = {}, {}, {}
@@ -547,6 +549,8 @@ class Pool:
             named[key] = job
             self.started += 1
             self.transients += max(1, len(job.points))
+
+        # Results as they come, each stored
         keyed = {future: key for key, future in futures.items()}
         try:
             for future in concurrent.futures.as_completed(keyed):

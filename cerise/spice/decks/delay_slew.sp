@@ -1,16 +1,16 @@
 * cerise delay_slew: {CELL}, {PIN} {IN_EDGE} makes {OUT} {OUT_EDGE}; one input slew, the loads looped in one process
-* Input: a straight ramp whose 20-80 % time is the slew; the full ramp lasts slew / 0.6.
+* Input: a straight ramp from t0 that lasts ramp (s); its 20-80 % time is the table's slew.
 * Printed at each load: tin, tin20, tin80 (input 50, 20 and 80 %), t50, t20, t80 (output), all in s.
 {MODELS}
 .include {NETLIST}
 .temp {TEMP}
 .param vdd={VDD}
-.param slew={SLEW} t0={T0} cl={LOAD0}
+.param ramp={RAMP} t0={T0} cl={LOAD0}
 .option autostop method=gear reltol={RELTOL}
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 {SIDES}
-vin {PIN_NODE} 0 pwl(0 {V0} {t0} {V0} {t0+slew/0.6} {V1})
+vin {PIN_NODE} 0 pwl(0 {V0} {t0} {V0} {t0+ramp} {V1})
 xdut {PORTS} {CELL}
 cload {OUT_NODE} 0 {cl}
 .meas tran tin when v({PIN_NODE})={vdd/2} {IN_EDGE}=1

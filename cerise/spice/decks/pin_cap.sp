@@ -1,20 +1,20 @@
 * cerise pin_cap: {CELL} pin {PIN} in its sink state; charge over swing, rise then fall
-* The pin is driven by a straight ramp of 20-80 % time slew, up at t0 and down at t1.
+* The pin is driven by a straight ramp that lasts ramp (s), up at t0 and down at t1.
 * Printed: qrise, qfall (C, into the pin from its source, over each edge's window), in full tstop.
 {MODELS}
 .include {NETLIST}
 .temp {TEMP}
 .param vdd={VDD}
-.param slew={SLEW} t0={T0} t1={T1} tend={TEND}
+.param ramp={RAMP} t0={T0} t1={T1} tend={TEND}
 .option method=gear reltol={RELTOL}
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 {SIDES}
-vin {PIN_NODE} 0 pwl(0 0 {t0} 0 {t0+slew/0.6} {vdd} {t1} {vdd} {t1+slew/0.6} 0)
+vin {PIN_NODE} 0 pwl(0 0 {t0} 0 {t0+ramp} {vdd} {t1} {vdd} {t1+ramp} 0)
 xdut {PORTS} {CELL}
 {LOAD_LINE}
-.meas tran qrise integ i(vin) from={t0/2} to={(t0+slew/0.6+t1)/2}
-.meas tran qfall integ i(vin) from={(t0+slew/0.6+t1)/2} to={tend}
+.meas tran qrise integ i(vin) from={t0/2} to={(t0+ramp+t1)/2}
+.meas tran qfall integ i(vin) from={(t0+ramp+t1)/2} to={tend}
 .control
 set num_threads=1
 tran {TSTEP} {TEND} 0 {TMAX}

@@ -46,7 +46,9 @@ Cerise runs from this folder as `.venv/bin/python -m cerise.cli COMMAND`, with t
 
 ## Layout
 
-- `cerise/kit.py`: the kit's files; the corners, read from the locked `signoff/cerise.limits.toml`.
+- `cerise/kit.py`: the kit's files and their readers (netlist ports, cell areas, the kit's Liberty of a
+  corner); the corners, read from the locked `signoff/cerise.limits.toml`.
+- `cerise/units.py`: the SI size of every unit that Cerise writes or reads.
 - `cerise/cells.toml`: the six cells, their Liberty functions, pin classes and sink states.
 - `cerise/spice/decks/*.sp`: ngspice deck templates; `delay_slew` and `pin_cap` characterise the cells.
 - `cerise/spice/pool.py`: the job pool over `concurrent.futures`, run folders and the cache.
@@ -57,7 +59,8 @@ Cerise runs from this folder as `.venv/bin/python -m cerise.cli COMMAND`, with t
   PassTransistor, Wire, InPin; downstream capacitance; Elmore per sink).
 - `cerise/formats/spef.py`: read and write `*D_NET`; a net read as a tree of the five kinds.
 - `cerise/cases.py`, `tests/cases/`: recipes and the generated SPEF and Verilog cases.
-- `cerise/drivers.py`: d(C) = d0 + Rd C on the NLDM load axis, float and sympy; driver files.
+- `cerise/drivers.py`: d(C) = d0 + Rd C on the NLDM load axis, float and sympy; a corner's driver files
+  and its linear library.
 - `cerise/reduce.py`: the per-sink Elmore tables.
 - `cerise/outputs.py`: the staged outputs of a run, swapped in together; each cell's stored tables.
 - `cerise/prove/kit.py`: bench `kit` (`python -m cerise.cli prove kit --corner tt_27`), the driver models
@@ -65,12 +68,16 @@ Cerise runs from this folder as `.venv/bin/python -m cerise.cli COMMAND`, with t
 - `cerise/pending.py`: the rules of `signoff/pending` (`python -m cerise.cli pending`), and the block of
   left-out cells that a run writes.
 - `tests/faults/*.patch`: planted faults, each a deliberate test bug that signoff plants in a copy.
+- `tests/decks/`: the decks that only tests run (a step into an RC tree).
+- `tests/test_sta_states.py`, `tests/test_yosys_map.py`: OpenSTA times every tied state of every built cell;
+  Yosys maps `tests/cases/map_small.v` with every library written.
 - `scripts/probe_*.py`: one-off probes whose output is in `reports/`.
 - `signoff/`: `cerise.limits.toml` (locked), `cerise.toml`, `pending`.
 - `samples/`: one committed Liberty sample, compared with the rebuilt one by signoff.
 - `doc/method.rst`: the method: decks, thresholds, side states, pin capacitances, fits, the model tree, outputs.
 - `doc/design_review.rst`: every design-review finding, its failing case and severity, its fix, and the test or run that covers it.
-- `reports/runs.md`: the runs and their figures.
+- `doc/sta_states.rst`: the tied-state test, and the slew OpenSTA takes from a disabled arc.
+- `reports/runs.md`: the runs and their figures; `reports/repairs.md`: the probes of bad input and failed runs.
 
 ## Method, in short
 
