@@ -1,7 +1,7 @@
 # Repairs of outputs and inputs: probes before and after
 
 Each probe was run on the code of 72c5a97 ("before") and on the repaired code ("after"), on
-copies of the project and of a full build (the output probes: `/tmp` scripts that wrap
+copies of the project and of a full build (the output probes: scratch scripts that wrap
 `cerise.cli.main` with one injected fault, 2 workers). Each now has a test that fails on the
 code before; the test files are named in the last column.
 
