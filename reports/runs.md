@@ -45,6 +45,25 @@ kit ihp-sg13g2 0.3.0 and ngspice 45. "2 cores" means the run was held to two cor
   16.6115 %; faults 5 of 5.
 - Probes of bad input and interrupted runs, each before (72c5a97) and after: `reports/repairs.md`.
 
+## Tied states on both edges, and the team's style (2026-12-20)
+
+- Every state tabled for one input edge is now tabled for both: 9 `when` arcs of a221oi_1
+  a corner gain their rising tables, 1,638 transients a corner; a cold `cerise all` is
+  3,150 ngspice runs and 37,926 transients. Every default arc and every other `when` arc is
+  unchanged (tt_27 compared group by group, 30 of 39 identical, the 9 differ only by their
+  added rise tables).
+- The style pass (module headers, units in one module, the ramp time passed into the decks)
+  left the outputs as they were: two cold builds of the code before and after it, 61 of 61
+  files identical under `cmp`.
+- `tests/test_sta_states.py`: 34 states and 68 output edges at each corner, every one with
+  a path; on the libraries before the change, 9 of 68 at each corner had none.
+- `.ci/run` on a clean clone, empty HOME, all 8 cores (commit 3511899): 1,424 s wall;
+  characterise 1,127 s, pytest 113 s (349 passed, 8 xfailed: the listed misses), signoff
+  152 s. SIGNOFF OPEN, open only sg13g2_ebufn_2's `liberty` rows; arcs 1,023 of 1,023;
+  reference 3 of 3 with kit_median_error ff_m40 3.7082 %, tt_27 3.3485 %, ss_125 2.8510 %
+  (the 9 added rise tables a corner enter the medians); spec kit_drivers 16.6115 %, as
+  before; faults 5 of 5.
+
 ## Probes
 
 `reports/probe_*.txt`, each with its script under `scripts/` named in its first line.
