@@ -45,7 +45,7 @@ Decks
   ramp takes slew / 0.6 and starts at 10 ps. The side inputs are held at their rails, and
   ``set num_threads=1`` keeps each ngspice run on one thread.
 - **delay_slew.** One process runs one arc, one input edge and one input slew. It loops
-  over the loads with ``alterparam``, ``reset`` and ``tran``, so start-up is paid once
+  over the loads with ``alter`` of the load capacitor and ``tran``, so start-up is paid once
   for each slew.
 
   - It stops on ``.option autostop`` once every ``.meas`` is met. A ``.meas`` still

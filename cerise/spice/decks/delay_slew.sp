@@ -19,11 +19,11 @@ cload {OUT_NODE} 0 {cl}
 .meas tran t50 when v({OUT_NODE})={0.5*vdd} {OUT_EDGE}=1
 .meas tran t20 when v({OUT_NODE})={0.2*vdd} {OUT_EDGE}=1
 .meas tran t80 when v({OUT_NODE})={0.8*vdd} {OUT_EDGE}=1
+* The loop sets each load with alter, in place: no re-parse, and the figures of alterparam and reset.
 .control
 set num_threads=1
 foreach load {LOADS}
-  alterparam cl=$load
-  reset
+  alter cload $load
   echo "cerise_point = $load"
   tran {TSTEP} {TSTOP} 0 {TMAX}
 end

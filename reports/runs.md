@@ -64,6 +64,12 @@ kit ihp-sg13g2 0.3.0 and ngspice 45. "2 cores" means the run was held to two cor
   (the 9 added rise tables a corner enter the medians); spec kit_drivers 16.6115 %, as
   before; faults 5 of 5.
 
+- The delay deck sets each load with `alter` of its capacitor in place of `alterparam` and
+  `reset`: three jobs run both ways (nand2b_2 at tt_27 and 96.6 ps, a221oi_1 at ss_125 and
+  2507.4 ps, mux2_2 at ff_m40 and 18.6 ps, 14 loads each, one core) printed identical figures
+  in 0.91, 2.43 and 2.54 s against 1.21, 2.92 and 3.25 s. A 2-core `.ci/run` of 3511899 had
+  spent 546 s on a221oi_1 at ff_m40 alone when it was stopped for this change.
+
 ## Probes
 
 `reports/probe_*.txt`, each with its script under `scripts/` named in its first line.
