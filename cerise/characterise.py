@@ -3,7 +3,6 @@ import dataclasses
 import numpy as np
 
 from . import logic
-from .kit import netlist_ports  # cases, reduce, the tests and the probes read it from here
 from .spice import measure, pool
 from .units import PF, PS
 
@@ -100,7 +99,8 @@ def pin_cap_job(kit, corner, cell, pin, load, slew=PIN_CAP_SLEW, reltol=RELTOL):
 class Miss(Exception):
     """A measured figure of a cell that misses its bound; the message gives the figure.
 
-    The cell is left out of the corner's library and listed on signoff/pending with it.
+    The cell is left out of the corner's library and listed on signoff/pending with it; a miss of one
+    arc leaves that arc out (CellResult.left_out).
     """
 
 

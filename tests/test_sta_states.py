@@ -18,7 +18,7 @@ ARRIVAL = re.compile(r"^\s*(\S+)\s+data arrival time\s*$", re.M)
 
 
 def cell_table():
-    return logic.load_cells(ports=characterise.netlist_ports(kitmod.kit().cell_spice))
+    return logic.load_cells(ports=kitmod.netlist_ports(kitmod.kit().cell_spice))
 
 
 def states(cells, names=None):
