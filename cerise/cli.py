@@ -5,12 +5,13 @@ from pathlib import Path
 
 from . import (cases as casesmod, characterise, drivers, kit as kitmod, liberty, logic, outputs, pending,
                reduce as reducemod, tech)
-from .formats import spef
+from .formats import spef, verilog
 from .prove import kit as kitbench
 from .spice import measure, pool
 
 GENERATOR = "`cerise characterise` (cerise/characterise.py, cerise/liberty.py)"
 RECIPES, CASES = Path("tests/cases/recipes.toml"), Path("tests/cases")
+ROUTED = Path("tests/fixtures/routed")
 PENDING = Path("signoff/pending")
 BUILD = Path("build")
 SAMPLE = ("tt_27", "sg13g2_buf_8")
@@ -23,7 +24,8 @@ class UsageError(Exception):
 # Every error of the project's own kinds is printed as one line; any other exception keeps its traceback.
 ERRORS = (UsageError, kitmod.KitError, logic.FunctionError, casesmod.CaseError, tech.TechError, spef.SpefError,
           drivers.FitError, liberty.LibertyError, kitbench.KitBenchError, pool.RunError, pool.DeckError,
-          measure.MeasureError, characterise.Miss, outputs.OutputError, pending.PendingError)
+          measure.MeasureError, characterise.Miss, outputs.OutputError, pending.PendingError, verilog.VerilogError,
+          reducemod.ReduceError)
 
 
 def say(text):
@@ -144,10 +146,27 @@ def left_out_rows(stage, table):
 # REDUCTION
 
 def reduce_into(stage, corners):
+    """The cases' tables and the routed fixture's; False when a net of the fixture was refused."""
     kit = kitmod.kit()
-    written = reducemod.reduce_all(RECIPES, CASES, stage.path("drivers"), [corner.name for corner in corners],
-                                   stage.path("reduced"), kit.cell_spice)
+    names = [corner.name for corner in corners]
+    written = reducemod.reduce_all(RECIPES, CASES, stage.path("drivers"), names, stage.path("reduced"), kit.cell_spice)
     say(f"wrote {len(written)} Elmore tables")
+    code = reducemod.reduce_spef_file(ROUTED / "routed.spef", names, stage.path("drivers"), stage.path("reduced"),
+                                      ROUTED / "routed.v", say=say)
+    return code == 0
+
+
+def reduce_file(args, corners):
+    """`cerise reduce --spef FILE`: the file's tables beside the cases', in a name that no case has."""
+    for corner in corners:
+        kitmod.corner(corner)
+    stem = Path(args.spef).stem
+    out = Path(args.out) if args.out else Path(args.build) / "reduced"
+    if not args.out and stem in {recipe["name"] for recipe in casesmod.read_recipes(RECIPES)}:
+        raise UsageError(f"{args.spef} has the name of a case, whose tables it would replace; give --out")
+    code = reducemod.reduce_spef_file(args.spef, corners, Path(args.build) / "drivers", out, args.verilog, args.net, say)
+    say(f"tables in {out}")
+    return code
 
 
 # RUN
@@ -177,8 +196,9 @@ def run(command, corners, cells, build, workers=None, pending_path=None):
                     say(f"cerise: FAILED {corner} {name}: {error}")
                 say(f"cerise: {len(failures)} failed; no output in {stage.build} was replaced")
                 return 1
-        if command in ("reduce", "all"):
-            reduce_into(stage, corners)
+        if command in ("reduce", "all") and not reduce_into(stage, corners):
+            say(f"cerise: a net of {ROUTED / 'routed.spef'} was refused; no output in {stage.build} was replaced")
+            return 1
         files = []
         if command != "reduce":
             rows = left_out_rows(stage, table)
@@ -210,9 +230,13 @@ def main(argv=None):
     prove.add_argument("bench", choices=["kit"])
     prove.add_argument("--corner", default="tt_27")
     prove.add_argument("--build", default="build")
-    red = sub.add_parser("reduce", help="per-sink Elmore tables in build/reduced/<corner>/")
+    red = sub.add_parser("reduce", help="per-sink Elmore tables in build/reduced/<corner>/, of the cases or of a SPEF file")
     red.add_argument("--corner", action="append")
     red.add_argument("--build", default="build")
+    red.add_argument("--spef", help="a SPEF file to reduce instead of the cases; exit 1 when a net is refused")
+    red.add_argument("--verilog", help="the design's Verilog, whose ties decide the repeaters that need them")
+    red.add_argument("--net", help="reduce this net of the SPEF file only")
+    red.add_argument("--out", help="the folder of the file's tables (default: BUILD/reduced)")
     check = sub.add_parser("pending", help="print signoff/pending and check its rules")
     check.add_argument("path", nargs="?", default=str(PENDING))
     check.add_argument("--config", default="signoff/cerise.toml")
@@ -229,7 +253,11 @@ def main(argv=None):
             say(f"wrote {len(names)} cases in {CASES}")
             return 0
         corners = args.corner or list(kitmod.corners())
+        if args.command == "reduce" and args.spef:
+            return reduce_file(args, corners)
         if args.command == "reduce":
+            if args.verilog or args.net or args.out:
+                raise UsageError("--verilog, --net and --out go with --spef")
             return run("reduce", corners, [], args.build)
         return run(args.command, corners, args.cell or list(logic.built_cells()), args.build, args.workers, args.pending)
     except ERRORS as error:

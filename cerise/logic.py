@@ -6,7 +6,7 @@ import tomllib
 from pathlib import Path
 
 CELLS = Path(__file__).resolve().parent / "cells.toml"
-CELL_KEYS = {"output", "function", "three_state", "max_capacitance", "built", "pins"}
+CELL_KEYS = {"output", "function", "three_state", "max_capacitance", "built", "repeater", "repeater_when", "pins"}
 PIN_KEYS = {"class", "sink"}
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(\S))")
 
@@ -144,6 +144,8 @@ class Cell:
     max_capacitance: float
     pins: dict
     built: bool = False
+    repeater: str = ""
+    repeater_when: dict = dataclasses.field(default_factory=dict)
 
     @property
     def inputs(self):
@@ -210,9 +212,32 @@ def load_cells(path=CELLS, ports=None):
         built = entry["built"]
         if not isinstance(built, bool):
             raise FunctionError(f"{path}: {name} has built {built!r}; it must be true or false")
+        repeater, repeater_when = entry.get("repeater", ""), entry.get("repeater_when", {})
+        if repeater and repeater not in entry["pins"]:
+            raise FunctionError(f"{path}: {name} has repeater {repeater!r}, which is not an input pin")
+        if repeater_when and not repeater:
+            raise FunctionError(f"{path}: {name} has repeater_when but no repeater")
+        for pin, level in repeater_when.items():
+            if pin not in entry["pins"] or pin == repeater or level not in (0, 1) or isinstance(level, bool):
+                raise FunctionError(f"{path}: {name} has repeater_when {pin} = {level!r}; give another input pin = 0 or 1")
         found[name] = Cell(name, order, entry["output"], entry["function"], entry.get("three_state", ""),
-                           float(limit), entry["pins"], built)
+                           float(limit), entry["pins"], built, repeater, dict(repeater_when))
     return found
+
+
+def repeater_test(cells, ties):
+    """is_repeater(instance, cell, pin): the pin is its cell's repeater arc, with the ties that the arc needs.
+
+    ties: {instance: {pin: 0 or 1}} from the design's Verilog. A cell that cells.toml does not
+    hold is never a repeater.
+    """
+    def is_repeater(instance, cell, pin):
+        known = cells.get(cell)
+        if known is None or not known.repeater or known.repeater != pin:
+            return False
+        tied = ties.get(instance, {})
+        return all(tied.get(other) == level for other, level in known.repeater_when.items())
+    return is_repeater
 
 
 def built_cells(path=CELLS):

@@ -27,6 +27,13 @@ The reviews
   the repairs that it makes. The reader ran each case in a scratch copy, with a made-up
   characterisation where ngspice was not needed; S9 and S10 were found by reading. We
   mended each of them in the same change.
+- **Review of the SPEF reader** (P1 to P14). One reader read the change that reads a
+  router's SPEF (Method, section Reading SPEF) against the plan's sections on the model
+  and on SPEF from a router. The reader ran the tests that need no build, probes on bad
+  input, and OpenROAD's ``write_spef`` with and without ``-coordinates`` on the fixture's
+  own design; P1 to P14 came from those runs and from reading. The reader did not run the
+  tests that need a build. We mended each of them in the same change but the tie cells of
+  P4, which stay open.
 
 Severity
 --------
@@ -243,11 +250,12 @@ Findings
      - medium
      - Only a repeater arc makes a Buffer. Every walk over a tree is iterative, with a
        test on a chain of 10,000 nodes
-     - Not yet: reading a router's SPEF (later work). Today a loop of nets through
-       Buffers is refused, naming its nets
-       (``test_spef.py::test_buffer_loop_fails``). But any instance that drives another
-       net of the file is still a Buffer, and the reader's join and the
-       downstream-capacitance walk still recurse
+     - ``test_spef.py::test_only_a_repeater_arc_joins_nets``,
+       ``::test_a_loop_of_gates_reads_without_recursion``,
+       ``::test_a_loop_of_repeaters_is_refused_by_its_instances``,
+       ``::test_ten_thousand_nodes_against_the_uniform_ladder``,
+       ``::test_ten_thousand_nodes_in_sympy``, ``::test_a_thousand_repeaters_in_a_row``;
+       ``test_routed.py::test_every_net_is_built_with_none_unmodelled
    * - R14
      - A router's SPEF is refused whole
      - In the same file:
@@ -261,14 +269,11 @@ Findings
        is taken, and zeros are skipped. A port's direction is the design's, and names are
        mapped. Every value is checked, and a malformed net is refused by name, with file
        and line
-     - Partly: the checks of values, units and nets, each error naming file and line:
-       ``test_spef.py::test_bad_value_fails``, ``::test_bad_unit_fails``,
-       ``::test_total_just_inside_the_tolerance_reads``,
-       ``::test_total_just_past_the_tolerance_fails``,
-       ``::test_garbled_net_fails_at_its_line``,
-       ``::test_net_error_names_file_and_line``. Not yet: couplings, ports and the name
-       map (reading a router's SPEF). A coupling line is still refused, with its file and
-       line
+     - ``test_spef.py::test_name_map_ports_and_coupling``, ``::test_ports_in_trees``,
+       ``::test_routed_net_rules``, ``::test_a_refused_net_leaves_the_others_read``,
+       ``::test_bad_value_refuses_the_net``, ``::test_garbled_net_is_refused_at_its_line``,
+       ``::test_total_just_past_the_tolerance_refuses``; ``test_routed.py::test_every_net_is_read``,
+       ``::test_totals_equal_the_declared_totals``; ``test_reduce.py::test_a_file_is_reduced_net_by_net``
    * - R15
      - A limited or failed run replaced good outputs
      - ``characterise --cell sg13g2_buf_8 --corner tt_27`` exited 0 and left a tt_27
@@ -309,7 +314,10 @@ Findings
        offered to measure the pin capacitance of every cell that a SPEF names. We did not
        take that up: the specification's cells are six, and we take no value from the
        kit
-     - Not yet: reading a router's SPEF (later work)
+     - ``test_spef.py::test_unmodelled_cell_is_listed_not_zeroed``;
+       ``test_reduce.py::test_a_file_is_reduced_net_by_net``,
+       ``::test_unmodelled_nets_alone_do_not_fail``;
+       ``test_routed.py::test_every_net_is_built_with_none_unmodelled
    * - R18
      - A repeater named for each cell is wrong for ebufn_2
      - tree_b's ebufn_2 sink is tied TE_B = 1, yet would become a Buffer. A net reaching
@@ -318,9 +326,11 @@ Findings
      - The repeater is an arc: A to Z, and only where the case ties TE_B to 0. TE_B ends
        its net. A disabled Z is a three-state load with its driver-off capacitance. A net
        with two drivers is refused by name
-     - Not yet: the characterisation of ebufn_2, and reading a router's SPEF. Today the
-       reader makes a Buffer of any instance that drives another net of the file. In the
-       cases, the only such instance is the buf_8 repeater
+     - ``test_spef.py::test_ebufn_repeats_only_with_te_b_tied_low``,
+       ``::test_ebufn_te_b_ends_its_net``, ``::test_a_disabled_three_state_output_is_a_load``,
+       ``::test_routed_net_rules`` (two drivers). Not yet: Z's driver-off capacitance,
+       with the characterisation of ebufn_2 (``cerise:liberty:sg13g2_ebufn_2/*/present``);
+       until then a net with a disabled Z is unmodelled
    * - R19
      - Keeping the old outputs on any miss blocked the rule that leaves a miss out, and
        outputs were replaced file by file
@@ -429,3 +439,106 @@ Findings
      - Each result carries a hash of what made it (Method, section Outputs). A merge
        refuses a result with another hash
      - ``test_outputs.py::test_a_stored_result_reads_back_exactly``
+   * - P1
+     - A test of the slowest arc expected the wrong arc
+     - At 10 fF, (2000 ohm, 10 ps) gives 30 ps and (1000 ohm, 25 ps) 35 ps; the test
+       expected the first, and no pair crossed with the load
+     - medium
+     - Expectations by hand, each pair in both orders, and a pair that crosses at 15 fF
+       tested at 14.9 and 15.1 fF
+     - ``test_reduce.py::test_arc_bounds_take_the_largest_and_least_delay_in_either_order``,
+       ``::test_arc_bounds_cross_with_the_load``
+   * - P2
+     - ``*N`` lines were refused
+     - OpenROAD's ``write_spef -coordinates`` on the fixture's design: 47 of 80 nets refused
+       on ``*N *1:8 *C ...``
+     - medium
+     - An ``*N`` line names an internal node of the net, which must belong to it; its
+       coordinates are skipped
+     - ``test_spef.py::test_internal_nodes_with_coordinates``
+   * - P3
+     - A pin in two nets was read twice
+     - The same sink in two nets: one row lost or given to the wrong net; the same repeater
+       pin: a traceback
+     - medium
+     - Every net that lists a pin of another net is refused, at the line of that pin
+     - ``test_spef.py::test_a_pin_of_two_nets_refuses_both``
+   * - P4
+     - A disabled ebufn_2 Z was a second driver
+     - A net with x:Y and an ebufn_2 Z whose TE_B is tied to 1 was refused for two drivers.
+       Ties made by tie cells (a net driven by sg13g2_tielo) are not read as ties
+     - medium
+     - With the design's Verilog, a Z whose TE_B is tied to 1 is a load; a net whose only
+       driver is such a Z has none and is refused. Not done: ties through tie cells, whose
+       function Cerise does not hold; such a pin counts as switching
+     - ``test_spef.py::test_a_disabled_three_state_output_is_a_load``. Not yet: tie cells
+   * - P5
+     - ``*DESIGN_FLOW`` was not read
+     - A file with ``PIN_CAP INPUT_OUTPUT`` would count each pin's capacitance twice
+     - medium
+     - The reader takes ``PIN_CAP NONE`` only, and fails a file that gives another or none
+     - ``test_spef.py::test_pin_capacitance_in_the_file_fails``
+   * - P6
+     - One arc per routed net gave only the slow side
+     - The slowest arc by d0 + Rd C bounds set-up, not hold; arcs from tied pins took part
+     - medium
+     - The table gives the stage Elmore of the slowest and of the fastest arc, each named;
+       arcs from tied pins take no part. An input port stays an ideal source: the design
+       gives no driver for it, and the table says so
+     - ``test_reduce.py::test_fastest_arc_of_a_file_net_by_hand``,
+       ``::test_arc_bounds_skip_tied_pins``
+   * - P7
+     - A net declared twice, or named by an index not in the name map, stopped the file
+     - Probes: the whole file failed on one net
+     - low
+     - Both nets of a name declared twice are refused; a net of an unknown index is refused
+       by that index; reading goes on
+     - ``test_spef.py::test_a_net_declared_twice_is_refused_both_times``,
+       ``::test_a_net_name_missing_from_the_name_map_is_refused``
+   * - P8
+     - The Verilog reader counted lines from the top for every statement
+     - 40,000 instances took 40.5 s
+     - low
+     - A running line count: 40,000 instances in 0.64 s (a probe run here)
+     - ``test_verilog.py`` (line numbers of errors)
+   * - P9
+     - The benchmark pinned itself to the first core
+     - Unrestricted, it ran on core 0, which CI uses
+     - low
+     - It takes the last core it may use; ``analyse`` walks the tree once
+     - ``reports/bench_spef.txt``
+   * - P10
+     - Each net of a repeater loop named every instance
+     - A loop of 2,000 repeaters: 2,000 causes of 16,910 characters
+     - low
+     - The cause names ten repeaters and gives the count
+     - ``test_spef.py::test_a_long_loop_is_named_once_and_cut``
+   * - P11
+     - The per-net table dropped port notes and named wire C a total
+     - ``nets.csv`` of a port net
+     - low
+     - Every note of the net is given; the column is ``wire_c_ff``, wire and grounded
+       coupling without pins
+     - ``test_reduce.py::test_a_file_is_reduced_net_by_net``
+   * - P12
+     - A second driver was reported at the ``*D_NET`` line, and a Buffer root had no test
+     - Two drivers; a repeater below an unmodelled net
+     - low
+     - The second driver's ``*CONN`` line is given. ``analyse`` takes a Buffer with no net
+       above as a root
+     - ``test_spef.py::test_net_error_names_file_and_line``,
+       ``::test_a_net_below_an_unmodelled_net_is_rooted_at_its_buffer``
+   * - P13
+     - The 10,000-node test counted tree nodes, not net nodes
+     - A 5,000-node chain also passed the count
+     - low
+     - The test counts the net's 10,001 nodes; tests through sympy and through 1,000
+       repeaters added
+     - ``test_spef.py::test_ten_thousand_nodes_against_the_uniform_ladder``,
+       ``::test_ten_thousand_nodes_in_sympy``, ``::test_a_thousand_repeaters_in_a_row``
+   * - P14
+     - ``reduce --spef`` wrote each corner as it went
+     - A missing driver file at the second corner left new tables beside old ones
+     - low
+     - Every corner is reduced before any table is written
+     - ``test_reduce.py::test_a_missing_corner_writes_no_table``

@@ -221,7 +221,7 @@ The model tree
      - yes
      - output resistance
      - internal, seen by the net above
-     - a sink pin whose instance drives another net of the file
+     - a repeater arc's input pin (``repeater`` in ``cells.toml``) whose instance drives another net of the file
    * - PassTransistor
      - yes (may be 0)
      - series R
@@ -240,8 +240,16 @@ The model tree
 
 - **Nets and Buffers.** An OutPin roots a net. A Buffer ends the net above it, where its
   internal capacitance is a sink capacitance, and it roots the net below it. Nets are
-  joined through a Buffer by instance name. All arithmetic goes through a math backend,
-  FloatMath or SymbolicMath, so one tree serves both floats and sympy.
+  joined through a Buffer by instance name, and only there. All arithmetic goes through a
+  math backend, FloatMath or SymbolicMath, so one tree serves both floats and sympy.
+- **Repeaters.** Only a repeater arc makes a Buffer: ``cells.toml`` names it (sg13g2_buf_8's
+  A; sg13g2_ebufn_2's A where the design's Verilog ties TE_B to 0). Any other input pin
+  ends its net as an InPin, even where its instance drives another net, so a design that
+  loops through gates or flip-flops is read net by net. A repeater whose output drives no
+  net of the file is an InPin too. A loop of repeaters is refused, naming its instances.
+- **No recursion.** Every walk is iterative: downstream capacitance runs over the nodes in
+  reverse pre-order, Elmore in one pre-order pass, and the reader's walk of a net on a
+  queue. A chain of 10,000 nodes needs no deeper Python stack than a chain of ten.
 - **Downstream capacitance.** ``propagate_downstream_capacitance`` returns the
   capacitance that a node's parent sees. Each node keeps, as ``downstream_cap``, the
   capacitance that its own R drives, and ``rc_delay`` = R x ``downstream_cap``. The root's
@@ -253,6 +261,40 @@ The model tree
   rising net and their ``fall_capacitance`` for a falling one. The root takes the driver
   model of the case's arc and edge at the reference slew. Where a driver file holds no
   model, the stage Elmore is left empty and the table says why.
+
+Reading SPEF
+------------
+
+The reader takes SPEF as an extractor writes it; the flow's OpenRCX output is the model.
+
+- **Names.** ``*NAME_MAP`` is read, and every reported name is the design's, with SPEF's
+  escapes removed (``a[0]``, not ``*12`` or ``a\[0\]``). Nodes are named ``net:N`` and
+  ``instance:pin``, whatever the file's delimiter.
+- **Ports.** ``*P`` entries are design ports. An input port drives its net as an ideal
+  source (the stage Elmore is the wire Elmore, and the table says so); an output port is a
+  load with no pin capacitance, also said. A bidirectional port is refused. ``*I`` entries
+  keep the cell-pin view: O or B drives.
+- **Coupling.** A ``*CAP`` line with two nodes is grounded at factor 1 on the node of this
+  net, whichever is written first, as OpenSTA's ``read_spef`` does without
+  ``-keep_capacitive_coupling``. A zero one is skipped. Every table of the net gives the
+  grounded total.
+- **Rules.** Every R and C is a finite number of zero or more; no resistor joins a node to
+  itself; the resistors form a tree from the one driver; the declared total equals the sum
+  of the net's capacitors, coupling included, within 0.1 %. A net that breaks a rule is
+  refused with its name, cause and line, and reading goes on at the next net. A fault of
+  the file itself (units, a line outside a net, a net declared twice) stops the read.
+- **Unmodelled cells.** A net with a pin of a cell that has no driver file is listed with
+  that cell and counted, and not reduced: no pin is given a zero capacitance.
+- **Three-state outputs.** With the design's Verilog, an ebufn_2 Z whose TE_B is tied to 1
+  is a load of its net, not a driver, and ebufn_2's A repeats where TE_B is tied to 0.
+  Without the Verilog no pin is tied, and ``reduce --spef`` says so.
+- **``reduce --spef``.** It writes every net it read, lists the refused and unmodelled ones,
+  and exits 1 when a net was refused. Every corner is reduced before a table is written. A
+  routed design does not say which input switches, so each net's driver is bounded by two
+  arcs: the slowest and the fastest, by d0 + Rd C at the net's load and the reference slew.
+  An arc from a tied pin takes no part; of equal ones, the first in the driver file is
+  taken. The table gives the stage Elmore of both with their arcs. A repeater takes its own
+  arc, an input port none.
 
 Outputs
 -------
@@ -274,7 +316,8 @@ Outputs
      - ``<corner>/<cell>.json``: each cell's stored tables and capacitances, or its
        left-out error
    * - ``reduced/``
-     - ``<corner>/<case>.elmore.csv``: wire and stage Elmore of every sink, both edges
+     - ``<corner>/<case>.elmore.csv``: wire and stage Elmore of every sink, both edges;
+       for ``reduce --spef``, ``<corner>/<stem>.elmore.csv`` and ``<stem>.nets.csv``
 
 - **Staging.** A run takes ``build/run.lock`` and copies these folders into a stage beside
   ``build/``, then writes its outputs there. At its end it writes its swap plan and moves

@@ -4,18 +4,20 @@ import pytest
 import sympy
 from hypothesis import HealthCheck, given, settings, strategies as st
 
-from cerise import cases, kit as kitmod
+from cerise import cases, kit as kitmod, logic
 from cerise.formats import spef
 from cerise.model import math as mathmod, tree
 
 CASES = Path(__file__).parent / "cases"
 FLOAT, SYMBOLIC = mathmod.FloatMath(), mathmod.SymbolicMath()
+REPEATERS = logic.repeater_test(logic.load_cells(), {})
 FIXED = settings(derandomize=True, database=None, max_examples=60, deadline=None, suppress_health_check=[HealthCheck.too_slow])
 
 
-def case_trees(name, sink_cap=lambda cell, pin: 3e-15, model=lambda cell, pin: (800.0, 20e-12)):
-    read = spef.read(CASES / f"{name}.spef")
-    return read, *spef.build_trees(read, model, sink_cap)
+def case_trees(name, sink_cap=lambda cell, pin: 3e-15, model=lambda driver, pin: (800.0, 20e-12)):
+    read = spef.read(CASES / f"{name}.spef").strict()
+    forest = spef.build_trees(read, model, sink_cap, REPEATERS)
+    return read, forest.roots, forest.built, forest.sinks
 
 
 def case_names():
@@ -173,8 +175,8 @@ def test_long_wire_one_point_check(tmp_path):
     spef.write_dnet(lines, "n0", net.pins, net.caps, net.resistors)
     path = tmp_path / "long_wire.spef"
     path.write_text("\n".join(lines))
-    read = spef.read(path)
-    roots, _, sinks = spef.build_trees(read, lambda cell, pin: (0.0, 0.0), lambda cell, pin: 5e-15)
-    (root,) = roots.values()
-    wire = tree.analyse(root, FLOAT)[sinks["s0:A"]][1]
+    read = spef.read(path).strict()
+    forest = spef.build_trees(read, lambda driver, pin: (0.0, 0.0), lambda cell, pin: 5e-15, REPEATERS)
+    (root,) = forest.roots.values()
+    wire = tree.analyse(root, FLOAT)[forest.sinks["s0:A"]][1]
     assert wire == pytest.approx(124.51e-12, rel=0.02)

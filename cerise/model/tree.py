@@ -17,6 +17,10 @@ class Node:
     def children(self):
         return []
 
+    def _below(self):
+        """The children, not copied: for walks that only read them."""
+        return self.children
+
     def _adopt(self, child):
         if child.parent is not None:
             raise ValueError(f"{child.kind} {child.name or ''} already has a parent")
@@ -48,13 +52,17 @@ class _OneChild(Node):
     def intrinsic(self):
         return self.delay
 
-    def _drive(self, math):
+    def _drive(self, math, seen):
         """Set downstream_cap (what the sink presents) and rc_delay = R x downstream_cap; return downstream_cap."""
         if self.sink is None:
             raise ValueError(f"{self.kind} {self.name or ''} drives nothing")
-        self.downstream_cap = self.sink.propagate_downstream_capacitance(math)
+        self.downstream_cap = seen[self.sink]
         self.rc_delay = math.multiply(self.resistance, self.downstream_cap)
         return self.downstream_cap
+
+    def propagate_downstream_capacitance(self, math):
+        """What the parent sees, after setting downstream_cap and rc_delay on every node below."""
+        return propagate(self, math)
 
 
 class OutPin(_OneChild):
@@ -66,8 +74,8 @@ class OutPin(_OneChild):
         super().__init__(name)
         self.resistance, self.delay = resistance, delay
 
-    def propagate_downstream_capacitance(self, math):
-        return self._drive(math)
+    def _step(self, math, seen):
+        return self._drive(math, seen)
 
 
 class Buffer(_OneChild):
@@ -79,8 +87,8 @@ class Buffer(_OneChild):
         super().__init__(name)
         self.internal_capacitance, self.resistance, self.delay = internal_capacitance, resistance, delay
 
-    def propagate_downstream_capacitance(self, math):
-        self._drive(math)
+    def _step(self, math, seen):
+        self._drive(math, seen)
         return self.internal_capacitance
 
 
@@ -93,8 +101,8 @@ class PassTransistor(_OneChild):
         super().__init__(name)
         self.resistance, self.delay = resistance, delay
 
-    def propagate_downstream_capacitance(self, math):
-        return self._drive(math)
+    def _step(self, math, seen):
+        return self._drive(math, seen)
 
 
 class Wire(Node):
@@ -111,12 +119,18 @@ class Wire(Node):
     def children(self):
         return list(self._children)
 
+    def _below(self):
+        return self._children
+
     def add_child(self, child):
         self._children.append(self._adopt(child))
         return child
 
     def propagate_downstream_capacitance(self, math):
-        below = math.sum(child.propagate_downstream_capacitance(math) for child in self._children)
+        return propagate(self, math)
+
+    def _step(self, math, seen):
+        below = math.sum(seen[child] for child in self._children)
         self.downstream_cap = math.plus(math.divide(self.capacitance, 2), below)
         self.rc_delay = math.multiply(self.resistance, self.downstream_cap)
         return math.plus(below, self.capacitance)
@@ -138,6 +152,23 @@ class InPin(Node):
     def propagate_downstream_capacitance(self, math):
         return self.capacitance
 
+    def _step(self, math, seen):
+        return self.capacitance
+
+
+# DOWNSTREAM CAPACITANCE
+
+def propagate(top, math, order=None):
+    """Set downstream_cap and rc_delay on every node below top, children before parents; return what top's parent sees.
+
+    A walk in reverse pre-order, so a chain of any length needs no deeper Python stack. order
+    is walk(top) where the caller has it.
+    """
+    seen = {}
+    for node in reversed(order or walk(top)):
+        seen[node] = node._step(math, seen)
+    return seen[top]
+
 
 # NETS
 
@@ -147,7 +178,7 @@ def walk(root):
     while todo:
         node = todo.pop()
         found.append(node)
-        todo.extend(reversed(node.children))
+        todo.extend(reversed(node._below()))
     return found
 
 
@@ -222,8 +253,31 @@ def elmore(sink, math):
 
 
 def analyse(root, math):
-    """Propagate downstream capacitance from the root, then {sink: (stage, wire)} for every sink of every net."""
-    if not isinstance(root, OutPin):
-        raise ValueError("a tree is rooted at an OutPin")
-    root.propagate_downstream_capacitance(math)
-    return {sink: elmore(sink, math) for net_root in net_roots(root) for sink in net_sinks(net_root)}
+    """Propagate downstream capacitance from the root, then {sink: (stage, wire)} for every sink of every net.
+
+    The root is an OutPin, or a Buffer whose net above was not built: it roots its own net.
+
+    One pass, parents first: each node's stage sum is its parent's plus its own terms, so a
+    sink costs no climb of its own. A Buffer closes the net above with its parent's sums and
+    opens the net below with its own terms.
+    """
+    if not isinstance(root, (OutPin, Buffer)) or root.parent is not None:
+        raise ValueError("a tree is rooted at an OutPin, or at a Buffer with no net above it")
+    order = walk(root)
+    propagate(root, math, order)
+    # (stage, wire) sums through each node, in its own net
+    sums, found = {}, {}
+    for node in order:
+        own = _terms(node, math)
+        if node.parent is None:
+            sums[node] = (own, math.sum([]))
+            continue
+        stage, wire = sums[node.parent]
+        if isinstance(node, Buffer):
+            found[node] = (stage, wire)
+            sums[node] = (own, math.sum([]))
+            continue
+        sums[node] = (math.plus(stage, own), math.plus(wire, own))
+        if isinstance(node, InPin) and node.name:
+            found[node] = sums[node]
+    return found

@@ -17,8 +17,16 @@ corner (`build/lib/cerise_ff_m40.lib`, `build/lib/cerise_tt_27.lib`, `build/lib/
 a driver file per cell and corner (`build/drivers/<corner>/<cell>.toml`), the same drivers as a
 `generic_cmos` library (`build/drivers/cerise_<corner>_linear.lib`), each characterised cell's tables
 (`build/results/<corner>/<cell>.json`), and a per-sink Elmore table per case and corner
-(`build/reduced/<corner>/<case>.elmore.csv`). `python -m cerise.cli cases` regenerates the
+(`build/reduced/<corner>/<case>.elmore.csv`), and the same of the routed fixture
+(`build/reduced/<corner>/routed.elmore.csv`, `routed.nets.csv`). `python -m cerise.cli cases` regenerates the
 committed cases in `tests/cases/` from `tests/cases/recipes.toml`.
+
+`python -m cerise.cli reduce --spef FILE [--verilog FILE] [--net NET]` reduces an extractor's SPEF
+at each corner into `build/reduced/<corner>/<stem>.elmore.csv` (every sink, both net edges, with the
+stage Elmore of the driver's slowest and fastest arcs at the net's load) and `<stem>.nets.csv` (every net:
+reduced, refused with its line and cause, or unmodelled with the cells that Cerise has not measured).
+It exits 1 when a net was refused. An unmodelled net is listed and counted, and never given a zero
+pin capacitance; it does not fail the command.
 
 A run writes all its outputs in a folder beside `build/` and swaps them in together at its end.
 A run that fails (a deck that ngspice rejects, a worker that dies) names every failure, exits 1 and
@@ -57,11 +65,13 @@ Cerise runs from this folder as `.venv/bin/python -m cerise.cli COMMAND`, with t
 - `cerise/tech.py`: per-layer wire R and C and via R from the kit's technology LEF.
 - `cerise/model/`: `math.py` (FloatMath, SymbolicMath) and `tree.py` (OutPin, Buffer,
   PassTransistor, Wire, InPin; downstream capacitance; Elmore per sink).
-- `cerise/formats/spef.py`: read and write `*D_NET`; a net read as a tree of the five kinds.
+- `cerise/formats/spef.py`: read SPEF as an extractor writes it (`*NAME_MAP`, ports, coupling grounded), each bad
+  net refused by name, cause and line; write `*D_NET`; nets as trees of the five kinds, joined only at repeaters.
+- `cerise/formats/verilog.py`: a flat structural netlist; the ties that decide where a repeater repeats.
 - `cerise/cases.py`, `tests/cases/`: recipes and the generated SPEF and Verilog cases.
 - `cerise/drivers.py`: d(C) = d0 + Rd C on the NLDM load axis, float and sympy; a corner's driver files
   and its linear library.
-- `cerise/reduce.py`: the per-sink Elmore tables.
+- `cerise/reduce.py`: the per-sink Elmore tables of the cases, and of any SPEF file (`reduce --spef`).
 - `cerise/outputs.py`: the staged outputs of a run, swapped in together; each cell's stored tables.
 - `cerise/prove/kit.py`: bench `kit` (`python -m cerise.cli prove kit --corner tt_27`), the driver models
   against the kit's shipped Liberty, read with liberty-parser.
@@ -69,9 +79,11 @@ Cerise runs from this folder as `.venv/bin/python -m cerise.cli COMMAND`, with t
   left-out cells that a run writes.
 - `tests/faults/*.patch`: planted faults, each a deliberate test bug that signoff plants in a copy.
 - `tests/decks/`: the decks that only tests run (a step into an RC tree).
+- `tests/fixtures/routed/`: a routed SPEF and its Verilog from the machine's OpenROAD flow, with what made them.
 - `tests/test_sta_states.py`, `tests/test_yosys_map.py`: OpenSTA times every tied state of every built cell;
   Yosys maps `tests/cases/map_small.v` with every library written.
-- `scripts/probe_*.py`: one-off probes whose output is in `reports/`.
+- `scripts/probe_*.py`: one-off probes whose output is in `reports/`; `scripts/bench_spef.py`: the SPEF
+  reader's benchmark against OpenSTA's `read_spef` (`reports/bench_spef.txt`).
 - `signoff/`: `cerise.limits.toml` (locked), `cerise.toml`, `pending`.
 - `samples/`: one committed Liberty sample, compared with the rebuilt one by signoff.
 - `doc/method.rst`: the method: decks, thresholds, side states, pin capacitances, fits, the model tree, outputs.
