@@ -296,6 +296,29 @@ The reader takes SPEF as an extractor writes it; the flow's OpenRCX output is th
   taken. The table gives the stage Elmore of both with their arcs. A repeater takes its own
   arc, an input port none.
 
+Benchmark
+~~~~~~~~~
+
+``scripts/bench_spef.py`` reads a generated net of 10,001 nodes (a spine of
+5,000 segments with a stub at each node, 50 sinks), builds its tree and
+computes every sink's Elmore; it reduces the routed fixture whole; and it times
+OpenSTA's ``read_spef`` of both files in the same run. One core, the best of five. The goal
+for the generated net is under 0.5 s. Run at commit 2392222; output in
+``reports/bench_spef.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - Cerise (s)
+     - OpenSTA ``read_spef`` (s)
+   * - generated net, read, tree and every Elmore
+     - 0.3509
+     - 0.0828
+   * - routed fixture, 80 nets, both edges reduced
+     - 0.0907
+     - 0.0081
+
 Outputs
 -------
 

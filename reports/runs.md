@@ -70,6 +70,21 @@ kit ihp-sg13g2 0.3.0 and ngspice 45. "2 cores" means the run was held to two cor
   in 0.91, 2.43 and 2.54 s against 1.21, 2.92 and 3.25 s. A 2-core `.ci/run` of 3511899 had
   spent 546 s on a221oi_1 at ff_m40 alone when it was stopped for this change.
 
+## A router's SPEF (2026-12-20)
+
+- The routed fixture: `tests/fixtures/routed/make_fixture.sh` on the flow's ihp-sg13g2
+  platform, 2 cores, 100 s wall. 80 nets, 79 with couplings; 708 coupling `*CAP` lines, 450
+  of them 0; 30 ports (14 in, 16 out); 66 cells of the five built kinds, 30 of them buf_8
+  port buffers of the flow. Read at 2392222: 80 of 80 nets, none refused, none unmodelled;
+  each net's caps with coupling grounded are within 4.3e-6 of its declared total (OpenRCX
+  writes six digits).
+- `reduce` at 2392222 on that commit's cold build (`characterise --workers 4`, 3,150 ngspice
+  runs, 37,926 transients): 36 case tables and the fixture's at three corners, each corner
+  80 nets read, 0 refused, 0 unmodelled, 290 sink rows.
+- `scripts/bench_spef.py` at 2392222, one core: `reports/bench_spef.txt`. A first run of the
+  same code on an idle machine gave 0.2460 s for the generated net; the committed one, with
+  other work on the machine, 0.3509 s.
+
 ## Probes
 
 `reports/probe_*.txt`, each with its script under `scripts/` named in its first line.
