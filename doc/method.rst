@@ -262,6 +262,65 @@ The model tree
   model of the case's arc and edge at the reference slew. Where a driver file holds no
   model, the stage Elmore is left empty and the table says why.
 
+Moments and the pi
+------------------
+
+- **Moments.** For each net, at each net edge, we take the first three moments of the
+  driving-point admittance, Y(s) = y1 s + y2 s^2 + y3 s^3 + ..., on the same tree as the
+  Elmore delay. With node capacitances C_i, each node's wire Elmore T_i and, for each
+  resistor k, S_k the sum of C_j T_j below it: y1 = sum C_i, y2 = -sum C_i T_i,
+  y3 = sum C_i U_i, where U_i sums R_k S_k over the path to node i. A Wire puts half its C
+  at each end; an InPin and a Buffer that ends the net put theirs on their parent's node.
+  The driver's own resistance is left out: the moments are the net's. Four passes over
+  the nodes, two up and two down; no recursion. Both backends run the same code.
+- **The pi.** O'Brien and Savarino: C_far = y2^2 / y3, R = -y3^2 / y2^3,
+  C_near = y1 - C_far. A net with no resistance, or with \|y2\| below 1e-30 s F (an RC
+  product under 1 fs for 1 fF), is a lumped C: C_near = y1, R = 0, C_far = 0. The pi
+  table says which nets were.
+- **Pin capacitances.** The sinks' rise_capacitance load the rising net and their
+  fall_capacitance the falling one, so each edge has a pi of its own. y1 holds the pins:
+  OpenSTA counts a pi as the whole load and adds no Liberty pin capacitance to it.
+
+Reduced formats
+---------------
+
+``cerise reduce`` writes, for every case and the routed fixture at every corner, in
+``build/reduced/<corner>/``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - file
+     - what
+   * - ``<case>.pi.csv``
+     - each net and edge: y1, y2, y3, the pi, whether it is lumped, and the farthest sink
+       with its wire Elmore
+   * - ``<case>.spef``
+     - one ``*R_NET`` a net: ``*DRIVER``, ``*CELL``, ``*C2_R1_C1`` (C2 at the driver, R1,
+       C1 far), ``*LOADS`` with ``*RC <sink> <wire Elmore>``; the rising net's pi and Elmore.
+       Units 1 PS, 1 FF, 1 OHM; ``PIN_CAP INPUT_ONLY``. Read with
+       ``read_spef -pin_cap_included``
+   * - ``<case>.tcl``
+     - ``sta::set_pi_model_cmd`` and ``sta::set_elmore_cmd`` for each net, each edge its own
+       pi and Elmore, for min and max, in SI units
+   * - ``<case>.sdf``
+     - ``INTERCONNECT`` from the driver pin to each sink pin: the wire Elmore, rise and
+       fall, min:typ:max equal, ``TIMESCALE 1ps``
+
+- **Why the Tcl.** OpenSTA's RSPF reader files the pi under the rising edge, max analysis
+  only. A falling arc then sees the sinks' pin capacitance alone: on repeated_a at tt_27 its
+  driver's falling arc takes 36.56 ps on the SPEF against 102.98 ps with the Tcl pi
+  (``scripts/probe_rspf_falling.py``, ``reports/probe_rspf_falling.txt``, at commit
+  e6769e3's build). OpenSTA's own ``set_pi_model`` sets both edges alike, so we call its
+  per-edge form.
+- **Ports.** ``*R_NET`` needs a driving cell, so a net driven by an input port has its pi
+  in the Tcl only; the SPEF says so in a comment.
+- **Names.** A name that the source SPEF escaped (an escaped Verilog identifier such as
+  ``\blend_n[0]``) is written escaped again; a bus bit is not.
+- ``tcl/load_case.tcl`` loads a design with its reduced parasitics one way: ``spef``,
+  ``tcl`` or ``sdf``.
+
 Reading SPEF
 ------------
 
@@ -340,7 +399,8 @@ Outputs
        left-out error
    * - ``reduced/``
      - ``<corner>/<case>.elmore.csv``: wire and stage Elmore of every sink, both edges;
-       for ``reduce --spef``, ``<corner>/<stem>.elmore.csv`` and ``<stem>.nets.csv``
+       ``.pi.csv``, ``.spef``, ``.tcl`` and ``.sdf`` of each (section Reduced formats); for
+       ``reduce --spef``, the same of the file, and ``<stem>.nets.csv``
 
 - **Staging.** A run takes ``build/run.lock`` and copies these folders into a stage beside
   ``build/``, then writes its outputs there. At its end it writes its swap plan and moves

@@ -59,7 +59,7 @@ def test_one_point_check_every_arc_and_edge(kit, runner, corner_name):
         # The default arc is the slowest side state of its sense: the fresh figure is the largest of them.
         fresh = max(measure.cross_delay(point["tin"], point["t50"]) for result in [next(results) for _ in range(count)]
                     for point in result["points"])
-        assert model == pytest.approx(fresh, rel=0.05), f"{what} at {corner_name}: model {model / PS:.4g} ps, ngspice {fresh / PS:.4g} ps"
+        assert model == pytest.approx(fresh, rel=0.05, abs=0), f"{what} at {corner_name}: model {model / PS:.4g} ps, ngspice {fresh / PS:.4g} ps"
 
 
 def test_backends_agree_on_unequal_spacing():
@@ -67,9 +67,9 @@ def test_backends_agree_on_unequal_spacing():
     delays = 31e-12 + 1700.0 * loads + np.array([0.3, -0.2, 0.5, -0.4, 0.1, 0.2]) * PS
     exact = drivers.fit_symbolic(loads, delays)
     quick = drivers.fit_float(loads, delays)
-    assert exact[0] == pytest.approx(quick[0], rel=1e-9)
-    assert exact[1] == pytest.approx(quick[1], rel=1e-9)
-    assert drivers.fit(loads, delays)[1] == pytest.approx(1700.0, rel=0.01)
+    assert exact[0] == pytest.approx(quick[0], rel=1e-9, abs=0)
+    assert exact[1] == pytest.approx(quick[1], rel=1e-9, abs=0)
+    assert drivers.fit(loads, delays)[1] == pytest.approx(1700.0, rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("loads", [[5e-15], [5e-15, 5e-15, 5e-15]])
@@ -91,9 +91,9 @@ def test_slew_interpolation_off_grid_and_in_the_last_interval():
     """Linear in slew: every value differs; off the grid, in the last interval, and outside (an error)."""
     slews = [20e-12, 100e-12, 400e-12, 1000e-12]
     values = [5.0, 7.0, 13.0, 31.0]
-    assert drivers.at_slew(slews, values, 60e-12) == pytest.approx(6.0)
-    assert drivers.at_slew(slews, values, 900e-12) == pytest.approx(28.0)
-    assert drivers.at_slew(slews, values, 1000e-12) == pytest.approx(31.0)
+    assert drivers.at_slew(slews, values, 60e-12) == pytest.approx(6.0, rel=1e-6, abs=0)
+    assert drivers.at_slew(slews, values, 900e-12) == pytest.approx(28.0, rel=1e-6, abs=0)
+    assert drivers.at_slew(slews, values, 1000e-12) == pytest.approx(31.0, rel=1e-6, abs=0)
     with pytest.raises(drivers.FitError, match="outside"):
         drivers.at_slew(slews, values, 1001e-12)
     with pytest.raises(drivers.FitError, match="rise strictly"):
@@ -136,7 +136,7 @@ def test_ebufn_a_charge_differs_with_the_driver_off(kit, runner):
 def test_ebufn_a_file_holds_the_driver_off_value(kit, runner):
     """The driver file holds A's capacitance with TE_B = 1, the driver off."""
     off, _ = ebufn_a_caps(kit, runner)
-    assert built("tt_27")["sg13g2_ebufn_2"].cap("A") == pytest.approx(off, rel=1e-6)
+    assert built("tt_27")["sg13g2_ebufn_2"].cap("A") == pytest.approx(off, rel=1e-6, abs=0)
 
 
 def test_sink_cap_against_a_second_simulation(kit, runner):
@@ -145,7 +145,7 @@ def test_sink_cap_against_a_second_simulation(kit, runner):
     cell = cells(kit)["sg13g2_a221oi_1"]
     slow = characterise.pin_caps(runner.run, kit, corner, cell, characterise.LIGHTEST,
                                  4 * characterise.PIN_CAP_SLEW)["A1"]["capacitance"]
-    assert built("tt_27")["sg13g2_a221oi_1"].cap("A1") == pytest.approx(slow, rel=0.10)
+    assert built("tt_27")["sg13g2_a221oi_1"].cap("A1") == pytest.approx(slow, rel=0.10, abs=0)
 
 
 def run_tool(argv, cwd, text=None):
@@ -170,7 +170,7 @@ def test_linear_library_in_opensta_and_yosys(tmp_path):
     block = cell[cell.index('related_pin : "B"'):]
     d0 = float(re.search(r"intrinsic_fall : ([\d.eE+-]+)", block)[1]) * NS
     rd = float(re.search(r"fall_resistance : ([\d.eE+-]+)", block)[1]) * KOHM
-    assert delay == pytest.approx(d0 + rd * 50e-15, rel=1e-4)
+    assert delay == pytest.approx(d0 + rd * 50e-15, rel=1e-4, abs=0)
     done = run_tool(["yosys", "-q", "-p", f"read_liberty -lib {lib}"], tmp_path)
     assert done.returncode == 0, done.stderr
 
@@ -190,7 +190,7 @@ KIT_HEAD = """library (k) {
 def test_kit_reader_fails_on_garbled_liberty(tmp_path):
     path = tmp_path / "k.lib"
     path.write_text(KIT_HEAD)
-    assert liberty.KitLibrary(path).slew_scale == pytest.approx(1.0)
+    assert liberty.KitLibrary(path).slew_scale == pytest.approx(1.0, rel=1e-6, abs=0)
     with pytest.raises(liberty.LibertyError, match="no cell sg13g2_nocell"):
         liberty.KitLibrary(path).cell("sg13g2_nocell")
     path.write_text(KIT_HEAD.replace('  time_unit : "1ns";\n', ""))
@@ -253,8 +253,8 @@ def test_kit_sense_tables_take_the_slowest_when_arc(tmp_path, first, second):
     path = tmp_path / "k.lib"
     path.write_text(SENSES.replace("FIRST", first).replace("SECOND", second))
     tables = liberty.KitLibrary(path).delay_tables("c")
-    assert tables[("S", "positive_unate", "rise")][2] == pytest.approx(np.array([[2e-9, 4e-9], [3e-9, 5e-9]]))
-    assert tables[("S", "negative_unate", "rise")][2] == pytest.approx(np.array([[5e-9, 6e-9], [7e-9, 8e-9]]))
+    assert tables[("S", "positive_unate", "rise")][2] == pytest.approx(np.array([[2e-9, 4e-9], [3e-9, 5e-9]]), rel=1e-6, abs=0)
+    assert tables[("S", "negative_unate", "rise")][2] == pytest.approx(np.array([[5e-9, 6e-9], [7e-9, 8e-9]]), rel=1e-6, abs=0)
     assert ("S", "non_unate", "rise") in tables
 
 
@@ -271,9 +271,9 @@ def test_rms_error_of_a_sweep_with_known_misses(method):
     misses = np.array([1.0, -1.0, -1.0, 1.0]) * 0.5e-12
     delays = 30e-12 + 2000.0 * loads + misses
     d0, rd, rms = getattr(drivers, method)(loads, delays)
-    assert d0 == pytest.approx(30e-12, rel=1e-9)
-    assert rd == pytest.approx(2000.0, rel=1e-9)
-    assert rms == pytest.approx(0.5e-12, rel=1e-9)
+    assert d0 == pytest.approx(30e-12, rel=1e-9, abs=0)
+    assert rd == pytest.approx(2000.0, rel=1e-9, abs=0)
+    assert rms == pytest.approx(0.5e-12, rel=1e-9, abs=0)
 
 
 AGREE_CASES = [

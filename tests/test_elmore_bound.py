@@ -69,4 +69,4 @@ def test_tree_deck_on_one_rc_against_hand(runner):
     resistors, caps, sinks = [("n0", "n1", 1000.0)], {"n1": 100e-15}, {None: "n1"}
     (result,) = runner.run([job(resistors, caps, sinks, {"n1": 100e-12})])
     t50 = measure.cross_delay(result["head"]["tin"], result["head"]["t_n1"])
-    assert t50 == pytest.approx(69.315e-12, rel=5e-3)
+    assert t50 == pytest.approx(69.315e-12, rel=5e-3, abs=0)

@@ -39,9 +39,9 @@ def read(tmp_path, text):
 def test_a_good_table_is_read(tmp_path):
     tables = read(tmp_path, LIBRARY.replace("FALL", GOOD))
     slews, loads, values = tables[("A", "negative_unate", "fall")]
-    assert slews == pytest.approx([0.1e-9, 0.2e-9]) and loads == pytest.approx([0.01e-12, 0.02e-12])
-    assert values == pytest.approx(np.array([[1e-9, 2e-9], [3e-9, 4e-9]]))
-    assert tables[("A", "negative_unate", "rise")][2] == pytest.approx(np.array([[1e-9, 2e-9], [3e-9, 4e-9]]))
+    assert slews == pytest.approx([0.1e-9, 0.2e-9], rel=1e-6, abs=0) and loads == pytest.approx([0.01e-12, 0.02e-12], rel=1e-6, abs=0)
+    assert values == pytest.approx(np.array([[1e-9, 2e-9], [3e-9, 4e-9]]), rel=1e-6, abs=0)
+    assert tables[("A", "negative_unate", "rise")][2] == pytest.approx(np.array([[1e-9, 2e-9], [3e-9, 4e-9]]), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("values, says", [
@@ -75,7 +75,7 @@ def test_an_index_that_does_not_rise_strictly_fails(tmp_path, index, says):
     text = LIBRARY.replace('cell_fall (t) { index_1 ("0.1, 0.2"); index_2 ("0.01, 0.02"); values ("FALL"); }',
                            table.replace(f'{key} ("0.1, 0.2")' if key == "index_1" else f'{key} ("0.01, 0.02")', index))
     if says is None:
-        assert read(tmp_path, text)[("A", "negative_unate", "fall")][1][1] == pytest.approx(0.010000001e-12)
+        assert read(tmp_path, text)[("A", "negative_unate", "fall")][1][1] == pytest.approx(0.010000001e-12, rel=1e-6, abs=0)
         return
     with pytest.raises(liberty.LibertyError, match=rf"k\.lib: c1 cell_fall from A \(negative_unate\): {says}$"):
         read(tmp_path, text)

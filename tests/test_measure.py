@@ -23,15 +23,15 @@ def test_rc_step_delay_and_slew(runner):
     head, tau = result["head"], r_ohm * c_farad
     delay = measure.cross_delay(head["tin"], head["t50"])
     rise = measure.slew(head["t20"], head["t80"])
-    assert delay == pytest.approx(tau * math.log(2), rel=5e-3)
-    assert rise == pytest.approx(tau * math.log(4), rel=5e-3)
+    assert delay == pytest.approx(tau * math.log(2), rel=5e-3, abs=0)
+    assert rise == pytest.approx(tau * math.log(4), rel=5e-3, abs=0)
 
 
 def test_ramp_time_by_hand():
     """A 100 ps slew at 20/80 % is a 166.67 ps ramp: 20 % at 33.33 ps, 80 % at 133.33 ps."""
     full = measure.ramp_time(100e-12)
-    assert full == pytest.approx(166.6667e-12, rel=1e-6)
-    assert 0.8 * full - 0.2 * full == pytest.approx(100e-12, rel=1e-9)
+    assert full == pytest.approx(166.6667e-12, rel=1e-6, abs=0)
+    assert 0.8 * full - 0.2 * full == pytest.approx(100e-12, rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         measure.ramp_time(1e-12, lower=0.8, upper=0.2)
 
@@ -45,7 +45,7 @@ def test_input_ramp_in_ngspice_equals_table_slew(kit, runner):
     corner = kitmod.corners()["tt_27"]
     (result,) = runner.run([characterise.delay_job(kit, corner, cell, arc, "fall", 100e-12, (10e-15,))])
     point = result["points"][0]
-    assert characterise.check_input(point, 100e-12) == pytest.approx(100e-12, rel=1e-3)
+    assert characterise.check_input(point, 100e-12) == pytest.approx(100e-12, rel=1e-3, abs=0)
     with pytest.raises(characterise.InputError):
         characterise.check_input(point, 100.2e-12)
 
@@ -65,12 +65,12 @@ def test_charge_over_swing_of_plain_capacitor(kit, runner, tmp_path):
 
     corner = kitmod.corners()["tt_27"]
     caps = characterise.pin_caps(runner.run, Plain(), corner, cell, 1e-15)
-    assert caps["A"]["rise_capacitance"] == pytest.approx(10e-15, rel=0.01)
-    assert caps["A"]["fall_capacitance"] == pytest.approx(10e-15, rel=0.01)
+    assert caps["A"]["rise_capacitance"] == pytest.approx(10e-15, rel=0.01, abs=0)
+    assert caps["A"]["fall_capacitance"] == pytest.approx(10e-15, rel=0.01, abs=0)
 
 
 def test_charge_over_swing_needs_a_swing():
-    assert measure.charge_over_swing(-2.4e-15, 1.2) == pytest.approx(2e-15)
+    assert measure.charge_over_swing(-2.4e-15, 1.2) == pytest.approx(2e-15, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         measure.charge_over_swing(1e-15, 0)
 

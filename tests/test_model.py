@@ -70,8 +70,8 @@ def test_invariant_1_root_downstream_c_on_cases(name):
     for net_name, node in built.items():
         net = read.nets[net_name]
         pins = 3e-15 * len(net.sinks)
-        assert node.downstream_cap == pytest.approx(sum(net.caps.values()) + pins, rel=1e-9)
-        assert sum(net.caps.values()) == pytest.approx(net.total_c, rel=1e-5)
+        assert node.downstream_cap == pytest.approx(sum(net.caps.values()) + pins, rel=1e-9, abs=0)
+        assert sum(net.caps.values()) == pytest.approx(net.total_c, rel=1e-5, abs=0)
 
 
 @FIXED
@@ -103,8 +103,8 @@ def test_backends_agree_on_rationals():
     exact = {sink.name: value for sink, value in tree.analyse(grow(exact_steps, lambda x: sympy.Rational(repr(x))), SYMBOLIC).items()}
     assert floats.keys() == exact.keys()
     for name, (stage, wire) in floats.items():
-        assert float(exact[name][0]) == pytest.approx(stage, rel=1e-12)
-        assert float(exact[name][1]) == pytest.approx(wire, rel=1e-12)
+        assert float(exact[name][0]) == pytest.approx(stage, rel=1e-12, abs=0)
+        assert float(exact[name][1]) == pytest.approx(wire, rel=1e-12, abs=0)
         assert isinstance(exact[name][0], sympy.Rational)
 
 
@@ -154,7 +154,7 @@ def test_elmore_from_tree_equals_direct_network(name):
         direct = direct_elmore(net, sink_caps)
         for pin in net.sinks:
             wire = found[sinks[pin]][1]
-            assert wire == pytest.approx(direct[pin], rel=1e-9), pin
+            assert wire == pytest.approx(direct[pin], rel=1e-9, abs=0), pin
 
 
 def test_long_wire_one_point_check(tmp_path):
@@ -179,4 +179,4 @@ def test_long_wire_one_point_check(tmp_path):
     forest = spef.build_trees(read, lambda driver, pin: (0.0, 0.0), lambda cell, pin: 5e-15, REPEATERS)
     (root,) = forest.roots.values()
     wire = tree.analyse(root, FLOAT)[forest.sinks["s0:A"]][1]
-    assert wire == pytest.approx(124.51e-12, rel=0.02)
+    assert wire == pytest.approx(124.51e-12, rel=0.02, abs=0)

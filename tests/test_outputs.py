@@ -118,7 +118,7 @@ def test_a_run_with_cell_merges_into_every_library(project):
     assert (project.build / "drivers" / "tt_27" / "sg13g2_nand2b_2.toml").read_text() == nand
     fresh = drivers.Driver(project.build / "drivers" / "tt_27" / "sg13g2_buf_8.toml")
     rd, d0 = fresh.model("A", "positive_unate", "rise")
-    assert rd == pytest.approx(3e3, rel=1e-9) and d0 == pytest.approx(3 * (10e-12 + 0.1 * characterise.REFERENCE_SLEW), rel=1e-9)
+    assert rd == pytest.approx(3e3, rel=1e-9, abs=0) and d0 == pytest.approx(3 * (10e-12 + 0.1 * characterise.REFERENCE_SLEW), rel=1e-9, abs=0)
 
 
 def test_a_run_with_cell_on_an_empty_build_writes_nothing(project, capsys):

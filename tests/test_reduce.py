@@ -30,7 +30,7 @@ def test_stage_elmore_of_long_a_by_hand(edge):
     sink = drivers.Driver(folder / "sg13g2_nand2b_2.toml").cap("B", edge)
     wire_c = sum(spef.read(ROOT / "tests" / "cases" / "long_a.spef").nets["n0"].caps.values())
     hand = d0 + rd * (wire_c + sink) + float(row["wire_elmore_ps"]) * PS
-    assert float(row["stage_elmore_ps"]) * PS == pytest.approx(hand, rel=1e-5)
+    assert float(row["stage_elmore_ps"]) * PS == pytest.approx(hand, rel=1e-5, abs=0)
 
 
 def test_rows_cover_every_sink():
@@ -132,8 +132,8 @@ def test_stage_elmore_of_a_file_net_by_hand(tmp_path, edge):
     sink = files["sg13g2_nand2b_2"].cap("B", edge)
     rd, d0 = files["sg13g2_buf_8"].model("A", "positive_unate", edge)
     wire = 100 * (3e-15 + sink) + 200 * sink
-    assert float(row[6]) * PS == pytest.approx(wire, rel=1e-5)
-    assert float(row[7]) * PS == pytest.approx(d0 + rd * (3e-15 + sink) + wire, rel=1e-5)
+    assert float(row[6]) * PS == pytest.approx(wire, rel=1e-5, abs=0)
+    assert float(row[7]) * PS == pytest.approx(d0 + rd * (3e-15 + sink) + wire, rel=1e-5, abs=0)
     assert row[5] == row[8] == "A positive_unate" and row[9] == row[7]
 
 
@@ -150,8 +150,8 @@ def test_fastest_arc_of_a_file_net_by_hand(tmp_path):
               for pin, sense, edge, *_ in mux.arcs if edge == "rise"}
     assert len(delays) >= 2 and row[5] == max(delays, key=delays.get) and row[8] == min(delays, key=delays.get)
     wire = float(row[6]) * PS
-    assert float(row[7]) * PS == pytest.approx(delays[row[5]] + wire, rel=1e-5)
-    assert float(row[9]) * PS == pytest.approx(delays[row[8]] + wire, rel=1e-5)
+    assert float(row[7]) * PS == pytest.approx(delays[row[5]] + wire, rel=1e-5, abs=0)
+    assert float(row[9]) * PS == pytest.approx(delays[row[8]] + wire, rel=1e-5, abs=0)
 
 
 class Arcs:

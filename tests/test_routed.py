@@ -36,7 +36,7 @@ def test_every_net_is_read(routed):
 def test_totals_equal_the_declared_totals(routed):
     """Each net's caps, coupling grounded at factor 1, sum to its *D_NET total (OpenRCX writes six digits)."""
     for net in routed.nets.values():
-        assert sum(net.caps.values()) == pytest.approx(net.total_c, rel=1e-5), net.name
+        assert sum(net.caps.values()) == pytest.approx(net.total_c, rel=1e-5, abs=0), net.name
     assert sum(net.couplings for net in routed.nets.values()) == 708 - 450
 
 
@@ -99,7 +99,7 @@ def test_elmore_of_three_sinks_against_the_matrix_form(routed, forest):
     assert len(largest) == 3
     for pin in largest:
         (net,) = [net for net in routed.nets.values() if pin in net.sinks]
-        assert by_pin[pin] == pytest.approx(matrix_elmore(net, SINK_CAP)[pin], rel=1e-9), pin
+        assert by_pin[pin] == pytest.approx(matrix_elmore(net, SINK_CAP)[pin], rel=1e-9, abs=0), pin
         assert by_pin[pin] > 1e-13
 
 

@@ -48,12 +48,12 @@ def forest(tmp_path, text, ties=None, modelled=None, cap=1e-15):
 
 def test_units_come_from_the_header(tmp_path):
     net = strict(tmp_path, GOOD).nets["n0"]
-    assert net.total_c == pytest.approx(3e-15)
-    assert net.caps["s:A"] == pytest.approx(2e-15)
-    assert net.resistors[1][2] == pytest.approx(200.0)
+    assert net.total_c == pytest.approx(3e-15, rel=1e-6, abs=0)
+    assert net.caps["s:A"] == pytest.approx(2e-15, rel=1e-6, abs=0)
+    assert net.resistors[1][2] == pytest.approx(200.0, rel=1e-6, abs=0)
     built = forest(tmp_path, GOOD)
     wire = tree.analyse(built.roots["n0"], FLOAT)[built.sinks["s:A"]][1]
-    assert wire == pytest.approx(100 * 4e-15 + 200 * 3e-15)
+    assert wire == pytest.approx(100 * 4e-15 + 200 * 3e-15, rel=1e-6, abs=0)
 
 
 # FILE ERRORS
@@ -132,7 +132,7 @@ def test_bad_value_refuses_the_net(tmp_path, change, said):
 @pytest.mark.parametrize("total", ["0.0030029", "0.0029971"])
 def test_total_just_inside_the_tolerance_reads(tmp_path, total):
     net = strict(tmp_path, GOOD.replace("*D_NET n0 0.003", f"*D_NET n0 {total}")).nets["n0"]
-    assert net.total_c == pytest.approx(float(total) * PF)
+    assert net.total_c == pytest.approx(float(total) * PF, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("total", ["0.0030031", "0.0029969"])
@@ -312,10 +312,10 @@ def test_name_map_ports_and_coupling(tmp_path):
     assert set(net.pins) == {"a[0]", "_10_:A", "_11_:A0"}
     assert net.driver == "a[0]" and sorted(net.sinks) == ["_10_:A", "_11_:A0"]
     # Couplings 3 and 4 are grounded at factor 1, whichever end is written first; 5 is zero and skipped.
-    assert net.caps["net7:1"] == pytest.approx(3e-15)
-    assert net.caps["_10_:A"] == pytest.approx(1.3e-15)
-    assert (net.couplings, net.coupling) == (2, pytest.approx(2.8e-15))
-    assert net.total_c == pytest.approx(sum(net.caps.values()))
+    assert net.caps["net7:1"] == pytest.approx(3e-15, rel=1e-6, abs=0)
+    assert net.caps["_10_:A"] == pytest.approx(1.3e-15, rel=1e-6, abs=0)
+    assert (net.couplings, net.coupling) == (2, pytest.approx(2.8e-15, rel=1e-6, abs=0))
+    assert net.total_c == pytest.approx(sum(net.caps.values()), rel=1e-6, abs=0)
     assert found.ports == {"a[0]": "I", "y": "O"}
     assert found.nets["y"].sinks == ["y"]
 
@@ -330,11 +330,11 @@ def test_ports_in_trees(tmp_path):
     # _10_ is a buf_8 whose X drives y: a Buffer ends net7 and roots y.
     assert isinstance(built.sinks["_10_:A"], tree.Buffer) and built.built["y"] is built.sinks["_10_:A"]
     found = tree.analyse(built.roots["net7"], FLOAT)
-    assert found[built.sinks["y"]][1] == pytest.approx(5 * 1e-15)
+    assert found[built.sinks["y"]][1] == pytest.approx(5 * 1e-15, rel=1e-6, abs=0)
     assert built.sinks["y"].capacitance == 0.0
     # Wire Elmore of _11_:A0: 10 ohm x all of net7, then 30 ohm x its own node.
     total = 5.3e-15 + 2e-15 + 2e-15
-    assert found[built.sinks["_11_:A0"]][1] == pytest.approx(10 * total + 30 * (1e-15 + 2e-15))
+    assert found[built.sinks["_11_:A0"]][1] == pytest.approx(10 * total + 30 * (1e-15 + 2e-15), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("change, said", [
@@ -425,7 +425,7 @@ def test_a_net_below_an_unmodelled_net_is_rooted_at_its_buffer(tmp_path):
     assert isinstance(root, tree.Buffer) and root.parent is None
     stage, wire = tree.analyse(root, FLOAT)[built.sinks["z:A"]]
     # The net b: 100 ohm to a 1 fF cap at z:A plus its 1 fF pin.
-    assert wire == pytest.approx(100 * 2e-15) and stage == pytest.approx(5e-12 + 1000 * 2e-15 + 100 * 2e-15)
+    assert wire == pytest.approx(100 * 2e-15, rel=1e-6, abs=0) and stage == pytest.approx(5e-12 + 1000 * 2e-15 + 100 * 2e-15, rel=1e-6, abs=0)
 
 
 def test_a_repeater_with_no_net_below_is_an_inpin(tmp_path):
@@ -505,7 +505,7 @@ def test_ten_thousand_nodes_against_the_uniform_ladder(tmp_path, default_recursi
     wire = found[built.sinks["s:A"]][1]
     n = segments
     closed = ohms * farads * (n * n + n / 2 if stubs else n * n / 2)
-    assert wire == pytest.approx(closed, rel=1e-9)
+    assert wire == pytest.approx(closed, rel=1e-9, abs=0)
     assert len(read(tmp_path, ladder_text(segments, stubs)).nets["n0"].children()[1]) == 10001
 
 
@@ -530,4 +530,4 @@ def test_a_thousand_repeaters_in_a_row(tmp_path, default_recursion_limit):
     assert list(built.roots) == ["n0"] and len(built.built) == count
     found = tree.analyse(built.roots["n0"], FLOAT)
     # Each net: 100 ohm to a 1 fF cap at the repeater's input plus its 1 fF pin.
-    assert found[built.sinks[f"r{count}:A"]] == (pytest.approx(5e-12 + 1000 * 2e-15 + 100 * 2e-15), pytest.approx(100 * 2e-15))
+    assert found[built.sinks[f"r{count}:A"]] == (pytest.approx(5e-12 + 1000 * 2e-15 + 100 * 2e-15, rel=1e-6, abs=0), pytest.approx(100 * 2e-15, rel=1e-6, abs=0))

@@ -198,4 +198,4 @@ def test_a_tied_pin_takes_its_slew_from_the_enabled_arc_only(tmp_path):
     library = LIBRARIES / "cerise_tt_27.lib"
     alone = tmp_path / "alone.lib"
     alone.write_text(without_negative_arcs_of_b(library.read_text()))
-    assert rise_slew_at_y(library, tmp_path / "both") == pytest.approx(rise_slew_at_y(alone, tmp_path / "alone"), rel=0.01)
+    assert rise_slew_at_y(library, tmp_path / "both") == pytest.approx(rise_slew_at_y(alone, tmp_path / "alone"), rel=0.01, abs=0)

@@ -24,21 +24,21 @@ END Via1
 def test_kit_metal1_by_hand():
     """Metal1: RPERSQ 0.135 / WIDTH 0.16 = 0.84375 ohm/um; 3.49e-5 * 0.16 + 2 * 3.16e-5 = 6.8784e-5 pF/um."""
     found = tech.read_lef(kitmod.kit().tech_lef)
-    assert found.r_per_um("Metal1") == pytest.approx(0.84375, rel=1e-12)
-    assert found.c_per_um("Metal1") == pytest.approx(6.8784e-17, rel=1e-12)
-    assert found.via_r("Via1") == pytest.approx(20.0)
+    assert found.r_per_um("Metal1") == pytest.approx(0.84375, rel=1e-12, abs=0)
+    assert found.c_per_um("Metal1") == pytest.approx(6.8784e-17, rel=1e-12, abs=0)
+    assert found.via_r("Via1") == pytest.approx(20.0, rel=1e-6, abs=0)
 
 
 def test_units_and_width(tmp_path):
     path = tmp_path / "t.lef"
     path.write_text(LEF)
     found = tech.read_lef(path)
-    assert found.r_per_um("Metal1") == pytest.approx(0.5)
-    assert found.r_per_um("Metal1", width=0.4) == pytest.approx(0.25)
-    assert found.c_per_um("Metal1") == pytest.approx((2e-5 * 0.2 + 6e-5) * PF)
-    assert found.wire("Metal1", 10.0) == pytest.approx((5.0, 10 * 6.4e-5 * PF))
+    assert found.r_per_um("Metal1") == pytest.approx(0.5, rel=1e-6, abs=0)
+    assert found.r_per_um("Metal1", width=0.4) == pytest.approx(0.25, rel=1e-6, abs=0)
+    assert found.c_per_um("Metal1") == pytest.approx((2e-5 * 0.2 + 6e-5) * PF, rel=1e-6, abs=0)
+    assert found.wire("Metal1", 10.0) == pytest.approx((5.0, 10 * 6.4e-5 * PF), rel=1e-6, abs=0)
     path.write_text(LEF.replace("DATABASE MICRONS 1000 ;", "DATABASE MICRONS 1000 ;\n  CAPACITANCE PICOFARADS 1000 ;"))
-    assert tech.read_lef(path).c_per_um("Metal1") == pytest.approx(6.4e-5 * FF)
+    assert tech.read_lef(path).c_per_um("Metal1") == pytest.approx(6.4e-5 * FF, rel=1e-6, abs=0)
 
 
 def test_garbled_lefs_fail(tmp_path):
@@ -66,6 +66,6 @@ def test_wire_length_just_inside_and_just_past_zero(tmp_path):
     path.write_text(LEF)
     found = tech.read_lef(path)
     assert found.wire("Metal1", 0.0) == (0.0, 0.0)
-    assert found.wire("Metal1", 0.5) == pytest.approx((0.25, 0.5 * 6.4e-17), rel=1e-12)
+    assert found.wire("Metal1", 0.5) == pytest.approx((0.25, 0.5 * 6.4e-17), rel=1e-12, abs=0)
     with pytest.raises(tech.TechError, match="Metal1 of negative length"):
         found.wire("Metal1", -1e-6)

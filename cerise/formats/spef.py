@@ -5,7 +5,7 @@ import re
 from pathlib import Path
 
 from ..model import tree as treemod
-from ..units import CAPACITANCE, FF, OHM, RESISTANCE, TIME
+from ..units import CAPACITANCE, FF, OHM, PS, RESISTANCE, TIME
 
 
 class SpefError(Exception):
@@ -140,11 +140,19 @@ class Refusal:
 
 @dataclasses.dataclass
 class Spef:
-    """A read SPEF file: the nets read, in file order; the nets refused; the ports {name: direction}."""
+    """A read SPEF file: the nets read, in file order; the nets refused; the ports {name: direction}.
+
+    spelled: {name: its SPEF spelling} of each name that the file escapes.
+    """
 
     nets: dict
     refused: list = dataclasses.field(default_factory=list)
     ports: dict = dataclasses.field(default_factory=dict)
+    spelled: dict = dataclasses.field(default_factory=dict)
+
+    def spelling(self, name):
+        """A name as SPEF writes it, with ':' between instance and pin."""
+        return self.spelled.get(name, name)
 
     def strict(self):
         """This Spef, or the first refusal as a SpefError: for files that must be read whole."""
@@ -227,10 +235,14 @@ def _header(path, lines):
 
 
 class _Names:
-    """Names as the design has them: *NAME_MAP indices replaced, SPEF's escapes removed; each word worked out once."""
+    """Names as the design has them: *NAME_MAP indices replaced, SPEF's escapes removed; each word worked out once.
+
+    spelled maps each name that had an escape to its SPEF spelling, with ':' as delimiter, so that
+    a file written back names it as the design does (an escaped identifier, not a bus bit).
+    """
 
     def __init__(self, delimiter):
-        self.delimiter, self.map, self.known = delimiter, {}, {}
+        self.delimiter, self.map, self.known, self.spelled = delimiter, {}, {}, {}
         mark = re.escape(delimiter)
         # The delimiter splits a node into net or instance and suffix, unless escaped.
         self.split = re.compile(rf"^(.*?)((?<!\\){mark}[^{mark}]*)?$")
@@ -251,7 +263,12 @@ class _Names:
                 raise SpefError(f"{where}: name {head} is not in the *NAME_MAP")
             head = self.map[head]
         # Cerise names a node net:suffix or instance:pin, whatever the file's delimiter.
-        return re.sub(r"\\(.)", r"\1", head) + (":" + tail[1:] if tail else "")
+        tail = ":" + tail[1:] if tail else ""
+        name = re.sub(r"\\(.)", r"\1", head) + tail
+        if name != head + tail:
+            self.spelled[name] = head + tail
+            self.spelled.setdefault(name[:len(name) - len(tail)], head)
+        return name
 
 
 def read(path, only=None, off=()):
@@ -373,6 +390,7 @@ def read(path, only=None, off=()):
             fault = (net.source, "has no *END")
         close(f"{path}:{len(lines)}")
     _shared(found, twice)
+    found.spelled = names.spelled
     if not found.nets and not found.refused:
         raise SpefError(f"{path}: no *D_NET" if only is None else f"{path}: no net {only}")
     return found
@@ -637,8 +655,29 @@ def write_dnet(lines, name, pins, caps, resistors, cap_unit=FF, res_unit=OHM):
     lines.append("")
 
 
-def header(design, comment):
-    """The SPEF header lines, units 1 PS, 1 FF, 1 OHM; comment is a // line that says what made the file."""
+def header(design, comment, pin_cap="NONE"):
+    """The SPEF header lines, units 1 PS, 1 FF, 1 OHM; comment is a // line that says what made the file.
+
+    pin_cap is the file's PIN_CAP: INPUT_ONLY where each net's figures hold its sink pins.
+    """
     return [f"// {comment}", '*SPEF "IEEE 1481-1998"', f'*DESIGN "{design}"', '*DATE "0"', '*VENDOR "Cerise"',
-            '*PROGRAM "cerise"', '*VERSION "0.1"', '*DESIGN_FLOW "PIN_CAP NONE"', "*DIVIDER /", "*DELIMITER :",
+            '*PROGRAM "cerise"', '*VERSION "0.1"', f'*DESIGN_FLOW "PIN_CAP {pin_cap}"', "*DIVIDER /", "*DELIMITER :",
             "*BUS_DELIMITER [ ]", "*T_UNIT 1 PS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", ""]
+
+
+def write_rnet(lines, name, driver, cell, pi, loads, cap_unit=FF, res_unit=OHM, time_unit=PS):
+    """Append one *R_NET to lines: the pi (C2 near, R1, C1 far) and *RC <sink> <wire Elmore> of each load.
+
+    pi: (C_near F, R ohm, C_far F); loads: {sink node: s}. The pi holds the sink pins' capacitance.
+    Names are written as given: spell them as the file that they came from did.
+    """
+    near, resistance, far = pi
+    lines.append(f"*R_NET {name} {(near + far) / cap_unit:.6g}")
+    lines.append(f"*DRIVER {driver}")
+    lines.append(f"*CELL {cell}")
+    lines.append(f"*C2_R1_C1 {near / cap_unit:.6g} {resistance / res_unit:.6g} {far / cap_unit:.6g}")
+    lines.append("*LOADS")
+    for sink, elmore in loads.items():
+        lines.append(f"*RC {sink} {elmore / time_unit:.6g}")
+    lines.append("*END")
+    lines.append("")

@@ -1,0 +1,114 @@
+import dataclasses
+
+from . import tree
+
+# A net whose |y2| is below this is a lumped C: an RC product under 1 fs for 1 fF.
+Y2_FLOOR = 1e-30  # s F
+
+
+@dataclasses.dataclass
+class Pi:
+    """O'Brien and Savarino's pi of a net: C_near at the driver, R, C_far beyond it; lumped when R is 0."""
+
+    near: object  # F
+    resistance: object  # ohm
+    far: object  # F
+    lumped: bool = False
+
+
+# ELECTRICAL NODES
+
+def _electrical(root, math):
+    """The net of root as electrical nodes, parents first: [(parent index or None, R to the parent, node C)].
+
+    Node 0 is the driving point. A Wire is a resistor to a node of its own with C/2 at each end;
+    a PassTransistor a resistor with no C; an InPin a capacitance on its parent's node; a Buffer
+    that ends the net its internal capacitance there. The root's own resistance is the driver's,
+    not the net's, and is left out.
+    """
+    nodes = [[None, 0, []]]
+    at = {root: 0}
+    todo = list(reversed(root._below()))
+    parent_of = {child: root for child in root._below()}
+    while todo:
+        node = todo.pop()
+        home = at[parent_of[node]]
+        if isinstance(node, tree.Wire):
+            nodes[home][2].append(math.divide(node.capacitance, 2))
+            nodes.append([home, node.resistance, [math.divide(node.capacitance, 2)]])
+            at[node] = len(nodes) - 1
+        elif isinstance(node, tree.PassTransistor):
+            nodes.append([home, node.resistance, []])
+            at[node] = len(nodes) - 1
+        elif isinstance(node, tree.InPin):
+            nodes[home][2].append(node.capacitance)
+            continue
+        elif isinstance(node, tree.Buffer):
+            nodes[home][2].append(node.internal_capacitance)
+            continue
+        else:
+            raise ValueError(f"{node!r} cannot stand inside a net")
+        for child in reversed(node._below()):
+            parent_of[child] = node
+            todo.append(child)
+    return [(parent, resistance, math.sum(caps)) for parent, resistance, caps in nodes]
+
+
+# MOMENTS
+
+def moments(root, math):
+    """(y1, y2, y3): the first three moments of the driving-point admittance of root's net.
+
+    Y(s) = y1 s + y2 s^2 + y3 s^3 + ..., with node capacitances C_i, the wire Elmore T_i of each node
+    and, for each resistor k, S_k the sum of C_j T_j over the nodes j below it:
+        y1 = sum C_i;  y2 = -sum C_i T_i;  y3 = sum C_i U_i, U_i = sum over the path to i of R_k S_k.
+    Four passes over the nodes, two upward and two downward; no recursion.
+    """
+    nodes = _electrical(root, math)
+    count = len(nodes)
+    caps = [cap for _, _, cap in nodes]
+    # Capacitance below each node
+    below = list(caps)
+    for index in range(count - 1, 0, -1):
+        parent = nodes[index][0]
+        below[parent] = math.plus(below[parent], below[index])
+    # Elmore of each node
+    elmore = [math.sum([])] * count
+    for index in range(1, count):
+        parent, resistance, _ = nodes[index]
+        elmore[index] = math.plus(elmore[parent], math.multiply(resistance, below[index]))
+    # C T below each node
+    weighted = [math.multiply(caps[index], elmore[index]) for index in range(count)]
+    for index in range(count - 1, 0, -1):
+        parent = nodes[index][0]
+        weighted[parent] = math.plus(weighted[parent], weighted[index])
+    # Second-order path sums
+    second = [math.sum([])] * count
+    for index in range(1, count):
+        parent, resistance, _ = nodes[index]
+        second[index] = math.plus(second[parent], math.multiply(resistance, weighted[index]))
+    y1 = math.sum(caps)
+    y2 = math.multiply(-1, math.sum([math.multiply(caps[index], elmore[index]) for index in range(count)]))
+    y3 = math.sum([math.multiply(caps[index], second[index]) for index in range(count)])
+    return y1, y2, y3
+
+
+def pi_model(y1, y2, y3, math):
+    """The O'Brien and Savarino pi: C_far = y2^2 / y3, R = -y3^2 / y2^3, C_near = y1 - C_far.
+
+    A net with no resistance, or |y2| below Y2_FLOOR, is a lumped C: C_near = y1, R = 0, C_far = 0.
+    """
+    if y2 == 0 or abs(float(y2)) < Y2_FLOOR or y3 == 0:
+        return Pi(y1, math.sum([]), math.sum([]), lumped=True)
+    far = math.divide(math.multiply(y2, y2), y3)
+    resistance = math.divide(math.multiply(-1, math.multiply(y3, y3)), math.multiply(y2, math.multiply(y2, y2)))
+    return Pi(math.plus(y1, math.multiply(-1, far)), resistance, far)
+
+
+def pi_moments(pi, math):
+    """(y1, y2, y3) of a pi itself: C_near + C_far, -R C_far^2, R^2 C_far^3."""
+    far, resistance = pi.far, pi.resistance
+    y1 = math.plus(pi.near, far)
+    y2 = math.multiply(-1, math.multiply(resistance, math.multiply(far, far)))
+    y3 = math.multiply(math.multiply(resistance, resistance), math.multiply(far, math.multiply(far, far)))
+    return y1, y2, y3

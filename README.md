@@ -17,7 +17,9 @@ corner (`build/lib/cerise_ff_m40.lib`, `build/lib/cerise_tt_27.lib`, `build/lib/
 a driver file per cell and corner (`build/drivers/<corner>/<cell>.toml`), the same drivers as a
 `generic_cmos` library (`build/drivers/cerise_<corner>_linear.lib`), each characterised cell's tables
 (`build/results/<corner>/<cell>.json`), and a per-sink Elmore table per case and corner
-(`build/reduced/<corner>/<case>.elmore.csv`), and the same of the routed fixture
+(`build/reduced/<corner>/<case>.elmore.csv`), each net's moments and pi (`<case>.pi.csv`), the reduced
+SPEF (`<case>.spef`, one `*R_NET` a net), the same pi and Elmore as OpenSTA Tcl for both edges (`<case>.tcl`)
+and the wire Elmore as SDF (`<case>.sdf`), and the same of the routed fixture
 (`build/reduced/<corner>/routed.elmore.csv`, `routed.nets.csv`). `python -m cerise.cli cases` regenerates the
 committed cases in `tests/cases/` from `tests/cases/recipes.toml`.
 
@@ -63,11 +65,14 @@ Cerise runs from this folder as `.venv/bin/python -m cerise.cli COMMAND`, with t
 - `cerise/spice/measure.py`: reading `name = value` figures; delay, slew, charge over swing.
 - `cerise/characterise.py`, `cerise/liberty.py`: side states, tables, pin capacitances, Liberty.
 - `cerise/tech.py`: per-layer wire R and C and via R from the kit's technology LEF.
-- `cerise/model/`: `math.py` (FloatMath, SymbolicMath) and `tree.py` (OutPin, Buffer,
-  PassTransistor, Wire, InPin; downstream capacitance; Elmore per sink).
+- `cerise/model/`: `math.py` (FloatMath, SymbolicMath), `tree.py` (OutPin, Buffer,
+  PassTransistor, Wire, InPin; downstream capacitance; Elmore per sink) and `moments.py` (y1, y2, y3;
+  the O'Brien and Savarino pi).
 - `cerise/formats/spef.py`: read SPEF as an extractor writes it (`*NAME_MAP`, ports, coupling grounded), each bad
   net refused by name, cause and line; write `*D_NET`; nets as trees of the five kinds, joined only at repeaters.
 - `cerise/formats/verilog.py`: a flat structural netlist; the ties that decide where a repeater repeats.
+- `cerise/formats/sdf.py`, `cerise/formats/sta_tcl.py`: INTERCONNECT delays; the pi and Elmore as OpenSTA Tcl.
+- `tcl/load_case.tcl`: loads a design with its reduced SPEF, Tcl or SDF in OpenSTA.
 - `cerise/cases.py`, `tests/cases/`: recipes and the generated SPEF and Verilog cases.
 - `cerise/drivers.py`: d(C) = d0 + Rd C on the NLDM load axis, float and sympy; a corner's driver files
   and its linear library.
