@@ -27,6 +27,12 @@ The reviews
   the repairs that it makes. The reader ran each case in a scratch copy, with a made-up
   characterisation where ngspice was not needed; S9 and S10 were found by reading. We
   mended each of them in the same change.
+- **Review of the reduced formats** (Q1 to Q11). One reader read the change that adds the
+  moments, the pi and the reduced SPEF, Tcl and SDF against the plan's sections on the
+  model, the formats and the invariants. The reader ran the moments and reduced-format
+  tests, OpenSTA on the written files, and mutations of the code in a scratch copy. We
+  mended each finding in the same change but Q9, whose number the method note gives.
+- **Our own finds** (X1, X2), made while building these changes.
 - **Review of the SPEF reader** (P1 to P14). One reader read the change that reads a
   router's SPEF (Method, section Reading SPEF) against the plan's sections on the model
   and on SPEF from a router. The reader ran the tests that need no build, probes on bad
@@ -542,3 +548,98 @@ Findings
      - low
      - Every corner is reduced before any table is written
      - ``test_reduce.py::test_a_missing_corner_writes_no_table``
+   * - Q1
+     - The SPEF path's pi holds for max paths only, which the list and tests did not say
+     - repeated_a's drv/Y at tt_27: a rising min path carries 9.686 fF and 23.30 ps on the
+       SPEF against 42.30 fF and 66.11 ps with the Tcl
+     - medium
+     - The pending row and the test name rising, max paths; the Tcl path is checked on both
+       edges and both sides
+     - ``test_reduced.py::test_opensta_load_is_y1``,
+       ``::test_opensta_load_is_y1_on_the_spef_path_falling_or_min``
+   * - Q2
+     - The cases with an ebufn_2 sink were a listed miss that need not be
+     - tree_a links with one black box (Warning 198) and then reads all three files; its
+       driver's load is y1
+     - medium
+     - Such a design links with a black box for the unbuilt cell; that warning, naming the
+       cell, is the only one allowed
+     - ``test_reduced.py::test_opensta_reads_every_reduced_file``
+   * - Q3
+     - The strict xfails took any exception
+     - A missing table or a missing ``sta`` would pass as the listed miss
+     - medium
+     - ``raises=AssertionError``; and a test of what the miss measures, the pin capacitance
+       that OpenSTA falls back to
+     - ``test_reduced.py::test_the_spef_path_falls_back_to_pin_capacitance``
+   * - Q4
+     - The read-back checked the load and the farthest sink only
+     - Swapped C2 and C1, a wrong R unit or a wrong Elmore of a nearer sink passed
+     - medium
+     - OpenSTA's stored pi of every net and Elmore of every sink, on each edge and side that
+       a way holds, against the tables to 1e-5; every SDF INTERCONNECT read back
+     - ``test_reduced.py::test_opensta_holds_the_written_pi_and_elmore``,
+       ``::test_sdf_interconnect_reads_back``
+   * - Q5
+     - The one-point bounds were 2 %, far above the model's error
+     - A 57 / 43 split of each segment's C passed both checks
+     - medium
+     - The uniform line's moments within 0.2 % (they are within 0.07 %), its pi within 1 %
+       and 0.2 %, the long wire within 0.1 %; the 57 / 43 split is a planted fault of its
+       own
+     - ``test_moments.py::test_uniform_line_one_point_check``; fault ``wire_cap_split``
+   * - Q6
+     - No closed form covered a Wire's C split
+     - All of a Wire's C below its R passed every moments test
+     - low
+     - A closed form in sympy Symbols of Wire(R, C) and a pin
+     - ``test_moments.py::test_one_wire_with_a_pin_in_symbols``
+   * - Q7
+     - Invariant 2 is an identity of the pi formulas
+     - It holds for any moments
+     - low
+     - The drawn trees also check y2 by a second path, the sum of R times the square of the
+       C below it, and that the pi is realisable
+     - ``test_moments.py::test_invariant_2_pi_keeps_c_and_the_moments``
+   * - Q8
+     - The pi failed on moments in Symbols
+     - ``float(y2)`` of an expression
+     - low
+     - The floor applies to numbers only
+     - ``test_moments.py::test_one_wire_with_a_pin_in_symbols``
+   * - Q9
+     - Nets driven by an input port have no ``*R_NET``
+     - The fixture's a[0] at tt_27: 9.686 fF on the SPEF path against y1 = 12.397 fF
+     - low
+     - Kept: ``*R_NET`` needs a driving cell, and a made-up one would misname the driver.
+       The Tcl holds these nets, and the method note gives the number
+     - ``test_reduced.py::test_opensta_load_is_y1`` (Tcl path, ports included)
+   * - Q10
+     - The SDF way times cells against pin capacitance
+     - tree_a's driver: 37.29 fF and 53.2 ps against 93.72 fF and 66.4 ps
+     - medium
+     - The load script and the method note say that the SDF way annotates wire delays only
+       and a timing run loads the Tcl as well
+     - By reading ``tcl/load_case.tcl``; no timing run uses the SDF way yet
+   * - Q11
+     - The method note dated a probe by the wrong commit
+     - It named a commit before the reduced files existed
+     - low
+     - The probe was run again at ed1f7fc and the note names that run
+     - ``reports/probe_rspf_falling.txt``
+   * - X1
+     - pytest.approx added an absolute tolerance of 1e-12
+     - Any two capacitances in F, or delays of a few ps in s, compared equal: the planted
+       lump passed a moments check until its pi line
+     - high
+     - Every call states ``abs=``; a test fails a call that does not. Every test passed
+       again with the tolerance stated
+     - ``test_tolerances.py::test_every_approx_states_its_absolute_tolerance``
+   * - X2
+     - Wire R and C are the same at every corner
+     - The case SPEFs and the fixture carry one R per wire; the kit's LEF and RC rules give
+       no temperature coefficient, so the hot corner's wire R is the typical one
+     - medium
+     - None yet: no number for it comes from the kit or our runs. The method note
+       (section Moments and the pi) and the runs report say so
+     - Not yet

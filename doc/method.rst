@@ -277,6 +277,10 @@ Moments and the pi
   C_near = y1 - C_far. A net with no resistance, or with \|y2\| below 1e-30 s F (an RC
   product under 1 fs for 1 fF), is a lumped C: C_near = y1, R = 0, C_far = 0. The pi
   table says which nets were.
+- **Wires at each corner.** Wire R and C are the technology LEF's at every corner. The
+  kit gives no temperature coefficient of its metals, so at ss_125 a wire's R is its
+  typical R, and the hot corner's wire delay is optimistic by that coefficient (design
+  review, X2).
 - **Pin capacitances.** The sinks' rise_capacitance load the rising net and their
   fall_capacitance the falling one, so each edge has a pi of its own. y1 holds the pins:
   OpenSTA counts a pi as the whole load and adds no Liberty pin capacitance to it.
@@ -308,14 +312,18 @@ Reduced formats
      - ``INTERCONNECT`` from the driver pin to each sink pin: the wire Elmore, rise and
        fall, min:typ:max equal, ``TIMESCALE 1ps``
 
-- **Why the Tcl.** OpenSTA's RSPF reader files the pi under the rising edge, max analysis
-  only. A falling arc then sees the sinks' pin capacitance alone: on repeated_a at tt_27 its
+- **Why the Tcl.** OpenSTA's RSPF reader files the pi under the rising edge, max paths
+  only. A falling arc, or a min path, then sees the sinks' pin capacitance alone: on repeated_a at tt_27 its
   driver's falling arc takes 36.56 ps on the SPEF against 102.98 ps with the Tcl pi
   (``scripts/probe_rspf_falling.py``, ``reports/probe_rspf_falling.txt``, at commit
-  e6769e3's build). OpenSTA's own ``set_pi_model`` sets both edges alike, so we call its
-  per-edge form.
+  ed1f7fc, characterised at 2392222). OpenSTA's own ``set_pi_model`` sets both edges
+  alike, so we call its per-edge form.
 - **Ports.** ``*R_NET`` needs a driving cell, so a net driven by an input port has its pi
-  in the Tcl only; the SPEF says so in a comment.
+  in the Tcl only; the SPEF says so in a comment. On the SPEF path such a net carries its
+  sinks' pin capacitance alone: the fixture's a[0] at tt_27, 9.686 fF against y1 =
+  12.397 fF (OpenSTA run of the design review's row Q9).
+- **The SDF way.** It annotates the wire delays only; the cells then see their sinks' pin
+  capacitance, so a timing run loads the Tcl as well.
 - **Names.** A name that the source SPEF escaped (an escaped Verilog identifier such as
   ``\blend_n[0]``) is written escaped again; a bus bit is not.
 - ``tcl/load_case.tcl`` loads a design with its reduced parasitics one way: ``spef``,

@@ -1,12 +1,18 @@
 # Load a design and its reduced parasitics one way: spef, tcl or sdf.
-# Set before sourcing: library, verilog, top, parasitics, way.
-# The reduced SPEF files each pi under the rising edge only (OpenSTA's RSPF reader); the Tcl
-# gives both edges their own pi and Elmore; the SDF gives the wire Elmore as INTERCONNECT.
+# Set before sourcing: library, verilog, top, parasitics, way; black_boxes 1 to link a cell that no
+# library holds as a black box (OpenSTA then warns once for it).
+# The reduced SPEF holds each pi for rising, max paths only (OpenSTA's RSPF reader); the Tcl gives
+# every edge and side its own pi and Elmore. The SDF annotates the wire delays only: the cells then
+# see their sinks' pin capacitance, so a timing run takes the Tcl as well.
 
 # DESIGN
 read_liberty $library
 read_verilog $verilog
-link_design -no_black_boxes $top
+if {[info exists black_boxes] && $black_boxes} {
+  link_design $top
+} else {
+  link_design -no_black_boxes $top
+}
 
 # PARASITICS
 switch -- $way {

@@ -158,7 +158,7 @@ def test_elmore_from_tree_equals_direct_network(name):
 
 
 def test_long_wire_one_point_check(tmp_path):
-    """Far-end wire Elmore of 2 mm of Metal1 is R (C/2 + C_pin), within 2 %, by a hand calculation from the LEF.
+    """Far-end wire Elmore of 2 mm of Metal1 is R (C/2 + C_pin), within 0.1 %, by a hand calculation from the LEF.
 
     A median over many sinks would hide a wire whose C is lumped at one end; one point does not.
 
@@ -179,4 +179,4 @@ def test_long_wire_one_point_check(tmp_path):
     forest = spef.build_trees(read, lambda driver, pin: (0.0, 0.0), lambda cell, pin: 5e-15, REPEATERS)
     (root,) = forest.roots.values()
     wire = tree.analyse(root, FLOAT)[forest.sinks["s0:A"]][1]
-    assert wire == pytest.approx(124.51e-12, rel=0.02, abs=0)
+    assert wire == pytest.approx(124.51e-12, rel=1e-3, abs=0)

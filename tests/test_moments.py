@@ -34,11 +34,18 @@ def test_invariant_2_pi_keeps_c_and_the_moments(steps):
         pi = moments.pi_model(y1, y2, y3, FLOAT)
         own = moments.pi_moments(pi, FLOAT)
         assert pi.near + pi.far == pytest.approx(y1, rel=1e-9, abs=1e-30)
+        # y2 by a second path: the sum over resistors of R times the square of the C below it, from the tree's
+        # own downstream capacitances (sum_i C_i T_i = sum_k R_k Cdown_k^2).
+        net_root.propagate_downstream_capacitance(FLOAT)
+        resistive = [node for node in tree.net_nodes(net_root)[1:] if isinstance(node, (tree.Wire, tree.PassTransistor))]
+        assert -y2 == pytest.approx(sum(node.resistance * node.downstream_cap ** 2 for node in resistive), rel=1e-9, abs=1e-40)
         if pi.lumped:
             assert abs(y2) < moments.Y2_FLOOR or y2 == 0
             continue
         assert own[1] == pytest.approx(y2, rel=1e-9, abs=0)
         assert own[2] == pytest.approx(y3, rel=1e-9, abs=0)
+        # A realisable pi: y2^2 <= y1 y3, so both capacitors lie within the total and R is positive.
+        assert -1e-9 * y1 <= pi.near <= y1 * (1 + 1e-9) and 0 < pi.far <= y1 * (1 + 1e-9) and pi.resistance > 0
 
 
 def test_y1_is_the_downstream_c_at_the_root():
@@ -83,6 +90,20 @@ def test_single_rc():
     assert (pi.near, pi.resistance, pi.far) == (pytest.approx(0, abs=1e-27), pytest.approx(1000.0, rel=1e-6, abs=0), pytest.approx(1e-14, rel=1e-6, abs=0))
 
 
+def test_one_wire_with_a_pin_in_symbols():
+    """Wire(R, C) then a pin Cp: half of C at each end, so the far node holds C/2 + Cp behind R and
+    y1 = C + Cp, y2 = -R (C + 2 Cp)^2 / 4, y3 = R^2 (C + 2 Cp)^3 / 8. A Wire that put all its C below R fails."""
+    r, c, cp = sympy.symbols("R C Cp", positive=True)
+    root = tree.OutPin(0, 0)
+    root.set_sink(tree.Wire(0, 0)).add_child(tree.Wire(r, c)).add_child(tree.InPin(cp))
+    y1, y2, y3 = moments.moments(root, SYMBOLIC)
+    assert sympy.simplify(y1 - (c + cp)) == 0
+    assert sympy.simplify(y2 + r * (c + 2 * cp) ** 2 / 4) == 0
+    assert sympy.simplify(y3 - r ** 2 * (c + 2 * cp) ** 3 / 8) == 0
+    pi = moments.pi_model(y1, y2, y3, SYMBOLIC)
+    assert sympy.simplify(pi.far - (c + 2 * cp) / 2) == 0 and sympy.simplify(pi.resistance - r) == 0
+
+
 def uniform_line(tmp_path, length_um=200.0):
     """A Metal1 wire of 20 pi segments (10 um each), built by the case builder, written and read as SPEF."""
     kit = kitmod.kit()
@@ -99,21 +120,23 @@ def uniform_line(tmp_path, length_um=200.0):
 
 
 def test_uniform_line_one_point_check(tmp_path):
-    """A uniform line of 20 pi segments, no load: y2 = -R C^2 / 3 and y3 = 2 R^2 C^3 / 15 within 2 %.
+    """A uniform line of 20 pi segments, no load: y2 = -R C^2 / 3 and y3 = 2 R^2 C^3 / 15 within 0.2 %.
 
     For a distributed line Y(s) = sqrt(sC/R) tanh(sqrt(sRC)), whose series in s gives
-    y1 = C, y2 = -R C^2 / 3, y3 = 2 R^2 C^3 / 15. Twenty pi segments come within 0.07 % of both.
+    y1 = C, y2 = -R C^2 / 3, y3 = 2 R^2 C^3 / 15. Twenty pi segments come within 0.07 % of both; the
+    bound is 0.2 %, so that a wire whose C sits a few per cent off its ends fails.
     Its pi: C_far = y2^2 / y3 = (5/6) C, R_pi = -y3^2 / y2^3 = (12/25) R, C_near = C / 6.
     """
     read, ohms, farads = uniform_line(tmp_path)
     built = spef.build_trees(read, lambda driver, pin: (0.0, 0.0), lambda cell, pin: 0.0, REPEATERS)
     y1, y2, y3 = moments.moments(built.built["n0"], FLOAT)
     assert y1 == pytest.approx(farads, rel=1e-9, abs=0)
-    assert y2 == pytest.approx(-ohms * farads ** 2 / 3, rel=0.02, abs=0)
-    assert y3 == pytest.approx(2 * ohms ** 2 * farads ** 3 / 15, rel=0.02, abs=0)
+    assert y2 == pytest.approx(-ohms * farads ** 2 / 3, rel=2e-3, abs=0)
+    assert y3 == pytest.approx(2 * ohms ** 2 * farads ** 3 / 15, rel=2e-3, abs=0)
     pi = moments.pi_model(y1, y2, y3, FLOAT)
-    assert (pi.near, pi.resistance, pi.far) == (pytest.approx(farads / 6, rel=0.02, abs=0), pytest.approx(0.48 * ohms, rel=0.02, abs=0),
-                                                pytest.approx(5 * farads / 6, rel=0.02, abs=0))
+    # Twenty segments put C_near 0.62 % above C / 6, since C_near is the small difference y1 - C_far.
+    assert (pi.near, pi.resistance, pi.far) == (pytest.approx(farads / 6, rel=0.01, abs=0), pytest.approx(0.48 * ohms, rel=2e-3, abs=0),
+                                                pytest.approx(5 * farads / 6, rel=2e-3, abs=0))
 
 
 @pytest.mark.parametrize("y2", [0.0, 0.99e-30, -0.99e-30])

@@ -29,10 +29,9 @@ def top_of(design):
     return re.search(r"^\s*module\s+(\S+)", verilog_of(design).read_text(), re.M)[1]
 
 
-# sg13g2_ebufn_2 is in no written library until it is characterised: such a design does not link.
+# sg13g2_ebufn_2 is in no written library until it is characterised: such a design links with a black box.
 UNBUILT = {name for name, cell in logic.load_cells().items() if not cell.built}
 UNLINKED = {design for design in DESIGNS if any(cell in verilog_of(design).read_text() for cell in UNBUILT)}
-LINKED = [design for design in DESIGNS if design not in UNLINKED]
 
 
 def table(design, corner, kind):
@@ -44,26 +43,52 @@ def table(design, corner, kind):
 
 # OPENSTA
 
+def pin(node):
+    """An OpenSTA pin path, braced, from a node spelled as in SPEF."""
+    instance, colon, name = node.rpartition(":")
+    return "{" + (f"{instance}/{name}" if colon else name) + "}"
+
+
+def spelled(design, corner):
+    """{node: its SPEF spelling} for a design's nodes, from its reduced SPEF's *DRIVER and *RC lines."""
+    text = (REDUCED / corner / f"{design}.spef").read_text()
+    return {re.sub(r"\\(.)", r"\1", word): word for word in re.findall(r"^\*(?:DRIVER|RC) (\S+)", text, re.M)}
+
+
 @functools.lru_cache(maxsize=None)
 def sta_run(design, corner, way, tmp):
-    """OpenSTA's log of loading a design with one way of its reduced parasitics, then the read-backs:
-    each cell-driven net's load at its driver on a rising and a falling path, and every sink's annotated wire delay."""
+    """OpenSTA's log of loading a design with one way of its reduced parasitics, then the read-backs of every net:
+    the load at its driver on rising and falling, max and min paths; its stored pi and each sink's stored Elmore;
+    and each sink's annotated wire delay."""
     if shutil.which("sta") is None:
         pytest.fail("OpenSTA (sta) is not on PATH")
-    drivers = sorted({row["driver"] for row in table(design, corner, "pi") if ":" in row["driver"]})
-    sinks = [(row["driver"], row["farthest_sink"]) for row in table(design, corner, "pi") if row["edge"] == "rise"]
+    spelling = spelled(design, corner)
+    nets = {row["net"]: row["driver"] for row in table(design, corner, "pi")}
+    sinks = sorted({(row["net"], row["sink"]) for row in table(design, corner, "elmore")})
     lines = [f"set library {ROOT / 'build' / 'lib' / f'cerise_{corner}.lib'}", f"set verilog {verilog_of(design)}",
              f"set top {top_of(design)}", f"set parasitics {REDUCED / corner / f'{design}.{way}'}", f"set way {way}",
+             f"set black_boxes {1 if design in UNLINKED else 0}",
              f"source {ROOT / 'tcl' / 'load_case.tcl'}", "set_cmd_units -time ps -capacitance fF -digits 6"]
-    for driver in drivers:
-        pin = driver.replace(":", "/")
+    for net, driver in nets.items():
+        name = pin(spelling.get(driver, driver))
+        lines.append(f"set d [sta::get_port_pin_error driver {name}]")
         for edge in ("rise", "fall"):
-            lines.append(f"report_checks -unconstrained -{edge}_through {{{pin}}} -fields {{capacitance}} -digits 6")
-    for driver, sink in sinks:
-        if sink and ":" in driver:
-            for edge in ("rise", "fall"):
-                lines.append(f"puts \"wire {driver} {sink} {edge} [get_property [get_timing_edges -from {{{driver.replace(':', '/')}}}"
-                             f" -to {{{sink.replace(':', '/')}}}] delay_max_{edge}]\"")
+            for side in ("max", "min"):
+                lines += [f'puts "begin {driver} {edge} {side}"',
+                          # An input port starts its paths: -rise_through does not pick its edge.
+                          f"report_checks -path_delay {side} -unconstrained -{edge}_{'through' if ':' in driver else 'from'} "
+                          f"{name} -fields {{capacitance}} -digits 6", 'puts "end"',
+                          f'puts "pi {driver} {edge} {side} [sta::find_pi_elmore $d {edge} {side}]"']
+    for net, sink in sinks:
+        driver = nets[net]
+        name = pin(spelling.get(driver, driver))
+        load = pin(spelling.get(sink, sink))
+        lines += [f"set d [sta::get_port_pin_error driver {name}]", f"set l [sta::get_port_pin_error load {load}]"]
+        for edge in ("rise", "fall"):
+            for side in ("max", "min"):
+                lines.append(f'puts "elmore {driver} {sink} {edge} {side} [sta::find_elmore $d $l {edge} {side}]"')
+            lines.append(f'puts "wire {driver} {sink} {edge} [get_property [get_timing_edges -from {name} -to {load}] '
+                         f'delay_max_{edge}]"')
     script = Path(tmp) / f"{design}_{corner}_{way}.tcl"
     script.write_text("\n".join(lines) + "\n")
     done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
@@ -76,83 +101,122 @@ def scratch(tmp_path_factory):
     return str(tmp_path_factory.mktemp("sta"))
 
 
+# A design with an unbuilt cell links with a black box for it: that one warning, naming the cell, is allowed.
+BLACK_BOX = re.compile(r"Warning 198: .* module (" + "|".join(sorted(UNBUILT)) + r") not found\. Creating black box")
+
+
 def clean(code, log):
-    problems = [line for line in log.splitlines() if re.match(r"\s*(Warning|Error)", line)]
+    problems = [line for line in log.splitlines() if re.match(r"\s*(Warning|Error)", line) and not BLACK_BOX.search(line)]
     return code == 0 and not problems, problems[:5] or log[-400:]
 
 
 def loads(log):
-    """{(driver pin, edge): fF} from report_checks paths: the Cap column of each driver's output line."""
+    """{(driver node, edge, side): fF}: the Cap column of the driver's line in each report_checks path."""
     found = {}
-    for block in log.split("Startpoint:")[1:]:
-        for line in block.splitlines():
-            match = re.match(r"\s+(\d+\.\d+)\s+\d+\.\d+\s+\d+\.\d+\s+([\^v])\s+(\S+)\s+\(", line)
-            if match:
-                found.setdefault((match[3], "rise" if match[2] == "^" else "fall"), float(match[1]))
+    for driver, edge, side, block in re.findall(r"^begin (\S+) (rise|fall) (max|min)\n(.*?)^end$", log, re.M | re.S):
+        for cap, mark, where in re.findall(r"^\s+(\d+\.\d+)\s+\d+\.\d+\s+\d+\.\d+\s+([\^v])\s+(\S+)\s+\(", block, re.M):
+            if where.replace("\\", "") == driver.replace(":", "/") and mark == ("^" if edge == "rise" else "v"):
+                found[driver, edge, side] = float(cap)
+                break
     return found
 
 
-def marks(designs):
-    return [pytest.param(design, marks=pytest.mark.xfail(strict=True, reason="listed miss brief:miss:sta_reads_ebufn_cases: "
-                                                          "sg13g2_ebufn_2 is in no library until it is built"))
-            if design in UNLINKED else design for design in designs]
+def stored(log, kind):
+    """pi: {(driver, edge, side): (C2 F, R ohm, C1 F) or ()}; elmore: {(driver, sink, edge, side): s}; wire: ps."""
+    if kind == "pi":
+        return {(driver, edge, side): tuple(float(word) for word in rest.split())
+                for driver, edge, side, rest in re.findall(r"^pi (\S+) (rise|fall) (max|min) ?(.*)$", log, re.M)}
+    if kind == "elmore":
+        return {(driver, sink, edge, side): float(value) for driver, sink, edge, side, value in
+                re.findall(r"^elmore (\S+) (\S+) (rise|fall) (max|min) (\S+)$", log, re.M)}
+    return {(driver, sink, edge): float(value) for driver, sink, edge, value in
+            re.findall(r"^wire (\S+) (\S+) (rise|fall) (\S+)$", log, re.M)}
 
 
 @pytest.mark.parametrize("way", WAYS)
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("design", marks(DESIGNS))
+@pytest.mark.parametrize("design", DESIGNS)
 def test_opensta_reads_every_reduced_file(design, corner, way, scratch):
     """Every written SPEF, Tcl and SDF, of every case and the routed fixture at every corner, with no Warning or Error."""
     ok, problems = clean(*sta_run(design, corner, way, scratch))
     assert ok, problems
 
 
-@pytest.mark.parametrize("way, edge", [("spef", "rise"), ("tcl", "rise"), ("tcl", "fall")])
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("design", LINKED)
-def test_opensta_load_is_y1(design, corner, way, edge, scratch):
-    """The load OpenSTA puts on each cell-driven net's driver, on a rising and a falling path, is the net's y1
-    within 1 %.
+def nets_of(design, corner, edge, way):
+    """The pi rows of an edge that a way carries: the SPEF has no *R_NET for a net driven by an input port."""
+    return [row for row in table(design, corner, "pi") if row["edge"] == edge and (way == "tcl" or ":" in row["driver"])]
 
-    The reduced SPEF files the pi under the rising edge only: its falling check is the listed miss of the test
-    below.
-    """
-    code, log = sta_run(design, corner, way, scratch)
-    found = loads(log)
-    rows = [row for row in table(design, corner, "pi") if row["edge"] == edge and ":" in row["driver"]]
+
+# The reduced SPEF holds the pi for rising, max paths only; the Tcl holds every edge and side.
+HELD = [("spef", "rise", "max")] + [("tcl", edge, side) for edge in ("rise", "fall") for side in ("max", "min")]
+
+
+@pytest.mark.parametrize("way, edge, side", HELD)
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("design", DESIGNS)
+def test_opensta_load_is_y1(design, corner, way, edge, side, scratch):
+    """The load OpenSTA puts on each net's driver is the net's y1 within 1 %, on each edge and side that the way holds."""
+    found = loads(sta_run(design, corner, way, scratch)[1])
+    rows = nets_of(design, corner, edge, way)
     assert rows
     for row in rows:
-        pin = row["driver"].replace(":", "/")
-        assert (pin, edge) in found, f"no path through {pin} {edge}"
-        assert found[pin, edge] == pytest.approx(float(row["y1_ff"]), rel=0.01, abs=0), (pin, edge)
+        key = (row["driver"], edge, side)
+        assert key in found, f"no {side} path through {row['driver']} {edge}"
+        assert found[key] == pytest.approx(float(row["y1_ff"]), rel=0.01, abs=0), key
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss brief:miss:rspf_falling_arc: OpenSTA's RSPF reader files the pi "
-                                       "under the rising edge only, so a falling arc sees the sinks' pin capacitance")
-@pytest.mark.parametrize("design", ["repeated_a"])
-def test_opensta_load_is_y1_on_the_spef_path_falling(design, scratch):
-    code, log = sta_run(design, "tt_27", "spef", scratch)
-    found = loads(log)
-    for row in table(design, "tt_27", "pi"):
-        if row["edge"] == "fall":
-            assert found[row["driver"].replace(":", "/"), "fall"] == pytest.approx(float(row["y1_ff"]), rel=0.01, abs=0)
+@pytest.mark.parametrize("way, edge, side", HELD)
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("design", DESIGNS)
+def test_opensta_holds_the_written_pi_and_elmore(design, corner, way, edge, side, scratch):
+    """OpenSTA's stored pi of every net, and Elmore of every sink, equal the pi and wire Elmore tables (6 digits)."""
+    log = sta_run(design, corner, way, scratch)[1]
+    pis, elmores = stored(log, "pi"), stored(log, "elmore")
+    for row in nets_of(design, corner, edge, way):
+        near, resistance, far = pis[row["driver"], edge, side]
+        assert (near / FF, resistance, far / FF) == (pytest.approx(float(row["c_near_ff"]), rel=1e-5, abs=1e-9),
+                                                     pytest.approx(float(row["r_pi_ohm"]), rel=1e-5, abs=1e-9),
+                                                     pytest.approx(float(row["c_far_ff"]), rel=1e-5, abs=1e-9)), row["net"]
+    drivers = {row["net"]: row["driver"] for row in nets_of(design, corner, edge, way)}
+    rows = [row for row in table(design, corner, "elmore") if row["edge"] == edge and row["net"] in drivers]
+    assert rows
+    for row in rows:
+        key = (drivers[row["net"]], row["sink"], edge, side)
+        assert elmores[key] / PS == pytest.approx(float(row["wire_elmore_ps"]), rel=1e-5, abs=0), key
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss brief:miss:rspf_falling_arc: OpenSTA's RSPF reader files the pi under the rising "
+                          "edge and max paths only, so a falling or a min path sees the sinks' pin capacitance")
+@pytest.mark.parametrize("edge, side", [("fall", "max"), ("rise", "min"), ("fall", "min")])
+def test_opensta_load_is_y1_on_the_spef_path_falling_or_min(edge, side, scratch):
+    found = loads(sta_run("repeated_a", "tt_27", "spef", scratch)[1])
+    for row in nets_of("repeated_a", "tt_27", edge, "spef"):
+        assert found[row["driver"], edge, side] == pytest.approx(float(row["y1_ff"]), rel=0.01, abs=0)
+
+
+@pytest.mark.parametrize("edge, side", [("fall", "max"), ("rise", "min"), ("fall", "min")])
+def test_the_spef_path_falls_back_to_pin_capacitance(edge, side, scratch):
+    """What the listed miss measures: repeated_a's drv/Y carries the repeater's A pin alone, its Liberty capacitance
+    of the edge, not y1; a change in OpenSTA shows here."""
+    found = loads(sta_run("repeated_a", "tt_27", "spef", scratch)[1])
+    cap = reduce.drivers.Driver(ROOT / "build" / "drivers" / "tt_27" / "sg13g2_buf_8.toml").cap("A", edge)
+    assert found["drv:Y", edge, side] == pytest.approx(cap / FF, rel=1e-4, abs=0)
+    assert stored(sta_run("repeated_a", "tt_27", "spef", scratch)[1], "pi")["drv:Y", edge, side] == ()
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("design", LINKED)
+@pytest.mark.parametrize("design", DESIGNS)
 def test_sdf_interconnect_reads_back(design, corner, scratch):
-    """Each net's farthest sink: OpenSTA's annotated wire delay from the SDF equals the written wire Elmore, both edges."""
-    code, log = sta_run(design, corner, "sdf", scratch)
-    read = {(driver, sink, edge): float(value) for driver, sink, edge, value in
-            re.findall(r"^wire (\S+) (\S+) (rise|fall) (\S+)$", log, re.M)}
-    written = {(row["sink"], row["edge"]): float(row["wire_elmore_ps"]) for row in table(design, corner, "elmore")}
-    rows = [row for row in table(design, corner, "pi") if row["edge"] == "rise" and ":" in row["driver"]]
+    """Every sink: OpenSTA's annotated wire delay from the SDF equals the written wire Elmore, on both edges."""
+    read = stored(sta_run(design, corner, "sdf", scratch)[1], "wire")
+    drivers = {row["net"]: row["driver"] for row in table(design, corner, "pi")}
+    rows = table(design, corner, "elmore")
     assert rows
     for row in rows:
-        for edge in ("rise", "fall"):
-            key = (row["driver"], row["farthest_sink"], edge)
-            assert key in read, key
-            assert read[key] == pytest.approx(written[row["farthest_sink"], edge], rel=2e-6, abs=1e-6), key
+        key = (drivers[row["net"]], row["sink"], row["edge"])
+        assert key in read, key
+        assert read[key] == pytest.approx(float(row["wire_elmore_ps"]), rel=2e-6, abs=1e-6), key
 
 
 # ONE-POINT CHECK OF THE PI'S ORDER

@@ -98,7 +98,9 @@ def pi_model(y1, y2, y3, math):
 
     A net with no resistance, or |y2| below Y2_FLOOR, is a lumped C: C_near = y1, R = 0, C_far = 0.
     """
-    if y2 == 0 or abs(float(y2)) < Y2_FLOOR or y3 == 0:
+    # The floor applies to numbers; moments in sympy Symbols give the pi as expressions.
+    numeric = getattr(y2, "is_number", True)
+    if y2 == 0 or y3 == 0 or (numeric and abs(float(y2)) < Y2_FLOOR):
         return Pi(y1, math.sum([]), math.sum([]), lumped=True)
     far = math.divide(math.multiply(y2, y2), y3)
     resistance = math.divide(math.multiply(-1, math.multiply(y3, y3)), math.multiply(y2, math.multiply(y2, y2)))

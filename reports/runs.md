@@ -85,6 +85,38 @@ kit ihp-sg13g2 0.3.0 and ngspice 45. "2 cores" means the run was held to two cor
   same code on an idle machine gave 0.2460 s for the generated net; the committed one, with
   other work on the machine, 0.3509 s.
 
+## Moments, the pi and the reduced formats (2026-12-20)
+
+One net of each class at each corner, rising net (`build/reduced/<corner>/<case>.pi.csv` of `cerise
+reduce` at ed1f7fc, on the build characterised at 2392222). The wire R and C come from the technology
+LEF and are the same at every corner; only the sink pin capacitances change.
+
+| class | case, net | corner | y1 (fF) | y2 (fF ps) | y3 (fF ps^2) | C_near (fF) | R (ohm) | C_far (fF) | farthest sink | wire Elmore (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| short | short_a n0 | ff_m40 | 8.89813 | -3.20746 | 1.21989 | 0.464726 | 45.0978 | 8.4334 | s0:A | 0.416466 |
+| short | short_a n0 | tt_27 | 8.53513 | -2.91244 | 1.04945 | 0.452517 | 44.5813 | 8.08261 | s0:A | 0.396275 |
+| short | short_a n0 | ss_125 | 8.20916 | -2.66 | 0.910798 | 0.44058 | 44.0756 | 7.76858 | s0:A | 0.378143 |
+| long | long_a n0 | ff_m40 | 131.779 | -9355.57 | 796986 | 21.9563 | 775.693 | 109.822 | s0:B | 106.205 |
+| long | long_a n0 | tt_27 | 131.371 | -9269.33 | 784794 | 21.8897 | 773.332 | 109.482 | s0:B | 105.582 |
+| long | long_a n0 | ss_125 | 130.995 | -9190.07 | 773654 | 21.8281 | 771.147 | 109.167 | s0:B | 105.006 |
+| tree | tree_a n0 | ff_m40 | 96.3527 | -1131.9 | 13985.1 | 4.74032 | 134.866 | 91.6124 | s5:A | 14.3008 |
+| tree | tree_a n0 | tt_27 | 93.7202 | -1068.15 | 12807.7 | 4.63754 | 134.6 | 89.0827 | s5:A | 13.8791 |
+| tree | tree_a n0 | ss_125 | 91.3067 | -1011.35 | 11788.5 | 4.54212 | 134.343 | 86.7646 | s5:A | 13.4918 |
+| repeated | repeated_a n1 | ff_m40 | 46.4809 | -257.169 | 1528.39 | 3.20919 | 137.344 | 43.2717 | s1:B | 7.1781 |
+| repeated | repeated_a n1 | tt_27 | 45.7107 | -246.857 | 1432.11 | 3.1593 | 136.338 | 42.5514 | s1:B | 7.01504 |
+| repeated | repeated_a n1 | ss_125 | 45.0084 | -237.646 | 1348 | 3.1124 | 135.39 | 41.896 | s1:B | 6.86579 |
+| routed | routed net12 | tt_27 | 25.2321 | -47.3047 | 97.2138 | 2.21337 | 89.2775 | 23.0187 | u_hit:B2 | 2.56247 |
+
+- No net of the cases or the fixture at any corner is a lumped C.
+- OpenSTA on the reduced files (`tests/test_reduced.py` at ed1f7fc): every SPEF, Tcl and SDF of the
+  8 cases without an sg13g2_ebufn_2 sink and of the fixture, at three corners, read with no Warning or
+  Error; the load at each cell-driven net's driver equals y1 within 1 % on the SPEF path (rising) and the
+  Tcl path (both edges); the SDF's annotated wire delay of each net's farthest sink equals the written
+  Elmore. The four cases with an ebufn_2 sink do not link (listed miss `brief:miss:sta_reads_ebufn_cases`).
+- The falling arc on the SPEF path against the Tcl path: `reports/probe_rspf_falling.txt`. Rising arcs
+  agree to 0.0003 ps; falling arcs are 0.8 % (short_b) to 76.8 % (long_b) faster on the SPEF, whose
+  falling load is the sinks' pin capacitance alone (listed miss `brief:miss:rspf_falling_arc`).
+
 ## Probes
 
 `reports/probe_*.txt`, each with its script under `scripts/` named in its first line.
