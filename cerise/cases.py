@@ -11,8 +11,8 @@ CLASSES = ("short", "long", "tree", "repeated")
 SEGMENT_UM = 10.0  # um
 # Cell pins are on Metal1; a wire on another layer reaches them through the via stack between.
 PIN_LAYER = "Metal1"
-# The repeater of the class repeated: cell, input pin, output pin.
-REPEATER = ("sg13g2_buf_8", "A", "X")
+# The repeater of the class repeated, unless a recipe names another; cells.toml gives its arc.
+REPEATER = "sg13g2_buf_8"
 
 
 class CaseError(Exception):
@@ -165,18 +165,21 @@ def build(recipe, tech, cells):
 
     # Repeated: a repeater, then branches off a second trunk
     else:
-        cell_name, in_pin, out_pin = REPEATER
+        cell_name = recipe.get("repeater", REPEATER)
+        if cell_name not in cells or not cells[cell_name].repeater:
+            raise CaseError(f"case {recipe['name']}: {cell_name} has no repeater arc in cells.toml")
         repeater = cells[cell_name]
+        in_pin, out_pin = repeater.repeater, repeater.output
         length = _draw(rng, recipe["length_um"], "length_um")
         end = f"rep:{in_pin}"
         reach(first, start, layer, length, end)
         first.pins.append((end, "I", repeater.name))
 
-        # Second net, from the repeater
+        # Second net, from the repeater, tied as its repeater arc needs
         second = NetBuild("n1")
         second.pins.append((f"rep:{out_pin}", "O", repeater.name))
         nets.append(second)
-        instances.append(("rep", repeater, {in_pin: "n0", out_pin: "n1"}))
+        instances.append(("rep", repeater, dict(repeater.repeater_when) | {in_pin: "n0", out_pin: "n1"}))
         layer2 = layers[-1]
         start2 = second.via(tech, f"rep:{out_pin}", PIN_LAYER, layer2)
         trunk = _draw(rng, recipe["length_um2"], "length_um2")

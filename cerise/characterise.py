@@ -20,6 +20,17 @@ LIGHTEST = 1e-15  # F
 REFERENCE_SLEW = 96.6e-12  # s; the kit's second index point
 
 
+def slews_for(cell):
+    """The slew axis in s of a cell: the common grid and the cell's added_slews, in order.
+
+    An added slew must lie inside the grid and off its points.
+    """
+    for slew in cell.added_slews:
+        if not SLEWS[0] < slew < SLEWS[-1] or any(abs(slew - point) < 1e-15 for point in SLEWS):
+            raise logic.FunctionError(f"{cell.name}: added slew {slew / PS:.6g} ps is not inside the grid and off its points")
+    return tuple(sorted(SLEWS + tuple(cell.added_slews)))
+
+
 def loads_for(cell):
     """The load axis in F of a cell: 1 fF, then shares of the way to its max_capacitance."""
     top = cell.max_capacitance * PF
@@ -77,6 +88,42 @@ def delay_job(kit, corner, cell, arc, in_edge, slew, loads, reltol=RELTOL, max_s
                     name=f"{cell.name} {arc.pin} {arc.when} {in_edge} {slew:.3g}")
 
 
+# The disable deck's pull resistor to the rail opposite the driven level (Method, Three-state arcs).
+PULL = 20e3  # ohm
+# A released output's tail under the pull resistor is slow, and ngspice's truncation-error control
+# takes small steps where it moves fast: a 50 ps ceiling on the step moved t50 by under 0.1 % against
+# slew / 20 at 18.6 ps, in a thirtieth of the time (Method, Three-state arcs).
+DISABLE_MAX_STEP = 50e-12  # s
+
+
+def three_state_job(kit, corner, cell, arc, slew, loads, reltol=RELTOL, max_step=MAX_STEP, pull=PULL):
+    """One ngspice run of an enable or disable arc (a logic.ThreeStateArc) at one input slew (s), looping over loads (F).
+
+    Enable: the output is held at the rail opposite its driven level until just before the edge.
+    Disable: the output drives its load and a pull resistor (ohm) to the opposite rail.
+    """
+    in_edge = arc.in_edge
+    ramp = measure.ramp_time(slew)
+    tmax = min(slew / 20, max_step) if arc.kind == "three_state_enable" else DISABLE_MAX_STEP
+    # The pull resistor moves a released output with time constant pull x load: five of them at the last load.
+    ceiling = T0 + 2 * ramp + (40e-9 if arc.kind == "three_state_enable" else 5 * pull * loads[-1] + 2e-9)
+    opposite = "vss" if arc.driven else "vdd"
+    values = dict(**_common(kit, corner, cell, reltol), PIN=arc.pin, OUT=cell.output, IN_EDGE=in_edge,
+                  OUT_EDGE=arc.out_edge, RAMP=repr(ramp), T0=f"{T0:.6g}", LOAD0=f"{loads[0]:.6g}",
+                  SIDES=_sides(arc.levels | {arc.pin: 0}, arc.pin), PIN_NODE=node(arc.pin), OUT_NODE=node(cell.output),
+                  V0="0" if in_edge == "rise" else "{vdd}", V1="{vdd}" if in_edge == "rise" else "0",
+                  LOADS=" ".join(f"{load:.6g}" for load in loads),
+                  TSTEP=f"{tmax:.6g}", TSTOP=f"{ceiling:.6g}", TMAX=f"{tmax:.6g}")
+    if arc.kind == "three_state_enable":
+        deck = pool.fill(pool.template("enable"), **values, HOLD=opposite, TOPEN=f"{T0 / 2:.6g}")
+        needs = ("vstart", "tin", "tin20", "tin80", "t50", "t20", "t80")
+    else:
+        deck = pool.fill(pool.template("disable"), **values, PULL=opposite, RPULL=f"{pull:.6g}", DRIVEN=arc.driven)
+        needs = ("vstart", "tin", "tin20", "tin80", "t50", "t20", "t80")
+    return pool.Job(deck, needs=needs, points=tuple(f"{load:.6g}" for load in loads),
+                    name=f"{cell.name} {arc.pin} {arc.kind} {arc.out_edge} {slew:.3g}")
+
+
 def pin_cap_job(kit, corner, cell, pin, load, slew=PIN_CAP_SLEW, reltol=RELTOL):
     """One ngspice run: charge over swing of one pin in its sink state, rising then falling.
 
@@ -114,6 +161,23 @@ def check_input(point, slew_s, tolerance=1e-3):
     if abs(seen - slew_s) > tolerance * slew_s:
         raise InputError(f"the input's 20-80 % time is {seen * 1e12:.4g} ps, not the table's {slew_s * 1e12:.4g} ps")
     return seen
+
+
+# Where each arc's output starts, as a share of vdd from its rail: an enable at the rail opposite its
+# driven level; a disable at its driven level, less what the pull resistor takes, and short of the
+# slew threshold (20 %), so that its transition is measured whole.
+START = {"three_state_enable": 0.05, "three_state_disable": 0.15}
+
+
+def check_start(figures, arc, vdd, share=None):
+    """Raise InputError unless the output starts where the arc's deck puts it, at every point of every run."""
+    share = START[arc.kind] if share is None else share
+    start = (0.0 if arc.driven else vdd) if arc.kind == "three_state_enable" else (vdd if arc.driven else 0.0)
+    for run in figures:
+        for point in run["points"]:
+            if abs(point["vstart"] - start) > share * vdd:
+                raise InputError(f"the output starts at {point['vstart']:.4g} V, not within {share:.0%} of vdd of "
+                                 f"{start:g} V")
 
 
 def tables(figures, slews):
@@ -168,13 +232,17 @@ def slowest_of(tabled):
 
 @dataclasses.dataclass
 class TimingGroup:
-    """One Liberty timing group: related pin, sense, when, and tables by output edge (s)."""
+    """One Liberty timing group: related pin, sense, when, tables by output edge (s), and timing_type.
+
+    A three-state group's edges are Liberty's: for three_state_disable, rise is 0 to Z and fall 1 to Z.
+    """
 
     related: str
     sense: str
     when: str
     delay: dict
     transition: dict
+    timing_type: str = "combinational"
 
 
 @dataclasses.dataclass
@@ -195,8 +263,9 @@ class CellResult:
 
 # CHARACTERISATION
 
-def characterise_cell(run, kit, corner, cell, slews=SLEWS, loads=None):
+def characterise_cell(run, kit, corner, cell, slews=None, loads=None):
     """Characterise one cell at one corner. run(jobs) -> figures, in order (a Pool's run)."""
+    slews = tuple(slews or slews_for(cell))
     loads = tuple(loads or loads_for(cell))
     points = sample_points(slews, loads)
 
@@ -261,6 +330,26 @@ def characterise_cell(run, kit, corner, cell, slews=SLEWS, loads=None):
                 groups.append(TimingGroup(pin, sense, arc.when,
                                           {arc.out_edge(edge): full[arc, edge][0] for edge in EDGES},
                                           {arc.out_edge(edge): full[arc, edge][1] for edge in EDGES}))
+
+    # Three-state arcs
+    # Each group holds both output edges, one side state each; a miss leaves the group out.
+    by_kind = {}
+    for arc in cell.three_state_arcs():
+        by_kind.setdefault(arc.kind, []).append(arc)
+    for kind, arcs in by_kind.items():
+        figures = run([three_state_job(kit, corner, cell, arc, slew, loads) for arc in arcs for slew in slews])
+        delay, transition, missed = {}, {}, []
+        for count, arc in enumerate(arcs):
+            runs = figures[count * len(slews):(count + 1) * len(slews)]
+            try:
+                check_start(runs, arc, corner.vdd)
+                delay[arc.out_edge], transition[arc.out_edge] = tables(runs, slews)
+            except InputError as error:
+                missed.append(f"{arc.out_edge}: {error}")
+        if missed:
+            left_out.append((arcs[0].pin, kind, "; ".join(missed)))
+            continue
+        groups.append(TimingGroup(arcs[0].pin, arcs[0].sense, "", delay, transition, kind))
 
     # Every arc missed
     if left_out and not groups:

@@ -103,7 +103,7 @@ def arc_fits(result):
     """
     found = []
     for group in result.groups:
-        if group.when:
+        if group.when or group.timing_type != "combinational":
             continue
         for edge, table in group.delay.items():
             rows = [(slew, *fit(result.loads, table[index])) for index, slew in enumerate(result.slews)]
@@ -133,6 +133,9 @@ def file_text(cell, corner, caps, fits, slews, reference_slew, generator, note="
         lines.append(f"left_out_cell = {json.dumps(left_out_cell)}")
     if fits:
         lines.append(f"reference_slew = {reference_slew / NS:.8g}")
+    if cell.three_state and fits:
+        lines.append(f'three_state_arcs = "{cell.three_state} to {cell.output}, enable and disable: no driver model; '
+                     f'a disabled output drives nothing, and an enable arc is timed from its Liberty tables"')
     lines.append("")
     for pin, values in caps.items():
         lines += [f"[pins.{pin}]", f'class = "{cell.pins[pin]["class"]}"',

@@ -101,7 +101,7 @@ def cell_text(result, area):
     out += _pin_lines(cell.output, "output", result.caps.get(cell.output) if cell.three_state else None, extra)
     for group in result.groups:
         out += ["      timing () {", f'        related_pin : "{group.related}";', f"        timing_sense : {group.sense};",
-                "        timing_type : combinational;"]
+                f"        timing_type : {group.timing_type};"]
         if group.when:
             out += [f'        when : "{group.when}";', f'        sdf_cond : "{group.when.replace("&", " & ")}";']
         text = ""

@@ -6,7 +6,8 @@ import tomllib
 from pathlib import Path
 
 CELLS = Path(__file__).resolve().parent / "cells.toml"
-CELL_KEYS = {"output", "function", "three_state", "max_capacitance", "built", "repeater", "repeater_when", "pins"}
+CELL_KEYS = {"output", "function", "three_state", "max_capacitance", "built", "repeater", "repeater_when",
+             "added_slews", "pins"}
 PIN_KEYS = {"class", "sink"}
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(\S))")
 
@@ -146,6 +147,7 @@ class Cell:
     built: bool = False
     repeater: str = ""
     repeater_when: dict = dataclasses.field(default_factory=dict)
+    added_slews: tuple = ()  # s
 
     @property
     def inputs(self):
@@ -155,6 +157,27 @@ class Cell:
     def evaluate(self, levels):
         tree, _ = parse(self.function)
         return tree(levels)
+
+    def three_state_arcs(self):
+        """The enable and disable arcs of the three_state pin, one for each group and output edge.
+
+        The three_state expression must be a single pin: the output floats while it is 1. Where
+        several side states drive the same level, the first is taken; every cell of the six has one.
+        """
+        if not self.three_state:
+            return []
+        if self.three_state not in self.inputs:
+            raise FunctionError(f"{self.name}: three_state {self.three_state!r} is not one input pin")
+        tree, _ = parse(self.function)
+        others = [pin for pin in self.inputs if pin != self.three_state]
+        found = {}
+        for values in itertools.product((0, 1), repeat=len(others)):
+            side = tuple(zip(others, values))
+            level = tree(dict(side))
+            for kind in ("three_state_enable", "three_state_disable"):
+                out_edge = ("rise" if level else "fall") if kind == "three_state_enable" else ("fall" if level else "rise")
+                found.setdefault((kind, out_edge), ThreeStateArc(kind, self.three_state, side, out_edge))
+        return list(found.values())
 
     def arcs(self):
         """Every (pin, side state) in which the output follows the pin, with its sense.
@@ -175,6 +198,41 @@ class Cell:
                 if low != high:
                     found.append(Arc(pin, tuple(side.items()), "positive_unate" if high else "negative_unate"))
         return found
+
+
+@dataclasses.dataclass(frozen=True)
+class ThreeStateArc:
+    """An enable or disable arc of a three-state output, in one side state of the other inputs.
+
+    kind is Liberty's timing_type, three_state_enable or three_state_disable. out_edge is Liberty's
+    edge of the group: for an enable arc the output's edge from Z to its driven level (rise when it
+    drives 1); for a disable arc the edge of the level it leaves (rise for 0 to Z, fall for 1 to Z).
+    """
+
+    kind: str
+    pin: str
+    side: tuple
+    out_edge: str
+
+    @property
+    def levels(self):
+        return dict(self.side)
+
+    @property
+    def in_edge(self):
+        """The enable pin's edge: the output floats while the pin is 1, so 1 to 0 enables it."""
+        return "fall" if self.kind == "three_state_enable" else "rise"
+
+    @property
+    def sense(self):
+        return "negative_unate" if self.kind == "three_state_enable" else "positive_unate"
+
+    @property
+    def driven(self):
+        """The output's driven level: its final level when enabled, its starting level when disabled."""
+        if self.kind == "three_state_enable":
+            return 1 if self.out_edge == "rise" else 0
+        return 0 if self.out_edge == "rise" else 1
 
 
 def load_cells(path=CELLS, ports=None):
@@ -220,8 +278,13 @@ def load_cells(path=CELLS, ports=None):
         for pin, level in repeater_when.items():
             if pin not in entry["pins"] or pin == repeater or level not in (0, 1) or isinstance(level, bool):
                 raise FunctionError(f"{path}: {name} has repeater_when {pin} = {level!r}; give another input pin = 0 or 1")
+        added = entry.get("added_slews", [])
+        if not isinstance(added, list) or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                                                  and math.isfinite(value) and value > 0 for value in added):
+            raise FunctionError(f"{path}: {name} has added_slews {added!r}; give a list of positive numbers of ps")
         found[name] = Cell(name, order, entry["output"], entry["function"], entry.get("three_state", ""),
-                           float(limit), entry["pins"], built, repeater, dict(repeater_when))
+                           float(limit), entry["pins"], built, repeater, dict(repeater_when),
+                           tuple(value * 1e-12 for value in added))
     return found
 
 

@@ -174,7 +174,7 @@ def save_result(folder, corner, result, source):
     """results/<corner>/<cell>.json: a characterised cell, exact to the last bit (json writes repr)."""
     data = {"cell": result.cell.name, "corner": corner, "made_by": source,
             "slews": list(result.slews), "loads": list(result.loads),
-            "groups": [{"related": group.related, "sense": group.sense, "when": group.when,
+            "groups": [{"related": group.related, "sense": group.sense, "when": group.when, "timing_type": group.timing_type,
                         "delay": {edge: np.asarray(table).tolist() for edge, table in group.delay.items()},
                         "transition": {edge: np.asarray(table).tolist() for edge, table in group.transition.items()}}
                        for group in result.groups],
@@ -237,15 +237,16 @@ def _result(cell, data):
     # Grid and left-out arcs
     slews, loads = _axis(data["slews"], "slews"), _axis(data["loads"], "loads")
     senses = set(dict.fromkeys((arc.pin, arc.sense) for arc in cell.arcs()))
+    kinds = {(arc.pin, arc.kind): arc.sense for arc in cell.three_state_arcs()}
     left_out = [tuple(item) for item in data["left_out"]]
     for item in left_out:
-        if len(item) != 3 or item[:2] not in senses or not isinstance(item[2], str) or not item[2]:
+        if len(item) != 3 or (item[:2] not in senses and item[:2] not in kinds) or not isinstance(item[2], str) or not item[2]:
             raise ValueError(f"left-out arc {list(item)} is not an arc of the cell with its measured error")
 
     # Timing groups
     groups = []
     for group in data["groups"]:
-        # Every arc, default or when, holds both output edges.
+        # Every arc, default, when or three-state, holds both output edges.
         edges = set(group["delay"])
         if edges != {"rise", "fall"} or set(group["transition"]) != {"rise", "fall"}:
             raise ValueError(f"{group['related']} {group['sense']} {group['when']!r} has delay edges {sorted(edges)} "
@@ -253,20 +254,24 @@ def _result(cell, data):
         groups.append(characterise.TimingGroup(
             group["related"], group["sense"], group["when"],
             {edge: np.array(table, float) for edge, table in group["delay"].items()},
-            {edge: np.array(table, float) for edge, table in group["transition"].items()}))
+            {edge: np.array(table, float) for edge, table in group["transition"].items()}, group["timing_type"]))
 
     # Arcs of the cell, tables of the grid
     shape = (len(slews), len(loads))
     for group in groups:
-        if (group.related, group.sense) not in senses:
-            raise ValueError(f"{group.related} {group.sense} is not an arc of the cell")
+        if group.timing_type == "combinational":
+            if (group.related, group.sense) not in senses:
+                raise ValueError(f"{group.related} {group.sense} is not an arc of the cell")
+        elif kinds.get((group.related, group.timing_type)) != group.sense or group.when:
+            raise ValueError(f"{group.related} {group.sense} {group.timing_type} is not an arc of the cell")
         for table in (*group.delay.values(), *group.transition.values()):
             if table.shape != shape or not np.isfinite(table).all():
                 raise ValueError(f"a table of {group.related} is not {shape[0]} x {shape[1]} finite numbers")
 
     # A default arc for each arc not left out
-    defaults = [(group.related, group.sense) for group in groups if not group.when]
-    wanted = senses - {item[:2] for item in left_out}
+    defaults = [(group.related, group.sense) for group in groups if not group.when and group.timing_type == "combinational"]
+    defaults += [(group.related, group.timing_type) for group in groups if group.timing_type != "combinational"]
+    wanted = (senses | set(kinds)) - {item[:2] for item in left_out}
     if sorted(defaults) != sorted(wanted):
         raise ValueError(f"its default arcs are {sorted(defaults)}, not the cell's {sorted(wanted)}")
 

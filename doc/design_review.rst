@@ -152,9 +152,12 @@ Findings
      - Each gets its own template. Enable holds Z at the other rail until the edge.
        Disable loads Z with a pull resistor and takes its delay at a stated threshold.
        There is no driver model for disable
-     - Not yet: the characterisation of ebufn_2
-       (``cerise:liberty:sg13g2_ebufn_2/*/present``). Until then its driver file holds
-       sink capacitances only
+     - ``test_three_state.py::test_enable_starts_from_the_rail_against_a_deck_written_here``,
+       ``::test_disable_threshold_against_a_deck_written_here``,
+       ``::test_the_library_holds_the_three_state_groups``; signoff's ``arcs`` on the enable
+       groups at three corners (a signoff run of the three-state change). The disable delay
+       depends on the pull resistor: listed miss ``brief:miss:ebufn_disable_pull`` (Method,
+       section Three-state arcs)
    * - R8
      - OpenSTA black-boxes a left-out cell and goes on
      - ebufn_2 left out at ss_125: OpenSTA warns STA-0198 (black box), its A pin has no
@@ -186,8 +189,8 @@ Findings
        a Buffer's internal C is a sink C of the net above. Total C, moments and the pi are
        per net (Method, section The model tree)
      - ``test_model.py::test_invariant_1_root_downstream_c_on_cases`` (the three
-       repeated cases among them). Not yet: moments and the pi
-       (``brief:model:moments_pi``)
+       repeated cases among them); ``test_moments.py::test_invariant_2_pi_keeps_c_and_the_moments``,
+       ``test_reduced.py::test_opensta_load_is_y1`` (the pi per net, on every case)
    * - R11
      - A model section that the plan named does not exist
      - ``.lib cornerDIO.lib dio_typ``: ngspice 45 stops with a fatal error, and every
@@ -205,8 +208,9 @@ Findings
      - OpenSTA reads the reduced SPEF with ``read_spef -pin_cap_included``. A test
        checks OpenSTA's net total against y1 within 1 %, on the SPEF path and on the Tcl
        path
-     - Not yet: the reduced SPEF (``brief:output:reduced_spef``) and the sta proof
-       (``brief:proof:sta_dcalc``)
+     - ``test_reduced.py::test_opensta_load_is_y1``: OpenSTA's load at each driver is y1
+       within 1 % on the SPEF path (rising, max) and the Tcl path (both edges and sides).
+       Not yet: the sta proof (``brief:proof:sta_dcalc``)
    * - C1
      - Side states competed for each related pin and output edge only, so a pin that the
        output follows in both senses had one arc for both
@@ -334,9 +338,9 @@ Findings
        with two drivers is refused by name
      - ``test_spef.py::test_ebufn_repeats_only_with_te_b_tied_low``,
        ``::test_ebufn_te_b_ends_its_net``, ``::test_a_disabled_three_state_output_is_a_load``,
-       ``::test_routed_net_rules`` (two drivers). Not yet: Z's driver-off capacitance,
-       with the characterisation of ebufn_2 (``cerise:liberty:sg13g2_ebufn_2/*/present``);
-       until then a net with a disabled Z is unmodelled
+       ``::test_routed_net_rules`` (two drivers). Z's driver-off capacitance is in the
+       Liberty and the driver files (Method, section Pin capacitances); a repeated case
+       through ebufn_2, repeated_d, ties TE_B to 0
    * - R19
      - Keeping the old outputs on any miss blocked the rule that leaves a miss out, and
        outputs were replaced file by file

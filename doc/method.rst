@@ -174,10 +174,55 @@ Pin capacitances
   ``capacitance`` is their mean.
 - **ebufn_2.** A is measured with the driver off (TE_B = 1), the load that another driver
   of the net sees. TE_B is measured while it switches the driver, with A = 1. Z is measured
-  in its off state (TE_B = 1, A = 0), as a three-state load.
+  in its off state (TE_B = 1, A = 0), as a three-state load. A drives an inner inverter,
+  so the state of the output stage hardly reaches it: at tt_27 A sees 3.297 fF with TE_B =
+  1 and 3.298 fF with TE_B = 0. The Liberty and the driver files carry the TE_B = 1 figure;
+  the listed miss ``brief:miss:ebufn_a_cap_te_b`` stands for the 5 % difference that the
+  issue asked to show.
 - **Where they are written.** The Liberty carries all three figures on each input; a
   three-state output carries them too. The driver files carry them for every pin of the
   six cells at every corner, including a cell that is not built.
+
+Three-state arcs
+----------------
+
+sg13g2_ebufn_2's output floats while TE_B is 1. TE_B to Z is written as two timing groups
+on Z: ``three_state_enable`` (TE_B falling, negative unate) and ``three_state_disable``
+(TE_B rising, positive unate). By Liberty's definition the enable group's rise tables are Z
+going from Z to 1 (A = 1) and its fall tables Z to 0 (A = 0); the disable group's rise tables
+are 0 to Z (A = 0) and its fall tables 1 to Z (A = 1). A to Z is the combinational arc with
+TE_B = 0. Each has its own deck template.
+
+- **Enable.** Before the edge Z floats, and its level would be whatever leakage left. A
+  switch of 1 ohm holds it at the rail opposite its final value and opens at t0 / 2, before
+  the ramp starts, so the delay starts from a rail. The delay and transition are taken at
+  the header's thresholds (50 %; 20 and 80 %). A run whose Z is not within 5 % of vdd of
+  that rail at t0 is a miss.
+- **Disable.** Z drives its load and a pull resistor of 20 kohm to the rail opposite its
+  driven level. When the driver lets go, the resistor moves Z; the delay is taken where Z
+  crosses the header's output threshold, 50 %, and the transition at its slew thresholds,
+  20 and 80 %. 20 kohm leaves the driven level within 15 % of its rail at every corner,
+  where 10 kohm does not (1.001 V of 1.2 V at tt_27), so the transition is measured whole;
+  a run that starts further off is a miss.
+- **What the disable table means.** Past the driver's release the resistor and the load set
+  the crossing, so the table is the time that a net held by a 20 kohm keeper takes to
+  cross the logic threshold. Twice the resistor moves it by 69 % to 144 %
+  (``scripts/probe_disable_pull.py``, ``reports/probe_disable_pull.txt``, tt_27 and
+  ss_125, this change): far past the table bound of 5 % or 2 ps. That is the listed miss
+  ``brief:miss:ebufn_disable_pull``. signoff does not simulate disable arcs (its note:
+  "entry types that are not simulated: three_state_disable").
+- **Steps.** The disable deck caps ngspice's step at 50 ps, not slew / 20: a released
+  output's tail under the resistor is slow, and the truncation-error control takes small
+  steps where Z moves fast. Against slew / 20, at 18.6 ps and tt_27, t50 moved by under
+  0.1 % (143.82 ps against 143.91 ps, rising, 1 fF) and each run took 1.4 s in place of
+  35 to 40 s (one-off runs of the two decks, this change).
+- **An added slew.** A first signoff run of ``arcs`` at tt_27 found the enable group's
+  falling transition 5.2 % off between 1750 and 2507.4 ps (45.21 ps against 47.68 ps at
+  2129 ps and 2.198 fF). ``cells.toml`` gives ebufn_2 ``added_slews = [2130.0]``; its tables
+  have 14 slews. With it, ``arcs`` passed all 1,077 items at the three corners (a signoff
+  run of this change).
+- **Driver files.** A to Z has a driver model; the TE_B to Z groups have none, and the file
+  says so: a disabled output drives nothing, and an enable arc is timed from its tables.
 
 Driver fits
 -----------

@@ -1,3 +1,4 @@
+import dataclasses
 import hashlib
 import json
 import os
@@ -13,7 +14,7 @@ from cerise import characterise, cli, drivers, kit as kitmod, logic, outputs, pe
 from cerise.spice import pool
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILT = ["sg13g2_buf_8", "sg13g2_a221oi_1", "sg13g2_mux2_2", "sg13g2_xnor2_1", "sg13g2_nand2b_2"]
+BUILT = ["sg13g2_buf_8", "sg13g2_a221oi_1", "sg13g2_mux2_2", "sg13g2_xnor2_1", "sg13g2_nand2b_2", "sg13g2_ebufn_2"]
 RUN_JOB = pool.run_job
 # Three slews keep the fits of a made-up run short; the reference slew must be among them.
 SLEWS = (18.6e-12, characterise.REFERENCE_SLEW, 2507.4e-12)  # s
@@ -29,6 +30,9 @@ def made_up(cell, scale=1.0):
     groups = [characterise.TimingGroup(pin, sense, "", {"rise": delay, "fall": 1.1 * delay},
                                        {"rise": 2 * delay, "fall": 2.2 * delay})
               for pin, sense in dict.fromkeys((arc.pin, arc.sense) for arc in cell.arcs())]
+    groups += [characterise.TimingGroup(arc.pin, arc.sense, "", {"rise": delay, "fall": 1.1 * delay},
+                                        {"rise": 2 * delay, "fall": 2.2 * delay}, arc.kind)
+               for arc in {arc.kind: arc for arc in cell.three_state_arcs()}.values()]
     caps = {pin: {"rise_capacitance": 2e-15, "fall_capacitance": 2.2e-15, "capacitance": 2.1e-15} for pin in cell.pins}
     return characterise.CellResult(cell, SLEWS, loads, groups, caps, [])
 
@@ -127,8 +131,22 @@ def test_a_run_with_cell_on_an_empty_build_writes_nothing(project, capsys):
     assert not project.build.exists() or snapshot(project.build) == {}
 
 
+def test_an_unbuilt_cell_fails_and_writes_nothing(project, capsys, monkeypatch):
+    """A cell that cells.toml marks built = false (here ebufn_2, marked so for the test) is refused by --cell."""
+    real = logic.load_cells
+
+    def unbuilt(*args, **kwargs):
+        cells = real(*args, **kwargs)
+        cells["sg13g2_ebufn_2"] = dataclasses.replace(cells["sg13g2_ebufn_2"], built=False)
+        return cells
+
+    monkeypatch.setattr(logic, "load_cells", unbuilt)
+    assert command(project, "characterise", "--cell", "sg13g2_ebufn_2") == 2
+    assert "sg13g2_ebufn_2 is not built yet" in capsys.readouterr().err
+    assert project.calls == [] and not project.build.exists()
+
+
 @pytest.mark.parametrize("words, said", [
-    (["--cell", "sg13g2_ebufn_2"], "sg13g2_ebufn_2 is not built yet"),
     (["--cell", "sg13g2_nocell"], "unknown cell 'sg13g2_nocell'"),
     (["--corner", "nocorner"], "unknown corner 'nocorner'; the corners are ff_m40, tt_27, ss_125"),
 ])

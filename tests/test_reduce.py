@@ -44,18 +44,23 @@ def test_rows_cover_every_sink():
 
 
 def test_a_driver_without_a_model_leaves_the_stage_empty_and_says_why(tmp_path):
-    """sg13g2_ebufn_2 has no driver model yet: its stage Elmore is empty, with the reason; the wire Elmore stands."""
-    text = (ROOT / "tests" / "cases" / "short_a.spef").read_text()
+    """A driver file with no arcs (nand2b_2's, its [[arcs]] cut, as a cell left out of a corner has it): the stage
+    Elmore is empty, with the reason; the wire Elmore stands."""
     path = tmp_path / "x.spef"
-    path.write_text(text.replace("drv:Y O *D sg13g2_nand2b_2", "drv:Z O *D sg13g2_ebufn_2").replace("drv:Y", "drv:Z"))
+    path.write_text((ROOT / "tests" / "cases" / "short_a.spef").read_text())
     path.with_suffix(".v").write_text((ROOT / "tests" / "cases" / "short_a.v").read_text())
-    files = {p.stem: drivers.Driver(p) for p in (ROOT / "build" / "drivers" / "tt_27").glob("*.toml")}
+    folder = ROOT / "build" / "drivers" / "tt_27"
+    files = {p.stem: drivers.Driver(p) for p in folder.glob("*.toml")}
+    text = (folder / "sg13g2_nand2b_2.toml").read_text()
+    bare = tmp_path / "sg13g2_nand2b_2.toml"
+    bare.write_text(text[:text.index("[[arcs]]")])
+    files["sg13g2_nand2b_2"] = drivers.Driver(bare)
     cells = reduce.logic.load_cells(ports=reduce.characterise_ports())
-    recipe = {"name": "x", "class": "short", "driver": ["sg13g2_ebufn_2", "A"]}
+    recipe = {"name": "x", "class": "short", "driver": ["sg13g2_nand2b_2", "B"]}
     found = reduce.elmore_rows(recipe, path, "tt_27", files, cells)
     assert len(found) == 2
     for row in found:
-        assert row[8] == "" and "no driver model of sg13g2_ebufn_2" in row[9] and float(row[7]) > 0
+        assert row[8] == "" and "no driver model of sg13g2_nand2b_2" in row[9] and float(row[7]) > 0
 
 
 # A SPEF FILE OF A DESIGN

@@ -3,7 +3,8 @@
 # driver: [cell, switching input]; sinks: [cell, input] pairs, used in turn.
 # Classes: short (under 50 um, one sink), long (1-2 mm of Metal1 or Metal2, one sink),
 # tree (fanout 2-8; a trunk on layers[0], branches on the other layers, vias between),
-# repeated (a sg13g2_buf_8 between net n0 and net n1; n1 has `fanout` sinks).
+# repeated (a repeater between net n0 and net n1, sg13g2_buf_8 unless `repeater` names another,
+# tied as its repeater arc needs; n1 has `fanout` sinks).
 
 [[case]]
 name = "short_a"
@@ -128,3 +129,16 @@ length_um = [50, 200]
 length_um2 = [500, 1500]
 branch_um = [2, 10]
 sinks = [["sg13g2_ebufn_2", "A"], ["sg13g2_xnor2_1", "B"], ["sg13g2_nand2b_2", "A_N"]]
+
+[[case]]
+name = "repeated_d"
+class = "repeated"
+seed = 404
+driver = ["sg13g2_nand2b_2", "B"]
+repeater = "sg13g2_ebufn_2"
+layers = ["Metal2", "Metal3"]
+fanout = [3, 3]
+length_um = [200, 600]
+length_um2 = [200, 800]
+branch_um = [2, 10]
+sinks = [["sg13g2_a221oi_1", "B1"], ["sg13g2_mux2_2", "A0"], ["sg13g2_ebufn_2", "TE_B"]]

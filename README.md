@@ -10,9 +10,9 @@ Two commands do all set-up:
     make run     # create .venv, install, characterise the cells built so far at all corners, reduce the cases
     make test    # the same, then the tests, `signoff run signoff/cerise.toml`, and the pending list
 
-The cells built so far are those that `cerise/cells.toml` marks `built = true`: sg13g2_buf_8,
-sg13g2_a221oi_1, sg13g2_mux2_2, sg13g2_xnor2_1 and sg13g2_nand2b_2. sg13g2_ebufn_2, whose
-three-state arcs are not built, stands on `signoff/pending`. `make run` writes one NLDM Liberty per
+The cells built are those that `cerise/cells.toml` marks `built = true`: all six, sg13g2_buf_8,
+sg13g2_a221oi_1, sg13g2_mux2_2, sg13g2_xnor2_1, sg13g2_nand2b_2 and sg13g2_ebufn_2, whose TE_B to Z
+arcs are three_state_enable and three_state_disable groups. `make run` writes one NLDM Liberty per
 corner (`build/lib/cerise_ff_m40.lib`, `build/lib/cerise_tt_27.lib`, `build/lib/cerise_ss_125.lib`),
 a driver file per cell and corner (`build/drivers/<corner>/<cell>.toml`), the same drivers as a
 `generic_cmos` library (`build/drivers/cerise_<corner>_linear.lib`), each characterised cell's tables
@@ -60,7 +60,8 @@ Cerise runs from this folder as `.venv/bin/python -m cerise.cli COMMAND`, with t
   corner); the corners, read from the locked `signoff/cerise.limits.toml`.
 - `cerise/units.py`: the SI size of every unit that Cerise writes or reads.
 - `cerise/cells.toml`: the six cells, their Liberty functions, pin classes and sink states.
-- `cerise/spice/decks/*.sp`: ngspice deck templates; `delay_slew` and `pin_cap` characterise the cells.
+- `cerise/spice/decks/*.sp`: ngspice deck templates; `delay_slew`, `enable`, `disable` and `pin_cap`
+  characterise the cells.
 - `cerise/spice/pool.py`: the job pool over `concurrent.futures`, run folders and the cache.
 - `cerise/spice/measure.py`: reading `name = value` figures; delay, slew, charge over swing.
 - `cerise/characterise.py`, `cerise/liberty.py`: side states, tables, pin capacitances, Liberty.
