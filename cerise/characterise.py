@@ -25,10 +25,14 @@ def slews_for(cell):
 
     An added slew must lie inside the grid and off its points.
     """
+    found = list(SLEWS)
     for slew in cell.added_slews:
-        if not SLEWS[0] < slew < SLEWS[-1] or any(abs(slew - point) < 1e-15 for point in SLEWS):
-            raise logic.FunctionError(f"{cell.name}: added slew {slew / PS:.6g} ps is not inside the grid and off its points")
-    return tuple(sorted(SLEWS + tuple(cell.added_slews)))
+        # Points closer than 0.1 ps would print as one in the Liberty's index.
+        if not SLEWS[0] < slew < SLEWS[-1] or any(abs(slew - point) < 0.1 * PS for point in found):
+            raise logic.FunctionError(f"{cell.name}: added slew {slew / PS:.6g} ps is not inside the grid and 0.1 ps "
+                                      f"or more off its points and the other added slews")
+        found.append(slew)
+    return tuple(sorted(found))
 
 
 def loads_for(cell):
@@ -112,6 +116,7 @@ def three_state_job(kit, corner, cell, arc, slew, loads, reltol=RELTOL, max_step
                   OUT_EDGE=arc.out_edge, RAMP=repr(ramp), T0=f"{T0:.6g}", LOAD0=f"{loads[0]:.6g}",
                   SIDES=_sides(arc.levels | {arc.pin: 0}, arc.pin), PIN_NODE=node(arc.pin), OUT_NODE=node(cell.output),
                   V0="0" if in_edge == "rise" else "{vdd}", V1="{vdd}" if in_edge == "rise" else "0",
+                  START="{0.2*vdd}" if in_edge == "rise" else "{0.8*vdd}",
                   LOADS=" ".join(f"{load:.6g}" for load in loads),
                   TSTEP=f"{tmax:.6g}", TSTOP=f"{ceiling:.6g}", TMAX=f"{tmax:.6g}")
     if arc.kind == "three_state_enable":
@@ -163,10 +168,38 @@ def check_input(point, slew_s, tolerance=1e-3):
     return seen
 
 
-# Where each arc's output starts, as a share of vdd from its rail: an enable at the rail opposite its
-# driven level; a disable at its driven level, less what the pull resistor takes, and short of the
-# slew threshold (20 %), so that its transition is measured whole.
+# Where each arc's output stands when the input has gone its first fifth (its first slew threshold),
+# as a share of vdd from a rail: an enable at the rail opposite its driven level, so that neither the
+# float nor an early start is taken for the edge; a disable at its driven level, less what the pull
+# resistor takes, and short of the slew threshold (20 %), so that its transition is measured whole.
 START = {"three_state_enable": 0.05, "three_state_disable": 0.15}
+
+
+# The table bound of signoff's arcs check: a delay within this share, or within BOUND_TIME, of ngspice.
+BOUND_SHARE = 0.05
+BOUND_TIME = 2e-12  # s
+
+
+def pull_sway(run, kit, corner, cell, arcs, slews, loads, delay):
+    """The misses of a disable group whose delay the pull resistor sets: [] when twice the resistor moves each
+    edge's delay at the reference slew and the middle load by no more than the table bound.
+
+    A disable delay is the cell's only where the resistor hardly moves it (Method, Three-state arcs).
+    """
+    slew_at = int(np.argmin([abs(slew - REFERENCE_SLEW) for slew in slews]))
+    load_at = len(loads) // 2
+    figures = run([three_state_job(kit, corner, cell, arc, slews[slew_at], (loads[load_at],), pull=2 * PULL) for arc in arcs])
+    missed = []
+    for arc, result in zip(arcs, figures):
+        (point,) = result["points"]
+        check_input(point, slews[slew_at])
+        base, twice = delay[arc.out_edge][slew_at, load_at], measure.cross_delay(point["tin"], point["t50"])
+        if abs(twice - base) > max(BOUND_SHARE * base, BOUND_TIME):
+            missed.append(f"{arc.out_edge}: twice the {PULL / 1e3:g} kohm pull resistor moves the delay by "
+                          f"{100 * (twice - base) / base:.1f} % ({base / PS:.2f} ps against {twice / PS:.2f} ps at "
+                          f"{slews[slew_at] / PS:.4g} ps and {loads[load_at] * 1e15:.4g} fF), past the table bound of "
+                          f"{BOUND_SHARE:.0%} or {BOUND_TIME / PS:g} ps")
+    return missed
 
 
 def check_start(figures, arc, vdd, share=None):
@@ -337,6 +370,11 @@ def characterise_cell(run, kit, corner, cell, slews=None, loads=None):
     for arc in cell.three_state_arcs():
         by_kind.setdefault(arc.kind, []).append(arc)
     for kind, arcs in by_kind.items():
+        # An arc that cells.toml leaves out at this corner, with the miss that signoff measured, is not run.
+        declared = [error for pin, arc, where, error in cell.left_out if (pin, arc, where) == (arcs[0].pin, kind, corner.name)]
+        if declared:
+            left_out.append((arcs[0].pin, kind, "; ".join(declared)))
+            continue
         figures = run([three_state_job(kit, corner, cell, arc, slew, loads) for arc in arcs for slew in slews])
         delay, transition, missed = {}, {}, []
         for count, arc in enumerate(arcs):
@@ -346,6 +384,8 @@ def characterise_cell(run, kit, corner, cell, slews=None, loads=None):
                 delay[arc.out_edge], transition[arc.out_edge] = tables(runs, slews)
             except InputError as error:
                 missed.append(f"{arc.out_edge}: {error}")
+        if not missed and kind == "three_state_disable":
+            missed = pull_sway(run, kit, corner, cell, arcs, slews, loads, delay)
         if missed:
             left_out.append((arcs[0].pin, kind, "; ".join(missed)))
             continue

@@ -179,6 +179,10 @@ def run(command, corners, cells, build, workers=None, pending_path=None):
     """
     table = logic.load_cells(ports=kitmod.netlist_ports(kitmod.kit().cell_spice))
     corners, cells = check_names(corners, cells, table)
+    # A left-out arc names a corner of the kit.
+    for cell in table.values():
+        for _, _, where, _ in cell.left_out:
+            kitmod.corner(where)
     if pending_path is None and Path(build).resolve() == BUILD.resolve():
         pending_path = PENDING
     listed = None

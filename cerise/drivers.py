@@ -133,7 +133,7 @@ def file_text(cell, corner, caps, fits, slews, reference_slew, generator, note="
         lines.append(f"left_out_cell = {json.dumps(left_out_cell)}")
     if fits:
         lines.append(f"reference_slew = {reference_slew / NS:.8g}")
-    if cell.three_state and fits:
+    if cell.three_state:
         lines.append(f'three_state_arcs = "{cell.three_state} to {cell.output}, enable and disable: no driver model; '
                      f'a disabled output drives nothing, and an enable arc is timed from its Liberty tables"')
     lines.append("")
@@ -150,7 +150,9 @@ def file_text(cell, corner, caps, fits, slews, reference_slew, generator, note="
                   f"{edge}_resistance = {_numbers([row[2] for row in rows], KOHM)}",
                   f"rms_error = {_numbers([row[3] for row in rows], NS)}", ""]
     for pin, sense, error in left_out:
-        lines += ["[[left_out]]", f'related_pin = "{pin}"', f'timing_sense = "{sense}"', f"error = {json.dumps(error)}", ""]
+        # A three-state group is named by its timing_type, an arc of the output by its sense.
+        key = "timing_type" if sense.startswith("three_state_") else "timing_sense"
+        lines += ["[[left_out]]", f'related_pin = "{pin}"', f'{key} = "{sense}"', f"error = {json.dumps(error)}", ""]
     return "\n".join(lines)
 
 
@@ -193,8 +195,10 @@ class Driver:
                                   [value * scale["resistance_unit"] for value in entry[f"{edge}_resistance"]]))
             self.reference_slew = data.get("reference_slew", math.nan) * scale["time_unit"]
             self.left_out_cell = str(data.get("left_out_cell", ""))
-            self.left_out = {(entry["related_pin"], entry["timing_sense"]): str(entry["error"])
+            self.left_out = {(entry["related_pin"], entry.get("timing_type", entry.get("timing_sense"))): str(entry["error"])
                              for entry in data.get("left_out", [])}
+            if any(sense is None for _, sense in self.left_out):
+                raise KeyError("left_out entry with neither timing_sense nor timing_type")
         except (KeyError, TypeError, AttributeError) as error:
             raise FitError(f"{path}: garbled driver file: {type(error).__name__} {error}") from None
 

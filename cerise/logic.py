@@ -7,7 +7,8 @@ from pathlib import Path
 
 CELLS = Path(__file__).resolve().parent / "cells.toml"
 CELL_KEYS = {"output", "function", "three_state", "max_capacitance", "built", "repeater", "repeater_when",
-             "added_slews", "pins"}
+             "added_slews", "left_out", "pins"}
+LEFT_OUT_KEYS = {"pin", "arc", "corner", "error"}
 PIN_KEYS = {"class", "sink"}
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(\S))")
 
@@ -148,6 +149,7 @@ class Cell:
     repeater: str = ""
     repeater_when: dict = dataclasses.field(default_factory=dict)
     added_slews: tuple = ()  # s
+    left_out: tuple = ()  # ((pin, sense or timing_type, corner, measured error), ...)
 
     @property
     def inputs(self):
@@ -282,9 +284,22 @@ def load_cells(path=CELLS, ports=None):
         if not isinstance(added, list) or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
                                                   and math.isfinite(value) and value > 0 for value in added):
             raise FunctionError(f"{path}: {name} has added_slews {added!r}; give a list of positive numbers of ps")
+        left_out = []
+        for item in entry.get("left_out", []):
+            if not isinstance(item, dict) or set(item) != LEFT_OUT_KEYS or not all(isinstance(value, str) and value
+                                                                                for value in item.values()):
+                raise FunctionError(f"{path}: {name} has a left_out entry {item!r}; give pin, arc, corner and error")
+            if item["pin"] not in entry["pins"] or not re.search(r"\d", item["error"]):
+                raise FunctionError(f"{path}: {name} left_out: pin {item['pin']!r} is no input, or the error has no "
+                                    f"measured figure")
+            left_out.append((item["pin"], item["arc"], item["corner"], item["error"]))
         found[name] = Cell(name, order, entry["output"], entry["function"], entry.get("three_state", ""),
                            float(limit), entry["pins"], built, repeater, dict(repeater_when),
-                           tuple(value * 1e-12 for value in added))
+                           tuple(value * 1e-12 for value in added), tuple(left_out))
+        kinds = {arc.sense for arc in found[name].arcs()} | {arc.kind for arc in found[name].three_state_arcs()}
+        for pin, arc, _, _ in left_out:
+            if arc not in kinds:
+                raise FunctionError(f"{path}: {name} left_out: {pin} {arc} is not an arc of the cell")
     return found
 
 

@@ -32,7 +32,12 @@ The reviews
   model, the formats and the invariants. The reader ran the moments and reduced-format
   tests, OpenSTA on the written files, and mutations of the code in a scratch copy. We
   mended each finding in the same change but Q9, whose number the method note gives.
-- **Our own finds** (X1, X2), made while building these changes.
+- **Review of the three-state arcs** (T1 to T8). One reader read the change that builds
+  sg13g2_ebufn_2 against the plan's section on characterisation and R7, ran its tests,
+  OpenSTA on small netlists with the written library, and ngspice on the filled decks. We
+  mended T1, T3, T4, T6 and T7 and added the tests of T5 in the same change; T2 stands as a
+  listed miss, since signoff takes the other convention; T8 is noted.
+- **Our own finds** (X1 to X3), made while building these changes.
 - **Review of the SPEF reader** (P1 to P14). One reader read the change that reads a
   router's SPEF (Method, section Reading SPEF) against the plan's sections on the model
   and on SPEF from a router. The reader ran the tests that need no build, probes on bad
@@ -155,9 +160,9 @@ Findings
      - ``test_three_state.py::test_enable_starts_from_the_rail_against_a_deck_written_here``,
        ``::test_disable_threshold_against_a_deck_written_here``,
        ``::test_the_library_holds_the_three_state_groups``; signoff's ``arcs`` on the enable
-       groups at three corners (a signoff run of the three-state change). The disable delay
-       depends on the pull resistor: listed miss ``brief:miss:ebufn_disable_pull`` (Method,
-       section Three-state arcs)
+       groups at three corners (a signoff run of the three-state change). The disable group
+       is left out while the pull resistor sets its delay; its rows stand on the pending
+       list with their figures (Method, section Three-state arcs)
    * - R8
      - OpenSTA black-boxes a left-out cell and goes on
      - ebufn_2 left out at ss_125: OpenSTA warns STA-0198 (black box), its A pin has no
@@ -647,3 +652,70 @@ Findings
      - None yet: no number for it comes from the kit or our runs. The method note
        (section Moments and the pi) and the runs report say so
      - Not yet
+   * - X3
+     - The enable group at tt_27 misses signoff's arcs check at a light load
+     - 290 ps, 3.396 fF: 86.19 ps in the table against 81.82 ps in signoff's run (+5.3 %);
+       our deck gives 86.2 to 86.4 ps however the output is held before the edge
+     - medium
+     - Left out at tt_27 by cells.toml's ``left_out``, with signoff's figures, until a deck
+       that agrees is found (Method, section Three-state arcs)
+     - ``test_three_state.py::test_the_library_holds_the_three_state_groups``; row
+       ``brief:arc:sg13g2_ebufn_2/TE_B/three_state_enable/tt_27``
+   * - T1
+     - The disable group's transitions became Z's slew on every path
+     - tt_27, 96.6 ps, 25 fF on Z, TE_B live: Z's slew on the A path 1.1998 ns where A to Z
+       gives 0.1716 ns, and the next buf_8 240 ps against 100 ps
+     - high
+     - The disable group is left out while the pull resistor sets it (T3)
+     - ``test_three_state.py::test_the_library_holds_the_three_state_groups``
+   * - T2
+     - OpenSTA counts Z's own capacitance in its load
+     - tt_27, 1 fF on Z: OpenSTA uses 5.48 fF, A rising to Z 103.40 ps against the table's
+       88.36 ps
+     - high
+     - None that signoff allows: load indices that hold Z's capacitance fail its ``arcs``
+       check. A listed miss with its figures (Method, section Three-state arcs)
+     - ``test_three_state.py::test_opensta_times_a_to_z_at_the_load_on_the_net`` (strict
+       xfail, ``brief:miss:ebufn_z_pin_in_its_load``)
+   * - T3
+     - The disable table is the pull resistor's, not the cell's, yet it shipped
+     - Twice the resistor moved it 69 % to 144 %
+     - medium
+     - Each run checks the sway at one point and leaves the group out past the table bound,
+       with its figures on the pending list
+     - ``test_three_state.py::test_the_pull_sway_just_inside_and_past_the_table_bound``
+   * - T4
+     - The start check read Z 5 ps after the switch opened
+     - It checked the switch, not the float; slow enable edges start early
+     - low
+     - Z is read where the input has gone its first fifth; the method note gives the
+       negative delays
+     - ``test_three_state.py::test_the_start_check_just_inside_and_past_its_limit``
+   * - T5
+     - Tests missing
+     - No case past the start limits, no check of which run fills cell_rise, no added slew
+       just inside
+     - low
+     - Added
+     - ``test_three_state.py::test_the_enable_rise_table_is_the_run_that_drives_one``,
+       ``::test_an_added_slew_just_inside_the_limits_is_taken``
+   * - T6
+     - The driver file's note and left-out row of a three-state group
+     - The note vanished when A to Z missed; a left-out group sat under timing_sense
+     - low
+     - The note is written for every three-state cell; a left-out group is written under
+       timing_type
+     - ``test_three_state.py::test_the_library_holds_the_three_state_groups`` (the driver
+       file's left-out group)
+   * - T7
+     - Added slews could repeat or sit on a grid point
+     - [2130, 2130] gave an index that does not rise
+     - low
+     - An added slew is 0.1 ps or more off every other point
+     - ``test_three_state.py::test_an_added_slew_off_the_grid_or_near_a_point_fails``
+   * - T8
+     - A three-state arc takes the first side state, not the slowest
+     - Right for ebufn_2, whose only other input is A
+     - low
+     - Noted in the code; to do before a second three-state cell
+     - By reading

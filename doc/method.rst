@@ -196,21 +196,43 @@ TE_B = 0. Each has its own deck template.
 - **Enable.** Before the edge Z floats, and its level would be whatever leakage left. A
   switch of 1 ohm holds it at the rail opposite its final value and opens at t0 / 2, before
   the ramp starts, so the delay starts from a rail. The delay and transition are taken at
-  the header's thresholds (50 %; 20 and 80 %). A run whose Z is not within 5 % of vdd of
-  that rail at t0 is a miss.
+  the header's thresholds (50 %; 20 and 80 %). Z is read where TE_B has gone the first
+  fifth of its swing: a run whose Z is not then within 5 % of vdd of that rail is a miss.
+  Under a slow TE_B the driver turns on before TE_B reaches 50 %, so some delays are
+  negative (ff_m40, 2507.4 ps, 1 fF: -435.7 ps; design review, T4).
 - **Disable.** Z drives its load and a pull resistor of 20 kohm to the rail opposite its
   driven level. When the driver lets go, the resistor moves Z; the delay is taken where Z
   crosses the header's output threshold, 50 %, and the transition at its slew thresholds,
-  20 and 80 %. 20 kohm leaves the driven level within 15 % of its rail at every corner,
-  where 10 kohm does not (1.001 V of 1.2 V at tt_27), so the transition is measured whole;
-  a run that starts further off is a miss.
-- **What the disable table means.** Past the driver's release the resistor and the load set
-  the crossing, so the table is the time that a net held by a 20 kohm keeper takes to
-  cross the logic threshold. Twice the resistor moves it by 69 % to 144 %
-  (``scripts/probe_disable_pull.py``, ``reports/probe_disable_pull.txt``, tt_27 and
-  ss_125, this change): far past the table bound of 5 % or 2 ps. That is the listed miss
-  ``brief:miss:ebufn_disable_pull``. signoff does not simulate disable arcs (its note:
-  "entry types that are not simulated: three_state_disable").
+  20 and 80 %. 20 kohm leaves the driven level within 15 % of its rail at tt_27 and ff_m40,
+  where 10 kohm does not (1.001 V of 1.2 V at tt_27); a run that starts further off is a
+  miss.
+- **The disable group is left out.** Past the driver's release the resistor and the load
+  set the crossing, so the table would be the time that a net held by a 20 kohm keeper
+  takes to cross the logic threshold, not the cell's. Each run checks this: twice the
+  resistor, at the reference slew and the middle load, must move each edge's delay by no
+  more than the table bound (5 % or 2 ps). It moves it by 103 % to 116 % at ff_m40 and
+  tt_27, and at ss_125 the driven level starts 15.1 % off its rail; so the group is left
+  out at every corner and stands on the pending list with those figures. Written, its
+  transitions became Z's slew on every path through Z in OpenSTA (design review, T1).
+  ``scripts/probe_disable_pull.py`` (``reports/probe_disable_pull.txt``) shows the same at
+  1 fF, 102.8 fF and 600 fF. signoff does not simulate disable arcs (its note: "entry types
+  that are not simulated: three_state_disable").
+- **The enable group at tt_27 is left out.** signoff's ``arcs`` check, at tt_27, 290 ps and
+  3.396 fF, gave TE_B falling to Z rising (A = 1) 81.82 ps where the table gives 86.19 ps
+  (+5.3 %), and a transition of 62.88 ps against 59.49 ps (-5.4 %). Our enable deck gives
+  86.2 to 86.4 ps at that point however Z is held before the edge: the switch opening at
+  t0 / 2, at the input's 20 %, 35 % or 50 %, or an initial condition in place of the
+  switch, and with a step of 0.1 ps (one-off runs of the filled deck, this change). We have
+  not found how the two runs start the output differently. ``cells.toml`` leaves the group
+  out at tt_27 with signoff's figures (its key ``left_out``), and the row stands on the
+  pending list; at ff_m40 and ss_125 every item that signoff ran on the group passed.
+- **Z's capacitance in OpenSTA.** OpenSTA adds Z's own capacitance (4.48 fF at tt_27) to
+  the load of the net that Z drives; the tables' load is the deck's, outside the cell, as
+  signoff's ``arcs`` check simulates it. A to Z with 1 fF on Z then takes 103.40 ps in
+  OpenSTA against 88.36 ps in the table at tt_27: the listed miss
+  ``brief:miss:ebufn_z_pin_in_its_load``. Load indices that hold Z's capacitance, as the
+  kit's own Liberty has them, fail signoff's ``arcs`` check (ff_m40 A to Z falling at
+  17.56 fF: 124.3 ps against 131.3 ps, a signoff run of this change).
 - **Steps.** The disable deck caps ngspice's step at 50 ps, not slew / 20: a released
   output's tail under the resistor is slow, and the truncation-error control takes small
   steps where Z moves fast. Against slew / 20, at 18.6 ps and tt_27, t50 moved by under
@@ -220,7 +242,7 @@ TE_B = 0. Each has its own deck template.
   falling transition 5.2 % off between 1750 and 2507.4 ps (45.21 ps against 47.68 ps at
   2129 ps and 2.198 fF). ``cells.toml`` gives ebufn_2 ``added_slews = [2130.0]``; its tables
   have 14 slews. With it, ``arcs`` passed all 1,077 items at the three corners (a signoff
-  run of this change).
+  run of this change, before the disable group and the tt_27 enable group were left out).
 - **Driver files.** A to Z has a driver model; the TE_B to Z groups have none, and the file
   says so: a disabled output drives nothing, and an enable arc is timed from its tables.
 

@@ -54,6 +54,26 @@ def _electrical(root, math):
     return [(parent, resistance, math.sum(caps)) for parent, resistance, caps in nodes]
 
 
+# PASSES
+
+def _upward(nodes, values, math):
+    """Each node's value plus those of every node below it: children before parents."""
+    found = list(values)
+    for index in range(len(nodes) - 1, 0, -1):
+        parent = nodes[index][0]
+        found[parent] = math.plus(found[parent], found[index])
+    return found
+
+
+def _downward(nodes, below, math):
+    """Each node's sum over the resistors on its path of R times the resistor's below value: parents first."""
+    found = [math.sum([])] * len(nodes)
+    for index in range(1, len(nodes)):
+        parent, resistance, _ = nodes[index]
+        found[index] = math.plus(found[parent], math.multiply(resistance, below[index]))
+    return found
+
+
 # MOMENTS
 
 def moments(root, math):
@@ -65,31 +85,14 @@ def moments(root, math):
     Four passes over the nodes, two upward and two downward; no recursion.
     """
     nodes = _electrical(root, math)
-    count = len(nodes)
     caps = [cap for _, _, cap in nodes]
-    # Capacitance below each node
-    below = list(caps)
-    for index in range(count - 1, 0, -1):
-        parent = nodes[index][0]
-        below[parent] = math.plus(below[parent], below[index])
-    # Elmore of each node
-    elmore = [math.sum([])] * count
-    for index in range(1, count):
-        parent, resistance, _ = nodes[index]
-        elmore[index] = math.plus(elmore[parent], math.multiply(resistance, below[index]))
-    # C T below each node
-    weighted = [math.multiply(caps[index], elmore[index]) for index in range(count)]
-    for index in range(count - 1, 0, -1):
-        parent = nodes[index][0]
-        weighted[parent] = math.plus(weighted[parent], weighted[index])
-    # Second-order path sums
-    second = [math.sum([])] * count
-    for index in range(1, count):
-        parent, resistance, _ = nodes[index]
-        second[index] = math.plus(second[parent], math.multiply(resistance, weighted[index]))
+    below = _upward(nodes, caps, math)
+    elmore = _downward(nodes, below, math)
+    weighted = _upward(nodes, [math.multiply(cap, time) for cap, time in zip(caps, elmore)], math)
+    second = _downward(nodes, weighted, math)
     y1 = math.sum(caps)
-    y2 = math.multiply(-1, math.sum([math.multiply(caps[index], elmore[index]) for index in range(count)]))
-    y3 = math.sum([math.multiply(caps[index], second[index]) for index in range(count)])
+    y2 = math.multiply(-1, math.sum([math.multiply(cap, time) for cap, time in zip(caps, elmore)]))
+    y3 = math.sum([math.multiply(cap, path) for cap, path in zip(caps, second)])
     return y1, y2, y3
 
 

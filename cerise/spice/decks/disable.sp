@@ -4,7 +4,7 @@
 * driven level. When the driver lets go, the resistor moves the output; the delay is taken where it
 * crosses the Liberty header's output threshold, 50 % of vdd, and the transition at the header's
 * slew thresholds, 20 and 80 %. The resistor holds the driven level a little off its rail.
-* Printed at each load: vstart (the output at t0, V), tin, tin20, tin80, t50, t20, t80 (s).
+* Printed at each load: vstart (the output where the input has gone a fifth of its way, V), tin, tin20, tin80, t50, t20, t80 (s).
 {MODELS}
 .include {NETLIST}
 .temp {TEMP}
@@ -18,7 +18,7 @@ vin {PIN_NODE} 0 pwl(0 {V0} {t0} {V0} {t0+ramp} {V1})
 xdut {PORTS} {CELL}
 cload {OUT_NODE} 0 {cl}
 rpull {OUT_NODE} {PULL} {RPULL}
-.meas tran vstart find v({OUT_NODE}) at={t0}
+.meas tran vstart find v({OUT_NODE}) when v({PIN_NODE})={START} {IN_EDGE}=1
 .meas tran tin when v({PIN_NODE})={vdd/2} {IN_EDGE}=1
 .meas tran tin20 when v({PIN_NODE})={0.2*vdd} {IN_EDGE}=1
 .meas tran tin80 when v({PIN_NODE})={0.8*vdd} {IN_EDGE}=1

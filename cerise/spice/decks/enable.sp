@@ -2,7 +2,7 @@
 * Input: a straight ramp from t0 that lasts ramp (s); its 20-80 % time is the table's slew.
 * Before the edge the output floats; a switch holds it at {HOLD}, the rail opposite its final
 * value, and opens at topen, before the ramp starts, so that the delay starts from a rail.
-* Printed at each load: vstart (the output at t0, V), tin, tin20, tin80, t50, t20, t80 (s).
+* Printed at each load: vstart (the output where the input has gone a fifth of its way, V), tin, tin20, tin80, t50, t20, t80 (s).
 {MODELS}
 .include {NETLIST}
 .temp {TEMP}
@@ -19,7 +19,7 @@ cload {OUT_NODE} 0 {cl}
 vhold hold 0 pwl(0 {vdd} {topen} {vdd} {topen+1e-12} 0)
 shold {OUT_NODE} {HOLD} hold 0 holdswitch
 .model holdswitch sw vt={vdd/2} vh=0 ron=1 roff=1e12
-.meas tran vstart find v({OUT_NODE}) at={t0}
+.meas tran vstart find v({OUT_NODE}) when v({PIN_NODE})={START} {IN_EDGE}=1
 .meas tran tin when v({PIN_NODE})={vdd/2} {IN_EDGE}=1
 .meas tran tin20 when v({PIN_NODE})={0.2*vdd} {IN_EDGE}=1
 .meas tran tin80 when v({PIN_NODE})={0.8*vdd} {IN_EDGE}=1

@@ -117,6 +117,26 @@ LEF and are the same at every corner; only the sink pin capacitances change.
   agree to 0.0003 ps; falling arcs are 0.8 % (short_b) to 76.8 % (long_b) faster on the SPEF, whose
   falling load is the sinks' pin capacitance alone (listed miss `brief:miss:rspf_falling_arc`).
 
+## sg13g2_ebufn_2 and the three-state arcs (2026-12-20)
+
+- `signoff run signoff/cerise.toml` on this change's build (all six cells, three corners):
+  SIGNOFF PASS; lock 3, logic 18, liberty 66, arcs 1,069, reference 3, spec 1, rebuilt 1 and
+  faults 8 items, all passed; goals not applicable. The libraries leave out sg13g2_ebufn_2's
+  disable group at every corner and its enable group at tt_27, each on the pending list with
+  its figures (Method, section Three-state arcs).
+- sg13g2_ebufn_2's worst `arcs` items of each arc and table (signoff's report.json of that run,
+  against the nearer end of the ngspice range that signoff gives):
+
+| arc | table | worst | item | table (ps) | ngspice (ps) |
+|---|---|---|---|---|---|
+| A to Z, combinational | delay | -0.55 % | `ss_125/delay/A-Z/rise/between` | 346.25 | 348.16 |
+| A to Z, combinational | slew | -0.41 % | `ss_125/slew/A-Z/rise/between` | 72.67 | 72.97 |
+| TE_B to Z, three_state_enable | delay | +3.28 % | `ff_m40/delay/TE_B-Z/fall/between` | 134.86 | 130.58 |
+| TE_B to Z, three_state_enable | slew | -3.81 % | `ff_m40/slew/TE_B-Z/fall/between` | 41.43 | 43.07 |
+
+- The disable group's pull resistor: `reports/probe_disable_pull.txt`, and each run's own
+  check at the reference slew and 102.8 fF (the pending list's rows).
+
 ## Probes
 
 `reports/probe_*.txt`, each with its script under `scripts/` named in its first line.
