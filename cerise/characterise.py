@@ -52,7 +52,9 @@ def sample_points(slews, loads):
 
 # A fast output edge behind a slow input needs reltol 1e-6 (Method, Decks).
 RELTOL = 1e-6
-MAX_STEP = 10e-12  # s; the .tran step is also at most slew / 20
+# The .tran step of a delay deck is at most 10 ps at every slew; ngspice's truncation-error control
+# takes smaller steps where the input ramp or the output moves fast (Method, Decks).
+MAX_STEP = 10e-12  # s
 PIN_CAP_SLEW = 50e-12  # s
 T0 = 10e-12  # s; the input ramp's start
 
@@ -74,11 +76,11 @@ def _common(kit, corner, cell, reltol):
 def delay_job(kit, corner, cell, arc, in_edge, slew, loads, reltol=RELTOL, max_step=MAX_STEP):
     """One ngspice run: the arc at one input slew (s), looping over loads (F).
 
-    reltol is ngspice's relative tolerance; the .tran step is at most slew / 20 and at most max_step (s).
+    reltol is ngspice's relative tolerance; the .tran step is at most max_step (s).
     """
     out_edge = arc.out_edge(in_edge)
     ramp = measure.ramp_time(slew)
-    tmax = min(slew / 20, max_step)
+    tmax = max_step
     ceiling = T0 + 2 * ramp + 40e-9
     # The ramp goes in with all 17 digits (repr), so that the input ends exactly slew / 0.6 after t0.
     deck = pool.fill(pool.template("delay_slew"), **_common(kit, corner, cell, reltol),
@@ -96,7 +98,7 @@ def delay_job(kit, corner, cell, arc, in_edge, slew, loads, reltol=RELTOL, max_s
 PULL = 20e3  # ohm
 # A released output's tail under the pull resistor is slow, and ngspice's truncation-error control
 # takes small steps where it moves fast: a 50 ps ceiling on the step moved t50 by under 0.1 % against
-# slew / 20 at 18.6 ps, in a thirtieth of the time (Method, Three-state arcs).
+# a ceiling of slew / 20 at 18.6 ps, in a thirtieth of the time (Method, Three-state arcs).
 DISABLE_MAX_STEP = 50e-12  # s
 
 
@@ -108,7 +110,7 @@ def three_state_job(kit, corner, cell, arc, slew, loads, reltol=RELTOL, max_step
     """
     in_edge = arc.in_edge
     ramp = measure.ramp_time(slew)
-    tmax = min(slew / 20, max_step) if arc.kind == "three_state_enable" else DISABLE_MAX_STEP
+    tmax = max_step if arc.kind == "three_state_enable" else DISABLE_MAX_STEP
     # The pull resistor moves a released output with time constant pull x load: five of them at the last load.
     ceiling = T0 + 2 * ramp + (40e-9 if arc.kind == "three_state_enable" else 5 * pull * loads[-1] + 2e-9)
     opposite = "vss" if arc.driven else "vdd"

@@ -50,7 +50,12 @@ Decks
 
   - It stops on ``.option autostop`` once every ``.meas`` is met. A ``.meas`` still
     missing at the ceiling fails the run. The ceiling is 10 ps + 2 ramps + 40 ns.
-  - The ``.tran`` step is at most slew / 20 and at most 10 ps.
+  - The ``.tran`` step is at most 10 ps. ngspice's truncation-error control takes smaller
+    steps where the input ramp or the output moves fast; the ramp's corners are breakpoints.
+    A bound of slew / 20 as well, as we had it before, changed a221oi_1 A1 rising at
+    18.6 ps and tt_27, over the 14 loads, by at most 0.09 ps in delay and 0.2 ps in
+    20-80 % time, and took 5.84 s where 10 ps alone takes 1.28 s (one-off runs of the two
+    filled decks on one core, at commit 368041c).
   - The deck prints the input's 50, 20 and 80 % crossings, and the output's.
   - Every run checks that the input's 20-80 % time, as ngspice saw it, is the table's
     slew within 0.1 %. If not, the arc is a miss (see Outputs).

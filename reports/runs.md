@@ -136,6 +136,12 @@ LEF and are the same at every corner; only the sink pin capacitances change.
 
 - The disable group's pull resistor: `reports/probe_disable_pull.txt`, and each run's own
   check at the reference slew and 102.8 fF (the pending list's rows).
+- The delay and enable decks' step bound is now 10 ps at every slew (it was also slew / 20,
+  Method, section Decks). The 1,370 runs of the five slews under 200 ps ran again in 364 s on
+  6 cores; the committed sample's tables moved by at most 0.16 % (0.23 ps). signoff on that
+  build: SIGNOFF PASS, the same counts as above; kit_median_error ff_m40 3.6758 %, tt_27
+  3.2931 %, ss_125 2.8278 %; spec kit_drivers 16.6113 %; the worst ebufn_2 items as in the
+  table.
 
 ## Probes
 
