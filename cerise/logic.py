@@ -296,10 +296,11 @@ def load_cells(path=CELLS, ports=None):
         found[name] = Cell(name, order, entry["output"], entry["function"], entry.get("three_state", ""),
                            float(limit), entry["pins"], built, repeater, dict(repeater_when),
                            tuple(value * 1e-12 for value in added), tuple(left_out))
-        kinds = {arc.sense for arc in found[name].arcs()} | {arc.kind for arc in found[name].three_state_arcs()}
+        # Only a three-state group can be left out so; an arc of another kind would be passed over unseen.
+        kinds = {(arc.pin, arc.kind) for arc in found[name].three_state_arcs()}
         for pin, arc, _, _ in left_out:
-            if arc not in kinds:
-                raise FunctionError(f"{path}: {name} left_out: {pin} {arc} is not an arc of the cell")
+            if (pin, arc) not in kinds:
+                raise FunctionError(f"{path}: {name} left_out: {pin} {arc} is not a three-state group of the cell")
     return found
 
 

@@ -459,8 +459,8 @@ Findings
      - At 10 fF, (2000 ohm, 10 ps) gives 30 ps and (1000 ohm, 25 ps) 35 ps; the test
        expected the first, and no pair crossed with the load
      - medium
-     - Expectations by hand, each pair in both orders, and a pair that crosses at 15 fF
-       tested at 14.9 and 15.1 fF
+     - Expectations worked out in the test's docstring, each pair in both orders, and a pair
+       that crosses at 15 fF tested at 14.9 and 15.1 fF
      - ``test_reduce.py::test_arc_bounds_take_the_largest_and_least_delay_in_either_order``,
        ``::test_arc_bounds_cross_with_the_load``
    * - P2

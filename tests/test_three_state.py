@@ -68,7 +68,8 @@ def test_an_added_slew_just_inside_the_limits_is_taken(slews):
     ('left_out = [{pin = "TE_B", arc = "three_state_enable", corner = "tt_27"}]', "give pin, arc, corner and error"),
     ('left_out = [{pin = "Q", arc = "three_state_enable", corner = "tt_27", error = "5 %"}]', "is no input"),
     ('left_out = [{pin = "TE_B", arc = "three_state_enable", corner = "tt_27", error = "too slow"}]', "no measured figure"),
-    ('left_out = [{pin = "TE_B", arc = "three_state_hold", corner = "tt_27", error = "5 %"}]', "is not an arc of the cell"),
+    ('left_out = [{pin = "TE_B", arc = "three_state_hold", corner = "tt_27", error = "5 %"}]', "is not a three-state group"),
+    ('left_out = [{pin = "A", arc = "positive_unate", corner = "tt_27", error = "5 %"}]', "is not a three-state group"),
 ])
 def test_a_garbled_left_out_entry_fails(tmp_path, entry, said):
     text = (ROOT / "cerise" / "cells.toml").read_text()
