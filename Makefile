@@ -11,7 +11,7 @@ CERISE := $(BIN)/python -m cerise.cli
 STAGE := scripts/stage
 DEPS = $(shell $(PYTHON) -c "import tomllib; p = tomllib.load(open('pyproject.toml', 'rb'))['project']; print(' '.join(repr(d) for d in p['dependencies'] + p['optional-dependencies']['test']))")
 
-.PHONY: run test setup characterise reduce pytest signoff pending
+.PHONY: run test setup characterise reduce pytest signoff histograms pending
 
 $(VENV)/ready: pyproject.toml
 	$(STAGE) setup-venv $(PYTHON) -m venv $(VENV)
@@ -38,7 +38,11 @@ signoff: reduce
 	$(STAGE) signoff bash -o pipefail -c 'signoff run signoff/cerise.toml | tee build/signoff.txt'
 	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
+# Histograms of the playback proof and of signoff's arcs, from the runs of `signoff`.
+histograms: signoff
+	$(STAGE) histograms $(CERISE) histograms
+
 pending: setup
 	$(STAGE) pending $(CERISE) pending
 
-test: pytest signoff pending
+test: pytest signoff histograms pending

@@ -235,6 +235,45 @@ def read_recipes(path):
     return recipes
 
 
+def drivers_of(netlist, cells):
+    """[(instance, cell, switching input pin, {tied pin: level})] of every instance that drives a wire of
+    the netlist: a case's driver and its repeaters. Its one input that is neither tied nor a power pin switches.
+    """
+    found = []
+    for instance, (name, pins) in netlist.instances.items():
+        cell = cells.get(name)
+        if cell is None:
+            raise CaseError(f"{netlist.module}: instance {instance} is of {name}, which cells.toml does not hold")
+        out = pins.get(cell.output)
+        if not isinstance(out, str) or out in netlist.ports:
+            continue
+        moving = [pin for pin in cell.inputs if isinstance(pins.get(pin), str)]
+        if len(moving) != 1:
+            raise CaseError(f"{netlist.module}: driver {instance} ({name}) has {len(moving)} inputs that are not tied; "
+                            f"a case's driver switches one")
+        ties = {pin: pins[pin] for pin in cell.inputs if pin != moving[0]}
+        if any(level not in (0, 1) for level in ties.values()):
+            raise CaseError(f"{netlist.module}: driver {instance} ({name}) leaves an input open")
+        found.append((instance, name, moving[0], ties))
+    return found
+
+
+def tied_states(recipes_path, cases_dir, cells):
+    """{cell: [(pin, ((side pin, level), ...))]}: the side state of every case driver and repeater, in case order.
+
+    Each is tabled in full and fitted as a driver, whatever its delay (design review R23).
+    """
+    from .formats import verilog
+    found = {}
+    for recipe in read_recipes(recipes_path):
+        netlist = verilog.read(Path(cases_dir) / f"{recipe['name']}.v")
+        for _, name, pin, ties in drivers_of(netlist, cells):
+            state = (pin, tuple(sorted(ties.items())))
+            if state not in found.setdefault(name, []):
+                found[name].append(state)
+    return found
+
+
 def generate(recipes_path, out_dir, tech_lef, cell_spice):
     """Write <case>.spef and <case>.v for every recipe. Returns the case names. No fit reads a case."""
     from .kit import netlist_ports

@@ -56,6 +56,9 @@ RELTOL = 1e-6
 # takes smaller steps where the input ramp or the output moves fast (Method, Decks).
 MAX_STEP = 10e-12  # s
 PIN_CAP_SLEW = 50e-12  # s
+# A sink sees edges faster than the table's first slew (buf_8 on a short net: 12.5 ps at tt_27), so its
+# timing capacitance is also measured at these.
+FAST_SLEWS = (5e-12, 10e-12)  # s
 T0 = 10e-12  # s; the input ramp's start
 
 
@@ -145,7 +148,7 @@ def pin_cap_job(kit, corner, cell, pin, load, slew=PIN_CAP_SLEW, reltol=RELTOL):
     deck = pool.fill(pool.template("pin_cap"), **_common(kit, corner, cell, reltol), PIN=pin, PIN_NODE=node(pin),
                      RAMP=repr(ramp), T0=f"{T0:.6g}", T1=f"{t1:.6g}", TEND=f"{tend:.6g}",
                      SIDES=_sides(sides, pin), LOAD_LINE=load_line, TSTEP=f"{tmax:.6g}", TMAX=f"{tmax:.6g}")
-    return pool.Job(deck, needs=("qrise", "qfall"), name=f"{cell.name} {pin} pin_cap")
+    return pool.Job(deck, needs=("qrise", "qfall", "qhalfrise", "qhalffall"), name=f"{cell.name} {pin} pin_cap {slew:.3g}")
 
 
 # TABLES
@@ -285,6 +288,7 @@ class CellResult:
     """The characterised cell: its grid (s, F), timing groups, pin capacitances (F), and arcs left out.
 
     left_out: [(related pin, sense, measured error)] of each arc whose tables missed.
+    timing_caps: {pin: {'slews': [s], 'rise': [F], 'fall': [F]}}, as timing_caps gives them.
     """
 
     cell: logic.Cell
@@ -294,12 +298,17 @@ class CellResult:
     caps: dict
     notes: list
     left_out: list = dataclasses.field(default_factory=list)
+    timing_caps: dict = dataclasses.field(default_factory=dict)
 
 
 # CHARACTERISATION
 
-def characterise_cell(run, kit, corner, cell, slews=None, loads=None):
-    """Characterise one cell at one corner. run(jobs) -> figures, in order (a Pool's run)."""
+def characterise_cell(run, kit, corner, cell, slews=None, loads=None, tied=()):
+    """Characterise one cell at one corner. run(jobs) -> figures, in order (a Pool's run).
+
+    tied: (pin, side state) pairs that a case ties the cell in as a driver; each is tabled in full
+    and written as a when arc, however fast it is (design review R23).
+    """
     slews = tuple(slews or slews_for(cell))
     loads = tuple(loads or loads_for(cell))
     points = sample_points(slews, loads)
@@ -308,6 +317,7 @@ def characterise_cell(run, kit, corner, cell, slews=None, loads=None):
     by_group = {}
     for arc in cell.arcs():
         by_group.setdefault((arc.pin, arc.sense), []).append(arc)
+    forced = tied_arcs(cell, tied)
 
     groups, notes, left_out = [], [], []
     for (pin, sense), arcs in by_group.items():
@@ -336,8 +346,8 @@ def characterise_cell(run, kit, corner, cell, slews=None, loads=None):
         # Full tables, both input edges
         # A state tabled for one input edge is tabled for the other too, so that its when arc holds both
         # output edges: constants that select the state disable the default arc in OpenSTA.
-        wanted = sorted({(arc, in_edge) for tabled in tabled_by_edge.values() for arc in tabled for in_edge in EDGES},
-                        key=lambda pair: (pair[0].when, pair[1]))
+        wanted = sorted({(arc, in_edge) for tabled in [*tabled_by_edge.values(), [arc for arc in forced if arc in arcs]]
+                         for arc in tabled for in_edge in EDGES}, key=lambda pair: (pair[0].when, pair[1]))
         figures = run([delay_job(kit, corner, cell, arc, in_edge, slew, loads) for arc, in_edge in wanted for slew in slews])
         full, missed = {}, []
         for count, (arc, in_edge) in enumerate(wanted):
@@ -359,7 +369,7 @@ def characterise_cell(run, kit, corner, cell, slews=None, loads=None):
             delay[out_edge], transition[out_edge] = slowest_of([full[arc, in_edge] for arc in tabled])
         groups.append(TimingGroup(pin, sense, "", delay, transition))
 
-        # When arcs
+        # When arcs, tied states among them
         if len(arcs) > 1:
             for arc in sorted({arc for arc, _ in full}, key=lambda arc: arc.when):
                 groups.append(TimingGroup(pin, sense, arc.when,
@@ -399,7 +409,39 @@ def characterise_cell(run, kit, corner, cell, slews=None, loads=None):
 
     # Pin capacitances
     caps = pin_caps(run, kit, corner, cell, loads[0])
-    return CellResult(cell, tuple(slews), loads, groups, caps, notes, left_out)
+    timing = timing_caps(run, kit, corner, cell, loads[0], FAST_SLEWS + slews)
+    return CellResult(cell, tuple(slews), loads, groups, caps, notes, left_out, timing)
+
+
+def tied_arcs(cell, tied):
+    """The logic.Arc of each (pin, side state) that a case ties; a state in which the output does not follow
+    the pin is an error."""
+    found = []
+    for pin, levels in tied:
+        levels = dict(levels)
+        arc = next((arc for arc in cell.arcs() if arc.pin == pin and arc.levels == levels), None)
+        if arc is None:
+            raise logic.FunctionError(f"{cell.name}: a case ties {pin} with {logic.when(levels)}, a state in which "
+                                      f"the output does not follow {pin}")
+        found.append(arc)
+    return found
+
+
+def timing_caps(run, kit, corner, cell, load, slews):
+    """{pin: {'slews': [s], 'rise': [F], 'fall': [F]}}: each pin's timing capacitance at each input slew.
+
+    The timing capacitance of an edge is the charge drawn up to the pin's own 50 % crossing, divided
+    by vdd / 2, in the pin's sink state (Method, Timing capacitance). load is the output's load (F).
+    """
+    pins = list(cell.pins)
+    figures = run([pin_cap_job(kit, corner, cell, pin, load, slew) for pin in pins for slew in slews])
+    found = {}
+    for count, pin in enumerate(pins):
+        runs = figures[count * len(slews):(count + 1) * len(slews)]
+        found[pin] = {"slews": list(slews),
+                      "rise": [measure.charge_over_swing(result["head"]["qhalfrise"], corner.vdd / 2) for result in runs],
+                      "fall": [measure.charge_over_swing(result["head"]["qhalffall"], corner.vdd / 2) for result in runs]}
+    return found
 
 
 def pin_caps(run, kit, corner, cell, load, slew=PIN_CAP_SLEW):

@@ -6,7 +6,7 @@ from pathlib import Path
 from . import (cases as casesmod, characterise, drivers, kit as kitmod, liberty, logic, outputs, pending,
                reduce as reducemod, tech)
 from .formats import spef, verilog
-from .prove import kit as kitbench
+from .prove import histograms, kit as kitbench, playback as playbackbench, reference, thevenin
 from .spice import measure, pool
 
 GENERATOR = "`cerise characterise` (cerise/characterise.py, cerise/liberty.py)"
@@ -25,7 +25,8 @@ class UsageError(Exception):
 ERRORS = (UsageError, kitmod.KitError, logic.FunctionError, casesmod.CaseError, tech.TechError, spef.SpefError,
           drivers.FitError, liberty.LibertyError, kitbench.KitBenchError, pool.RunError, pool.DeckError,
           measure.MeasureError, characterise.Miss, outputs.OutputError, pending.PendingError, verilog.VerilogError,
-          reducemod.ReduceError)
+          reducemod.ReduceError, playbackbench.PlaybackError, reference.PlanError, thevenin.TheveninError,
+          histograms.HistogramError)
 
 
 def say(text):
@@ -58,6 +59,8 @@ def characterise_into(stage, corners, names, table, workers=None):
     areas = {name: kitmod.cell_area(kit.cell_lef, name) for name in table}
     results = stage.path("results")
     source = outputs.made_by(kit, pool.ngspice_version())
+    # The cases' driver states are tabled in full, so a stored result holds them (design review R23).
+    tied = casesmod.tied_states(RECIPES, CASES, table)
     failures = []
     with pool.Pool(kit, build=stage.build, workers=workers) as runner:
         for corner in corners:
@@ -65,7 +68,7 @@ def characterise_into(stage, corners, names, table, workers=None):
             for name in names:
                 began, before = time.time(), runner.transients
                 try:
-                    result = characterise.characterise_cell(runner.run, kit, corner, table[name])
+                    result = characterise.characterise_cell(runner.run, kit, corner, table[name], tied=tied.get(name, ()))
                 except characterise.Miss as miss:
                     outputs.save_left_out(results, corner.name, name, str(miss), source)
                     say(f"{corner.name} {name}: left out: {miss}")
@@ -102,7 +105,8 @@ def write_corner(stage, runner, kit, corner, table, areas, source):
                                       f"{cell.name} at {corner.name}, so a library would lack it; characterise it too")
         stored[cell.name] = found
     kept = [found for found in stored.values() if isinstance(found, characterise.CellResult)]
-    drivers.write_drivers(runner, kit, corner, table, stored, areas, stage.path("drivers"))
+    tied = casesmod.tied_states(RECIPES, CASES, table)
+    drivers.write_drivers(runner, kit, corner, table, stored, areas, stage.path("drivers"), tied)
     name = f"cerise_{corner.name}"
     library = stage.path("lib", f"{name}.lib")
     sample = stage.path("samples", f"cerise_{corner.name}_{SAMPLE[1]}.lib")
@@ -231,9 +235,10 @@ def main(argv=None):
                              "signoff/pending for the build folder build, none for another)")
     sub.add_parser("cases", help="generate tests/cases/<case>.spef and .v from tests/cases/recipes.toml")
     prove = sub.add_parser("prove", help="run a proof bench and print its figures as name = value")
-    prove.add_argument("bench", choices=["kit"])
+    prove.add_argument("bench", choices=["kit", "playback"])
     prove.add_argument("--corner", default="tt_27")
     prove.add_argument("--build", default="build")
+    prove.add_argument("--workers", type=int, default=None)
     red = sub.add_parser("reduce", help="per-sink Elmore tables in build/reduced/<corner>/, of the cases or of a SPEF file")
     red.add_argument("--corner", action="append")
     red.add_argument("--build", default="build")
@@ -241,6 +246,11 @@ def main(argv=None):
     red.add_argument("--verilog", help="the design's Verilog, whose ties decide the repeaters that need them")
     red.add_argument("--net", help="reduce this net of the SPEF file only")
     red.add_argument("--out", help="the folder of the file's tables (default: BUILD/reduced)")
+    charts = sub.add_parser("histograms", help="error histograms and tables of the playback proof and signoff's arcs")
+    charts.add_argument("--build", default="build")
+    charts.add_argument("--out", default="build/histograms")
+    charts.add_argument("--run", default="the playback proof in BUILD/prove/playback and signoff's BUILD/signoff/cerise/"
+                        "report.json of the last `make test`", help="words that name the run that made the data")
     check = sub.add_parser("pending", help="print signoff/pending and check its rules")
     check.add_argument("path", nargs="?", default=str(PENDING))
     check.add_argument("--config", default="signoff/cerise.toml")
@@ -249,7 +259,16 @@ def main(argv=None):
         return pending.main(args.path, args.config)
     try:
         if args.command == "prove":
-            kitbench.bench(args.corner, Path(args.build) / "drivers", out=print)
+            if args.bench == "playback":
+                playbackbench.bench(args.corner, args.build, RECIPES, CASES, out=print, workers=args.workers)
+            else:
+                kitbench.bench(args.corner, Path(args.build) / "drivers", out=print)
+            return 0
+        if args.command == "histograms":
+            written = histograms.write(Path(args.build) / "prove" / "playback",
+                                       Path(args.build) / "signoff" / "cerise" / "report.json", args.out,
+                                       args.run.replace("BUILD", args.build))
+            say(f"wrote {len(written)} files in {args.out}")
             return 0
         if args.command == "cases":
             kit = kitmod.kit()

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import units
+from . import characterise, units
 from .spice import measure
 from .units import FF, KOHM, NS, PF
 
@@ -88,17 +88,26 @@ def header(name, corner, templates, generator):
     return "\n".join(lines) + "\n"
 
 
+def pin_caps(result, pin):
+    """A pin's Liberty capacitances (F): capacitance at full swing, rise_ and fall_capacitance the pin's timing
+    capacitance at the reference slew, its charge to its own 50 % over vdd / 2 (Method, Timing capacitance)."""
+    slews, values = result.timing_caps[pin]["slews"], result.timing_caps[pin]
+    return {"capacitance": result.caps[pin]["capacitance"],
+            **{f"{edge}_capacitance": float(np.interp(characterise.REFERENCE_SLEW, slews, values[edge]))
+               for edge in ("rise", "fall")}}
+
+
 def cell_text(result, area):
     """One cell group from a characterise.CellResult."""
     cell, slews, loads = result.cell, result.slews, result.loads
     template = template_name(slews, loads)
     out = _cell_head(cell.name, area)
     for pin in cell.inputs:
-        out += _pin_lines(pin, "input", result.caps[pin], [f"max_transition : {slews[-1] / NS:.6g};"]) + ["    }"]
+        out += _pin_lines(pin, "input", pin_caps(result, pin), [f"max_transition : {slews[-1] / NS:.6g};"]) + ["    }"]
     extra = [f'function : "{cell.function}";', f"max_capacitance : {loads[-1] / PF:.6g};"]
     if cell.three_state:
         extra.append(f'three_state : "{cell.three_state}";')
-    out += _pin_lines(cell.output, "output", result.caps.get(cell.output) if cell.three_state else None, extra)
+    out += _pin_lines(cell.output, "output", pin_caps(result, cell.output) if cell.three_state else None, extra)
     for group in result.groups:
         out += ["      timing () {", f'        related_pin : "{group.related}";', f"        timing_sense : {group.sense};",
                 f"        timing_type : {group.timing_type};"]
@@ -123,6 +132,12 @@ def library_text(name, corner, results, areas, generator):
     return text + "}\n"
 
 
+def _driver_caps(driver, pin):
+    """A driver file pin's Liberty capacitances (F), as pin_caps gives them."""
+    return {"capacitance": driver.cap(pin),
+            **{f"{edge}_capacitance": driver.timing_cap(pin, edge, characterise.REFERENCE_SLEW) for edge in ("rise", "fall")}}
+
+
 def linear_library_text(name, corner, cells, driver_files, areas, generator):
     """A `delay_model : generic_cmos` library of the drivers at their reference slew.
 
@@ -137,9 +152,9 @@ def linear_library_text(name, corner, cells, driver_files, areas, generator):
             continue
         lines += _cell_head(cell.name, areas[cell.name])
         for pin in cell.inputs:
-            lines += _pin_lines(pin, "input", driver.pins[pin]) + ["    }"]
+            lines += _pin_lines(pin, "input", _driver_caps(driver, pin)) + ["    }"]
         extra = [f'function : "{cell.function}";'] + [f'three_state : "{cell.three_state}";'] * bool(cell.three_state)
-        lines += _pin_lines(cell.output, "output", driver.pins.get(cell.output) if cell.three_state else None, extra)
+        lines += _pin_lines(cell.output, "output", _driver_caps(driver, cell.output) if cell.three_state else None, extra)
         senses = dict.fromkeys((pin, sense) for pin, sense, *_ in driver.arcs)
         for pin, sense in senses:
             lines += ["      timing () {", f'        related_pin : "{pin}";', f"        timing_sense : {sense};",

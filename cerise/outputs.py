@@ -178,7 +178,8 @@ def save_result(folder, corner, result, source):
                         "delay": {edge: np.asarray(table).tolist() for edge, table in group.delay.items()},
                         "transition": {edge: np.asarray(table).tolist() for edge, table in group.transition.items()}}
                        for group in result.groups],
-            "caps": result.caps, "notes": result.notes, "left_out": [list(item) for item in result.left_out]}
+            "caps": result.caps, "timing_caps": result.timing_caps, "notes": result.notes,
+            "left_out": [list(item) for item in result.left_out]}
     _write(Path(folder) / corner / f"{result.cell.name}.json", json.dumps(data))
 
 
@@ -283,6 +284,16 @@ def _result(cell, data):
         if set(values) != {"capacitance", "rise_capacitance", "fall_capacitance"} or not all(
                 _number(value) and value > 0 for value in values.values()):
             raise ValueError(f"pin {pin} needs three positive capacitances")
+    timing = data["timing_caps"]
+    if not isinstance(timing, dict) or set(timing) != set(cell.pins):
+        raise ValueError(f"its timing capacitances are not of the pins {sorted(cell.pins)}")
+    for pin, values in timing.items():
+        if not isinstance(values, dict) or set(values) != {"slews", "rise", "fall"}:
+            raise ValueError(f"pin {pin}'s timing capacitances need slews, rise and fall")
+        axis = _axis(values["slews"], f"pin {pin}'s timing slews")
+        if not all(isinstance(values[edge], list) and len(values[edge]) == len(axis)
+                   and all(_number(value) and value > 0 for value in values[edge]) for edge in ("rise", "fall")):
+            raise ValueError(f"pin {pin} needs a positive timing capacitance at each of its {len(axis)} slews, each edge")
     if not isinstance(data["notes"], list) or not all(isinstance(note, str) for note in data["notes"]):
         raise ValueError("its notes are not a list of text")
-    return characterise.CellResult(cell, slews, loads, groups, caps, data["notes"], left_out)
+    return characterise.CellResult(cell, slews, loads, groups, caps, data["notes"], left_out, timing)

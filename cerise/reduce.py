@@ -2,7 +2,7 @@ import csv
 import dataclasses
 from pathlib import Path
 
-from . import cases as casesmod, drivers, logic
+from . import cases as casesmod, characterise, drivers, logic
 from .formats import sdf, spef, sta_tcl, verilog
 from .model import math as mathmod, moments, tree
 from .units import FF, PS
@@ -20,11 +20,18 @@ class ReduceError(Exception):
     """A reduction that cannot start: a missing driver file, or an output that would overwrite a case's."""
 
 
-def driver_arc(cell, pin):
-    """(pin, sense) of the arc that a case's driver uses: its side state keeps the output following the pin."""
-    side = casesmod.driver_side(cell, pin)
-    arc = next(arc for arc in cell.arcs() if arc.pin == pin and arc.levels == side)
-    return pin, arc.sense
+def driver_arc(cell, pin, ties):
+    """(pin, sense, when) of the arc that a driver takes in the side state that ties {pin: level} give it.
+
+    when is the state's when arc where the pin and sense have several side states, else "" (the
+    default arc is that state). A state in which the output does not follow the pin is an error.
+    """
+    levels = {other: ties.get(other) for other in cell.inputs if other != pin}
+    arc = next((arc for arc in cell.arcs() if arc.pin == pin and arc.levels == levels), None)
+    if arc is None:
+        raise casesmod.CaseError(f"{cell.name}: the ties {levels} leave no arc from {pin}")
+    states = [other for other in cell.arcs() if (other.pin, other.sense) == (arc.pin, arc.sense)]
+    return pin, arc.sense, arc.when if len(states) > 1 else ""
 
 
 # TREES OF ONE EDGE
@@ -52,18 +59,21 @@ def trees(read, edge, files, cells, ties, choose):
         name = owner[driver.node]
         file = files[driver.cell]
         try:
+            when = ""
             if in_pin is None:
-                pin, sense = choose(name, file)
+                pin, sense, *rest = choose(name, file)
+                when = rest[0] if rest else ""
             else:
                 pin, sense = in_pin, _repeater_sense(file, in_pin, edge)
-            arcs[name] = f"{pin} {sense}"
-            return file.model(pin, sense, edge)
+            arcs[name] = f"{pin} {sense}" + (f" {when}" if when else "")
+            return file.model(pin, sense, edge, when=when)
         except drivers.FitError as error:
             missing[name] = f"no driver model of {driver.cell} at {file.corner}: {error}"
             return 0.0, 0.0
 
+    # A sink's timing capacitance at the reference slew: its charge to its own 50 % (Method, Timing capacitance).
     def cap(cell, pin):
-        return files[cell].cap(pin, edge)
+        return files[cell].timing_cap(pin, edge, characterise.REFERENCE_SLEW)
 
     def modelled(pin):
         file = files.get(pin.cell)
@@ -185,7 +195,13 @@ def reduce_case(recipe, spef_path, corner, files, cells):
     ties = netlist.ties()
     read = spef.read(spef_path, off=three_state_off(netlist, cells)).strict()
     driver_cell, driver_pin = recipe["driver"]
-    arc = driver_arc(cells[driver_cell], driver_pin)
+    # The case's driver is the one whose switching pin is an input port.
+    found = [instance for instance, name, pin, _ in casesmod.drivers_of(netlist, cells)
+             if (name, pin) == (driver_cell, driver_pin) and netlist.instances[instance][1][pin] in netlist.ports]
+    if len(found) != 1:
+        raise casesmod.CaseError(f"{spef_path}: {len(found)} instances of {driver_cell} take {driver_pin} from a port")
+    instance = found[0]
+    arc = driver_arc(cells[driver_cell], driver_pin, ties.get(instance, {}))
     rows, models = [], {}
     for edge in EDGES:
         built = trees(read, edge, files, cells, ties, lambda name, file: arc)
@@ -290,7 +306,8 @@ def net_loads(read, files, edge):
             continue
         if any(pin.pin not in files[pin.cell].pins for pin in pins):
             continue
-        loads[name] = sum(net.caps.values()) + sum(files[pin.cell].cap(pin.pin, edge) for pin in pins)
+        loads[name] = sum(net.caps.values()) + sum(files[pin.cell].timing_cap(pin.pin, edge, characterise.REFERENCE_SLEW)
+                                                   for pin in pins)
     return loads
 
 

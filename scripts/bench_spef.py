@@ -58,7 +58,7 @@ def cerise_time(spef_path, files, cells):
         began = time.perf_counter()
         read = spef.read(spef_path).strict()
         forest = spef.build_trees(read, lambda driver, pin: files[driver.cell].model(
-            *reducemod.driver_arc(cells[driver.cell], cells[driver.cell].inputs[0]), "rise"),
+            *reducemod.driver_arc(cells[driver.cell], cells[driver.cell].inputs[0], {})[:2], "rise"),
             lambda cell, pin: files[cell].cap(pin, "rise"), logic.repeater_test(cells, {}), lambda pin: pin.cell in files)
         count = sum(len(tree.analyse(root, mathmod.FloatMath())) for root in forest.roots.values())
         spent = time.perf_counter() - began

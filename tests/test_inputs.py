@@ -149,9 +149,14 @@ def driver_files(tmp_path, leave_out=(), cells=None):
         if cell.name in leave_out:
             continue
         caps = {pin: {"capacitance": 2e-15, "rise_capacitance": 2e-15, "fall_capacitance": 2e-15} for pin in cell.pins}
-        fits = [(pin, sense, edge, [(slew, 20e-12 + slew / 4, 3e3, 1e-13) for slew in slews], (0.0, 3e-12))
+        loads = (0.0, 3e-12)
+        delay = np.array([[20e-12 + slew / 4 + 3e3 * load for load in loads] for slew in slews])
+        fits = [drivers.ArcFit(pin, sense, "", edge, [(slew, 20e-12 + slew / 4, 3e3, 1e-13) for slew in slews], loads,
+                               delay, 2 * delay)
                 for pin, sense, edge in ARCS.get(cell.name, []) if cell.built and (cell.name, (pin, sense, edge)) not in leave_out]
-        (folder / f"{cell.name}.toml").write_text(drivers.file_text(cell, corner, caps, fits, slews, 1e-10, "a test"))
+        timing = {pin: {"slews": slews, "rise": [1.5e-15] * len(slews), "fall": [1.6e-15] * len(slews)} for pin in cell.pins}
+        (folder / f"{cell.name}.toml").write_text(drivers.file_text(cell, corner, caps, fits, slews, 1e-10, "a test",
+                                                                    timing=timing))
     return tmp_path / "drivers", cells_path
 
 

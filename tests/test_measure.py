@@ -68,6 +68,11 @@ def test_charge_over_swing_of_plain_capacitor(kit, runner, tmp_path):
     assert caps["A"]["rise_capacitance"] == pytest.approx(10e-15, rel=0.01, abs=0)
     assert caps["A"]["fall_capacitance"] == pytest.approx(10e-15, rel=0.01, abs=0)
 
+    # Timing capacitance: the charge to the pin's own 50 % over vdd / 2, at a fast and a slow slew
+    timing = characterise.timing_caps(runner.run, Plain(), corner, cell, 1e-15, (10e-12, 2000e-12))
+    for edge in ("rise", "fall"):
+        assert timing["A"][edge] == pytest.approx([10e-15, 10e-15], rel=0.01, abs=0)
+
 
 def test_charge_over_swing_needs_a_swing():
     assert measure.charge_over_swing(-2.4e-15, 1.2) == pytest.approx(2e-15, rel=1e-6, abs=0)

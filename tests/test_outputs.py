@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cerise import characterise, cli, drivers, kit as kitmod, logic, outputs, pending
+from cerise import cases, characterise, cli, drivers, kit as kitmod, logic, outputs, pending
 from cerise.spice import pool
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,6 +18,8 @@ BUILT = ["sg13g2_buf_8", "sg13g2_a221oi_1", "sg13g2_mux2_2", "sg13g2_xnor2_1", "
 RUN_JOB = pool.run_job
 # Three slews keep the fits of a made-up run short; the reference slew must be among them.
 SLEWS = (18.6e-12, characterise.REFERENCE_SLEW, 2507.4e-12)  # s
+TIED = cases.tied_states(ROOT / "tests" / "cases" / "recipes.toml", ROOT / "tests" / "cases",
+                         logic.load_cells(ports=kitmod.netlist_ports(kitmod.kit().cell_spice)))
 
 
 # MADE-UP RESULTS
@@ -33,12 +35,23 @@ def made_up(cell, scale=1.0):
     groups += [characterise.TimingGroup(arc.pin, arc.sense, "", {"rise": delay, "fall": 1.1 * delay},
                                         {"rise": 2 * delay, "fall": 2.2 * delay}, arc.kind)
                for arc in {arc.kind: arc for arc in cell.three_state_arcs()}.values()]
+    # The when arc of each state that a case ties the cell in, as characterise_cell tables it
+    for pin, levels in TIED.get(cell.name, []):
+        arc = next(arc for arc in cell.arcs() if arc.pin == pin and arc.levels == dict(levels))
+        if len([other for other in cell.arcs() if (other.pin, other.sense) == (arc.pin, arc.sense)]) > 1:
+            groups.append(characterise.TimingGroup(arc.pin, arc.sense, arc.when, {"rise": delay, "fall": 1.1 * delay},
+                                                   {"rise": 2 * delay, "fall": 2.2 * delay}))
     caps = {pin: {"rise_capacitance": 2e-15, "fall_capacitance": 2.2e-15, "capacitance": 2.1e-15} for pin in cell.pins}
-    return characterise.CellResult(cell, SLEWS, loads, groups, caps, [])
+    return characterise.CellResult(cell, SLEWS, loads, groups, caps, [], [], fake_timing_caps(None, None, None, cell,
+                                                                                              None, SLEWS))
 
 
 def fake_caps(run, kit, corner, cell, load):
     return {pin: {"rise_capacitance": 3e-15, "fall_capacitance": 3.3e-15, "capacitance": 3.15e-15} for pin in cell.pins}
+
+
+def fake_timing_caps(run, kit, corner, cell, load, slews):
+    return {pin: {"slews": list(slews), "rise": [1.9e-15] * len(slews), "fall": [2.0e-15] * len(slews)} for pin in cell.pins}
 
 
 @pytest.fixture
@@ -47,7 +60,7 @@ def project(tmp_path, monkeypatch):
     space = types.SimpleNamespace(build=tmp_path / "build", pending=tmp_path / "pending", calls=[], behaviour={}, scale=1.0)
     space.pending.write_text(pending.with_left_out((ROOT / "signoff" / "pending").read_text(), []))
 
-    def characterise_cell(run, kit, corner, cell, slews=None, loads=None):
+    def characterise_cell(run, kit, corner, cell, slews=None, loads=None, tied=()):
         space.calls.append((corner.name, cell.name))
         behaviour = space.behaviour.get((corner.name, cell.name))
         if behaviour:
@@ -56,6 +69,7 @@ def project(tmp_path, monkeypatch):
 
     monkeypatch.setattr(characterise, "characterise_cell", characterise_cell)
     monkeypatch.setattr(characterise, "pin_caps", fake_caps)
+    monkeypatch.setattr(characterise, "timing_caps", fake_timing_caps)
     monkeypatch.chdir(ROOT)
     return space
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from cerise import drivers, reduce
+from cerise import characterise, drivers, reduce
 from cerise.formats import spef
 from cerise.units import PS
 
@@ -19,7 +19,9 @@ def rows(corner, case):
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_stage_elmore_of_long_a_by_hand(edge):
-    """long_a at ss_125: stage = d0 + Rd (SPEF wire C + the sink's edge capacitance) + wire Elmore.
+    """long_a at ss_125: stage = d0 + Rd (SPEF wire C + the sink's timing capacitance) + wire Elmore.
+
+    The sink's timing capacitance is its charge to its own 50 % at the reference slew, for its edge.
 
     The driver is sg13g2_buf_8 A (positive unate); the sink is sg13g2_nand2b_2 B. The wire Elmore
     itself is checked against a second path in test_model.py.
@@ -27,7 +29,7 @@ def test_stage_elmore_of_long_a_by_hand(edge):
     (row,) = [row for row in rows("ss_125", "long_a") if row["edge"] == edge]
     folder = ROOT / "build" / "drivers" / "ss_125"
     rd, d0 = drivers.Driver(folder / "sg13g2_buf_8.toml").model("A", "positive_unate", edge)
-    sink = drivers.Driver(folder / "sg13g2_nand2b_2.toml").cap("B", edge)
+    sink = drivers.Driver(folder / "sg13g2_nand2b_2.toml").timing_cap("B", edge, characterise.REFERENCE_SLEW)
     wire_c = sum(spef.read(ROOT / "tests" / "cases" / "long_a.spef").nets["n0"].caps.values())
     hand = d0 + rd * (wire_c + sink) + float(row["wire_elmore_ps"]) * PS
     assert float(row["stage_elmore_ps"]) * PS == pytest.approx(hand, rel=1e-5, abs=0)
@@ -126,7 +128,8 @@ def test_unmodelled_nets_alone_do_not_fail(tmp_path):
 def test_stage_elmore_of_a_file_net_by_hand(tmp_path, edge):
     """net good at tt_27: a buf_8 (one arc, A positive unate) into nand2b_2 B through 100 + 200 ohm, 3 fF at the middle.
 
-    Hand: wire = 100 (3 fF + C_B) + 200 C_B; stage = d0 + Rd (3 fF + C_B) + wire.
+    Hand: wire = 100 (3 fF + C_B) + 200 C_B; stage = d0 + Rd (3 fF + C_B) + wire; C_B is B's timing capacitance
+    of the edge at the reference slew.
     """
     path = tmp_path / "design.spef"
     path.write_text(HEADER + dnet("good", "u:X", "v"))
@@ -134,7 +137,7 @@ def test_stage_elmore_of_a_file_net_by_hand(tmp_path, edge):
     cells = reduce.logic.load_cells(ports=reduce.characterise_ports())
     result = reduce.reduce_file(path, "tt_27", files, cells)
     (row,) = [row for row in result.rows if row[4] == edge]
-    sink = files["sg13g2_nand2b_2"].cap("B", edge)
+    sink = files["sg13g2_nand2b_2"].timing_cap("B", edge, characterise.REFERENCE_SLEW)
     rd, d0 = files["sg13g2_buf_8"].model("A", "positive_unate", edge)
     wire = 100 * (3e-15 + sink) + 200 * sink
     assert float(row[6]) * PS == pytest.approx(wire, rel=1e-5, abs=0)
@@ -149,7 +152,7 @@ def test_fastest_arc_of_a_file_net_by_hand(tmp_path):
     files = files_at("tt_27")
     cells = reduce.logic.load_cells(ports=reduce.characterise_ports())
     (row,) = [row for row in reduce.reduce_file(path, "tt_27", files, cells).rows if row[4] == "rise"]
-    load = 3e-15 + files["sg13g2_nand2b_2"].cap("B", "rise")
+    load = 3e-15 + files["sg13g2_nand2b_2"].timing_cap("B", "rise", characterise.REFERENCE_SLEW)
     mux = files["sg13g2_mux2_2"]
     delays = {f"{pin} {sense}": mux.model(pin, sense, "rise")[1] + mux.model(pin, sense, "rise")[0] * load
               for pin, sense, edge, *_ in mux.arcs if edge == "rise"}

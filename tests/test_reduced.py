@@ -198,9 +198,10 @@ def test_opensta_load_is_y1_on_the_spef_path_falling_or_min(edge, side, scratch)
 @pytest.mark.parametrize("edge, side", [("fall", "max"), ("rise", "min"), ("fall", "min")])
 def test_the_spef_path_falls_back_to_pin_capacitance(edge, side, scratch):
     """What the listed miss measures: repeated_a's drv/Y carries the repeater's A pin alone, its Liberty capacitance
-    of the edge, not y1; a change in OpenSTA shows here."""
+    of the edge (the timing capacitance at the reference slew), not y1; a change in OpenSTA shows here."""
     found = loads(sta_run("repeated_a", "tt_27", "spef", scratch)[1])
-    cap = reduce.drivers.Driver(ROOT / "build" / "drivers" / "tt_27" / "sg13g2_buf_8.toml").cap("A", edge)
+    cap = reduce.drivers.Driver(ROOT / "build" / "drivers" / "tt_27" / "sg13g2_buf_8.toml").timing_cap(
+        "A", edge, reduce.characterise.REFERENCE_SLEW)
     assert found["drv:Y", edge, side] == pytest.approx(cap / FF, rel=1e-4, abs=0)
     assert stored(sta_run("repeated_a", "tt_27", "spef", scratch)[1], "pi")["drv:Y", edge, side] == ()
 

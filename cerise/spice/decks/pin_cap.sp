@@ -1,6 +1,7 @@
 * cerise pin_cap: {CELL} pin {PIN} in its sink state; charge over swing, rise then fall
 * The pin is driven by a straight ramp that lasts ramp (s), up at t0 and down at t1.
-* Printed: qrise, qfall (C, into the pin from its source, over each edge's window), in full tstop.
+* Printed: qrise, qfall (C, into the pin from its source, over each edge's window), in full tstop;
+* qhalfrise, qhalffall: the same up to the pin's own 50 % crossing, the middle of each ramp.
 {MODELS}
 .include {NETLIST}
 .temp {TEMP}
@@ -15,6 +16,8 @@ xdut {PORTS} {CELL}
 {LOAD_LINE}
 .meas tran qrise integ i(vin) from={t0/2} to={(t0+ramp+t1)/2}
 .meas tran qfall integ i(vin) from={(t0+ramp+t1)/2} to={tend}
+.meas tran qhalfrise integ i(vin) from={t0/2} to={t0+ramp/2}
+.meas tran qhalffall integ i(vin) from={(t0+ramp+t1)/2} to={t1+ramp/2}
 .control
 set num_threads=1
 tran {TSTEP} {TEND} 0 {TMAX}

@@ -1,0 +1,142 @@
+import copy
+import math
+from pathlib import Path
+
+import pytest
+
+from cerise import kit as kitmod, logic, reduce
+from cerise.prove import playback
+from cerise.spice import pool
+from cerise.units import PS
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = kitmod.kit()
+CELLS = logic.load_cells(ports=kitmod.netlist_ports(KIT.cell_spice))
+CASES = {case.name: case for case in playback.load_cases(ROOT / "tests" / "cases" / "recipes.toml",
+                                                          ROOT / "tests" / "cases", CELLS)}
+
+
+# FIGURES
+
+@pytest.mark.parametrize("reference, model, inside", [
+    (100e-12, 104.999e-12, True), (100e-12, 105.001e-12, False), (100e-12, 95.001e-12, True),
+    (100e-12, 94.999e-12, False), (20e-12, 21.999e-12, True), (20e-12, 22.001e-12, False),
+    (20e-12, 18.001e-12, True), (20e-12, 17.999e-12, False)])
+def test_the_bound_is_five_percent_or_two_picoseconds(reference, model, inside):
+    assert (playback.normalised(model, reference) <= 1) == inside
+
+
+@pytest.mark.parametrize("reference, model", [(0.0, 1e-12), (-1e-12, 1e-12), (math.nan, 1e-12), (1e-12, math.inf)])
+def test_a_delay_that_cannot_be_judged_fails(reference, model):
+    with pytest.raises(playback.PlaybackError):
+        playback.normalised(model, reference)
+
+
+def row(case, sink, error, normalised, kind="long"):
+    return {"case": case, "class": kind, "driver": "sg13g2_buf_8", "arc": "A positive_unate", "sense": "positive_unate",
+            "input_edge": "rise", "output_edge": "rise", "input_slew": 18.6e-12, "sink": sink, "error": error,
+            "sink_part": error / 2, "driver_part": error / 2, "normalised": normalised, "t50_reference": 100e-12,
+            "t50_model": 100e-12 * (1 + error), "elmore_pessimism": 0.1}
+
+
+def test_the_worst_is_taken_in_either_order():
+    low, high = row("long_a", "s0:A", 0.01, 0.2), row("long_a", "s1:A", -0.04, 0.8)
+    assert playback.worst([low, high], lambda item: abs(item["error"])) is high
+    assert playback.worst([high, low], lambda item: abs(item["error"])) is high
+    with pytest.raises(playback.PlaybackError):
+        playback.worst([], lambda item: 0)
+
+
+@pytest.mark.parametrize("values, gated", [((0.999, 0.2), "0.9990"), ((0.2, 1.001), "1.0010")])
+def test_the_gated_figure_is_the_worst_sink_just_inside_and_just_past(values, gated):
+    printed = []
+    rows = [row("long_a", f"s{index}:A", value / 20, value) for index, value in enumerate(values)]
+    assert playback.report(rows, "tt_27", printed.append) == max(values)
+    assert printed[-1] == f"worst_normalised = {gated}"
+    assert "worst_pct_sg13g2_buf_8_A_positive_unate_in_rise_18p6ps_long = 5.0050" in printed or \
+        "worst_pct_sg13g2_buf_8_A_positive_unate_in_rise_18p6ps_long = 4.9950" in printed
+
+
+def test_no_rows_fail_the_report():
+    with pytest.raises(playback.PlaybackError):
+        playback.report([], "tt_27", print)
+
+
+def test_a_waveform_runs_on_to_both_rails():
+    points = [(10e-12, 0.012), (12e-12, 0.024), (50e-12, 1.176), (52e-12, 1.188)]
+    found = playback.extended(points, 1.2, True)
+    assert found[0] == (pytest.approx(8e-12, rel=1e-9, abs=0), 0.0)
+    assert found[-1] == (pytest.approx(54e-12, rel=1e-9, abs=0), 1.2)
+    falling = playback.extended([(t, 1.2 - v) for t, v in points], 1.2, False)
+    assert falling[0][1] == 1.2 and falling[-1][1] == 0.0
+
+
+# STAGES
+
+def test_a_repeated_case_has_a_stage_below_its_repeater():
+    first, second = playback.stages(CASES["repeated_a"], CELLS, "rise")
+    assert (first.depth, second.depth) == (0, 1)
+    assert second.above in first.sinks and CELLS[first.sinks[second.above][0]].repeater
+    # nand2b_2 B inverts, buf_8 does not: both nets fall on a rising input.
+    assert (first.edge, second.edge) == ("fall", "fall")
+
+
+def test_a_tied_state_with_others_beside_it_takes_its_when_arc():
+    (stage,) = playback.stages(CASES["tree_c"], CELLS, "fall")
+    assert (stage.pin, stage.sense, stage.when, stage.edge) == ("C1", "negative_unate", "!A1&!A2&!B1&!B2", "rise")
+
+
+# RUNS
+
+@pytest.fixture(scope="module")
+def files():
+    return reduce.driver_files(ROOT / "build" / "drivers", "tt_27", CELLS)
+
+
+@pytest.fixture(scope="module")
+def runner(tmp_path_factory):
+    with pool.Pool(KIT, build=tmp_path_factory.mktemp("build"), workers=2) as found:
+        yield found
+
+
+def played(runner, files, spoil=None, case="short_a"):
+    """Rows of one case at tt_27, 300 ps, input rising; spoil(figures list, jobs) may garble the runs first."""
+    def run(jobs):
+        figures = copy.deepcopy(runner.run(jobs))
+        if spoil:
+            spoil(figures, jobs)
+        return figures
+    return playback.play(run, KIT, kitmod.corner("tt_27"), CELLS, files, [CASES[case]], slews=(300e-12,),
+                         edges=("rise",))
+
+
+@pytest.mark.spice
+def test_short_a_plays_back_within_the_bound_with_its_parts_adding_up(runner, files):
+    (found,) = played(runner, files)
+    assert found["sink"] == "s0:A" and found["normalised"] < 1
+    assert found["sink_part"] + found["driver_part"] == pytest.approx(found["error"], rel=1e-12, abs=1e-15)
+    assert found["t50_reference"] > 0 and found["elmore"] > 0
+
+
+@pytest.mark.spice
+def test_a_run_without_a_sink_figure_fails(runner, files):
+    def drop_reference(figures, jobs):
+        head = figures[0]["head"]
+        del head[next(name for name in head if name.startswith("t50"))]
+
+    def drop_reduced(figures, jobs):
+        if "reduced" in jobs[0].deck.splitlines()[0]:
+            del figures[0]["head"]["sink0_t50"]
+
+    for spoil in (drop_reference, drop_reduced):
+        with pytest.raises(playback.PlaybackError):
+            played(runner, files, spoil)
+
+
+@pytest.mark.spice
+def test_a_garbled_figure_fails(runner, files):
+    def garble(figures, jobs):
+        if "reduced" in jobs[0].deck.splitlines()[0]:
+            figures[0]["head"] = {}
+    with pytest.raises(playback.PlaybackError):
+        played(runner, files, garble)
