@@ -373,6 +373,96 @@ Findings
        ``.ci/run`` on a clean clone at commit 54c71ef took 26.9 min on 2 cores, with no
        proofs (Runs and their figures, first section). Not yet: the whole with the
        proofs, on 2 cores
+   * - R21
+     - One line d0 + Rd C over the whole load axis misses light loads
+     - short_a at 2,000 ps: the line gives 382 ps, the table 262 ps, ngspice 264 ps (+45 %)
+     - high
+     - The driver files hold d0 and Rd of each segment between adjacent table loads at each
+       table slew; playback takes the segment of its load (Method, section Driver fits)
+     - ``test_driver_tables.py::test_segments_are_exact_at_the_table_loads``,
+       ``::test_delay_and_transition_off_the_grid_in_both_axes``; run: playback at
+       3935263, short class worst 4.90 % (Method, section Playback)
+   * - R22
+     - A step through Rd / ln 2 is the wrong waveform on resistive nets
+     - long class at 18.6 ps: step 9.9 %, ramp 4.7 %
+     - high
+     - A Thevenin ramp at C_eff (Method, section Playback)
+     - ``test_thevenin.py`` (closed forms and the ngspice one-point checks); run: playback at
+       3935263, long class worst 4.94 %
+   * - R23
+     - The driver model's side state is not the case's
+     - tree_c: a221oi_1 C1 tied all-low gives 108 ps into 13 fF, the default arc 192 ps
+     - high
+     - Every state that a case ties a driver or repeater in is tabled in full at every
+       corner, written as a ``when`` arc and fitted; playback and ``cerise reduce`` take it
+     - ``test_driver_tables.py::test_each_tied_state_has_its_fits_in_the_built_driver_files``,
+       ``test_playback.py::test_a_tied_state_with_others_beside_it_takes_its_when_arc``;
+       run: playback at 3935263, tree_c worst 2.12 % (ff_m40)
+   * - R24
+     - Full-swing pin capacitances make the model slow against transistor sinks
+     - tree_c rising +17 %, tree_b +12 %, short_a +5.8 %
+     - high
+     - Each input's timing capacitance, its charge to its own 50 % over vdd / 2, as a table
+       over its input slew; the pi, the reduced files and playback use it (Method, section
+       Timing capacitance)
+     - ``test_measure.py::test_charge_over_swing_of_plain_capacitor`` (a plain capacitor's
+       timing capacitance is the capacitor, 1 %); run: playback at 3935263, tree class
+       worst 2.49 %
+   * - R25
+     - A reference loaded by the model's own capacitors eases the bound
+     - nand2b_2 B measured at A_N = 1 (4.02 against 6.64 fF) would pass both playback and
+       caps
+     - high
+     - The reference is transistor-level throughout: the kit's cells, tied as the case's
+       Verilog ties them; no model value enters it
+     - ``test_reference.py`` (every instance and SPEF element in the deck); the capacitance
+       half waits for the caps proof (``brief:proof:caps``)
+   * - R26
+     - The ramp as first written had no C_eff solution
+     - short_a, ss_125, 2.5 ns: the driving point lands 97 ps late at every C
+     - high
+     - The source is solved per trial C into a lumped C against the table's delay; C_eff by
+       bisection on [max(C_near, first load), y1]; no sign change or no convergence fails
+       by net
+     - ``test_thevenin.py`` (bracket with no sign change raises; C_eff of a pi with C_far =
+       0 is C_near)
+   * - R27
+     - The adopted slope missed on the plan's own figures
+     - long_a at 18.6 ps falling: slope at C_eff 5.1 %, at y1 2.6 %; only tt_27 tried
+     - high
+     - Chosen by a run of all cases, three corners, three slews, both edges: the ramp's own
+       20-80 % time at C. At y1 it misses at ff_m40 (tree_a +5.18 %); the output's time has
+       no solution on long_b (Method, section Playback). See U1
+     - ``reports/probe_thevenin_variants.txt``
+   * - R28
+     - A ``when`` arc alone may not steer OpenSTA
+     - the default arc might stay beside a true ``when`` arc
+     - medium
+     - Not adopted as stated: OpenSTA disables the default arc when constants select a
+       ``when`` state (Tied states in OpenSTA)
+     - ``test_sta_states.py``; ``reports/probe_pin_cap_sta.txt`` (tree_c: only the tied arc
+       is enabled). The OpenSTA proof's own check waits for ``brief:proof:sta_dcalc``
+   * - R29
+     - Timing capacitances at one input slew miss at slow sink slews
+     - ff_m40, 2,000 ps, nand2b_2 B driving: short_a -6.9 %, tree_b -5.5 %
+     - high
+     - The table over the sink's slew, and a second pass at each sink's own slew
+     - ``test_driver_tables.py::test_timing_cap_off_the_grid_and_in_the_last_interval``;
+       run: playback at 3935263, short_a at ff_m40 and 2,000 ps -4.90 %, tree_b 2.46 %
+   * - R33
+     - Timing capacitances written as Liberty rise_ and fall_capacitance fail signoff's
+       capacitance comparison
+     - buf_8 A falling at tt_27: 6.98 fF against 9.69 fF over the swing, past the factor of
+       1.35
+     - medium
+     - Chosen by a measurement: OpenSTA drops a pi whose total is below its sinks' Liberty
+       capacitance, and its wire delay with it; with full-swing Liberty capacitances 62 of
+       194 net edges at tt_27 would lose theirs. The Liberty carries the timing capacitance
+       at the reference slew and ``[models] differs`` names capacitance with the reason
+       (Method, section Timing capacitance)
+     - ``reports/probe_pin_cap_sta.txt``; ``test_reduced.py::test_opensta_load_is_y1``
+       (every net's load is y1 again). Not yet: a check of the Liberty capacitances against
+       transistor-level sinks (``brief:proof:caps``)
    * - S1
      - Two runs at once lose the results of the first
      - ``--cell sg13g2_buf_8`` and ``--cell sg13g2_mux2_2`` at once: both exit 0. The

@@ -183,3 +183,29 @@ def test_a_node_that_cannot_stand_in_a_net_fails():
     node.parent = hub
     with pytest.raises(ValueError, match="cannot stand inside a net"):
         moments.moments(root, FLOAT)
+
+
+def test_all_c_at_the_far_end_leaves_no_near_capacitance():
+    """Ten 100 ohm segments, 50 fF at the far end only: C_near is 0, never a negative residue, and C_far is y1."""
+    numbers = mathmod.FloatMath()
+    root = tree.OutPin(0.0, 0.0)
+    hub = root.set_sink(tree.Wire(0, 0))
+    for _ in range(10):
+        hub = hub.add_child(tree.Wire(100.0, 0))
+    hub.add_child(tree.InPin(50e-15))
+    y1, y2, y3 = moments.moments(root, numbers)
+    pi = moments.pi_model(y1, y2, y3, numbers)
+    assert pi.near == 0.0 and pi.far == y1
+    assert pi.resistance == pytest.approx(1000.0, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("share, snapped", [(0.5e-9, True), (2e-9, False), (-0.5e-9, False)])
+def test_a_negative_near_capacitance_is_taken_as_zero_only_within_rounding(share, snapped):
+    """y1 = 1 F, y2 = -1 s F, y3 chosen so that C_far = 1 + share: C_near = -share, snapped to 0 only when
+    -1e-9 y1 <= C_near < 0."""
+    numbers = mathmod.FloatMath()
+    pi = moments.pi_model(1.0, -1.0, 1.0 / (1.0 + share), numbers)
+    if snapped:
+        assert pi.near == 0.0 and pi.far == 1.0
+    else:
+        assert pi.near == pytest.approx(-share, rel=1e-6, abs=0)

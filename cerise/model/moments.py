@@ -4,6 +4,7 @@ from . import tree
 
 # A net whose |y2| is below this is a lumped C: an RC product under 1 fs for 1 fF.
 Y2_FLOOR = 1e-30  # s F
+ROUNDING = 1e-9  # of y1: a negative C_near this small is the subtraction's rounding
 
 
 @dataclasses.dataclass
@@ -107,7 +108,12 @@ def pi_model(y1, y2, y3, math):
         return Pi(y1, math.sum([]), math.sum([]), lumped=True)
     far = math.divide(math.multiply(y2, y2), y3)
     resistance = math.divide(math.multiply(-1, math.multiply(y3, y3)), math.multiply(y2, math.multiply(y2, y2)))
-    return Pi(math.plus(y1, math.multiply(-1, far)), resistance, far)
+    near = math.plus(y1, math.multiply(-1, far))
+    # C_near = y1 - y2^2 / y3 is never below 0 on an RC tree (Cauchy-Schwarz); with all C at the far end it is
+    # 0, and the subtraction leaves a residue of either sign near 1e-28 F, which is taken as 0.
+    if numeric and getattr(near, "is_number", True) and -ROUNDING * abs(float(y1)) <= float(near) < 0:
+        near, far = math.sum([]), y1
+    return Pi(near, resistance, far)
 
 
 def pi_moments(pi, math):

@@ -112,6 +112,31 @@ def _unit(poles, duration, x):
     return found
 
 
+# The same at one time, in floats: a crossing search calls these thousands of times a net.
+def _ramp_at(x, duration):
+    if duration == 0:
+        return 1.0 if x > 0 else 0.0
+    return min(max(x / duration, 0.0), 1.0)
+
+
+def _lag_at(x, duration, tau):
+    if x <= 0:
+        return 0.0
+    if duration == 0:
+        return -math.expm1(-x / tau)
+    if x <= duration:
+        return (x + tau * math.expm1(-x / tau)) / duration
+    return 1 + tau / duration * math.exp(-(x - duration) / tau) * math.expm1(-duration / tau)
+
+
+def _unit_at(poles, duration, x):
+    direct = 1.0 - sum(weight for weight, _ in poles)
+    found = direct * _ramp_at(x, duration) if direct else 0.0
+    for weight, tau in poles:
+        found += weight * _lag_at(x, duration, tau)
+    return found
+
+
 def _volts(unit, rising, vdd):
     return vdd * unit if rising else vdd * (1.0 - unit)
 
@@ -154,7 +179,7 @@ def _crossing(poles, duration, share):
         return _single_crossing(share, duration, poles[0][1])
     low, high = 0.0, duration + max(tau for _, tau in poles)
     for _ in range(CROSSING_STEPS):
-        if _unit(poles, duration, [high])[0] >= share:
+        if _unit_at(poles, duration, high) >= share:
             break
         low, high = high, 2 * high
     else:
@@ -163,7 +188,7 @@ def _crossing(poles, duration, share):
         middle = 0.5 * (low + high)
         if middle in (low, high):
             break
-        if _unit(poles, duration, [middle])[0] >= share:
+        if _unit_at(poles, duration, middle) >= share:
             high = middle
         else:
             low = middle
@@ -291,7 +316,7 @@ def charge_to_half(source, pi, vdd):
     if _lumped(pi):
         return (near + far) * vdd / 2
     half = _crossing(near_poles, source.duration, 0.5)
-    return near * vdd / 2 + far * vdd * _unit(far_poles, source.duration, [half])[0]
+    return near * vdd / 2 + far * vdd * _unit_at(far_poles, source.duration, half)
 
 
 # EFFECTIVE CAPACITANCE
