@@ -268,10 +268,12 @@ TE_B = 0. Each has its own deck template.
   not found how the two runs start the output differently. ``cells.toml`` leaves the group
   out at tt_27 with signoff's figures (its key ``left_out``), and the row stands on the
   pending list; at ff_m40 and ss_125 every item that signoff ran on the group passed.
-- **Z's capacitance in OpenSTA.** OpenSTA adds Z's own capacitance (4.48 fF at tt_27) to
+- **Z's capacitance in OpenSTA.** OpenSTA adds Z's own capacitance (its Liberty
+  ``rise_capacitance``, 5.20 fF at tt_27 since the Liberty carries timing capacitances) to
   the load of the net that Z drives; the tables' load is the deck's, outside the cell, as
-  signoff's ``arcs`` check simulates it. A to Z with 1 fF on Z then takes 103.40 ps in
-  OpenSTA against 88.36 ps in the table at tt_27: the listed miss
+  signoff's ``arcs`` check simulates it. A to Z with 1 fF on Z then takes 105.71 ps in
+  OpenSTA against 88.37 ps in the table at tt_27 (``tests/test_three_state.py`` at
+  222998e; 103.40 ps with the full-swing 4.48 fF): the listed miss
   ``brief:miss:ebufn_z_pin_in_its_load``. Load indices that hold Z's capacitance, as the
   kit's own Liberty has them, fail signoff's ``arcs`` check (ff_m40 A to Z falling at
   17.56 fF: 124.3 ps against 131.3 ps, a signoff run of this change).
@@ -433,9 +435,10 @@ Reduced formats
 
 - **Why the Tcl.** OpenSTA's RSPF reader files the pi under the rising edge, max paths
   only. A falling arc, or a min path, then sees the sinks' pin capacitance alone: on repeated_a at tt_27 its
-  driver's falling arc takes 36.56 ps on the SPEF against 102.98 ps with the Tcl pi
+  driver's falling arc takes 65.25 ps on the SPEF against 134.46 ps with the Tcl pi
   (``scripts/probe_rspf_falling.py``, ``reports/probe_rspf_falling.txt``, at commit
-  ed1f7fc, characterised at 2392222). OpenSTA's own ``set_pi_model`` sets both edges
+  222998e). The probe's first runs set a 0.0966 ps input slew, since OpenSTA read the
+  slew in the units that ``set_cmd_units`` had just set; it now gives 96.6 ps. OpenSTA's own ``set_pi_model`` sets both edges
   alike, so we call its per-edge form.
 - **Ports.** ``*R_NET`` needs a driving cell, so a net driven by an input port has its pi
   in the Tcl only; the SPEF says so in a comment. On the SPEF path such a net carries its

@@ -273,7 +273,7 @@ def test_a_stored_three_state_result_reads_back_and_a_garbled_one_fails(kit, tmp
                    reason="listed miss brief:miss:ebufn_z_pin_in_its_load: OpenSTA adds Z's own capacitance to its load")
 def test_opensta_times_a_to_z_at_the_load_on_the_net(tmp_path):
     """ebufn_2 A rising to Z at tt_27, 96.6 ps, with 1 fF on Z: OpenSTA's delay against the table at 1 fF, the deck's
-    load outside the cell (5 %). OpenSTA counts Z's own 4.48 fF in the load, as the kit's own Liberty expects, while
+    load outside the cell (5 %). OpenSTA counts Z's own capacitance in the load, as the kit's own Liberty expects, while
     signoff's arcs check takes the table's load as the load outside the cell, as the decks do."""
     if shutil.which("sta") is None:
         pytest.fail("OpenSTA (sta) is not on PATH")

@@ -8,7 +8,8 @@ runs on the installed ihp-sg13g2 kit.
 Two commands do all set-up:
 
     make run     # create .venv, install, characterise the cells built so far at all corners, reduce the cases
-    make test    # the same, then the tests, `signoff run signoff/cerise.toml`, and the pending list
+    make test    # the same, then the tests, `signoff run signoff/cerise.toml` (whose benches run the proofs),
+                 # the histograms in build/histograms/, and the pending list
 
 The cells built are those that `cerise/cells.toml` marks `built = true`: all six, sg13g2_buf_8,
 sg13g2_a221oi_1, sg13g2_mux2_2, sg13g2_xnor2_1, sg13g2_nand2b_2 and sg13g2_ebufn_2, whose TE_B to Z
@@ -30,6 +31,13 @@ reduced, refused with its line and cause, or unmodelled with the cells that Ceri
 It exits 1 when a net was refused. An unmodelled net is listed and counted, and never given a zero
 pin capacitance; it does not fail the command.
 
+`python -m cerise.cli prove playback --corner C` plays every case back at one corner: each case's
+whole net at transistor level against the reduced pi with the fitted Thevenin driver, per sink, at
+three input slews and both edges. It writes `build/prove/playback/<corner>.csv` and prints each
+group's worst and median error and the gated `worst_normalised` (signoff's bench `playback`).
+`python -m cerise.cli histograms` draws the errors of those tables and of signoff's `arcs` items into
+`build/histograms/` (PNG and text); the committed copies are in `reports/histograms/`.
+
 A run writes all its outputs in a folder beside `build/` and swaps them in together at its end.
 A run that fails (a deck that ngspice rejects, a worker that dies) names every failure, exits 1 and
 leaves every output as it was. `--cell` merges the cells named into the existing libraries and
@@ -39,7 +47,7 @@ exits 0. Every error of the project's own kinds is one line naming the file, cel
 
 ## What the project needs on the machine
 
-- Python 3.11 or newer, with `venv`; `pip` installs numpy, sympy, liberty-parser, pytest and hypothesis into `.venv`.
+- Python 3.11 or newer, with `venv`; `pip` installs numpy, sympy, liberty-parser, matplotlib, pytest and hypothesis into `.venv`.
 - ngspice 45 with the OSDI device models of the kit.
 - The kit ihp-sg13g2 under `$PDK_ROOT`. Every ngspice run sets `PDK=ihp-sg13g2` itself.
 - OpenSTA (`sta`) and Yosys, which `signoff` runs on the written Liberty.
@@ -51,7 +59,7 @@ exits 0. Every error of the project's own kinds is one line naming the file, cel
 `.ci/run` installs `make` and `patch` from Debian where they are missing, checks for the
 tools above, and calls `make test`. `.venv` holds only the packages that Cerise imports;
 Cerise runs from this folder as `.venv/bin/python -m cerise.cli COMMAND`, with the commands
-`characterise`, `cases`, `reduce`, `prove kit`, `pending` and `all` (progress on stderr).
+`characterise`, `cases`, `reduce`, `prove kit`, `prove playback`, `histograms`, `pending` and `all` (progress on stderr).
 `make test` prints the time of each stage (`stage NAME: N s, exit CODE`), and `.ci/run` the whole (`stage all: N s`).
 
 ## Layout
@@ -61,7 +69,8 @@ Cerise runs from this folder as `.venv/bin/python -m cerise.cli COMMAND`, with t
 - `cerise/units.py`: the SI size of every unit that Cerise writes or reads.
 - `cerise/cells.toml`: the six cells, their Liberty functions, pin classes and sink states.
 - `cerise/spice/decks/*.sp`: ngspice deck templates; `delay_slew`, `enable`, `disable` and `pin_cap`
-  characterise the cells.
+  characterise the cells (`pin_cap` also the timing capacitances); `net` is a whole case at transistor
+  level, `reduced` its reduced model.
 - `cerise/spice/pool.py`: the job pool over `concurrent.futures`, run folders and the cache.
 - `cerise/spice/measure.py`: reading `name = value` figures; delay, slew, charge over swing.
 - `cerise/characterise.py`, `cerise/liberty.py`: side states, tables, pin capacitances, Liberty.
@@ -75,12 +84,15 @@ Cerise runs from this folder as `.venv/bin/python -m cerise.cli COMMAND`, with t
 - `cerise/formats/sdf.py`, `cerise/formats/sta_tcl.py`: INTERCONNECT delays; the pi and Elmore as OpenSTA Tcl.
 - `tcl/load_case.tcl`: loads a design with its reduced SPEF, Tcl or SDF in OpenSTA.
 - `cerise/cases.py`, `tests/cases/`: recipes and the generated SPEF and Verilog cases.
-- `cerise/drivers.py`: d(C) = d0 + Rd C on the NLDM load axis, float and sympy; a corner's driver files
-  and its linear library.
+- `cerise/drivers.py`: d(C) = d0 + Rd C on the NLDM load axis, float and sympy, and per load segment; a
+  corner's driver files and its linear library.
 - `cerise/reduce.py`: the per-sink Elmore tables of the cases, and of any SPEF file (`reduce --spef`).
 - `cerise/outputs.py`: the staged outputs of a run, swapped in together; each cell's stored tables.
 - `cerise/prove/kit.py`: bench `kit` (`python -m cerise.cli prove kit --corner tt_27`), the driver models
   against the kit's shipped Liberty, read with liberty-parser.
+- `cerise/prove/playback.py`: bench `playback`; `cerise/prove/reference.py`, the transistor-level run of a
+  case; `cerise/prove/thevenin.py`, the Thevenin ramp, C_eff and the reduced deck;
+  `cerise/prove/histograms.py`, the error histograms and tables.
 - `cerise/pending.py`: the rules of `signoff/pending` (`python -m cerise.cli pending`), and the block of
   left-out cells that a run writes.
 - `tests/faults/*.patch`: planted faults, each a deliberate test bug that signoff plants in a copy.
@@ -92,7 +104,8 @@ Cerise runs from this folder as `.venv/bin/python -m cerise.cli COMMAND`, with t
   reader's benchmark against OpenSTA's `read_spef` (`reports/bench_spef.txt`).
 - `signoff/`: `cerise.limits.toml` (locked), `cerise.toml`, `pending`.
 - `samples/`: one committed Liberty sample, compared with the rebuilt one by signoff.
-- `doc/method.rst`: the method: decks, thresholds, side states, pin capacitances, fits, the model tree, outputs.
+- `doc/method.rst`: the method: decks, thresholds, side states, pin and timing capacitances, fits, the model tree,
+  the reduced formats, playback, Elmore's pessimism, histograms, outputs.
 - `doc/design_review.rst`: every design-review finding, its failing case and severity, its fix, and the test or run that covers it.
 - `doc/sta_states.rst`: the tied-state test, and the slew OpenSTA takes from a disabled arc.
 - `reports/runs.md`: the runs and their figures; `reports/repairs.md`: the probes of bad input and failed runs.
