@@ -347,6 +347,15 @@ class Driver:
         near = (1 - down) * corners[:, 0] + down * corners[:, 1]
         return (1 - across) * near[0] + across * near[1]
 
+    def transition_slope(self, pin, sense, edge, slew, load, when=""):
+        """d(transition) / dC (s / F) of the segment that holds the load, linear between the two table slews."""
+        table = self.table(pin, sense, edge, when)
+        row, share = _bracket(table.slews, slew, f"{self.cell} {pin}: input slew")
+        column, _ = _bracket(table.loads, load, f"{self.cell} {pin}: load")
+        rise = np.diff(table.transition[row:row + 2, column:column + 2], axis=1)[:, 0]
+        slopes = rise / (table.loads[column + 1] - table.loads[column])
+        return (1 - share) * slopes[0] + share * slopes[1]
+
     def cap(self, pin, edge=None):
         """A sink pin's capacitance in F: rise_ or fall_capacitance for an edge, else capacitance."""
         if pin not in self.pins:

@@ -169,3 +169,34 @@ def test_input_timing_caps_lie_near_the_full_swing_charge():
             for edge in ("rise", "fall"):
                 share = file.timing_cap(pin, edge, characterise.REFERENCE_SLEW) / file.cap(pin, edge)
                 assert 0.6 < share < 1.1, (name, pin, edge, share)
+
+
+@pytest.mark.parametrize("corner", list(kitmod.corners()))
+def test_liberty_capacitances_are_the_driver_files(corner):
+    """Each built cell's pins in the written Liberty: capacitance is the full-swing charge of the driver file,
+    rise_ and fall_capacitance its timing capacitance at the reference slew (6 digits, as written)."""
+    import re
+    text = (ROOT / "build" / "lib" / f"cerise_{corner}.lib").read_text()
+    files = reduce.driver_files(ROOT / "build" / "drivers", corner, CELLS)
+    seen = 0
+    for name in logic.built_cells():
+        body = text[text.index(f"cell ({name})"):]
+        body = body[:body.index("\n  cell (") if "\n  cell (" in body else len(body)]
+        for pin, block in re.findall(r"pin \((\w+)\) \{(.*?)\n    \}", body, re.S):
+            found = dict(re.findall(r"\b(capacitance|rise_capacitance|fall_capacitance) : ([\d.e+-]+);", block))
+            if not found:
+                continue
+            seen += 1
+            assert float(found["capacitance"]) * 1e-12 == pytest.approx(files[name].cap(pin), rel=1e-5, abs=0)
+            for edge in ("rise", "fall"):
+                assert float(found[f"{edge}_capacitance"]) * 1e-12 == pytest.approx(
+                    files[name].timing_cap(pin, edge, characterise.REFERENCE_SLEW), rel=1e-5, abs=0), (name, pin, edge)
+    assert seen == sum(len(CELLS[name].inputs) + bool(CELLS[name].three_state) for name in logic.built_cells())
+
+
+def test_transition_slope_is_the_segments_in_both_orders_of_the_axes(driver):
+    """The slope of the transition table between the loads around the load, linear in slew: off the grid."""
+    slew, load = 300e-12, 40e-15
+    step = 1e-18
+    expected = (bilinear(SLEWS, LOADS, TRANSITION, slew, load + step) - bilinear(SLEWS, LOADS, TRANSITION, slew, load)) / step
+    assert driver.transition_slope("B", "negative_unate", "rise", slew, load) == pytest.approx(expected, rel=1e-5, abs=0)

@@ -100,13 +100,13 @@ def runner(tmp_path_factory):
 
 
 def played(runner, files, spoil=None, case="short_a"):
-    """Rows of one case at tt_27, 300 ps, input rising; spoil(figures list, jobs) may garble the runs first."""
+    """Rows of one case at tt_27, 355 ps, input rising; spoil(figures list, jobs) may garble the runs first."""
     def run(jobs):
         figures = copy.deepcopy(runner.run(jobs))
         if spoil:
             spoil(figures, jobs)
         return figures
-    return playback.play(run, KIT, kitmod.corner("tt_27"), CELLS, files, [CASES[case]], slews=(300e-12,),
+    return playback.play(run, KIT, kitmod.corner("tt_27"), CELLS, files, [CASES[case]], slews=(355e-12,),
                          edges=("rise",))
 
 
@@ -140,3 +140,23 @@ def test_a_garbled_figure_fails(runner, files):
             figures[0]["head"] = {}
     with pytest.raises(playback.PlaybackError):
         played(runner, files, garble)
+
+
+@pytest.mark.spice
+def test_a_repeaters_stage_starts_from_the_models_own_time_and_slew(runner, files, monkeypatch):
+    """repeated_a: the stage below the repeater takes the model's t50 and 20-80 % time at the repeater's input,
+    which differ from the reference run's there."""
+    seen = []
+    trial = playback.trial
+
+    def record(case, corner, files_, stage, slew, origin, pis, wires, waveform=None):
+        seen.append((stage.depth, slew, origin, waveform is not None))
+        return trial(case, corner, files_, stage, slew, origin, pis, wires, waveform)
+
+    monkeypatch.setattr(playback, "trial", record)
+    rows = played(runner, files, case="repeated_a")
+    (above,) = [row for row in rows if row["stage"] == 1 and CELLS[row["sink_cell"]].repeater == row["sink"].split(":")[1]]
+    second = [(slew, origin) for depth, slew, origin, last in seen if depth == 1 and last]
+    assert second == [(pytest.approx(above["slew_model"], rel=1e-12, abs=0),
+                       pytest.approx(above["t50_model"], rel=1e-12, abs=0))]
+    assert above["slew_model"] != above["slew_reference"] and above["t50_model"] != above["t50_reference"]

@@ -315,6 +315,15 @@ def test_the_step_bound_is_the_fastest_ramp_or_pole_over_20(duration, tau, faste
     assert float(tran[-1]) == pytest.approx(fastest / 20, rel=1e-5, abs=0)
 
 
+@pytest.mark.parametrize("tau, bound", [(0.9 * PS, 1 * PS / 20), (1.1 * PS, 1.1 * PS / 20)])
+def test_the_step_bound_takes_a_pole_as_one_picosecond_at_least(tau, bound):
+    """Just below the 1 ps floor the bound is 1 ps / 20; just above, the pole's own over 20."""
+    source = thevenin.Source(0.0, 100 * PS, 0.0, True)
+    job, _ = thevenin.reduced_job(source, Pi(1 * FF, 0.0, 0.0, lumped=True), [("u1/A", tau)], VDD, 10 * PS, 1e-6)
+    (tran,) = [line.split() for line in job.deck.splitlines() if line.startswith("tran ")]
+    assert float(tran[-1]) == pytest.approx(bound, rel=1e-5, abs=0)
+
+
 @pytest.mark.parametrize("change, says", [
     (dict(tref=10 * PS), "tref"),
     (dict(waveform=[(-200 * PS, 0.0), (0.0, VDD)]), "waveform"),
@@ -459,3 +468,46 @@ def test_a_figure_that_ngspice_fails_to_measure_fails_the_run(tmp_path):
     with pool.Pool(kitmod.kit(), build=tmp_path / "build", workers=2, cache=False) as runner:
         with pytest.raises(pool.RunError, match=r"measure +(near|sink0)_t\d+ "):
             runner.run([job])
+
+
+def playback_ramp_runs(tmp_path):
+    """[(edge, NLDM delay, NLDM transition, ngspice delay, ngspice transition)] of playback's own ramp (its MATCH)
+    solved at SLEW and LOAD and run into LOAD in ngspice."""
+    from cerise.prove import playback
+    slews, loads, group = stored_group()
+    vdd = kitmod.corner(CORNER).vdd
+    jobs, wanted = [], []
+    for edge in ("rise", "fall"):
+        delay, transition, resistance = nldm(group, slews, loads, edge)(LOAD)
+        source = thevenin.solve_source(delay, transition, resistance, LOAD, vdd, edge == "rise", playback.MATCH)
+        tref = max(0.0, -source.start) + 100 * PS
+        tstop = tref + source.start + source.duration + 20 * resistance * LOAD
+        job, names = thevenin.reduced_job(source, Pi(LOAD, 0.0, 0.0, lumped=True), [], vdd, tref, tstop,
+                                          name=f"{CELL} {PIN} {edge} lumped, playback's ramp")
+        jobs.append(job)
+        wanted.append((edge, delay, transition, names, tref))
+    with pool.Pool(kitmod.kit(), build=tmp_path / "build", workers=2, cache=False) as runner:
+        results = runner.run(jobs)
+    found = []
+    for (edge, delay, transition, names, tref), result in zip(wanted, results):
+        times = thevenin.reduced_times(result["head"], names, tref)
+        found.append((edge, delay, transition, times[None, "t50"], measure.slew(times[None, "t20"], times[None, "t80"])))
+    return found
+
+
+@pytest.mark.spice
+def test_one_point_playbacks_ramp_gives_the_nldm_delay(tmp_path):
+    """Playback's ramp into a lumped load at an off-grid slew and load: the NLDM delay within 1 %, both edges."""
+    for edge, delay, _, found_delay, _ in playback_ramp_runs(tmp_path):
+        assert found_delay == pytest.approx(delay, rel=0.01, abs=0), edge
+
+
+@pytest.mark.spice
+@pytest.mark.xfail(strict=True, reason="listed miss brief:miss:thevenin_ramp_transition: playback's ramp has its own "
+                   "20-80 % time at the table's transition, so the output through Rd into the load is slower")
+def test_one_point_playbacks_ramp_gives_the_nldm_transition(tmp_path):
+    """The same runs: the output's 20-80 % time within 1 % of the NLDM transition, both edges."""
+    for edge, _, transition, _, found_transition in playback_ramp_runs(tmp_path):
+        print(f"{edge}: {found_transition / PS:.3f} ps against {transition / PS:.3f} ps "
+              f"({100 * (found_transition - transition) / transition:+.2f} %)")
+        assert found_transition == pytest.approx(transition, rel=0.01, abs=0), edge

@@ -11,9 +11,9 @@ from ..spice import pool
 from ..units import FF, PS
 from . import reference, thevenin
 
-# The three input slews of every case: the table's first, one off the grid in the middle (between
-# 290 and 420 ps), and one in the last interval (between 1750 and 2507.4 ps).
-SLEWS = (18.6e-12, 300e-12, 2000e-12)  # s
+# The three input slews of every case: the table's first, one off the grid in the middle of an interval
+# (290 to 420 ps), and one in the last interval (1750 to 2507.4 ps).
+SLEWS = (18.6e-12, 355e-12, 2000e-12)  # s
 EDGES = ("rise", "fall")
 # The specification's bound on unseen points: 5 % or 2 ps, whichever is larger.
 BOUND_SHARE = 0.05
@@ -26,7 +26,7 @@ TAIL = 1e-9  # s; after the last event that the run must see
 SPANS = 10  # time constants after the source's end
 COLUMNS = ["case", "class", "corner", "driver", "arc", "sense", "input_edge", "output_edge", "input_slew_ps", "stage",
            "net", "sink", "sink_cell", "t50_reference_ps", "t50_model_ps", "error_pct", "sink_part_pct",
-           "driver_part_pct", "normalised", "elmore_ps", "elmore_pessimism_pct"]
+           "driver_part_pct", "normalised", "elmore_ps", "elmore_pessimism_pct", "slew_reference_ps", "slew_model_ps"]
 
 
 class PlaybackError(Exception):
@@ -353,7 +353,8 @@ def rows_of(run, corner, cells, files, timing, parts, found):
                          "sink_cell": cell, "t50_reference": reference_time, "t50_model": model, "error": error,
                          "sink_part": sink_part, "driver_part": error - sink_part,
                          "normalised": normalised(model, reference_time), "elmore": elmore[node],
-                         "elmore_pessimism": (elmore[node] - reference_time) / reference_time})
+                         "elmore_pessimism": (elmore[node] - reference_time) / reference_time,
+                         "slew_reference": run.playback.slews[node], "slew_model": timing[node][1]})
     return rows
 
 
@@ -369,7 +370,8 @@ def write_rows(path, rows):
                              row["net"], row["sink"], row["sink_cell"], f"{row['t50_reference'] / PS:.6f}",
                              f"{row['t50_model'] / PS:.6f}", f"{100 * row['error']:.6f}", f"{100 * row['sink_part']:.6f}",
                              f"{100 * row['driver_part']:.6f}", f"{row['normalised']:.6f}", f"{row['elmore'] / PS:.6f}",
-                             f"{100 * row['elmore_pessimism']:.6f}"])
+                             f"{100 * row['elmore_pessimism']:.6f}", f"{row['slew_reference'] / PS:.6f}",
+                             f"{row['slew_model'] / PS:.6f}"])
 
 
 def group_key(row):
