@@ -38,6 +38,13 @@ The reviews
   mended T1, T3, T4, T6 and T7 and added the tests of T5 in the same change; T2 stands as a
   listed miss, since signoff takes the other convention; T8 is noted.
 - **Our own finds** (X1 to X3), made while building these changes.
+- **Review of playback** (U1 to U11). One reader read the change that builds the playback
+  proof (3935263) against the issue, the plan's sections on driver models and proofs and
+  R21 to R33. The reader ran fresh reference runs of four sinks (each reproduced the table to
+  the digit), a charge balance of one C_eff, the ramp into a lumped load, and the bench on
+  ungated slews (29, 355 and 1,000 ps); it did not run OpenSTA or the CI. We mended U1, U3,
+  U8, U10 and most of U11 in 222998e and 07786e6; the rest stand as rows or notes below.
+- **Our own finds** (X4 to X6), made while building playback.
 - **Review of the SPEF reader** (P1 to P14). One reader read the change that reads a
   router's SPEF (Method, section Reading SPEF) against the plan's sections on the model
   and on SPEF from a router. The reader ran the tests that need no build, probes on bad
@@ -381,14 +388,14 @@ Findings
        table slew; playback takes the segment of its load (Method, section Driver fits)
      - ``test_driver_tables.py::test_segments_are_exact_at_the_table_loads``,
        ``::test_delay_and_transition_off_the_grid_in_both_axes``; run: playback at
-       3935263, short class worst 4.90 % (Method, section Playback)
+       07786e6, short class worst 4.90 % (Method, section Playback)
    * - R22
      - A step through Rd / ln 2 is the wrong waveform on resistive nets
      - long class at 18.6 ps: step 9.9 %, ramp 4.7 %
      - high
      - A Thevenin ramp at C_eff (Method, section Playback)
      - ``test_thevenin.py`` (closed forms and the ngspice one-point checks); run: playback at
-       3935263, long class worst 4.94 %
+       07786e6, long class worst 4.94 %
    * - R23
      - The driver model's side state is not the case's
      - tree_c: a221oi_1 C1 tied all-low gives 108 ps into 13 fF, the default arc 192 ps
@@ -397,7 +404,7 @@ Findings
        corner, written as a ``when`` arc and fitted; playback and ``cerise reduce`` take it
      - ``test_driver_tables.py::test_each_tied_state_has_its_fits_in_the_built_driver_files``,
        ``test_playback.py::test_a_tied_state_with_others_beside_it_takes_its_when_arc``;
-       run: playback at 3935263, tree_c worst 2.12 % (ff_m40)
+       run: playback at 07786e6, tree_c worst 2.12 % (ff_m40)
    * - R24
      - Full-swing pin capacitances make the model slow against transistor sinks
      - tree_c rising +17 %, tree_b +12 %, short_a +5.8 %
@@ -406,7 +413,7 @@ Findings
        over its input slew; the pi, the reduced files and playback use it (Method, section
        Timing capacitance)
      - ``test_measure.py::test_charge_over_swing_of_plain_capacitor`` (a plain capacitor's
-       timing capacitance is the capacitor, 1 %); run: playback at 3935263, tree class
+       timing capacitance is the capacitor, 1 %); run: playback at 07786e6, tree class
        worst 2.49 %
    * - R25
      - A reference loaded by the model's own capacitors eases the bound
@@ -448,7 +455,7 @@ Findings
      - high
      - The table over the sink's slew, and a second pass at each sink's own slew
      - ``test_driver_tables.py::test_timing_cap_off_the_grid_and_in_the_last_interval``;
-       run: playback at 3935263, short_a at ff_m40 and 2,000 ps -4.90 %, tree_b 2.46 %
+       run: playback at 07786e6, short_a at ff_m40 and 2,000 ps -4.90 %, tree_b 2.46 %
    * - R33
      - Timing capacitances written as Liberty rise_ and fall_capacitance fail signoff's
        capacitance comparison
@@ -751,6 +758,128 @@ Findings
        that agrees is found (Method, section Three-state arcs)
      - ``test_three_state.py::test_the_library_holds_the_three_state_groups``; row
        ``brief:arc:sg13g2_ebufn_2/TE_B/three_state_enable/tt_27``
+   * - U1
+     - Four planted-fault patches no longer applied at 3935263
+     - ``patch --dry-run``: drive_resistance_x1000, nand2b_edges_swapped and senses_merged
+       rejected; signoff's faults check in error
+     - high
+     - The patches follow the moved code (222998e)
+     - Run: ``signoff run --only faults``, 8 of 8 caught, at 222998e
+   * - U2
+     - Playback's ramp gets the driving point's slew wrong, and the repeated class inherits it
+     - Into a lumped load its 20-80 % time is 17.7 % (rising) and 18.2 % (falling) over the
+       table's (buf_8 A, tt_27, 170 ps, 70 fF); repeated_a at tt_27, 300 ps: the model's
+       driving point 173.5 ps against 139.4 ps; with the reference's slew at the repeater,
+       s0:A goes from +4.24 % to +0.95 %
+     - high
+     - Not mended: the ramp that meets both the delay and the transition misses the bound
+       on the repeated class at ungated slews (U3). The per-sink table now carries the
+       model's and the reference's slews; the ramp's one-point transition is a listed miss
+     - ``test_thevenin.py::test_one_point_playbacks_ramp_gives_the_nldm_transition``
+       (strict xfail, ``brief:miss:thevenin_ramp_transition``);
+       ``test_playback.py::test_a_repeaters_stage_starts_from_the_models_own_time_and_slew``
+   * - U3
+     - The ramp was chosen on the set that the bench gates
+     - The plan's ramp (transition at y1), chosen on 12 cases, missed on the 13th (tree_a at
+       ff_m40, +5.18 %); our choice kept a 1.2 % margin on the gated set itself
+     - high
+     - Chosen again on ungated slews, 29 and 1,000 ps, before the gated run: worst 0.961
+       against 1.105 for the ramp that meets the transition (Method, section Playback).
+       No held-out nets were tried
+     - ``reports/probe_thevenin_heldout.txt``
+   * - U4
+     - The ramp's R is the delay's slope, which is 2 to 3 times the transition's slope over
+       ln 4 at slow slews and light loads; the ln 4 R C check is off for this ramp
+     - buf_8 A at 2,507 ps and 25 fF: 906 against 334 ohm; xnor2_1 A at 4 fF: 19.4 against
+       8.8 kohm; this is why the output-matched ramp has no solution on long_b
+     - medium
+     - Tried R from the transition's slope with the output matched: it misses on the
+       repeated class (U3). Left as it is, with the listed miss of U2
+     - ``reports/probe_thevenin_heldout.txt``
+   * - U5
+     - No check compares a Liberty capacitance with ngspice any more
+     - ``[models] differs`` leaves out every capacitance item of signoff's arcs check; a pin
+       measured in the wrong side state would pass
+     - high
+     - The Liberty's capacitances are tested to be the driver files' (full swing, and the
+       timing capacitance at the reference slew). The comparison with transistor-level sinks
+       is the caps proof, not yet built
+     - ``test_driver_tables.py::test_liberty_capacitances_are_the_driver_files``;
+       ``test_measure.py::test_charge_over_swing_of_plain_capacitor``. Not yet:
+       ``brief:proof:caps``
+   * - U6
+     - With timing capacitances in the Liberty, a lumped load's delay is right but its
+       transition is fast
+     - tree_c falling at tt_27, 96.6 ps: 193.80 ps against 193.81 ps, transition 213.0 ps
+       against 274.5 ps (-22 %); full-swing capacitances give 217.4 ps and 245.8 ps. A stage
+       after it is 10 to 11 % fast
+     - medium
+     - None here: the OpenSTA proof is to report the second stage's delay and slew
+     - Not yet: ``brief:proof:sta_dcalc``
+   * - U7
+     - One Liberty timing capacitance at 96.6 ps differs from the pin's own at the slews its
+       sinks see by more than the caps bound
+     - ff_m40: nand2b_2 B falling -0.85 fF, xnor2_1 B falling +0.85 fF; 46 of 120
+       pin, edge and slew points past 0.3 fF
+     - medium
+     - For the caps proof: the Liberty figure is judged at 96.6 ps, the table at each sink's
+       own slew
+     - Not yet: ``brief:proof:caps``
+   * - U8
+     - The planted lump in the case builder seemed out of playback's reach, both sides
+       reading one SPEF
+     - The [[fault]] had no build step, so the cases were never made again with the lump
+     - medium
+     - Measured: with the cases built again, long_a misses at 3.657 (+18.3 %, nearly all
+       driver part), through the pi's empty near end; a rounding residue of C_near (about
+       -1.5e-28 F) had stopped the bench first and is now taken as 0
+     - ``reports/probe_lumped_far_end_playback.txt``; [[fault]]
+       ``lumped_far_end_playback`` (build ``cerise cases``, fails ``spec:playback``);
+       ``test_moments.py::test_a_negative_near_capacitance_is_taken_as_zero_only_within_rounding``
+   * - U9
+     - Elmore's pessimism mostly measures the driver's line, not the wire
+     - short_a at ff_m40 and 2,000 ps: +94 %, where its wire Elmore is 0.4 ps
+     - low
+     - Kept as the issue defines it (the stage Elmore); the method note says so
+     - By reading; ``reports/histograms/elmore_pessimism.txt``
+   * - U10
+     - The middle slew sat next to a grid point
+     - 300 ps is 10 ps from 290 ps, 8 % into its interval
+     - low
+     - 355 ps, the middle of 290 to 420 ps (07786e6)
+     - Run: playback at 07786e6
+   * - U11
+     - Parts of the issue were not built or not committed
+     - The review rows R21 to R33, the method note, histograms under ``reports/``, the
+       leaving out of a driver arc that misses, and three tests
+     - medium
+     - Rows and note written; histograms committed with their run named; the tests of the
+       step floor, the ramp under playback's own match and the repeater's stage added. The
+       leaving out of a missing driver arc is not built
+     - ``test_thevenin.py::test_the_step_bound_takes_a_pole_as_one_picosecond_at_least``;
+       row ``brief:driver:left_out_on_playback``
+   * - X4
+     - OpenSTA drops a pi whose total is below its sinks' Liberty capacitance, and the
+       wire's Elmore delay with it
+     - short_b at tt_27: y1 3.29 fF against the pins' full-swing 3.60 fF: load 3.60 fF, wire
+       delay 0; 62 of 194 net edges at tt_27
+     - high
+     - The Liberty's rise_ and fall_capacitance carry the timing capacitance (R33)
+     - ``reports/probe_pin_cap_sta.txt``; ``test_reduced.py::test_opensta_load_is_y1``
+   * - X5
+     - The RSPF probe set a 0.0966 ps input slew
+     - ``set_cmd_units -time ps`` came before ``set_input_transition 0.0966``
+     - low
+     - The slew is given in ps; the report, the method note and the pending row carry the
+       new figures
+     - ``reports/probe_rspf_falling.txt`` at 222998e
+   * - X6
+     - A sink sees edges faster than the table's first slew
+     - buf_8 on short_b: 12.5 ps at tt_27, outside the timing capacitance table
+     - medium
+     - Timing capacitances also at 5 and 10 ps
+     - ``test_measure.py::test_charge_over_swing_of_plain_capacitor`` (10 ps); run:
+       playback at 07786e6
    * - T1
      - The disable group's transitions became Z's slew on every path
      - tt_27, 96.6 ps, 25 fF on Z, TE_B live: Z's slew on the A path 1.1998 ns where A to Z

@@ -515,7 +515,7 @@ Playback
 same case at transistor level, sink by sink. It is signoff's bench ``playback``.
 
 - **Runs.** Every case, both input edges and three input slews: 18.6 ps (the grid's
-  first), 300 ps (off the grid, between 290 and 420 ps) and 2,000 ps (in the last interval).
+  first), 355 ps (off the grid, in the middle of 290 to 420 ps) and 2,000 ps (in the last interval).
   Times run from the driver input's 50 % crossing.
 - **Reference (a).** One ngspice deck of the whole case (``spice/decks/net.sp``): every
   instance of the case's Verilog as the kit's subcircuit, tied as the Verilog ties it,
@@ -535,14 +535,21 @@ same case at transistor level, sink by sink. It is signoff's bench ``playback``.
   the charge the ramp delivers into the pi up to the driving point's 50 % crossing is
   C_eff vdd / 2 (the effective-capacitance method of Qian, Pullela and Pillage). A net
   with no sign change or no convergence fails by name.
-- **Which ramp.** We ran four ramps on every case, corner, edge and slew
-  (``scripts/probe_thevenin_variants.py``, ``reports/probe_thevenin_variants.txt``): the
-  ramp's own 20-80 % time, or the output's into the lumped load, set to the table's
-  transition at y1 or at C. Only the ramp's own time at C kept every sink inside the
-  bound at every corner. The output's time has no solution on long_b at tt_27 and ss_125,
-  where the table's transition is below ln 4 Rd C, what the resistor alone gives. The plan
-  had the transition at y1 (design review R27); on our runs it missed at ff_m40. The
-  choice was made on the set it is judged on; design review U1 says what that costs.
+- **Which ramp.** We first ran four ramps on every case, corner, edge and slew of the
+  gated set (``scripts/probe_thevenin_variants.py``, ``reports/probe_thevenin_variants.txt``):
+  the ramp's own 20-80 % time, or the output's into the lumped load, set to the table's
+  transition at y1 or at C, R the delay's slope. Only the ramp's own time at C kept every
+  sink inside the bound at every corner; the output's time has no solution on long_b at
+  tt_27 and ss_125, where the table's transition is below ln 4 Rd C. The plan had the
+  transition at y1 (design review R27); on our runs it missed at ff_m40. That choice was
+  made on the set it is judged on (U3), so we chose again on slews the bench does not gate,
+  29 and 1,000 ps (``scripts/probe_thevenin_heldout.py``,
+  ``reports/probe_thevenin_heldout.txt``), between the ramp above and the one that meets
+  both the table's delay and its transition into a lumped load (R the transition's slope
+  over ln 4, the output's time matched): the first stays inside the bound at every corner
+  (worst 0.961), the second misses on the repeated class (1.105 at tt_27). We kept the
+  first. Its output into a lumped load is 18 % slower than the table's transition (listed
+  miss ``brief:miss:thevenin_ramp_transition``), and a repeater's stage inherits that slew.
 - **Two passes.** The first pass takes every sink's timing capacitance at the reference
   slew; the second takes each at the 20-80 % time that its pole gave in the first, and
   builds the pi again. A repeater's stage runs after the stage above it, its input slew
@@ -559,8 +566,8 @@ same case at transistor level, sink by sink. It is signoff's bench ``playback``.
   constants and the poles, taken as 1 ps at least, over 20: a 0.02 ps near-end pole of
   short_a had made a 2 ns run take millions of steps.
 
-Results of ``cerise prove playback`` at 3935263 (594 sinks a corner: 99 sink pins, both
-input edges, three slews; repeater inputs are sinks):
+Results of ``cerise prove playback`` at 07786e6 (198 runs of a sink a corner: 33 sink pins,
+both input edges, three slews; repeater inputs are sinks):
 
 .. list-table::
    :header-rows: 1
@@ -574,15 +581,15 @@ input edges, three slews; repeater inputs are sinks):
    * - ff_m40
      - 0.979
      - 4.90 %
-     - 3.47 %
+     - 3.45 %
      - 2.49 %
-     - 4.23 %
+     - 3.85 %
    * - tt_27
      - 0.988
      - 1.91 %
      - 4.94 %
      - 2.34 %
-     - 4.24 %
+     - 4.21 %
    * - ss_125
      - 0.735
      - 1.05 %
@@ -592,8 +599,10 @@ input edges, three slews; repeater inputs are sinks):
 
 The class columns give the worst \|error\| of the class. The worst sink, long_a's s0:B at
 tt_27 (18.6 ps, input falling, +4.94 %), is a sink part of -3.73 % and a driver part of
-+8.67 % that partly cancel. On short_a at ff_m40 and 2,000 ps (-4.90 %) the driver part is
--4.77 %. The margin is thin at two corners.
++8.67 % that partly cancel; so is the same sink at the other corners. On short_a at ff_m40
+and 2,000 ps (-4.90 %) the driver part is -4.77 %. The margin is thin at two corners, and
+the repeated class carries the driving point's slow slew into the repeater's stage (design
+review U2).
 
 Elmore's pessimism
 ------------------
@@ -601,8 +610,9 @@ Elmore's pessimism
 Per sink, (stage Elmore - t50 of a) / t50 of a: the stage Elmore is d0 + Rd y1 + the wire
 Elmore, with the driver's whole-axis line at the stage's input slew and the second pass's
 pi, summed over the stages of a repeated path. It is a table and a histogram, never a gate.
-At 3935263 it runs from +0.7 to +94.0 % on the short and long classes (ss_125 long to
-ff_m40 short), and from -16.7 to +11.4 % on trees and repeated paths.
+At 07786e6 it runs from +0.7 to +94.0 % on the short and long classes (ss_125 long to
+ff_m40 short), and from -16.7 to +11.4 % on trees and repeated paths. The short class's
++94 % is mostly the whole-axis line at a light load and a slow slew (R21), not the wire.
 
 Histograms
 ----------
