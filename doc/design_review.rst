@@ -834,7 +834,8 @@ Findings
        driver part), through the pi's empty near end; a rounding residue of C_near (about
        -1.5e-28 F) had stopped the bench first and is now taken as 0
      - ``reports/probe_lumped_far_end_playback.txt``; [[fault]]
-       ``lumped_far_end_playback`` (build ``cerise cases``, fails ``spec:playback``);
+       ``lumped_far_end_playback`` (build ``cerise cases``, then
+       ``test_playback.py::test_long_a_plays_back_within_the_bound`` fails);
        ``test_moments.py::test_a_negative_near_capacitance_is_taken_as_zero_only_within_rounding``
    * - U9
      - Elmore's pessimism mostly measures the driver's line, not the wire

@@ -160,3 +160,13 @@ def test_a_repeaters_stage_starts_from_the_models_own_time_and_slew(runner, file
     assert second == [(pytest.approx(above["slew_model"], rel=1e-12, abs=0),
                        pytest.approx(above["t50_model"], rel=1e-12, abs=0))]
     assert above["slew_model"] != above["slew_reference"] and above["t50_model"] != above["t50_reference"]
+
+
+@pytest.mark.spice
+def test_long_a_plays_back_within_the_bound(runner, files):
+    """long_a at tt_27, 18.6 ps, both input edges: every sink within 5 % or 2 ps. A long wire whose C the case builder
+    lumps at its far end (the planted fault lumped_far_end, with the cases built again) fails it."""
+    rows = playback.play(runner.run, KIT, kitmod.corner("tt_27"), CELLS, files, [CASES["long_a"]], slews=(18.6e-12,))
+    assert len(rows) == 2
+    for found in rows:
+        assert found["normalised"] <= 1, (found["input_edge"], found["error"])
