@@ -177,18 +177,25 @@ def _crossing(poles, duration, share):
         return share * duration
     if len(poles) == 1 and poles[0][0] == 1.0:
         return _single_crossing(share, duration, poles[0][1])
-    low, high = 0.0, duration + max(tau for _, tau in poles)
-    for _ in range(CROSSING_STEPS):
-        if _unit_at(poles, duration, high) >= share:
+    return _first_reaching(lambda x: _unit_at(poles, duration, x), share, duration + max(tau for _, tau in poles),
+                           CROSSING_STEPS, f"the response {poles} never reaches {share} of its swing")
+
+
+def _first_reaching(value, target, high, steps, failure):
+    """The least x > 0 at which a rising value(x) reaches target: the bracket [0, high] doubles until it holds
+    the crossing, then halves down to the float's resolution. failure: the TheveninError's text."""
+    low = 0.0
+    for _ in range(steps):
+        if value(high) >= target:
             break
         low, high = high, 2 * high
     else:
-        raise TheveninError(f"the response {poles} never reaches {share} of its swing")
-    for _ in range(CROSSING_STEPS):
+        raise TheveninError(failure)
+    for _ in range(steps):
         middle = 0.5 * (low + high)
         if middle in (low, high):
             break
-        if _unit_at(poles, duration, middle) >= share:
+        if value(middle) >= target:
             high = middle
         else:
             low = middle
@@ -212,22 +219,8 @@ def _transition(duration, tau):
 
 def _duration(transition, tau):
     """The ramp's 0-100 % time in s whose output through one pole tau s has the 20-80 % time transition (s)."""
-    low, high = 0.0, measure.ramp_time(transition)
-    for _ in range(SOURCE_STEPS):
-        if _transition(high, tau) >= transition:
-            break
-        low, high = high, 2 * high
-    else:
-        raise TheveninError(f"no ramp through {tau:.6g} s gives a 20-80 % time of {transition:.6g} s")
-    for _ in range(SOURCE_STEPS):
-        middle = 0.5 * (low + high)
-        if middle in (low, high):
-            break
-        if _transition(middle, tau) >= transition:
-            high = middle
-        else:
-            low = middle
-    return high
+    return _first_reaching(lambda duration: _transition(duration, tau), transition, measure.ramp_time(transition),
+                           SOURCE_STEPS, f"no ramp through {tau:.6g} s gives a 20-80 % time of {transition:.6g} s")
 
 
 def solve_source(delay, transition, resistance, load, vdd, rising, match="output"):
