@@ -261,7 +261,7 @@ def drivers_of(netlist, cells):
 def tied_states(recipes_path, cases_dir, cells):
     """{cell: [(pin, ((side pin, level), ...))]}: the side state of every case driver and repeater, in case order.
 
-    Each is tabled in full and fitted as a driver, whatever its delay (design review R23).
+    Each is tabled in full and fitted as a driver, whatever its delay (Design review, R23).
     """
     from .formats import verilog
     found = {}

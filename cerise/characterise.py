@@ -307,7 +307,7 @@ def characterise_cell(run, kit, corner, cell, slews=None, loads=None, tied=()):
     """Characterise one cell at one corner. run(jobs) -> figures, in order (a Pool's run).
 
     tied: (pin, side state) pairs that a case ties the cell in as a driver; each is tabled in full
-    and written as a when arc, however fast it is (design review R23).
+    and written as a when arc, however fast it is (Design review, R23).
     """
     slews = tuple(slews or slews_for(cell))
     loads = tuple(loads or loads_for(cell))

@@ -59,7 +59,7 @@ def characterise_into(stage, corners, names, table, workers=None):
     areas = {name: kitmod.cell_area(kit.cell_lef, name) for name in table}
     results = stage.path("results")
     source = outputs.made_by(kit, pool.ngspice_version())
-    # The cases' driver states are tabled in full, so a stored result holds them (design review R23).
+    # The cases' driver states are tabled in full, so a stored result holds them (Design review, R23).
     tied = casesmod.tied_states(RECIPES, CASES, table)
     failures = []
     with pool.Pool(kit, build=stage.build, workers=workers) as runner:

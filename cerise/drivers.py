@@ -98,7 +98,7 @@ def at_slew(slews, values, slew):
 
 
 def segments(loads, delays):
-    """(d0 s, Rd ohm) of each segment between adjacent table loads: exact at the table's points (design review R21)."""
+    """(d0 s, Rd ohm) of each segment between adjacent table loads: exact at the table's points (Design review, R21)."""
     loads, delays = _check(loads, delays)
     if np.any(np.diff(loads) <= 0):
         raise FitError("the table's loads must rise strictly")

@@ -785,7 +785,7 @@ Findings
      - high
      - Chosen again on ungated slews, 29 and 1,000 ps, before the gated run: worst 0.961
        against 1.105 for the ramp that meets the transition (Method, section Playback).
-       No held-out nets were tried
+       No nets beyond the 13 cases were tried
      - ``reports/probe_thevenin_heldout.txt``
    * - U4
      - The ramp's R is the delay's slope, which is 2 to 3 times the transition's slope over
