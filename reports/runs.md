@@ -143,6 +143,31 @@ LEF and are the same at every corner; only the sink pin capacitances change.
   3.2931 %, ss_125 2.8278 %; spec kit_drivers 16.6113 %; the worst ebufn_2 items as in the
   table.
 
+## Playback and timing capacitances (2026-12-20)
+
+- `cerise prove playback` at 07786e6 on the build characterised at 3935263 (timing capacitances
+  at 5 and 10 ps, and the grid's slews; every case's tied driver state tabled in full), 2 workers:
+  worst_normalised ff_m40 0.9793, tt_27 0.9879, ss_125 0.7352 (Method, section Playback, for the
+  classes). Five worst sinks over the three corners:
+
+| corner | case, sink | input | model (ps) | transistor (ps) | error | sink part | driver part |
+|---|---|---|---|---|---|---|---|
+| tt_27 | long_a s0:B | fall, 18.6 ps | 166.323 | 158.494 | +4.940 % | -3.726 % | +8.666 % |
+| ff_m40 | short_a s0:A | fall, 2000 ps | 81.475 | 85.670 | -4.897 % | -0.128 % | -4.768 % |
+| tt_27 | repeated_a s0:A | fall, 355 ps | 332.913 | 319.469 | +4.208 % | -0.023 % | +4.232 % |
+| ff_m40 | repeated_b s1:A | rise, 18.6 ps | 101.749 | 105.825 | -3.852 % | -0.086 % | -3.766 % |
+| ss_125 | repeated_a s0:A | fall, 2000 ps | 899.298 | 867.410 | +3.676 % | -0.005 % | +3.681 % |
+
+- Elmore's pessimism at 07786e6: short +1.5 to +94.0 %, long +0.7 to +26.6 %, tree -12.6 to
+  +11.4 %, repeated -16.7 to +8.4 % (the three corners together).
+- The ramp: `reports/probe_thevenin_variants.txt` (four ramps, gated slews, at 3935263) and
+  `reports/probe_thevenin_heldout.txt` (two ramps, 29 and 1000 ps, at 07786e6).
+- The lump of `lumped_far_end` under playback: `reports/probe_lumped_far_end_playback.txt`.
+- OpenSTA's load under a pi against the Liberty's pin capacitance:
+  `reports/probe_pin_cap_sta.txt` (on the build of 3935263).
+- Playback's own time, tt_27, warm cache, 2 cores: 47 s at 3935263, 4.4 s once the crossing
+  searches ran in floats (222998e), with the same figures.
+
 ## Probes
 
 `reports/probe_*.txt`, each with its script under `scripts/` named in its first line.
