@@ -857,7 +857,7 @@ Findings
      - Rows and note written; histograms committed with their run named; the tests of the
        step floor, the ramp under playback's own match and the repeater's stage added. The
        leaving out of a missing driver arc is not built
-     - ``test_thevenin.py::test_the_step_bound_takes_a_pole_as_one_picosecond_at_least``;
+     - ``test_thevenin.py::test_the_step_bound_takes_a_pole_as_ten_picoseconds_at_least``;
        row ``brief:driver:left_out_on_playback``
    * - X4
      - OpenSTA drops a pi whose total is below its sinks' Liberty capacitance, and the

@@ -563,8 +563,15 @@ same case at transistor level, sink by sink. It is signoff's bench ``playback``.
   driving-point waveform, carried on to both rails, into the same poles. Its error is the
   sink part; the rest of the sink's error is the driver part.
 - **Step.** The linear deck's step is at most the fastest of the ramp, the pi's time
-  constants and the poles, taken as 1 ps at least, over 20: a 0.02 ps near-end pole of
-  short_a had made a 2 ns run take millions of steps.
+  constants and the poles, taken as 10 ps at least, over 20: a 0.02 ps near-end pole of
+  short_a had made a 2 ns run take millions of steps, and a 1 ps floor still cost a second
+  a run. Against the 1 ps floor, every model t50 at tt_27 moved by 0.003 ps at most.
+- **First pass in closed form.** The first pass only gives each sink the slew at which its
+  timing capacitance is looked up, so it is not run in ngspice: the ramp through the pi's
+  two poles and the sink's own is a sum of exponentials whose crossings Cerise finds
+  directly (``thevenin.sink_slews``). It agrees with a run of the same deck to 0.1 %
+  (``test_thevenin.py::test_one_point_pi_and_sinks_against_python``), and the gated
+  figures did not move in their fourth digit.
 
 Results of ``cerise prove playback`` at 07786e6 (198 runs of a sink a corner: 33 sink pins,
 both input edges, three slews; repeater inputs are sinks):

@@ -315,9 +315,9 @@ def test_the_step_bound_is_the_fastest_ramp_or_pole_over_20(duration, tau, faste
     assert float(tran[-1]) == pytest.approx(fastest / 20, rel=1e-5, abs=0)
 
 
-@pytest.mark.parametrize("tau, bound", [(0.9 * PS, 1 * PS / 20), (1.1 * PS, 1.1 * PS / 20)])
-def test_the_step_bound_takes_a_pole_as_one_picosecond_at_least(tau, bound):
-    """Just below the 1 ps floor the bound is 1 ps / 20; just above, the pole's own over 20."""
+@pytest.mark.parametrize("tau, bound", [(9 * PS, 10 * PS / 20), (11 * PS, 11 * PS / 20)])
+def test_the_step_bound_takes_a_pole_as_ten_picoseconds_at_least(tau, bound):
+    """Just below the 10 ps floor the bound is 10 ps / 20; just above, the pole's own over 20."""
     source = thevenin.Source(0.0, 100 * PS, 0.0, True)
     job, _ = thevenin.reduced_job(source, Pi(1 * FF, 0.0, 0.0, lumped=True), [("u1/A", tau)], VDD, 10 * PS, 1e-6)
     (tran,) = [line.split() for line in job.deck.splitlines() if line.startswith("tran ")]
@@ -458,6 +458,33 @@ def test_one_point_pi_and_sinks_against_python(tmp_path):
         assert found[sink, "t50"] == pytest.approx(expected[sink], rel=0.01, abs=0)
         assert found[sink, "part_t50"] == pytest.approx(expected[sink], rel=0.01, abs=0)
     assert found[None, "t50"] == pytest.approx(crossing(times, near, 0.5 * vdd), rel=0.01, abs=0)
+
+    # Playback's first pass: the sinks' 20-80 % times in closed form against the same run, 0.1 %
+    closed = thevenin.sink_slews(source, pi, sinks)
+    for sink, _ in sinks:
+        assert closed[sink] == pytest.approx(measure.slew(found[sink, "t20"], found[sink, "t80"]), rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("tau", [0.0, 7 * PS, 40 * PS])
+def test_sink_slews_in_closed_form_are_the_stepped_responses(tau):
+    """The pi and a sink pole in closed form against the pi's response stepped through the pole, a fine grid."""
+    pi, vdd = Pi(10 * FF, 300.0, 30 * FF), 1.2
+    source = thevenin.Source(5 * PS, 60 * PS, 800.0, True)
+    times = np.linspace(0.0, 3e-9, 600001)
+    near, _ = thevenin.pi_response(source, pi, times, vdd)
+    volts = sink_by_steps(times, near, tau)
+    stepped = crossing(times, volts, 0.8 * vdd) - crossing(times, volts, 0.2 * vdd)
+    assert thevenin.sink_slews(source, pi, [("u1/A", tau)])["u1/A"] == pytest.approx(stepped, rel=1e-4, abs=0)
+
+
+def test_a_sink_pole_equal_to_a_pi_pole_is_the_stepped_double_pole():
+    """A lumped pi behind 1 kohm has one pole of 10 ps; a sink pole of 10 ps makes a double pole, which the closed
+    form holds to 0.1 % against the response stepped through the pole."""
+    pi, source, vdd = Pi(10 * FF, 0.0, 0.0, lumped=True), thevenin.Source(0.0, 30 * PS, 1000.0, False), 1.2
+    times = np.linspace(0.0, 1e-9, 400001)
+    volts = sink_by_steps(times, thevenin.lumped_response(source, 10 * FF, times, vdd), 10 * PS)
+    stepped = crossing(times, volts, 0.2 * vdd) - crossing(times, volts, 0.8 * vdd)
+    assert thevenin.sink_slews(source, pi, [("s", 10 * PS)])["s"] == pytest.approx(stepped, rel=1e-3, abs=0)
 
 
 @pytest.mark.spice

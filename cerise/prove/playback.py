@@ -259,7 +259,7 @@ def play(runner, kit, corner, cells, files, cases, slews=SLEWS, edges=EDGES):
         except reference.PlanError as error:
             raise PlaybackError(str(error)) from None
 
-    # Reduced runs, stage by stage: reference-slew caps, then each sink's cap at the slew it saw
+    # Reduced runs, stage by stage: reference-slew caps, then each sink's cap at the slew it saw in that model
     timing = {id(run): {} for run in runs}  # sink node -> (t50 from the case's input 50 %, slew)
     parts = {id(run): {} for run in runs}
     done = {id(run): {} for run in runs}
@@ -287,6 +287,12 @@ def play(runner, kit, corner, cells, files, cases, slews=SLEWS, edges=EDGES):
                         raise PlaybackError(f"case {run.case.name}: the reference run has no waveform of {stage.driver}")
                     waveform = extended(points, corner.vdd, stage.edge == "rise")
                 trials.append((run, trial(run.case, corner, files, stage, slew, origin, pis, wires, waveform)))
+            # The first pass needs the sinks' slews only: the reduced model in closed form gives them.
+            if count == 1:
+                for run, found in trials:
+                    for node, slew_seen in thevenin.sink_slews(found.source, found.pi, sorted(found.taus.items())).items():
+                        seen[id(run), node] = slew_seen
+                continue
             results = runner([found.job for _, found in trials])
             for (run, found), figures in zip(trials, results):
                 head = figures.get("head") if isinstance(figures, dict) else None
@@ -300,14 +306,11 @@ def play(runner, kit, corner, cells, files, cases, slews=SLEWS, edges=EDGES):
                     for what in ("t50", "t20", "t80"):
                         if (node, what) not in times:
                             raise PlaybackError(f"case {run.case.name}: the reduced run has no {what} of sink {node}")
-                    seen[id(run), node] = abs(times[node, "t80"] - times[node, "t20"])
-                    if count == 2:
-                        timing[id(run)][node] = (times[node, "t50"], seen[id(run), node])
-                        if (node, "part_t50") not in times:
-                            raise PlaybackError(f"case {run.case.name}: the reduced run has no sink part of {node}")
-                        parts[id(run)][node] = times[node, "part_t50"]
-                if count == 2:
-                    done[id(run)][found.stage.net] = found
+                    timing[id(run)][node] = (times[node, "t50"], abs(times[node, "t80"] - times[node, "t20"]))
+                    if (node, "part_t50") not in times:
+                        raise PlaybackError(f"case {run.case.name}: the reduced run has no sink part of {node}")
+                    parts[id(run)][node] = times[node, "part_t50"]
+                done[id(run)][found.stage.net] = found
         depth += 1
 
     # Rows

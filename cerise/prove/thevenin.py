@@ -19,9 +19,10 @@ SINK_RESISTANCE = 1e3  # ohm
 # sink poles, over STEPS_PER_FASTEST; and at most the stop time over STEPS_PER_STOP.
 STEPS_PER_FASTEST = 20
 STEPS_PER_STOP = 100
-# A time constant under 1 ps moves no crossing by more than itself; bounding the step by it made a 2 ns run
-# take millions of steps (a 0.02 ps near-end pole of short_a), and ngspice's truncation-error control follows it anyway.
-FASTEST_FLOOR = 1e-12  # s
+# A time constant under 10 ps is taken as 10 ps in the step bound: ngspice's truncation-error control follows a
+# faster one anyway. Bounding the step by a 0.02 ps near-end pole made a 2 ns run take millions of steps, and a
+# 1 ps floor still a second a run; at 10 ps every model t50 of playback at tt_27 moved by 0.003 ps at most.
+FASTEST_FLOOR = 10e-12  # s
 RELTOL = 1e-6
 MATCHES = ("output", "source")
 
@@ -295,6 +296,33 @@ def pi_response(source, pi, times, vdd):
     vdd = _number("vdd", vdd, above=0)
     return (_volts(_unit(near, source.duration, x), source.rising, vdd),
             _volts(_unit(far, source.duration, x), source.rising, vdd))
+
+
+def _through(poles, tau):
+    """A node's response [(w, tau s)] passed on through one more pole tau (s), by partial fractions."""
+    if tau == 0:
+        return list(poles)
+    # A pole equal to the sink's would be a double pole, which the sum of single ones cannot hold: the sink's
+    # is moved by a thousandth, which moves its crossings by less (a millionth left the sum to rounding).
+    if any(abs(other - tau) <= 1e-6 * tau for _, other in poles):
+        tau *= 1 + 1e-3
+    own, found = 1.0 - sum(weight for weight, _ in poles), []
+    for weight, other in poles:
+        found.append((weight * other / (other - tau), other))
+        own -= weight * tau / (other - tau)
+    return found + [(own, tau)]
+
+
+def sink_slews(source, pi, sinks):
+    """{sink: 20-80 % time in s} of each sink (name, tau s) of the reduced model, the source into the pi and each
+    sink a pole from the driving point: in closed form, as the reduced deck runs it."""
+    source = _source(source)
+    near, _ = _pi_poles(source.resistance, pi)
+    found = {}
+    for sink, tau in sinks:
+        poles = _through(near, _number(f"sink {sink} tau", tau, low=0))
+        found[sink] = _crossing(poles, source.duration, 0.8) - _crossing(poles, source.duration, 0.2)
+    return found
 
 
 def charge_to_half(source, pi, vdd):

@@ -7,7 +7,7 @@
 .option autostop method=gear reltol={RELTOL}
 {ELEMENTS}
 {MEASURES}
-* Step bound: the fastest of the ramp, the pi's time constants and the sink poles (1 ps at least) over 20;
+* Step bound: the fastest of the ramp, the pi's time constants and the sink poles (10 ps at least) over 20;
 * at most tstop / 100.
 .control
 set num_threads=1
