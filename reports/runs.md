@@ -166,7 +166,20 @@ LEF and are the same at every corner; only the sink pin capacitances change.
 - OpenSTA's load under a pi against the Liberty's pin capacitance:
   `reports/probe_pin_cap_sta.txt` (on the build of 3935263).
 - Playback's own time, tt_27, warm cache, 2 cores: 47 s at 3935263, 4.4 s once the crossing
-  searches ran in floats (222998e), with the same figures.
+  searches ran in floats (222998e), with the same figures. Its second pass at tt_27 with the
+  reference runs cached: 105 s with the reduced deck's step bound from 1 ps poles up, 8 s from
+  10 ps up (089d577), every model t50 within 0.003 ps.
+- `.ci/run` on a clean clone, empty HOME, 2 cores, at 269ba6d: green (SIGNOFF PASS, 9 faults
+  caught), but 4,085 s, past the specification's 60 minutes: characterise 2,428 s, pytest 195 s
+  (1,284 passed, 12 xfailed), signoff 1,398 s (spec 477 s, faults 919 s, of which 11 minutes were
+  the lump under playback rebuilding every case and running the bench afresh at three corners).
+  The lump is now planted against playback's test of long_a, playback's first pass runs in closed
+  form, and its decks step from 10 ps poles up.
+- A second `.ci/run` at 089d577 was stopped in signoff: other runs of ours shared the machine and
+  its characterise took 2,840 s, so its time says nothing of the bound.
+- Every cell at every corner in a thread of its own, sharing the pool, was tried and dropped: a cold
+  characterise of tt_27 on 2 cores had not finished sg13g2_a221oi_1 after 810 s, where the CI run
+  beside it, one cell after another, took 876 s for the whole corner; we saw no clear gain.
 
 ## Probes
 
