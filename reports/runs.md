@@ -175,6 +175,11 @@ LEF and are the same at every corner; only the sink pin capacitances change.
   the lump under playback rebuilding every case and running the bench afresh at three corners).
   The lump is now planted against playback's test of long_a, playback's first pass runs in closed
   form, and its decks step from 10 ps poles up.
+- `.ci/run` on a clean clone, empty HOME, 2 cores, at 0805c87: 3,342 s (55.7 min) of the
+  specification's 60: setup 49 s, characterise 2,730 s (2,240 s at 52a6956), pytest 172 s (1,297
+  passed, 13 xfailed), signoff 379 s (SIGNOFF PASS: liberty 66, logic 18, arcs 1,024, reference 3,
+  spec 2, rebuilt 1, faults 9; spec 101 s, faults 261 s), histograms 8 s. The histograms under
+  `reports/histograms/` are this run's.
 - A second `.ci/run` at 089d577 was stopped in signoff: other runs of ours shared the machine and
   its characterise took 2,840 s, so its time says nothing of the bound.
 - Every cell at every corner in a thread of its own, sharing the pool, was tried and dropped: a cold
