@@ -418,12 +418,11 @@ def tied_arcs(cell, tied):
     the pin is an error."""
     found = []
     for pin, levels in tied:
-        levels = dict(levels)
-        arc = next((arc for arc in cell.arcs() if arc.pin == pin and arc.levels == levels), None)
+        arc = logic.tied_arc(cell, pin, levels)
         if arc is None:
-            raise logic.FunctionError(f"{cell.name}: a case ties {pin} with {logic.when(levels)}, a state in which "
-                                      f"the output does not follow {pin}")
-        found.append(arc)
+            raise logic.FunctionError(f"{cell.name}: a case ties {pin} with {logic.when(dict(levels))}, a state in "
+                                      f"which the output does not follow {pin}")
+        found.append(arc[0])
     return found
 
 

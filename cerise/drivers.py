@@ -136,12 +136,12 @@ def arc_fits(result, tied=()):
     """
     found, wanted = [], set()
     for pin, levels in tied:
-        arc = next((arc for arc in result.cell.arcs() if arc.pin == pin and arc.levels == dict(levels)), None)
-        if arc is None:
+        found_arc = logic.tied_arc(result.cell, pin, levels)
+        if found_arc is None:
             raise FitError(f"{result.cell.name}: no arc from {pin} in the tied state {logic.when(dict(levels))}")
-        states = [other for other in result.cell.arcs() if (other.pin, other.sense) == (arc.pin, arc.sense)]
-        if len(states) > 1:
-            wanted.add((arc.pin, arc.sense, arc.when))
+        arc, when = found_arc
+        if when:
+            wanted.add((arc.pin, arc.sense, when))
     held = {(group.related, group.sense, group.when) for group in result.groups}
     missing = sorted(wanted - held)
     if missing:

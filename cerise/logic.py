@@ -237,6 +237,16 @@ class ThreeStateArc:
         return 0 if self.out_edge == "rise" else 1
 
 
+def tied_arc(cell, pin, levels):
+    """(Arc, when) of a pin in a side state {pin: level}: when is the state's when arc where the pin and sense
+    have several side states, else "" (the default arc is that state). None where the output does not follow."""
+    arc = next((arc for arc in cell.arcs() if arc.pin == pin and arc.levels == dict(levels)), None)
+    if arc is None:
+        return None
+    states = [other for other in cell.arcs() if (other.pin, other.sense) == (arc.pin, arc.sense)]
+    return arc, arc.when if len(states) > 1 else ""
+
+
 def load_cells(path=CELLS, ports=None):
     """{name: Cell} from cells.toml. ports maps a cell to its netlist port order; without it, pins order."""
     try:

@@ -27,11 +27,11 @@ def driver_arc(cell, pin, ties):
     default arc is that state). A state in which the output does not follow the pin is an error.
     """
     levels = {other: ties.get(other) for other in cell.inputs if other != pin}
-    arc = next((arc for arc in cell.arcs() if arc.pin == pin and arc.levels == levels), None)
-    if arc is None:
+    found = logic.tied_arc(cell, pin, levels)
+    if found is None:
         raise casesmod.CaseError(f"{cell.name}: the ties {levels} leave no arc from {pin}")
-    states = [other for other in cell.arcs() if (other.pin, other.sense) == (arc.pin, arc.sense)]
-    return pin, arc.sense, arc.when if len(states) > 1 else ""
+    arc, when = found
+    return pin, arc.sense, when
 
 
 # TREES OF ONE EDGE

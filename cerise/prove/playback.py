@@ -119,11 +119,10 @@ def stages(case, cells, in_edge):
                 continue
             depth[name] = 0 if above is None else depth[above[0]] + 1
             arc = arcs[name]
-            cell = cells[driver.cell]
-            states = [other for other in cell.arcs() if (other.pin, other.sense) == (arc.pin, arc.sense)]
+            _, when = logic.tied_arc(cells[driver.cell], arc.pin, arc.levels)
             sinks = {node: (net.pins[node].cell, net.pins[node].pin) for node in net.sinks if not net.pins[node].port}
-            found.append(Stage(name, net.driver, driver.cell, arc.pin, arc.sense, arc.when if len(states) > 1 else "",
-                               edges[name], sinks, None if above is None else above[1], depth[name]))
+            found.append(Stage(name, net.driver, driver.cell, arc.pin, arc.sense, when, edges[name], sinks,
+                               None if above is None else above[1], depth[name]))
         if len(left) == len(waiting):
             raise PlaybackError(f"case {case.name}: nets {', '.join(left)} wait on each other")
         waiting = left
