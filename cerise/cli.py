@@ -239,6 +239,8 @@ def main(argv=None):
     prove.add_argument("--corner", default="tt_27")
     prove.add_argument("--build", default="build")
     prove.add_argument("--workers", type=int, default=None)
+    prove.add_argument("--pending", help="the pending list that playback's left-out arcs are written to (default: "
+                       "signoff/pending for the build folder build, none for another)")
     red = sub.add_parser("reduce", help="per-sink Elmore tables in build/reduced/<corner>/, of the cases or of a SPEF file")
     red.add_argument("--corner", action="append")
     red.add_argument("--build", default="build")
@@ -260,7 +262,9 @@ def main(argv=None):
     try:
         if args.command == "prove":
             if args.bench == "playback":
-                playbackbench.bench(args.corner, args.build, RECIPES, CASES, out=print, workers=args.workers)
+                listed = args.pending or (PENDING if Path(args.build).resolve() == BUILD.resolve() else None)
+                playbackbench.bench(args.corner, args.build, RECIPES, CASES, out=print, workers=args.workers,
+                                    pending_path=listed)
             else:
                 kitbench.bench(args.corner, Path(args.build) / "drivers", out=print)
             return 0

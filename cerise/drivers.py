@@ -399,7 +399,36 @@ def write_drivers(runner, kit, corner, table, stored, areas, folder, tied=None):
             gone = result.error if result else ""
         text = file_text(cell, corner, caps, fits, slews, characterise.REFERENCE_SLEW, GENERATOR, note, gone, arcs_gone, timing)
         (folder / f"{name}.toml").write_text(text)
-    files = {name: Driver(folder / f"{name}.toml") for name in table}
+    write_linear(folder.parent, corner, table, areas)
+
+
+def write_linear(folder, corner, table, areas):
+    """<folder>/cerise_<corner>_linear.lib from the corner's driver files."""
+    files = {name: Driver(Path(folder) / corner.name / f"{name}.toml") for name in table}
     name = f"cerise_{corner.name}_linear"
-    (folder.parent / f"{name}.lib").write_text(liberty.linear_library_text(name, corner, list(table.values()), files, areas,
-                                                                          GENERATOR))
+    (Path(folder) / f"{name}.lib").write_text(liberty.linear_library_text(name, corner, list(table.values()), files, areas,
+                                                                         GENERATOR))
+
+
+def leave_out(path, pin, sense, when, edge, error):
+    """Take one arc's fits and tables out of a driver file and list it under [[left_out]] with its measured error."""
+    path = Path(path)
+    blocks = path.read_text().split("\n\n")
+    kept = []
+    for block in blocks:
+        if block.startswith("[[arcs]]"):
+            try:
+                entry = tomllib.loads(block)["arcs"][0]
+            except (tomllib.TOMLDecodeError, KeyError, IndexError) as garbled:
+                raise FitError(f"{path}: garbled arc: {garbled}") from None
+            if (entry.get("related_pin"), entry.get("timing_sense"), entry.get("when", ""), entry.get("edge")) == (
+                    pin, sense, when, edge):
+                continue
+        kept.append(block)
+    if len(kept) != len(blocks) - 1:
+        raise FitError(f"{path}: no single arc {pin} {sense} {when + ' ' if when else ''}output {edge} to leave out")
+    entry = ["[[left_out]]", f'related_pin = "{pin}"', f'timing_sense = "{sense}"', f"when = {json.dumps(when)}",
+             f'edge = "{edge}"', f"error = {json.dumps(error)}", ""]
+    text = "\n\n".join(kept).rstrip("\n") + "\n\n" + "\n".join(entry)
+    path.write_text(text)
+    return Driver(path)

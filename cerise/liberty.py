@@ -155,7 +155,11 @@ def linear_library_text(name, corner, cells, driver_files, areas, generator):
             lines += _pin_lines(pin, "input", _driver_caps(driver, pin)) + ["    }"]
         extra = [f'function : "{cell.function}";'] + [f'three_state : "{cell.three_state}";'] * bool(cell.three_state)
         lines += _pin_lines(cell.output, "output", _driver_caps(driver, cell.output) if cell.three_state else None, extra)
-        senses = dict.fromkeys((pin, sense) for pin, sense, *_ in driver.arcs)
+        # A generic_cmos arc holds both edges: one that a driver file leaves out on either edge is not written.
+        edges = {}
+        for pin, sense, edge, *_ in driver.arcs:
+            edges.setdefault((pin, sense), set()).add(edge)
+        senses = [key for key, found in edges.items() if found == {"rise", "fall"}]
         for pin, sense in senses:
             lines += ["      timing () {", f'        related_pin : "{pin}";', f"        timing_sense : {sense};",
                       "        timing_type : combinational;"]

@@ -1,3 +1,4 @@
+import fcntl
 import re
 import sys
 import tomllib
@@ -73,28 +74,73 @@ def listed(key, path="signoff/pending"):
 
 BEGIN = "# LEFT OUT BY THE LAST RUN: written by `cerise characterise` from build/results; do not edit"
 END = "# END OF LEFT OUT"
+CHARACTERISE = (BEGIN, END)
+PLAYBACK = ("# LEFT OUT BY PLAYBACK: written by `cerise prove playback`, one corner at a time; do not edit",
+            "# END OF LEFT OUT BY PLAYBACK")
 
 
-def with_left_out(text, left_out):
+def _block(lines, block):
+    """(first, last) line numbers of a block, None when there is none; a garbled block is an error."""
+    begin, end = block
+    starts = [number for number, line in enumerate(lines) if line.strip() == begin]
+    ends = [number for number, line in enumerate(lines) if line.strip() == end]
+    if len(starts) > 1 or len(ends) != len(starts) or (starts and ends[0] < starts[0]):
+        raise PendingError(f"the block {begin!r} is garbled: {len(starts)} openings and {len(ends)} endings")
+    return (starts[0], ends[0]) if starts else None
+
+
+def with_left_out(text, left_out, block=CHARACTERISE):
     """The list's text with its block of left-out rows replaced by [(key, reason)]; no block when there are none.
 
     The block is the run's: it is rewritten whole from the cells it left out, so a cell that passes again
-    leaves the list. The rows outside it are kept as they are.
+    leaves the list. The rows outside it are kept as they are; the characterise block stays above the playback one.
     """
     lines = text.splitlines()
-    starts = [number for number, line in enumerate(lines) if line.strip() == BEGIN]
-    ends = [number for number, line in enumerate(lines) if line.strip() == END]
-    if len(starts) > 1 or len(ends) != len(starts) or (starts and ends[0] < starts[0]):
-        raise PendingError(f"the left-out block is garbled: {len(starts)} openings and {len(ends)} endings")
-    if starts:
-        lines = lines[:starts[0]] + lines[ends[0] + 1:]
+    for other in (CHARACTERISE, PLAYBACK):
+        _block(lines, other)
+    found = _block(lines, block)
+    after = []
+    if found:
+        after = lines[found[1] + 1:]
+        lines = lines[:found[0]]
+    elif block == CHARACTERISE and _block(lines, PLAYBACK):
+        first, _ = _block(lines, PLAYBACK)
+        lines, after = lines[:first], lines[first:]
     while lines and not lines[-1].strip():
         lines.pop()
+    while after and not after[0].strip():
+        after.pop(0)
     if left_out:
         width = max(len(key) for key, _ in left_out) + 2
-        lines += ["", BEGIN] + [f"{key:<{width}}{reason}" for key, reason in left_out] + [END]
+        lines += ["", block[0]] + [f"{key:<{width}}{reason}" for key, reason in left_out] + [block[1]]
+    if after:
+        lines += [""] + after
     rows("\n".join(lines))
     return "\n".join(lines) + "\n"
+
+
+def block_rows(text, block):
+    """[(key, reason)] of a block of the list's text."""
+    lines = text.splitlines()
+    found = _block(lines, block)
+    return rows("\n".join(lines[found[0] + 1:found[1]])) if found else []
+
+
+def write_block(path, block, suffix, left_out):
+    """Rewrite a block of the list at path: its rows whose key ends with suffix give way to left_out."""
+    path = Path(path)
+    try:
+        with open(path, "r+") as stream:
+            # The corners' benches may write at once: one at a time under a lock.
+            fcntl.flock(stream, fcntl.LOCK_EX)
+            text = stream.read()
+            kept = [(key, reason) for key, reason in block_rows(text, block) if not key.endswith(suffix)]
+            changed = with_left_out(text, kept + list(left_out), block)
+            stream.seek(0)
+            stream.write(changed)
+            stream.truncate()
+    except OSError as error:
+        raise PendingError(f"{path}: cannot be written: {error.strerror}") from None
 
 
 def main(path="signoff/pending", config="signoff/cerise.toml"):

@@ -559,6 +559,18 @@ same case at transistor level, sink by sink. It is signoff's bench ``playback``.
   ``worst_normalised``, gated at 1 by the ``[[spec]]`` row ``playback``. The bench prints
   each group's worst and median \|error\|: a group is driver cell x arc x input edge x
   input slew x class of net, at one corner.
+- **An arc that misses.** A driver arc is the case's first stage's cell, pin, sense,
+  ``when`` and output edge. One whose worst sink, over every case, input edge and slew it
+  drives at the corner, is past 1 is left out: its fits and tables leave the corner's driver
+  file (a ``[[left_out]]`` entry takes their place with the worst sink), its pin and sense
+  leave the linear library on both edges (a ``generic_cmos`` arc holds both), and it is
+  listed on signoff/pending in the playback block, one corner at a time, as
+  ``brief:arc:CELL/PIN/SENSE[/WHEN]/playback_EDGE/CORNER`` with that sink's error. Its sinks
+  leave the gated figure; a case left with no driven sink is printed as having no driver
+  model, and a bench run on such a file skips that case and edge by name. With no sink
+  left, no figure is made and the bench fails. A repeater's arc is judged through the
+  cases whose first stage it is, not through the stage below a repeater. No arc has been
+  left out at 07786e6.
 - **Sink part and driver part.** The second pass also feeds the reference's own
   driving-point waveform, carried on to both rails, into the same poles. Its error is the
   sink part; the rest of the sink's error is the driver part.

@@ -46,3 +46,33 @@ def test_main_reads_files(tmp_path, capsys):
     rows.write_text("cerise:arcs:x  misses by a lot\n")
     assert pending.main(rows, config) == 1
     assert pending.main(tmp_path / "none", config) == 2
+
+
+def test_a_playback_block_keeps_the_other_corners_and_the_characterise_block(tmp_path):
+    path = tmp_path / "pending"
+    text = pending.with_left_out("brief:miss:x  a listed miss of 1 %\n", [("brief:arc:a/A/positive_unate/tt_27", "left out: 2 %")])
+    path.write_text(text)
+    pending.write_block(path, pending.PLAYBACK, "/tt_27", [("brief:arc:b/B/negative_unate/playback_fall/tt_27", "left out 6 %")])
+    pending.write_block(path, pending.PLAYBACK, "/ss_125", [("brief:arc:b/B/negative_unate/playback_rise/ss_125", "left out 7 %")])
+    pending.write_block(path, pending.PLAYBACK, "/tt_27", [("brief:arc:c/C/negative_unate/playback_rise/tt_27", "left out 8 %")])
+    found = path.read_text()
+    assert [key for key, _ in pending.block_rows(found, pending.PLAYBACK)] == [
+        "brief:arc:b/B/negative_unate/playback_rise/ss_125", "brief:arc:c/C/negative_unate/playback_rise/tt_27"]
+    assert [key for key, _ in pending.block_rows(found, pending.CHARACTERISE)] == ["brief:arc:a/A/positive_unate/tt_27"]
+    # The characterise block is written again above the playback block.
+    again = pending.with_left_out(found, [("brief:arc:d/D/positive_unate/tt_27", "left out: 3 %")])
+    assert again.index(pending.BEGIN) < again.index(pending.PLAYBACK[0])
+    assert len(pending.block_rows(again, pending.PLAYBACK)) == 2
+    pending.write_block(path, pending.PLAYBACK, "/tt_27", [])
+    pending.write_block(path, pending.PLAYBACK, "/ss_125", [])
+    assert pending.PLAYBACK[0] not in path.read_text()
+    assert path.read_text().startswith("brief:miss:x")
+
+
+def test_a_garbled_playback_block_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(f"{pending.PLAYBACK[0]}\nbrief:arc:b/B/x/tt_27  left out 6 %\n")
+    with pytest.raises(pending.PendingError, match="garbled"):
+        pending.write_block(path, pending.PLAYBACK, "/tt_27", [])
+    with pytest.raises(pending.PendingError, match="cannot be written"):
+        pending.write_block(tmp_path / "missing", pending.PLAYBACK, "/tt_27", [])

@@ -1,10 +1,11 @@
 import copy
 import math
+import shutil
 from pathlib import Path
 
 import pytest
 
-from cerise import kit as kitmod, logic, reduce
+from cerise import drivers, kit as kitmod, logic, pending, reduce
 from cerise.prove import playback
 from cerise.spice import pool
 from cerise.units import PS
@@ -47,14 +48,44 @@ def test_the_worst_is_taken_in_either_order():
         playback.worst([], lambda item: 0)
 
 
-@pytest.mark.parametrize("values, gated", [((0.999, 0.2), "0.9990"), ((0.2, 1.001), "1.0010")])
-def test_the_gated_figure_is_the_worst_sink_just_inside_and_just_past(values, gated):
+@pytest.mark.parametrize("values", [(0.999, 0.2), (0.2, 0.999)])
+def test_the_gated_figure_is_the_worst_sink_just_inside(values):
     printed = []
     rows = [row("long_a", f"s{index}:A", value / 20, value) for index, value in enumerate(values)]
-    assert playback.report(rows, "tt_27", printed.append) == max(values)
-    assert printed[-1] == f"worst_normalised = {gated}"
-    assert "worst_pct_sg13g2_buf_8_A_positive_unate_in_rise_18p6ps_long = 5.0050" in printed or \
-        "worst_pct_sg13g2_buf_8_A_positive_unate_in_rise_18p6ps_long = 4.9950" in printed
+    assert playback.report(rows, "tt_27", printed.append) == (0.999, {})
+    assert printed[-1] == "worst_normalised = 0.9990"
+    assert "worst_pct_sg13g2_buf_8_A_positive_unate_in_rise_18p6ps_long = 4.9950" in printed
+    assert not any(line.startswith("# left out") for line in printed)
+
+
+def other_arc(item, when="!A_N"):
+    return dict(item, driver="sg13g2_nand2b_2", arc=f"B negative_unate {when}", sense="negative_unate",
+                output_edge="fall", case="tree_c")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_an_arc_just_past_the_bound_is_left_out_and_listed(reverse):
+    printed = []
+    kept = [row("long_a", "s0:A", 0.04, 0.8), row("long_a", "s1:A", 0.01, 0.2)]
+    missed = [other_arc(row("tree_c", "s0:A", 0.0501, 1.001)), other_arc(row("tree_c", "s1:B", 0.03, 0.6))]
+    rows = (missed + kept)[::-1] if reverse else missed + kept
+    figure, left = playback.report(rows, "tt_27", printed.append)
+    assert figure == 0.8
+    assert list(left) == [("sg13g2_nand2b_2", "B", "negative_unate", "!A_N", "fall")]
+    assert left["sg13g2_nand2b_2", "B", "negative_unate", "!A_N", "fall"]["sink"] == "s0:A"
+    assert printed[0].startswith("# left out: brief:arc:sg13g2_nand2b_2/B/negative_unate/!A_N/playback_fall/tt_27  "
+                                 "left out of the driver file by playback: tree_c s0:A input rise at 18.6 ps")
+    assert "normalised 1.001" in printed[0]
+    assert "# no driver model: case tree_c, every arc that drives it is left out" in printed
+    assert not any("group sg13g2_nand2b_2" in line for line in printed)
+
+
+@pytest.mark.parametrize("values", [(1.001, 1.5), (1.5, 1.001)])
+def test_with_every_arc_past_the_bound_no_figure_is_made(values):
+    rows = [row("long_a", f"s{index}:A", value / 20, value) for index, value in enumerate(values)]
+    with pytest.raises(playback.PlaybackError, match="no figure"):
+        playback.report(rows, "tt_27", print)
+    assert playback.left_out_rows(playback.missed_arcs(rows), "tt_27")[0][1].endswith("normalised 1.500)")
 
 
 def test_no_rows_fail_the_report():
@@ -170,3 +201,62 @@ def test_long_a_plays_back_within_the_bound(runner, files):
     assert len(rows) == 2
     for found in rows:
         assert found["normalised"] <= 1, (found["input_edge"], found["error"])
+
+
+# LEAVING OUT
+
+@pytest.fixture()
+def copied(tmp_path):
+    folder = tmp_path / "drivers"
+    shutil.copytree(ROOT / "build" / "drivers" / "tt_27", folder / "tt_27")
+    return folder
+
+
+def test_a_left_out_arc_leaves_its_driver_file_and_its_cases_are_listed(copied):
+    path = copied / "tt_27" / "sg13g2_nand2b_2.toml"
+    before = drivers.Driver(path)
+    assert ("B", "negative_unate", "fall", "") in before.tables
+    after = drivers.leave_out(path, "B", "negative_unate", "", "fall", "repeated_a s0:A +5.1 %")
+    assert ("B", "negative_unate", "fall", "") not in after.tables
+    assert ("B", "negative_unate", "rise", "") in after.tables
+    assert after.left_out["B", "negative_unate"] == "repeated_a s0:A +5.1 %"
+    assert len(after.tables) == len(before.tables) - 1
+    files = reduce.driver_files(copied, "tt_27", CELLS)
+    found = playback.unmodelled(CASES.values(), CELLS, files)
+    # nand2b_2 B drives short_a, tree_b, repeated_a and repeated_d; it falls on a rising input.
+    assert found == {(name, "rise"): "sg13g2_nand2b_2 B negative_unate output fall: repeated_a s0:A +5.1 %"
+                     for name in ("short_a", "tree_b", "repeated_a", "repeated_d")}
+
+
+def test_leaving_out_an_arc_that_is_not_there_fails(copied):
+    path = copied / "tt_27" / "sg13g2_nand2b_2.toml"
+    text = path.read_text()
+    with pytest.raises(drivers.FitError, match="no single arc"):
+        drivers.leave_out(path, "B", "positive_unate", "", "fall", "1 %")
+    assert path.read_text() == text
+
+
+def test_an_arc_neither_there_nor_left_out_fails(copied):
+    path = copied / "tt_27" / "sg13g2_nand2b_2.toml"
+    drivers.leave_out(path, "B", "negative_unate", "", "fall", "1 %")
+    path.write_text(path.read_text().split("[[left_out]]")[0])
+    files = reduce.driver_files(copied, "tt_27", CELLS)
+    with pytest.raises(playback.PlaybackError, match="does not leave it out"):
+        playback.unmodelled(CASES.values(), CELLS, files)
+
+
+def test_the_bench_leaves_a_missed_arc_out_of_its_files_and_lists_it(copied, tmp_path):
+    listed = tmp_path / "pending"
+    listed.write_text("brief:miss:x  a listed miss of 1 %\n")
+    top = other_arc(row("tree_c", "s0:A", 0.0501, 1.001), when="")
+    top = dict(top, driver="sg13g2_nand2b_2", arc="B negative_unate", case="short_a")
+    playback.leave_out({playback.arc_key(top): top}, kitmod.corner("tt_27"), CELLS, copied.parent, listed)
+    assert ("B", "negative_unate", "fall", "") not in drivers.Driver(copied / "tt_27" / "sg13g2_nand2b_2.toml").tables
+    linear = (copied / "cerise_tt_27_linear.lib").read_text()
+    assert "cell (sg13g2_nand2b_2)" in linear
+    assert dict(pending.rows(listed.read_text()))["brief:arc:sg13g2_nand2b_2/B/negative_unate/playback_fall/tt_27"] \
+        .startswith("left out of the driver file by playback: short_a s0:A input rise at 18.6 ps")
+    # The linear library's arc holds both edges, so B's negative_unate group leaves it.
+    nand = linear[linear.index("cell (sg13g2_nand2b_2)"):]
+    nand = nand[:nand.index("\n  }\n") + 4]
+    assert 'related_pin : "A_N"' in nand and 'related_pin : "B"' not in nand

@@ -4,7 +4,7 @@ import math
 import statistics
 from pathlib import Path
 
-from .. import cases as casesmod, characterise, drivers, kit as kitmod, logic, reduce as reducemod
+from .. import cases as casesmod, characterise, drivers, kit as kitmod, logic, pending as pendingmod, reduce as reducemod
 from ..formats import spef, verilog
 from ..model import math as mathmod, moments, tree
 from ..spice import pool
@@ -238,10 +238,30 @@ class Run:
     playback: object = None
 
 
-def play(runner, kit, corner, cells, files, cases, slews=SLEWS, edges=EDGES):
-    """Every case at every input edge and slew: the per-sink rows (dicts of COLUMNS, numbers in SI)."""
+def unmodelled(cases, cells, files, edges=EDGES):
+    """{(case name, input edge): reason} of every case and edge with a stage whose driver arc a driver file leaves
+    out; an arc that is neither there nor left out is an error."""
+    found = {}
+    for case in cases:
+        for in_edge in edges:
+            for stage in stages(case, cells, in_edge):
+                file = files[stage.cell]
+                if (stage.pin, stage.sense, stage.edge, stage.when) in file.tables:
+                    continue
+                error = file.left_out.get((stage.pin, stage.sense)) or file.left_out_cell
+                if not error:
+                    raise PlaybackError(f"case {case.name}: {file.path} has no tables of {stage.pin} {stage.sense} "
+                                        f"{stage.when + ' ' if stage.when else ''}output {stage.edge} and does not leave it out")
+                found[case.name, in_edge] = f"{stage.cell} {stage.pin} {stage.sense} output {stage.edge}: {error}"
+                break
+    return found
+
+
+def play(runner, kit, corner, cells, files, cases, slews=SLEWS, edges=EDGES, skip=()):
+    """Every case at every input edge and slew, but the (case name, input edge) in skip: the per-sink rows (dicts of
+    COLUMNS, numbers in SI)."""
     runs = [Run(case, in_edge, slew, stages(case, cells, in_edge)) for case in cases for in_edge in edges
-            for slew in slews]
+            for slew in slews if (case.name, in_edge) not in skip]
 
     # Reference runs
     jobs = []
@@ -386,10 +406,59 @@ def group_name(row):
             f"{row['class']}").replace(".", "p")
 
 
+# LEFT OUT
+
+def arc_key(row):
+    """(driver cell, pin, sense, when, output edge) of the case's driver arc that a row's path starts from."""
+    pin, sense, *when = row["arc"].split()
+    return row["driver"], pin, sense, when[0] if when else "", row["output_edge"]
+
+
+def missed_arcs(rows):
+    """{arc_key: worst row} of every driver arc whose worst sink, over every case and input slew it drives, is past
+    the bound (normalised above 1); of equal ones the first."""
+    groups = {}
+    for row in rows:
+        groups.setdefault(arc_key(row), []).append(row)
+    found = {}
+    for key, members in groups.items():
+        top = worst(members, lambda row: row["normalised"])
+        if top["normalised"] > 1:
+            found[key] = top
+    return found
+
+
+def left_out_rows(missed, corner_name):
+    """[(pending key, reason)] of the missed driver arcs, each with its measured error."""
+    found = []
+    for (cell, pin, sense, when, edge), row in sorted(missed.items()):
+        state = f"/{when}" if when else ""
+        found.append((f"brief:arc:{cell}/{pin}/{sense}{state}/playback_{edge}/{corner_name}",
+                      f"left out of the driver file by playback: {describe(row)}"))
+    return found
+
+
+def describe(row):
+    return (f"{row['case']} {row['sink']} input {row['input_edge']} at {row['input_slew'] / PS:.4g} ps, "
+            f"{row['t50_model'] / PS:.3f} ps against {row['t50_reference'] / PS:.3f} ps ({100 * row['error']:+.3f} %, "
+            f"normalised {row['normalised']:.3f})")
+
+
 def report(rows, corner_name, out=print):
-    """Print every group's worst and median |error| and the gated worst_normalised. Returns worst_normalised."""
+    """Print every group's worst and median |error| and the gated worst_normalised. Returns (worst_normalised,
+    missed arcs). A driver arc past the bound is left out: its sinks leave the gated figure and are printed with it,
+    and a case with no arc left is listed; with no sink left the figure cannot be made."""
     if not rows:
         raise PlaybackError(f"no sink was played back at {corner_name}")
+    missed = missed_arcs(rows)
+    for key, reason in left_out_rows(missed, corner_name):
+        out(f"# left out: {key}  {reason}")
+    for case in sorted({row["case"] for row in rows}):
+        if all(arc_key(row) in missed for row in rows if row["case"] == case):
+            out(f"# no driver model: case {case}, every arc that drives it is left out")
+    rows = [row for row in rows if arc_key(row) not in missed]
+    if not rows:
+        raise PlaybackError(f"every driver arc at {corner_name} missed the bound, so no figure is left to gate")
     groups = {}
     for row in rows:
         groups.setdefault(group_key(row), []).append(row)
@@ -415,18 +484,37 @@ def report(rows, corner_name, out=print):
         out(f"# Elmore's pessimism, {kind}: {min(values):+.1f} % to {max(values):+.1f} % (a histogram, not a gate)")
     top = ranked[0]
     out(f"worst_normalised = {top['normalised']:.4f}")
-    return top["normalised"]
+    return top["normalised"], missed
 
 
 def bench(corner_name, build="build", recipes=Path("tests/cases/recipes.toml"), cases_dir=Path("tests/cases"),
-          out=print, workers=None):
-    """`cerise prove playback`: every case at a corner; writes build/prove/playback/<corner>.csv and prints the figures."""
+          out=print, workers=None, pending_path=None):
+    """`cerise prove playback`: every case at a corner; writes build/prove/playback/<corner>.csv and prints the figures.
+    A driver arc that misses is left out (leave_out)."""
     corner = kitmod.corner(corner_name)
     kit = kitmod.kit()
     cells = logic.load_cells(ports=kitmod.netlist_ports(kit.cell_spice))
     files = reducemod.driver_files(Path(build) / "drivers", corner_name, cells)
     cases = load_cases(recipes, cases_dir, cells)
+    skip = unmodelled(cases, cells, files)
+    for (name, in_edge), reason in sorted(skip.items()):
+        out(f"# no driver model: case {name}, input {in_edge}: {reason}")
     with pool.Pool(kit, build=build, workers=workers) as runner:
-        rows = play(runner.run, kit, corner, cells, files, cases)
+        rows = play(runner.run, kit, corner, cells, files, cases, skip=skip)
     write_rows(Path(build) / "prove" / "playback" / f"{corner_name}.csv", rows)
-    return report(rows, corner_name, out)
+    figure, missed = report(rows, corner_name, out)
+    leave_out(missed, corner, cells, build, pending_path)
+    return figure
+
+
+def leave_out(missed, corner, cells, build, pending_path):
+    """Take the missed arcs out of the corner's driver files and linear library, and list them in the playback
+    block of pending_path (none: no list) for this corner, in place of the corner's rows of the last run."""
+    folder = Path(build) / "drivers"
+    for (cell, pin, sense, when, edge), row in missed.items():
+        drivers.leave_out(folder / corner.name / f"{cell}.toml", pin, sense, when, edge, describe(row))
+    if missed:
+        kit = kitmod.kit()
+        drivers.write_linear(folder, corner, cells, {name: kitmod.cell_area(kit.cell_lef, name) for name in cells})
+    if pending_path is not None:
+        pendingmod.write_block(pending_path, pendingmod.PLAYBACK, f"/{corner.name}", left_out_rows(missed, corner.name))
