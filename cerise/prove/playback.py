@@ -257,13 +257,11 @@ def unmodelled(cases, cells, files, edges=EDGES):
     return found
 
 
-def play(runner, kit, corner, cells, files, cases, slews=SLEWS, edges=EDGES, skip=()):
-    """Every case at every input edge and slew, but the (case name, input edge) in skip: the per-sink rows (dicts of
-    COLUMNS, numbers in SI)."""
+def reference_runs(runner, kit, corner, cells, cases, slews=SLEWS, edges=EDGES, skip=()):
+    """A Run of every case, input edge and slew but the (case name, input edge) in skip, with its reference run (a)
+    made and read."""
     runs = [Run(case, in_edge, slew, stages(case, cells, in_edge)) for case in cases for in_edge in edges
             for slew in slews if (case.name, in_edge) not in skip]
-
-    # Reference runs
     jobs = []
     for run in runs:
         try:
@@ -277,6 +275,13 @@ def play(runner, kit, corner, cells, files, cases, slews=SLEWS, edges=EDGES, ski
             run.playback = reference.read_run(run.plan, figures)
         except reference.PlanError as error:
             raise PlaybackError(str(error)) from None
+    return runs
+
+
+def play(runner, kit, corner, cells, files, cases, slews=SLEWS, edges=EDGES, skip=()):
+    """Every case at every input edge and slew, but the (case name, input edge) in skip: the per-sink rows (dicts of
+    COLUMNS, numbers in SI)."""
+    runs = reference_runs(runner, kit, corner, cells, cases, slews, edges, skip)
 
     # Reduced runs, stage by stage: reference-slew caps, then each sink's cap at the slew it saw in that model
     timing = {id(run): {} for run in runs}  # sink node -> (t50 from the case's input 50 %, slew)
