@@ -317,3 +317,19 @@ def test_a_case_whose_cell_the_library_leaves_out_is_listed_or_fails(tmp_path):
     listed.write_text("brief:miss:x  a miss of 1 %\n")
     with pytest.raises(sta.StaError, match="does not list"):
         sta.linked(list(CASES.values()), library, "tt_27", print, listed)
+
+
+def test_the_summed_arcs_are_opensta_own_arrival_through_the_repeater(tmp_path):
+    """repeated_a at tt_27, 18.6 ps, input falling: the bench's sum to s0:A against report_checks' arrival there."""
+    case = CASES["repeated_a"]
+    stages = playback.stages(case, CELLS, "fall")
+    script = sta.case_script(case, "tt_27", "tcl", ROOT / "build", [stages])
+    script += ("set_input_transition 18.6 [get_ports in]\n"
+               "report_checks -through s0/A -fall_from in -unconstrained -fields {input_pin} -digits 6\n")
+    log = sta.run_sta(script, tmp_path)
+    _, slews = sta.read_log(log)
+    found = next(value for slew, value in slews.items() if abs(slew - 18.6e-12) < 1e-15)
+    cells, wires, _ = sta.timed(found, sta.paths(stages)["s0:A"], "fall")
+    arrival = float(re.search(r"^\s*\S+\s+(\S+)\s+\^\s+s0/A \(sg13g2_xnor2_1\)", log, re.M)[1]) * PS
+    assert cells + wires == pytest.approx(arrival, rel=0, abs=0.01 * PS)
+    assert wires > 0.05 * (cells + wires)

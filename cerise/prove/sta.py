@@ -453,8 +453,9 @@ def report(rows, corner_name, out=print):
             f"{top['input_slew'] / PS:.4g} ps {100 * top['error']:+.3f} %")
         out(f"median_pct_{kind} = {100 * statistics.median(abs(row['error']) for row in members):.4f}")
         out(f"worst_pct_{kind} = {100 * figures[kind]:.4f}")
-    for row in sorted((row for row in rows if row["kind"] in GATED), key=lambda row: -abs(row["error"]))[:10]:
-        out(f"# worst path: {row['kind']} {row['case']} {row['sink']} input {row['input_edge']} "
+    # The SPEF's rising paths time as the Tcl's do, so the Tcl's ten worst stand for both.
+    for row in sorted((row for row in rows if row["kind"] == "tcl"), key=lambda row: -abs(row["error"]))[:10]:
+        out(f"# worst Tcl path: {row['case']} {row['sink']} input {row['input_edge']} "
             f"{row['input_slew'] / PS:.4g} ps: {row['sta'] / PS:.3f} ps against {row['t50_reference'] / PS:.3f} ps "
             f"({100 * row['error']:+.3f} %)")
     apart = [row for row in rows if row["kind"] == "tcl" and any(abs(carried - own) > 0.01 * own
