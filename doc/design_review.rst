@@ -448,7 +448,8 @@ Findings
      - Not adopted as stated: OpenSTA disables the default arc when constants select a
        ``when`` state (Tied states in OpenSTA)
      - ``test_sta_states.py``; ``reports/probe_pin_cap_sta.txt`` (tree_c: only the tied arc
-       is enabled). The OpenSTA proof's own check waits for ``brief:proof:sta_dcalc``
+       is enabled); ``test_sta.py::test_tree_c_takes_its_tied_arc_on_both_edges`` (the
+       default arc disabled by constant, the delay the tied arc's table on both edges)
    * - R29
      - Timing capacitances at one input slew miss at slow sink slews
      - ff_m40, 2,000 ps, nand2b_2 B driving: short_a -6.9 %, tree_b -5.5 %
@@ -456,6 +457,36 @@ Findings
      - The table over the sink's slew, and a second pass at each sink's own slew
      - ``test_driver_tables.py::test_timing_cap_off_the_grid_and_in_the_last_interval``;
        run: playback at 07786e6, short_a at ff_m40 and 2,000 ps -4.90 %, tree_b 2.46 %
+   * - R30
+     - OpenSTA's RSPF reader gives falling arcs no pi and no wire delay
+     - the long class up to 80 % off on falling paths; rising paths match the Tcl pi
+     - high
+     - The SPEF path is gated on paths whose every net rises; its falling figure is printed
+       beside, ungated, with the reason; the Tcl path is gated on both edges (Method,
+       section OpenSTA proof)
+     - ``test_reduced.py::test_opensta_load_is_y1_on_the_spef_path_falling_or_min`` (listed
+       miss ``brief:miss:rspf_falling_arc``); ``test_sta.py::test_spef_falling_is_printed_but_not_gated``;
+       run: ``cerise prove sta`` at 2c1c162, spef_rising worst 6.96 %, spef_falling 83.3 %
+   * - R31
+     - The built Liberty missed the 10 % path bound
+     - full-swing pin capacitances: tree_b and tree_c +10.7 to +15.3 % at 18.6 ps; tree_c's
+       tied state had no rise table, so 18 paths found no path
+     - high
+     - The proof runs on the Liberty with timing capacitances and the tied-state arcs (R23,
+       R24, R33)
+     - ``test_sta.py::test_tree_c_takes_its_tied_arc_on_both_edges``; run: ``cerise prove
+       sta`` at 2c1c162, every path timed, Tcl worst 6.96 % (ff_m40), tree class worst
+       5.53 % (ff_m40)
+   * - R32
+     - OpenSTA keeps the largest slew of all arcs at a pin, disabled ones included
+     - tree_c output: 342.8 ps from the default arc against 208.3 ps from the tied arc
+     - medium
+     - Reported, not mended: the bench prints, per path, the slew OpenSTA carries at each
+       driver pin against the enabled arc's own, and counts the paths where they part
+     - ``test_sta.py::test_a_whole_log_reads_back``; run: ``cerise prove sta`` at 2c1c162,
+       25 or 26 of 198 Tcl paths a corner more than 1 % apart, worst long_c's xnor2_1
+       output (1,017 against 501 ps at ss_125); listed miss
+       ``brief:miss:xnor2_slew_disabled_arc``
    * - R33
      - Timing capacitances written as Liberty rise_ and fall_capacitance fail signoff's
        capacitance comparison

@@ -633,6 +633,98 @@ At 07786e6 it runs from +0.7 to +94.0 % on the short and long classes (ss_125 lo
 ff_m40 short), and from -16.7 to +11.4 % on trees and repeated paths. The short class's
 +94 % is mostly the whole-axis line at a light load and a slow slew (R21), not the wire.
 
+OpenSTA proof
+-------------
+
+``cerise prove sta --corner C`` times every case in OpenSTA and sets each whole path
+against the same reference run (a) that playback makes. It is signoff's bench ``sta``.
+
+- **Runs.** Every case, both input edges and playback's three input slews. The reference
+  runs are playback's decks, so the cache serves them when playback has run. OpenSTA runs
+  once for each case, corner and way (``tcl/dcalc.tcl``): ``build/lib/cerise_<corner>.lib``,
+  the case's Verilog with its tie constants, ``link_design -no_black_boxes``, then (i) the
+  reduced SPEF with ``read_spef -pin_cap_included`` or (ii) the reduced Tcl, a pi and an
+  Elmore for each edge. For each slew it sets ``set_input_transition`` on ``in`` and
+  updates timing before any property is read.
+- **Arcs.** ``report_dcalc`` on each cell arc gives the delay and the arc's own driver
+  waveform slew. ``report_edges`` on the same pins says which edge is enabled, and its delay
+  must equal report_dcalc's to 0.002 ps; exactly one enabled edge and arc must carry the
+  path, or the bench fails. OpenSTA 3.1.0's ``report_dcalc`` prints nothing for a wire
+  edge, so a wire arc's delay is ``report_edges``' max delay.
+- **Paths.** A path runs from ``in`` to one sink: the wire into the driver, the driver's
+  arc, the net's wire arc to the sink, and through a repeater its arc and the next wire.
+  The sum is set against the sink's t50 of (a) from the driver input's 50 %. On repeated_a
+  the sum equals OpenSTA's own arrival in ``report_checks`` to 0.01 ps
+  (``test_sta.py::test_the_summed_arcs_are_opensta_own_arrival_through_the_repeater``).
+- **Failures.** Any OpenSTA warning or error, an exit other than 0, a missing ``sta`` or
+  a report line the bench does not read fails the bench. ``report_parasitic_annotation``
+  may list only the input port and the outputs of sink cells, whose nets the case's SPEF
+  does not hold. A case that needs a cell left out of the library is printed and passed
+  over while the cell's ``cerise:liberty`` row stands on signoff/pending; otherwise the
+  bench fails.
+- **Figures.** Per path, (sum - t50 of a) / t50 of a. Three kinds: ``tcl`` (every path),
+  ``spef_rising`` (SPEF paths whose every net rises) and ``spef_falling``. Each group
+  (driver cell x arc x input edge x input slew x class of net) prints its worst and median
+  \|error\| per kind. ``worst_pct_tcl`` and ``worst_pct_spef_rising`` are gated at 10 % by
+  the ``[[spec]]`` rows ``sta_tcl`` and ``sta_spef_rising``. ``spef_falling`` is printed
+  and not gated: OpenSTA's RSPF reader files the pi under the rising edge and max paths
+  only, so a falling net on the SPEF path has no pi and no wire delay (design review R30).
+- **Carried slews.** Per path, the slew that OpenSTA carries at each driver pin against
+  the enabled arc's own; OpenSTA keeps the largest of all arcs at a pin, disabled ones
+  included (design review R32). The bench counts the paths where the two are more than 1 %
+  apart and prints the five furthest.
+
+Results of ``cerise prove sta`` at 2c1c162 on the build characterised at 6a64916 (198 paths
+a corner and way: 33 sink pins, both input edges, three slews):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tcl worst
+     - tcl median
+     - spef_rising worst
+     - spef_rising median
+     - spef_falling worst
+     - spef_falling median
+     - carried slew apart
+   * - ff_m40
+     - 6.96 %
+     - 0.78 %
+     - 6.96 %
+     - 0.83 %
+     - 80.2 %
+     - 23.6 %
+     - 26 of 198
+   * - tt_27
+     - 6.35 %
+     - 0.61 %
+     - 6.35 %
+     - 0.67 %
+     - 81.7 %
+     - 24.1 %
+     - 25 of 198
+   * - ss_125
+     - 6.42 %
+     - 0.64 %
+     - 6.42 %
+     - 0.65 %
+     - 83.3 %
+     - 24.0 %
+     - 25 of 198
+
+- Worst \|error\| of each class on the Tcl path: ff_m40 short 6.96, long 5.16, tree 5.53,
+  repeated 6.14 %; tt_27 3.02, 4.64, 3.74, 6.35 %; ss_125 1.88, 4.07, 2.95, 6.42 %.
+- Every worst path is fast. At ff_m40 it is short_a's s0:A at 2,000 ps, input falling
+  (79.7 against 85.7 ps); at tt_27 and ss_125 it is a repeated case at 18.6 ps, where the
+  repeater's stage adds its own error to the driver's.
+- The SPEF's rising paths time as the Tcl's do: the pi is the same, and so are the delays.
+  Its falling paths are 80 to 83 % fast at worst (repeated_d's repeater input, no wire
+  delay and only the pin capacitances as the load).
+- The furthest carried slew is long_c's xnor2_1 output: 663 ps carried against the enabled
+  arc's 326 ps at tt_27 and 18.6 ps, and 1,017 against 501 ps at ss_125. It slows only the
+  sink cell's own arc, which no path here times.
+
 Histograms
 ----------
 
@@ -669,7 +761,9 @@ Outputs
        ``reduce --spef``, the same of the file, and ``<stem>.nets.csv``
    * - ``prove/``
      - ``playback/<corner>.csv``: every sink's reference and model t50, error, sink and
-       driver parts and Elmore (section Playback); written by the bench, not staged
+       driver parts and Elmore (section Playback); ``sta/<corner>.csv``: every path's
+       reference t50, OpenSTA's cell and wire sums, error and carried slews (section
+       OpenSTA proof); written by the benches, not staged
    * - ``histograms/``
      - the PNGs and text tables of ``cerise histograms``; not staged
 

@@ -35,6 +35,11 @@ pin capacitance; it does not fail the command.
 whole net at transistor level against the reduced pi with the fitted Thevenin driver, per sink, at
 three input slews and both edges. It writes `build/prove/playback/<corner>.csv` and prints each
 group's worst and median error and the gated `worst_normalised` (signoff's bench `playback`).
+`python -m cerise.cli prove sta --corner C` times the same cases in OpenSTA on the corner's
+Liberty, through the reduced Tcl and the reduced SPEF, and sets each whole path (driver input to
+sink, through repeaters) against playback's transistor-level runs. It writes
+`build/prove/sta/<corner>.csv` and prints each group's worst and median error and the gated
+`worst_pct_tcl` and `worst_pct_spef_rising` (signoff's bench `sta`).
 `python -m cerise.cli histograms` draws the errors of those tables and of signoff's `arcs` items into
 `build/histograms/` (PNG and text); the committed copies are in `reports/histograms/`.
 
@@ -59,7 +64,7 @@ exits 0. Every error of the project's own kinds is one line naming the file, cel
 `.ci/run` installs `make` and `patch` from Debian where they are missing, checks for the
 tools above, and calls `make test`. `.venv` holds only the packages that Cerise imports;
 Cerise runs from this folder as `.venv/bin/python -m cerise.cli COMMAND`, with the commands
-`characterise`, `cases`, `reduce`, `prove kit`, `prove playback`, `histograms`, `pending` and `all` (progress on stderr).
+`characterise`, `cases`, `reduce`, `prove kit`, `prove playback`, `prove sta`, `histograms`, `pending` and `all` (progress on stderr).
 `make test` prints the time of each stage (`stage NAME: N s, exit CODE`), and `.ci/run` the whole (`stage all: N s`).
 
 ## Layout
@@ -93,6 +98,7 @@ Cerise runs from this folder as `.venv/bin/python -m cerise.cli COMMAND`, with t
 - `cerise/prove/playback.py`: bench `playback`; `cerise/prove/reference.py`, the transistor-level run of a
   case; `cerise/prove/thevenin.py`, the Thevenin ramp, C_eff and the reduced deck;
   `cerise/prove/histograms.py`, the error histograms and tables.
+- `cerise/prove/sta.py` and `tcl/dcalc.tcl`: bench `sta`, OpenSTA's arcs summed along each whole path.
 - `cerise/pending.py`: the rules of `signoff/pending` (`python -m cerise.cli pending`), and the block of
   left-out cells that a run writes.
 - `tests/faults/*.patch`: planted faults, each a deliberate test bug that signoff plants in a copy.

@@ -186,6 +186,30 @@ LEF and are the same at every corner; only the sink pin capacitances change.
   characterise of tt_27 on 2 cores had not finished sg13g2_a221oi_1 after 810 s, where the CI run
   beside it, one cell after another, took 876 s for the whole corner; we saw no clear gain.
 
+## The OpenSTA proof (2026-12-20)
+
+- `cerise prove sta` at 2c1c162 on the build characterised at 6a64916, warm cache (playback's
+  reference runs), 2 workers: 5.3 s at ff_m40, 4.6 s at tt_27, 4.7 s at ss_125. Gated figures:
+  worst_pct_tcl and worst_pct_spef_rising ff_m40 6.96 %, tt_27 6.35 %, ss_125 6.42 %; medians and
+  the ungated spef_falling in Method, section OpenSTA proof. Ten worst Tcl paths at tt_27:
+
+| case, sink | input | OpenSTA (ps) | transistor (ps) | error |
+|---|---|---|---|---|
+| repeated_b s0:S | rise, 18.6 ps | 137.341 | 146.656 | -6.352 % |
+| repeated_b s1:A | rise, 18.6 ps | 137.520 | 146.843 | -6.349 % |
+| repeated_a s1:B | fall, 18.6 ps | 172.587 | 183.703 | -6.051 % |
+| repeated_a s0:A | fall, 18.6 ps | 171.946 | 183.014 | -6.048 % |
+| long_a s0:B | rise, 18.6 ps | 150.921 | 158.260 | -4.638 % |
+| repeated_b s1:A | fall, 18.6 ps | 150.713 | 157.039 | -4.029 % |
+| repeated_b s0:S | fall, 18.6 ps | 150.541 | 156.854 | -4.025 % |
+| repeated_c s1:B | rise, 18.6 ps | 198.787 | 206.849 | -3.897 % |
+| repeated_c s0:A | rise, 18.6 ps | 198.587 | 206.633 | -3.894 % |
+| tree_b s2:B2 | fall, 2000 ps | 298.153 | 309.730 | -3.738 % |
+
+- The worst at ff_m40: short_a s0:A, input falling at 2,000 ps, 79.705 against 85.670 ps
+  (-6.962 %); at ss_125: repeated_a s0:A, input falling at 18.6 ps, 261.736 against 279.695 ps
+  (-6.421 %).
+
 ## Probes
 
 `reports/probe_*.txt`, each with its script under `scripts/` named in its first line.
