@@ -669,6 +669,9 @@ against the same reference run (a) that playback makes. It is signoff's bench ``
   the ``[[spec]]`` rows ``sta_tcl`` and ``sta_spef_rising``. ``spef_falling`` is printed
   and not gated: OpenSTA's RSPF reader files the pi under the rising edge and max paths
   only, so a falling net on the SPEF path has no pi and no wire delay (design review R30).
+- **SDF.** Each case's SDF, read with ``read_sdf`` at each corner: every INTERCONNECT is
+  annotated once and its wire delay equals the written Elmore on both edges
+  (``test_reduced.py::test_sdf_interconnect_reads_back``, a test with no bound).
 - **Carried slews.** Per path, the slew that OpenSTA carries at each driver pin against
   the enabled arc's own; OpenSTA keeps the largest of all arcs at a pin, disabled ones
   included (design review R32). The bench counts the paths where the two are more than 1 %

@@ -218,6 +218,9 @@ def test_sdf_interconnect_reads_back(design, corner, scratch):
         key = (drivers[row["net"]], row["sink"], row["edge"])
         assert key in read, key
         assert read[key] == pytest.approx(float(row["wire_elmore_ps"]), rel=2e-6, abs=1e-6), key
+    # Every INTERCONNECT of the file is one of the sinks above, each once.
+    written = re.findall(r"\(INTERCONNECT (\S+) (\S+) ", (REDUCED / corner / f"{design}.sdf").read_text())
+    assert len(written) == len(set(written)) == len({(drivers[row["net"]], row["sink"]) for row in rows})
 
 
 # ONE-POINT CHECK OF THE PI'S ORDER
