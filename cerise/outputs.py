@@ -151,6 +151,8 @@ def _write(path, text):
 # WHAT MADE A RESULT
 
 SOURCES = ("characterise.py", "logic.py", "kit.py", "units.py", "cells.toml", "spice/measure.py", "spice/pool.py")
+# The decks that characterise fills; the proofs' decks (net, reduced) make no stored result.
+DECKS = ("delay_slew.sp", "disable.sp", "enable.sp", "pin_cap.sp")
 
 
 def made_by(kit, version):
@@ -160,7 +162,7 @@ def made_by(kit, version):
     """
     here = Path(characterise.__file__).resolve().parent
     digest = hashlib.sha256(version.encode())
-    paths = [here / name for name in SOURCES] + sorted((here / "spice" / "decks").glob("*.sp"))
+    paths = [here / name for name in SOURCES] + [here / "spice" / "decks" / name for name in DECKS]
     paths += [kit.mos_lib, kit.cell_spice, kit.spiceinit, *kit.osdi]
     for path in paths:
         digest.update(f"{path.name}\0".encode())

@@ -3,6 +3,7 @@ import hashlib
 import json
 import os
 import signal
+import re
 import subprocess
 import types
 from pathlib import Path
@@ -420,3 +421,8 @@ def test_an_unexpected_exception_keeps_its_traceback(project, monkeypatch):
     with pytest.raises(ZeroDivisionError):
         command(project, "characterise", "--corner", "tt_27")
     assert not project.build.exists() or snapshot(project.build) == {}
+
+
+def test_what_made_a_result_holds_every_deck_that_characterise_fills():
+    text = (ROOT / "cerise" / "characterise.py").read_text()
+    assert sorted(f"{name}.sp" for name in set(re.findall(r'template\("(\w+)"\)', text))) == sorted(outputs.DECKS)
