@@ -126,8 +126,16 @@ def build(recipe, tech, cells):
         name = f"s{index}"
         end = f"{name}:{pin}"
         reach(net, start, layer, length_um, end)
-        net.pins.append((end, "I", cell.name))
         ties = dict(cell.pins[pin].get("sink", {}))
+        if pin == cell.output:
+            # A three-state output tied off is a load on the net, and the cell has no output of its own.
+            if not cell.three_state or ties.get(cell.three_state) != 1:
+                raise CaseError(f"case {recipe['name']}: sink {cell_name} {pin} is an output that its sink state "
+                                f"does not disable")
+            net.pins.append((end, "O", cell.name))
+            instances.append((name, cell, ties | {pin: net.name}))
+            return
+        net.pins.append((end, "I", cell.name))
         instances.append((name, cell, ties | {pin: net.name, cell.output: f"out{index}"}))
 
     def reach(net, start, layer, length_um, end):
@@ -246,6 +254,9 @@ def drivers_of(netlist, cells):
             raise CaseError(f"{netlist.module}: instance {instance} is of {name}, which cells.toml does not hold")
         out = pins.get(cell.output)
         if not isinstance(out, str) or out in netlist.ports:
+            continue
+        # A three-state output tied off drives nothing: the net sees it as a load.
+        if cell.three_state and pins.get(cell.three_state) == 1 and not isinstance(pins.get(cell.three_state), str):
             continue
         moving = [pin for pin in cell.inputs if isinstance(pins.get(pin), str)]
         if len(moving) != 1:

@@ -135,20 +135,47 @@ def three_state_job(kit, corner, cell, arc, slew, loads, reltol=RELTOL, max_step
 
 
 def pin_cap_job(kit, corner, cell, pin, load, slew=PIN_CAP_SLEW, reltol=RELTOL):
-    """One ngspice run: charge over swing of one pin in its sink state, rising then falling.
+    """One ngspice run: charge over swing of one pin in its sink state, each edge from its own operating point.
 
     slew is the 20-80 % time (s) of both edges; reltol is ngspice's relative tolerance.
     """
     sides = dict(cell.pins[pin].get("sink", {}))
     ramp = measure.ramp_time(slew)
-    t1 = T0 + ramp + 3e-9
-    tend = t1 + ramp + 3e-9
+    _, _, tend = pin_cap_times(slew)
     tmax = slew / 20
-    load_line = "" if pin == cell.output else f"cload {node(cell.output)} 0 {load:.6g}"
-    deck = pool.fill(pool.template("pin_cap"), **_common(kit, corner, cell, reltol), PIN=pin, PIN_NODE=node(pin),
-                     RAMP=repr(ramp), T0=f"{T0:.6g}", T1=f"{t1:.6g}", TEND=f"{tend:.6g}",
-                     SIDES=_sides(sides, pin), LOAD_LINE=load_line, TSTEP=f"{tmax:.6g}", TMAX=f"{tmax:.6g}")
-    return pool.Job(deck, needs=("qrise", "qfall", "qhalfrise", "qhalffall"), name=f"{cell.name} {pin} pin_cap {slew:.3g}")
+    # Each copy has its own pin and output; the side pins and supplies are shared.
+    own = {pin, cell.output}
+    ports = {edge: " ".join(node(port) + (f"_{edge}" if port in own else "") for port in cell.ports)
+             for edge in ("rise", "fall")}
+    loads = "" if pin == cell.output else "\n".join(f"cload_{edge} {node(cell.output)}_{edge} 0 {load:.6g}"
+                                                     for edge in ("rise", "fall"))
+    common = _common(kit, corner, cell, reltol)
+    del common["PORTS"]
+    deck = pool.fill(pool.template("pin_cap"), **common, PIN=pin, PIN_NODE=node(pin),
+                     RAMP=repr(ramp), T0=f"{T0:.6g}", TEND=f"{tend:.6g}", PORTS_RISE=ports["rise"],
+                     PORTS_FALL=ports["fall"], SIDES=_sides(sides, pin), LOAD_LINES=loads, TSTEP=f"{tmax:.6g}",
+                     TMAX=f"{tmax:.6g}", TSTOP=f"{tend + 2 * tmax:.6g}")
+    return pool.Job(deck, needs=PIN_CAP_FIGURES, name=f"{cell.name} {pin} pin_cap {slew:.3g}")
+
+
+PIN_CAP_FIGURES = ("qrise", "qfall", "qhalfrise", "qhalffall", "irise0", "irise1", "ifall0", "ifall1")
+
+
+def pin_cap_times(slew):
+    """(start, middle, end) in s of a pin capacitance deck's windows: t0 / 2, the ramp's middle, 3 ns past its end."""
+    ramp = measure.ramp_time(slew)
+    return T0 / 2, T0 + ramp / 2, T0 + ramp + 3e-9
+
+
+def edge_charges(head, slew):
+    """{(edge, 'swing' or 'half'): C} of a pin capacitance run, each without its source's static current."""
+    start, middle, end = pin_cap_times(slew)
+    found = {}
+    for edge in ("rise", "fall"):
+        before, after = head[f"i{edge}0"], head[f"i{edge}1"]
+        found[edge, "swing"] = measure.dynamic_charge(head[f"q{edge}"], before, after, start, middle, end)
+        found[edge, "half"] = measure.dynamic_charge(head[f"qhalf{edge}"], before, after, start, middle)
+    return found
 
 
 # TABLES
@@ -437,9 +464,10 @@ def timing_caps(run, kit, corner, cell, load, slews):
     found = {}
     for count, pin in enumerate(pins):
         runs = figures[count * len(slews):(count + 1) * len(slews)]
+        charges = [edge_charges(result["head"], slew) for result, slew in zip(runs, slews)]
         found[pin] = {"slews": list(slews),
-                      "rise": [measure.charge_over_swing(result["head"]["qhalfrise"], corner.vdd / 2) for result in runs],
-                      "fall": [measure.charge_over_swing(result["head"]["qhalffall"], corner.vdd / 2) for result in runs]}
+                      **{edge: [measure.charge_over_swing(charge[edge, "half"], corner.vdd / 2) for charge in charges]
+                         for edge in ("rise", "fall")}}
     return found
 
 
@@ -452,7 +480,8 @@ def pin_caps(run, kit, corner, cell, load, slew=PIN_CAP_SLEW):
     figures = run([pin_cap_job(kit, corner, cell, pin, load, slew) for pin in pins])
     found = {}
     for pin, result in zip(pins, figures):
-        rise = measure.charge_over_swing(result["head"]["qrise"], corner.vdd)
-        fall = measure.charge_over_swing(result["head"]["qfall"], corner.vdd)
+        charges = edge_charges(result["head"], slew)
+        rise = measure.charge_over_swing(charges["rise", "swing"], corner.vdd)
+        fall = measure.charge_over_swing(charges["fall", "swing"], corner.vdd)
         found[pin] = {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
     return found

@@ -6,7 +6,8 @@ from pathlib import Path
 from . import (cases as casesmod, characterise, drivers, kit as kitmod, liberty, logic, outputs, pending,
                reduce as reducemod, tech)
 from .formats import spef, verilog
-from .prove import histograms, kit as kitbench, playback as playbackbench, reference, sta as stabench, thevenin
+from .prove import (caps as capsbench, histograms, kit as kitbench, playback as playbackbench, reference,
+                    sta as stabench, thevenin)
 from .spice import measure, pool
 
 GENERATOR = "`cerise characterise` (cerise/characterise.py, cerise/liberty.py)"
@@ -25,7 +26,7 @@ class UsageError(Exception):
 ERRORS = (UsageError, kitmod.KitError, logic.FunctionError, casesmod.CaseError, tech.TechError, spef.SpefError,
           drivers.FitError, liberty.LibertyError, kitbench.KitBenchError, pool.RunError, pool.DeckError,
           measure.MeasureError, characterise.Miss, outputs.OutputError, pending.PendingError, verilog.VerilogError,
-          reducemod.ReduceError, playbackbench.PlaybackError, stabench.StaError, reference.PlanError, thevenin.TheveninError,
+          reducemod.ReduceError, playbackbench.PlaybackError, stabench.StaError, capsbench.CapsError, reference.PlanError, thevenin.TheveninError,
           histograms.HistogramError)
 
 
@@ -235,7 +236,7 @@ def main(argv=None):
                              "signoff/pending for the build folder build, none for another)")
     sub.add_parser("cases", help="generate tests/cases/<case>.spef and .v from tests/cases/recipes.toml")
     prove = sub.add_parser("prove", help="run a proof bench and print its figures as name = value")
-    prove.add_argument("bench", choices=["kit", "playback", "sta"])
+    prove.add_argument("bench", choices=["kit", "playback", "sta", "caps"])
     prove.add_argument("--corner", default="tt_27")
     prove.add_argument("--build", default="build")
     prove.add_argument("--workers", type=int, default=None)
@@ -265,6 +266,8 @@ def main(argv=None):
                 listed = args.pending or (PENDING if Path(args.build).resolve() == BUILD.resolve() else None)
                 playbackbench.bench(args.corner, args.build, RECIPES, CASES, out=print, workers=args.workers,
                                     pending_path=listed)
+            elif args.bench == "caps":
+                capsbench.bench(args.corner, args.build, RECIPES, CASES, out=print, workers=args.workers)
             elif args.bench == "sta":
                 listed = args.pending or (PENDING if Path(args.build).resolve() == BUILD.resolve() else None)
                 stabench.bench(args.corner, args.build, RECIPES, CASES, out=print, workers=args.workers,

@@ -149,14 +149,18 @@ def pi_rows(corner, models):
     return rows
 
 
-def write_models(folder, stem, design, corner, models, comment, spelling=str):
+def write_models(folder, stem, design, corner, models, comment, spelling=str, off=()):
     """<stem>.spef (*R_NET, the rising net's pi), <stem>.tcl (both edges), <stem>.sdf and <stem>.pi.csv in folder.
 
     spelling(name) gives a name as the SPEF that it came from wrote it. A net driven by an input
     port has no driving cell, which *R_NET needs: the SPEF says so in a comment, and its pi
-    stands in the Tcl.
+    stands in the Tcl. A three-state output tied off (off) is in its net's pi, but it is no load pin
+    in OpenSTA, so it gets no Elmore and no INTERCONNECT.
     """
     lines = spef.header(design, comment, pin_cap="INPUT_ONLY")
+    models = {name: dataclasses.replace(model, loads={sink: values for sink, values in model.loads.items()
+                                                      if sink not in off})
+              for name, model in models.items()}
     for name, model in models.items():
         pi = model.pis["rise"]
         if not model.cell:
@@ -184,6 +188,7 @@ class CaseReduction:
     rows: list
     models: dict
     spelling: object = str
+    off: frozenset = frozenset()
 
 
 def reduce_case(recipe, spef_path, corner, files, cells):
@@ -193,7 +198,8 @@ def reduce_case(recipe, spef_path, corner, files, cells):
     """
     netlist = verilog.read(Path(spef_path).with_suffix(".v"))
     ties = netlist.ties()
-    read = spef.read(spef_path, off=three_state_off(netlist, cells)).strict()
+    off = frozenset(three_state_off(netlist, cells))
+    read = spef.read(spef_path, off=off).strict()
     driver_cell, driver_pin = recipe["driver"]
     # The case's driver is the one whose switching pin is an input port.
     found = [instance for instance, name, pin, _ in casesmod.drivers_of(netlist, cells)
@@ -215,7 +221,7 @@ def reduce_case(recipe, spef_path, corner, files, cells):
             note = missing.split(":", 1)[0] if missing else ""
             rows.append([recipe["name"], recipe["class"], corner, net, name, read.nets[net].pins[name].cell, edge,
                          f"{wire / PS:.6g}", "" if missing else f"{stage / PS:.6g}", note])
-    return CaseReduction(rows, models, read.spelling)
+    return CaseReduction(rows, models, read.spelling, off)
 
 
 def elmore_rows(recipe, spef_path, corner, files, cells):
@@ -262,7 +268,7 @@ def reduce_all(recipes_path, cases_dir, drivers_dir, corners, out_dir, cell_spic
             path = folder / f"{recipe['name']}.elmore.csv"
             _write(path, COLUMNS, found.rows)
             write_models(folder, recipe["name"], recipe["name"], corner, found.models, GENERATED.format(
-                what=f"case {recipe['name']} at {corner}"), found.spelling)
+                what=f"case {recipe['name']} at {corner}"), found.spelling, found.off)
             written.append(path)
     return written
 
@@ -332,6 +338,7 @@ class FileResult:
     unmodelled: dict
     models: dict
     spelling: object = str
+    off: frozenset = frozenset()
 
 
 def reduce_file(spef_path, corner, files, cells, netlist=None, only=None):
@@ -341,7 +348,8 @@ def reduce_file(spef_path, corner, files, cells, netlist=None, only=None):
     arc that needs a tie (ebufn_2's A) repeats nowhere and a three-state output always drives.
     """
     ties = netlist.ties() if netlist else {}
-    read = spef.read(spef_path, only=only, off=three_state_off(netlist, cells) if netlist else ())
+    off = frozenset(three_state_off(netlist, cells) if netlist else ())
+    read = spef.read(spef_path, only=only, off=off)
     rows, notes, models = [], {}, {}
     refused = list(read.refused)
     unmodelled = {}
@@ -396,7 +404,8 @@ def reduce_file(spef_path, corner, files, cells, netlist=None, only=None):
                           f"{net.coupling / FF:.6g}", net.couplings, note]
     for refusal in read.refused:
         net_rows[refusal.net] = [corner, refusal.net, "refused", "", "", "", "", "", f"{refusal.where}: {refusal.cause}"]
-    return FileResult(rows, list(net_rows.values()), len(read.nets), refused, dict(unmodelled), models, read.spelling)
+    return FileResult(rows, list(net_rows.values()), len(read.nets), refused, dict(unmodelled), models, read.spelling,
+                      off)
 
 
 def reduce_spef_file(spef_path, corners, drivers_dir, out_dir, verilog_path=None, only=None, say=print):
@@ -421,7 +430,7 @@ def reduce_spef_file(spef_path, corners, drivers_dir, out_dir, verilog_path=None
         _write(folder / f"{stem}.elmore.csv", FILE_COLUMNS, result.rows)
         _write(folder / f"{stem}.nets.csv", NET_COLUMNS, result.nets)
         write_models(folder, stem, design, corner, result.models, GENERATED.format(what=f"{Path(spef_path).name} at {corner}"),
-                     result.spelling)
+                     result.spelling, result.off)
         say(f"{corner} {spef_path}: {result.read} nets read, {len(result.refused)} refused, "
             f"{len(result.unmodelled)} unmodelled; tables {corner}/{stem}.elmore.csv and {stem}.nets.csv")
         for refusal in result.refused:

@@ -45,6 +45,7 @@ The reviews
   ungated slews (29, 355 and 1,000 ps); it did not run OpenSTA or the CI. We mended U1, U3,
   U8, U10 and most of U11 in 222998e and 07786e6; the rest stand as rows or notes below.
 - **Our own finds** (X4 to X6), made while building playback.
+- **Our own finds** (X7 to X10), made while building the caps proof.
 - **Review of the SPEF reader** (P1 to P14). One reader read the change that reads a
   router's SPEF (Method, section Reading SPEF) against the plan's sections on the model
   and on SPEF from a router. The reader ran the tests that need no build, probes on bad
@@ -423,7 +424,9 @@ Findings
      - The reference is transistor-level throughout: the kit's cells, tied as the case's
        Verilog ties them; no model value enters it
      - ``test_reference.py`` (every instance and SPEF element in the deck); the capacitance
-       half waits for the caps proof (``brief:proof:caps``)
+       half: the caps proof measures each sink pin's charge in run (a), tied as the case
+       ties it, and the planted fault ``cap_wrong_state`` (A_N at 1 in run (a)) fails its
+       row on the value, 4.00 against 6.64 fF at tt_27 (Method, section Capacitance proof)
    * - R26
      - The ramp as first written had no C_eff solution
      - short_a, ss_125, 2.5 ns: the driving point lands 97 ps late at every C
@@ -912,6 +915,41 @@ Findings
      - Timing capacitances also at 5 and 10 ps
      - ``test_measure.py::test_charge_over_swing_of_plain_capacitor`` (10 ps); run:
        playback at 07786e6
+   * - X7
+     - A pin's full-swing charge depends on the edge before it
+     - sg13g2_ebufn_2 Z at tt_27 falls with 4.47 fF after a rise and 4.85 fF from rest; the
+       caps proof saw 0.39 fF between the deck's mean and tree_d's falling Z
+     - high
+     - The pin capacitance deck runs each edge from its own operating point, as run (a)
+       does (Method, section Pin capacitances)
+     - run: ``cerise prove caps``, three-state output class 0.20 fF at tt_27 (Method,
+       section Capacitance proof)
+   * - X8
+     - A pin's static current counted as its charge
+     - sg13g2_ebufn_2 Z high draws 22 nA: 37 fC over the 3 ns window, and the reading grew
+       with the window
+     - medium
+     - The static current before and after the pin's 50 % is taken off, in the pin
+       capacitance deck and in run (a)
+     - ``test_measure.py::test_a_leaky_capacitor_reads_its_capacitance``,
+       ``test_reference.py::test_a_static_current_at_the_read_time_leaves_the_charge``
+   * - X9
+     - A net's total set against the mean of its pins' edges missed
+     - tree_d, Z and TE_B falling: 0.42 fF at ff_m40
+     - medium
+     - y1 over the swing takes each pin's full-swing capacitance of the net's edge. Chosen
+       after the miss, on the set it is judged on
+     - ``test_caps.py::test_tree_d_gives_each_class_its_figures``
+   * - X10
+     - No case held a three-state output tied off, so the caps proof had no such class;
+       once one did, OpenSTA warned at its INTERCONNECT
+     - ``INTERCONNECT from drv/Y to s0/Z not found`` (tree_d's SDF)
+     - medium
+     - Case tree_d hangs an sg13g2_ebufn_2 with TE_B = 1 on its net. A tied-off output is in
+       its net's pi but gets no Elmore, RSPF load or INTERCONNECT, and the OpenSTA proof
+       times no path to it
+     - ``test_cases.py::test_a_three_state_output_tied_off_hangs_on_the_net_as_a_load``;
+       ``test_reduced.py::test_opensta_reads_every_reduced_file[tree_d-*]``
    * - T1
      - The disable group's transitions became Z's slew on every path
      - tt_27, 96.6 ps, 25 fF on Z, TE_B live: Z's slew on the A path 1.1998 ns where A to Z

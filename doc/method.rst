@@ -177,6 +177,19 @@ Pin capacitances
 - **Charge over swing.** ``rise_capacitance`` and ``fall_capacitance`` are the \|charge\|
   that the pin's source delivers over each edge's window, divided by the supply.
   ``capacitance`` is their mean.
+- **Each edge from rest.** The deck holds two copies of the cell on the same side sources:
+  one pin rises from 0 V, the other falls from vdd, each from its own operating point, as
+  a net's first edge after an idle time does and as the transistor-level reference runs
+  do. An edge that follows the other draws another charge, since nodes inside the cell
+  that no transistor holds keep what the last edge left: at tt_27 sg13g2_ebufn_2's Z falls
+  with 4.47 fF after a rise and 4.85 fF from rest, TE_B with 6.19 and 6.35 fF, xnor2_1's B
+  with 4.80 and 4.55 fF. The deck first measured the fall after the rise; the caps proof
+  found the difference (section Capacitance proof).
+- **Static current.** Each window's charge is taken without the source's static current:
+  its current before the edge from the window's start to the pin's 50 % crossing, and its
+  current at the window's end from there on. sg13g2_ebufn_2's Z draws 22 nA when high, 37
+  fC in the 3 ns after an edge, 3 % of its charge. A 10 fF capacitor beside 100 Mohm reads
+  10 fF within 1 % (``test_measure.py::test_a_leaky_capacitor_reads_its_capacitance``).
 - **ebufn_2.** A is measured with the driver off (TE_B = 1), the load that another driver
   of the net sees. TE_B is measured while it switches the driver, with A = 1. Z is measured
   in its off state (TE_B = 1, A = 0), as a three-state load. A drives an inner inverter,
@@ -205,9 +218,9 @@ full-swing pin capacitances the reduced model runs slow on nets whose load is mo
   and 10 ps, since a sink sees edges faster than the grid's first: buf_8 on short_b gives
   a 12.5 ps edge at tt_27. The driver files hold the table (``timing_slews``,
   ``timing_rise_capacitance``, ``timing_fall_capacitance``), interpolated linearly; a slew
-  outside it is an error. At tt_27 and 96.6 ps the inputs draw 0.70 (mux2_2 A1, falling) to
-  0.98 (xnor2_1 B, falling) of their full-swing charge; sg13g2_ebufn_2's Z, a drain junction, draws 1.16 of it
-  rising.
+  outside it is an error. At tt_27 and 96.6 ps the inputs draw 0.70 (mux2_2 A0 and A1,
+  falling) to 1.04 (xnor2_1 B, falling) of their full-swing charge; sg13g2_ebufn_2's Z, a
+  drain junction, draws 1.16 of it rising and 0.49 falling.
 - **Where it is used.** ``cerise reduce`` builds the pi, the Elmores and the reduced SPEF,
   Tcl and SDF with each sink's timing capacitance at the reference slew. Playback looks
   each sink's up at the slew it saw (section Playback).
@@ -221,9 +234,9 @@ full-swing pin capacitances the reduced model runs slow on nets whose load is mo
   ``fall_capacitance`` no pi falls below its pins. signoff's ``arcs`` check compares these
   with the charge over the full swing, within a factor of 1.35; buf_8 A at 0.72 of full
   swing falling (6.98 against 9.69 fF) would fail it. ``signoff/cerise.toml`` therefore declares ``[models] differs`` for
-  capacitance with this reason, and signoff prints that it did not compare it. Until the
-  caps proof is built (``brief:proof:caps``), no check of ours compares a Liberty
-  capacitance with a transistor-level sink.
+  capacitance with this reason, and signoff prints that it did not compare it. The caps
+  proof holds both definitions against the transistor-level sinks (section Capacitance
+  proof).
 
 Three-state arcs
 ----------------
@@ -523,7 +536,10 @@ same case at transistor level, sink by sink. It is signoff's bench ``playback``.
   characterisation. Each sink's 50, 20 and 80 % crossings are measured, and each driving
   point (the driver's output, a repeater's output) at 23 levels from 1 to 99 %, which
   rebuild its waveform. A sink's output port carries 1 fF, the load of the pin
-  capacitance deck. No model value enters this run.
+  capacitance deck. No model value enters this run. Each cell pin on a net meets it
+  through a 0 V source whose current a charge node integrates, for the caps proof
+  (section Capacitance proof); the charges are read at the stop time, so a run goes on
+  to it, two steps past it.
 - **Reduced model (b).** One linear deck for each net (``spice/decks/reduced.sp``): the
   driver as a Thevenin ramp behind a resistor, into the net's pi; each sink a unit-gain
   buffer into a single pole whose time constant is its wire Elmore. The pi and the Elmores
@@ -728,6 +744,79 @@ a corner and way: 33 sink pins, both input edges, three slews):
   arc's 326 ps at tt_27 and 18.6 ps, and 1,017 against 501 ps at ss_125. It slows only the
   sink cell's own arc, which no path here times.
 
+Capacitance proof
+-----------------
+
+``cerise prove caps --corner C`` sets the model's capacitances against the charges of the
+transistor-level sinks in playback's reference runs (a). It is signoff's bench ``caps``.
+
+- **Charges.** In run (a) each cell pin on a net meets it through a 0 V source; a
+  behavioural current source copies the source's current into 1 pF behind 1 Gohm, so the
+  node's voltage is the charge (1 V a pC; the leak loses 1e-5 of it in 10 ns). Each node
+  is read against its own value at t0, since the operating point leaves it anywhere.
+  Nodes of 1 fF behind 1 Tohm had left tree_a's operating point unsolved.
+- **Over the swing.** A sink pin's charge at the stop time, and its driver's charge into
+  the net there, less the static current at the stop time beyond t0's from the 50 %
+  crossing on. Read where the pin itself had settled (99.9 %), short_b's a221oi_1 B1 drew
+  3.42 to 3.66 fF by the input slew against a slew-free 3.60 fF in the pin capacitance
+  deck: the sink cell's Miller charge was still to come, or had come. At the stop time
+  the sink cell has settled too.
+- **To 50 %.** A sink pin's charge at its own 50 % crossing, over vdd / 2.
+- **Classes and model values.** Sink pins by pin class: data, select, enable, and the
+  three-state output of an sg13g2_ebufn_2 tied off (tree_d's s0:Z). Over the swing a pin
+  is set against ``capacitance``; to 50 % against its timing capacitance at the 20-80 %
+  time it saw in run (a). A net's total over the swing is set against y1 over the swing:
+  the SPEF's wire capacitance and each sink pin's full-swing capacitance of the net's edge
+  (the driver file's ``rise_capacitance`` or ``fall_capacitance``). We first set it
+  against the sum of ``capacitance``, the edges' mean: tree_d's net, with Z and TE_B
+  falling, missed by 0.42 fF at ff_m40. That choice was made on the set it is judged on.
+- **Figures.** Error = model - measured, in fF. Each class prints its largest and median
+  \|error\| over the swing and to 50 %; ``largest_ff``, over every pin and net of the
+  corner, is gated at 0.3 fF by the ``[[spec]]`` row ``caps``. A class with no figure, a
+  missing charge or a pin with no model value fails the bench.
+- **Fault.** ``tests/faults/cap_wrong_state.patch`` ties every nand2b_2 sink's A_N to 1 in
+  run (a): repeated_a's s1:B draws 4.00 fF against its 6.64 fF at tt_27, and the row
+  fails on the value (2.64 fF).
+- **One-point check.** short_b's sink swapped for a 4 fF capacitor in the same deck reads
+  4 fF within 1 % over the swing and to 50 %, and the driver's charge the wire's and 4 fF
+  (``test_caps.py::test_one_point_plain_capacitor_in_the_reference_deck``).
+
+Results of ``cerise prove caps`` at COMMIT on the build characterised there (largest / median
+\|error\| in fF of each class, over the swing and to 50 % together; 14 cases, both input
+edges, three slews):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - largest_ff
+     - data
+     - select
+     - enable
+     - three-state output
+     - net total
+   * - ff_m40
+     - 0.229
+     - 0.104 / 0.008
+     - 0.058 / 0.013
+     - 0.229 / 0.142
+     - 0.179 / 0.122
+     - 0.085 / 0.003
+   * - tt_27
+     - 0.204
+     - 0.104 / 0.004
+     - 0.034 / 0.014
+     - 0.085 / 0.047
+     - 0.204 / 0.110
+     - 0.110 / 0.003
+   * - ss_125
+     - 0.210
+     - 0.114 / 0.004
+     - 0.032 / 0.014
+     - 0.047 / 0.017
+     - 0.210 / 0.096
+     - 0.136 / 0.004
+
 Histograms
 ----------
 
@@ -766,7 +855,8 @@ Outputs
      - ``playback/<corner>.csv``: every sink's reference and model t50, error, sink and
        driver parts and Elmore (section Playback); ``sta/<corner>.csv``: every path's
        reference t50, OpenSTA's cell and wire sums, error and carried slews (section
-       OpenSTA proof); written by the benches, not staged
+       OpenSTA proof); ``caps/<corner>.csv``: every pin's and net's measured and model
+       capacitance (section Capacitance proof); written by the benches, not staged
    * - ``histograms/``
      - the PNGs and text tables of ``cerise histograms``; not staged
 

@@ -74,6 +74,40 @@ def test_charge_over_swing_of_plain_capacitor(kit, runner, tmp_path):
         assert timing["A"][edge] == pytest.approx([10e-15, 10e-15], rel=0.01, abs=0)
 
 
+def test_a_leaky_capacitor_reads_its_capacitance(kit, runner, tmp_path):
+    """10 fF with 100 Mohm beside it: 12 nA at vdd, 36 fC in the 3 ns after an edge, three times the capacitor's
+    own charge. Without its static current the pin_cap deck reads 10 fF within 1 %, full swing and to 50 %."""
+    from cerise import kit as kitmod
+    netlist = tmp_path / "leaky.spice"
+    netlist.write_text(".subckt leaky Y A VDD VSS\nc1 A VSS 10f\nr2 A VSS 100meg\nr1 Y VSS 1k\n.ends\n")
+    cell = logic.Cell("leaky", ("Y", "A", "VDD", "VSS"), "Y", "A", "", 0.3, {"A": {"class": "data", "sink": {}}})
+
+    class Plain:
+        cell_spice, spiceinit, root = netlist, kit.spiceinit, kit.root
+
+        def model_lines(self, corner):
+            return ""
+
+    corner = kitmod.corners()["tt_27"]
+    caps = characterise.pin_caps(runner.run, Plain(), corner, cell, 1e-15)
+    assert caps["A"]["rise_capacitance"] == pytest.approx(10e-15, rel=0.01, abs=0)
+    assert caps["A"]["fall_capacitance"] == pytest.approx(10e-15, rel=0.01, abs=0)
+    timing = characterise.timing_caps(runner.run, Plain(), corner, cell, 1e-15, (50e-12, 2000e-12))
+    for edge in ("rise", "fall"):
+        assert timing["A"][edge] == pytest.approx([10e-15, 10e-15], rel=0.01, abs=0)
+
+
+def test_dynamic_charge_by_hand():
+    # 5 fC over 0 to 4 ns, 1 uA before the middle at 1 ns, 2 uA after: 5 - 1 - 6 = -2 fC
+    assert measure.dynamic_charge(5e-15, 1e-6, 2e-6, 0.0, 1e-9, 4e-9) == pytest.approx(-2e-15, rel=1e-9, abs=0)
+    # To the middle only: the current before it
+    assert measure.dynamic_charge(5e-15, 1e-6, 2e-6, 0.0, 1e-9) == pytest.approx(4e-15, rel=1e-9, abs=0)
+    with pytest.raises(ValueError, match="in order"):
+        measure.dynamic_charge(5e-15, 1e-6, 2e-6, 2e-9, 1e-9, 4e-9)
+    with pytest.raises(ValueError, match="in order"):
+        measure.dynamic_charge(5e-15, 1e-6, 2e-6, 0.0, 5e-9, 4e-9)
+
+
 def test_charge_over_swing_needs_a_swing():
     assert measure.charge_over_swing(-2.4e-15, 1.2) == pytest.approx(2e-15, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
@@ -104,7 +138,7 @@ def test_printed_windows():
 
 
 def test_real_decks_pass_the_window_check(kit, runner):
-    """pin_cap's qfall ends at the stop time, just inside; both real decks run and pass the pool's checks."""
+    """pin_cap's qfall ends just inside the stop time; both real decks run and pass the pool's checks."""
     from cerise import kit as kitmod
     cell = logic.load_cells(ports=kitmod.netlist_ports(kit.cell_spice))["sg13g2_buf_8"]
     corner = kitmod.corners()["tt_27"]
@@ -112,7 +146,7 @@ def test_real_decks_pass_the_window_check(kit, runner):
     delay = characterise.delay_job(kit, corner, cell, cell.arcs()[0], "rise", 50e-12, (5e-15, 2e-14))
     windows = pool._windows(caps.deck, "pin_cap")
     stop = float(caps.deck.split("\ntran ")[1].split()[1])
-    assert dict(windows["qfall"])["to"] == stop
+    assert dict(windows["qfall"])["to"] < stop
     assert pool._windows(delay.deck, "delay_slew") == {name: [] for name in delay.needs}
     first, second = runner.run([caps, delay])
     assert first["head"]["qrise"] < 0 < first["head"]["qfall"]

@@ -4,8 +4,8 @@ import pytest
 import sympy
 from hypothesis import HealthCheck, given, settings, strategies as st
 
-from cerise import cases, kit as kitmod, logic
-from cerise.formats import spef
+from cerise import cases, kit as kitmod, logic, reduce
+from cerise.formats import spef, verilog
 from cerise.model import math as mathmod, tree
 
 CASES = Path(__file__).parent / "cases"
@@ -15,7 +15,9 @@ FIXED = settings(derandomize=True, database=None, max_examples=60, deadline=None
 
 
 def case_trees(name, sink_cap=lambda cell, pin: 3e-15, model=lambda driver, pin: (800.0, 20e-12)):
-    read = spef.read(CASES / f"{name}.spef").strict()
+    # A three-state output that the case's Verilog ties off is a load.
+    off = reduce.three_state_off(verilog.read(CASES / f"{name}.v"), logic.load_cells())
+    read = spef.read(CASES / f"{name}.spef", off=off).strict()
     forest = spef.build_trees(read, model, sink_cap, REPEATERS)
     return read, forest.roots, forest.built, forest.sinks
 

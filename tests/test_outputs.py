@@ -2,8 +2,8 @@ import dataclasses
 import hashlib
 import json
 import os
-import signal
 import re
+import signal
 import subprocess
 import types
 from pathlib import Path

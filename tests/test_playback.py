@@ -223,9 +223,9 @@ def test_a_left_out_arc_leaves_its_driver_file_and_its_cases_are_listed(copied):
     assert len(after.tables) == len(before.tables) - 1
     files = reduce.driver_files(copied, "tt_27", CELLS)
     found = playback.unmodelled(CASES.values(), CELLS, files)
-    # nand2b_2 B drives short_a, tree_b, repeated_a and repeated_d; it falls on a rising input.
+    # nand2b_2 B drives short_a, tree_b, tree_d, repeated_a and repeated_d; it falls on a rising input.
     assert found == {(name, "rise"): "sg13g2_nand2b_2 B negative_unate output fall: repeated_a s0:A +5.1 %"
-                     for name in ("short_a", "tree_b", "repeated_a", "repeated_d")}
+                     for name in ("short_a", "tree_b", "tree_d", "repeated_a", "repeated_d")}
 
 
 def test_leaving_out_an_arc_that_is_not_there_fails(copied):

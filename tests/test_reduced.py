@@ -34,11 +34,19 @@ UNBUILT = {name for name, cell in logic.load_cells().items() if not cell.built}
 UNLINKED = {design for design in DESIGNS if any(cell in verilog_of(design).read_text() for cell in UNBUILT)}
 
 
+OUTPUTS = {(name, cell.output) for name, cell in logic.load_cells().items()}
+
+
 def table(design, corner, kind):
+    """The rows of a written table. Of the Elmore rows, those of load pins: a three-state output tied off is in its
+    net's pi, but no load pin in OpenSTA, and the written SPEF, Tcl and SDF give it no Elmore."""
     path = REDUCED / corner / f"{design}.{kind}.csv"
     assert path.is_file(), f"{path} is missing: run `cerise reduce` first"
     with open(path) as stream:
-        return list(csv.DictReader(stream))
+        rows = list(csv.DictReader(stream))
+    if kind == "elmore":
+        rows = [row for row in rows if (row["cell"], row["sink"].rpartition(":")[2]) not in OUTPUTS]
+    return rows
 
 
 # OPENSTA

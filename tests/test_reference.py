@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cerise import cases, characterise, kit as kitmod, logic
+from cerise import cases, characterise, kit as kitmod, logic, reduce
 from cerise.formats import spef, verilog
 from cerise.prove import reference
 from cerise.spice import measure, pool
@@ -55,8 +55,8 @@ def copy_case(tmp_path, case, verilog_edit=None, spef_edit=None):
 @pytest.mark.parametrize("case", sorted(RECIPES))
 def test_every_case_builds_at_each_corner_and_edge(kit, cells, case):
     """Every SPEF resistor and capacitor once, every instance once, every sink and driving point measured."""
-    read = spef.read(CASES / f"{case}.spef")
     netlist = verilog.read(CASES / f"{case}.v")
+    read = spef.read(CASES / f"{case}.spef", off=reduce.three_state_off(netlist, cells))
     for corner in CORNERS:
         for edge in characterise.EDGES:
             job, plan = job_of(kit, cells, case, corner, edge)
@@ -83,12 +83,22 @@ def test_every_case_builds_at_each_corner_and_edge(kit, cells, case):
             assert set(plan.sinks) == sinks and set(plan.points) == drivers
             measured = re.findall(r"^\.meas tran (\S+) when v\(\S+\)=\{(?:[\d.]+\*vdd|vdd/2)\} (?:rise|fall)=1$", deck,
                                   re.M)
-            assert sorted(measured) == sorted(job.needs) == sorted(plan.figures)
             assert len(set(measured)) == len(measured) == 1 + 3 * len(sinks) + len(reference.LEVELS) * len(drivers)
+            # Charges: a sense, a charge node and its three readings for each pin on a net, the sink's own two,
+            # and the driver's at the read time
+            pins = sinks | drivers
+            assert len(re.findall(r"^vq_\S+ \S+ \S+ 0$", deck, re.M)) == len(pins)
+            assert len(re.findall(r"^bq_(\S+) 0 q_\1 i=i\(vq_\1\)$", deck, re.M)) == len(pins)
+            assert len(re.findall(r"^cq_(\S+) q_\1 0 1e-12$", deck, re.M)) == len(pins)
+            charged = re.findall(r"^\.meas tran (\S+) find ", deck, re.M)
+            assert len(charged) == 3 * len(pins) + 2 * len(sinks) + len(read.nets)
+            assert sorted(measured + charged) == sorted(job.needs) == sorted(plan.figures)
             # Options and the stop time
             assert f"reltol={characterise.RELTOL:g}" in deck and "autostop" in deck and "method=gear" in deck
             assert "set num_threads=1" in deck
-            assert f"tran {characterise.MAX_STEP:.6g} {plan.stop:.6g} 0 {characterise.MAX_STEP:.6g}" in deck
+            assert f"tread={plan.stop:.6g}" in deck
+            assert (f"tran {characterise.MAX_STEP:.6g} {plan.stop + 2 * characterise.MAX_STEP:.6g} 0 "
+                    f"{characterise.MAX_STEP:.6g}") in deck
             assert plan.stop > characterise.T0 + 2 * measure.ramp_time(REFERENCE_SLEW)
             assert kit.model_lines(kitmod.corner(corner)) in deck
 
@@ -119,8 +129,14 @@ def test_the_plan_of_short_a(kit, cells):
     assert (point.node, point.deck_node, point.cell, point.edge) == ("drv:Y", "drv_y", "sg13g2_nand2b_2", "rise")
     assert point.figures[0] == "w01_drv_y" and point.figures[-1] == "w99_drv_y" and len(point.figures) == 23
     # The kit's port order (Y A_N B VDD VSS), A_N tied low, B on port in
-    assert "xdrv drv_y vss in vdd vss sg13g2_nand2b_2" in job.deck
-    assert "xs0 out0 s0_a vdd vdd vss sg13g2_xnor2_1" in job.deck
+    assert "xdrv p_drv_y vss in vdd vss sg13g2_nand2b_2" in job.deck
+    assert "xs0 out0 p_s0_a vdd vdd vss sg13g2_xnor2_1" in job.deck
+    # The driver's charge flows into the net, the sink's out of it
+    assert "vq_drv_y p_drv_y drv_y 0" in job.deck and "vq_s0_a s0_a p_s0_a 0" in job.deck
+    assert plan.charges["s0:A"] == ("qh_s0_a", "qs_s0_a", "qb_s0_a", "ib_s0_a", "ie_s0_a")
+    assert ".meas tran qh_s0_a find v(q_s0_a) when v(s0_a)={0.5*vdd} rise=1" in job.deck
+    assert ".meas tran qs_s0_a find v(q_s0_a) at={tread}" in job.deck
+    assert plan.net_charges["n0"] == ("qs_drv_y", "qb_drv_y", "ib_drv_y", "ie_drv_y")
     assert "vin in 0 pwl(0 {vdd} {t0} {vdd} {t0+ramp} 0)" in job.deck
     assert f"ramp={measure.ramp_time(2 * REFERENCE_SLEW)!r}" in job.deck
     assert ".meas tran tin when v(in)={vdd/2} fall=1" in job.deck
@@ -273,7 +289,8 @@ def test_a_three_state_output_tied_off_is_a_pin_of_the_net(kit, cells, tmp_path)
     assert plan.sinks["s1:Z"] == reference.Sink("s1:Z", "s1_z", "n0", "sg13g2_ebufn_2", "fall",
                                                 ("t50_s1_z", "t20_s1_z", "t80_s1_z"))
     assert list(plan.points) == ["drv:Y"]
-    assert "xs1 s1_z vss vdd vdd vss sg13g2_ebufn_2" in job.deck and "rw7 n0_3 s1_z 20.0" in job.deck
+    assert "xs1 p_s1_z vss vdd vdd vss sg13g2_ebufn_2" in job.deck and "rw7 n0_3 s1_z 20.0" in job.deck
+    assert "vq_s1_z s1_z p_s1_z 0" in job.deck and "s1:Z" in plan.charges
 
 
 def test_a_three_state_output_enabled_on_the_net_fails(kit, cells, tmp_path):
@@ -292,6 +309,13 @@ def fake_figures(plan, tin=20 * PS, step=PS):
     for point in plan.points.values():
         order = range(len(reference.LEVELS)) if point.edge == "rise" else range(len(reference.LEVELS) - 1, -1, -1)
         head.update((point.figures[index], tin + (rank + 1) * step) for rank, index in enumerate(order))
+    # Each sink 2 fC to its 50 % and 4 fC in all, its charge node starting at 0.1 pC; the driver 10 fC (1 V a pC)
+    for node, (half, settled, base, before, after) in plan.charges.items():
+        sign = 1 if plan.sinks[node].edge == "rise" else -1
+        head.update({half: 0.1 + sign * 0.002, settled: 0.1 + sign * 0.004, base: 0.1, before: 0.0, after: 0.0})
+    for net, (settled, base, before, after) in plan.net_charges.items():
+        sign = 1 if next(point.edge for point in plan.points.values() if point.net == net) == "rise" else -1
+        head.update({settled: -0.3 + sign * 0.010, base: -0.3, before: 0.0, after: 0.0})
     return {"head": head, "points": []}
 
 
@@ -304,11 +328,28 @@ def test_a_run_reads_back(kit, cells):
     # A falling driving point: the 99 % crossing first
     assert wave[0] == (pytest.approx(PS, rel=1e-9, abs=0), pytest.approx(0.99 * 1.2, rel=1e-12, abs=0))
     assert wave[-1][1] == pytest.approx(0.01 * 1.2, rel=1e-12, abs=0) and len(wave) == 23
+    # A rising sink of a falling net: its charges and the driver's, each of its edge's sign
+    assert played.charges == {"s0:A": (pytest.approx(2e-15, rel=1e-9, abs=0), pytest.approx(4e-15, rel=1e-9, abs=0))}
+    assert played.net_charges == {"n0": pytest.approx(10e-15, rel=1e-9, abs=0)}
+
+
+@pytest.mark.parametrize("edge, sign", [("fall", 1), ("rise", -1)])
+def test_a_static_current_at_the_read_time_leaves_the_charge(kit, cells, edge, sign):
+    """1 nA into the pin at the read time beyond t0's, taken off from the sink's 50 % on, by hand. On an input
+    fall s0:A rises, and the current had added to its charge; on an input rise it falls, and the current had
+    taken from the charge that it gives up."""
+    _, plan = job_of(kit, cells, "short_a", edge=edge)
+    figures = fake_figures(plan)
+    figures["head"][plan.charges["s0:A"][4]] = 1e-9
+    played = reference.read_run(plan, figures)
+    crossing = figures["head"]["t50_s0_a"]
+    assert played.charges["s0:A"][1] == pytest.approx(4e-15 - sign * 1e-9 * (plan.stop - crossing), rel=1e-9, abs=0)
+    assert played.charges["s0:A"][0] == pytest.approx(2e-15, rel=1e-9, abs=0)
 
 
 def test_a_missing_figure_fails_when_read(kit, cells):
     _, plan = job_of(kit, cells, "repeated_a", edge="fall")
-    for name in (plan.tin, "t80_s1_b", "w55_rep_x"):
+    for name in (plan.tin, "t80_s1_b", "w55_rep_x", "qh_s1_b", "qs_s1_b", "qb_s1_b", "ie_s1_b", "qs_rep_x"):
         figures = fake_figures(plan)
         del figures["head"][name]
         with pytest.raises(reference.PlanError, match=rf"case repeated_a at tt_27, fall 96.6 ps: the run has no figure "
@@ -420,7 +461,9 @@ def test_one_case_of_each_class_at_ss_125_and_the_largest_slew(kit, cells, tmp_p
             (figures,) = runner.run([job])
             spent = time.monotonic() - began
             played = reference.read_run(plan, figures)
-            last = max(figures["head"].values())
+            crossings = {plan.tin, *(name for sink in plan.sinks.values() for name in sink.figures),
+                         *(name for point in plan.points.values() for name in point.figures)}
+            last = max(value for name, value in figures["head"].items() if name in crossings)
             print(f"{kind} {case} ss_125 fall {LARGEST_SLEW / PS:.6g} ps: {spent:.2f} s, last crossing "
                   f"{last * 1e9:.3f} ns of {plan.stop * 1e9:.3f} ns")
             assert last < plan.stop / 2

@@ -89,7 +89,7 @@ def test_one_point_wire_arc_against_a_single_pole(tmp_path):
     written = (ROOT / "build" / "reduced" / "tt_27" / "long_a.tcl").read_text()
     tau = float(re.search(r"\{s0/B\}\] rise all (\S+)", written)[1])
     runs = [playback.Run(CASES["long_a"], "rise", 2000e-12, playback.stages(CASES["long_a"], CELLS, "rise"))]
-    log = sta.run_sta(sta.case_script(CASES["long_a"], "tt_27", "tcl", ROOT / "build", [runs[0].stages]), tmp_path)
+    log = sta.run_sta(sta.case_script(CASES["long_a"], "tt_27", "tcl", ROOT / "build", [runs[0].stages], CELLS), tmp_path)
     _, slews = sta.read_log(log)
     found = next(value for slew, value in slews.items() if abs(slew - 2000e-12) < 1e-15)
     wire = sta.wire_arc(found, ("drv/X", "s0/B"), "rise")
@@ -114,7 +114,7 @@ def test_tree_c_takes_its_tied_arc_on_both_edges(tmp_path):
     disabled by constant, and the delay is that arc's table at report_dcalc's Ceff and slew."""
     case = CASES["tree_c"]
     stages = [playback.stages(case, CELLS, edge) for edge in ("rise", "fall")]
-    log = sta.run_sta(sta.case_script(case, "tt_27", "tcl", ROOT / "build", stages), tmp_path)
+    log = sta.run_sta(sta.case_script(case, "tt_27", "tcl", ROOT / "build", stages, CELLS), tmp_path)
     _, slews = sta.read_log(log)
     found = next(value for slew, value in slews.items() if abs(slew - 355e-12) < 1e-15)
     edges = [edge for edge, _ in found.cells["drv/C1", "drv/Y"]]
@@ -185,7 +185,7 @@ def test_a_gated_kind_with_no_path_fails():
 
 
 def test_a_repeated_path_runs_through_the_repeater():
-    (path,) = [found for node, found in sta.paths(playback.stages(CASES["repeated_a"], CELLS, "rise")).items()
+    (path,) = [found for node, found in sta.paths(playback.stages(CASES["repeated_a"], CELLS, "rise"), CELLS).items()
                if node == "s0:A"]
     assert path.cells == [("drv/B", "drv/Y", None, "fall"), ("rep/A", "rep/X", "fall", "fall")]
     assert path.wires == [("in", "drv/B", None), ("drv/Y", "rep/A", "fall"), ("rep/X", "s0/A", "fall")]
@@ -323,13 +323,13 @@ def test_the_summed_arcs_are_opensta_own_arrival_through_the_repeater(tmp_path):
     """repeated_a at tt_27, 18.6 ps, input falling: the bench's sum to s0:A against report_checks' arrival there."""
     case = CASES["repeated_a"]
     stages = playback.stages(case, CELLS, "fall")
-    script = sta.case_script(case, "tt_27", "tcl", ROOT / "build", [stages])
+    script = sta.case_script(case, "tt_27", "tcl", ROOT / "build", [stages], CELLS)
     script += ("set_input_transition 18.6 [get_ports in]\n"
                "report_checks -through s0/A -fall_from in -unconstrained -fields {input_pin} -digits 6\n")
     log = sta.run_sta(script, tmp_path)
     _, slews = sta.read_log(log)
     found = next(value for slew, value in slews.items() if abs(slew - 18.6e-12) < 1e-15)
-    cells, wires, _ = sta.timed(found, sta.paths(stages)["s0:A"], "fall")
+    cells, wires, _ = sta.timed(found, sta.paths(stages, CELLS)["s0:A"], "fall")
     arrival = float(re.search(r"^\s*\S+\s+(\S+)\s+\^\s+s0/A \(sg13g2_xnor2_1\)", log, re.M)[1]) * PS
     assert cells + wires == pytest.approx(arrival, rel=0, abs=0.01 * PS)
     assert wires > 0.05 * (cells + wires)

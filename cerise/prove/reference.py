@@ -14,6 +14,14 @@ EDGES = ("rise", "fall")
 LEVELS = (0.01, 0.02) + tuple(round(0.05 * step, 2) for step in range(1, 20)) + (0.98, 0.99)
 # Crossings of a sink pin, shares of the swing: its 50 %, then its slew thresholds.
 SINK_LEVELS = (0.5, 0.2, 0.8)
+# Charges over the swing are read at the read time, when the pins and the cells behind them have settled: read
+# where a sink pin itself had settled (99.9 %), short_b's a221oi_1 B1 drew 3.42 to 3.66 fF by the input slew, its
+# cell's Miller charge still to come or come, against a slew-free 3.60 fF in the pin capacitance deck.
+# The charge nodes hold a charge of 1 pC as 1 V; the leak of 1 Gohm loses 1e-5 of it in 10 ns. A charge node
+# starts where the operating point leaves it, so each is read against its own value at t0, before the input moves.
+# Nodes of 1 fF behind 1 Tohm had left the operating point of tree_a unsolved (gmin stepping failed).
+CHARGE_SCALE = 1e-12  # F
+CHARGE_LEAK = 1e9  # ohm
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 TIES = {0: "vss", 1: "vdd"}
 RESERVED = ("0", "gnd", "vdd", "vss", "tin")
@@ -76,13 +84,17 @@ class Plan:
     loaded: tuple
     nodes: dict
     stop: float
+    charges: dict = dataclasses.field(default_factory=dict)
+    net_charges: dict = dataclasses.field(default_factory=dict)
     tin: str = "tin"
 
     @property
     def figures(self):
         """Every figure that the run must print."""
         return (self.tin, *(name for sink in self.sinks.values() for name in sink.figures),
-                *(name for point in self.points.values() for name in point.figures))
+                *(name for point in self.points.values() for name in point.figures),
+                *(name for names in self.charges.values() for name in names),
+                *(name for names in self.net_charges.values() for name in names))
 
 
 # NAMES
@@ -264,6 +276,12 @@ def reference_job(kit, corner, cells, spef_path, verilog_path, in_edge, slew, na
                 nodes[value] = names(value)
     if INPUT not in nodes:
         raise PlanError(f"case {case}: port {INPUT} drives no pin")
+    # Each cell pin on a net meets it through a 0 V source that senses its current.
+    pin_nodes = {}
+    for net in read.nets.values():
+        for node in [net.driver, *net.sinks]:
+            if not net.pins[node].port:
+                pin_nodes[node] = names(node, "p_")
 
     # Instances
     instances, instance_names = [], _Names()
@@ -276,7 +294,7 @@ def reference_job(kit, corner, cells, spef_path, verilog_path, in_edge, slew, na
             elif value in TIES and not isinstance(value, str):
                 ports.append(TIES[value])
             elif value in read.nets:
-                ports.append(nodes[f"{instance}:{port}"])
+                ports.append(pin_nodes[f"{instance}:{port}"])
             else:
                 ports.append(nodes[value])
         instances.append(f"{instance_names(instance, 'x')} {' '.join(ports)} {cell_name}")
@@ -296,8 +314,28 @@ def reference_job(kit, corner, cells, spef_path, verilog_path, in_edge, slew, na
     loaded = [port for port, direction in netlist.ports.items() if direction == "O" and port in nodes]
     loads = [f"cload_{nodes[port]} {nodes[port]} 0 {{cl}}" for port in loaded]
 
+    # Charge senses: the driver's into its net, each sink pin's from it, integrated on a charge node
+    senses, sensed = [], {}
+    for net in read.nets.values():
+        for node in [net.driver, *net.sinks]:
+            if node not in pin_nodes:
+                continue
+            name = pin_nodes[node][2:]
+            sensed[node] = f"q_{name}"
+            source, sink = (pin_nodes[node], nodes[node]) if node == net.driver else (nodes[node], pin_nodes[node])
+            senses += [f"vq_{name} {source} {sink} 0", f"bq_{name} 0 q_{name} i=i(vq_{name})",
+                       f"cq_{name} q_{name} 0 {CHARGE_SCALE:g}", f"rq_{name} q_{name} 0 {CHARGE_LEAK:g}"]
+    baselines = {node: f"qb_{charge[2:]}" for node, charge in sensed.items()}
+    # Static currents, at t0 and at the read time: each leaves the pin's dynamic charge.
+    statics = {node: (f"ib_{charge[2:]}", f"ie_{charge[2:]}") for node, charge in sensed.items()}
+
     # Sinks and driving points
-    sinks, points, measures = {}, {}, []
+    sinks, points, charges, net_charges = {}, {}, {}, {}
+    measures = []
+    for node, charge in sensed.items():
+        measures += [f".meas tran {baselines[node]} find v({charge}) at={{t0}}",
+                     f".meas tran {statics[node][0]} find i(v{charge}) at={{t0}}",
+                     f".meas tran {statics[node][1]} find i(v{charge}) at={{tread}}"]
     for net_name, net in read.nets.items():
         edge = net_edges[net_name]
         driver = net.pins[net.driver]
@@ -314,20 +352,30 @@ def reference_job(kit, corner, cells, spef_path, verilog_path, in_edge, slew, na
             sinks[node] = Sink(node, nodes[node], net_name, pin.cell, edge, figures)
             measures += [f".meas tran {figure} when v({nodes[node]})={_level(level)} {edge}=1"
                          for figure, level in zip(figures, SINK_LEVELS)]
+            # Charges: the pin's to its own 50 % and at the stop time
+            names_ = (f"qh_{nodes[node]}", f"qs_{nodes[node]}", baselines[node], *statics[node])
+            charges[node] = names_
+            measures += [f".meas tran {names_[0]} find v({sensed[node]}) when v({nodes[node]})={_level(0.5)} {edge}=1",
+                         f".meas tran {names_[1]} find v({sensed[node]}) at={{tread}}"]
+        net_charges[net_name] = (f"qs_{sensed[net.driver][2:]}", baselines[net.driver], *statics[net.driver])
+        measures.append(f".meas tran {net_charges[net_name][0]} find v({sensed[net.driver]}) at={{tread}}")
 
     # Deck
     ramp = measure.ramp_time(slew)
     stop = stop_time(read, slew)
     plan = Plan(case, corner.name, corner.vdd, in_edge, slew, sinks, points, characterise.LIGHTEST, tuple(loaded),
-                nodes, stop)
+                nodes, stop, charges, net_charges)
+    # The charges are read at the stop time that the plan gives; the run goes two steps on.
     # The ramp goes in with all 17 digits (repr), so that the input ends exactly slew / 0.6 after t0.
     deck = pool.fill(pool.template("net"), CASE=case, CORNER=corner.name, IN_EDGE=in_edge, SLEW=f"{slew / PS:.6g}",
                      MODELS=kit.model_lines(corner), NETLIST=kit.cell_spice, TEMP=f"{corner.temp:g}",
                      VDD=f"{corner.vdd:g}", RAMP=repr(ramp), T0=f"{characterise.T0:.6g}",
                      LOAD=f"{characterise.LIGHTEST:.6g}", RELTOL=f"{characterise.RELTOL:g}", IN_NODE=nodes[INPUT],
                      V0="0" if in_edge == "rise" else "{vdd}", V1="{vdd}" if in_edge == "rise" else "0",
-                     INSTANCES="\n".join(instances), WIRES="\n".join(wires), LOADS="\n".join(loads),
-                     MEASURES="\n".join(measures), TSTEP=f"{characterise.MAX_STEP:.6g}", TSTOP=f"{stop:.6g}",
+                     INSTANCES="\n".join(instances), WIRES="\n".join(wires), SENSES="\n".join(senses),
+                     LOADS="\n".join(loads),
+                     MEASURES="\n".join(measures), TSTEP=f"{characterise.MAX_STEP:.6g}", TREAD=f"{stop:.6g}",
+                     TSTOP=f"{stop + 2 * characterise.MAX_STEP:.6g}",
                      TMAX=f"{characterise.MAX_STEP:.6g}")
     job = pool.Job(deck, needs=plan.figures, name=f"{case} {corner.name} {in_edge} {slew:.3g}")
     return job, plan
@@ -340,12 +388,16 @@ class Playback:
     """A run of a case read against its plan.
 
     delays: {sink: t50 from the input's 50 % (s)}; slews: {sink: 20-80 % time (s)};
-    waveforms: {driving point: [(t from the input's 50 % (s), V)]}, its crossings in time order.
+    waveforms: {driving point: [(t from the input's 50 % (s), V)]}, its crossings in time order;
+    charges: {sink: (charge to its own 50 %, charge over the swing) (C)}; net_charges: {net: the charge its
+    driver delivers over the swing (C)}; each with the sign of its edge taken off.
     """
 
     delays: dict
     slews: dict
     waveforms: dict
+    charges: dict = dataclasses.field(default_factory=dict)
+    net_charges: dict = dataclasses.field(default_factory=dict)
 
 
 def read_run(plan, figures):
@@ -379,4 +431,30 @@ def read_run(plan, figures):
             raise PlanError(f"case {plan.case} at {plan.corner}: the crossings of driving point {node} are out of "
                             f"order for a {point.edge} edge")
         waveforms[node] = [(time - tin, level * plan.vdd) for time, level in pairs]
-    return Playback(delays, slews, waveforms)
+    charges, net_charges = {}, {}
+    middle = LEVELS.index(0.5)
+
+    def dynamic(what, settled, base, before, after, crossing, sign):
+        # The charge node leaks away the static current of t0; the rest of the static current at the read time is
+        # taken off from the 50 % crossing on.
+        raw = (figure(settled, what) - figure(base, f"{what} at t0")) * CHARGE_SCALE
+        static = figure(after, f"{what}, current at the read time") - figure(before, f"{what}, current at t0")
+        return sign * measure.dynamic_charge(raw, 0.0, static, crossing, crossing, plan.stop)
+
+    for node, (half, settled, base, before, after) in plan.charges.items():
+        sink = plan.sinks[node]
+        sign = 1 if sink.edge == "rise" else -1
+        crossing = figure(sink.figures[0], f"sink {node} at 50 %")
+        to_half = sign * (figure(half, f"charge of sink {node}") - figure(base, f"charge of sink {node} at t0")) \
+            * CHARGE_SCALE
+        charges[node] = (to_half, dynamic(f"charge of sink {node}", settled, base, before, after, crossing, sign))
+        if min(charges[node]) <= 0:
+            raise PlanError(f"case {plan.case} at {plan.corner}: sink {node} draws no charge on its {sink.edge} edge")
+    for net, (settled, base, before, after) in plan.net_charges.items():
+        point = next(point for point in plan.points.values() if point.net == net)
+        sign = 1 if point.edge == "rise" else -1
+        crossing = figure(point.figures[middle], f"driving point {point.node} at 50 %")
+        net_charges[net] = dynamic(f"charge into net {net}", settled, base, before, after, crossing, sign)
+        if net_charges[net] <= 0:
+            raise PlanError(f"case {plan.case} at {plan.corner}: the driver of net {net} delivers no charge")
+    return Playback(delays, slews, waveforms, charges, net_charges)

@@ -249,8 +249,9 @@ class Path_:
     drivers: list
 
 
-def paths(stage_list):
-    """{sink node: Path_} of a case's stages at one input edge (playback.stages), through its repeaters."""
+def paths(stage_list, cells):
+    """{sink node: Path_} of a case's stages at one input edge (playback.stages), through its repeaters. A
+    three-state output tied off is a load of the net but no load pin in OpenSTA, so no path ends there."""
     found, edge_in = {}, {}
     first = stage_list[0]
     for stage in stage_list:
@@ -263,7 +264,9 @@ def paths(stage_list):
         instance = stage.driver.split(":")[0]
         source = pin_path(f"{instance}:{stage.pin}")
         output = pin_path(stage.driver)
-        for node in stage.sinks:
+        for node, (cell, pin) in stage.sinks.items():
+            if pin == cells[cell].output:
+                continue
             found[node] = Path_(node, before.cells + [(source, output, in_edge, stage.edge)],
                                 before.wires + [(output, pin_path(node), stage.edge)], before.drivers + [output])
             edge_in[node] = stage.edge
@@ -290,11 +293,11 @@ def timed(found, path, in_edge):
 
 # BENCH
 
-def case_script(case, corner, way, build, stage_lists):
+def case_script(case, corner, way, build, stage_lists, cells):
     """The OpenSTA script of one case, corner and way at the playback's slews, every arc of both input edges."""
     cell_arcs, wire_arcs, driver_pins = {}, {}, {}
     for stage_list in stage_lists:
-        for path in paths(stage_list).values():
+        for path in paths(stage_list, cells).values():
             wire_arcs.update(dict.fromkeys(arc[:2] for arc in path.wires))
             cell_arcs.update(dict.fromkeys(arc[:2] for arc in path.cells))
             driver_pins.update(dict.fromkeys(path.drivers))
@@ -313,11 +316,11 @@ def kind_of(way, net_edges):
     return "spef_rising" if all(edge == "rise" for edge in net_edges) else "spef_falling"
 
 
-def rows_of(run, way, found, corner_name):
+def rows_of(run, way, found, corner_name, cells):
     """The path rows of one reference run (playback.Run) and OpenSTA's report at its slew."""
     rows = []
     first = run.stages[0]
-    for node, path in sorted(paths(run.stages).items()):
+    for node, path in sorted(paths(run.stages, cells).items()):
         reference_time = run.playback.delays.get(node)
         if reference_time is None:
             raise StaError(f"case {run.case.name}: the reference run has no delay of sink {node}")
@@ -349,7 +352,7 @@ def time_cases(runs, corner_name, build, cells, unannotated_allowed):
             case = case_runs[0].case
             stage_lists = list({run.in_edge: run.stages for run in case_runs}.values())
             for way in WAYS:
-                log = run_sta(case_script(case, corner_name, way, build, stage_lists), folder)
+                log = run_sta(case_script(case, corner_name, way, build, stage_lists, cells), folder)
                 unannotated, slews = read_log(log)
                 stray = sorted(set(unannotated) - unannotated_allowed(case))
                 if stray:
@@ -359,7 +362,7 @@ def time_cases(runs, corner_name, build, cells, unannotated_allowed):
                     found = [value for slew, value in slews.items() if abs(slew - run.slew) <= 1e-3 * PS]
                     if len(found) != 1:
                         raise StaError(f"case {name} ({way}): OpenSTA's log has no block at {run.slew / PS:.4g} ps")
-                    rows += rows_of(run, way, found[0], corner_name)
+                    rows += rows_of(run, way, found[0], corner_name, cells)
     return rows
 
 
@@ -500,6 +503,12 @@ def bench(corner_name, build="build", recipes=Path("tests/cases/recipes.toml"), 
             runs = playback.reference_runs(runner.run, kit, corner, cells, cases)
         except playback.PlaybackError as error:
             raise StaError(str(error)) from None
+    for case in cases:
+        for stage in playback.stages(case, cells, "rise"):
+            for node, (cell, pin) in sorted(stage.sinks.items()):
+                if pin == cells[cell].output:
+                    out(f"# no path: case {case.name}, {node} is a three-state output tied off, a load of its net "
+                        f"but no load pin in OpenSTA")
     rows = time_cases(runs, corner_name, build, cells, unannotated_allowed(cells))
     write_rows(Path(build) / "prove" / "sta" / f"{corner_name}.csv", rows)
     return report(rows, corner_name, out)

@@ -93,6 +93,15 @@ def ramp_time(slew_s, lower=0.2, upper=0.8):
     return slew_s / ramp_share(lower, upper)
 
 
+def dynamic_charge(charge_c, before_a, after_a, start_s, middle_s, end_s=None):
+    """The charge of an edge without the static current: charge_c over start_s to end_s (or to middle_s), less
+    before_a over start_s to middle_s and after_a over middle_s to end_s, middle_s being the pin's 50 %."""
+    if not start_s <= middle_s <= (middle_s if end_s is None else end_s):
+        raise ValueError("the window's times must be in order")
+    found = charge_c - before_a * (middle_s - start_s)
+    return found if end_s is None else found - after_a * (end_s - middle_s)
+
+
 def charge_over_swing(charge_c, swing_v):
     """Capacitance in F: |charge| drawn from the driving source over the voltage swing."""
     if swing_v <= 0:

@@ -94,6 +94,18 @@ length_um = [50, 300]
 branch_um = [5, 40]
 sinks = [["sg13g2_buf_8", "A"], ["sg13g2_nand2b_2", "B"], ["sg13g2_mux2_2", "A0"]]
 
+# A three-state output tied off (TE_B = 1) hangs on the net as a load: the caps proof's driver-off class.
+[[case]]
+name = "tree_d"
+class = "tree"
+seed = 304
+driver = ["sg13g2_nand2b_2", "B"]
+layers = ["Metal3", "Metal2"]
+fanout = [3, 3]
+length_um = [60, 200]
+branch_um = [5, 40]
+sinks = [["sg13g2_ebufn_2", "Z"], ["sg13g2_mux2_2", "S"], ["sg13g2_ebufn_2", "TE_B"]]
+
 [[case]]
 name = "repeated_a"
 class = "repeated"

@@ -1,26 +1,36 @@
-* cerise pin_cap: {CELL} pin {PIN} in its sink state; charge over swing, rise then fall
-* The pin is driven by a straight ramp that lasts ramp (s), up at t0 and down at t1.
-* Printed: qrise, qfall (C, into the pin from its source, over each edge's window), in full tstop;
-* qhalfrise, qhalffall: the same up to the pin's own 50 % crossing, the middle of each ramp.
+* cerise pin_cap: {CELL} pin {PIN} in its sink state; charge over swing of each edge from its own operating point
+* Two copies of the cell share the side sources: the pin of the first rises from 0 V, of the second falls from
+* vdd, both from t0 over ramp (s). Each edge starts from rest, as a net's first edge after an idle time does,
+* and as the transistor-level reference runs do: a fall that follows a rise draws another charge
+* (sg13g2_ebufn_2 Z at tt_27: 4.47 fF after a rise, 4.86 fF from rest).
+* Printed: qrise, qfall (C, into each pin from its source, from t0 / 2 to tend); qhalfrise, qhalffall: the same
+* up to the pin's own 50 % crossing, the middle of the ramp; irise0, irise1, ifall0, ifall1 (A): each source's
+* static current at t0 / 2 and at tend, which Cerise takes off the charges (a three-state output leaks: 32 nA).
 {MODELS}
 .include {NETLIST}
 .temp {TEMP}
 .param vdd={VDD}
-.param ramp={RAMP} t0={T0} t1={T1} tend={TEND}
+.param ramp={RAMP} t0={T0} tend={TEND}
 .option method=gear reltol={RELTOL}
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 {SIDES}
-vin {PIN_NODE} 0 pwl(0 0 {t0} 0 {t0+ramp} {vdd} {t1} {vdd} {t1+ramp} 0)
-xdut {PORTS} {CELL}
-{LOAD_LINE}
-.meas tran qrise integ i(vin) from={t0/2} to={(t0+ramp+t1)/2}
-.meas tran qfall integ i(vin) from={(t0+ramp+t1)/2} to={tend}
-.meas tran qhalfrise integ i(vin) from={t0/2} to={t0+ramp/2}
-.meas tran qhalffall integ i(vin) from={(t0+ramp+t1)/2} to={t1+ramp/2}
+vrise {PIN_NODE}_rise 0 pwl(0 0 {t0} 0 {t0+ramp} {vdd})
+vfall {PIN_NODE}_fall 0 pwl(0 {vdd} {t0} {vdd} {t0+ramp} 0)
+xrise {PORTS_RISE} {CELL}
+xfall {PORTS_FALL} {CELL}
+{LOAD_LINES}
+.meas tran qrise integ i(vrise) from={t0/2} to={tend}
+.meas tran qfall integ i(vfall) from={t0/2} to={tend}
+.meas tran qhalfrise integ i(vrise) from={t0/2} to={t0+ramp/2}
+.meas tran qhalffall integ i(vfall) from={t0/2} to={t0+ramp/2}
+.meas tran irise0 find i(vrise) at={t0/2}
+.meas tran irise1 find i(vrise) at={tend}
+.meas tran ifall0 find i(vfall) at={t0/2}
+.meas tran ifall1 find i(vfall) at={tend}
 .control
 set num_threads=1
-tran {TSTEP} {TEND} 0 {TMAX}
+tran {TSTEP} {TSTOP} 0 {TMAX}
 quit
 .endc
 .end

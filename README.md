@@ -40,6 +40,10 @@ Liberty, through the reduced Tcl and the reduced SPEF, and sets each whole path 
 sink, through repeaters) against playback's transistor-level runs. It writes
 `build/prove/sta/<corner>.csv` and prints each group's worst and median error and the gated
 `worst_pct_tcl` and `worst_pct_spef_rising` (signoff's bench `sta`).
+`python -m cerise.cli prove caps --corner C` sets each sink pin's capacitance over the swing and its
+timing capacitance, and each net's total, against the charges that the transistor-level sinks draw in
+playback's runs. It writes `build/prove/caps/<corner>.csv` and prints each class's largest and median
+error and the gated `largest_ff` (signoff's bench `caps`).
 `python -m cerise.cli histograms` draws the errors of those tables and of signoff's `arcs` items into
 `build/histograms/` (PNG and text); the committed copies are in `reports/histograms/`.
 
@@ -64,7 +68,7 @@ exits 0. Every error of the project's own kinds is one line naming the file, cel
 `.ci/run` installs `make` and `patch` from Debian where they are missing, checks for the
 tools above, and calls `make test`. `.venv` holds only the packages that Cerise imports;
 Cerise runs from this folder as `.venv/bin/python -m cerise.cli COMMAND`, with the commands
-`characterise`, `cases`, `reduce`, `prove kit`, `prove playback`, `prove sta`, `histograms`, `pending` and `all` (progress on stderr).
+`characterise`, `cases`, `reduce`, `prove kit`, `prove playback`, `prove sta`, `prove caps`, `histograms`, `pending` and `all` (progress on stderr).
 `make test` prints the time of each stage (`stage NAME: N s, exit CODE`), and `.ci/run` the whole (`stage all: N s`).
 
 ## Layout
@@ -99,6 +103,7 @@ Cerise runs from this folder as `.venv/bin/python -m cerise.cli COMMAND`, with t
   case; `cerise/prove/thevenin.py`, the Thevenin ramp, C_eff and the reduced deck;
   `cerise/prove/histograms.py`, the error histograms and tables.
 - `cerise/prove/sta.py` and `tcl/dcalc.tcl`: bench `sta`, OpenSTA's arcs summed along each whole path.
+- `cerise/prove/caps.py`: bench `caps`, the capacitances against the transistor-level charges.
 - `cerise/pending.py`: the rules of `signoff/pending` (`python -m cerise.cli pending`), and the block of
   left-out cells that a run writes.
 - `tests/faults/*.patch`: planted faults, each a deliberate test bug that signoff plants in a copy.
