@@ -601,8 +601,8 @@ same case at transistor level, sink by sink. It is signoff's bench ``playback``.
   (``test_thevenin.py::test_one_point_pi_and_sinks_against_python``), and the gated
   figures did not move in their fourth digit.
 
-Results of ``cerise prove playback`` at 07786e6 (198 runs of a sink a corner: 33 sink pins,
-both input edges, three slews; repeater inputs are sinks):
+Results of ``cerise prove playback`` at 5571716 (216 runs of a sink a corner: 36 sink pins,
+both input edges, three slews; repeater inputs and tree_d's tied-off Z are sinks):
 
 .. list-table::
    :header-rows: 1
@@ -617,27 +617,29 @@ both input edges, three slews; repeater inputs are sinks):
      - 0.979
      - 4.90 %
      - 3.45 %
-     - 2.49 %
+     - 2.96 %
      - 3.85 %
    * - tt_27
-     - 0.988
-     - 1.91 %
-     - 4.94 %
+     - 0.995
+     - 1.92 %
+     - 4.98 %
      - 2.34 %
-     - 4.21 %
+     - 4.22 %
    * - ss_125
-     - 0.735
+     - 0.736
      - 1.05 %
-     - 3.13 %
+     - 3.18 %
      - 1.80 %
      - 3.68 %
 
 The class columns give the worst \|error\| of the class. The worst sink, long_a's s0:B at
-tt_27 (18.6 ps, input falling, +4.94 %), is a sink part of -3.73 % and a driver part of
-+8.67 % that partly cancel; so is the same sink at the other corners. On short_a at ff_m40
+tt_27 (18.6 ps, input falling, +4.98 %), is a sink part of -3.70 % and a driver part of
++8.68 % that partly cancel; so is the same sink at the other corners. On short_a at ff_m40
 and 2,000 ps (-4.90 %) the driver part is -4.77 %. The margin is thin at two corners, and
 the repeated class carries the driving point's slow slew into the repeater's stage (design
-review U2).
+review U2). At 07786e6, before the reference runs sensed their pins' charges and ran on to
+the stop time, the same sink's reference was 158.494 ps and its figure 0.988; it is
+158.438 ps now, against the same 166.323 ps of the model.
 
 Elmore's pessimism
 ------------------
@@ -645,7 +647,7 @@ Elmore's pessimism
 Per sink, (stage Elmore - t50 of a) / t50 of a: the stage Elmore is d0 + Rd y1 + the wire
 Elmore, with the driver's whole-axis line at the stage's input slew and the second pass's
 pi, summed over the stages of a repeated path. It is a table and a histogram, never a gate.
-At 07786e6 it runs from +0.7 to +94.0 % on the short and long classes (ss_125 long to
+At 5571716 it runs from +0.7 to +94.0 % on the short and long classes (ss_125 long to
 ff_m40 short), and from -16.7 to +11.4 % on trees and repeated paths. The short class's
 +94 % is mostly the whole-axis line at a light load and a slow slew (R21), not the wire.
 
@@ -693,8 +695,8 @@ against the same reference run (a) that playback makes. It is signoff's bench ``
   included (design review R32). The bench counts the paths where the two are more than 1 %
   apart and prints the five furthest.
 
-Results of ``cerise prove sta`` at 2c1c162 on the build characterised at 6a64916 (198 paths
-a corner and way: 33 sink pins, both input edges, three slews):
+Results of ``cerise prove sta`` at 5571716 on the build characterised there (210 paths a
+corner and way: 35 sink pins, both input edges, three slews):
 
 .. list-table::
    :header-rows: 1
@@ -709,31 +711,33 @@ a corner and way: 33 sink pins, both input edges, three slews):
      - carried slew apart
    * - ff_m40
      - 6.96 %
-     - 0.78 %
+     - 0.87 %
      - 6.96 %
-     - 0.83 %
+     - 1.05 %
      - 80.2 %
-     - 23.6 %
-     - 26 of 198
+     - 25.1 %
+     - 26 of 210
    * - tt_27
      - 6.35 %
-     - 0.61 %
+     - 0.66 %
      - 6.35 %
-     - 0.67 %
+     - 0.73 %
      - 81.7 %
-     - 24.1 %
-     - 25 of 198
+     - 24.7 %
+     - 25 of 210
    * - ss_125
-     - 6.42 %
-     - 0.64 %
-     - 6.42 %
+     - 6.41 %
+     - 0.65 %
+     - 6.41 %
      - 0.65 %
      - 83.3 %
-     - 24.0 %
-     - 25 of 198
+     - 24.7 %
+     - 25 of 210
 
-- Worst \|error\| of each class on the Tcl path: ff_m40 short 6.96, long 5.16, tree 5.53,
-  repeated 6.14 %; tt_27 3.02, 4.64, 3.74, 6.35 %; ss_125 1.88, 4.07, 2.95, 6.42 %.
+- Worst \|error\| of each class on the Tcl path: ff_m40 short 6.96, long 5.15, tree 5.53,
+  repeated 6.13 %; tt_27 3.02, 4.63, 3.74, 6.35 %; ss_125 1.88, 4.05, 2.96, 6.41 %. The
+  first figures, at 2c1c162 on the build of 6a64916 without tree_d, differ from these in
+  the second decimal at most.
 - Every worst path is fast. At ff_m40 it is short_a's s0:A at 2,000 ps, input falling
   (79.7 against 85.7 ps); at tt_27 and ss_125 it is a repeated case at 18.6 ps, where the
   repeater's stage adds its own error to the driver's.
@@ -781,7 +785,7 @@ transistor-level sinks in playback's reference runs (a). It is signoff's bench `
   4 fF within 1 % over the swing and to 50 %, and the driver's charge the wire's and 4 fF
   (``test_caps.py::test_one_point_plain_capacitor_in_the_reference_deck``).
 
-Results of ``cerise prove caps`` at COMMIT on the build characterised there (largest / median
+Results of ``cerise prove caps`` at 5571716 on the build characterised there (largest / median
 \|error\| in fF of each class, over the swing and to 50 % together; 14 cases, both input
 edges, three slews):
 

@@ -210,6 +210,24 @@ LEF and are the same at every corner; only the sink pin capacitances change.
   (-6.962 %); at ss_125: repeated_a s0:A, input falling at 18.6 ps, 261.736 against 279.695 ps
   (-6.421 %).
 
+## The caps proof (2026-12-20)
+
+- `cerise prove caps` at 5571716 on the build characterised there (pin capacitances each edge from
+  rest, without the static current), 6 workers: largest_ff ff_m40 0.229, tt_27 0.204, ss_125 0.210
+  fF (Method, section Capacitance proof, for each class). Its reference runs, cold, took 55 to 68 s
+  a corner on 2 workers, and 23 s on 6; warm, 2.6 s.
+- Before the pin capacitance deck ran each edge from rest (the deck of 6a64916, fall after rise):
+  tt_27 three-state output 0.389 fF (tree_d's s0:Z falling, 4.477 against 4.865 fF), enable 0.166
+  fF, net total 0.610 fF against the edges' mean; the net total against each edge's y1 was then
+  0.417 fF at ff_m40 before, 0.085 after.
+- The planted fault `cap_wrong_state` on a scratch copy at tt_27: largest_ff_data_full 2.637 fF
+  (repeated_a s1:B, 6.638 against 4.002 fF).
+- `cerise prove playback` and `cerise prove sta` at 5571716: worst_normalised 0.979, 0.995, 0.736;
+  worst_pct_tcl 6.96, 6.35, 6.41 % (ff_m40, tt_27, ss_125). The tt_27 figure was 0.988 at 07786e6:
+  long_a's s0:B reference moved from 158.494 to 158.438 ps once the run sensed its pins' charges and
+  ran on to the stop time, the model staying at 166.323 ps.
+- pytest at 5571716 on 4 cores: 1,396 passed, 13 xfailed, 231 s.
+
 ## Probes
 
 `reports/probe_*.txt`, each with its script under `scripts/` named in its first line.
