@@ -50,12 +50,11 @@ def test_input_ramp_in_ngspice_equals_table_slew(kit, runner):
         characterise.check_input(point, 100.2e-12)
 
 
-def test_charge_over_swing_of_plain_capacitor(kit, runner, tmp_path):
-    """A plain 10 fF capacitor reads 10 fF within 1 %, on both edges, through the pin_cap deck."""
-    from cerise import kit as kitmod
-    netlist = tmp_path / "cap.spice"
-    netlist.write_text(".subckt cap10f Y A VDD VSS\nc1 A VSS 10f\nr1 Y VSS 1k\n.ends\n")
-    cell = logic.Cell("cap10f", ("Y", "A", "VDD", "VSS"), "Y", "A", "", 0.3, {"A": {"class": "data", "sink": {}}})
+def one_pin(kit, tmp_path, name, elements):
+    """(a kit whose cell netlist is one subcircuit Y A VDD VSS of elements, and its logic.Cell)."""
+    netlist = tmp_path / f"{name}.spice"
+    netlist.write_text(f".subckt {name} Y A VDD VSS\n{elements}\nr1 Y VSS 1k\n.ends\n")
+    cell = logic.Cell(name, ("Y", "A", "VDD", "VSS"), "Y", "A", "", 0.3, {"A": {"class": "data", "sink": {}}})
 
     class Plain:
         cell_spice, spiceinit, root = netlist, kit.spiceinit, kit.root
@@ -63,13 +62,20 @@ def test_charge_over_swing_of_plain_capacitor(kit, runner, tmp_path):
         def model_lines(self, corner):
             return ""
 
+    return Plain(), cell
+
+
+def test_charge_over_swing_of_plain_capacitor(kit, runner, tmp_path):
+    """A plain 10 fF capacitor reads 10 fF within 1 %, on both edges, through the pin_cap deck."""
+    from cerise import kit as kitmod
+    plain, cell = one_pin(kit, tmp_path, "cap10f", "c1 A VSS 10f")
     corner = kitmod.corners()["tt_27"]
-    caps = characterise.pin_caps(runner.run, Plain(), corner, cell, 1e-15)
+    caps = characterise.pin_caps(runner.run, plain, corner, cell, 1e-15)
     assert caps["A"]["rise_capacitance"] == pytest.approx(10e-15, rel=0.01, abs=0)
     assert caps["A"]["fall_capacitance"] == pytest.approx(10e-15, rel=0.01, abs=0)
 
     # Timing capacitance: the charge to the pin's own 50 % over vdd / 2, at a fast and a slow slew
-    timing = characterise.timing_caps(runner.run, Plain(), corner, cell, 1e-15, (10e-12, 2000e-12))
+    timing = characterise.timing_caps(runner.run, plain, corner, cell, 1e-15, (10e-12, 2000e-12))
     for edge in ("rise", "fall"):
         assert timing["A"][edge] == pytest.approx([10e-15, 10e-15], rel=0.01, abs=0)
 
@@ -78,21 +84,12 @@ def test_a_leaky_capacitor_reads_its_capacitance(kit, runner, tmp_path):
     """10 fF with 100 Mohm beside it: 12 nA at vdd, 36 fC in the 3 ns after an edge, three times the capacitor's
     own charge. Without its static current the pin_cap deck reads 10 fF within 1 %, full swing and to 50 %."""
     from cerise import kit as kitmod
-    netlist = tmp_path / "leaky.spice"
-    netlist.write_text(".subckt leaky Y A VDD VSS\nc1 A VSS 10f\nr2 A VSS 100meg\nr1 Y VSS 1k\n.ends\n")
-    cell = logic.Cell("leaky", ("Y", "A", "VDD", "VSS"), "Y", "A", "", 0.3, {"A": {"class": "data", "sink": {}}})
-
-    class Plain:
-        cell_spice, spiceinit, root = netlist, kit.spiceinit, kit.root
-
-        def model_lines(self, corner):
-            return ""
-
+    plain, cell = one_pin(kit, tmp_path, "leaky", "c1 A VSS 10f\nr2 A VSS 100meg")
     corner = kitmod.corners()["tt_27"]
-    caps = characterise.pin_caps(runner.run, Plain(), corner, cell, 1e-15)
+    caps = characterise.pin_caps(runner.run, plain, corner, cell, 1e-15)
     assert caps["A"]["rise_capacitance"] == pytest.approx(10e-15, rel=0.01, abs=0)
     assert caps["A"]["fall_capacitance"] == pytest.approx(10e-15, rel=0.01, abs=0)
-    timing = characterise.timing_caps(runner.run, Plain(), corner, cell, 1e-15, (50e-12, 2000e-12))
+    timing = characterise.timing_caps(runner.run, plain, corner, cell, 1e-15, (50e-12, 2000e-12))
     for edge in ("rise", "fall"):
         assert timing["A"][edge] == pytest.approx([10e-15, 10e-15], rel=0.01, abs=0)
 

@@ -1,4 +1,3 @@
-import csv
 import math
 import statistics
 from pathlib import Path
@@ -6,7 +5,7 @@ from pathlib import Path
 from .. import kit as kitmod, logic, reduce as reducemod
 from ..spice import pool
 from ..units import FF, PS
-from . import playback
+from . import playback, tables
 
 # The specification's bound on capacitance, each class.
 BOUND = 0.3e-15  # F
@@ -78,13 +77,7 @@ def rows_of(run, cells, files, corner):
 
 def largest(rows):
     """The row of greatest |error|; of equal ones the first. No row is an error."""
-    if not rows:
-        raise CapsError("no capacitance to take the largest error of")
-    found = rows[0]
-    for row in rows[1:]:
-        if abs(row["error"]) > abs(found["error"]):
-            found = row
-    return found
+    return tables.worst(rows, lambda row: abs(row["error"]), CapsError)
 
 
 def report(rows, corner_name, out=print):
@@ -111,16 +104,10 @@ def report(rows, corner_name, out=print):
 
 
 def write_rows(path, rows):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow(COLUMNS)
-        for row in rows:
-            writer.writerow([row["case"], row["corner"], row["class"], row["kind"], row["input_edge"],
-                             f"{row['input_slew'] / PS:.6g}", row["item"], row["cell"], row["edge"],
-                             "" if math.isnan(row["slew"]) else f"{row['slew'] / PS:.6f}",
-                             f"{row['measured'] / FF:.6f}", f"{row['model'] / FF:.6f}", f"{row['error'] / FF:.6f}"])
+    tables.write_csv(path, COLUMNS, [[
+        row["case"], row["corner"], row["class"], row["kind"], row["input_edge"], f"{row['input_slew'] / PS:.6g}",
+        row["item"], row["cell"], row["edge"], "" if math.isnan(row["slew"]) else f"{row['slew'] / PS:.6f}",
+        f"{row['measured'] / FF:.6f}", f"{row['model'] / FF:.6f}", f"{row['error'] / FF:.6f}"] for row in rows])
 
 
 def bench(corner_name, build="build", recipes=Path("tests/cases/recipes.toml"), cases_dir=Path("tests/cases"),

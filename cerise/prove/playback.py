@@ -1,4 +1,3 @@
-import csv
 import dataclasses
 import math
 import statistics
@@ -9,7 +8,7 @@ from ..formats import spef, verilog
 from ..model import math as mathmod, moments, tree
 from ..spice import pool
 from ..units import FF, PS
-from . import reference, thevenin
+from . import reference, tables, thevenin
 
 # The three input slews of every case: the table's first, one off the grid in the middle of an interval
 # (290 to 420 ps), and one in the last interval (1750 to 2507.4 ps).
@@ -44,13 +43,7 @@ def normalised(model, reference_time):
 
 def worst(rows, key):
     """The row with the greatest key(row); of equal ones the first. An empty list is an error."""
-    if not rows:
-        raise PlaybackError("no row to take the worst of")
-    found = rows[0]
-    for row in rows[1:]:
-        if key(row) > key(found):
-            found = row
-    return found
+    return tables.worst(rows, key, PlaybackError)
 
 
 # CASES
@@ -386,19 +379,13 @@ def rows_of(run, corner, cells, files, timing, parts, found):
 
 
 def write_rows(path, rows):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow(COLUMNS)
-        for row in rows:
-            writer.writerow([row["case"], row["class"], row["corner"], row["driver"], row["arc"], row["sense"],
-                             row["input_edge"], row["output_edge"], f"{row['input_slew'] / PS:.6g}", row["stage"],
-                             row["net"], row["sink"], row["sink_cell"], f"{row['t50_reference'] / PS:.6f}",
-                             f"{row['t50_model'] / PS:.6f}", f"{100 * row['error']:.6f}", f"{100 * row['sink_part']:.6f}",
-                             f"{100 * row['driver_part']:.6f}", f"{row['normalised']:.6f}", f"{row['elmore'] / PS:.6f}",
-                             f"{100 * row['elmore_pessimism']:.6f}", f"{row['slew_reference'] / PS:.6f}",
-                             f"{row['slew_model'] / PS:.6f}"])
+    tables.write_csv(path, COLUMNS, [[
+        row["case"], row["class"], row["corner"], row["driver"], row["arc"], row["sense"], row["input_edge"],
+        row["output_edge"], f"{row['input_slew'] / PS:.6g}", row["stage"], row["net"], row["sink"], row["sink_cell"],
+        f"{row['t50_reference'] / PS:.6f}", f"{row['t50_model'] / PS:.6f}", f"{100 * row['error']:.6f}",
+        f"{100 * row['sink_part']:.6f}", f"{100 * row['driver_part']:.6f}", f"{row['normalised']:.6f}",
+        f"{row['elmore'] / PS:.6f}", f"{100 * row['elmore_pessimism']:.6f}", f"{row['slew_reference'] / PS:.6f}",
+        f"{row['slew_model'] / PS:.6f}"] for row in rows])
 
 
 def group_key(row):

@@ -1,4 +1,3 @@
-import csv
 import dataclasses
 import math
 import re
@@ -11,7 +10,7 @@ from pathlib import Path
 from .. import kit as kitmod, logic, pending as pendingmod
 from ..spice import pool
 from ..units import NS, PS
-from . import playback
+from . import playback, tables
 
 # The specification's bound on timed paths.
 BOUND = 0.10
@@ -412,13 +411,7 @@ def unannotated_allowed(cells):
 
 def worst(rows):
     """The row of greatest |error|; of equal ones the first. No row is an error."""
-    if not rows:
-        raise StaError("no path to take the worst of")
-    found = rows[0]
-    for row in rows[1:]:
-        if abs(row["error"]) > abs(found["error"]):
-            found = row
-    return found
+    return tables.worst(rows, lambda row: abs(row["error"]), StaError)
 
 
 def group_name(row):
@@ -475,18 +468,15 @@ def report(rows, corner_name, out=print):
 
 
 def write_rows(path, rows):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow(COLUMNS)
-        for row in rows:
-            slews = row["slews"] + [(math.nan, math.nan)] * (2 - len(row["slews"]))
-            writer.writerow([row["case"], row["class"], row["corner"], row["kind"], row["driver"], row["arc"],
-                             row["input_edge"], " ".join(row["net_edges"]), f"{row['input_slew'] / PS:.6g}",
-                             row["sink"], row["stages"], f"{row['t50_reference'] / PS:.6f}", f"{row['sta'] / PS:.6f}",
-                             f"{100 * row['error']:.6f}", f"{row['cell'] / PS:.6f}", f"{row['wire'] / PS:.6f}",
-                             *("" if math.isnan(value) else f"{value / PS:.6f}" for pair in slews for value in pair)])
+    lines = []
+    for row in rows:
+        slews = row["slews"] + [(math.nan, math.nan)] * (2 - len(row["slews"]))
+        lines.append([row["case"], row["class"], row["corner"], row["kind"], row["driver"], row["arc"],
+                      row["input_edge"], " ".join(row["net_edges"]), f"{row['input_slew'] / PS:.6g}", row["sink"],
+                      row["stages"], f"{row['t50_reference'] / PS:.6f}", f"{row['sta'] / PS:.6f}",
+                      f"{100 * row['error']:.6f}", f"{row['cell'] / PS:.6f}", f"{row['wire'] / PS:.6f}",
+                      *("" if math.isnan(value) else f"{value / PS:.6f}" for pair in slews for value in pair)])
+    tables.write_csv(path, COLUMNS, lines)
 
 
 def bench(corner_name, build="build", recipes=Path("tests/cases/recipes.toml"), cases_dir=Path("tests/cases"),
