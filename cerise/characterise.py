@@ -158,21 +158,27 @@ def pin_cap_job(kit, corner, cell, pin, load, slew=PIN_CAP_SLEW, reltol=RELTOL):
     return pool.Job(deck, needs=PIN_CAP_FIGURES, name=f"{cell.name} {pin} pin_cap {slew:.3g}")
 
 
-PIN_CAP_FIGURES = ("qrise", "qfall", "qhalfrise", "qhalffall", "irise0", "irise1", "ifall0", "ifall1")
+PIN_CAP_FIGURES = ("qrise", "qfall", "qhalfrise", "qhalffall", "irise0", "ifall0")
+# A pin's charge over the swing is read this long after its own 50 % crossing, here and in the reference runs:
+# a cell's charge has a slow tail (sg13g2_ebufn_2 Z rising: 4.466, 4.505 and 4.544 fF read 3, 6 and 12 ns after
+# the ramp), so both read it over one window.
+CHARGE_WINDOW = 3e-9  # s
 
 
 def pin_cap_times(slew):
-    """(start, middle, end) in s of a pin capacitance deck's windows: t0 / 2, the ramp's middle, 3 ns past its end."""
+    """(start, middle, end) in s of a pin capacitance deck's windows: t0 / 2, the ramp's middle, CHARGE_WINDOW on."""
     ramp = measure.ramp_time(slew)
-    return T0 / 2, T0 + ramp / 2, T0 + ramp + 3e-9
+    return T0 / 2, T0 + ramp / 2, T0 + ramp / 2 + CHARGE_WINDOW
 
 
 def edge_charges(head, slew):
-    """{(edge, 'swing' or 'half'): C} of a pin capacitance run, each without its source's static current."""
+    """{(edge, 'swing' or 'half'): C} of a pin capacitance run, each without its source's static current: the
+    current at rest of the state the pin leaves before its 50 %, of the state it reaches after, which is the
+    other copy's at rest."""
     start, middle, end = pin_cap_times(slew)
     found = {}
-    for edge in ("rise", "fall"):
-        before, after = head[f"i{edge}0"], head[f"i{edge}1"]
+    for edge, other in (("rise", "fall"), ("fall", "rise")):
+        before, after = head[f"i{edge}0"], head[f"i{other}0"]
         found[edge, "swing"] = measure.dynamic_charge(head[f"q{edge}"], before, after, start, middle, end)
         found[edge, "half"] = measure.dynamic_charge(head[f"qhalf{edge}"], before, after, start, middle)
     return found

@@ -47,7 +47,7 @@ def test_one_point_plain_capacitor_in_the_reference_deck(runner, in_edge):
 def row(item, error, kind="data", what="full"):
     return {"case": "tree_b", "corner": "tt_27", "class": kind, "kind": what, "input_edge": "rise",
             "input_slew": 18.6e-12, "item": item, "cell": "sg13g2_xnor2_1", "edge": "fall", "slew": 30e-12,
-            "measured": 5e-15, "model": 5e-15 + error, "error": error}
+            "measured": 5e-15, "model": 5e-15 + error, "edge_model": 5e-15 + error / 2, "error": error}
 
 
 def every_class(error=0.01e-15):
@@ -94,7 +94,8 @@ def test_tree_d_gives_each_class_its_figures(tree_d, files):
     assert {(item["class"], item["kind"]) for item in rows} == {
         ("three_state_output", "full"), ("three_state_output", "timing"), ("select", "full"), ("select", "timing"),
         ("enable", "full"), ("enable", "timing"), ("net_total", "full")}
-    # On a rising input nand2b_2 B makes the net fall: y1 takes each pin's full-swing fall capacitance.
+    # On a rising input nand2b_2 B makes the net fall: y1 takes each pin's full-swing fall capacitance, and the
+    # pi keeps it.
     (net,) = [item for item in rows if item["class"] == "net_total" and item["input_edge"] == "rise"]
     pins = sum(files[cell].pins[pin]["fall_capacitance"] for cell, pin in playback.stages(
         CASES["tree_d"], CELLS, "rise")[0].sinks.values())
@@ -119,13 +120,13 @@ def test_a_run_without_a_charge_figure_fails(runner):
     case = CASES["short_b"]
     job, plan = reference.reference_job(KIT, CORNER, CELLS, case.spef_path, case.verilog_path, "rise", 355e-12)
     (figures,) = runner.run([job])
-    for name in (plan.charges["s0:B1"][1], plan.charges["s0:B1"][4], plan.net_charges["n0"][2]):
+    for name in plan.charges["s0:B1"]:
         spoilt = copy.deepcopy(figures)
         del spoilt["head"][name]
         with pytest.raises(reference.PlanError, match=f"no figure {re.escape(name)}"):
             reference.read_run(plan, spoilt)
     spoilt = copy.deepcopy(figures)
-    spoilt["head"][plan.charges["s0:B1"][1]] = spoilt["head"][plan.charges["s0:B1"][2]]
+    spoilt["head"][plan.charges["s0:B1"][1]] = spoilt["head"][plan.charges["s0:B1"][3]]
     with pytest.raises(reference.PlanError, match="draws no charge"):
         reference.read_run(plan, spoilt)
 

@@ -84,21 +84,21 @@ def test_every_case_builds_at_each_corner_and_edge(kit, cells, case):
             measured = re.findall(r"^\.meas tran (\S+) when v\(\S+\)=\{(?:[\d.]+\*vdd|vdd/2)\} (?:rise|fall)=1$", deck,
                                   re.M)
             assert len(set(measured)) == len(measured) == 1 + 3 * len(sinks) + len(reference.LEVELS) * len(drivers)
-            # Charges: a sense, a charge node and its three readings for each pin on a net, the sink's own two,
-            # and the driver's at the read time
+            # Charges: a sense and a charge node read at t0 for each pin on a net; for each sink a delay line
+            # and three readings, its own two and its driver's
             pins = sinks | drivers
             assert len(re.findall(r"^vq_\S+ \S+ \S+ 0$", deck, re.M)) == len(pins)
             assert len(re.findall(r"^bq_(\S+) 0 q_\1 i=i\(vq_\1\)$", deck, re.M)) == len(pins)
             assert len(re.findall(r"^cq_(\S+) q_\1 0 1e-12$", deck, re.M)) == len(pins)
+            assert len(re.findall(r"^td_(\S+) dl_\1_in 0 dl_\1 0 z0=50 td=\{window\}$", deck, re.M)) == len(sinks)
             charged = re.findall(r"^\.meas tran (\S+) find ", deck, re.M)
-            assert len(charged) == 3 * len(pins) + 2 * len(sinks) + len(read.nets)
+            assert len(charged) == len(pins) + 3 * len(sinks)
             assert sorted(measured + charged) == sorted(job.needs) == sorted(plan.figures)
             # Options and the stop time
             assert f"reltol={characterise.RELTOL:g}" in deck and "autostop" in deck and "method=gear" in deck
             assert "set num_threads=1" in deck
-            assert f"tread={plan.stop:.6g}" in deck
-            assert (f"tran {characterise.MAX_STEP:.6g} {plan.stop + 2 * characterise.MAX_STEP:.6g} 0 "
-                    f"{characterise.MAX_STEP:.6g}") in deck
+            assert f"window={characterise.CHARGE_WINDOW:.6g}" in deck
+            assert f"tran {characterise.MAX_STEP:.6g} {plan.stop:.6g} 0 {characterise.MAX_STEP:.6g}" in deck
             assert plan.stop > characterise.T0 + 2 * measure.ramp_time(REFERENCE_SLEW)
             assert kit.model_lines(kitmod.corner(corner)) in deck
 
@@ -133,10 +133,11 @@ def test_the_plan_of_short_a(kit, cells):
     assert "xs0 out0 p_s0_a vdd vdd vss sg13g2_xnor2_1" in job.deck
     # The driver's charge flows into the net, the sink's out of it
     assert "vq_drv_y p_drv_y drv_y 0" in job.deck and "vq_s0_a s0_a p_s0_a 0" in job.deck
-    assert plan.charges["s0:A"] == ("qh_s0_a", "qs_s0_a", "qb_s0_a", "ib_s0_a", "ie_s0_a")
+    assert plan.charges["s0:A"] == ("qh_s0_a", "qs_s0_a", "qd_s0_a", "qb_s0_a", "qb_drv_y")
     assert ".meas tran qh_s0_a find v(q_s0_a) when v(s0_a)={0.5*vdd} rise=1" in job.deck
-    assert ".meas tran qs_s0_a find v(q_s0_a) at={tread}" in job.deck
-    assert plan.net_charges["n0"] == ("qs_drv_y", "qb_drv_y", "ib_drv_y", "ie_drv_y")
+    assert ".meas tran qs_s0_a find v(q_s0_a) when v(dl_s0_a)={0.5*vdd} rise=1" in job.deck
+    assert ".meas tran qd_s0_a find v(q_drv_y) when v(dl_s0_a)={0.5*vdd} rise=1" in job.deck
+    assert "ed_s0_a dl_s0_a_in 0 s0_a 0 1" in job.deck and "rd_s0_a dl_s0_a 0 50" in job.deck
     assert "vin in 0 pwl(0 {vdd} {t0} {vdd} {t0+ramp} 0)" in job.deck
     assert f"ramp={measure.ramp_time(2 * REFERENCE_SLEW)!r}" in job.deck
     assert ".meas tran tin when v(in)={vdd/2} fall=1" in job.deck
@@ -309,13 +310,12 @@ def fake_figures(plan, tin=20 * PS, step=PS):
     for point in plan.points.values():
         order = range(len(reference.LEVELS)) if point.edge == "rise" else range(len(reference.LEVELS) - 1, -1, -1)
         head.update((point.figures[index], tin + (rank + 1) * step) for rank, index in enumerate(order))
-    # Each sink 2 fC to its 50 % and 4 fC in all, its charge node starting at 0.1 pC; the driver 10 fC (1 V a pC)
-    for node, (half, settled, base, before, after) in plan.charges.items():
+    # Each sink 2 fC to its 50 % and 4 fC in all, its charge node starting at 0.1 pC; the driver 10 fC then
+    # (1 V a pC), its node starting at -0.3 pC
+    for node, (half, settled, driven, own, source) in plan.charges.items():
         sign = 1 if plan.sinks[node].edge == "rise" else -1
-        head.update({half: 0.1 + sign * 0.002, settled: 0.1 + sign * 0.004, base: 0.1, before: 0.0, after: 0.0})
-    for net, (settled, base, before, after) in plan.net_charges.items():
-        sign = 1 if next(point.edge for point in plan.points.values() if point.net == net) == "rise" else -1
-        head.update({settled: -0.3 + sign * 0.010, base: -0.3, before: 0.0, after: 0.0})
+        head.update({half: 0.1 + sign * 0.002, settled: 0.1 + sign * 0.004, own: 0.1, driven: -0.3 + sign * 0.010,
+                     source: -0.3})
     return {"head": head, "points": []}
 
 
@@ -333,23 +333,23 @@ def test_a_run_reads_back(kit, cells):
     assert played.net_charges == {"n0": pytest.approx(10e-15, rel=1e-9, abs=0)}
 
 
-@pytest.mark.parametrize("edge, sign", [("fall", 1), ("rise", -1)])
-def test_a_static_current_at_the_read_time_leaves_the_charge(kit, cells, edge, sign):
-    """1 nA into the pin at the read time beyond t0's, taken off from the sink's 50 % on, by hand. On an input
-    fall s0:A rises, and the current had added to its charge; on an input rise it falls, and the current had
-    taken from the charge that it gives up."""
-    _, plan = job_of(kit, cells, "short_a", edge=edge)
+def test_a_net_takes_its_drivers_charge_at_its_last_sink(kit, cells):
+    """repeated_a's n1 has two sinks: the driver's charge a window after the later one's 50 % is the net's."""
+    _, plan = job_of(kit, cells, "repeated_a", edge="rise")
     figures = fake_figures(plan)
-    figures["head"][plan.charges["s0:A"][4]] = 1e-9
+    head = figures["head"]
+    head["t50_s1_b"] = head["t50_s0_a"] + 5 * PS
+    sign = 1 if plan.sinks["s1:B"].edge == "rise" else -1
+    head["qd_s1_b"] = -0.3 + sign * 0.012
     played = reference.read_run(plan, figures)
-    crossing = figures["head"]["t50_s0_a"]
-    assert played.charges["s0:A"][1] == pytest.approx(4e-15 - sign * 1e-9 * (plan.stop - crossing), rel=1e-9, abs=0)
-    assert played.charges["s0:A"][0] == pytest.approx(2e-15, rel=1e-9, abs=0)
+    assert played.net_charges["n1"] == pytest.approx(12e-15, rel=1e-9, abs=0)
+    head["t50_s1_b"] = head["t50_s0_a"] - 5 * PS
+    assert reference.read_run(plan, figures).net_charges["n1"] == pytest.approx(10e-15, rel=1e-9, abs=0)
 
 
 def test_a_missing_figure_fails_when_read(kit, cells):
     _, plan = job_of(kit, cells, "repeated_a", edge="fall")
-    for name in (plan.tin, "t80_s1_b", "w55_rep_x", "qh_s1_b", "qs_s1_b", "qb_s1_b", "ie_s1_b", "qs_rep_x"):
+    for name in (plan.tin, "t80_s1_b", "w55_rep_x", "qh_s1_b", "qs_s1_b", "qd_s1_b", "qb_s1_b", "qb_rep_x"):
         figures = fake_figures(plan)
         del figures["head"][name]
         with pytest.raises(reference.PlanError, match=rf"case repeated_a at tt_27, fall 96.6 ps: the run has no figure "

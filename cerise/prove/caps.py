@@ -28,19 +28,21 @@ def rows_of(run, cells, files, corner):
 
     A pin's measured capacitance is its charge over the swing divided by vdd, or to its own 50 % divided by
     vdd / 2; a net's is the charge its driver delivers over the swing divided by vdd. The model's net total is
-    y1 over the swing: the SPEF's wire capacitance and each sink pin's full-swing capacitance of the net's edge
-    (the driver file's rise_ or fall_capacitance), since Liberty's capacitance, their mean, is a pin's figure.
+    y1 over the swing: the pi that playback and `cerise reduce` build (playback.net_models), with each sink pin
+    at its full-swing capacitance of the net's edge (the driver file's rise_ or fall_capacitance), since
+    Liberty's capacitance, their mean, is a pin's figure. A full row also carries that edge's figure
+    ("edge_model"), printed beside.
     """
     found = []
     base = {"case": run.case.name, "corner": corner.name, "input_edge": run.in_edge, "input_slew": run.slew}
     charges, net_charges = run.playback.charges, run.playback.net_charges
+    swing_caps = {}
     for stage in run.stages:
         net = run.case.read.nets[stage.net]
         ports = [node for node in net.sinks if net.pins[node].port]
         if ports:
             raise CapsError(f"case {run.case.name}: port {ports[0]} on net {stage.net} carries the deck's load, so its "
                             f"total is not the pins' and the wires'")
-        total = sum(net.caps.values())
         for node, (cell, pin) in sorted(stage.sinks.items()):
             if node not in charges:
                 raise CapsError(f"case {run.case.name} at {corner.name}: the reference run has no charge of {node}")
@@ -50,21 +52,27 @@ def rows_of(run, cells, files, corner):
             file = files[cell]
             try:
                 full = file.pins[pin]["capacitance"]
-                edge_full = file.pins[pin][f"{stage.edge}_capacitance"]
+                swing_caps[node] = file.pins[pin][f"{stage.edge}_capacitance"]
                 timing = file.timing_cap(pin, stage.edge, run.playback.slews[node])
             except (KeyError, ValueError) as error:
                 raise CapsError(f"case {run.case.name}: {file.path} has no capacitance of {pin}: {error}") from None
             half, swing = charges[node]
             item = {**base, "class": kind, "item": node, "cell": cell, "edge": stage.edge,
                     "slew": run.playback.slews[node]}
-            found.append({**item, "kind": "full", "measured": swing / corner.vdd, "model": full})
+            found.append({**item, "kind": "full", "measured": swing / corner.vdd, "model": full,
+                          "edge_model": swing_caps[node]})
             found.append({**item, "kind": "timing", "measured": half / (corner.vdd / 2), "model": timing})
-            total += edge_full
+    try:
+        pis, _ = playback.net_models(run.case, cells, swing_caps)
+    except playback.PlaybackError as error:
+        raise CapsError(str(error)) from None
+    for stage in run.stages:
         if stage.net not in net_charges:
             raise CapsError(f"case {run.case.name} at {corner.name}: the reference run has no charge into {stage.net}")
+        pi = pis[stage.net]
         found.append({**base, "class": "net_total", "kind": "full", "item": stage.net, "cell": stage.cell,
                       "edge": stage.edge, "slew": math.nan, "measured": net_charges[stage.net] / corner.vdd,
-                      "model": total})
+                      "model": pi.near + pi.far})
     for row in found:
         row["error"] = row["model"] - row["measured"]
         if not all(math.isfinite(row[key]) for key in ("measured", "model")) or row["measured"] <= 0:
@@ -98,6 +106,11 @@ def report(rows, corner_name, out=print):
                 f"against {top['measured'] / FF:.3f} fF")
             out(f"largest_ff_{kind}_{what} = {abs(top['error']) / FF:.4f}")
             out(f"median_ff_{kind}_{what} = {statistics.median(abs(row['error']) for row in chosen) / FF:.4f}")
+            if what == "full" and kind != "net_total":
+                # Against capacitance, the mean of the edges, a pin's error is at least half their difference.
+                own = largest([dict(row, error=row["edge_model"] - row["measured"]) for row in chosen])
+                out(f"# {kind} full against each edge's own capacitance (not gated): largest {own['case']} "
+                    f"{own['item']} {own['error'] / FF:+.3f} fF")
     top = largest(rows)
     out(f"largest_ff = {abs(top['error']) / FF:.4f}")
     return abs(top["error"])

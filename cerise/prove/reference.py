@@ -14,12 +14,15 @@ EDGES = ("rise", "fall")
 LEVELS = (0.01, 0.02) + tuple(round(0.05 * step, 2) for step in range(1, 20)) + (0.98, 0.99)
 # Crossings of a sink pin, shares of the swing: its 50 %, then its slew thresholds.
 SINK_LEVELS = (0.5, 0.2, 0.8)
-# Charges over the swing are read at the read time, when the pins and the cells behind them have settled: read
-# where a sink pin itself had settled (99.9 %), short_b's a221oi_1 B1 drew 3.42 to 3.66 fF by the input slew, its
-# cell's Miller charge still to come or come, against a slew-free 3.60 fF in the pin capacitance deck.
+# A sink pin's charge over the swing is read characterise.CHARGE_WINDOW after its own 50 % crossing, as in the pin
+# capacitance deck; a delay line of that length behind a buffer of the pin's voltage marks the time, so that the
+# run still stops at its last measure. Read where the pin itself had settled (99.9 %), short_b's a221oi_1 B1
+# drew 3.42 to 3.66 fF by the input slew against a slew-free 3.60 fF in the pin capacitance deck: the sink
+# cell's Miller charge was still to come, or had come.
 # The charge nodes hold a charge of 1 pC as 1 V; the leak of 1 Gohm loses 1e-5 of it in 10 ns. A charge node
-# starts where the operating point leaves it, so each is read against its own value at t0, before the input moves.
-# Nodes of 1 fF behind 1 Tohm had left the operating point of tree_a unsolved (gmin stepping failed).
+# starts at its pin's current at rest times the leak, so each is read against its own value at t0, before the
+# input moves, and the current at rest of the pin's first state leaves the charge. Nodes of 1 fF behind 1 Tohm
+# had left tree_a's operating point unsolved (gmin stepping failed).
 CHARGE_SCALE = 1e-12  # F
 CHARGE_LEAK = 1e9  # ohm
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
@@ -85,7 +88,6 @@ class Plan:
     nodes: dict
     stop: float
     charges: dict = dataclasses.field(default_factory=dict)
-    net_charges: dict = dataclasses.field(default_factory=dict)
     tin: str = "tin"
 
     @property
@@ -93,8 +95,7 @@ class Plan:
         """Every figure that the run must print."""
         return (self.tin, *(name for sink in self.sinks.values() for name in sink.figures),
                 *(name for point in self.points.values() for name in point.figures),
-                *(name for names in self.charges.values() for name in names),
-                *(name for names in self.net_charges.values() for name in names))
+                *dict.fromkeys(name for names in self.charges.values() for name in names))
 
 
 # NAMES
@@ -326,16 +327,10 @@ def reference_job(kit, corner, cells, spef_path, verilog_path, in_edge, slew, na
             senses += [f"vq_{name} {source} {sink} 0", f"bq_{name} 0 q_{name} i=i(vq_{name})",
                        f"cq_{name} q_{name} 0 {CHARGE_SCALE:g}", f"rq_{name} q_{name} 0 {CHARGE_LEAK:g}"]
     baselines = {node: f"qb_{charge[2:]}" for node, charge in sensed.items()}
-    # Static currents, at t0 and at the read time: each leaves the pin's dynamic charge.
-    statics = {node: (f"ib_{charge[2:]}", f"ie_{charge[2:]}") for node, charge in sensed.items()}
 
     # Sinks and driving points
-    sinks, points, charges, net_charges = {}, {}, {}, {}
-    measures = []
-    for node, charge in sensed.items():
-        measures += [f".meas tran {baselines[node]} find v({charge}) at={{t0}}",
-                     f".meas tran {statics[node][0]} find i(v{charge}) at={{t0}}",
-                     f".meas tran {statics[node][1]} find i(v{charge}) at={{tread}}"]
+    sinks, points, charges = {}, {}, {}
+    measures = [f".meas tran {baselines[node]} find v({charge}) at={{t0}}" for node, charge in sensed.items()]
     for net_name, net in read.nets.items():
         edge = net_edges[net_name]
         driver = net.pins[net.driver]
@@ -352,20 +347,23 @@ def reference_job(kit, corner, cells, spef_path, verilog_path, in_edge, slew, na
             sinks[node] = Sink(node, nodes[node], net_name, pin.cell, edge, figures)
             measures += [f".meas tran {figure} when v({nodes[node]})={_level(level)} {edge}=1"
                          for figure, level in zip(figures, SINK_LEVELS)]
-            # Charges: the pin's to its own 50 % and at the stop time
-            names_ = (f"qh_{nodes[node]}", f"qs_{nodes[node]}", baselines[node], *statics[node])
+            # Charges: the pin's to its own 50 % and a window after it, the driver's then
+            late = f"dl_{nodes[node]}"
+            senses += [f"ed_{nodes[node]} {late}_in 0 {nodes[node]} 0 1",
+                       f"td_{nodes[node]} {late}_in 0 {late} 0 z0=50 td={{window}}", f"rd_{nodes[node]} {late} 0 50"]
+            names_ = (f"qh_{nodes[node]}", f"qs_{nodes[node]}", f"qd_{nodes[node]}", baselines[node],
+                      baselines[net.driver])
             charges[node] = names_
             measures += [f".meas tran {names_[0]} find v({sensed[node]}) when v({nodes[node]})={_level(0.5)} {edge}=1",
-                         f".meas tran {names_[1]} find v({sensed[node]}) at={{tread}}"]
-        net_charges[net_name] = (f"qs_{sensed[net.driver][2:]}", baselines[net.driver], *statics[net.driver])
-        measures.append(f".meas tran {net_charges[net_name][0]} find v({sensed[net.driver]}) at={{tread}}")
+                         f".meas tran {names_[1]} find v({sensed[node]}) when v({late})={_level(0.5)} {edge}=1",
+                         f".meas tran {names_[2]} find v({sensed[net.driver]}) when v({late})={_level(0.5)} "
+                         f"{edge}=1"]
 
     # Deck
     ramp = measure.ramp_time(slew)
     stop = stop_time(read, slew)
     plan = Plan(case, corner.name, corner.vdd, in_edge, slew, sinks, points, characterise.LIGHTEST, tuple(loaded),
-                nodes, stop, charges, net_charges)
-    # The charges are read at the stop time that the plan gives; the run goes two steps on.
+                nodes, stop, charges)
     # The ramp goes in with all 17 digits (repr), so that the input ends exactly slew / 0.6 after t0.
     deck = pool.fill(pool.template("net"), CASE=case, CORNER=corner.name, IN_EDGE=in_edge, SLEW=f"{slew / PS:.6g}",
                      MODELS=kit.model_lines(corner), NETLIST=kit.cell_spice, TEMP=f"{corner.temp:g}",
@@ -374,8 +372,8 @@ def reference_job(kit, corner, cells, spef_path, verilog_path, in_edge, slew, na
                      V0="0" if in_edge == "rise" else "{vdd}", V1="{vdd}" if in_edge == "rise" else "0",
                      INSTANCES="\n".join(instances), WIRES="\n".join(wires), SENSES="\n".join(senses),
                      LOADS="\n".join(loads),
-                     MEASURES="\n".join(measures), TSTEP=f"{characterise.MAX_STEP:.6g}", TREAD=f"{stop:.6g}",
-                     TSTOP=f"{stop + 2 * characterise.MAX_STEP:.6g}",
+                     MEASURES="\n".join(measures), TSTEP=f"{characterise.MAX_STEP:.6g}", WINDOW=f"{characterise.CHARGE_WINDOW:.6g}",
+                     TSTOP=f"{stop:.6g}",
                      TMAX=f"{characterise.MAX_STEP:.6g}")
     job = pool.Job(deck, needs=plan.figures, name=f"{case} {corner.name} {in_edge} {slew:.3g}")
     return job, plan
@@ -431,30 +429,22 @@ def read_run(plan, figures):
             raise PlanError(f"case {plan.case} at {plan.corner}: the crossings of driving point {node} are out of "
                             f"order for a {point.edge} edge")
         waveforms[node] = [(time - tin, level * plan.vdd) for time, level in pairs]
-    charges, net_charges = {}, {}
-    middle = LEVELS.index(0.5)
-
-    def dynamic(what, settled, base, before, after, crossing, sign):
-        # The charge node leaks away the static current of t0; the rest of the static current at the read time is
-        # taken off from the 50 % crossing on.
-        raw = (figure(settled, what) - figure(base, f"{what} at t0")) * CHARGE_SCALE
-        static = figure(after, f"{what}, current at the read time") - figure(before, f"{what}, current at t0")
-        return sign * measure.dynamic_charge(raw, 0.0, static, crossing, crossing, plan.stop)
-
-    for node, (half, settled, base, before, after) in plan.charges.items():
+    charges, net_charges, latest = {}, {}, {}
+    for node, (half, settled, driven, own, source) in plan.charges.items():
         sink = plan.sinks[node]
         sign = 1 if sink.edge == "rise" else -1
-        crossing = figure(sink.figures[0], f"sink {node} at 50 %")
-        to_half = sign * (figure(half, f"charge of sink {node}") - figure(base, f"charge of sink {node} at t0")) \
-            * CHARGE_SCALE
-        charges[node] = (to_half, dynamic(f"charge of sink {node}", settled, base, before, after, crossing, sign))
+        base = figure(own, f"charge of sink {node} at t0")
+        charges[node] = tuple(sign * (figure(name, f"charge of sink {node}") - base) * CHARGE_SCALE
+                              for name in (half, settled))
         if min(charges[node]) <= 0:
             raise PlanError(f"case {plan.case} at {plan.corner}: sink {node} draws no charge on its {sink.edge} edge")
-    for net, (settled, base, before, after) in plan.net_charges.items():
-        point = next(point for point in plan.points.values() if point.net == net)
-        sign = 1 if point.edge == "rise" else -1
-        crossing = figure(point.figures[middle], f"driving point {point.node} at 50 %")
-        net_charges[net] = dynamic(f"charge into net {net}", settled, base, before, after, crossing, sign)
-        if net_charges[net] <= 0:
+        # A net's charge is its driver's a window after its last sink's 50 %; each sink's reading must be there.
+        crossing = figure(sink.figures[0], f"sink {node} at 50 %")
+        delivered = sign * (figure(driven, f"charge into net {sink.net}")
+                            - figure(source, f"charge into net {sink.net} at t0")) * CHARGE_SCALE
+        if sink.net not in latest or crossing > latest[sink.net]:
+            latest[sink.net], net_charges[sink.net] = crossing, delivered
+    for net, charge in net_charges.items():
+        if charge <= 0:
             raise PlanError(f"case {plan.case} at {plan.corner}: the driver of net {net} delivers no charge")
     return Playback(delays, slews, waveforms, charges, net_charges)

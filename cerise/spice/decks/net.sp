@@ -3,16 +3,16 @@
 * Every instance is the kit's cell, tied as the case's Verilog ties it; every SPEF resistor and grounded
 * capacitor is an element. Each output port of the design carries cl, the load that the pin capacitances
 * are measured with.
-* Read time: t0 + 2 ramp + for each net (20 of its total R x C + 5 ns); the charges are read there, and the run
-* stops two steps later.
+* Stop time: t0 + 2 ramp + for each net (20 of its total R x C + 5 ns); autostop ends the run at its last measure.
 * Printed: tin (input 50 %); t50, t20, t80 of each sink pin; wNN of each driving point at NN % of the swing, all in s.
 * Each cell pin on a net meets it through a 0 V source vq_; q_ integrates its current (1 V a pC). Printed: qb_ of
-* each, at t0; qh_ of each sink pin, at its own 50 %; qs_ of each sink pin and net driver, at the read time.
+* each, at t0; for each sink pin, qh_ at its own 50 %, and qs_ and its driver's qd_ a window after it, when dl_,
+* its voltage through a delay line of that length, crosses 50 %.
 {MODELS}
 .include {NETLIST}
 .temp {TEMP}
 .param vdd={VDD}
-.param ramp={RAMP} t0={T0} cl={LOAD} tread={TREAD}
+.param ramp={RAMP} t0={T0} cl={LOAD} window={WINDOW}
 .option autostop method=gear reltol={RELTOL}
 vvdd vdd 0 {vdd}
 vvss vss 0 0

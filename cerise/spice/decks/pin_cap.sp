@@ -3,9 +3,9 @@
 * vdd, both from t0 over ramp (s). Each edge starts from rest, as a net's first edge after an idle time does,
 * and as the transistor-level reference runs do: a fall that follows a rise draws another charge
 * (sg13g2_ebufn_2 Z at tt_27: 4.47 fF after a rise, 4.86 fF from rest).
-* Printed: qrise, qfall (C, into each pin from its source, from t0 / 2 to tend); qhalfrise, qhalffall: the same
-* up to the pin's own 50 % crossing, the middle of the ramp; irise0, irise1, ifall0, ifall1 (A): each source's
-* static current at t0 / 2 and at tend, which Cerise takes off the charges (a three-state output leaks: 32 nA).
+* Printed: qrise, qfall (C, into each pin from its source, from t0 / 2 to tend, 3 ns after the pin's own 50 %);
+* qhalfrise, qhalffall: the same up to the pin's own 50 % crossing, the middle of the ramp; irise0, ifall0 (A):
+* each source's current at rest, low and high, which Cerise takes off the charges as the static current.
 {MODELS}
 .include {NETLIST}
 .temp {TEMP}
@@ -25,9 +25,7 @@ xfall {PORTS_FALL} {CELL}
 .meas tran qhalfrise integ i(vrise) from={t0/2} to={t0+ramp/2}
 .meas tran qhalffall integ i(vfall) from={t0/2} to={t0+ramp/2}
 .meas tran irise0 find i(vrise) at={t0/2}
-.meas tran irise1 find i(vrise) at={tend}
 .meas tran ifall0 find i(vfall) at={t0/2}
-.meas tran ifall1 find i(vfall) at={tend}
 .control
 set num_threads=1
 tran {TSTEP} {TSTOP} 0 {TMAX}
