@@ -46,6 +46,13 @@ The reviews
   U8, U10 and most of U11 in 222998e and 07786e6; the rest stand as rows or notes below.
 - **Our own finds** (X4 to X6), made while building playback.
 - **Our own finds** (X7 to X10), made while building the caps proof.
+- **Review of the caps proof** (C1 to C7). One reader read the change that builds the caps
+  proof and measures pin capacitances from rest (5571716, e94feec) against issue 15 and
+  the plan's sections on characterisation and proofs. The reader ran the caps, measure and
+  reference tests, probes of the read window, of the time between edges and of the run
+  time on scratch copies, and read the bench's tables; it did not run the full suite,
+  signoff, OpenSTA, the CI or the planted fault. We mended C1, C3 and C4 in the next
+  change; C2 is stated in the method note; C5 to C7 are answered below.
 - **Review of the SPEF reader** (P1 to P14). One reader read the change that reads a
   router's SPEF (Method, section Reading SPEF) against the plan's sections on the model
   and on SPEF from a router. The reader ran the tests that need no build, probes on bad
@@ -925,14 +932,12 @@ Findings
      - run: ``cerise prove caps``, three-state output class 0.20 fF at tt_27 (Method,
        section Capacitance proof)
    * - X8
-     - A pin's static current counted as its charge
-     - sg13g2_ebufn_2 Z high draws 22 nA: 37 fC over the 3 ns window, and the reading grew
-       with the window
+     - A pin's reading grew with its window
+     - sg13g2_ebufn_2 Z rising: 22 nA still flows 3 ns after the edge; we first took it for
+       a static current (see C1)
      - medium
-     - The static current before and after the pin's 50 % is taken off, in the pin
-       capacitance deck and in run (a)
-     - ``test_measure.py::test_a_leaky_capacitor_reads_its_capacitance``,
-       ``test_reference.py::test_a_static_current_at_the_read_time_leaves_the_charge``
+     - One window in both decks, and only the currents at rest taken off (C1)
+     - ``test_measure.py::test_a_leaky_capacitor_reads_its_capacitance``
    * - X9
      - A net's total set against the mean of its pins' edges missed
      - tree_d, Z and TE_B falling: 0.42 fF at ff_m40
@@ -950,6 +955,58 @@ Findings
        times no path to it
      - ``test_cases.py::test_a_three_state_output_tied_off_hangs_on_the_net_as_a_load``;
        ``test_reduced.py::test_opensta_reads_every_reduced_file[tree_d-*]``
+   * - C1
+     - The current taken off as static was a slow tail, so the full-swing readings grew
+       with the read window, and the two decks read over different windows
+     - Z rising at tt_27, window ending 3, 6, 12, 24, 48 ns after the ramp: 4.466, 4.505,
+       4.544, 4.582, 4.620 fF; at rest Z high draws 0.03 nA, not 22 nA
+     - medium
+     - Both decks read a pin 3 ns after its own 50 % (a delay line marks it in run (a));
+       only the currents at rest are taken off (Method, section Pin capacitances)
+     - ``test_measure.py::test_a_leaky_capacitor_reads_its_capacitance``;
+       ``test_caps.py::test_one_point_plain_capacitor_in_the_reference_deck``
+   * - C2
+     - "From rest" holds for a first edge after an idle time only
+     - Z falling at tt_27 3 ns to 3 us after a rise: 4.510 to 4.843 fF against 4.855 from
+       rest; xnor2_1 B 4.816 against 4.549
+     - medium
+     - Kept, and stated with its spread in the method note (section Pin capacitances); no
+       figure of ours covers a toggling net
+     - None: named in the closing note of the change
+   * - C3
+     - The net total was a sum that caps.py made itself, so a fault in the pi's y1 could
+       not fail it
+     - tree_d at tt_27: the driver's charge equals the wires' and the pins' to 0.001 fF
+       (Kirchhoff), whatever y1 the reduction writes
+     - medium
+     - The model value is y1 of the pi that playback and ``cerise reduce`` build, at the
+       full-swing capacitances of the net's edge
+     - ``test_caps.py::test_tree_d_gives_each_class_its_figures``
+   * - C4
+     - Against ``capacitance`` a pin's error has a floor of half its edges' difference
+     - TE_B at ff_m40: 0.226 fF of the 0.229 fF reported
+     - low
+     - Each class's error against each edge's own capacitance is printed beside, not gated
+     - run: ``cerise prove caps`` (Method, section Capacitance proof)
+   * - C5
+     - Runs that went on to the stop time cost 2.0 to 2.5 times as much
+     - ss_125, 2,000 ps, tree_a: 4.09 against 1.64 s
+     - low
+     - The runs end at their last measure again, 3 ns after the last sink's 50 %
+     - run: ``.ci/run`` (Runs and their figures)
+   * - C6
+     - The planted fault is far past the bound and sits in the judge
+     - repeated_a s1:B: 2.64 fF against the 0.3 fF bound
+     - low
+     - Not done: a fault in the model near the bound is not planted
+     - None
+   * - C7
+     - Run (a)'s static correction was tested on made-up figures only
+     - ``test_a_static_current_at_the_read_time_leaves_the_charge``
+     - low
+     - Run (a) no longer takes off a current at the read time; the one-point check of a
+       plain capacitor in the same deck stands
+     - ``test_caps.py::test_one_point_plain_capacitor_in_the_reference_deck``
    * - T1
      - The disable group's transitions became Z's slew on every path
      - tt_27, 96.6 ps, 25 fF on Z, TE_B live: Z's slew on the A path 1.1998 ns where A to Z

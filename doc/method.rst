@@ -183,13 +183,60 @@ Pin capacitances
   do. An edge that follows the other draws another charge, since nodes inside the cell
   that no transistor holds keep what the last edge left: at tt_27 sg13g2_ebufn_2's Z falls
   with 4.47 fF after a rise and 4.85 fF from rest, TE_B with 6.19 and 6.35 fF, xnor2_1's B
-  with 4.80 and 4.55 fF. The deck first measured the fall after the rise; the caps proof
-  found the difference (section Capacitance proof).
-- **Static current.** Each window's charge is taken without the source's static current:
-  its current before the edge from the window's start to the pin's 50 % crossing, and its
-  current at the window's end from there on. sg13g2_ebufn_2's Z draws 22 nA when high, 37
-  fC in the 3 ns after an edge, 3 % of its charge. A 10 fF capacitor beside 100 Mohm reads
-  10 fF within 1 % (``test_measure.py::test_a_leaky_capacitor_reads_its_capacitance``).
+  with 4.80 and 4.55 fF (a probe of ours with the first deck's window). The deck first
+  measured the fall after the rise; the caps proof found the difference (section
+  Capacitance proof).
+- **The idle time it assumes.** The charge of a fall drifts towards the figure from rest
+  as the time since the rise grows. The review's probe of the caps proof (design review
+  C2) held the rise at tt_27 before the fall (fF; blank: not run):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - pin, falling
+       - 3 ns
+       - 30 ns
+       - 300 ns
+       - 3 us
+       - from rest
+     * - sg13g2_ebufn_2 Z
+       - 4.510
+       - 4.634
+       - 4.754
+       - 4.843
+       - 4.855
+     * - sg13g2_xnor2_1 B
+       - 4.816
+       -
+       - 4.812
+       -
+       - 4.549
+     * - sg13g2_mux2_2 S
+       - 6.061
+       - 6.086
+       - 6.108
+       -
+       - 6.127
+     * - sg13g2_a221oi_1 B1
+       - 3.605
+       - 3.632
+       - 3.657
+       -
+       - 3.671
+
+  The Liberty's capacitances and the caps proof hold for a first edge after an idle time
+  of microseconds; on a net that toggles every few nanoseconds a pin can draw up to 0.35
+  fF (Z) or 0.27 fF (xnor2_1 B) otherwise, which no figure of ours covers.
+- **Window and static current.** A cell's charge has a slow tail after its pin's edge (the
+  review's probe, design review C1: Z rising at tt_27 reads 4.466, 4.505 and 4.544 fF when
+  the window ends 3, 6 and 12 ns after the ramp, with 22, 11 and 5.5 nA still flowing), so
+  the deck and the reference runs read
+  each pin over the same window: from before the edge to 3 ns after the pin's own 50 %
+  (``CHARGE_WINDOW``). Each window's charge is taken without the source's current at rest:
+  before the 50 % that of the state the pin leaves, after it that of the state it reaches,
+  which is the other copy's at rest (Z high draws 0.03 nA at tt_27 and 0.21 nA at ss_125).
+  A 10 fF capacitor beside 100 Mohm reads 10 fF within 1 %
+  (``test_measure.py::test_a_leaky_capacitor_reads_its_capacitance``).
 - **ebufn_2.** A is measured with the driver off (TE_B = 1), the load that another driver
   of the net sees. TE_B is measured while it switches the driver, with A = 1. Z is measured
   in its off state (TE_B = 1, A = 0), as a three-state load. A drives an inner inverter,
@@ -756,24 +803,31 @@ transistor-level sinks in playback's reference runs (a). It is signoff's bench `
 
 - **Charges.** In run (a) each cell pin on a net meets it through a 0 V source; a
   behavioural current source copies the source's current into 1 pF behind 1 Gohm, so the
-  node's voltage is the charge (1 V a pC; the leak loses 1e-5 of it in 10 ns). Each node
-  is read against its own value at t0, since the operating point leaves it anywhere.
-  Nodes of 1 fF behind 1 Tohm had left tree_a's operating point unsolved.
-- **Over the swing.** A sink pin's charge at the stop time, and its driver's charge into
-  the net there, less the static current at the stop time beyond t0's from the 50 %
-  crossing on. Read where the pin itself had settled (99.9 %), short_b's a221oi_1 B1 drew
-  3.42 to 3.66 fF by the input slew against a slew-free 3.60 fF in the pin capacitance
-  deck: the sink cell's Miller charge was still to come, or had come. At the stop time
-  the sink cell has settled too.
+  node's voltage is the charge (1 V a pC; the leak loses 1e-5 of it in 10 ns). A node
+  starts at its pin's current at rest times the leak, so each is read against its own
+  value at t0, and the current at rest of the pin's first state leaves the charge; that of
+  its second state stays in (Z: 0.21 nA at ss_125, 0.0006 fC over the window). Nodes of
+  1 fF behind 1 Tohm had left tree_a's operating point unsolved.
+- **Over the swing.** A sink pin's charge 3 ns after its own 50 % crossing, the window of
+  the pin capacitance deck: a buffer of the pin's voltage drives a delay line of that
+  length, and the charge is read when the line's far end crosses 50 %, so that the run
+  still ends at its last measure. Read where the pin itself had settled (99.9 %), short_b's
+  a221oi_1 B1 drew 3.42 to 3.66 fF by the input slew against a slew-free 3.60 fF in the pin
+  capacitance deck: the sink cell's Miller charge was still to come, or had come. A net's
+  charge is its driver's at the same time of its last sink.
 - **To 50 %.** A sink pin's charge at its own 50 % crossing, over vdd / 2.
 - **Classes and model values.** Sink pins by pin class: data, select, enable, and the
   three-state output of an sg13g2_ebufn_2 tied off (tree_d's s0:Z). Over the swing a pin
   is set against ``capacitance``; to 50 % against its timing capacitance at the 20-80 %
   time it saw in run (a). A net's total over the swing is set against y1 over the swing:
-  the SPEF's wire capacitance and each sink pin's full-swing capacitance of the net's edge
-  (the driver file's ``rise_capacitance`` or ``fall_capacitance``). We first set it
+  the pi that playback and ``cerise reduce`` build from the SPEF, with each sink pin at its
+  full-swing capacitance of the net's edge (the driver file's ``rise_capacitance`` or
+  ``fall_capacitance``), so that the tree and the moments are judged too. We first set it
   against the sum of ``capacitance``, the edges' mean: tree_d's net, with Z and TE_B
   falling, missed by 0.42 fF at ff_m40. That choice was made on the set it is judged on.
+- **Each edge beside.** Against ``capacitance`` a pin's error is at least half the
+  difference of its edges (ebufn_2 TE_B at ff_m40: 0.23 fF). The bench prints, not gated,
+  each class's largest error against each edge's own full-swing capacitance.
 - **Figures.** Error = model - measured, in fF. Each class prints its largest and median
   \|error\| over the swing and to 50 %; ``largest_ff``, over every pin and net of the
   corner, is gated at 0.3 fF by the ``[[spec]]`` row ``caps``. A class with no figure, a
@@ -785,7 +839,7 @@ transistor-level sinks in playback's reference runs (a). It is signoff's bench `
   4 fF within 1 % over the swing and to 50 %, and the driver's charge the wire's and 4 fF
   (``test_caps.py::test_one_point_plain_capacitor_in_the_reference_deck``).
 
-Results of ``cerise prove caps`` at 5571716 on the build characterised there (largest / median
+Results of ``cerise prove caps`` at c2988f2 on the build characterised there (largest / median
 \|error\| in fF of each class, over the swing and to 50 % together; 14 cases, both input
 edges, three slews):
 
@@ -800,26 +854,34 @@ edges, three slews):
      - three-state output
      - net total
    * - ff_m40
-     - 0.229
-     - 0.104 / 0.008
-     - 0.058 / 0.013
-     - 0.229 / 0.142
-     - 0.179 / 0.122
-     - 0.085 / 0.003
+     - 0.228
+     - 0.093 / 0.008
+     - 0.058 / 0.006
+     - 0.228 / 0.143
+     - 0.158 / 0.136
+     - 0.027 / 0.003
    * - tt_27
-     - 0.204
-     - 0.104 / 0.004
-     - 0.034 / 0.014
-     - 0.085 / 0.047
-     - 0.204 / 0.110
-     - 0.110 / 0.003
+     - 0.177
+     - 0.090 / 0.004
+     - 0.034 / 0.006
+     - 0.082 / 0.049
+     - 0.177 / 0.129
+     - 0.032 / 0.004
    * - ss_125
-     - 0.210
-     - 0.114 / 0.004
-     - 0.032 / 0.014
-     - 0.047 / 0.017
-     - 0.210 / 0.096
-     - 0.136 / 0.004
+     - 0.176
+     - 0.092 / 0.004
+     - 0.025 / 0.007
+     - 0.044 / 0.017
+     - 0.176 / 0.119
+     - 0.029 / 0.003
+
+- The largest at each corner is the floor of Liberty's mean: tree_a's s4:TE_B rising at
+  ff_m40 (6.814 against 6.585 fF), tree_d's s0:Z falling at tt_27 and ss_125 (4.688 against
+  4.865 fF at tt_27). Against each edge's own full-swing capacitance no pin is off by more
+  than 0.03 fF.
+- At 5571716, with the deck's window ending 3 ns after the ramp and a current at the read
+  time taken off, the figures were 0.229, 0.204 and 0.210 fF, and the net totals 0.085 to
+  0.136 fF.
 
 Histograms
 ----------
