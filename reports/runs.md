@@ -227,6 +227,12 @@ LEF and are the same at every corner; only the sink pin capacitances change.
   long_a's s0:B reference moved from 158.494 to 158.438 ps once the run sensed its pins' charges and
   ran on to the stop time, the model staying at 166.323 ps.
 - pytest at 5571716 on 4 cores: 1,396 passed, 13 xfailed, 231 s.
+- After the review (design review C1 to C7), `cerise prove caps` at c2988f2, 4 workers on a cold
+  reference: largest_ff ff_m40 0.228, tt_27 0.177, ss_125 0.176 fF; net totals 0.027 to 0.032 fF;
+  against each edge's own capacitance no pin past 0.03 fF. Its reference runs stop at their last
+  measure again: 22.5 to 25.3 s a corner on 4 workers, against 55 to 68 s on 2 workers when they ran
+  on to the stop time. Playback (0.979, 0.995, 0.736) and the OpenSTA figures (6.96, 6.35, 6.41 %)
+  did not move in their third digit. pytest at c2988f2 on 4 cores: 1,395 passed, 13 xfailed, 239 s.
 
 ## Probes
 
