@@ -232,6 +232,14 @@ class KitLibrary:
             raise LibertyError(f"{self.path}: no cell {name}")
         return found[0]
 
+    def pin_capacitance(self, cell, pin):
+        """A pin's Liberty capacitance in F; a pin without one is an error."""
+        found = [group for group in self.cell(cell).get_groups("pin") if str(group.args[0]).strip('"') == pin]
+        value = found[0].get("capacitance") if found else None
+        if value is None:
+            raise LibertyError(f"{self.path}: {cell} has no capacitance of pin {pin}")
+        return float(value) * self.cap
+
     def delay_tables(self, name):
         """{(related pin, timing_sense, output edge): (slews s, loads F, delays s [slew, load])} of a cell.
 

@@ -818,8 +818,10 @@ transistor-level sinks in playback's reference runs (a). It is signoff's bench `
 - **To 50 %.** A sink pin's charge at its own 50 % crossing, over vdd / 2.
 - **Classes and model values.** Sink pins by pin class: data, select, enable, and the
   three-state output of an sg13g2_ebufn_2 tied off (tree_d's s0:Z). Over the swing a pin
-  is set against ``capacitance``; to 50 % against its timing capacitance at the 20-80 %
-  time it saw in run (a). A net's total over the swing is set against y1 over the swing:
+  is set against ``capacitance`` as the corner's Liberty prints it; to 50 % against its
+  timing capacitance, from the driver file's table, at the 20-80 % time it saw in run (a).
+  The Liberty's ``rise_capacitance`` and ``fall_capacitance``, the table at 96.6 ps, are
+  not set against a sink at its own slew here (design review U7). A net's total over the swing is set against y1 over the swing:
   the pi that playback and ``cerise reduce`` build from the SPEF, with each sink pin at its
   full-swing capacitance of the net's edge (the driver file's ``rise_capacitance`` or
   ``fall_capacitance``), so that the tree and the moments are judged too. We first set it

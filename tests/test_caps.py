@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from cerise import kit as kitmod, logic, reduce
+from cerise import kit as kitmod, liberty, logic, reduce
 from cerise.prove import caps, playback, reference
 from cerise.spice import pool
 
@@ -84,13 +84,18 @@ def files():
 
 
 @pytest.fixture(scope="module")
+def library():
+    return liberty.KitLibrary(ROOT / "build" / "lib" / "cerise_tt_27.lib")
+
+
+@pytest.fixture(scope="module")
 def tree_d(runner):
     """tree_d's reference runs at 355 ps, both edges: the three pin classes of its sinks and the net."""
     return playback.reference_runs(runner.run, KIT, CORNER, CELLS, [CASES["tree_d"]], slews=(355e-12,))
 
 
-def test_tree_d_gives_each_class_its_figures(tree_d, files):
-    rows = [item for run in tree_d for item in caps.rows_of(run, CELLS, files, CORNER)]
+def test_tree_d_gives_each_class_its_figures(tree_d, files, library):
+    rows = [item for run in tree_d for item in caps.rows_of(run, CELLS, files, CORNER, library)]
     assert {(item["class"], item["kind"]) for item in rows} == {
         ("three_state_output", "full"), ("three_state_output", "timing"), ("select", "full"), ("select", "timing"),
         ("enable", "full"), ("enable", "timing"), ("net_total", "full")}
@@ -105,15 +110,15 @@ def test_tree_d_gives_each_class_its_figures(tree_d, files):
         CASES["tree_d"], CELLS, "rise")[0].sinks.values()), rel=1e-3, abs=0)
 
 
-def test_a_missing_charge_fails_never_a_zero(tree_d, files):
+def test_a_missing_charge_fails_never_a_zero(tree_d, files, library):
     run = copy.deepcopy(tree_d[0])
     del run.playback.charges["s1:S"]
     with pytest.raises(caps.CapsError, match="no charge of s1:S"):
-        caps.rows_of(run, CELLS, files, CORNER)
+        caps.rows_of(run, CELLS, files, CORNER, library)
     run = copy.deepcopy(tree_d[0])
     del run.playback.net_charges["n0"]
     with pytest.raises(caps.CapsError, match="no charge into n0"):
-        caps.rows_of(run, CELLS, files, CORNER)
+        caps.rows_of(run, CELLS, files, CORNER, library)
 
 
 def test_a_run_without_a_charge_figure_fails(runner):
@@ -131,10 +136,26 @@ def test_a_run_without_a_charge_figure_fails(runner):
         reference.read_run(plan, spoilt)
 
 
-def test_a_model_without_the_pin_fails(tree_d, files):
+def test_a_model_without_the_pin_fails(tree_d, files, library):
     spoilt = dict(files)
     broken = copy.copy(files["sg13g2_mux2_2"])
     broken.pins = {pin: values for pin, values in broken.pins.items() if pin != "S"}
     spoilt["sg13g2_mux2_2"] = broken
     with pytest.raises(caps.CapsError, match="no capacitance of S"):
-        caps.rows_of(tree_d[0], CELLS, spoilt, CORNER)
+        caps.rows_of(tree_d[0], CELLS, spoilt, CORNER, library)
+
+
+def test_a_pin_is_set_against_the_liberty_capacitance(tree_d, files, library, tmp_path):
+    text = (ROOT / "build" / "lib" / "cerise_tt_27.lib").read_text()
+    cell = text[text.index("cell (sg13g2_mux2_2)"):]
+    pin = cell[cell.index("pin (S)"):]
+    at = pin.index("capacitance :") + len("capacitance :")
+    printed = float(pin[at:pin.index(";", at)])
+    rows = caps.rows_of(tree_d[0], CELLS, files, CORNER, library)
+    (row,) = [item for item in rows if item["item"] == "s1:S" and item["kind"] == "full"]
+    assert row["model"] == pytest.approx(printed * 1e-12, rel=1e-9, abs=0)
+    # A Liberty without it fails
+    start = text.index("capacitance :", text.index("pin (S)", text.index("cell (sg13g2_mux2_2)")))
+    (tmp_path / "spoilt.lib").write_text(text[:start] + text[text.index("\n", start) + 1:])
+    with pytest.raises(caps.CapsError, match="sg13g2_mux2_2 has no capacitance of pin S"):
+        caps.rows_of(tree_d[0], CELLS, files, CORNER, liberty.KitLibrary(tmp_path / "spoilt.lib"))

@@ -2,7 +2,7 @@ import math
 import statistics
 from pathlib import Path
 
-from .. import kit as kitmod, logic, reduce as reducemod
+from .. import kit as kitmod, liberty, logic, reduce as reducemod
 from ..spice import pool
 from ..units import FF, PS
 from . import playback, tables
@@ -23,11 +23,13 @@ class CapsError(Exception):
 
 # ROWS
 
-def rows_of(run, cells, files, corner):
+def rows_of(run, cells, files, corner, library):
     """The rows of one reference run (playback.Run): each sink pin over the swing and to its 50 %, each net's total.
 
     A pin's measured capacitance is its charge over the swing divided by vdd, or to its own 50 % divided by
-    vdd / 2; a net's is the charge its driver delivers over the swing divided by vdd. The model's net total is
+    vdd / 2; a net's is the charge its driver delivers over the swing divided by vdd. A pin's capacitance is the
+    corner's Liberty's (library, a liberty.KitLibrary); its timing capacitances are the driver file's. The model's
+    net total is
     y1 over the swing: the pi that playback and `cerise reduce` build (playback.net_models), with each sink pin
     at its full-swing capacitance of the net's edge (the driver file's rise_ or fall_capacitance), since
     Liberty's capacitance, their mean, is a pin's figure. A full row also carries that edge's figure
@@ -51,9 +53,11 @@ def rows_of(run, cells, files, corner):
                 raise CapsError(f"case {run.case.name}: {cell} {pin} has the pin class {kind!r}")
             file = files[cell]
             try:
-                full = file.pins[pin]["capacitance"]
+                full = library.pin_capacitance(cell, pin)
                 swing_caps[node] = file.pins[pin][f"{stage.edge}_capacitance"]
                 timing = file.timing_cap(pin, stage.edge, run.playback.slews[node])
+            except liberty.LibertyError as error:
+                raise CapsError(f"case {run.case.name}: {error}") from None
             except (KeyError, ValueError) as error:
                 raise CapsError(f"case {run.case.name}: {file.path} has no capacitance of {pin}: {error}") from None
             half, swing = charges[node]
@@ -125,8 +129,8 @@ def write_rows(path, rows):
 
 def bench(corner_name, build="build", recipes=Path("tests/cases/recipes.toml"), cases_dir=Path("tests/cases"),
           out=print, workers=None):
-    """`cerise prove caps`: every case at a corner, in playback's reference runs (the cache serves them); writes
-    build/prove/caps/<corner>.csv and prints the figures."""
+    """`cerise prove caps`: every case at a corner, in playback's reference runs (the cache serves them), against
+    build/lib/cerise_<corner>.lib and the driver files; writes build/prove/caps/<corner>.csv and prints the figures."""
     corner = kitmod.corner(corner_name)
     kit = kitmod.kit()
     cells = logic.load_cells(ports=kitmod.netlist_ports(kit.cell_spice))
@@ -137,6 +141,10 @@ def bench(corner_name, build="build", recipes=Path("tests/cases/recipes.toml"), 
             runs = playback.reference_runs(runner.run, kit, corner, cells, cases)
         except playback.PlaybackError as error:
             raise CapsError(str(error)) from None
-    rows = [row for run in runs for row in rows_of(run, cells, files, corner)]
+    try:
+        library = liberty.KitLibrary(Path(build) / "lib" / f"cerise_{corner_name}.lib")
+    except liberty.LibertyError as error:
+        raise CapsError(str(error)) from None
+    rows = [row for run in runs for row in rows_of(run, cells, files, corner, library)]
     write_rows(Path(build) / "prove" / "caps" / f"{corner_name}.csv", rows)
     return report(rows, corner_name, out)
