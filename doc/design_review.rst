@@ -998,8 +998,9 @@ Findings
      - The planted fault is far past the bound and sits in the judge
      - repeated_a s1:B: 2.64 fF against the 0.3 fF bound
      - low
-     - Not done: a fault in the model near the bound is not planted
-     - None
+     - A second fault writes mux2_2's S into the Liberty 0.4 fF high; the select class
+       reads 0.399 fF at tt_27 and the row fails
+     - ``tests/faults/cap_liberty_plus.patch`` (signoff's faults check)
    * - C7
      - Run (a)'s static correction was tested on made-up figures only
      - ``test_a_static_current_at_the_read_time_leaves_the_charge``

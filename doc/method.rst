@@ -834,9 +834,11 @@ transistor-level sinks in playback's reference runs (a). It is signoff's bench `
   \|error\| over the swing and to 50 %; ``largest_ff``, over every pin and net of the
   corner, is gated at 0.3 fF by the ``[[spec]]`` row ``caps``. A class with no figure, a
   missing charge or a pin with no model value fails the bench.
-- **Fault.** ``tests/faults/cap_wrong_state.patch`` ties every nand2b_2 sink's A_N to 1 in
+- **Faults.** ``tests/faults/cap_wrong_state.patch`` ties every nand2b_2 sink's A_N to 1 in
   run (a): repeated_a's s1:B draws 4.00 fF against its 6.64 fF at tt_27, and the row
-  fails on the value (2.64 fF).
+  fails on the value (2.64 fF). ``tests/faults/cap_liberty_plus.patch`` writes mux2_2's S
+  into the Liberty 0.4 fF high, a model error just past the bound: the select class reads
+  0.399 fF at tt_27 and the row fails.
 - **One-point check.** short_b's sink swapped for a 4 fF capacitor in the same deck reads
   4 fF within 1 % over the swing and to 50 %, and the driver's charge the wire's and 4 fF
   (``test_caps.py::test_one_point_plain_capacitor_in_the_reference_deck``).
