@@ -134,14 +134,15 @@ def three_state_job(kit, corner, cell, arc, slew, loads, reltol=RELTOL, max_step
                     name=f"{cell.name} {arc.pin} {arc.kind} {arc.out_edge} {slew:.3g}")
 
 
-def pin_cap_job(kit, corner, cell, pin, load, slew=PIN_CAP_SLEW, reltol=RELTOL):
+def pin_cap_job(kit, corner, cell, pin, load, slew=PIN_CAP_SLEW, reltol=RELTOL, swing=True):
     """One ngspice run: charge over swing of one pin in its sink state, each edge from its own operating point.
 
-    slew is the 20-80 % time (s) of both edges; reltol is ngspice's relative tolerance.
+    slew is the 20-80 % time (s) of both edges; reltol is ngspice's relative tolerance. swing False: the run
+    gives the charges to the pin's 50 % alone and ends with the ramp, without the window's tail.
     """
     sides = dict(cell.pins[pin].get("sink", {}))
     ramp = measure.ramp_time(slew)
-    _, _, tend = pin_cap_times(slew)
+    tend = pin_cap_times(slew)[2] if swing else T0 + ramp
     tmax = slew / 20
     # Each copy has its own pin and output; the side pins and supplies are shared.
     own = {pin, cell.output}
@@ -155,13 +156,14 @@ def pin_cap_job(kit, corner, cell, pin, load, slew=PIN_CAP_SLEW, reltol=RELTOL):
                      RAMP=repr(ramp), T0=f"{T0:.6g}", TEND=f"{tend:.6g}", PORTS_RISE=ports["rise"],
                      PORTS_FALL=ports["fall"], SIDES=_sides(sides, pin), LOAD_LINES=loads, TSTEP=f"{tmax:.6g}",
                      TMAX=f"{tmax:.6g}", TSTOP=f"{tend + 2 * tmax:.6g}")
-    return pool.Job(deck, needs=PIN_CAP_FIGURES, name=f"{cell.name} {pin} pin_cap {slew:.3g}")
+    needs = PIN_CAP_FIGURES if swing else tuple(name for name in PIN_CAP_FIGURES if name not in ("qrise", "qfall"))
+    return pool.Job(deck, needs=needs, name=f"{cell.name} {pin} pin_cap {slew:.3g}")
 
 
 PIN_CAP_FIGURES = ("qrise", "qfall", "qhalfrise", "qhalffall", "irise0", "ifall0")
 # A pin's charge over the swing is read this long after its own 50 % crossing, here and in the reference runs:
 # a cell's charge has a slow tail (sg13g2_ebufn_2 Z rising: 4.466, 4.505 and 4.544 fF read 3, 6 and 12 ns after
-# the ramp), so both read it over one window.
+# the ramp, design review C1), so both read it over one window.
 CHARGE_WINDOW = 3e-9  # s
 
 
@@ -171,15 +173,16 @@ def pin_cap_times(slew):
     return T0 / 2, T0 + ramp / 2, T0 + ramp / 2 + CHARGE_WINDOW
 
 
-def edge_charges(head, slew):
+def edge_charges(head, slew, swing=True):
     """{(edge, 'swing' or 'half'): C} of a pin capacitance run, each without its source's static current: the
     current at rest of the state the pin leaves before its 50 %, of the state it reaches after, which is the
-    other copy's at rest."""
+    other copy's at rest. swing False: the charges to 50 % alone, of a run made so."""
     start, middle, end = pin_cap_times(slew)
     found = {}
     for edge, other in (("rise", "fall"), ("fall", "rise")):
         before, after = head[f"i{edge}0"], head[f"i{other}0"]
-        found[edge, "swing"] = measure.dynamic_charge(head[f"q{edge}"], before, after, start, middle, end)
+        if swing:
+            found[edge, "swing"] = measure.dynamic_charge(head[f"q{edge}"], before, after, start, middle, end)
         found[edge, "half"] = measure.dynamic_charge(head[f"qhalf{edge}"], before, after, start, middle)
     return found
 
@@ -466,11 +469,11 @@ def timing_caps(run, kit, corner, cell, load, slews):
     by vdd / 2, in the pin's sink state (Method, Timing capacitance). load is the output's load (F).
     """
     pins = list(cell.pins)
-    figures = run([pin_cap_job(kit, corner, cell, pin, load, slew) for pin in pins for slew in slews])
+    figures = run([pin_cap_job(kit, corner, cell, pin, load, slew, swing=False) for pin in pins for slew in slews])
     found = {}
     for count, pin in enumerate(pins):
         runs = figures[count * len(slews):(count + 1) * len(slews)]
-        charges = [edge_charges(result["head"], slew) for result, slew in zip(runs, slews)]
+        charges = [edge_charges(result["head"], slew, swing=False) for result, slew in zip(runs, slews)]
         found[pin] = {"slews": list(slews),
                       **{edge: [measure.charge_over_swing(charge[edge, "half"], corner.vdd / 2) for charge in charges]
                          for edge in ("rise", "fall")}}

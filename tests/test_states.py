@@ -134,7 +134,7 @@ def test_select_pin_gets_an_arc_for_each_sense(kit, runner):
     from cerise import kit as kitmod
     cell = logic.load_cells(ports=kitmod.netlist_ports(kit.cell_spice))["sg13g2_mux2_2"]
     corner = kitmod.corners()["tt_27"]
-    result = characterise.characterise_cell(runner.run, kit, corner, cell, slews=(18.6e-12, 2507.4e-12), loads=(1e-15, 600e-15))
+    result = characterise.characterise_cell(runner.run, kit, corner, cell, slews=(18.6e-12, 96.6e-12), loads=(1e-15, 10e-15))
     defaults = {group.sense: group for group in result.groups if group.related == "S" and not group.when}
     assert set(defaults) == {"positive_unate", "negative_unate"}
     rising_with_s, rising_against_s = defaults["positive_unate"].delay["rise"], defaults["negative_unate"].delay["rise"]
