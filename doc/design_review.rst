@@ -993,7 +993,8 @@ Findings
      - ss_125, 2,000 ps, tree_a: 4.09 against 1.64 s
      - low
      - The runs end at their last measure again, 3 ns after the last sink's 50 %
-     - run: ``.ci/run`` (Runs and their figures)
+     - run: ``.ci/run`` at df15a69, 57.2 min on 2 cores, signoff's spec 242 s (Runs and
+       their figures)
    * - C6
      - The planted fault is far past the bound and sits in the judge
      - repeated_a s1:B: 2.64 fF against the 0.3 fF bound

@@ -262,7 +262,9 @@ full-swing pin capacitances the reduced model runs slow on nets whose load is mo
   beside the full-swing charge (``qhalfrise``, ``qhalffall``): the ramp is ideal, so the
   pin crosses 50 % at the middle of the ramp.
 - **Over the input slew.** Each pin is measured at every slew of its cell's grid and at 5
-  and 10 ps, since a sink sees edges faster than the grid's first: buf_8 on short_b gives
+  and 10 ps, in runs that end with the ramp (the charge to 50 % needs no tail; the tables
+  moved by 0.01 % when they stopped running 3 ns on), since a sink sees edges faster than
+  the grid's first: buf_8 on short_b gives
   a 12.5 ps edge at tt_27. The driver files hold the table (``timing_slews``,
   ``timing_rise_capacitance``, ``timing_fall_capacitance``), interpolated linearly; a slew
   outside it is an error. At tt_27 and 96.6 ps the inputs draw 0.70 (mux2_2 A0 and A1,

@@ -179,7 +179,7 @@ LEF and are the same at every corner; only the sink pin capacitances change.
   specification's 60: setup 49 s, characterise 2,730 s (2,240 s at 52a6956), pytest 172 s (1,297
   passed, 13 xfailed), signoff 379 s (SIGNOFF PASS: liberty 66, logic 18, arcs 1,024, reference 3,
   spec 2, rebuilt 1, faults 9; spec 101 s, faults 261 s), histograms 8 s. The histograms under
-  `reports/histograms/` are this run's.
+  `reports/histograms/` were this run's until df15a69.
 - A second `.ci/run` at 089d577 was stopped in signoff: other runs of ours shared the machine and
   its characterise took 2,840 s, so its time says nothing of the bound.
 - Every cell at every corner in a thread of its own, sharing the pool, was tried and dropped: a cold
@@ -233,6 +233,19 @@ LEF and are the same at every corner; only the sink pin capacitances change.
   measure again: 22.5 to 25.3 s a corner on 4 workers, against 55 to 68 s on 2 workers when they ran
   on to the stop time. Playback (0.979, 0.995, 0.736) and the OpenSTA figures (6.96, 6.35, 6.41 %)
   did not move in their third digit. pytest at c2988f2 on 4 cores: 1,395 passed, 13 xfailed, 239 s.
+- `.ci/run` on a clean clone, empty HOME, 2 cores, at e94feec (reference runs that went on to the stop
+  time, no fault cap_liberty_plus): green (SIGNOFF PASS: liberty 66, logic 18, arcs 1,024, reference 3,
+  spec 5, rebuilt 1, faults 10), but 3,776 s, past the specification's 60 minutes: characterise 2,836 s
+  (our own runs shared the machine), pytest 202 s (1,396 passed, 13 xfailed), signoff 671 s (spec 256
+  s, faults 412 s). Since then the reference runs stop at their last measure (c2988f2), the timing
+  capacitance runs end with the ramp (pin capacitance runs of every corner: 3.0 min on 2 cores against
+  about 9), and the senses test runs on a 2 x 2 grid of short runs (36 s to 13 s; signoff's fault
+  senses_merged runs it too).
+- `.ci/run` on a clean clone, empty HOME, 2 cores, at df15a69, the machine otherwise idle: 3,431 s (57.2
+  min) of the specification's 60: setup 59 s, characterise 2,492 s, reduce 5 s, pytest 219 s (1,396
+  passed, 13 xfailed), signoff 645 s (SIGNOFF PASS: liberty 66, logic 18, arcs 1,024, reference 3, spec 5,
+  rebuilt 1, faults 11; spec 242 s beside logic and arcs, faults 399 s), histograms 9 s. The histograms
+  under `reports/histograms/` are this run's (14 cases, tree_d among them).
 
 ## Probes
 
