@@ -65,33 +65,29 @@ def one_pin(kit, tmp_path, name, elements):
     return Plain(), cell
 
 
-def test_charge_over_swing_of_plain_capacitor(kit, runner, tmp_path):
-    """A plain 10 fF capacitor reads 10 fF within 1 %, on both edges, through the pin_cap deck."""
+def reads_ten_femtofarads(kit, runner, tmp_path, name, elements):
+    """The pin_cap deck reads 10 fF within 1 % on a one-pin cell of elements: over the swing on both edges, and
+    to the pin's own 50 % over vdd / 2 at a fast and a slow slew."""
     from cerise import kit as kitmod
-    plain, cell = one_pin(kit, tmp_path, "cap10f", "c1 A VSS 10f")
+    plain, cell = one_pin(kit, tmp_path, name, elements)
     corner = kitmod.corners()["tt_27"]
     caps = characterise.pin_caps(runner.run, plain, corner, cell, 1e-15)
     assert caps["A"]["rise_capacitance"] == pytest.approx(10e-15, rel=0.01, abs=0)
     assert caps["A"]["fall_capacitance"] == pytest.approx(10e-15, rel=0.01, abs=0)
-
-    # Timing capacitance: the charge to the pin's own 50 % over vdd / 2, at a fast and a slow slew
     timing = characterise.timing_caps(runner.run, plain, corner, cell, 1e-15, (10e-12, 2000e-12))
     for edge in ("rise", "fall"):
         assert timing["A"][edge] == pytest.approx([10e-15, 10e-15], rel=0.01, abs=0)
 
 
+def test_charge_over_swing_of_plain_capacitor(kit, runner, tmp_path):
+    """A plain 10 fF capacitor reads 10 fF."""
+    reads_ten_femtofarads(kit, runner, tmp_path, "cap10f", "c1 A VSS 10f")
+
+
 def test_a_leaky_capacitor_reads_its_capacitance(kit, runner, tmp_path):
     """10 fF with 100 Mohm beside it: 12 nA at vdd, 36 fC in the 3 ns after an edge, three times the capacitor's
-    own charge. Without its static current the pin_cap deck reads 10 fF within 1 %, full swing and to 50 %."""
-    from cerise import kit as kitmod
-    plain, cell = one_pin(kit, tmp_path, "leaky", "c1 A VSS 10f\nr2 A VSS 100meg")
-    corner = kitmod.corners()["tt_27"]
-    caps = characterise.pin_caps(runner.run, plain, corner, cell, 1e-15)
-    assert caps["A"]["rise_capacitance"] == pytest.approx(10e-15, rel=0.01, abs=0)
-    assert caps["A"]["fall_capacitance"] == pytest.approx(10e-15, rel=0.01, abs=0)
-    timing = characterise.timing_caps(runner.run, plain, corner, cell, 1e-15, (50e-12, 2000e-12))
-    for edge in ("rise", "fall"):
-        assert timing["A"][edge] == pytest.approx([10e-15, 10e-15], rel=0.01, abs=0)
+    own charge. Without its static current it reads 10 fF."""
+    reads_ten_femtofarads(kit, runner, tmp_path, "leaky", "c1 A VSS 10f\nr2 A VSS 100meg")
 
 
 def test_dynamic_charge_by_hand():

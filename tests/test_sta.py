@@ -66,7 +66,8 @@ def lumped_script(tmp_path, load, slew):
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_one_point_driver_arc_against_the_liberty_table(tmp_path, edge):
-    """buf_8 A to X into 13.7 fF at 150 ps, both off the grid: report_dcalc's delay against the table by hand."""
+    """buf_8 A to X into 13.7 fF at 150 ps, both off the grid: report_dcalc's delay against the Liberty table
+    interpolated in this test."""
     slew, load = 150e-12, 13.7e-15
     unannotated, slews = sta.read_log(sta.run_sta(lumped_script(tmp_path, load, slew), tmp_path))
     (found,) = slews.values()

@@ -277,12 +277,20 @@ def reference_job(kit, corner, cells, spef_path, verilog_path, in_edge, slew, na
                 nodes[value] = names(value)
     if INPUT not in nodes:
         raise PlanError(f"case {case}: port {INPUT} drives no pin")
-    # Each cell pin on a net meets it through a 0 V source that senses its current.
-    pin_nodes = {}
+    # Charge senses: each cell pin on a net meets it through a 0 V source, the driver's into the net and each
+    # sink's from it, whose current a charge node integrates
+    pin_nodes, sensed, senses = {}, {}, []
     for net in read.nets.values():
         for node in [net.driver, *net.sinks]:
-            if not net.pins[node].port:
-                pin_nodes[node] = names(node, "p_")
+            if net.pins[node].port:
+                continue
+            pin_nodes[node] = names(node, "p_")
+            name = pin_nodes[node][2:]
+            sensed[node] = f"q_{name}"
+            source, sink = (pin_nodes[node], nodes[node]) if node == net.driver else (nodes[node], pin_nodes[node])
+            senses += [f"vq_{name} {source} {sink} 0", f"bq_{name} 0 q_{name} i=i(vq_{name})",
+                       f"cq_{name} q_{name} 0 {CHARGE_SCALE:g}", f"rq_{name} q_{name} 0 {CHARGE_LEAK:g}"]
+    baselines = {node: f"qb_{charge[2:]}" for node, charge in sensed.items()}
 
     # Instances
     instances, instance_names = [], _Names()
@@ -314,19 +322,6 @@ def reference_job(kit, corner, cells, spef_path, verilog_path, in_edge, slew, na
     # Output ports: the load that the pin capacitances are measured with
     loaded = [port for port, direction in netlist.ports.items() if direction == "O" and port in nodes]
     loads = [f"cload_{nodes[port]} {nodes[port]} 0 {{cl}}" for port in loaded]
-
-    # Charge senses: the driver's into its net, each sink pin's from it, integrated on a charge node
-    senses, sensed = [], {}
-    for net in read.nets.values():
-        for node in [net.driver, *net.sinks]:
-            if node not in pin_nodes:
-                continue
-            name = pin_nodes[node][2:]
-            sensed[node] = f"q_{name}"
-            source, sink = (pin_nodes[node], nodes[node]) if node == net.driver else (nodes[node], pin_nodes[node])
-            senses += [f"vq_{name} {source} {sink} 0", f"bq_{name} 0 q_{name} i=i(vq_{name})",
-                       f"cq_{name} q_{name} 0 {CHARGE_SCALE:g}", f"rq_{name} q_{name} 0 {CHARGE_LEAK:g}"]
-    baselines = {node: f"qb_{charge[2:]}" for node, charge in sensed.items()}
 
     # Sinks and driving points
     sinks, points, charges = {}, {}, {}
@@ -371,10 +366,8 @@ def reference_job(kit, corner, cells, spef_path, verilog_path, in_edge, slew, na
                      LOAD=f"{characterise.LIGHTEST:.6g}", RELTOL=f"{characterise.RELTOL:g}", IN_NODE=nodes[INPUT],
                      V0="0" if in_edge == "rise" else "{vdd}", V1="{vdd}" if in_edge == "rise" else "0",
                      INSTANCES="\n".join(instances), WIRES="\n".join(wires), SENSES="\n".join(senses),
-                     LOADS="\n".join(loads),
-                     MEASURES="\n".join(measures), TSTEP=f"{characterise.MAX_STEP:.6g}", WINDOW=f"{characterise.CHARGE_WINDOW:.6g}",
-                     TSTOP=f"{stop:.6g}",
-                     TMAX=f"{characterise.MAX_STEP:.6g}")
+                     LOADS="\n".join(loads), MEASURES="\n".join(measures), TSTEP=f"{characterise.MAX_STEP:.6g}",
+                     WINDOW=f"{characterise.CHARGE_WINDOW:.6g}", TSTOP=f"{stop:.6g}", TMAX=f"{characterise.MAX_STEP:.6g}")
     job = pool.Job(deck, needs=plan.figures, name=f"{case} {corner.name} {in_edge} {slew:.3g}")
     return job, plan
 
