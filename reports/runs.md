@@ -246,6 +246,9 @@ LEF and are the same at every corner; only the sink pin capacitances change.
   passed, 13 xfailed), signoff 645 s (SIGNOFF PASS: liberty 66, logic 18, arcs 1,024, reference 3, spec 5,
   rebuilt 1, faults 11; spec 242 s beside logic and arcs, faults 399 s), histograms 9 s. The histograms
   under `reports/histograms/` are this run's (14 cases, tree_d among them).
+- `.ci/run` on a clean clone, empty HOME, 2 cores, at e1e0ea7 (the same decks; code read again), the
+  machine otherwise idle: 3,228 s (53.8 min): setup 37 s, characterise 2,400 s, reduce 5 s, pytest 195 s,
+  signoff 578 s (SIGNOFF PASS; spec 214 s, faults 11 of 11 in 359 s), histograms 10 s.
 
 ## Probes
 
