@@ -7,7 +7,7 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 ROOT = Path(__file__).resolve().parent.parent
-# The corners and the six cells are the specification's, read from its locked limits file.
+# The corners and the cells are the specification's, read from its locked limits file.
 LIMITS = ROOT / "signoff" / "cerise.limits.toml"
 # Kit Liberty files by process: sg13g2_stdcell_<prefix>_<supply>V_<temperature>.lib
 LIBERTY_PREFIX = {"tt": "typ", "ff": "fast", "ss": "slow"}
@@ -187,7 +187,7 @@ def corner(name, path=LIMITS):
 
 
 def cell_names(path=LIMITS):
-    """The specification's six cells, in its order."""
+    """The specification's cells, in its order."""
     data = _limits(path)
     cells = data.get("library", {}).get("cells") if isinstance(data.get("library"), dict) else None
     if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) and cell for cell in cells):
