@@ -76,25 +76,69 @@ def _common(kit, corner, cell, reltol):
                 CELL=cell.name, PORTS=" ".join(node(port) for port in cell.ports), RELTOL=f"{reltol:g}")
 
 
+def point_label(slew, load=None):
+    """The label that a packed deck prints before a point's figures: its input slew, and its load (F) where it has one."""
+    return f"slew={slew / PS:.6g}ps" + ("" if load is None else f",load={load:.6g}")
+
+
+def ramp_pwl(v0, v1, slew):
+    """The PWL of a straight input ramp from T0 whose 20-80 % time is slew (s), from v0 to v1 (V)."""
+    # The end goes in with all 17 digits (repr), so that the input ends exactly slew / 0.6 after t0.
+    return f"0 {v0} {T0!r} {v0} {T0 + measure.ramp_time(slew)!r} {v1}"
+
+
+def load_runs(source, levels, runs, stop, max_step):
+    """The .control lines of a packed deck: for each (slew, loads) of runs, the source's ramp set by alter, then a
+    transient at each load, each plot destroyed after it. stop(slew) is the transient's ceiling (s)."""
+    lines = []
+    for slew, loads in runs:
+        lines += [f"alter @{source}[pwl] = [ {ramp_pwl(*levels, slew)} ]",
+                  f"foreach load {' '.join(f'{load:.6g}' for load in loads)}",
+                  "  alter cload $load",
+                  f'  echo "cerise_point = {point_label(slew)},load=$load"',
+                  f"  tran {max_step:.6g} {stop(slew):.6g} 0 {max_step:.6g}",
+                  "  destroy all",
+                  "end"]
+    return "\n".join(lines)
+
+
+def run_points(runs):
+    """The labels of every point of a packed deck's runs, in order."""
+    return tuple(point_label(slew, load) for slew, loads in runs for load in loads)
+
+
+def by_run(result, runs):
+    """[{'points': [...]}] of one packed result, a run a (slew, loads) of runs, in order."""
+    points, found = iter(result["points"]), []
+    for _, loads in runs:
+        found.append({"points": [next(points) for _ in loads]})
+    return found
+
+
+def _levels(corner, in_edge):
+    return ("0", f"{corner.vdd:g}") if in_edge == "rise" else (f"{corner.vdd:g}", "0")
+
+
 def delay_job(kit, corner, cell, arc, in_edge, slew, loads, reltol=RELTOL, max_step=MAX_STEP):
-    """One ngspice run: the arc at one input slew (s), looping over loads (F).
+    """One ngspice run: the arc at one input slew (s), looping over loads (F)."""
+    return delay_runs_job(kit, corner, cell, arc, in_edge, ((slew, tuple(loads)),), reltol, max_step)
+
+
+def delay_runs_job(kit, corner, cell, arc, in_edge, runs, reltol=RELTOL, max_step=MAX_STEP):
+    """One ngspice run of the arc and input edge: each (input slew in s, loads in F) of runs, in order.
 
     reltol is ngspice's relative tolerance; the .tran step is at most max_step (s).
     """
     out_edge = arc.out_edge(in_edge)
-    ramp = measure.ramp_time(slew)
-    tmax = max_step
-    ceiling = T0 + 2 * ramp + 40e-9
-    # The ramp goes in with all 17 digits (repr), so that the input ends exactly slew / 0.6 after t0.
+    levels = _levels(corner, in_edge)
     deck = pool.fill(pool.template("delay_slew"), **_common(kit, corner, cell, reltol),
                      PIN=arc.pin, OUT=cell.output, IN_EDGE=in_edge, OUT_EDGE=out_edge,
-                     RAMP=repr(ramp), T0=f"{T0:.6g}", LOAD0=f"{loads[0]:.6g}",
+                     PWL=ramp_pwl(*levels, runs[0][0]), LOAD0=f"{runs[0][1][0]:.6g}",
                      SIDES=_sides(arc.levels, arc.pin), PIN_NODE=node(arc.pin), OUT_NODE=node(cell.output),
-                     V0="0" if in_edge == "rise" else "{vdd}", V1="{vdd}" if in_edge == "rise" else "0",
-                     LOADS=" ".join(f"{load:.6g}" for load in loads),
-                     TSTEP=f"{tmax:.6g}", TSTOP=f"{ceiling:.6g}", TMAX=f"{tmax:.6g}")
-    return pool.Job(deck, needs=("tin", "tin20", "tin80", "t50", "t20", "t80"), points=tuple(f"{load:.6g}" for load in loads),
-                    name=f"{cell.name} {arc.pin} {arc.when} {in_edge} {slew:.3g}")
+                     RUNS=load_runs("vin", levels, runs, lambda slew: T0 + 2 * measure.ramp_time(slew) + 40e-9, max_step))
+    slews = " ".join(f"{slew:.3g}" for slew, _ in runs)
+    return pool.Job(deck, needs=("tin", "tin20", "tin80", "t50", "t20", "t80"), points=run_points(runs),
+                    name=f"{cell.name} {arc.pin} {arc.when} {in_edge} {slews}")
 
 
 # The disable deck's pull resistor to the rail opposite the driven level (Method, Three-state arcs).
@@ -106,44 +150,54 @@ DISABLE_MAX_STEP = 50e-12  # s
 
 
 def three_state_job(kit, corner, cell, arc, slew, loads, reltol=RELTOL, max_step=MAX_STEP, pull=PULL):
-    """One ngspice run of an enable or disable arc (a logic.ThreeStateArc) at one input slew (s), looping over loads (F).
+    """One ngspice run of an enable or disable arc at one input slew (s), looping over loads (F)."""
+    return three_state_runs_job(kit, corner, cell, arc, ((slew, tuple(loads)),), reltol, max_step, pull)
+
+
+def three_state_runs_job(kit, corner, cell, arc, runs, reltol=RELTOL, max_step=MAX_STEP, pull=PULL):
+    """One ngspice run of an enable or disable arc (a logic.ThreeStateArc): each (input slew in s, loads in F) of runs.
 
     Enable: the output is held at the rail opposite its driven level until just before the edge.
     Disable: the output drives its load and a pull resistor (ohm) to the opposite rail.
     """
     in_edge = arc.in_edge
-    ramp = measure.ramp_time(slew)
+    levels = _levels(corner, in_edge)
     tmax = max_step if arc.kind == "three_state_enable" else DISABLE_MAX_STEP
     # The pull resistor moves a released output with time constant pull x load: five of them at the last load.
-    ceiling = T0 + 2 * ramp + (40e-9 if arc.kind == "three_state_enable" else 5 * pull * loads[-1] + 2e-9)
+    last = max(loads[-1] for _, loads in runs)
+    tail = 40e-9 if arc.kind == "three_state_enable" else 5 * pull * last + 2e-9
     opposite = "vss" if arc.driven else "vdd"
     values = dict(**_common(kit, corner, cell, reltol), PIN=arc.pin, OUT=cell.output, IN_EDGE=in_edge,
-                  OUT_EDGE=arc.out_edge, RAMP=repr(ramp), T0=f"{T0:.6g}", LOAD0=f"{loads[0]:.6g}",
+                  OUT_EDGE=arc.out_edge, PWL=ramp_pwl(*levels, runs[0][0]), LOAD0=f"{runs[0][1][0]:.6g}",
                   SIDES=_sides(arc.levels | {arc.pin: 0}, arc.pin), PIN_NODE=node(arc.pin), OUT_NODE=node(cell.output),
-                  V0="0" if in_edge == "rise" else "{vdd}", V1="{vdd}" if in_edge == "rise" else "0",
                   START="{0.2*vdd}" if in_edge == "rise" else "{0.8*vdd}",
-                  LOADS=" ".join(f"{load:.6g}" for load in loads),
-                  TSTEP=f"{tmax:.6g}", TSTOP=f"{ceiling:.6g}", TMAX=f"{tmax:.6g}")
+                  RUNS=load_runs("vin", levels, runs, lambda slew: T0 + 2 * measure.ramp_time(slew) + tail, tmax))
     if arc.kind == "three_state_enable":
         deck = pool.fill(pool.template("enable"), **values, HOLD=opposite, TOPEN=f"{T0 / 2:.6g}")
-        needs = ("vstart", "tin", "tin20", "tin80", "t50", "t20", "t80")
     else:
         deck = pool.fill(pool.template("disable"), **values, PULL=opposite, RPULL=f"{pull:.6g}", DRIVEN=arc.driven)
-        needs = ("vstart", "tin", "tin20", "tin80", "t50", "t20", "t80")
-    return pool.Job(deck, needs=needs, points=tuple(f"{load:.6g}" for load in loads),
-                    name=f"{cell.name} {arc.pin} {arc.kind} {arc.out_edge} {slew:.3g}")
+    needs = ("vstart", "tin", "tin20", "tin80", "t50", "t20", "t80")
+    slews = " ".join(f"{slew:.3g}" for slew, _ in runs)
+    return pool.Job(deck, needs=needs, points=run_points(runs), name=f"{cell.name} {arc.pin} {arc.kind} {arc.out_edge} {slews}")
 
 
-def pin_cap_job(kit, corner, cell, pin, load, slew=PIN_CAP_SLEW, reltol=RELTOL, swing=True):
+def pin_cap_job(kit, corner, cell, pin, load, slew=PIN_CAP_SLEW, reltol=RELTOL):
     """One ngspice run: charge over swing of one pin in its sink state, each edge from its own operating point.
 
-    slew is the 20-80 % time (s) of both edges; reltol is ngspice's relative tolerance. swing False: the run
-    gives the charges to the pin's 50 % alone and ends with the ramp, without the window's tail.
+    slew is the 20-80 % time (s) of both edges; reltol is ngspice's relative tolerance.
     """
     sides = dict(cell.pins[pin].get("sink", {}))
     ramp = measure.ramp_time(slew)
-    tend = pin_cap_times(slew)[2] if swing else T0 + ramp
+    tend = pin_cap_times(slew)[2]
     tmax = slew / 20
+    deck = pool.fill(pool.template("pin_cap"), **_two_copies(kit, corner, cell, pin, load, reltol), PIN=pin,
+                     PIN_NODE=node(pin), RAMP=repr(ramp), T0=f"{T0:.6g}", TEND=f"{tend:.6g}", SIDES=_sides(sides, pin),
+                     TSTEP=f"{tmax:.6g}", TMAX=f"{tmax:.6g}", TSTOP=f"{tend + 2 * tmax:.6g}")
+    return pool.Job(deck, needs=PIN_CAP_FIGURES, name=f"{cell.name} {pin} pin_cap {slew:.3g}")
+
+
+def _two_copies(kit, corner, cell, pin, load, reltol):
+    """The template values of a deck with two copies of the cell, one whose pin rises and one whose pin falls."""
     # Each copy has its own pin and output; the side pins and supplies are shared.
     own = {pin, cell.output}
     ports = {edge: " ".join(node(port) + (f"_{edge}" if port in own else "") for port in cell.ports)
@@ -152,15 +206,29 @@ def pin_cap_job(kit, corner, cell, pin, load, slew=PIN_CAP_SLEW, reltol=RELTOL, 
                                                      for edge in ("rise", "fall"))
     common = _common(kit, corner, cell, reltol)
     del common["PORTS"]
-    deck = pool.fill(pool.template("pin_cap"), **common, PIN=pin, PIN_NODE=node(pin),
-                     RAMP=repr(ramp), T0=f"{T0:.6g}", TEND=f"{tend:.6g}", PORTS_RISE=ports["rise"],
-                     PORTS_FALL=ports["fall"], SIDES=_sides(sides, pin), LOAD_LINES=loads, TSTEP=f"{tmax:.6g}",
-                     TMAX=f"{tmax:.6g}", TSTOP=f"{tend + 2 * tmax:.6g}")
-    needs = PIN_CAP_FIGURES if swing else tuple(name for name in PIN_CAP_FIGURES if name not in ("qrise", "qfall"))
-    return pool.Job(deck, needs=needs, name=f"{cell.name} {pin} pin_cap {slew:.3g}")
+    return dict(common, PORTS_RISE=ports["rise"], PORTS_FALL=ports["fall"], LOAD_LINES=loads)
+
+
+def timing_cap_job(kit, corner, cell, pin, load, slews, reltol=RELTOL):
+    """One ngspice run of one pin in its sink state at each input slew (s): the charges of each edge up to the pin's
+    own 50 %, each transient ending with its ramp. load is the output's load (F)."""
+    sides = dict(cell.pins[pin].get("sink", {}))
+    runs = []
+    for count, slew in enumerate(slews):
+        tend, tmax = T0 + measure.ramp_time(slew), slew / 20
+        # The first slew is the deck's own; each later one builds the circuit again (the template says why).
+        runs += ([] if count == 0 else [f"alterparam ramp={measure.ramp_time(slew)!r}", "reset"])
+        runs += [f'echo "cerise_point = {point_label(slew)}"', f"tran {tmax:.6g} {tend + 2 * tmax:.6g} 0 {tmax:.6g}",
+                 "destroy all"]
+    deck = pool.fill(pool.template("timing_cap"), **_two_copies(kit, corner, cell, pin, load, reltol), PIN=pin,
+                     PIN_NODE=node(pin), RAMP=repr(measure.ramp_time(slews[0])), T0=f"{T0:.6g}", SIDES=_sides(sides, pin),
+                     RUNS="\n".join(runs))
+    return pool.Job(deck, needs=TIMING_CAP_FIGURES, points=tuple(point_label(slew) for slew in slews),
+                    name=f"{cell.name} {pin} timing_cap")
 
 
 PIN_CAP_FIGURES = ("qrise", "qfall", "qhalfrise", "qhalffall", "irise0", "ifall0")
+TIMING_CAP_FIGURES = ("qhalfrise", "qhalffall", "irise0", "ifall0")
 # A pin's charge over the swing is read this long after its own 50 % crossing, here and in the reference runs:
 # a cell's charge has a slow tail (sg13g2_ebufn_2 Z rising: 4.466, 4.505 and 4.544 fF read 3, 6 and 12 ns after
 # the ramp, design review C1), so both read it over one window.
@@ -176,7 +244,7 @@ def pin_cap_times(slew):
 def edge_charges(head, slew, swing=True):
     """{(edge, 'swing' or 'half'): C} of a pin capacitance run, each without its source's static current: the
     current at rest of the state the pin leaves before its 50 %, of the state it reaches after, which is the
-    other copy's at rest. swing False: the charges to 50 % alone, of a run made so."""
+    other copy's at rest. swing False: the charges to 50 % alone, of a timing capacitance run's point."""
     start, middle, end = pin_cap_times(slew)
     found = {}
     for edge, other in (("rise", "fall"), ("fall", "rise")):
@@ -339,15 +407,29 @@ class CellResult:
 
 # CHARACTERISATION
 
-def characterise_cell(run, kit, corner, cell, slews=None, loads=None, tied=()):
+def eager(run):
+    """A submit for characterise_cell that runs each batch at once: submit(jobs)() gives its figures."""
+    def submit(jobs):
+        figures = run(jobs)
+        return lambda: figures
+    return submit
+
+
+def characterise_cell(run, kit, corner, cell, slews=None, loads=None, tied=(), submit=None):
     """Characterise one cell at one corner. run(jobs) -> figures, in order (a Pool's run).
 
+    submit(jobs) -> wait, where wait() gives the figures (a Pool's submit): every batch that does not wait
+    on another is submitted before any is waited on, so that the pool sees them together. Without it, each
+    batch runs when it is reached.
     tied: (pin, side state) pairs that a case ties the cell in as a driver; each is tabled in full
     and written as a when arc, however fast it is (Design review, R23).
     """
+    submit = submit or eager(run)
     slews = tuple(slews or slews_for(cell))
     loads = tuple(loads or loads_for(cell))
     points = sample_points(slews, loads)
+    sampled = tuple((slews[at], tuple(loads[l] for s, l in points if s == at)) for at in sorted({s for s, _ in points}))
+    every = tuple((slew, loads) for slew in slews)
 
     # Side states by pin and sense
     by_group = {}
@@ -355,40 +437,44 @@ def characterise_cell(run, kit, corner, cell, slews=None, loads=None, tied=()):
         by_group.setdefault((arc.pin, arc.sense), []).append(arc)
     forced = tied_arcs(cell, tied)
 
-    groups, notes, left_out = [], [], []
+    # Samples, three-state arcs and capacitances, submitted together
+    samples_of = {}
     for (pin, sense), arcs in by_group.items():
+        if len(arcs) > 1:
+            pairs = [(arc, in_edge) for in_edge in EDGES for arc in arcs]
+            samples_of[pin, sense] = pairs, submit([delay_runs_job(kit, corner, cell, arc, in_edge, sampled)
+                                                    for arc, in_edge in pairs])
+    three_state = three_state_batches(submit, kit, corner, cell, every)
+    caps = pin_caps(None, kit, corner, cell, loads[0], submit=submit)
+    timing = timing_caps(None, kit, corner, cell, loads[0], FAST_SLEWS + slews, submit=submit)
 
-        # Sample states, choose those to table
-        tabled_by_edge = {}
-        for in_edge in EDGES:
-            if len(arcs) == 1:
-                tabled_by_edge[in_edge] = arcs
-                continue
-            jobs = []
-            for arc in arcs:
-                for slew_at in sorted({s for s, _ in points}):
-                    chosen = tuple(loads[l] for s, l in points if s == slew_at)
-                    jobs.append((arc, delay_job(kit, corner, cell, arc, in_edge, slews[slew_at], chosen)))
-            figures = run([job for _, job in jobs])
-            samples = {arc: [] for arc in arcs}
-            for (arc, _), result in zip(jobs, figures):
-                for point in result["points"]:
-                    samples[arc].append(measure.cross_delay(point["tin"], point["t50"]))
-            slowest, tabled = select_states(samples)
-            tabled_by_edge[in_edge] = tabled
-            notes.append(f"{pin} {sense} input {in_edge}: {len(arcs)} side states sampled, {len(tabled)} tabled, "
-                         f"slowest {slowest.when}")
-
-        # Full tables, both input edges
+    # States to table, and their full tables submitted
+    notes, full_of = [], {}
+    for (pin, sense), arcs in by_group.items():
+        tabled_by_edge = {in_edge: arcs for in_edge in EDGES}
+        if len(arcs) > 1:
+            pairs, wait = samples_of[pin, sense]
+            for in_edge in EDGES:
+                samples = {arc: [measure.cross_delay(point["tin"], point["t50"]) for point in result["points"]]
+                           for (arc, edge), result in zip(pairs, wait()) if edge == in_edge}
+                slowest, tabled = select_states(samples)
+                tabled_by_edge[in_edge] = tabled
+                notes.append(f"{pin} {sense} input {in_edge}: {len(arcs)} side states sampled, {len(tabled)} tabled, "
+                             f"slowest {slowest.when}")
         # A state tabled for one input edge is tabled for the other too, so that its when arc holds both
         # output edges: constants that select the state disable the default arc in OpenSTA.
         wanted = sorted({(arc, in_edge) for tabled in [*tabled_by_edge.values(), [arc for arc in forced if arc in arcs]]
                          for arc in tabled for in_edge in EDGES}, key=lambda pair: (pair[0].when, pair[1]))
-        figures = run([delay_job(kit, corner, cell, arc, in_edge, slew, loads) for arc, in_edge in wanted for slew in slews])
+        full_of[pin, sense] = tabled_by_edge, wanted, submit([delay_runs_job(kit, corner, cell, arc, in_edge, every)
+                                                              for arc, in_edge in wanted])
+
+    groups, left_out = [], []
+    for (pin, sense), arcs in by_group.items():
+        tabled_by_edge, wanted, wait = full_of[pin, sense]
         full, missed = {}, []
-        for count, (arc, in_edge) in enumerate(wanted):
+        for (arc, in_edge), result in zip(wanted, wait()):
             try:
-                full[arc, in_edge] = tables(figures[count * len(slews):(count + 1) * len(slews)], slews)
+                full[arc, in_edge] = tables(by_run(result, every), slews)
             except InputError as error:
                 missed.append(f"when {arc.when} input {in_edge}: {error}")
 
@@ -413,20 +499,13 @@ def characterise_cell(run, kit, corner, cell, slews=None, loads=None, tied=()):
                                           {arc.out_edge(edge): full[arc, edge][1] for edge in EDGES}))
 
     # Three-state arcs
-    # Each group holds both output edges, one side state each; a miss leaves the group out.
-    by_kind = {}
-    for arc in cell.three_state_arcs():
-        by_kind.setdefault(arc.kind, []).append(arc)
-    for kind, arcs in by_kind.items():
-        # An arc that cells.toml leaves out at this corner, with the miss that signoff measured, is not run.
-        declared = [error for pin, arc, where, error in cell.left_out if (pin, arc, where) == (arcs[0].pin, kind, corner.name)]
+    for kind, arcs, declared, wait in three_state:
         if declared:
             left_out.append((arcs[0].pin, kind, "; ".join(declared)))
             continue
-        figures = run([three_state_job(kit, corner, cell, arc, slew, loads) for arc in arcs for slew in slews])
         delay, transition, missed = {}, {}, []
-        for count, arc in enumerate(arcs):
-            runs = figures[count * len(slews):(count + 1) * len(slews)]
+        for arc, result in zip(arcs, wait()):
+            runs = by_run(result, every)
             try:
                 check_start(runs, arc, corner.vdd)
                 delay[arc.out_edge], transition[arc.out_edge] = tables(runs, slews)
@@ -442,11 +521,24 @@ def characterise_cell(run, kit, corner, cell, slews=None, loads=None, tied=()):
     # Every arc missed
     if left_out and not groups:
         raise Miss(f"{cell.name}: every arc missed; " + "; ".join(f"{pin} {sense} {error}" for pin, sense, error in left_out))
+    return CellResult(cell, tuple(slews), loads, groups, caps(), notes, left_out, timing())
 
-    # Pin capacitances
-    caps = pin_caps(run, kit, corner, cell, loads[0])
-    timing = timing_caps(run, kit, corner, cell, loads[0], FAST_SLEWS + slews)
-    return CellResult(cell, tuple(slews), loads, groups, caps, notes, left_out, timing)
+
+def three_state_batches(submit, kit, corner, cell, every):
+    """[(kind, arcs, declared misses, wait)] of the cell's three-state groups, their runs submitted.
+
+    Each group holds both output edges, one side state each. A group that cells.toml leaves out at this
+    corner, with the miss that signoff measured there, is not run (its wait is None).
+    """
+    by_kind = {}
+    for arc in cell.three_state_arcs():
+        by_kind.setdefault(arc.kind, []).append(arc)
+    found = []
+    for kind, arcs in by_kind.items():
+        declared = [error for pin, arc, where, error in cell.left_out if (pin, arc, where) == (arcs[0].pin, kind, corner.name)]
+        wait = None if declared else submit([three_state_runs_job(kit, corner, cell, arc, every) for arc in arcs])
+        found.append((kind, arcs, declared, wait))
+    return found
 
 
 def tied_arcs(cell, tied):
@@ -462,35 +554,43 @@ def tied_arcs(cell, tied):
     return found
 
 
-def timing_caps(run, kit, corner, cell, load, slews):
+def timing_caps(run, kit, corner, cell, load, slews, submit=None):
     """{pin: {'slews': [s], 'rise': [F], 'fall': [F]}}: each pin's timing capacitance at each input slew.
 
     The timing capacitance of an edge is the charge drawn up to the pin's own 50 % crossing, divided
     by vdd / 2, in the pin's sink state (Method, Timing capacitance). load is the output's load (F).
+    With submit (as characterise_cell takes it), the runs are submitted and a function that waits for them
+    and gives the capacitances is returned.
     """
     pins = list(cell.pins)
-    figures = run([pin_cap_job(kit, corner, cell, pin, load, slew, swing=False) for pin in pins for slew in slews])
-    found = {}
-    for count, pin in enumerate(pins):
-        runs = figures[count * len(slews):(count + 1) * len(slews)]
-        charges = [edge_charges(result["head"], slew, swing=False) for result, slew in zip(runs, slews)]
-        found[pin] = {"slews": list(slews),
-                      **{edge: [measure.charge_over_swing(charge[edge, "half"], corner.vdd / 2) for charge in charges]
-                         for edge in ("rise", "fall")}}
-    return found
+    wait = (submit or eager(run))([timing_cap_job(kit, corner, cell, pin, load, tuple(slews)) for pin in pins])
+
+    def found():
+        made = {}
+        for pin, result in zip(pins, wait()):
+            charges = [edge_charges(point, slew, swing=False) for point, slew in zip(result["points"], slews, strict=True)]
+            made[pin] = {"slews": list(slews),
+                         **{edge: [measure.charge_over_swing(charge[edge, "half"], corner.vdd / 2) for charge in charges]
+                            for edge in ("rise", "fall")}}
+        return made
+    return found if submit else found()
 
 
-def pin_caps(run, kit, corner, cell, load, slew=PIN_CAP_SLEW):
+def pin_caps(run, kit, corner, cell, load, slew=PIN_CAP_SLEW, submit=None):
     """{pin: {'rise_capacitance': F, 'fall_capacitance': F, 'capacitance': F}} by charge over swing.
 
-    load is the output's load (F); slew is the 20-80 % time (s) of the pin's edges.
+    load is the output's load (F); slew is the 20-80 % time (s) of the pin's edges. With submit, as
+    timing_caps.
     """
     pins = list(cell.pins)
-    figures = run([pin_cap_job(kit, corner, cell, pin, load, slew) for pin in pins])
-    found = {}
-    for pin, result in zip(pins, figures):
-        charges = edge_charges(result["head"], slew)
-        rise = measure.charge_over_swing(charges["rise", "swing"], corner.vdd)
-        fall = measure.charge_over_swing(charges["fall", "swing"], corner.vdd)
-        found[pin] = {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
-    return found
+    wait = (submit or eager(run))([pin_cap_job(kit, corner, cell, pin, load, slew) for pin in pins])
+
+    def found():
+        made = {}
+        for pin, result in zip(pins, wait()):
+            charges = edge_charges(result["head"], slew)
+            rise = measure.charge_over_swing(charges["rise", "swing"], corner.vdd)
+            fall = measure.charge_over_swing(charges["fall", "swing"], corner.vdd)
+            made[pin] = {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
+        return made
+    return found if submit else found()

@@ -1,10 +1,13 @@
 import argparse
+import concurrent.futures
+import resource
+import signal
 import sys
 import time
 from pathlib import Path
 
 from . import (cases as casesmod, characterise, drivers, kit as kitmod, liberty, logic, outputs, pending,
-               reduce as reducemod, tech)
+               reduce as reducemod, tech, tools)
 from .formats import spef, verilog
 from .prove import (caps as capsbench, histograms, kit as kitbench, playback as playbackbench, reference,
                     sta as stabench, thevenin)
@@ -27,7 +30,7 @@ ERRORS = (UsageError, kitmod.KitError, logic.FunctionError, casesmod.CaseError, 
           drivers.FitError, liberty.LibertyError, kitbench.KitBenchError, pool.RunError, pool.DeckError,
           measure.MeasureError, characterise.Miss, outputs.OutputError, pending.PendingError, verilog.VerilogError,
           reducemod.ReduceError, playbackbench.PlaybackError, stabench.StaError, capsbench.CapsError, reference.PlanError, thevenin.TheveninError,
-          histograms.HistogramError)
+          histograms.HistogramError, tools.ToolError)
 
 
 def say(text):
@@ -50,11 +53,19 @@ def check_names(corners, cells, table):
     return [known[name] for name in dict.fromkeys(corners)], list(dict.fromkeys(cells))
 
 
+def cpu_seconds():
+    """User and system CPU seconds of this process and of its ended children (the ngspice runs)."""
+    return sum(getattr(resource.getrusage(who), field) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+               for field in ("ru_utime", "ru_stime"))
+
+
 def characterise_into(stage, corners, names, table, workers=None):
     """Characterise cells at corners into the stage. Returns the failures [(corner, cell, error)].
 
-    A measured miss is no failure: the cell is stored as left out, with its error. A failed run is
-    one; the run goes on, so that every failure is named, and the caller swaps nothing in.
+    The cells of a corner are characterised together, each in a thread of its own, so that the pool
+    has every job of the corner that can be known and runs the longest first. A measured miss is no
+    failure: the cell is stored as left out, with its error. A failed run is one; the run goes on, so
+    that every failure is named, and the caller swaps nothing in.
     """
     kit = kitmod.kit()
     areas = {name: kitmod.cell_area(kit.cell_lef, name) for name in table}
@@ -66,35 +77,78 @@ def characterise_into(stage, corners, names, table, workers=None):
     with pool.Pool(kit, build=stage.build, workers=workers) as runner:
         for corner in corners:
             failed = len(failures)
-            for name in names:
-                began, before = time.time(), runner.transients
+            began, cpu, started, transients = time.time(), cpu_seconds(), runner.started, runner.transients
+
+            def one(name):
+                """(result or miss, seconds, transients asked) of one cell."""
+                asked, start = [0], time.time()
+
+                def submit(jobs):
+                    jobs = list(jobs)
+                    asked[0] += sum(job.transients for job in jobs)
+                    return runner.submit(jobs)
+
                 try:
-                    result = characterise.characterise_cell(runner.run, kit, corner, table[name], tied=tied.get(name, ()))
+                    found = characterise.characterise_cell(lambda jobs: submit(jobs)(), kit, corner, table[name],
+                                                           tied=tied.get(name, ()), submit=submit)
                 except characterise.Miss as miss:
-                    outputs.save_left_out(results, corner.name, name, str(miss), source)
-                    say(f"{corner.name} {name}: left out: {miss}")
-                    continue
-                except (pool.RunError, pool.DeckError, drivers.FitError) as error:
-                    failures.append((corner.name, name, str(error)))
-                    say(f"{corner.name} {name}: FAILED: {error}")
-                    continue
-                outputs.save_result(results, corner.name, result, source)
-                say(f"{corner.name} {name}: {runner.transients - before} transients, {time.time() - began:.1f} s"
-                    + "".join(f"; {note}" for note in result.notes))
+                    return miss, time.time() - start, asked[0], None
+                # The cell's fits while the other cells' jobs run
+                text = drivers.driver_text(runner, kit, corner, table[name], found, tied.get(name, ()))
+                return found, time.time() - start, asked[0], text
+
+            # Cells that are not built get their capacitances alone, alongside.
+            unbuilt = [name for name, cell in table.items() if not cell.built]
+            threads = concurrent.futures.ThreadPoolExecutor(max(1, len(names) + len(unbuilt)),
+                                                            thread_name_prefix="cerise-cell")
+            try:
+                futures = {name: threads.submit(one, name) for name in names}
+                capacitances = {name: threads.submit(drivers.driver_text, runner, kit, corner, table[name], None)
+                                for name in unbuilt}
+                texts = {}
+                for name in names:
+                    try:
+                        found, seconds, asked, texts[name] = futures[name].result()
+                    except (pool.RunError, pool.DeckError, drivers.FitError) as error:
+                        failures.append((corner.name, name, str(error)))
+                        say(f"{corner.name} {name}: FAILED: {error}")
+                        continue
+                    if isinstance(found, characterise.Miss):
+                        outputs.save_left_out(results, corner.name, name, str(found), source)
+                        say(f"{corner.name} {name}: left out: {found}")
+                        continue
+                    outputs.save_result(results, corner.name, found, source)
+                    say(f"{corner.name} {name}: {asked} transients, {seconds:.1f} s"
+                        + "".join(f"; {note}" for note in found.notes))
+                for name, future in capacitances.items():
+                    try:
+                        texts[name] = future.result()
+                    except (pool.RunError, pool.DeckError) as error:
+                        failures.append((corner.name, name, str(error)))
+                        say(f"{corner.name} {name}: FAILED: {error}")
+            except BaseException:
+                # Ends every ngspice run and fails every queued job, so that the cells' threads end.
+                runner.close()
+                raise
+            finally:
+                threads.shutdown(wait=True)
             if len(failures) == failed:
                 try:
-                    write_corner(stage, runner, kit, corner, table, areas, source)
+                    write_corner(stage, runner, kit, corner, table, areas, source, texts)
                 except (pool.RunError, pool.DeckError, drivers.FitError) as error:
                     failures.append((corner.name, "driver files", str(error)))
                     say(f"{corner.name} driver files: FAILED: {error}")
+            say(f"{corner.name}: {runner.started - started} ngspice processes, {runner.transients - transients} transients, "
+                f"{time.time() - began:.1f} s wall, {cpu_seconds() - cpu:.1f} s CPU")
         say(f"ngspice runs started: {runner.started}; transients: {runner.transients}; cache hits: {runner.hits}")
     return failures
 
 
-def write_corner(stage, runner, kit, corner, table, areas, source):
+def write_corner(stage, runner, kit, corner, table, areas, source, texts=None):
     """The corner's library, sample, driver files and linear library, from the stored result of every built cell.
 
-    A corner whose every built cell is left out has no library: its files are dropped.
+    texts {cell: driver file}: files made already from the results just stored. A corner whose every built
+    cell is left out has no library: its files are dropped.
     """
     stored = {}
     for cell in table.values():
@@ -107,7 +161,7 @@ def write_corner(stage, runner, kit, corner, table, areas, source):
         stored[cell.name] = found
     kept = [found for found in stored.values() if isinstance(found, characterise.CellResult)]
     tied = casesmod.tied_states(RECIPES, CASES, table)
-    drivers.write_drivers(runner, kit, corner, table, stored, areas, stage.path("drivers"), tied)
+    drivers.write_drivers(runner, kit, corner, table, stored, areas, stage.path("drivers"), tied, texts)
     name = f"cerise_{corner.name}"
     library = stage.path("lib", f"{name}.lib")
     sample = stage.path("samples", f"cerise_{corner.name}_{SAMPLE[1]}.lib")
@@ -222,7 +276,25 @@ def run(command, corners, cells, build, workers=None, pending_path=None):
 
 # COMMAND LINE
 
+def interrupt(number, frame):
+    """One Ctrl-C ends the run; another while it ends is ignored, so that its clean-up finishes."""
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    raise KeyboardInterrupt
+
+
 def main(argv=None):
+    """The command line; Ctrl-C ends a command with one line and exit code 130."""
+    held = signal.signal(signal.SIGINT, interrupt)
+    try:
+        return command(argv)
+    except KeyboardInterrupt:
+        say("cerise: interrupted: its ngspice runs were ended, and no output it stages was replaced")
+        return 130
+    finally:
+        signal.signal(signal.SIGINT, held)
+
+
+def command(argv=None):
     parser = argparse.ArgumentParser(prog="cerise", description="Cerise: characterise, reduce and prove (progress on stderr)")
     sub = parser.add_subparsers(dest="command", required=True)
     for name in ("characterise", "all"):

@@ -373,33 +373,38 @@ class Driver:
 
 # CORNER FILES
 
-def write_drivers(runner, kit, corner, table, stored, areas, folder, tied=None):
-    """<folder>/<corner>/<cell>.toml for all six cells, and the corner's linear library.
+def write_drivers(runner, kit, corner, table, stored, areas, folder, tied=None, texts=None):
+    """<folder>/<corner>/<cell>.toml for every cell of the table, and the corner's linear library.
 
     A characterised cell gets its sink and timing capacitances and driver fits, the tied states of
     tied {cell: [(pin, side state)]} among them; a cell left out or not built gets its capacitances
-    only, and the file says why.
+    only, and the file says why. texts {cell: text} are files made already, as driver_text makes them.
     """
-    tied = tied or {}
+    tied, texts = tied or {}, texts or {}
     folder = Path(folder) / corner.name
     folder.mkdir(parents=True, exist_ok=True)
     for name, cell in table.items():
-        result = stored.get(name)
-        gone, arcs_gone = "", []
-        if isinstance(result, characterise.CellResult):
-            caps, fits, slews, note, arcs_gone = result.caps, arc_fits(result, tied.get(name, ())), result.slews, "", result.left_out
-            timing = result.timing_caps
-        else:
-            caps = characterise.pin_caps(runner.run, kit, corner, cell, characterise.LIGHTEST)
-            timing = characterise.timing_caps(runner.run, kit, corner, cell, characterise.LIGHTEST,
-                                              characterise.FAST_SLEWS + characterise.slews_for(cell))
-            fits, slews = [], ()
-            note = (f"sink capacitances only: left out of the library at {corner.name}" if result
-                    else "sink capacitances only: the cell is not characterised yet, so it has no driver model")
-            gone = result.error if result else ""
-        text = file_text(cell, corner, caps, fits, slews, characterise.REFERENCE_SLEW, GENERATOR, note, gone, arcs_gone, timing)
+        text = texts.get(name) or driver_text(runner, kit, corner, cell, stored.get(name), tied.get(name, ()))
         (folder / f"{name}.toml").write_text(text)
     write_linear(folder.parent, corner, table, areas)
+
+
+def driver_text(runner, kit, corner, cell, result, tied=()):
+    """The driver file of one cell: its fits from a characterise.CellResult, or, for a cell left out
+    (outputs.LeftOut) or not built (None), its capacitances alone, measured here."""
+    gone, arcs_gone = "", []
+    if isinstance(result, characterise.CellResult):
+        caps, fits, slews, note, arcs_gone = result.caps, arc_fits(result, tied), result.slews, "", result.left_out
+        timing = result.timing_caps
+    else:
+        caps = characterise.pin_caps(runner.run, kit, corner, cell, characterise.LIGHTEST)
+        timing = characterise.timing_caps(runner.run, kit, corner, cell, characterise.LIGHTEST,
+                                          characterise.FAST_SLEWS + characterise.slews_for(cell))
+        fits, slews = [], ()
+        note = (f"sink capacitances only: left out of the library at {corner.name}" if result
+                else "sink capacitances only: the cell is not characterised yet, so it has no driver model")
+        gone = result.error if result else ""
+    return file_text(cell, corner, caps, fits, slews, characterise.REFERENCE_SLEW, GENERATOR, note, gone, arcs_gone, timing)
 
 
 def write_linear(folder, corner, table, areas):

@@ -152,7 +152,7 @@ def _write(path, text):
 
 SOURCES = ("characterise.py", "logic.py", "kit.py", "units.py", "cells.toml", "spice/measure.py", "spice/pool.py")
 # The decks that characterise fills; the proofs' decks (net, reduced) make no stored result.
-DECKS = ("delay_slew.sp", "disable.sp", "enable.sp", "pin_cap.sp")
+DECKS = ("delay_slew.sp", "disable.sp", "enable.sp", "pin_cap.sp", "timing_cap.sp")
 
 
 def made_by(kit, version):

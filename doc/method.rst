@@ -44,9 +44,13 @@ Decks
 - **Input.** The input is a straight ramp whose 20-80 % time is the table's slew. The full
   ramp takes slew / 0.6 and starts at 10 ps. The side inputs are held at their rails, and
   ``set num_threads=1`` keeps each ngspice run on one thread.
-- **delay_slew.** One process runs one arc, one input edge and one input slew. It loops
-  over the loads with ``alter`` of the load capacitor and ``tran``, so start-up is paid once
-  for each slew.
+- **delay_slew.** One process runs one arc, one input edge and one side state, at every
+  slew and every load of the table. It sets each slew's ramp with ``alter`` of the source's
+  PWL and each load with ``alter`` of the load capacitor, and destroys each transient's plot
+  after its ``tran``, so start-up is paid once an arc, edge and state and memory stays flat.
+  Each point prints ``cerise_point = slew=SLEWps,load=LOAD`` before its figures, and a
+  failed measure names that point. The side-state samples run the same way, each sample
+  slew with its own loads. ``enable`` and ``disable`` are packed alike.
 
   - It stops on ``.option autostop`` once every ``.meas`` is met. A ``.meas`` still
     missing at the ceiling fails the run. The ceiling is 10 ps + 2 ramps + 40 ns.
@@ -62,12 +66,20 @@ Decks
 - **pin_cap.** This deck drives one pin up, then down, with a 50 ps ramp. The fall starts
   3 ns after the rise ends. It integrates the current from the pin's source over each
   edge's window.
+- **timing_cap.** One process runs one pin's timing capacitance runs (section Timing
+  capacitance) at every slew. Each later slew's ramp is set with ``alterparam`` and
+  ``reset``, which builds the circuit again: ``alter`` of the sources in place keeps the
+  last run's state as the next operating point's first guess, and moved ebufn_2 Z's
+  currents at rest in their seventh digit.
 
   - It runs its full time, since its figures are integrals over fixed windows.
   - The step is slew / 20.
   - The output carries the first table load, 1 fF, unless the pin measured is the output
     itself.
-- **Method and reltol.** Both decks run with ``method=gear`` and ``reltol=1e-6``.
+- **Method and reltol.** Every deck runs with ``method=gear`` and ``reltol=1e-6``.
+- **Packing moves no figure.** Every table entry, capacitance and fit of a cold run is
+  bit-identical packed and one process a slew (section Runs); levers that moved figures
+  (reltol 1e-5, ``option interp``, a coarser grid) are not taken.
 
 Why reltol is 1e-6: under a slow input, the output edge can still be fast. With reltol
 1e-4, the solver crossed that edge in 10 ps steps and put its 20-80 % time 2.7 ps off, past
@@ -99,6 +111,33 @@ mux2_2 S to X rising with S falling, at 1750 ps and 1 fF, tt_27.
      - 0.2 ps
      - 22.65 ps (converged)
      - 47.82 s
+
+Runs
+----
+
+- **Workers.** The pool runs as many workers as the process may use cores (or
+  ``CERISE_WORKERS``). A worker is a thread that starts one ngspice at a time in a run folder
+  of its own, ``build/runs/<host>-<pid>-<worker>/``, with a subfolder a job. Any
+  ``concurrent.futures`` executor may be passed in; each worker then hands it its job.
+- **Order.** Jobs wait in one queue, whichever thread gave them, and the job of the most
+  transients runs first (the earliest of equals). ``characterise`` gives each cell of a
+  corner a thread of its own, and each cell gives the pool its side-state samples,
+  three-state runs and capacitances together, then each group's full tables as soon as
+  its samples are in. A cell's fits are made in its thread while the other cells' jobs
+  run; the corner's Liberty, written at its end, takes 0.04 s.
+- **Counts.** ``characterise`` prints, per corner, its ngspice processes, transients, wall
+  and CPU seconds (this process and its ngspice runs).
+- **Hung runs.** A run is ended, and fails naming its deck, once it has run 300 s and 60 s
+  a transient; ngspice takes 0.1 to 3 s a transient here. A run past its bound has no
+  figures, so the bound never decides one. OpenSTA and Yosys run with a bound of their
+  own (600 s) in the product and the tests, with ``TERM=dumb`` and a short ``TMPDIR`` of
+  their own: Yosys's ABC hangs on its pipe where ``TERM`` is unset or dumb and ``TMPDIR``
+  is 36 characters or longer (35 ran in 1 s).
+- **Ending.** ngspice runs in a session of its own, out of reach of the terminal's Ctrl-C,
+  and dies with the thread that started it (``setpriv --pdeathsig KILL``). One Ctrl-C ends
+  the command: its ngspice runs are killed, its queued jobs fail, its stage is dropped,
+  and it prints one line and exits 130. A command killed outright leaves no ngspice
+  behind, and the next run takes ``build/run.lock`` with no cleanup.
 
 Thresholds and units
 --------------------

@@ -1,12 +1,11 @@
 import os
 import re
-import subprocess
 import sys
 import tempfile
 import time
 from pathlib import Path
 
-from cerise import drivers, logic, reduce as reducemod
+from cerise import drivers, logic, reduce as reducemod, tools
 from cerise.formats import spef
 from cerise.model import math as mathmod, tree
 
@@ -77,8 +76,7 @@ def sta_time(folder, spef_path, verilog_path, top):
                       f"  set spent [expr {{([clock microseconds] - $began) / 1e6}}]\n"
                       f"  if {{$best eq {{}} || $spent < $best}} {{ set best $spent }}\n}}\n"
                       f"puts \"read_spef_seconds $best\"\nexit\n")
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
-                          cwd=folder)
+    done = tools.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=folder)
     log = done.stdout + done.stderr
     if done.returncode != 0 or re.search(r"^(Warning|Error)", log, re.M):
         sys.exit(f"OpenSTA failed on {spef_path.name}:\n{log}")

@@ -1,11 +1,10 @@
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from cerise import characterise, drivers, kit as kitmod, liberty, logic, pending
+from cerise import characterise, drivers, kit as kitmod, liberty, logic, pending, tools
 from cerise.prove import kit as kitbench
 from cerise.spice import measure
 from cerise.units import FF, KOHM, NS, PF, PS
@@ -149,7 +148,7 @@ def test_sink_cap_against_a_second_simulation(kit, runner):
 
 
 def run_tool(argv, cwd, text=None):
-    return subprocess.run(argv, cwd=cwd, capture_output=True, text=True, input=text)
+    return tools.run(argv, cwd=cwd, input=text)
 
 
 def test_linear_library_in_opensta_and_yosys(tmp_path):

@@ -139,8 +139,8 @@ def test_real_decks_pass_the_window_check(kit, runner):
     delay = characterise.delay_job(kit, corner, cell, cell.arcs()[0], "rise", 50e-12, (5e-15, 2e-14))
     windows = pool._windows(caps.deck, "pin_cap")
     stop = float(caps.deck.split("\ntran ")[1].split()[1])
-    assert dict(windows["qfall"])["to"] < stop
-    assert pool._windows(delay.deck, "delay_slew") == {name: [] for name in delay.needs}
+    assert dict(windows["qfall"][0])["to"] < stop
+    assert pool._windows(delay.deck, "delay_slew") == {name: [[]] for name in delay.needs}
     first, second = runner.run([caps, delay])
     assert first["head"]["qrise"] < 0 < first["head"]["qfall"]
     assert [sorted(point) for point in second["points"]] == [sorted(delay.needs)] * 2

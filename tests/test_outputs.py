@@ -3,7 +3,6 @@ import hashlib
 import json
 import os
 import re
-import signal
 import subprocess
 import types
 from pathlib import Path
@@ -13,10 +12,11 @@ import pytest
 
 from cerise import cases, characterise, cli, drivers, kit as kitmod, logic, outputs, pending
 from cerise.spice import pool
+from conftest import KILLED
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = ["sg13g2_buf_8", "sg13g2_a221oi_1", "sg13g2_mux2_2", "sg13g2_xnor2_1", "sg13g2_nand2b_2", "sg13g2_ebufn_2"]
-RUN_JOB = pool.run_job
+
 # Three slews keep the fits of a made-up run short; the reference slew must be among them.
 SLEWS = (18.6e-12, characterise.REFERENCE_SLEW, 2507.4e-12)  # s
 TIED = cases.tied_states(ROOT / "tests" / "cases" / "recipes.toml", ROOT / "tests" / "cases",
@@ -61,7 +61,7 @@ def project(tmp_path, monkeypatch):
     space = types.SimpleNamespace(build=tmp_path / "build", pending=tmp_path / "pending", calls=[], behaviour={}, scale=1.0)
     space.pending.write_text(pending.with_left_out((ROOT / "signoff" / "pending").read_text(), []))
 
-    def characterise_cell(run, kit, corner, cell, slews=None, loads=None, tied=()):
+    def characterise_cell(run, kit, corner, cell, slews=None, loads=None, tied=(), submit=None):
         space.calls.append((corner.name, cell.name))
         behaviour = space.behaviour.get((corner.name, cell.name))
         if behaviour:
@@ -91,14 +91,7 @@ def library_cells(path):
 
 # A FAILED RUN
 
-def kill_or_run(job, *args):
-    """Worker side: a job named "killed job" kills its own worker, as an out-of-memory kill would."""
-    if job.name == "killed job":
-        os.kill(os.getpid(), signal.SIGKILL)
-    return RUN_JOB(job, *args)
-
-
-def test_a_failed_run_exits_non_zero_names_every_failure_and_keeps_every_output(project, capsys, monkeypatch):
+def test_a_failed_run_exits_non_zero_names_every_failure_and_keeps_every_output(project, capsys, fake_ngspice):
     assert command(project, "all") == 0
     before = snapshot(project.build)
     pending_before = project.pending.read_text()
@@ -108,15 +101,15 @@ def test_a_failed_run_exits_non_zero_names_every_failure_and_keeps_every_output(
         return run([bad])
 
     def killed(run, kit, corner, cell):
-        return run([pool.Job("* a job whose worker dies\n.end\n", name="killed job")])
+        return run([pool.Job("* kill: a job whose ngspice is killed\n.end\n", name="killed job")])
 
-    monkeypatch.setattr(pool, "run_job", kill_or_run)
+    fake_ngspice(KILLED)
     project.behaviour = {("ss_125", "sg13g2_xnor2_1"): rejected, ("tt_27", "sg13g2_mux2_2"): killed}
     project.scale = 2.0
     assert command(project, "all") == 1
     said = capsys.readouterr().err
     assert "FAILED ss_125 sg13g2_xnor2_1" in said and "deck.sp" in said
-    assert "FAILED tt_27 sg13g2_mux2_2: killed job: the worker process died" in said
+    assert re.search(r"FAILED tt_27 sg13g2_mux2_2: \S*deck.sp: ngspice exited with -9", said)
     assert "2 failed; no output" in said
     assert snapshot(project.build) == before
     assert project.pending.read_text() == pending_before

@@ -4,11 +4,14 @@ import json
 import os
 import signal
 import subprocess
+import threading
+import time
 
 import pytest
 
 from cerise import kit as kitmod
 from cerise.spice import pool
+from conftest import KILLED
 
 DECK = """* cerise test deck
 .include {NETLIST}
@@ -294,10 +297,25 @@ def test_window_that_cannot_be_checked_raises(tmp_path, runner, end, include, re
     assert entries(runner) == []
 
 
-def test_window_changed_by_alterparam_cannot_be_checked():
+def test_window_follows_alterparam_at_reset():
+    """alterparam takes effect at reset: the window is checked with the altered value, and a value altered without
+    a reset is not taken."""
     deck = WINDOW.replace("tran 1p 1n", "alterparam tstop=2n\nreset\ntran 1p 1n")
-    with pytest.raises(pool.RunError, match="cannot check the window of measure q: .*alterparam"):
+    with pytest.raises(pool.RunError, match="measure q: to=2e-09 s lies past the transient's stop time 1e-09 s"):
         pool._windows(pool.fill(deck, INCLUDE="x.spice", FROM="0.1n", TO="{tstop}"), "deck.sp")
+    deck = WINDOW.replace("tran 1p 1n", "alterparam tstop=2n\ntran 1p 1n")
+    (window,) = pool._windows(pool.fill(deck, INCLUDE="x.spice", FROM="0.1n", TO="{tstop}"), "deck.sp")["q"]
+    assert dict(window)["to"] == pytest.approx(1e-9, rel=1e-12)
+
+
+def test_window_of_each_reset_within_its_own_transient():
+    """Two runs of one deck, the second with a longer stop time and window: each window within its own transient."""
+    deck = WINDOW.replace("tran 1p 1n", "tran 1p 1n\nalterparam tstop=2n tw=1.5n\nreset\ntran 1p 2n")
+    windows = pool._windows(pool.fill(deck, INCLUDE="x.spice", FROM="0.1n", TO="{tw}"), "deck.sp")
+    assert [dict(window)["to"] for window in windows["q"]] == pytest.approx([0.5e-9, 1.5e-9], rel=1e-12)
+    late = WINDOW.replace("tran 1p 1n", "tran 1p 1n\nalterparam tw=1.5n\nreset\ntran 1p 1n")
+    with pytest.raises(pool.RunError, match="to=1.5e-09 s lies past the transient's stop time 1e-09 s"):
+        pool._windows(pool.fill(late, INCLUDE="x.spice", FROM="0.1n", TO="{tw}"), "deck.sp")
 
 
 def test_window_without_a_tran_cannot_be_checked():
@@ -316,30 +334,141 @@ def test_stored_result_of_a_window_past_the_transient_is_not_used(tmp_path, runn
         runner.run([bad])
 
 
-# DEAD WORKERS
+# DEAD, HUNG AND PACKED RUNS
 
 RUN_JOB = pool.run_job
 
 
+def test_killed_ngspice_fails_its_job_and_the_pool_goes_on(tmp_path, kit, fake_ngspice):
+    """An ngspice killed by a signal fails its job, naming its deck; the call's other jobs end, and the next call
+    of the pool runs."""
+    fake_ngspice(KILLED)
+    with pool.Pool(kit, build=tmp_path / "build", workers=1) as runner:
+        killer = pool.Job("* kill this run\n" + POINTS, needs=("t50",), points=("1", "2"))
+        with pytest.raises(pool.RunError, match=r"^.*deck.sp: ngspice exited with -9$"):
+            runner.run([killer])
+        with pytest.raises(pool.RunError, match=r"deck.sp: ngspice exited with -9; 1 other jobs of the call failed too"):
+            runner.run([killer, dataclasses.replace(killer, deck=killer.deck.replace("1k", "2k"))])
+        with pytest.raises(pool.RunError, match="exited with -9"):
+            runner.run([job(tmp_path, part="r1 a b 3k"), killer])
+        assert len(entries(runner)) == 1
+        (result,) = runner.run([job(tmp_path)])
+    assert result["head"]["t50"] > 0
+
+
 def kill_or_run(job, *args):
-    """run_job, except that a job named `kill`, or whose deck opens `* kill`, kills the worker process that runs it."""
-    if job.name == "kill" or job.deck.startswith("* kill"):
+    """run_job, except that a job named `kill` kills the worker process that runs it."""
+    if job.name == "kill":
         os.kill(os.getpid(), signal.SIGKILL)
     return RUN_JOB(job, *args)
 
 
-def test_dead_worker_raises_and_the_pool_goes_on(tmp_path, kit, monkeypatch):
-    """The job is named by its name, or else by its deck's first line; the next call of the pool runs."""
+def test_dead_worker_of_a_process_executor_raises(tmp_path, kit, monkeypatch):
+    """With a process pool passed in, a worker process that dies fails its job by name; a job that runs through
+    such an executor gives its figures."""
     monkeypatch.setattr(pool, "run_job", kill_or_run)
+    with concurrent.futures.ProcessPoolExecutor(1) as executor:
+        with pool.Pool(kit, build=tmp_path / "build", workers=1, executor=executor) as runner:
+            (result,) = runner.run([job(tmp_path)])
+            assert result["head"]["t50"] > 0
+            with pytest.raises(pool.RunError, match="^kill: the worker process died"):
+                runner.run([dataclasses.replace(job(tmp_path, part="r1 a b 5k"), name="kill")])
+
+
+def test_hung_ngspice_is_ended_at_its_bound(tmp_path, kit, monkeypatch, fake_ngspice):
+    """An ngspice that never ends is killed, with its process group, at the run's bound; the run fails naming its
+    deck and gives no figure."""
+    fake_ngspice(f"echo $$ > {tmp_path}/hung.pid; sleep 600")
+    monkeypatch.setattr(pool, "BOUND_START", 1)
+    monkeypatch.setattr(pool, "BOUND_TRANSIENT", 0.5)
+    began = time.time()
     with pool.Pool(kit, build=tmp_path / "build", workers=1) as runner:
-        with pytest.raises(pool.RunError, match="^kill: the worker process died"):
-            runner.run([dataclasses.replace(job(tmp_path), name="kill")])
-        killer = pool.Job("* kill the worker\n" + POINTS, needs=("t50",), points=("1", "2"))
-        with pytest.raises(pool.RunError, match=r"^\* kill the worker: the worker process died.*(?<!unfinished)$"):
-            runner.run([job(tmp_path, part="r1 a b 3k"), killer])
-        assert len(entries(runner)) == 1
-        with pytest.raises(pool.RunError, match=r"^\* kill the worker: .*; 1 other jobs of the call were left unfinished"):
-            runner.run([killer, job(tmp_path, part="r1 a b 4k")])
-        (result,) = runner.run([job(tmp_path)])
-    assert result["head"]["t50"] > 0
-    assert runner.started == 6
+        with pytest.raises(pool.RunError, match=r"deck.sp: ngspice ran past its bound of 1.5 s .* and was ended"):
+            runner.run([job(tmp_path)])
+        assert entries(runner) == []
+    assert time.time() - began < 30
+    hung = int((tmp_path / "hung.pid").read_text())
+    with pytest.raises(ProcessLookupError):
+        os.kill(hung, 0)
+
+
+def test_bound_counts_transients():
+    one, many = pool.Job("x"), pool.Job("x", points=tuple(range(182)))
+    assert pool.bound(one) == pool.BOUND_START + pool.BOUND_TRANSIENT
+    assert pool.bound(many) == pool.BOUND_START + 182 * pool.BOUND_TRANSIENT
+
+
+def sized(count, name):
+    return pool.Job(f"* sized\n.param size={count} name_{name}=1\n.end\n", needs=("t",), points=tuple(str(n) for n in range(count)), name=name)
+
+
+@pytest.mark.parametrize("sizes, expected", [((1, 3, 2), ["3", "2", "1"]), ((2, 3, 1), ["3", "2", "1"]),
+                                             ((3, 1), ["3", "1"]), ((1, 3), ["3", "1"])])
+def test_longest_job_runs_first(tmp_path, kit, monkeypatch, sizes, expected):
+    """One worker takes the queued job of the most transients first, in either order of submission."""
+    ran = []
+
+    busy, gate = threading.Event(), threading.Event()
+
+    def record(job, *args):
+        # The first job holds the worker until the others are queued.
+        if job.name == "first":
+            busy.set()
+            assert gate.wait(10)
+        ran.append(job.name)
+        return {"head": {}, "points": [{"t": 1.0} for _ in job.points]}
+
+    monkeypatch.setattr(pool, "run_job", record)
+    with pool.Pool(kit, build=tmp_path / "build", workers=1, cache=False) as runner:
+        first = runner.submit([sized(1, "first")])
+        assert busy.wait(10)
+        rest = runner.submit([sized(count, str(count)) for count in sizes])
+        gate.set()
+        first(), rest()
+    assert ran[0] == "first" and ran[1:] == expected
+
+
+def test_equal_jobs_run_in_the_order_given(tmp_path, kit, monkeypatch):
+    ran = []
+    monkeypatch.setattr(pool, "run_job", lambda job, *args: ran.append(job.name) or {"head": {}, "points": [{"t": 1.0}]})
+    with pool.Pool(kit, build=tmp_path / "build", workers=1, cache=False) as runner:
+        runner.run([sized(1, name) for name in ("a", "b", "c")])
+    assert ran == ["a", "b", "c"]
+
+
+PACKED = """* cerise test deck: two slews and two loads a slew; 10 pF at 1 ps cannot reach its 50 % in 1 ns
+vin in 0 pwl(0 0 10p 0 11p 1)
+r1 in out 1k
+c1 out 0 100f
+.meas tran t50 when v(out)=0.5 rise=1
+.control
+alter @vin[pwl] = [ 0 0 1e-11 0 1.1e-11 1 ]
+foreach load 1e-13 {LOAD}
+  alter c1 $load
+  echo "cerise_point = slew=1ps,load=$load"
+  tran 1p 1n
+  destroy all
+end
+alter @vin[pwl] = [ 0 0 1e-11 0 5.1e-11 1 ]
+foreach load 1e-13 1e-12
+  alter c1 $load
+  echo "cerise_point = slew=40ps,load=$load"
+  tran 1p 1n
+  destroy all
+end
+quit
+.endc
+.end
+"""
+
+
+def test_packed_deck_that_misses_one_point_fails_naming_it(tmp_path, runner):
+    """One point of four cannot be measured: the run fails naming its slew and load, and nothing is stored."""
+    points = ("slew=1ps,load=1e-13", "slew=1ps,load=1e-11", "slew=40ps,load=1e-13", "slew=40ps,load=1e-12")
+    bad = pool.Job(pool.fill(PACKED, LOAD="1e-11"), needs=("t50",), points=points)
+    with pytest.raises(pool.RunError, match=r"deck.sp: at point slew=1ps,load=1e-11: .*measure +t50"):
+        runner.run([bad])
+    assert entries(runner) == []
+    good = pool.Job(pool.fill(PACKED, LOAD="2e-13"), needs=("t50",), points=points[:1] + ("slew=1ps,load=2e-13",) + points[2:])
+    (result,) = runner.run([good])
+    assert [point["t50"] > 0 for point in result["points"]] == [True] * 4

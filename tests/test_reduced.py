@@ -2,12 +2,11 @@ import csv
 import functools
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from cerise import cases, kit as kitmod, logic, reduce
+from cerise import cases, kit as kitmod, logic, reduce, tools
 from cerise.formats import spef
 from cerise.model import math as mathmod, moments, tree
 from cerise.units import FF, PF, PS
@@ -99,8 +98,7 @@ def sta_run(design, corner, way, tmp):
                          f'delay_max_{edge}]"')
     script = Path(tmp) / f"{design}_{corner}_{way}.tcl"
     script.write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
-                          timeout=300)
+    done = tools.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], bound=300)
     return done.returncode, done.stdout + done.stderr
 
 

@@ -1,11 +1,10 @@
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from cerise import characterise, kit as kitmod, logic
+from cerise import characterise, kit as kitmod, logic, tools
 from cerise.units import FF, NS, PF
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -66,8 +65,7 @@ def check(library, cases, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cases.v").write_text(verilog(cases))
     (folder / "cases.tcl").write_text(script(library, cases))
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "cases.tcl"], cwd=folder,
-                          capture_output=True, text=True)
+    done = tools.run(["sta", "-no_init", "-no_splash", "-exit", "cases.tcl"], cwd=folder)
     log = done.stdout + done.stderr
     problems = [f"{library.name}: OpenSTA says: {line.strip()}" for line in log.splitlines() if PROBLEM.search(line)]
     if done.returncode != 0:
@@ -174,7 +172,7 @@ def rise_slew_at_y(library, folder):
                                   f"set_input_transition {SLEW:g} [get_ports in]\nset_load {25 * FF / PF:g} [get_ports out]\n"
                                   "report_checks -from [get_ports in] -rise_to [get_ports out] -unconstrained "
                                   "-digits 6 -fields {slew}\n")
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "x.tcl"], cwd=folder, capture_output=True, text=True)
+    done = tools.run(["sta", "-no_init", "-no_splash", "-exit", "x.tcl"], cwd=folder)
     assert done.returncode == 0 and not PROBLEM.search(done.stdout + done.stderr), done.stdout + done.stderr
     found = re.search(r"^\s*(\S+)\s+\S+\s+\S+\s+\^ u/Y \(sg13g2_xnor2_1\)$", done.stdout, re.M)
     assert found, done.stdout

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from cerise import characterise, drivers, kit as kitmod, logic, outputs, pending
+from cerise import characterise, drivers, kit as kitmod, logic, outputs, pending, tools
 from cerise.spice import measure, pool
 from cerise.units import FF, PS
 
@@ -283,8 +283,7 @@ def test_opensta_times_a_to_z_at_the_load_on_the_net(tmp_path):
         f"set_input_transition {characterise.REFERENCE_SLEW * 1e9:.6g} a\nset_load 0.001 z\n"
         "set_cmd_units -time ps -digits 6\n"
         "report_checks -unconstrained -rise_from a -fields {capacitance} -digits 6\n")
-    import subprocess
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "t.tcl"], cwd=tmp_path, capture_output=True, text=True)
+    done = tools.run(["sta", "-no_init", "-no_splash", "-exit", "t.tcl"], cwd=tmp_path)
     match = re.search(r"^\s+\d+\.\d+\s+(\d+\.\d+)\s+\d+\.\d+\s+\^\s+u/Z", done.stdout, re.M)
     assert done.returncode == 0 and match, done.stdout + done.stderr
     result = outputs.load(BUILD / "results", "tt_27", ebufn(kitmod.kit()))

@@ -1,13 +1,11 @@
 import json
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from cerise import characterise, kit as kitmod
+from cerise import characterise, kit as kitmod, tools
 from cerise.units import FF, NS, PF
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,8 +29,7 @@ LIBRARIES += [pytest.param(ROOT / "build" / "drivers" / f"cerise_{corner}_linear
 
 
 def run(argv, folder):
-    # ABC leaves its scratch folders under TMPDIR when it fails; they stay in the test's own folder.
-    return subprocess.run(argv, cwd=folder, capture_output=True, text=True, env=os.environ | {"TMPDIR": str(folder)})
+    return tools.run(argv, cwd=folder)
 
 
 def last_error(done):

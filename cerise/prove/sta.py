@@ -1,13 +1,11 @@
 import dataclasses
 import math
 import re
-import shutil
 import statistics
-import subprocess
 import tempfile
 from pathlib import Path
 
-from .. import kit as kitmod, logic, pending as pendingmod
+from .. import kit as kitmod, logic, pending as pendingmod, tools
 from ..spice import pool
 from ..units import NS, PS
 from . import playback, tables
@@ -55,15 +53,12 @@ def script_text(library, verilog, top, parasitics, way, slews, cell_arcs, wire_a
 
 def run_sta(script, folder):
     """OpenSTA's log of a script. A missing sta, an exit other than 0, a time-out, or any warning or error fails."""
-    if shutil.which("sta") is None:
-        raise StaError("OpenSTA (sta) is not on PATH")
     path = Path(folder) / "dcalc_run.tcl"
     path.write_text(script)
     try:
-        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(path)], capture_output=True, text=True,
-                              timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise StaError(f"OpenSTA ran past {TIMEOUT} s on {path}") from None
+        done = tools.run(["sta", "-no_init", "-no_splash", "-exit", str(path)], bound=TIMEOUT)
+    except tools.ToolError as error:
+        raise StaError(f"OpenSTA on {path}: {error}") from None
     log = done.stdout + done.stderr
     if done.returncode != 0:
         raise StaError(f"OpenSTA exited {done.returncode}: {log.strip()[-400:]}")

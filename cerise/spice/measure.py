@@ -31,6 +31,18 @@ def number(text):
     return value
 
 
+def point_of(text, line):
+    """The label of the point whose figures a log line falls among, or None before the first point."""
+    label = None
+    for seen in text.splitlines():
+        match = FIGURE.match(seen)
+        if match and match[1] == POINT:
+            label = match[2]
+        if seen.strip() == line:
+            return label
+    return None
+
+
 def windows(text):
     """[(name, start, end)] in s of every window that the log prints, in order; nan where ngspice printed nan."""
     found = []

@@ -4,15 +4,19 @@ import concurrent.futures.process
 import dataclasses
 import functools
 import hashlib
+import heapq
+import itertools
 import json
 import math
 import operator
 import os
 import re
 import shutil
+import signal
 import socket
 import subprocess
 import tempfile
+import threading
 from pathlib import Path
 
 from . import measure
@@ -171,6 +175,11 @@ class Job:
     points: tuple = ()
     name: str = ""
 
+    @property
+    def transients(self):
+        """The transients that the deck runs: one a point, or one."""
+        return max(1, len(self.points))
+
 
 # MEASURE WINDOWS
 # Past its stop time, ngspice clips a .meas tran window (from, to, td, at), or integrates nothing and
@@ -272,67 +281,95 @@ def _evaluate(text, params, chain=()):
 
 
 def _windows(deck, where):
-    """{measure: [(word, s)]} of the deck's .meas tran times, each within the transient; or RunError naming where.
+    """{measure: [[(word, s)], ...]} of the deck's .meas tran times, a window for each tran line that prints the
+    measure, in order, each within its transient; or RunError naming where. A measure without times maps to
+    windows that are [].
 
-    A measure without times maps to []. The stop time is the least of the deck's tran stop times.
+    A measure of the netlist is printed after every transient, with the .param values in force for it
+    (`alterparam` takes effect at the next `reset`); a measure of the .control block once, on the transient
+    run just before it.
     """
-    # Params, measures and stop times
-    params, measures, stops = {}, {}, []
-    for card, control in _cards(deck):
+    # Params, measures and transients
+    base, netlist, steps = {}, {}, []
+    for card, in_control in _cards(deck):
         words = card.split()
-        if not control and words[0].lower() == ".param":
+        if not in_control and words[0].lower() == ".param":
             for name, text in ASSIGNMENT.findall(card[len(words[0]):]):
-                params[name.lower()] = None if name.lower() in params else text
-        elif control and words[0].lower() == "alterparam":
-            for name, _ in ASSIGNMENT.findall(card[len(words[0]):]):
-                params[name.lower()] = None
-        elif MEAS.match(card) and (words[0].startswith(".") != control):
+                base[name.lower()] = None if name.lower() in base else text
+        elif in_control and words[0].lower() in ("alterparam", "reset"):
+            steps.append((words[0].lower(), ASSIGNMENT.findall(card[len(words[0]):])))
+        elif MEAS.match(card) and (words[0].startswith(".") != in_control):
             name, rest = MEAS.match(card).groups()
-            measures[name.lower()] = [(word.lower(), text) for word, text in TIME_WORD.findall(rest)]
-        elif TRAN.match(card) and (words[0].startswith(".") != control):
-            stops.append(words[2] if len(words) > 2 else "")
+            times = [(word.lower(), text) for word, text in TIME_WORD.findall(rest)]
+            if in_control:
+                steps.append(("meas", (name.lower(), times)))
+            else:
+                netlist[name.lower()] = times
+        elif TRAN.match(card) and (words[0].startswith(".") != in_control):
+            steps.append(("tran", words[2] if len(words) > 2 else ""))
 
-    # Window times
-    found = {}
-    for name, times in measures.items():
+    def evaluate(what, text, params):
         try:
-            found[name] = [(word, _evaluate(text, params)) for word, text in times]
+            return _evaluate(text, params)
         except ValueError as error:
-            raise RunError(f"{where}: cannot check the window of measure {name}: {error}") from None
-    if not any(found.values()):
-        return found
+            raise RunError(f"{where}: cannot check {what}: {error}") from None
 
-    # Each within the transient
-    try:
-        stop = min(_evaluate(text, params) for text in stops) if stops else None
-    except ValueError as error:
-        raise RunError(f"{where}: cannot check the measure windows: tran stop time {error}") from None
-    if stop is None:
-        raise RunError(f"{where}: cannot check the measure windows: the deck has no tran")
-    for name, times in found.items():
-        for word, seconds in times:
+    # Each window against its transient's stop time
+    found = {name: [] for name in netlist}
+    params, altered, stop = dict(base), {}, None
+
+    def place(name, times, stop):
+        window = [(word, evaluate(f"the window of measure {name}", text, params)) for word, text in times]
+        for word, seconds in window:
+            if stop is None:
+                raise RunError(f"{where}: cannot check the window of measure {name}: no transient runs before it")
             if seconds > stop * (1 + ROUNDING):
                 raise RunError(f"{where}: measure {name}: {word}={seconds:.6g} s lies past the transient's stop "
                                f"time {stop:.6g} s")
+        found.setdefault(name, []).append(window)
+
+    for kind, value in steps:
+        if kind == "alterparam":
+            altered.update((name.lower(), text) for name, text in value)
+        elif kind == "reset":
+            params.update(altered)
+            altered = {}
+        elif kind == "tran":
+            stop = None
+            if any(times for times in netlist.values()) or any(step == "meas" for step, _ in steps):
+                stop = evaluate("the measure windows: tran stop time", value, params)
+            for name, times in netlist.items():
+                place(name, times, stop)
+        else:
+            place(*value, stop)
+    if any(times for times in netlist.values()) and not any(kind == "tran" for kind, _ in steps):
+        raise RunError(f"{where}: cannot check the measure windows: the deck has no tran")
     return found
 
 
 def _check_printed(windows, text, deck_path):
-    """RunError unless every window that ngspice printed is the one that the deck asks for."""
+    """RunError unless every window that ngspice printed is the one that the deck asks for.
+
+    A measure's windows are taken in the deck's order; the last holds for any later print (a tran inside a
+    foreach loop runs more often than the deck writes it).
+    """
     try:
         printed = measure.windows(text)
     except measure.MeasureError as error:
         raise RunError(f"{deck_path}: {error}") from None
+    seen = {}
     for name, start, end in printed:
         if math.isnan(start) or math.isnan(end):
             raise RunError(f"{deck_path}: measure {name}: ngspice printed the window from={start} to={end}: "
                            "it lies past the transient")
         if name not in windows:
             raise RunError(f"{deck_path}: cannot check the window of measure {name}: the deck has no .meas tran {name}")
-        asked = dict(reversed(windows[name]))
-        for word, seen in (("from", start), ("to", end)):
-            if word in asked and not math.isclose(seen, asked[word], rel_tol=PRINTED):
-                raise RunError(f"{deck_path}: measure {name}: ngspice used {word}={seen:.6g} s, "
+        entries = windows[name]
+        asked = dict(reversed(entries[min(seen.get(name, 0), len(entries) - 1)]))
+        seen[name] = seen.get(name, 0) + 1
+        for word, value in (("from", start), ("to", end)):
+            if word in asked and not math.isclose(value, asked[word], rel_tol=PRINTED):
+                raise RunError(f"{deck_path}: measure {name}: ngspice used {word}={value:.6g} s, "
                                f"the deck asks {word}={asked[word]:.6g} s")
 
 
@@ -350,7 +387,8 @@ def _check(job, text, returncode, deck_path, windows=None):
     bad = measure.errors(text)
     if returncode != 0 or bad:
         first = bad[0] if bad else f"ngspice exited with {returncode}"
-        raise RunError(f"{deck_path}: {first}")
+        where = measure.point_of(text, bad[0]) if bad else None
+        raise RunError(f"{deck_path}: " + (f"at point {where}: " if where else "") + first)
     try:
         head, points = measure.parse(text)
     except measure.MeasureError as error:
@@ -395,13 +433,25 @@ def _label(job):
     return job.name or next((line.strip() for line in job.deck.splitlines() if line.strip()), "a job with an empty deck")
 
 
-def run_job(job, key, spiceinit, run_root, pdk_root):
-    """Run one job in this worker's run folder. Returns its figures; raises RunError. Worker side.
+# A run's bound, far above ngspice's own time (0.1 to 3 s a transient of a cell), so that a hung ngspice ends
+# and fails its deck. It never decides a figure: a run past it has none.
+BOUND_START = 300  # s
+BOUND_TRANSIENT = 60  # s
 
-    Each worker process owns one run folder, <run_root>/<host>-<pid>/; each job runs in a subfolder whose
-    name starts with its cache key, with a copy of the kit's .spiceinit beside the deck.
+
+def bound(job):
+    """The time (s) after which a run of the job is ended as hung."""
+    return BOUND_START + BOUND_TRANSIENT * job.transients
+
+
+def run_job(job, key, spiceinit, run_root, pdk_root, worker=None, started=None):
+    """Run one job in its worker's run folder. Returns its figures; raises RunError. Worker side.
+
+    Each worker owns one run folder, <run_root>/<worker>/ (default <host>-<pid>); each job runs in a
+    subfolder whose name starts with its cache key, with a copy of the kit's .spiceinit beside the deck.
+    started(process) is told of the ngspice process, so that the pool can end it.
     """
-    worker = Path(run_root) / f"{socket.gethostname()}-{os.getpid()}"
+    worker = Path(run_root) / (worker or f"{socket.gethostname()}-{os.getpid()}")
     worker.mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix=f"{key}.", dir=worker))
     deck_path = folder / "deck.sp"
@@ -411,20 +461,57 @@ def run_job(job, key, spiceinit, run_root, pdk_root):
     # The kit's PDK whatever the caller's environment, and one thread a run
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1",
                SPICE_USERINIT_DIR=str(folder), HOME=str(folder))
+    # ngspice in a session of its own, out of reach of the terminal's Ctrl-C, which the pool handles; it dies
+    # with the thread that started it (setpriv's parent-death signal), so no run outlives a killed pool.
+    limit = bound(job)
     with open(folder / "deck.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
+        process = subprocess.Popen(["setpriv", "--pdeathsig", "KILL", "ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                                   stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, start_new_session=True)
+        if started:
+            started(process)
+        try:
+            returncode = process.wait(timeout=limit)
+        except subprocess.TimeoutExpired:
+            end(process)
+            raise RunError(f"{deck_path}: ngspice ran past its bound of {limit} s ({BOUND_START} s and {BOUND_TRANSIENT} s "
+                           f"a transient) and was ended; the run has no figures") from None
+        finally:
+            if started:
+                started(process, done=True)
     text = (folder / "deck.log").read_text(errors="replace")
-    figures = _check(job, text, done.returncode, deck_path, windows)
+    figures = _check(job, text, returncode, deck_path, windows)
     shutil.rmtree(folder, ignore_errors=True)
     return figures
 
 
-class Pool:
-    """Runs jobs through the cache and an executor.
+def end(process):
+    """Kill a run's process group, unless it has ended, and reap it."""
+    if process.poll() is None:
+        try:
+            os.killpg(process.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+    process.wait()
 
-    The executor is a local process pool with a worker for each core that the process may use, unless
-    workers or CERISE_WORKERS says otherwise; any concurrent.futures Executor can be passed in.
+
+class Interrupted(RunError):
+    """A job that did not run or was ended because the pool was closed first."""
+
+
+@dataclasses.dataclass
+class _Task:
+    job: Job
+    key: str
+    future: concurrent.futures.Future
+
+
+class Pool:
+    """Runs jobs through the cache, longest first, on a fixed number of workers.
+
+    The workers are threads of this process, each starting one ngspice at a time in its own run folder,
+    unless workers or CERISE_WORKERS says otherwise, one for each core that the process may use. Jobs wait in
+    one queue, the job of the most transients first (the earliest of equals), whichever thread submitted
+    them. Any concurrent.futures Executor can be passed in: each worker then hands its job to it.
     started counts ngspice runs started by this pool; transients counts their points.
     """
 
@@ -434,11 +521,15 @@ class Pool:
         self.cache_dir = self.build / "cache"
         self.run_root = self.build / "runs"
         self.workers = workers or int(os.environ.get("CERISE_WORKERS", 0)) or len(os.sched_getaffinity(0))
-        self._executor, self._own = executor, executor is None
+        self._executor = executor
         self.use_cache = cache
         self.started = self.transients = self.hits = 0
         self._version = self._osdi = None
         self._digests = {}
+        self._lock = threading.Lock()
+        self._ready = threading.Condition(self._lock)
+        self._queue, self._order, self._threads, self._running = [], itertools.count(), [], set()
+        self._closed = False
 
     def __enter__(self):
         return self
@@ -447,15 +538,21 @@ class Pool:
         self.close()
 
     def close(self):
-        if self._own and self._executor is not None:
-            self._executor.shutdown(cancel_futures=True)
-            self._executor = None
-
-    @property
-    def executor(self):
-        if self._executor is None:
-            self._executor = concurrent.futures.ProcessPoolExecutor(max_workers=self.workers)
-        return self._executor
+        """End the workers: every job still queued fails, and every ngspice still running is killed."""
+        with self._ready:
+            self._closed = True
+            queued, self._queue = self._queue, []
+            running = list(self._running)
+            self._ready.notify_all()
+        for _, _, task in queued:
+            if task.future.set_running_or_notify_cancel():
+                task.future.set_exception(Interrupted(f"{_label(task.job)}: the pool was closed before the job ran"))
+        for process in running:
+            end(process)
+        for thread in self._threads:
+            if thread is not threading.current_thread():
+                thread.join()
+        self._threads = []
 
     def _file_digest(self, path):
         stat = path.stat()
@@ -471,8 +568,9 @@ class Pool:
         or loads (all the way down), the compiled device models that .spiceinit loads, the .spiceinit, and
         `ngspice --version`, asked once a pool.
         """
-        if self._version is None:
-            self._version = ngspice_version()
+        with self._lock:
+            if self._version is None:
+                self._version = ngspice_version()
         spiceinit = self.kit.spiceinit
         if self._osdi is None:
             self._osdi = [self.kit.root / "libs.tech" / "ngspice" / "osdi" / Path(_unquote(word)).name
@@ -506,28 +604,65 @@ class Pool:
             return None
         return figures
 
-    def _broken(self, jobs):
-        """RunError for the jobs, first to last submitted, that a dead worker process left unfinished.
-
-        The next run gets a fresh executor, when the executor is the pool's own.
-        """
-        if self._own and self._executor is not None:
-            self._executor.shutdown(wait=True, cancel_futures=True)
-            self._executor = None
-        others = f"; {len(jobs) - 1} other jobs of the call were left unfinished" if len(jobs) > 1 else ""
-        return RunError(f"{_label(jobs[0])}: the worker process died before the job finished (killed or crashed){others}")
-
     def _store(self, key, figures):
         # Only the calling process writes the cache, to a name of its own, then renames it into place.
         if self.use_cache:
             _write_atomic(self.cache_dir / key[:2] / f"{key}.json", json.dumps(figures))
 
-    def run(self, jobs):
-        """The figures of each job, in order. The first failed run raises RunError; nothing is cached for it.
+    # WORKERS
 
-        A worker process that dies is a RunError naming a job that it left unfinished.
+    def _running_process(self, process, done=False):
+        with self._lock:
+            if done:
+                self._running.discard(process)
+            elif self._closed:
+                end(process)
+            else:
+                self._running.add(process)
+
+    def _serve(self, number):
+        """A worker: the longest job queued, then the next, until the pool is closed."""
+        worker = f"{socket.gethostname()}-{os.getpid()}-{number}"
+        while True:
+            with self._ready:
+                while not self._queue and not self._closed:
+                    self._ready.wait()
+                if self._closed:
+                    return
+                _, _, task = heapq.heappop(self._queue)
+            if not task.future.set_running_or_notify_cancel():
+                continue
+            try:
+                if self._executor is None:
+                    figures = run_job(task.job, task.key, self.kit.spiceinit, self.run_root, self.kit.root.parent,
+                                      worker, self._running_process)
+                else:
+                    figures = self._executor.submit(run_job, task.job, task.key, self.kit.spiceinit, self.run_root,
+                                                    self.kit.root.parent).result()
+            except concurrent.futures.process.BrokenProcessPool:
+                task.future.set_exception(RunError(f"{_label(task.job)}: the worker process died before the job "
+                                                   f"finished (killed or crashed)"))
+            except BaseException as error:
+                task.future.set_exception(error)
+            else:
+                task.future.set_result(figures)
+
+    def _start_workers(self):
+        # Called with the lock held
+        while len(self._threads) < self.workers:
+            thread = threading.Thread(target=self._serve, args=(len(self._threads),), daemon=True,
+                                      name=f"cerise-worker-{len(self._threads)}")
+            thread.start()
+            self._threads.append(thread)
+
+    # RUNS
+
+    def submit(self, jobs):
+        """Queue the jobs and return wait(): the figures of each job, in order, once all have run.
+
+        wait() raises the first failure of the call (RunError) after every job of the call has ended; nothing
+        is cached for a failed run. It may be called again and gives the same figures.
         """
-        # Cache hits, then the rest submitted once a key
         jobs = list(jobs)
         keys = [self.key(job) for job in jobs]
         results, futures, named = {}, {}, {}
@@ -537,34 +672,41 @@ class Pool:
             cached = self._cached(key, job)
             if cached is not None:
                 results[key] = cached
-                self.hits += 1
+                with self._lock:
+                    self.hits += 1
                 continue
-            try:
-                futures[key] = self.executor.submit(run_job, job, key, self.kit.spiceinit, self.run_root,
-                                                    self.kit.root.parent)
-            except concurrent.futures.process.BrokenProcessPool:
-                for future in futures.values():
-                    future.cancel()
-                raise self._broken([job]) from None
-            named[key] = job
-            self.started += 1
-            self.transients += max(1, len(job.points))
+            futures[key], named[key] = concurrent.futures.Future(), job
+        with self._ready:
+            if self._closed and futures:
+                raise Interrupted(f"{_label(next(iter(named.values())))}: the pool is closed")
+            for key, future in futures.items():
+                job = named[key]
+                heapq.heappush(self._queue, (-job.transients, next(self._order), _Task(job, key, future)))
+                self.started += 1
+                self.transients += job.transients
+            self._start_workers()
+            self._ready.notify_all()
+        done = {}
 
-        # Results as they come, each stored
-        keyed = {future: key for key, future in futures.items()}
-        try:
-            for future in concurrent.futures.as_completed(keyed):
-                key = keyed[future]
-                try:
-                    results[key] = future.result()
-                except concurrent.futures.process.BrokenProcessPool:
-                    concurrent.futures.wait(keyed)
-                    lost = [named[other] for other, pending in futures.items() if not pending.cancelled()
-                            and isinstance(pending.exception(), concurrent.futures.process.BrokenProcessPool)]
-                    raise self._broken(lost) from None
-                self._store(key, results[key])
-        except BaseException:
-            for future in keyed:
-                future.cancel()
-            raise
-        return [results[key] for key in keys]
+        def wait():
+            if not done:
+                concurrent.futures.wait(futures.values())
+                failed = [(named[key], future.exception()) for key, future in futures.items() if future.exception()]
+                for key, future in futures.items():
+                    if future.exception() is None:
+                        results[key] = future.result()
+                        self._store(key, results[key])
+                done["failed"] = failed
+            if done["failed"]:
+                job, error = done["failed"][0]
+                others = len(done["failed"]) - 1
+                if others and isinstance(error, RunError):
+                    raise type(error)(f"{error}; {others} other jobs of the call failed too") from None
+                raise error
+            return [results[key] for key in keys]
+        return wait
+
+    def run(self, jobs):
+        """The figures of each job, in order. A failed run raises RunError once the call's other jobs have ended;
+        nothing is cached for it."""
+        return self.submit(jobs)()

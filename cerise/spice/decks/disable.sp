@@ -1,20 +1,22 @@
-* cerise disable: {CELL}, {PIN} {IN_EDGE} disables {OUT} ({OUT_EDGE}: from driven level {DRIVEN} to Z); one input slew, the loads looped
-* Input: a straight ramp from t0 that lasts ramp (s); its 20-80 % time is the table's slew.
+* cerise disable: {CELL}, {PIN} {IN_EDGE} disables {OUT} ({OUT_EDGE}: from driven level {DRIVEN} to Z); every slew and load in one process
+* Input: a straight ramp from t0; its 20-80 % time is the table's slew. The process runs every slew and
+* every load of the table: the ramp set with alter of the source's PWL, the load with alter of the
+* capacitor, in place (no re-parse), and each transient's plot destroyed after it.
 * The output drives its load and a pull resistor of {RPULL} ohm to {PULL}, the rail opposite its
 * driven level. When the driver lets go, the resistor moves the output; the delay is taken where it
 * crosses the Liberty header's output threshold, 50 % of vdd, and the transition at the header's
 * slew thresholds, 20 and 80 %. The resistor holds the driven level a little off its rail.
-* Printed at each load: vstart (the output where the input has gone a fifth of its way, V), tin, tin20, tin80, t50, t20, t80 (s).
+* Printed at each point (cerise_point = slew=SLEWps,load=LOAD): vstart (the output where the input has gone a fifth of its way, V), tin, tin20, tin80, t50, t20, t80 (s).
 {MODELS}
 .include {NETLIST}
 .temp {TEMP}
 .param vdd={VDD}
-.param ramp={RAMP} t0={T0} cl={LOAD0}
+.param cl={LOAD0}
 .option autostop method=gear reltol={RELTOL}
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 {SIDES}
-vin {PIN_NODE} 0 pwl(0 {V0} {t0} {V0} {t0+ramp} {V1})
+vin {PIN_NODE} 0 pwl({PWL})
 xdut {PORTS} {CELL}
 cload {OUT_NODE} 0 {cl}
 rpull {OUT_NODE} {PULL} {RPULL}
@@ -27,11 +29,7 @@ rpull {OUT_NODE} {PULL} {RPULL}
 .meas tran t80 when v({OUT_NODE})={0.8*vdd} {OUT_EDGE}=1
 .control
 set num_threads=1
-foreach load {LOADS}
-  alter cload $load
-  echo "cerise_point = $load"
-  tran {TSTEP} {TSTOP} 0 {TMAX}
-end
+{RUNS}
 quit
 .endc
 .end

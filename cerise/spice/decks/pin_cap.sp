@@ -6,7 +6,6 @@
 * Printed: qrise, qfall (C, into each pin from its source, from t0 / 2 to tend, 3 ns after the pin's own 50 %);
 * qhalfrise, qhalffall: the same up to the pin's own 50 % crossing, the middle of the ramp; irise0, ifall0 (A):
 * each source's current at rest, low and high, which Cerise takes off the charges as the static current.
-* A run for the timing capacitances alone ends with the ramp, and its qrise and qfall with it.
 {MODELS}
 .include {NETLIST}
 .temp {TEMP}

@@ -1,6 +1,6 @@
 # Cerise
 
-Cerise characterises six SG13G2 standard cells with ngspice, reduces RC nets to pi
+Cerise characterises SG13G2 standard cells (six built, a seventh to come) with ngspice, reduces RC nets to pi
 models with fitted driver models, and proves both against ngspice and OpenSTA, per sink,
 per corner and per class of arc. Every number in its models comes from its own ngspice
 runs on the installed ihp-sg13g2 kit.
@@ -11,9 +11,10 @@ Two commands do all set-up:
     make test    # the same, then the tests, `signoff run signoff/cerise.toml` (whose benches run the proofs),
                  # the histograms in build/histograms/, and the pending list
 
-The cells built are those that `cerise/cells.toml` marks `built = true`: all six, sg13g2_buf_8,
-sg13g2_a221oi_1, sg13g2_mux2_2, sg13g2_xnor2_1, sg13g2_nand2b_2 and sg13g2_ebufn_2, whose TE_B to Z
-arcs are three_state_enable and three_state_disable groups. `make run` writes one NLDM Liberty per
+The cells built are those that `cerise/cells.toml` marks `built = true`: six of the seven,
+sg13g2_buf_8, sg13g2_a221oi_1, sg13g2_mux2_2, sg13g2_xnor2_1, sg13g2_nand2b_2 and sg13g2_ebufn_2, whose
+TE_B to Z arcs are three_state_enable and three_state_disable groups. The seventh, sg13g2_inv_1, is not
+built yet (its driver file holds its capacitances alone) and stands on `signoff/pending`. `make run` writes one NLDM Liberty per
 corner (`build/lib/cerise_ff_m40.lib`, `build/lib/cerise_tt_27.lib`, `build/lib/cerise_ss_125.lib`),
 a driver file per cell and corner (`build/drivers/<corner>/<cell>.toml`), the same drivers as a
 `generic_cmos` library (`build/drivers/cerise_<corner>_linear.lib`), each characterised cell's tables
@@ -58,6 +59,7 @@ exits 0. Every error of the project's own kinds is one line naming the file, cel
 
 - Python 3.11 or newer, with `venv`; `pip` installs numpy, sympy, liberty-parser, matplotlib, pytest and hypothesis into `.venv`.
 - ngspice 45 with the OSDI device models of the kit.
+- `setpriv` (util-linux), through which each ngspice run dies with the command that started it.
 - The kit ihp-sg13g2 under `$PDK_ROOT`. Every ngspice run sets `PDK=ihp-sg13g2` itself.
 - OpenSTA (`sta`) and Yosys, which `signoff` runs on the written Liberty.
 - `signoff`, the sign-off command. Its last line is the verdict, and only
@@ -66,7 +68,9 @@ exits 0. Every error of the project's own kinds is one line naming the file, cel
   holds a row.
 
 `.ci/run` installs `make` and `patch` from Debian where they are missing, checks for the
-tools above, and calls `make test`. `.venv` holds only the packages that Cerise imports;
+tools above, and calls `make test`. Every call of ngspice, OpenSTA or Yosys, in the product and in
+the tests, has a bound far above the tool's own time; a run past it is ended and fails naming its
+deck or command (the note *Method*, section Runs). `.venv` holds only the packages that Cerise imports;
 Cerise runs from this folder as `.venv/bin/python -m cerise.cli COMMAND`, with the commands
 `characterise`, `cases`, `reduce`, `prove kit`, `prove playback`, `prove sta`, `prove caps`, `histograms`, `pending` and `all` (progress on stderr).
 `make test` prints the time of each stage (`stage NAME: N s, exit CODE`), and `.ci/run` the whole (`stage all: N s`).
@@ -77,10 +81,12 @@ Cerise runs from this folder as `.venv/bin/python -m cerise.cli COMMAND`, with t
   corner); the corners, read from the locked `signoff/cerise.limits.toml`.
 - `cerise/units.py`: the SI size of every unit that Cerise writes or reads.
 - `cerise/cells.toml`: the six cells, their Liberty functions, pin classes and sink states.
-- `cerise/spice/decks/*.sp`: ngspice deck templates; `delay_slew`, `enable`, `disable` and `pin_cap`
-  characterise the cells (`pin_cap` also the timing capacitances); `net` is a whole case at transistor
-  level, `reduced` its reduced model.
-- `cerise/spice/pool.py`: the job pool over `concurrent.futures`, run folders and the cache.
+- `cerise/spice/decks/*.sp`: ngspice deck templates; `delay_slew`, `enable`, `disable`, `pin_cap` and
+  `timing_cap` characterise the cells, each delay deck running every slew and load of its arc, edge and
+  side state in one process; `net` is a whole case at transistor level, `reduced` its reduced model.
+- `cerise/spice/pool.py`: the job pool (worker threads, the longest job first, a bound on each run), run
+  folders and the cache.
+- `cerise/tools.py`: OpenSTA and Yosys runs, each with its environment and bound.
 - `cerise/spice/measure.py`: reading `name = value` figures; delay, slew, charge over swing.
 - `cerise/characterise.py`, `cerise/liberty.py`: side states, tables, pin capacitances, Liberty.
 - `cerise/tech.py`: per-layer wire R and C and via R from the kit's technology LEF.
@@ -129,4 +135,6 @@ note *Method* in `doc/` gives the decks, thresholds, side states, pin capacitanc
 model tree and outputs, with every figure that a check needs.
 
 The cache lives in `build/cache`; a hit starts no ngspice. `CERISE_WORKERS` sets the
-number of worker processes (default: the cores this process may use).
+number of workers, each running one ngspice at a time (default: the cores this process may use).
+`characterise` prints, per corner, its ngspice processes, transients, wall and CPU seconds. One Ctrl-C
+ends a command with one line and exit code 130, its ngspice runs killed and its outputs as they were.
