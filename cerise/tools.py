@@ -29,13 +29,15 @@ def run(argv, cwd=None, bound=None, input=None):
     children (yosys-abc) end with it.
     """
     tool = os.path.basename(argv[0])
-    if shutil.which(argv[0]) is None:
-        raise ToolError(f"{tool} is not on PATH")
+    for needed in (argv[0], "setpriv"):
+        if shutil.which(needed) is None:
+            raise ToolError(f"{os.path.basename(needed)} is not on PATH")
     limit = BOUNDS[tool] if bound is None else bound
     with tempfile.TemporaryDirectory(prefix="cerise-", dir="/tmp") as scratch:
-        process = subprocess.Popen(argv, cwd=cwd, env=environment(scratch), stdin=subprocess.PIPE if input is not None
-                                   else subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
-                                   start_new_session=True)
+        # In a session of its own, dying with the thread that started it (setpriv's parent-death signal)
+        process = subprocess.Popen(["setpriv", "--pdeathsig", "KILL", *argv], cwd=cwd, env=environment(scratch),
+                                   stdin=subprocess.PIPE if input is not None else subprocess.DEVNULL,
+                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
         try:
             stdout, stderr = process.communicate(input, timeout=limit)
         except subprocess.TimeoutExpired:

@@ -2,6 +2,7 @@ import concurrent.futures
 import dataclasses
 import json
 import os
+import shutil
 import signal
 import subprocess
 import threading
@@ -376,14 +377,14 @@ def test_dead_worker_of_a_process_executor_raises(tmp_path, kit, monkeypatch):
 
 
 def test_hung_ngspice_is_ended_at_its_bound(tmp_path, kit, monkeypatch, fake_ngspice):
-    """An ngspice that never ends is killed, with its process group, at the run's bound; the run fails naming its
-    deck and gives no figure."""
+    """An ngspice that prints nothing for the stall bound is killed, with its process group; the run fails naming
+    its deck and gives no figure."""
     fake_ngspice(f"echo $$ > {tmp_path}/hung.pid; sleep 600")
-    monkeypatch.setattr(pool, "BOUND_START", 1)
-    monkeypatch.setattr(pool, "BOUND_TRANSIENT", 0.5)
+    monkeypatch.setattr(pool, "STALL", 1)
+    monkeypatch.setattr(pool, "POLL", 0.1)
     began = time.time()
     with pool.Pool(kit, build=tmp_path / "build", workers=1) as runner:
-        with pytest.raises(pool.RunError, match=r"deck.sp: ngspice ran past its bound of 1.5 s .* and was ended"):
+        with pytest.raises(pool.RunError, match=r"deck.sp: ngspice printed nothing for 1 s and was ended; the run has no"):
             runner.run([job(tmp_path)])
         assert entries(runner) == []
     assert time.time() - began < 30
@@ -392,10 +393,48 @@ def test_hung_ngspice_is_ended_at_its_bound(tmp_path, kit, monkeypatch, fake_ngs
         os.kill(hung, 0)
 
 
-def test_bound_counts_transients():
-    one, many = pool.Job("x"), pool.Job("x", points=tuple(range(182)))
-    assert pool.bound(one) == pool.BOUND_START + pool.BOUND_TRANSIENT
-    assert pool.bound(many) == pool.BOUND_START + 182 * pool.BOUND_TRANSIENT
+def test_a_run_that_goes_on_printing_is_not_ended(tmp_path, kit, monkeypatch, fake_ngspice):
+    """A run that prints more often than the stall bound runs on past it: the bound is on silence, not on length."""
+    fake_ngspice("for n in 1 2 3 4 5 6; do echo waiting $n; sleep 0.5; done")
+    monkeypatch.setattr(pool, "STALL", 1)
+    monkeypatch.setattr(pool, "POLL", 0.1)
+    with pool.Pool(kit, build=tmp_path / "build", workers=1) as runner:
+        (result,) = runner.run([job(tmp_path)])
+    assert result["head"]["t50"] > 0
+
+
+def test_a_hung_run_names_its_last_point(tmp_path, kit, monkeypatch, fake_ngspice):
+    """A packed run that hangs after its first point names that point."""
+    fake_ngspice('echo "cerise_point = slew=1ps,load=1e-13"; sleep 600')
+    monkeypatch.setattr(pool, "STALL", 1)
+    monkeypatch.setattr(pool, "POLL", 0.1)
+    with pool.Pool(kit, build=tmp_path / "build", workers=1) as runner:
+        with pytest.raises(pool.RunError, match=r"printed nothing for 1 s after point slew=1ps,load=1e-13 and was ended"):
+            runner.run([job(tmp_path)])
+
+
+def test_a_hung_version_is_ended(tmp_path, kit, monkeypatch):
+    """`ngspice --version` that never answers fails at its bound."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").write_text("#!/bin/sh\nsleep 600\n")
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(pool, "VERSION_BOUND", 1)
+    with pytest.raises(pool.RunError, match=r"`ngspice --version` ran past its bound of 1 s"):
+        pool.ngspice_version()
+
+
+def test_a_missing_setpriv_is_one_error(tmp_path, kit, monkeypatch):
+    """Without setpriv on PATH (ngspice alone there) a run fails with one line naming it."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").symlink_to(shutil.which("ngspice"))
+    with pool.Pool(kit, build=tmp_path / "build", workers=1) as runner:
+        runner.key(job(tmp_path))
+        monkeypatch.setenv("PATH", str(folder))
+        with pytest.raises(pool.RunError, match=r"deck.sp: setpriv \(util-linux\) is not on PATH"):
+            runner.run([job(tmp_path)])
 
 
 def sized(count, name):

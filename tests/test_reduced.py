@@ -98,7 +98,7 @@ def sta_run(design, corner, way, tmp):
                          f'delay_max_{edge}]"')
     script = Path(tmp) / f"{design}_{corner}_{way}.tcl"
     script.write_text("\n".join(lines) + "\n")
-    done = tools.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], bound=300)
+    done = tools.run(["sta", "-no_init", "-no_splash", "-exit", str(script)])
     return done.returncode, done.stdout + done.stderr
 
 

@@ -18,7 +18,7 @@ def test_yosys_maps_with_term_unset_from_a_long_folder(tmp_path, monkeypatch):
     library = kitmod.kit().root / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
     began = time.time()
     done = tools.run(["yosys", "-q", "-p", f"libcache -scl -disable; read_verilog {DESIGN}; synth -top map_small; "
-                      f"abc -liberty {library}; opt_clean; select -assert-none t:$_*; stat"], cwd=tmp_path, bound=120)
+                      f"abc -liberty {library}; opt_clean; select -assert-none t:$_*; stat"], cwd=tmp_path)
     assert done.returncode == 0, done.stdout + done.stderr
     assert time.time() - began < 60
 

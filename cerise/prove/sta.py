@@ -19,7 +19,6 @@ GATED = ("tcl", "spef_rising")
 SPEF_FALLING = ("OpenSTA's RSPF reader files the pi under the rising edge and max paths only, so a falling net on "
                 "the SPEF path has no pi and no wire delay (design review R30)")
 MARKS = {"^": "rise", "v": "fall"}
-TIMEOUT = 120  # s; one OpenSTA run of one case at every slew takes under a second
 COLUMNS = ["case", "class", "corner", "kind", "driver", "arc", "input_edge", "net_edges", "input_slew_ps", "sink",
            "stages", "t50_reference_ps", "sta_ps", "error_pct", "cell_ps", "wire_ps", "slew_carried_ps",
            "slew_arc_ps", "repeater_slew_carried_ps", "repeater_slew_arc_ps"]
@@ -56,7 +55,7 @@ def run_sta(script, folder):
     path = Path(folder) / "dcalc_run.tcl"
     path.write_text(script)
     try:
-        done = tools.run(["sta", "-no_init", "-no_splash", "-exit", str(path)], bound=TIMEOUT)
+        done = tools.run(["sta", "-no_init", "-no_splash", "-exit", str(path)])
     except tools.ToolError as error:
         raise StaError(f"OpenSTA on {path}: {error}") from None
     log = done.stdout + done.stderr

@@ -43,6 +43,16 @@ def point_of(text, line):
     return None
 
 
+def last_point(text):
+    """The label of the last point that a log opens, or None."""
+    label = None
+    for seen in text.splitlines():
+        match = FIGURE.match(seen)
+        if match and match[1] == POINT:
+            label = match[2]
+    return label
+
+
 def windows(text):
     """[(name, start, end)] in s of every window that the log prints, in order; nan where ngspice printed nan."""
     found = []

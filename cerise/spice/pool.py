@@ -17,6 +17,7 @@ import socket
 import subprocess
 import tempfile
 import threading
+import time
 from pathlib import Path
 
 from . import measure
@@ -141,12 +142,20 @@ def _digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
+# `ngspice --version` answers at once; this bounds a hung binary.
+VERSION_BOUND = 60  # s
+
+
 def ngspice_version():
     """`ngspice --version` of the binary on PATH, asked of it at each call; no memo of it is trusted."""
     binary = shutil.which("ngspice")
     if not binary:
         raise RunError("ngspice is not on PATH")
-    done = subprocess.run([binary, "--version"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    try:
+        done = subprocess.run([binary, "--version"], capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                              timeout=VERSION_BOUND)
+    except subprocess.TimeoutExpired:
+        raise RunError(f"`ngspice --version` ran past its bound of {VERSION_BOUND} s and was ended") from None
     version = done.stdout.strip()
     if done.returncode != 0 or "ngspice" not in version:
         raise RunError(f"`ngspice --version` failed: {done.stderr.strip() or version}")
@@ -386,9 +395,11 @@ def _check(job, text, returncode, deck_path, windows=None):
     # Errors and windows
     bad = measure.errors(text)
     if returncode != 0 or bad:
-        first = bad[0] if bad else f"ngspice exited with {returncode}"
-        where = measure.point_of(text, bad[0]) if bad else None
-        raise RunError(f"{deck_path}: " + (f"at point {where}: " if where else "") + first)
+        if bad:
+            where = measure.point_of(text, bad[0])
+            raise RunError(f"{deck_path}: " + (f"at point {where}: " if where else "") + bad[0])
+        last = measure.last_point(text)
+        raise RunError(f"{deck_path}: ngspice exited with {returncode}" + (f" after point {last}" if last else ""))
     try:
         head, points = measure.parse(text)
     except measure.MeasureError as error:
@@ -433,15 +444,29 @@ def _label(job):
     return job.name or next((line.strip() for line in job.deck.splitlines() if line.strip()), "a job with an empty deck")
 
 
-# A run's bound, far above ngspice's own time (0.1 to 3 s a transient of a cell), so that a hung ngspice ends
-# and fails its deck. It never decides a figure: a run past it has none.
-BOUND_START = 300  # s
-BOUND_TRANSIENT = 60  # s
+# A run that prints nothing for this long is hung: it is ended and fails naming its deck. ngspice prints
+# after every transient (0.1 to 3 s of a cell here; a transistor-level case runs tens of seconds), so the
+# bound is far above its own time, and it never decides a figure: a run past it has none.
+STALL = 300  # s
+POLL = 1  # s
 
 
-def bound(job):
-    """The time (s) after which a run of the job is ended as hung."""
-    return BOUND_START + BOUND_TRANSIENT * job.transients
+def wait(process, log, deck_path):
+    """The exit code of a run, or RunError once its log has not grown for STALL seconds (the run is ended)."""
+    size, moved = -1, time.monotonic()
+    while True:
+        try:
+            return process.wait(timeout=POLL)
+        except subprocess.TimeoutExpired:
+            pass
+        now, grown = time.monotonic(), os.fstat(log.fileno()).st_size
+        if grown != size:
+            size, moved = grown, now
+        elif now - moved > STALL:
+            end(process)
+            last = measure.last_point(Path(deck_path).with_name("deck.log").read_text(errors="replace"))
+            raise RunError(f"{deck_path}: ngspice printed nothing for {STALL} s" + (f" after point {last}" if last else "")
+                           + " and was ended; the run has no figures")
 
 
 def run_job(job, key, spiceinit, run_root, pdk_root, worker=None, started=None):
@@ -463,18 +488,17 @@ def run_job(job, key, spiceinit, run_root, pdk_root, worker=None, started=None):
                SPICE_USERINIT_DIR=str(folder), HOME=str(folder))
     # ngspice in a session of its own, out of reach of the terminal's Ctrl-C, which the pool handles; it dies
     # with the thread that started it (setpriv's parent-death signal), so no run outlives a killed pool.
-    limit = bound(job)
     with open(folder / "deck.log", "w") as log:
-        process = subprocess.Popen(["setpriv", "--pdeathsig", "KILL", "ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                                   stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, start_new_session=True)
+        try:
+            process = subprocess.Popen(["setpriv", "--pdeathsig", "KILL", "ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                                       stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                       start_new_session=True)
+        except FileNotFoundError:
+            raise RunError(f"{deck_path}: setpriv (util-linux) is not on PATH, so ngspice cannot run") from None
         if started:
             started(process)
         try:
-            returncode = process.wait(timeout=limit)
-        except subprocess.TimeoutExpired:
-            end(process)
-            raise RunError(f"{deck_path}: ngspice ran past its bound of {limit} s ({BOUND_START} s and {BOUND_TRANSIENT} s "
-                           f"a transient) and was ended; the run has no figures") from None
+            returncode = wait(process, log, deck_path)
         finally:
             if started:
                 started(process, done=True)
@@ -526,7 +550,7 @@ class Pool:
         self.started = self.transients = self.hits = 0
         self._version = self._osdi = None
         self._digests = {}
-        self._lock = threading.Lock()
+        self._lock, self._asking = threading.Lock(), threading.Lock()
         self._ready = threading.Condition(self._lock)
         self._queue, self._order, self._threads, self._running = [], itertools.count(), [], set()
         self._closed = False
@@ -568,7 +592,8 @@ class Pool:
         or loads (all the way down), the compiled device models that .spiceinit loads, the .spiceinit, and
         `ngspice --version`, asked once a pool.
         """
-        with self._lock:
+        # Asked under a lock of its own, so that a slow answer holds up no worker and no close()
+        with self._asking:
             if self._version is None:
                 self._version = ngspice_version()
         spiceinit = self.kit.spiceinit
@@ -645,6 +670,8 @@ class Pool:
             except BaseException as error:
                 task.future.set_exception(error)
             else:
+                # Stored as it ends, so that a run cut short keeps what finished
+                self._store(task.key, figures)
                 task.future.set_result(figures)
 
     def _start_workers(self):
@@ -661,7 +688,8 @@ class Pool:
         """Queue the jobs and return wait(): the figures of each job, in order, once all have run.
 
         wait() raises the first failure of the call (RunError) after every job of the call has ended; nothing
-        is cached for a failed run. It may be called again and gives the same figures.
+        is cached for a failed run. It may be called again and gives the same figures. wait.transients counts
+        the transients that the call queued, cache hits left out.
         """
         jobs = list(jobs)
         keys = [self.key(job) for job in jobs]
@@ -695,7 +723,6 @@ class Pool:
                 for key, future in futures.items():
                     if future.exception() is None:
                         results[key] = future.result()
-                        self._store(key, results[key])
                 done["failed"] = failed
             if done["failed"]:
                 job, error = done["failed"][0]
@@ -704,6 +731,7 @@ class Pool:
                     raise type(error)(f"{error}; {others} other jobs of the call failed too") from None
                 raise error
             return [results[key] for key in keys]
+        wait.transients = sum(job.transients for job in named.values())
         return wait
 
     def run(self, jobs):
