@@ -80,13 +80,13 @@ def characterise_into(stage, corners, names, table, workers=None):
             began, cpu, started, transients = time.time(), cpu_seconds(), runner.started, runner.transients
 
             def one(name):
-                """(result or miss, seconds, transients asked) of one cell."""
+                """(result or miss, seconds, transients run, driver file) of one cell."""
                 asked, start = [0], time.time()
 
                 def submit(jobs):
-                    jobs = list(jobs)
-                    asked[0] += sum(job.transients for job in jobs)
-                    return runner.submit(jobs)
+                    wait = runner.submit(jobs)
+                    asked[0] += wait.transients
+                    return wait
 
                 try:
                     found = characterise.characterise_cell(lambda jobs: submit(jobs)(), kit, corner, table[name],
@@ -197,7 +197,10 @@ def left_out_rows(stage, table):
             if isinstance(item, outputs.LeftOut):
                 found.append((f"cerise:liberty:{name}/{corner}/present", f"left out by the last run: {item.error}"))
             elif item is not None:
-                found += [(f"brief:arc:{name}/{pin}/{sense}/{corner}", f"left out by the last run: {error}")
+                # A miss that signoff's run makes and ours explains keeps its 'tool:' at the head of the row.
+                found += [(f"brief:arc:{name}/{pin}/{sense}/{corner}",
+                           f"{error} (left out by the last run)" if error.startswith("tool:")
+                           else f"left out by the last run: {error}")
                           for pin, sense, error in item.left_out]
     return found
 
@@ -250,8 +253,9 @@ def run(command, corners, cells, build, workers=None, pending_path=None):
             listed = Path(pending_path).read_text()
         except OSError as error:
             raise pending.PendingError(f"{pending_path}: cannot be read: {error.strerror}") from None
-        pending.with_left_out(listed, [])
+        pending.with_left_out(listed, [], path=pending_path)
     with outputs.Stage(build) as stage:
+        say_finished(stage.build, stage.finished)
         if command in ("characterise", "all"):
             failures = characterise_into(stage, corners, cells, table, workers)
             if failures:
@@ -269,9 +273,23 @@ def run(command, corners, cells, build, workers=None, pending_path=None):
                 for key, reason in rows:
                     say(f"left out (not written to a pending list, for a build of its own): {key}  {reason}")
             else:
-                files.append((pending_path, pending.with_left_out(listed, rows)))
+                files.append((pending_path, pending.with_left_out(listed, rows, path=pending_path)))
         stage.commit(files)
     return 0
+
+
+def say_finished(build, stages):
+    for stage in stages:
+        say(f"cerise: finished the swap into {build} that a stopped run left halfway ({stage})")
+
+
+def settled(build):
+    """build/ with the swap of a stopped run finished, for a command that reads it; a swap under way is refused.
+
+    A stopped run had staged every output before it wrote its plan, so its swap is finished, not undone,
+    as the next run would finish it (Method, section Outputs).
+    """
+    say_finished(Path(build).resolve(), outputs.settle(build))
 
 
 # COMMAND LINE
@@ -333,6 +351,9 @@ def command(argv=None):
     if args.command == "pending":
         return pending.main(args.path, args.config)
     try:
+        # Commands that read build/ read one run's outputs
+        if args.command in ("prove", "histograms") or (args.command == "reduce" and args.spef):
+            settled(args.build)
         if args.command == "prove":
             if args.bench == "playback":
                 listed = args.pending or (PENDING if Path(args.build).resolve() == BUILD.resolve() else None)
@@ -345,7 +366,8 @@ def command(argv=None):
                 stabench.bench(args.corner, args.build, RECIPES, CASES, out=print, workers=args.workers,
                                pending_path=listed)
             else:
-                kitbench.bench(args.corner, Path(args.build) / "drivers", out=print)
+                kitbench.bench(args.corner, Path(args.build) / "drivers", out=print,
+                               pending_path=args.pending or kitbench.PENDING)
             return 0
         if args.command == "histograms":
             written = histograms.write(Path(args.build) / "prove" / "playback",

@@ -10,6 +10,7 @@ CELL_KEYS = {"output", "function", "three_state", "max_capacitance", "built", "r
              "added_slews", "left_out", "pins"}
 LEFT_OUT_KEYS = {"pin", "arc", "corner", "error"}
 PIN_KEYS = {"class", "sink"}
+SUPPLIES = ("VDD", "VSS")
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(\S))")
 
 
@@ -247,8 +248,10 @@ def tied_arc(cell, pin, levels):
     return arc, arc.when if len(states) > 1 else ""
 
 
-def load_cells(path=CELLS, ports=None):
-    """{name: Cell} from cells.toml. ports maps a cell to its netlist port order; without it, pins order."""
+def load_cells(path=None, ports=None):
+    """{name: Cell} from cells.toml (default: CELLS). ports maps a cell to its netlist port order; without it,
+    pins order. With ports, each cell's pins and output must be the netlist's ports but the supplies."""
+    path = CELLS if path is None else path
     try:
         data = tomllib.loads(Path(path).read_text())
     except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
@@ -265,6 +268,8 @@ def load_cells(path=CELLS, ports=None):
             strange = sorted(set(pin_entry) - PIN_KEYS)
             if strange:
                 raise FunctionError(f"{path}: {name} pin {pin} has unknown keys {strange}")
+        if ports is not None:
+            _check_ports(path, name, entry, ports)
         _, names = parse(entry["function"])
         order = tuple(ports[name]) if ports and name in ports else tuple(entry["pins"]) + (entry["output"],)
         for pin, pin_entry in entry["pins"].items():
@@ -314,6 +319,25 @@ def load_cells(path=CELLS, ports=None):
     return found
 
 
+def _check_ports(path, name, entry, ports):
+    """The cell's pins and output against its ports in the kit's netlist, so that a wrong name fails before any run."""
+    if name not in ports:
+        raise FunctionError(f"{path}: {name} is no cell of the kit's netlist")
+    netlist = ports[name]
+    listed = " ".join(netlist)
+    for pin in entry["pins"]:
+        if pin not in netlist or pin in SUPPLIES:
+            raise FunctionError(f"{path}: {name} has pin {pin}, which is no port of the cell in the kit's netlist "
+                                f"({listed})")
+    if entry["output"] not in netlist or entry["output"] in SUPPLIES:
+        raise FunctionError(f"{path}: {name} has output {entry['output']}, which is no port of the cell in the kit's "
+                            f"netlist ({listed})")
+    for port in netlist:
+        if port not in SUPPLIES and port not in entry["pins"] and port != entry["output"]:
+            raise FunctionError(f"{path}: {name} lacks the port {port} of the kit's netlist ({listed}); give it as "
+                                f"a pin or the output")
+
+
 def repeater_test(cells, ties):
     """is_repeater(instance, cell, pin): the pin is its cell's repeater arc, with the ties that the arc needs.
 
@@ -329,6 +353,6 @@ def repeater_test(cells, ties):
     return is_repeater
 
 
-def built_cells(path=CELLS):
+def built_cells(path=None):
     """The names of the cells that cells.toml marks built, in its order."""
     return tuple(name for name, cell in load_cells(path).items() if cell.built)

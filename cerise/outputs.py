@@ -5,6 +5,7 @@ import json
 import math
 import os
 import shutil
+import time
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,7 @@ from . import characterise
 FOLDERS = ("lib", "drivers", "samples", "reduced", "results")
 SWAPPING = "swapping"
 LOCK = "run.lock"
+TRIAL = ".trial"
 
 
 class OutputError(Exception):
@@ -30,6 +32,7 @@ class Stage:
     cannot copy outputs that the first is about to replace. The stage starts as a copy of
     build/'s output folders, so that a run limited to some cells or corners keeps the rest.
     commit() swaps every folder in; a run that leaves without commit() leaves build/ as it was.
+    finished: the stages of stopped runs whose swap this one finished.
     """
 
     def __init__(self, build):
@@ -37,11 +40,17 @@ class Stage:
         self.root = self.build.parent / f"{self.build.name}.stage-{os.getpid()}"
         self.new, self.old = self.root / "new", self.root / "old"
         self._lock = None
+        self.finished = []
+        self.committed = False
 
     def __enter__(self):
         # Lock, or fail at once
-        self.build.mkdir(parents=True, exist_ok=True)
-        self._lock = open(self.build / LOCK, "a+")
+        try:
+            self.build.mkdir(parents=True, exist_ok=True)
+            self._lock = open(self.build / LOCK, "a+")
+        except OSError as error:
+            path, cause = _failure(error, self.build)
+            raise OutputError(f"{path}: cannot be written: {cause}; no output in {self.build} was replaced") from None
         try:
             fcntl.flock(self._lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
         except BlockingIOError:
@@ -57,20 +66,49 @@ class Stage:
 
         # Stage as a copy of build/
         try:
-            recover(self.build, locked=True)
-            self.new.mkdir(parents=True)
-            for name in FOLDERS:
-                if (self.build / name).is_dir():
-                    shutil.copytree(self.build / name, self.new / name, symlinks=True)
+            self.finished = recover(self.build, locked=True)
+            try:
+                self._trial()
+                self.new.mkdir(parents=True)
+                for name in FOLDERS:
+                    if (self.build / name).is_dir():
+                        shutil.copytree(self.build / name, self.new / name, symlinks=True)
+            except OSError as error:
+                path, cause = _failure(error, self.root)
+                raise OutputError(f"{path}: cannot be written: {cause}; no output in {self.build} was replaced") from None
         except BaseException:
             self.__exit__(None, None, None)
             raise
         return self
 
+    def _trial(self):
+        """Write and remove a file in build/ and in each of its output folders.
+
+        The swap moves these folders, which needs each to be writable. A folder that is not (read-only,
+        or immutable under chattr, which root's permission checks do not see) fails the run here, before
+        its ngspice runs, and not at the swap.
+        """
+        for folder in [self.build] + [self.build / name for name in FOLDERS if (self.build / name).is_dir()]:
+            try:
+                (folder / TRIAL).write_text("")
+                (folder / TRIAL).unlink()
+            except OSError as error:
+                raise OutputError(f"{folder}: cannot be written: {error.strerror}; no output in {self.build} was "
+                                  f"replaced") from None
+
     def __exit__(self, kind, error, trace):
         try:
             if self.root.exists() and not (self.root / SWAPPING).exists():
-                shutil.rmtree(self.root)
+                try:
+                    _remove(self.root)
+                except OSError as failure:
+                    # An error on its way out is the one to report; the next run meets the stage again.
+                    if kind is None:
+                        path, cause = _failure(failure, self.root)
+                        done = (f"every output was swapped into {self.build}" if self.committed
+                                else f"no output in {self.build} was replaced")
+                        raise OutputError(f"{path}: cannot be removed: {cause}; {done}; remove {self.root} "
+                                          f"by hand") from None
         finally:
             if self._lock:
                 self._lock.close()
@@ -83,7 +121,7 @@ class Stage:
         """Swap every staged folder into build/, then each (path, text) of files.
 
         Each file's new text is written beside it first, so that a file that cannot be written
-        stops the run before anything is swapped in.
+        stops the run before anything is swapped in. A move that fails undoes the moves before it.
         """
         plan = {"folders": [name for name in FOLDERS if (self.new / name).is_dir()], "files": []}
         for path, text in files:
@@ -96,35 +134,92 @@ class Stage:
             plan["files"].append([str(staged), str(path)])
         self.old.mkdir()
         _write(self.root / SWAPPING, json.dumps(plan))
-        _finish(self.build, self.root, plan)
-        shutil.rmtree(self.root)
+        try:
+            _moves(self.build, self.root, plan)
+        except BaseException as error:
+            # A swap that this run cannot finish, or that Ctrl-C cuts short, is undone; an undo that
+            # fails too leaves the plan for the next run to finish.
+            _undo(self.build, self.root, plan)
+            (self.root / SWAPPING).unlink()
+            if not isinstance(error, OSError):
+                raise
+            path, cause = _failure(error, self.build)
+            raise OutputError(f"{path}: cannot be moved: {cause}; the swap was undone and no output in "
+                              f"{self.build} was replaced") from None
+        self.committed = True
+        (self.root / SWAPPING).unlink()
+
+
+def _failure(error, fallback):
+    """(path, cause) of an OSError, or of the first file that a copy could not make."""
+    if isinstance(error, shutil.Error) and error.args and isinstance(error.args[0], list) and error.args[0]:
+        source, _, cause = error.args[0][0]
+        return source, cause
+    return error.filename or fallback, error.strerror or str(error)
+
+
+def _remove(folder):
+    """shutil.rmtree, whose error names the whole path of what could not be removed."""
+    def failed(call, path, information):
+        error = information[1]
+        raise OSError(error.errno, error.strerror, path) from None
+    shutil.rmtree(folder, onerror=failed)
+
+
+def _moves(build, root, plan):
+    """Move each staged folder and file into place. Safe to repeat after an interruption."""
+    for name in plan["folders"]:
+        staged, target, aside = root / "new" / name, build / name, root / "old" / name
+        if staged.is_dir():
+            if target.exists():
+                target.rename(aside)
+            staged.rename(target)
+    for staged, target in plan["files"]:
+        if Path(staged).is_file():
+            os.replace(staged, target)
+
+
+def _undo(build, root, plan):
+    """Move each folder that the swap moved back to where it was, and drop the staged files.
+
+    A file already replaced stays: a plan's files are moved after its folders, and a run's plan holds
+    one file, the pending list, so no file is replaced before a move fails.
+    """
+    try:
+        for name in reversed(plan["folders"]):
+            staged, target, aside = root / "new" / name, build / name, root / "old" / name
+            if not staged.exists() and target.exists():
+                target.rename(staged)
+            if aside.exists() and not target.exists():
+                aside.rename(target)
+        for staged, _ in plan["files"]:
+            Path(staged).unlink(missing_ok=True)
+    except OSError as error:
+        path, cause = _failure(error, build)
+        raise OutputError(f"{path}: the swap into {build} stopped halfway and cannot be undone: {cause}; "
+                          f"the next run finishes it from {root}") from None
 
 
 def _finish(build, root, plan):
-    """Move each staged folder and file into place. Safe to repeat after an interruption."""
+    """The swap of a stopped run, finished."""
     try:
-        for name in plan["folders"]:
-            staged, target, aside = root / "new" / name, build / name, root / "old" / name
-            if staged.is_dir():
-                if target.exists():
-                    target.rename(aside)
-                staged.rename(target)
-        for staged, target in plan["files"]:
-            if Path(staged).is_file():
-                os.replace(staged, target)
+        _moves(build, root, plan)
     except OSError as error:
-        raise OutputError(f"{error.filename}: the swap into {build} stopped: {error.strerror}; "
+        path, cause = _failure(error, build)
+        raise OutputError(f"{path}: the swap into {build} stopped: {cause}; "
                           f"the next run finishes it from {root}") from None
 
 
 def recover(build, locked=False):
     """Finish the swap of a run that stopped halfway through it, and drop the stages of runs that are gone.
+    Returns the stages whose swap it finished.
 
     Only the holder of build/run.lock may call it: every other stage is then a dead run's.
     """
     if not locked:
         raise OutputError(f"{build}: only a run that holds {LOCK} may recover stages")
     build = Path(build).resolve()
+    finished = []
     for root in sorted(build.parent.glob(f"{build.name}.stage-*")):
         marker = root / SWAPPING
         if marker.is_file():
@@ -137,7 +232,49 @@ def recover(build, locked=False):
                 raise OutputError(f"{marker}: a swap stopped halfway and its plan cannot be read ({error}); "
                                   f"move the folders of {root / 'new'} into {build} by hand") from None
             _finish(build, root, plan)
-        shutil.rmtree(root)
+            finished.append(root)
+        try:
+            _remove(root)
+        except OSError as error:
+            path, cause = _failure(error, root)
+            raise OutputError(f"{path}: the stage of a stopped run cannot be removed: {cause}; remove {root} "
+                              f"by hand") from None
+    return finished
+
+
+def settle(build, wait=10.0):
+    """Finish a swap into build/ that a stopped run left halfway, before a command reads build/.
+    Returns the stages whose swap it finished.
+
+    Without a swap plan beside build/ it takes no lock and writes nothing. With one, it takes build/run.lock
+    as a run does, and finishes the swap as the next run would. A run that holds the lock with its plan
+    written is swapping now: it is waited for up to wait seconds, and then the command is refused.
+    """
+    build = Path(build).resolve()
+    deadline = time.monotonic() + wait
+    while plans := sorted(build.parent.glob(f"{build.name}.stage-*/{SWAPPING}")):
+        try:
+            lock = open(build / LOCK, "a+")
+        except OSError as error:
+            raise OutputError(f"{plans[0]}: a swap into {build} stopped halfway, and {build / LOCK} cannot be "
+                              f"opened to finish it: {error.strerror}") from None
+        with lock:
+            try:
+                fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                lock.seek(0)
+                holder = lock.read().strip() or "another process"
+            else:
+                lock.seek(0)
+                lock.truncate()
+                lock.write(f"pid {os.getpid()}\n")
+                lock.flush()
+                return recover(build, locked=True)
+        if time.monotonic() > deadline:
+            raise OutputError(f"{plans[0]}: a swap into {build} is under way, by the run that holds {build / LOCK} "
+                              f"({holder}); try again when it ends")
+        time.sleep(0.1)
+    return []
 
 
 def _write(path, text):

@@ -14,26 +14,28 @@ class PendingError(Exception):
     """A pending list that cannot be read."""
 
 
-def rows(text):
-    """[(key, reason)] of the list; comments and blank lines are skipped. A row with no reason is an error."""
+def rows(text, path=None, first=1):
+    """[(key, reason)] of the list; comments and blank lines are skipped. A row with no reason is an error,
+    named by the list's path and its line there (first: the line number of the text's first line)."""
+    where = f"{path}: " if path else ""
     found = []
-    for number, line in enumerate(text.splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), first):
         stripped = line.strip()
         if not stripped or stripped.startswith("#"):
             continue
         parts = stripped.split(None, 1)
         if len(parts) < 2 or len(parts[1].split()) < 3:
-            raise PendingError(f"line {number}: a row is KEY and a reason of three words or more: {stripped!r}")
+            raise PendingError(f"{where}line {number}: a row is KEY and a reason of three words or more: {stripped!r}")
         found.append((parts[0], parts[1]))
     return found
 
 
-def benches(config_text):
+def benches(config_text, path="the configuration"):
     """The bench names of a signoff configuration."""
     try:
         data = tomllib.loads(config_text)
     except tomllib.TOMLDecodeError as error:
-        raise PendingError(f"the configuration cannot be read: {error}") from None
+        raise PendingError(f"{path}: cannot be read: {error}") from None
     return {entry.get("name") for entry in data.get("bench", [])}
 
 
@@ -67,7 +69,7 @@ def listed(key, path="signoff/pending"):
         text = Path(path).read_text()
     except OSError as error:
         raise PendingError(f"{path}: cannot be read: {error.strerror}") from None
-    return any(found == key for found, _ in rows(text))
+    return any(found == key for found, _ in rows(text, path))
 
 
 # LEFT-OUT ROWS
@@ -79,32 +81,36 @@ PLAYBACK = ("# LEFT OUT BY PLAYBACK: written by `cerise prove playback`, one cor
             "# END OF LEFT OUT BY PLAYBACK")
 
 
-def _block(lines, block):
+def _block(lines, block, path=None):
     """(first, last) line numbers of a block, None when there is none; a garbled block is an error."""
     begin, end = block
     starts = [number for number, line in enumerate(lines) if line.strip() == begin]
     ends = [number for number, line in enumerate(lines) if line.strip() == end]
     if len(starts) > 1 or len(ends) != len(starts) or (starts and ends[0] < starts[0]):
-        raise PendingError(f"the block {begin!r} is garbled: {len(starts)} openings and {len(ends)} endings")
+        raise PendingError(f"{path or 'the pending list'}: the block {begin!r} is garbled: {len(starts)} openings and "
+                           f"{len(ends)} endings")
     return (starts[0], ends[0]) if starts else None
 
 
-def with_left_out(text, left_out, block=CHARACTERISE):
+def with_left_out(text, left_out, block=CHARACTERISE, path=None):
     """The list's text with its block of left-out rows replaced by [(key, reason)]; no block when there are none.
 
     The block is the run's: it is rewritten whole from the cells it left out, so a cell that passes again
     leaves the list. The rows outside it are kept as they are; the characterise block stays above the playback one.
+    path names the list in errors.
     """
+    # Rows as the list holds them, so that an error names the line that the user sees
+    rows(text, path)
     lines = text.splitlines()
     for other in (CHARACTERISE, PLAYBACK):
-        _block(lines, other)
-    found = _block(lines, block)
+        _block(lines, other, path)
+    found = _block(lines, block, path)
     after = []
     if found:
         after = lines[found[1] + 1:]
         lines = lines[:found[0]]
-    elif block == CHARACTERISE and _block(lines, PLAYBACK):
-        first, _ = _block(lines, PLAYBACK)
+    elif block == CHARACTERISE and _block(lines, PLAYBACK, path):
+        first, _ = _block(lines, PLAYBACK, path)
         lines, after = lines[:first], lines[first:]
     while lines and not lines[-1].strip():
         lines.pop()
@@ -115,15 +121,15 @@ def with_left_out(text, left_out, block=CHARACTERISE):
         lines += ["", block[0]] + [f"{key:<{width}}{reason}" for key, reason in left_out] + [block[1]]
     if after:
         lines += [""] + after
-    rows("\n".join(lines))
+    rows("\n".join(lines), path)
     return "\n".join(lines) + "\n"
 
 
-def block_rows(text, block):
+def block_rows(text, block, path=None):
     """[(key, reason)] of a block of the list's text."""
     lines = text.splitlines()
-    found = _block(lines, block)
-    return rows("\n".join(lines[found[0] + 1:found[1]])) if found else []
+    found = _block(lines, block, path)
+    return rows("\n".join(lines[found[0] + 1:found[1]]), path, found[0] + 2) if found else []
 
 
 def write_block(path, block, suffix, left_out):
@@ -134,8 +140,8 @@ def write_block(path, block, suffix, left_out):
             # The corners' benches may write at once: one at a time under a lock.
             fcntl.flock(stream, fcntl.LOCK_EX)
             text = stream.read()
-            kept = [(key, reason) for key, reason in block_rows(text, block) if not key.endswith(suffix)]
-            changed = with_left_out(text, kept + list(left_out), block)
+            kept = [(key, reason) for key, reason in block_rows(text, block, path) if not key.endswith(suffix)]
+            changed = with_left_out(text, kept + list(left_out), block, path)
             stream.seek(0)
             stream.write(changed)
             stream.truncate()
@@ -148,12 +154,15 @@ def main(path="signoff/pending", config="signoff/cerise.toml"):
     try:
         text = Path(path).read_text()
         config_text = Path(config).read_text()
-        entries = rows(text)
-        broken = faults(entries, benches(config_text))
-    except (OSError, PendingError) as error:
+        entries = rows(text, path)
+        broken = faults(entries, benches(config_text, config))
+    except OSError as error:
+        print(f"cerise pending: {error.filename}: cannot be read: {error.strerror}", file=sys.stderr)
+        return 2
+    except PendingError as error:
         print(f"cerise pending: {error}", file=sys.stderr)
         return 2
-    print(f"signoff/pending: {len(entries)} rows")
+    print(f"{path}: {len(entries)} rows")
     for key, reason in entries:
         print(f"  {key}  {reason}")
     for line in broken:

@@ -76,3 +76,30 @@ def test_a_garbled_playback_block_fails(tmp_path):
         pending.write_block(path, pending.PLAYBACK, "/tt_27", [])
     with pytest.raises(pending.PendingError, match="cannot be written"):
         pending.write_block(tmp_path / "missing", pending.PLAYBACK, "/tt_27", [])
+
+
+def test_a_bad_row_names_its_list_and_its_line(tmp_path, capsys):
+    path, config = tmp_path / "pending", tmp_path / "c.toml"
+    config.write_text(CONFIG)
+    text = pending.with_left_out("brief:model:tree  five node kinds not built\n",
+                                 [("brief:arc:a/A/positive_unate/tt_27", "left out: 2 %")])
+    path.write_text(text + "cerise:foo two\n")
+    line = len(path.read_text().splitlines())
+    said = f"{path}: line {line}: a row is KEY and a reason of three words or more: 'cerise:foo two'"
+    assert pending.main(path, config) == 2
+    assert capsys.readouterr().err == f"cerise pending: {said}\n"
+    with pytest.raises(pending.PendingError) as caught:
+        pending.with_left_out(path.read_text(), [], path=path)
+    assert str(caught.value) == said
+    # A row inside a block is named by its line in the list, too.
+    path.write_text(text.replace("left out: 2 %", "two"))
+    with pytest.raises(pending.PendingError, match=f"^{path}: line 4: "):
+        pending.write_block(path, pending.PLAYBACK, "/tt_27", [])
+
+
+def test_a_bad_configuration_is_named(tmp_path, capsys):
+    path, config = tmp_path / "pending", tmp_path / "c.toml"
+    path.write_text("brief:model:tree  five node kinds not built\n")
+    config.write_text("[[bench]\n")
+    assert pending.main(path, config) == 2
+    assert capsys.readouterr().err.startswith(f"cerise pending: {config}: cannot be read: ")

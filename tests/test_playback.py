@@ -1,6 +1,9 @@
 import copy
+import csv
 import math
+import re
 import shutil
+import types
 from pathlib import Path
 
 import pytest
@@ -260,3 +263,44 @@ def test_the_bench_leaves_a_missed_arc_out_of_its_files_and_lists_it(copied, tmp
     nand = linear[linear.index("cell (sg13g2_nand2b_2)"):]
     nand = nand[:nand.index("\n  }\n") + 4]
     assert 'related_pin : "A_N"' in nand and 'related_pin : "B"' not in nand
+
+
+# ROWS
+
+def test_a_rows_error_is_its_t50s_difference_over_the_reference(tmp_path):
+    """rows_of on made-up runs: error is (model t50 - reference t50) / reference t50, for a sink late and one early,
+    and the CSV's error_pct is that of its two t50 columns."""
+    stage = playback.Stage("n1", "d0:X", "sg13g2_buf_8", "A", "positive_unate", "", "rise",
+                           {"s0:A": ("sg13g2_buf_8", "A"), "s1:A": ("sg13g2_buf_8", "A")}, None, 0)
+    run = playback.Run(types.SimpleNamespace(name="tree_a", kind="tree"), "rise", 355e-12, [stage],
+                       playback=types.SimpleNamespace(delays={"s0:A": 100e-12, "s1:A": 80e-12},
+                                                      slews={"s0:A": 50e-12, "s1:A": 40e-12}))
+    files = {"sg13g2_buf_8": types.SimpleNamespace(model=lambda pin, sense, edge, slew, when: (1e3, 20e-12))}
+    found = {"n1": types.SimpleNamespace(slew=355e-12, pi=types.SimpleNamespace(near=1e-15, far=2e-15),
+                                         taus={"s0:A": 5e-12, "s1:A": 6e-12})}
+    timing = {"s0:A": (103e-12, 55e-12), "s1:A": (78e-12, 45e-12)}
+    parts = {"s0:A": 101e-12, "s1:A": 79e-12}
+    rows = playback.rows_of(run, kitmod.corner("tt_27"), CELLS, files, timing, parts, found)
+    assert [row["error"] for row in rows] == [pytest.approx(0.03, rel=1e-9, abs=0), pytest.approx(-0.025, rel=1e-9, abs=0)]
+    assert [row["driver_part"] for row in rows] == [pytest.approx(0.02, rel=1e-9, abs=0), pytest.approx(-0.0125, rel=1e-9, abs=0)]
+    path = tmp_path / "tt_27.csv"
+    playback.write_rows(path, rows)
+    read = list(csv.DictReader(path.open()))
+    assert [line["sink"] for line in read] == ["s0:A", "s1:A"]
+    for line in read:
+        model, reference_time = float(line["t50_model_ps"]), float(line["t50_reference_ps"])
+        assert float(line["error_pct"]) == pytest.approx(100 * (model - reference_time) / reference_time, rel=1e-6, abs=0)
+
+
+# BENCH
+
+def test_the_bench_on_an_empty_build_fails_naming_its_drivers_folder(tmp_path, monkeypatch):
+    """No driver file in the build folder: the bench fails naming build/drivers before any job pool is made."""
+    made = []
+    monkeypatch.setattr(pool, "Pool", lambda *args, **kwargs: made.append(args))
+    build = tmp_path / "build"
+    build.mkdir()
+    with pytest.raises(drivers.FitError, match=rf"at tt_27 in {re.escape(str(build / 'drivers'))}; run `cerise characterise`"):
+        playback.bench("tt_27", build, ROOT / "tests" / "cases" / "recipes.toml", ROOT / "tests" / "cases",
+                       out=lambda line: None)
+    assert made == []

@@ -53,7 +53,7 @@ def default_groups(cell):
     return {(arc.pin, arc.sense, arc.out_edge(edge)) for arc in cell.arcs() for edge in ("rise", "fall")}
 
 
-def driver_models(corner_name, drivers_dir, cells_path=logic.CELLS, pending_path=PENDING, out=print):
+def driver_models(corner_name, drivers_dir, cells_path=None, pending_path=PENDING, out=print):
     """The drivers.Driver of every driver file of the corner that holds arcs, in file order.
 
     A file of a cell that cells.toml marks built must hold every default arc of the cell, and every
@@ -61,8 +61,8 @@ def driver_models(corner_name, drivers_dir, cells_path=logic.CELLS, pending_path
     A cell or arc that the run left out of the library is passed over only while its own row (not a
     wildcard) stands on the pending list; each is printed.
     """
-    cells = logic.load_cells(cells_path)
-    built = logic.built_cells(cells_path)
+    cells = logic.load_cells(cells_path, ports=kitmod.netlist_ports(kitmod.kit().cell_spice))
+    built = [name for name, cell in cells.items() if cell.built]
     files = sorted((Path(drivers_dir) / corner_name).glob("*.toml"))
     if not files:
         raise KitBenchError(f"no driver files in {drivers_dir}/{corner_name}; run `cerise characterise` first")
@@ -70,7 +70,7 @@ def driver_models(corner_name, drivers_dir, cells_path=logic.CELLS, pending_path
     for file in files:
         driver = drivers.Driver(file)
         if driver.cell not in cells:
-            raise KitBenchError(f"{file}: cell {driver.cell} is not in {cells_path}")
+            raise KitBenchError(f"{file}: cell {driver.cell} is not in {cells_path or logic.CELLS}")
         if driver.cell in seen:
             raise KitBenchError(f"{file}: a second driver file of {driver.cell}, after {seen[driver.cell]}")
         seen[driver.cell] = file
@@ -106,7 +106,7 @@ def driver_models(corner_name, drivers_dir, cells_path=logic.CELLS, pending_path
 
 # BENCH
 
-def bench(corner_name, drivers_dir="build/drivers", out=print, cells_path=logic.CELLS, pending_path=PENDING):
+def bench(corner_name, drivers_dir="build/drivers", out=print, cells_path=None, pending_path=PENDING):
     """Print every group's figures and the gated worst_median_pct. Returns the worst median in %.
 
     A group's figure is its median |error|; the gated figure is the worst group's. A driver file that
