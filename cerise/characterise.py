@@ -94,8 +94,8 @@ def load_runs(source, levels, runs, stop, max_step):
     for slew, loads in runs:
         lines += [f"alter @{source}[pwl] = [ {ramp_pwl(*levels, slew)} ]",
                   f"foreach load {' '.join(f'{load:.6g}' for load in loads)}",
-                  "  alter cload $load",
                   f'  echo "cerise_point = {point_label(slew)},load=$load"',
+                  "  alter cload $load",
                   f"  tran {max_step:.6g} {stop(slew):.6g} 0 {max_step:.6g}",
                   "  destroy all",
                   "end"]
@@ -141,44 +141,56 @@ def delay_runs_job(kit, corner, cell, arc, in_edge, runs, reltol=RELTOL, max_ste
                     name=f"{cell.name} {arc.pin} {arc.when} {in_edge} {slews}")
 
 
-# The disable deck's pull resistor to the rail opposite the driven level (Method, Three-state arcs).
-PULL = 20e3  # ohm
-# A released output's tail under the pull resistor is slow, and ngspice's truncation-error control
-# takes small steps where it moves fast: a 50 ps ceiling on the step moved t50 by under 0.1 % against
-# a ceiling of slew / 20 at 18.6 ps, in a thirtieth of the time (Method, Three-state arcs).
-DISABLE_MAX_STEP = 50e-12  # s
+# The disable deck holds the output at these shares of vdd: the first makes the table, and the others
+# must move no entry past the table bound (Method, Three-state arcs).
+HOLDS = (0.5, 0.4, 0.6)
+# The release is over within the input's ramp; this much past its end is room to spare.
+RELEASE_TAIL = 1e-9  # s
 
 
-def three_state_job(kit, corner, cell, arc, slew, loads, reltol=RELTOL, max_step=MAX_STEP, pull=PULL):
-    """One ngspice run of an enable or disable arc at one input slew (s), looping over loads (F)."""
-    return three_state_runs_job(kit, corner, cell, arc, ((slew, tuple(loads)),), reltol, max_step, pull)
+def three_state_job(kit, corner, cell, arc, slew, loads, reltol=RELTOL, max_step=MAX_STEP):
+    """One ngspice run of an enable arc at one input slew (s), looping over loads (F)."""
+    return three_state_runs_job(kit, corner, cell, arc, ((slew, tuple(loads)),), reltol, max_step)
 
 
-def three_state_runs_job(kit, corner, cell, arc, runs, reltol=RELTOL, max_step=MAX_STEP, pull=PULL):
-    """One ngspice run of an enable or disable arc (a logic.ThreeStateArc): each (input slew in s, loads in F) of runs.
+def three_state_runs_job(kit, corner, cell, arc, runs, reltol=RELTOL, max_step=MAX_STEP):
+    """One ngspice run of an enable arc (a logic.ThreeStateArc): each (input slew in s, loads in F) of runs.
 
-    Enable: the output is held at the rail opposite its driven level until just before the edge.
-    Disable: the output drives its load and a pull resistor (ohm) to the opposite rail.
+    The output is held at the rail opposite its driven level until just before the edge.
     """
+    if arc.kind != "three_state_enable":
+        raise ValueError(f"{cell.name}: {arc.kind} runs in release_job")
     in_edge = arc.in_edge
     levels = _levels(corner, in_edge)
-    tmax = max_step if arc.kind == "three_state_enable" else DISABLE_MAX_STEP
-    # The pull resistor moves a released output with time constant pull x load: five of them at the last load.
-    last = max(loads[-1] for _, loads in runs)
-    tail = 40e-9 if arc.kind == "three_state_enable" else 5 * pull * last + 2e-9
-    opposite = "vss" if arc.driven else "vdd"
     values = dict(**_common(kit, corner, cell, reltol), PIN=arc.pin, OUT=cell.output, IN_EDGE=in_edge,
                   OUT_EDGE=arc.out_edge, PWL=ramp_pwl(*levels, runs[0][0]), LOAD0=f"{runs[0][1][0]:.6g}",
                   SIDES=_sides(arc.levels | {arc.pin: 0}, arc.pin), PIN_NODE=node(arc.pin), OUT_NODE=node(cell.output),
                   START="{0.2*vdd}" if in_edge == "rise" else "{0.8*vdd}",
-                  RUNS=load_runs("vin", levels, runs, lambda slew: T0 + 2 * measure.ramp_time(slew) + tail, tmax))
-    if arc.kind == "three_state_enable":
-        deck = pool.fill(pool.template("enable"), **values, HOLD=opposite, TOPEN=f"{T0 / 2:.6g}")
-    else:
-        deck = pool.fill(pool.template("disable"), **values, PULL=opposite, RPULL=f"{pull:.6g}", DRIVEN=arc.driven)
+                  RUNS=load_runs("vin", levels, runs, lambda slew: T0 + 2 * measure.ramp_time(slew) + 40e-9, max_step))
+    deck = pool.fill(pool.template("enable"), **values, HOLD="vss" if arc.driven else "vdd", TOPEN=f"{T0 / 2:.6g}")
     needs = ("vstart", "tin", "tin20", "tin80", "t50", "t20", "t80")
     slews = " ".join(f"{slew:.3g}" for slew, _ in runs)
     return pool.Job(deck, needs=needs, points=run_points(runs), name=f"{cell.name} {arc.pin} {arc.kind} {arc.out_edge} {slews}")
+
+
+def release_job(kit, corner, cell, arc, slews, hold=HOLDS[0], reltol=RELTOL, max_step=MAX_STEP):
+    """One ngspice run of a disable arc (a logic.ThreeStateArc) at each input slew (s): the output held at hold x vdd,
+    the release time where the driver's current into the hold has fallen to half its value before the edge."""
+    if arc.kind != "three_state_disable":
+        raise ValueError(f"{cell.name}: {arc.kind} has no release")
+    levels = _levels(corner, arc.in_edge)
+    runs = []
+    for slew in slews:
+        stop = T0 + measure.ramp_time(slew) + RELEASE_TAIL
+        runs += [f"alter @vin[pwl] = [ {ramp_pwl(*levels, slew)} ]", f'echo "cerise_point = {point_label(slew)}"',
+                 f"tran {max_step:.6g} {stop:.6g} 0 {max_step:.6g}", f"meas tran i0 find i(vhold) at={T0 / 2!r}",
+                 "let half = i0 / 2", "meas tran trel when i(vhold)=$&half cross=1", "destroy all"]
+    deck = pool.fill(pool.template("disable"), **_common(kit, corner, cell, reltol), PIN=arc.pin, OUT=cell.output,
+                     IN_EDGE=arc.in_edge, OUT_EDGE=arc.out_edge, DRIVEN=arc.driven, PWL=ramp_pwl(*levels, slews[0]),
+                     SIDES=_sides(arc.levels | {arc.pin: 0}, arc.pin), PIN_NODE=node(arc.pin),
+                     OUT_NODE=node(cell.output), HOLD=f"{hold:g}", RUNS="\n".join(runs))
+    return pool.Job(deck, needs=("tin", "tin20", "tin80", "i0", "trel"), points=tuple(point_label(slew) for slew in slews),
+                    name=f"{cell.name} {arc.pin} {arc.kind} {arc.out_edge} hold {hold:g}")
 
 
 def pin_cap_job(kit, corner, cell, pin, load, slew=PIN_CAP_SLEW, reltol=RELTOL):
@@ -277,11 +289,10 @@ def check_input(point, slew_s, tolerance=1e-3):
     return seen
 
 
-# Where each arc's output stands when the input has gone its first fifth (its first slew threshold),
-# as a share of vdd from a rail: an enable at the rail opposite its driven level, so that neither the
-# float nor an early start is taken for the edge; a disable at its driven level, less what the pull
-# resistor takes, and short of the slew threshold (20 %), so that its transition is measured whole.
-START = {"three_state_enable": 0.05, "three_state_disable": 0.15}
+# Where an enable arc's output stands when the input has gone its first fifth (its first slew threshold),
+# as a share of vdd from the rail opposite its driven level: so that neither the float nor an early start
+# is taken for the edge.
+START = 0.05
 
 
 # The table bound of signoff's arcs check: a delay within this share, or within BOUND_TIME, of ngspice.
@@ -289,32 +300,35 @@ BOUND_SHARE = 0.05
 BOUND_TIME = 2e-12  # s
 
 
-def pull_sway(run, kit, corner, cell, arcs, slews, loads, delay):
-    """The misses of a disable group whose delay the pull resistor sets: [] when twice the resistor moves each
-    edge's delay at the reference slew and the middle load by no more than the table bound.
+def release_delays(result, slews):
+    """The release delays in s, one a slew, of a release_job's result: trel less the input's 50 %."""
+    delays = []
+    for point, slew in zip(result["points"], slews, strict=True):
+        check_input(point, slew)
+        delays.append(measure.cross_delay(point["tin"], point["trel"]))
+    return np.array(delays)
 
-    A disable delay is the cell's only where the resistor hardly moves it (Method, Three-state arcs).
-    """
-    slew_at = int(np.argmin([abs(slew - REFERENCE_SLEW) for slew in slews]))
-    load_at = len(loads) // 2
-    figures = run([three_state_job(kit, corner, cell, arc, slews[slew_at], (loads[load_at],), pull=2 * PULL) for arc in arcs])
+
+def hold_sway(arc, slews, held):
+    """The misses of one disable arc whose release moves with the level the output is held at: held is
+    {hold: delays in s, a slew}; each other hold must move every slew's delay by no more than the table bound."""
+    base = held[HOLDS[0]]
     missed = []
-    for arc, result in zip(arcs, figures):
-        (point,) = result["points"]
-        check_input(point, slews[slew_at])
-        base, twice = delay[arc.out_edge][slew_at, load_at], measure.cross_delay(point["tin"], point["t50"])
-        if abs(twice - base) > max(BOUND_SHARE * base, BOUND_TIME):
-            missed.append(f"{arc.out_edge}: twice the {PULL / 1e3:g} kohm pull resistor moves the delay by "
-                          f"{100 * (twice - base) / base:.1f} % ({base / PS:.2f} ps against {twice / PS:.2f} ps at "
-                          f"{slews[slew_at] / PS:.4g} ps and {loads[load_at] * 1e15:.4g} fF), past the table bound of "
+    for hold in HOLDS[1:]:
+        moved = held[hold] - base
+        worst = int(np.argmax(np.abs(moved) - np.maximum(BOUND_SHARE * np.abs(base), BOUND_TIME)))
+        if abs(moved[worst]) > max(BOUND_SHARE * abs(base[worst]), BOUND_TIME):
+            missed.append(f"{arc.out_edge}: holding the output at {hold:g} of vdd in place of {HOLDS[0]:g} moves the "
+                          f"release by {moved[worst] / PS:+.2f} ps ({base[worst] / PS:.2f} ps against "
+                          f"{held[hold][worst] / PS:.2f} ps at {slews[worst] / PS:.4g} ps), past the table bound of "
                           f"{BOUND_SHARE:.0%} or {BOUND_TIME / PS:g} ps")
     return missed
 
 
-def check_start(figures, arc, vdd, share=None):
-    """Raise InputError unless the output starts where the arc's deck puts it, at every point of every run."""
-    share = START[arc.kind] if share is None else share
-    start = (0.0 if arc.driven else vdd) if arc.kind == "three_state_enable" else (vdd if arc.driven else 0.0)
+def check_start(figures, arc, vdd, share=START):
+    """Raise InputError unless an enable arc's output starts at the rail opposite its driven level, at every point
+    of every run."""
+    start = 0.0 if arc.driven else vdd
     for run in figures:
         for point in run["points"]:
             if abs(point["vstart"] - start) > share * vdd:
@@ -499,20 +513,36 @@ def characterise_cell(run, kit, corner, cell, slews=None, loads=None, tied=(), s
                                           {arc.out_edge(edge): full[arc, edge][1] for edge in EDGES}))
 
     # Three-state arcs
+    # An enable group is tabled first: a disable group carries its transitions (Method, Three-state arcs).
+    enabled = {}
     for kind, arcs, declared, wait in three_state:
         if declared:
             left_out.append((arcs[0].pin, kind, "; ".join(declared)))
             continue
         delay, transition, missed = {}, {}, []
-        for arc, result in zip(arcs, wait()):
-            runs = by_run(result, every)
-            try:
-                check_start(runs, arc, corner.vdd)
-                delay[arc.out_edge], transition[arc.out_edge] = tables(runs, slews)
-            except InputError as error:
-                missed.append(f"{arc.out_edge}: {error}")
-        if not missed and kind == "three_state_disable":
-            missed = pull_sway(run, kit, corner, cell, arcs, slews, loads, delay)
+        if kind == "three_state_enable":
+            for arc, result in zip(arcs, wait()):
+                runs = by_run(result, every)
+                try:
+                    check_start(runs, arc, corner.vdd)
+                    delay[arc.out_edge], transition[arc.out_edge] = tables(runs, slews)
+                except InputError as error:
+                    missed.append(f"{arc.out_edge}: {error}")
+            if not missed:
+                enabled = transition
+        else:
+            results = iter(wait())
+            for arc in arcs:
+                try:
+                    held = {hold: release_delays(next(results), slews) for hold in HOLDS}
+                except InputError as error:
+                    missed.append(f"{arc.out_edge}: {error}")
+                    continue
+                missed += hold_sway(arc, slews, held)
+                delay[arc.out_edge] = np.repeat(held[HOLDS[0]][:, None], len(loads), axis=1)
+            if not enabled:
+                missed.append(f"its transitions are the enable group's, which is left out at {corner.name}")
+            transition = dict(enabled)
         if missed:
             left_out.append((arcs[0].pin, kind, "; ".join(missed)))
             continue
@@ -525,7 +555,8 @@ def characterise_cell(run, kit, corner, cell, slews=None, loads=None, tied=(), s
 
 
 def three_state_batches(submit, kit, corner, cell, every):
-    """[(kind, arcs, declared misses, wait)] of the cell's three-state groups, their runs submitted.
+    """[(kind, arcs, declared misses, wait)] of the cell's three-state groups, their runs submitted: the enable
+    group's tables, then the disable group's releases at each hold of HOLDS, arc by arc.
 
     Each group holds both output edges, one side state each. A group that cells.toml leaves out at this
     corner, with the miss that signoff measured there, is not run (its wait is None).
@@ -534,9 +565,16 @@ def three_state_batches(submit, kit, corner, cell, every):
     for arc in cell.three_state_arcs():
         by_kind.setdefault(arc.kind, []).append(arc)
     found = []
-    for kind, arcs in by_kind.items():
+    for kind in sorted(by_kind, key=lambda kind: kind != "three_state_enable"):
+        arcs = by_kind[kind]
         declared = [error for pin, arc, where, error in cell.left_out if (pin, arc, where) == (arcs[0].pin, kind, corner.name)]
-        wait = None if declared else submit([three_state_runs_job(kit, corner, cell, arc, every) for arc in arcs])
+        if declared:
+            wait = None
+        elif kind == "three_state_enable":
+            wait = submit([three_state_runs_job(kit, corner, cell, arc, every) for arc in arcs])
+        else:
+            slews = tuple(slew for slew, _ in every)
+            wait = submit([release_job(kit, corner, cell, arc, slews, hold) for arc in arcs for hold in HOLDS])
         found.append((kind, arcs, declared, wait))
     return found
 

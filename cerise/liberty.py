@@ -4,7 +4,7 @@ import numpy as np
 
 from . import characterise, units
 from .spice import measure
-from .units import FF, KOHM, NS, PF
+from .units import FF, NS, PF
 
 
 # WRITING
@@ -139,36 +139,56 @@ def _driver_caps(driver, pin):
 
 
 def linear_library_text(name, corner, cells, driver_files, areas, generator):
-    """A `delay_model : generic_cmos` library of the drivers at their reference slew.
+    """A table_lookup library of the drivers, which OpenSTA and ABC read like the NLDM library.
 
-    Each default arc becomes intrinsic_rise/fall (ns) and rise/fall_resistance (kohm), so that
-    delay = intrinsic + resistance * load. Only cells whose driver files hold arcs are written.
+    Each default arc's cell_rise and cell_fall hold, at each table slew, the arc's whole-axis line d0 + Rd C at
+    the table's loads; a line interpolated linearly between two of its points is the line, so every load in
+    range gives d0 + Rd C. The driver model has no transition, so rise_ and fall_transition are the NLDM
+    tables that the driver file holds. Only cells whose driver files hold arcs are written.
     """
-    lines = header(name, corner, [], generator).replace("delay_model : table_lookup;", "delay_model : generic_cmos;").splitlines()
-    lines[1] = "/* The same drivers as build/drivers/<corner>/<cell>.toml, at the reference input slew. */"
+    chosen = []
     for cell in cells:
         driver = driver_files[cell.name]
-        if not driver.arcs:
-            continue
-        lines += _cell_head(cell.name, areas[cell.name])
-        for pin in cell.inputs:
-            lines += _pin_lines(pin, "input", _driver_caps(driver, pin)) + ["    }"]
-        extra = [f'function : "{cell.function}";'] + [f'three_state : "{cell.three_state}";'] * bool(cell.three_state)
-        lines += _pin_lines(cell.output, "output", _driver_caps(driver, cell.output) if cell.three_state else None, extra)
-        # A generic_cmos arc holds both edges: one that a driver file leaves out on either edge is not written.
+        # An arc is written with both edges: one that a driver file leaves out on either edge is not written.
         edges = {}
         for pin, sense, edge, *_ in driver.arcs:
             edges.setdefault((pin, sense), set()).add(edge)
         senses = [key for key, found in edges.items() if found == {"rise", "fall"}]
+        if senses:
+            grid = driver.table(*senses[0], "rise")
+            chosen.append((cell, driver, senses, tuple(grid.slews), tuple(grid.loads)))
+    lines = header(name, corner, list(dict.fromkeys((slews, loads) for *_, slews, loads in chosen)), generator).splitlines()
+    lines[1] = ("/* The drivers of build/drivers/<corner>/<cell>.toml: cell_rise and cell_fall are each table slew's line "
+                "d0 + Rd C at the table's loads; rise_ and fall_transition are the NLDM tables. */")
+    for cell, driver, senses, slews, loads in chosen:
+        template = template_name(slews, loads)
+        lines += _cell_head(cell.name, areas[cell.name])
+        for pin in cell.inputs:
+            lines += _pin_lines(pin, "input", _driver_caps(driver, pin), [f"max_transition : {slews[-1] / NS:.6g};"])
+            lines += ["    }"]
+        extra = [f'function : "{cell.function}";', f"max_capacitance : {loads[-1] / PF:.6g};"]
+        extra += [f'three_state : "{cell.three_state}";'] * bool(cell.three_state)
+        lines += _pin_lines(cell.output, "output", _driver_caps(driver, cell.output) if cell.three_state else None, extra)
         for pin, sense in senses:
             lines += ["      timing () {", f'        related_pin : "{pin}";', f"        timing_sense : {sense};",
                       "        timing_type : combinational;"]
+            text = ""
             for edge in ("rise", "fall"):
-                resistance, delay = driver.model(pin, sense, edge)
-                lines += [f"        intrinsic_{edge} : {delay / NS:.6g};", f"        {edge}_resistance : {resistance / KOHM:.6g};"]
-            lines.append("      }")
+                table = driver.table(pin, sense, edge)
+                if tuple(table.slews) != slews or tuple(table.loads) != loads:
+                    raise LibertyError(f"{driver.path}: {pin} {sense} output {edge} has another grid than the cell's")
+                delays = [[delay for delay in linear_row(driver, pin, sense, edge, slew, loads)] for slew in slews]
+                text += _table(f"cell_{edge}", template, slews, loads, delays, 8)
+                text += _table(f"{edge}_transition", template, slews, loads, table.transition, 8)
+            lines += [text.rstrip("\n"), "      }"]
         lines += ["    }", "  }"]
     return "\n".join(lines) + "\n}\n"
+
+
+def linear_row(driver, pin, sense, edge, slew, loads):
+    """The whole-axis line d0 + Rd C of an arc and output edge at one input slew (s), at each load (F), in s."""
+    resistance, delay = driver.model(pin, sense, edge, slew)
+    return [delay + resistance * load for load in loads]
 
 
 # READING

@@ -61,6 +61,19 @@ The reviews
   tests that need a build. We mended each of them in the same change but the tie cells of
   P4, which stay open.
 
+- **Review of sections 13 and 15 to 20 of the plan** (R34 to R38), the third turn. One
+  reader read the specification and the whole plan, and ran small linear and cell decks,
+  signoff on a trial library and OpenSTA on a trial disable group.
+- **Review of the packed characterisation** (K1 to K8). One reader read the change that
+  packs the characterisation (76c4459) against issue 20 and the plan's sections 6, 13 and
+  15. The reader ran the cold libraries of that change against those of the commit before
+  it (every file byte-identical), ebufn_2 at ss_125 packed against one process a slew (832
+  points, no figure different), the pool's tests, fake ngspice binaries that hang on
+  ``--version``, a SIGINT at the swap, and Yosys under short and long ``TMPDIR``; it did not
+  run the CI or signoff. We mended K1, K2, K4, K5, K6 and K8 in the next change, K3 with the
+  outputs' probes, and K7 with tests.
+- **Our own finds** (X11 and X12), made while building the release and mapping.
+
 Severity
 --------
 
@@ -511,6 +524,51 @@ Findings
      - ``reports/probe_pin_cap_sta.txt``; ``test_reduced.py::test_opensta_load_is_y1``
        (every net's load is y1 again). Not yet: a check of the Liberty capacitances against
        transistor-level sinks (``brief:proof:caps``)
+   * - R34
+     - A quiet aggressor is no ground, so a coupled gate against k = 1 fails
+     - two 1 mm Metal2 wires at 0.21 um, victim driven through 350 ohm at 96.6 ps, aggressor
+       held by its driver: k = 1 is +17.5 % to +67 % slow; the aggressor's far end moves 255
+       to 930 mV
+     - high
+     - The plan's section 18 keeps the aggressor's pi in the gated model; k = 0, 1, 2 are
+       signed histograms only
+     - Not yet: the coupling issue (``brief:model:coupling``, ``brief:proof:coupling``)
+   * - R35
+     - sg13g2_inv_1 in the library fails signoff while the lock lists six cells
+     - a library with an unlisted cell: "1 cells of the lib are not in library.cells"
+     - medium
+     - The locked limits file and pending list gain inv_1 and are copied first (9ab9cb0); its
+       ``present`` row stood until it was built
+     - ``signoff lock`` (LOCK PASS at 9ab9cb0); signoff's ``liberty`` check of the seven
+       cells
+   * - R36
+     - The budget did not add up, and one lever was wrong
+     - lines summed to 2,840 s against 2,700 s; a deck with psp103.osdi alone prints
+       "Unknown model type pspnqs103va"
+     - medium
+     - Characterisation packed (Method, sections Decks and Runs) under 1,800 s; the kit's
+       ``.spiceinit`` kept; every table bit-identical to one process a slew
+     - ``reports/runs.md`` (the CI of issue 20, cold characterisation on 2 cores);
+       ``test_packed.py``
+   * - R37
+     - The disable cross-check by pull resistors cannot agree
+     - tt_27, 96.6 ps, 102.8 fF: 692 to 6,011 ps at 10 to 80 kohm; OpenSTA warns "missing
+       rise_transition" on a disable group of cell tables only
+     - high
+     - The disable delay is the driver's release into an ideal source at vdd / 2, one figure
+       a slew; the group carries the enable group's transitions; holds at 0.4 and 0.6 of
+       vdd must move no entry past the table bound (Method, section Three-state arcs)
+     - ``test_three_state.py::test_release_against_a_capacitor_hold_written_here`` (10 pF,
+       1 ps), ``::test_the_hold_sway_just_inside_and_past_the_table_bound``,
+       ``::test_the_disable_group_does_not_raise_zs_slew_on_a_data_path``,
+       ``::test_a_written_disable_group_repeats_its_release_and_carries_the_enable_transitions``
+   * - R38
+     - The coupling rules are not the flow's rules
+     - Metal2 at 0.21 um: 0.118 fF/um in IHP_rcx_patterns.rules against 0.460 in the magic
+       nom file
+     - medium
+     - The plan's sections 18 and 20: the magic family at every corner, both tabled
+     - Not yet: the coupling issue (``brief:input:rc_corners``)
    * - S1
      - Two runs at once lose the results of the first
      - ``--cell sg13g2_buf_8`` and ``--cell sg13g2_mux2_2`` at once: both exit 0. The
@@ -1067,3 +1125,79 @@ Findings
      - low
      - Noted in the code; to do before a second three-state cell
      - By reading
+   * - K1
+     - ``ngspice --version`` had no bound and was asked under the pool's lock
+     - a fake ngspice whose ``--version`` sleeps: the command sat 15 s with no word; one that
+       hangs on its second call kept Ctrl-C from ending the command
+     - medium
+     - A bound of 60 s, and a lock of its own, so that no worker and no ``close()`` waits on it
+     - ``test_pool.py::test_a_hung_version_is_ended``
+   * - K2
+     - The hang bound was 300 s and 60 s a transient, about 3 hours for a full table
+     - 300 + 60 x 182 = 11,220 s against a job of about 16 s; CI's own limit would end first
+     - medium
+     - A run whose log has not grown for 300 s is ended; ngspice prints after every transient
+     - ``test_pool.py::test_hung_ngspice_is_ended_at_its_bound``,
+       ``::test_a_run_that_goes_on_printing_is_not_ended``
+   * - K3
+     - Ctrl-C during the swap left the outputs half-swapped and said none was replaced
+     - SIGINT after the first folder's rename: ``lib/`` new, ``drivers/`` old, exit 130
+     - medium
+     - A Ctrl-C or a failed move during the swap undoes the moves before it, so ``build/`` is as
+       it was, as the line says
+     - ``test_probes_outputs.py::test_a_swap_that_fails_or_is_interrupted_halfway_is_undone``
+   * - K4
+     - Some failures of a packed deck named no point
+     - a non-zero exit or a run ended at its bound said nothing of where it stopped; an
+       error from ``alter cload`` fell on the point before
+     - low
+     - Both name the last point printed; each point's label is printed before its alters
+     - ``test_pool.py::test_a_hung_run_names_its_last_point``,
+       ``::test_killed_ngspice_fails_its_job_and_the_pool_goes_on``
+   * - K5
+     - A missing ``setpriv`` gave a traceback
+     - ``characterise`` with ``setpriv`` off PATH: ``FileNotFoundError``
+     - low
+     - One line naming it; ``.ci/run`` checks for it; ``tools.run`` too
+     - ``test_pool.py::test_a_missing_setpriv_is_one_error``
+   * - K6
+     - The notes did not match the code
+     - OpenSTA's bound given as 600 s where the bench used 120 s and the tests 300 s; groups
+       said to start as their samples come in; OpenSTA and Yosys outlived a killed command;
+       the plan's section 6 still describes a process pool
+     - low
+     - One bound a tool (``tools.BOUNDS``); the note says the groups go in the cell's order,
+       which keeps the cores busy since every job waits in one queue; OpenSTA and Yosys run
+       under ``setpriv`` too. The plan is not the project's document: the method note
+       (section Runs) is the design as built
+     - Method, section Runs
+   * - K7
+     - The bit-identity of the delay decks rested on one measurement
+     - ``alter`` of a source keeps the last run's state as the next operating point's guess,
+       which moved the timing capacitance deck's currents at rest in their seventh digit
+     - low
+     - A test of each built cell at the grid's corners (ss_125), and of the enable, release
+       and timing capacitance decks, packed against a process a slew
+     - ``test_packed.py``
+   * - K8
+     - Counts and the cache on an interrupt
+     - the per-cell count took in cache hits; figures reached the cache only when a cell's
+       thread read them
+     - low
+     - The per-cell count is what ran; each run's figures go into the cache as it ends
+     - ``test_pool.py::test_good_cache_entry_is_used``; Method, section Runs
+   * - X11
+     - The enable group at tt_27 differs from signoff by where the cell starts, not Z
+     - signoff starts the inner node net2 at 0.389 V, left from Z floating at 1.098 V before a
+       1.47 ns pull; from rest it is 0.189 V: 81.82 against 86.19 ps at 290 ps and 3.396 fF
+     - medium
+     - The table keeps the state from rest; the group stays left out at tt_27 under a
+       ``tool:`` row (Method, section Three-state arcs)
+     - ``test_three_state.py::test_the_enable_run_of_signoff_starts_the_inner_node_charged``
+   * - X12
+     - Yosys's ABC hangs on a long TMPDIR, not on TERM alone
+     - TERM unset or dumb: 35 characters of TMPDIR run in 1 s, 36 never end; with TERM=xterm
+       either runs
+     - medium
+     - OpenSTA and Yosys run with TERM=dumb and a TMPDIR of their own under /tmp
+     - ``test_tools.py::test_yosys_maps_with_term_unset_from_a_long_folder``

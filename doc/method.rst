@@ -122,22 +122,25 @@ Runs
 - **Order.** Jobs wait in one queue, whichever thread gave them, and the job of the most
   transients runs first (the earliest of equals). ``characterise`` gives each cell of a
   corner a thread of its own, and each cell gives the pool its side-state samples,
-  three-state runs and capacitances together, then each group's full tables as soon as
-  its samples are in. A cell's fits are made in its thread while the other cells' jobs
-  run; the corner's Liberty, written at its end, takes 0.04 s.
-- **Counts.** ``characterise`` prints, per corner, its ngspice processes, transients, wall
-  and CPU seconds (this process and its ngspice runs).
-- **Hung runs.** A run is ended, and fails naming its deck, once it has run 300 s and 60 s
-  a transient; ngspice takes 0.1 to 3 s a transient here. A run past its bound has no
-  figures, so the bound never decides one. OpenSTA and Yosys run with a bound of their
-  own (600 s) in the product and the tests, with ``TERM=dumb`` and a short ``TMPDIR`` of
+  three-state runs and capacitances together, then each group's full tables, group by
+  group in the cell's order, once that group's samples are in. A cell's fits are made in
+  its thread while the other cells' jobs run; the corner's Liberty, written at its end,
+  takes 0.04 s. A run's figures go into the cache as it ends.
+- **Counts.** ``characterise`` prints, per cell, the transients it ran (cache hits left out)
+  and, per corner, its ngspice processes, transients, wall and CPU seconds (this process and
+  its ngspice runs).
+- **Hung runs.** A run whose log has not grown for 300 s is ended, and fails naming its
+  deck and the last point it printed; ngspice prints after every transient, which takes
+  0.1 to 3 s for a cell here. A run past its bound has no figures, so the bound never
+  decides one. ``ngspice --version`` has a bound of 60 s. OpenSTA and Yosys run with a
+  bound of 600 s, in the product and the tests, with ``TERM=dumb`` and a short ``TMPDIR`` of
   their own: Yosys's ABC hangs on its pipe where ``TERM`` is unset or dumb and ``TMPDIR``
   is 36 characters or longer (35 ran in 1 s).
-- **Ending.** ngspice runs in a session of its own, out of reach of the terminal's Ctrl-C,
-  and dies with the thread that started it (``setpriv --pdeathsig KILL``). One Ctrl-C ends
-  the command: its ngspice runs are killed, its queued jobs fail, its stage is dropped,
-  and it prints one line and exits 130. A command killed outright leaves no ngspice
-  behind, and the next run takes ``build/run.lock`` with no cleanup.
+- **Ending.** ngspice, OpenSTA and Yosys run in sessions of their own, out of reach of the
+  terminal's Ctrl-C, and die with the thread that started them (``setpriv --pdeathsig
+  KILL``). One Ctrl-C ends the command: its ngspice runs are killed, its queued jobs fail,
+  its stage is dropped, and it prints one line and exits 130. A command killed outright
+  leaves no ngspice behind, and the next run takes ``build/run.lock`` with no cleanup.
 
 Thresholds and units
 --------------------
@@ -343,32 +346,68 @@ TE_B = 0. Each has its own deck template.
   fifth of its swing: a run whose Z is not then within 5 % of vdd of that rail is a miss.
   Under a slow TE_B the driver turns on before TE_B reaches 50 %, so some delays are
   negative (ff_m40, 2507.4 ps, 1 fF: -435.7 ps; design review, T4).
-- **Disable.** Z drives its load and a pull resistor of 20 kohm to the rail opposite its
-  driven level. When the driver lets go, the resistor moves Z; the delay is taken where Z
-  crosses the header's output threshold, 50 %, and the transition at its slew thresholds,
-  20 and 80 %. 20 kohm leaves the driven level within 15 % of its rail at tt_27 and ff_m40,
-  where 10 kohm does not (1.001 V of 1.2 V at tt_27); a run that starts further off is a
-  miss.
-- **The disable group is left out.** Past the driver's release the resistor and the load
-  set the crossing, so the table would be the time that a net held by a 20 kohm keeper
-  takes to cross the logic threshold, not the cell's. Each run checks this: twice the
-  resistor, at the reference slew and the middle load, must move each edge's delay by no
-  more than the table bound (5 % or 2 ps). It moves it by 103 % to 116 % at ff_m40 and
-  tt_27, and at ss_125 the driven level starts 15.1 % off its rail; so the group is left
-  out at every corner and stands on the pending list with those figures. Written, its
-  transitions became Z's slew on every path through Z in OpenSTA (design review, T1).
-  ``scripts/probe_disable_pull.py`` (``reports/probe_disable_pull.txt``) shows the same at
-  1 fF, 102.8 fF and 600 fF. signoff does not simulate disable arcs (its note: "entry types
-  that are not simulated: three_state_disable").
-- **The enable group at tt_27 is left out.** signoff's ``arcs`` check, at tt_27, 290 ps and
-  3.396 fF, gave TE_B falling to Z rising (A = 1) 81.82 ps where the table gives 86.19 ps
-  (+5.3 %), and a transition of 62.88 ps against 59.49 ps (-5.4 %). Our enable deck gives
-  86.2 to 86.4 ps at that point however Z is held before the edge: the switch opening at
-  t0 / 2, at the input's 20 %, 35 % or 50 %, or an initial condition in place of the
-  switch, and with a step of 0.1 ps (one-off runs of the filled deck, this change). We have
-  not found how the two runs start the output differently. ``cells.toml`` leaves the group
-  out at tt_27 with signoff's figures (its key ``left_out``), and the row stands on the
-  pending list; at ff_m40 and ss_125 every item that signoff ran on the group passed.
+- **Disable: the driver's release.** Z is held at vdd / 2 by an ideal source, so that no
+  load or resistor sets the figure. Before the edge the driver sources or sinks a current
+  i0 into the source; the release is where that current has fallen to i0 / 2, and the
+  delay runs from the input's 50 % to it. Once the driver lets go the load cannot reach
+  back into it, so each table row is one figure, repeated along the load axis. A 1 to Z
+  delay comes out negative under all but the fastest slews: the driver lets go before TE_B
+  reaches 50 % (tt_27, 96.6 ps: +45.0 ps for 0 to Z, -18.5 ps for 1 to Z). One process runs
+  every slew of an edge; it has no autostop, since the input's measures are met before the
+  release at fast slews.
+- **The disable group's transitions.** OpenSTA 3.1.0 warns on a disable group without
+  transition tables ("missing rise_transition"). The group carries the enable group's
+  transitions at the same points, edge for edge (disable rise with enable rise). A group
+  whose enable group is left out at a corner is left out with it. OpenSTA keeps the largest
+  slew of all arcs at a pin (design review R32), so a test times A to Z with TE_B tied to 0
+  on a library with the disable group and without it: Z's slew is the same.
+- **The holds.** Holding Z at 0.4 and 0.6 of vdd in place of 0.5 must move no entry past
+  the table bound (5 % or 2 ps); a group that moves further is left out with the figure.
+  At 96.6 ps it moves 1.1 ps at most. Under slow slews 1 to Z moves more:
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 14 26 30 30
+
+     * - corner
+       - 0 to Z, largest move
+       - 1 to Z, largest move
+       - written
+     * - ff_m40
+       - -1.96 ps at 2,507 ps
+       - +37.36 ps at 2,507 ps (6.2 %); past at 200 to 2,507 ps
+       - no
+     * - tt_27
+       - -1.93 ps at 2,507 ps
+       - +2.46 ps at 200 ps (5.1 %), the one entry past
+       - no (the enable group is left out too)
+     * - ss_125
+       - -2.16 ps at 2,507 ps
+       - +28.80 ps at 2,507 ps (3.6 %)
+       - yes
+
+  These are one-off runs of the release decks at the three holds, at the commit that
+  made them (this change); every run of ``characterise`` makes the check again.
+- **A second simulation.** A deck written in the tests holds Z with a 10 pF capacitor
+  charged to vdd / 2 in place of the source, and reads its current through a 0 V source: at
+  tt_27 and 96.6 ps both edges agree with the release deck within 1 ps, and the edges lie
+  63.5 ps apart, so a swapped edge shows. signoff does not simulate disable arcs (its note:
+  "entry types that are not simulated: three_state_disable"), so this is the project's own
+  check. The earlier method, a pull resistor, has no limit as the resistor grows (692 to
+  6,011 ps for 10 to 80 kohm at 102.8 fF; design review R37).
+- **The enable group at tt_27 is left out, and the row is signoff's.** signoff's ``arcs``
+  check, at tt_27, 290 ps and 3.396 fF, gives TE_B falling to Z rising (A = 1) 81.82 ps where
+  the table gives 86.19 ps (+5.3 %), and a transition of 62.88 ps against 59.49 ps (-5.4 %).
+  Both runs start Z at 0 V; they differ in the cell's inner node net2, between TE_B's
+  p-device and Z's. signoff's deck floats Z at the operating point, where leakage takes it
+  to 1.098 V with net2, then pulls Z to 0 V through 5.56 kohm for 1.47 ns and lets it float
+  0.28 ns before the edge; net2 is left at 0.389 V. Our deck starts from rest with Z held at
+  0 V, where net2 sits at 0.189 V. With net2 set to 0.389 V our deck gives 81.79 ps, and
+  signoff's own stimulus with a 20 ns pull leaves net2 at 0.312 V and gives 83.60 ps (runs
+  of both decks, this change). We keep the state from rest, which is a three-state output's
+  after a long time off, and the group stays left out at tt_27 with a pending row whose
+  reason starts with ``tool:``; the test of the inner node stands in for the item. At ff_m40
+  and ss_125 every item that signoff ran on the group passed.
 - **Z's capacitance in OpenSTA.** OpenSTA adds Z's own capacitance (its Liberty
   ``rise_capacitance``, 5.20 fF at tt_27 since the Liberty carries timing capacitances) to
   the load of the net that Z drives; the tables' load is the deck's, outside the cell, as
@@ -378,11 +417,6 @@ TE_B = 0. Each has its own deck template.
   ``brief:miss:ebufn_z_pin_in_its_load``. Load indices that hold Z's capacitance, as the
   kit's own Liberty has them, fail signoff's ``arcs`` check (ff_m40 A to Z falling at
   17.56 fF: 124.3 ps against 131.3 ps, a signoff run of this change).
-- **Steps.** The disable deck caps ngspice's step at 50 ps, not slew / 20: a released
-  output's tail under the resistor is slow, and the truncation-error control takes small
-  steps where Z moves fast. Against slew / 20, at 18.6 ps and tt_27, t50 moved by under
-  0.1 % (143.82 ps against 143.91 ps, rising, 1 fF) and each run took 1.4 s in place of
-  35 to 40 s (one-off runs of the two decks, this change).
 - **An added slew.** A first signoff run of ``arcs`` at tt_27 found the enable group's
   falling transition 5.2 % off between 1750 and 2507.4 ps (45.21 ps against 47.68 ps at
   2129 ps and 2.198 fF). ``cells.toml`` gives ebufn_2 ``added_slews = [2130.0]``; its tables
@@ -419,8 +453,31 @@ Driver fits
   error at each table slew, with the load range of the fit, its segments and its
   transition table. Between table slews, values are interpolated linearly. A slew
   outside the table is an error.
-- **generic_cmos library.** The same drivers at the reference slew form a
-  ``delay_model : generic_cmos`` library for each corner.
+- **The linear view.** The same drivers form a table_lookup library for each corner, which
+  OpenSTA reads and ABC maps with like the NLDM library (ABC reads no generic_cmos library:
+  "Templates are not defined"). Each default arc's ``cell_rise`` and ``cell_fall`` hold, at
+  each table slew, that slew's whole-axis line d0 + Rd C at the table's loads; a line
+  interpolated linearly between two of its points is the line, so every load in range gives
+  d0 + Rd C. The driver model has no transition, so ``rise_transition`` and
+  ``fall_transition`` are the NLDM tables that the driver file holds. The driver files stay
+  the primary output.
+
+Mapping
+-------
+
+- **The seventh cell.** ABC needs an inverter to map (``abc -liberty`` stops with "cannot
+  detect the invertor gate"), and none of the first six cells is one, so sg13g2_inv_1 is
+  characterised like the others at every corner.
+- **The test.** We map ``tests/cases/map_small.v`` (an adder and a comparator, 40 gates
+  after ``synth``, no flip-flops) with ``abc -liberty`` onto each NLDM library and each
+  linear view. Every gate must map to a cell of the library; Yosys's ``equiv_make``,
+  ``equiv_simple``, ``equiv_induct`` and ``equiv_status -assert`` prove the netlist equal
+  to the source, with the two designs' ports compared as well, since ``equiv_make`` matches
+  signals by name; OpenSTA then times every output with no warning. On the libraries of
+  this change each maps the 40 gates to 60 cells (a221oi_1 1, inv_1 23, nand2b_2 28,
+  xnor2_1 8), and the slowest output at 10 fF and 96.6 ps takes 0.439, 0.637 and
+  0.975 ns on the NLDM libraries of ff_m40, tt_27 and ss_125 and 0.443, 0.643 and
+  0.985 ns on the linear views (``tests/test_yosys_map.py``, a run of this change).
 
 The model tree
 --------------
@@ -667,7 +724,7 @@ same case at transistor level, sink by sink. It is signoff's bench ``playback``.
   ``when`` and output edge. One whose worst sink, over every case, input edge and slew it
   drives at the corner, is past 1 is left out: its fits and tables leave the corner's driver
   file (a ``[[left_out]]`` entry takes their place with the worst sink), its pin and sense
-  leave the linear library on both edges (a ``generic_cmos`` arc holds both), and it is
+  leave the linear library on both edges (its arcs hold both), and it is
   listed on signoff/pending in the playback block, one corner at a time, as
   ``brief:arc:CELL/PIN/SENSE[/WHEN]/playback_EDGE/CORNER`` with that sink's error. Its sinks
   leave the gated figure; a case left with no driven sink is printed as having no driver
@@ -952,7 +1009,7 @@ Outputs
      - ``cerise_<corner>.lib``: the NLDM library of each corner
    * - ``drivers/``
      - ``<corner>/<cell>.toml``: the driver files. ``cerise_<corner>_linear.lib``: the
-       generic_cmos library
+       linear view
    * - ``samples/``
      - ``cerise_tt_27_sg13g2_buf_8.lib``, which signoff compares with the committed sample
    * - ``results/``
@@ -974,8 +1031,14 @@ Outputs
 - **Staging.** A run takes ``build/run.lock`` and copies these folders into a stage beside
   ``build/``, then writes its outputs there. At its end it writes its swap plan and moves
   every folder in together, with the pending list. It holds the lock until the swap is
-  done. A second run fails at once. The next run to hold the lock finishes a swap that was
-  cut short.
+  done. Before its runs, a run writes a trial file in ``build/`` and in each output folder;
+  a folder that cannot be written (read-only or immutable) fails the run at once, in one
+  line that names it. A move of the swap that fails, or a Ctrl-C during it, undoes the
+  moves before it, so ``build/`` is left as it was. A second run fails at once. A swap cut
+  short by a killed run is finished by the next command that takes the lock: a run, or a
+  command that reads ``build/`` (``reduce --spef``, ``prove``, ``histograms``), which says
+  so in one line. A command that reads ``build/`` while a run is swapping waits up to 10 s,
+  and is then refused in one line.
 - **Failures.** A run that fails exits 1 and names every failure; examples are a deck that
   ngspice rejects and a worker that dies. Nothing is swapped in.
 - **Stored results.** Libraries and driver files are rebuilt from the stored results of
@@ -992,5 +1055,6 @@ Outputs
 
   The rows go into a block of ``signoff/pending`` that each run rewrites whole. A run
   writes that block only for the project's ``build/``, or for a list named with
-  ``--pending``. The driver file of a left-out cell holds its sink capacitances and its
+  ``--pending``. An error in the pending list names the list and the row's line
+  in it. The driver file of a left-out cell holds its sink capacitances and its
   error.

@@ -151,27 +151,47 @@ def run_tool(argv, cwd, text=None):
     return tools.run(argv, cwd=cwd, input=text)
 
 
-def test_linear_library_in_opensta_and_yosys(tmp_path):
-    """generic_cmos: OpenSTA links it with no warning, and its delay of nand2b_2 B to Y falling at 50 fF is d0 + Rd C."""
+@pytest.mark.parametrize("load", [50e-15, 0.59e-12])
+def test_linear_library_in_opensta_and_yosys(tmp_path, load):
+    """The linear view, a table_lookup library: OpenSTA links it with no warning, and its delay of nand2b_2 B to Y
+    falling at 96.6 ps is the driver file's whole-axis line d0 + Rd C at an off-grid load and at one in the last
+    interval; Yosys reads it."""
     lib = BUILD / "cerise_tt_27_linear.lib"
-    assert lib.is_file()
+    assert lib.is_file() and "delay_model : table_lookup;" in lib.read_text()
     (tmp_path / "t.v").write_text("module t (in, out);\n  input in; output out;\n"
                                   "  sg13g2_nand2b_2 u (.A_N(1'b0), .B(in), .Y(out));\nendmodule\n")
     (tmp_path / "t.tcl").write_text(f"read_liberty {lib}\nread_verilog t.v\nlink_design -no_black_boxes t\n"
-                                    "set_load 0.05 [get_ports out]\nset_input_transition 0.0966 [get_ports in]\n"
+                                    f"set_load {load / PF:g} [get_ports out]\nset_input_transition 0.0966 [get_ports in]\n"
                                     "report_checks -to [get_ports out] -unconstrained -digits 6 -rise_from [get_ports in]\n")
     done = run_tool(["sta", "-no_init", "-exit", "t.tcl"], tmp_path)
     assert done.returncode == 0, done.stdout + done.stderr
     assert not re.search(r"(?im)^\s*(warning|error)", done.stdout + done.stderr), done.stdout + done.stderr
     delay = float(re.search(r"^\s*([\d.]+)\s+[\d.]+ v u/Y", done.stdout, re.M)[1]) * NS
-    text = lib.read_text()
-    cell = text[text.index("cell (sg13g2_nand2b_2)"):]
-    block = cell[cell.index('related_pin : "B"'):]
-    d0 = float(re.search(r"intrinsic_fall : ([\d.eE+-]+)", block)[1]) * NS
-    rd = float(re.search(r"fall_resistance : ([\d.eE+-]+)", block)[1]) * KOHM
-    assert delay == pytest.approx(d0 + rd * 50e-15, rel=1e-4, abs=0)
+    driver = drivers.Driver(BUILD / "tt_27" / "sg13g2_nand2b_2.toml")
+    assert load not in driver.table("B", "negative_unate", "fall").loads
+    rd, d0 = driver.model("B", "negative_unate", "fall", characterise.REFERENCE_SLEW)
+    assert delay == pytest.approx(d0 + rd * load, rel=1e-4, abs=0)
     done = run_tool(["yosys", "-q", "-p", f"read_liberty -lib {lib}"], tmp_path)
     assert done.returncode == 0, done.stderr
+
+
+def test_linear_library_tables_are_the_lines_and_the_nldm_transitions():
+    """Every cell_rise and cell_fall entry of the linear view is its slew's line at its load, and every transition
+    entry is the driver file's NLDM transition (buf_8 A, every point, both edges), to the Liberty's six digits."""
+    from liberty.parser import parse_liberty
+    library = parse_liberty((BUILD / "cerise_tt_27_linear.lib").read_text())
+    driver = drivers.Driver(BUILD / "tt_27" / "sg13g2_buf_8.toml")
+    (cell,) = [group for group in library.get_groups("cell") if group.args == ["sg13g2_buf_8"]]
+    (pin,) = [group for group in cell.get_groups("pin") if group.args == ["X"]]
+    (timing,) = pin.get_groups("timing")
+    for edge in ("rise", "fall"):
+        table = driver.table("A", "positive_unate", edge)
+        delays = timing.get_groups(f"cell_{edge}")[0].get_array("values") * NS
+        transitions = timing.get_groups(f"{edge}_transition")[0].get_array("values") * NS
+        for row, slew in enumerate(table.slews):
+            rd, d0 = driver.model("A", "positive_unate", edge, slew)
+            assert delays[row] == pytest.approx(d0 + rd * table.loads, rel=5.01e-6, abs=1e-18)
+        assert transitions == pytest.approx(table.transition, rel=5.01e-6, abs=1e-18)
 
 
 KIT_HEAD = """library (k) {

@@ -15,7 +15,8 @@ from cerise.spice import pool
 from conftest import KILLED
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILT = ["sg13g2_buf_8", "sg13g2_a221oi_1", "sg13g2_mux2_2", "sg13g2_xnor2_1", "sg13g2_nand2b_2", "sg13g2_ebufn_2"]
+BUILT = ["sg13g2_buf_8", "sg13g2_a221oi_1", "sg13g2_mux2_2", "sg13g2_xnor2_1", "sg13g2_nand2b_2", "sg13g2_ebufn_2",
+         "sg13g2_inv_1"]
 
 # Three slews keep the fits of a made-up run short; the reference slew must be among them.
 SLEWS = (18.6e-12, characterise.REFERENCE_SLEW, 2507.4e-12)  # s

@@ -11,6 +11,20 @@ def cells(kit):
     return logic.load_cells(ports=kitmod.netlist_ports(kit.cell_spice))
 
 
+@pytest.mark.parametrize("name", logic.built_cells())
+def test_each_cells_packed_deck_at_the_grid_corners(kit, runner, cells, name):
+    """Each built cell's first arc, rising input, at the grid's first and last slews and loads: every figure of the
+    packed process equals that of a process a slew (ss_125, the slowest corner)."""
+    corner, cell = kitmod.corner("ss_125"), cells[name]
+    slews, loads = characterise.slews_for(cell), characterise.loads_for(cell)
+    corners = ((slews[0], (loads[0], loads[-1])), (slews[-1], (loads[0], loads[-1])))
+    arc = cell.arcs()[0]
+    packed = characterise.delay_runs_job(kit, corner, cell, arc, "rise", corners)
+    singles = [characterise.delay_job(kit, corner, cell, arc, "rise", slew, chosen) for slew, chosen in corners]
+    whole, *parts = runner.run([packed, *singles])
+    assert whole["points"] == [point for part in parts for point in part["points"]]
+
+
 def test_packed_delay_deck_prints_what_one_process_a_slew_prints(kit, runner, cells):
     """nand2b_2 B falling, 2 slews x 2 loads: every figure of the packed process equals that of a process a slew."""
     corner, cell = kitmod.corner("tt_27"), cells["sg13g2_nand2b_2"]
@@ -51,3 +65,13 @@ def test_sample_runs_hold_each_slews_own_loads(kit, cells):
     job = characterise.delay_runs_job(kit, kitmod.corner("tt_27"), cell, cell.arcs()[0], "rise", runs)
     assert job.points == tuple(characterise.point_label(slews[s], loads[l]) for s, l in sorted(points))
     assert job.deck.count("\n  tran ") == 3 and job.deck.count("alter @vin[pwl]") == 3
+
+
+def test_packed_release_deck_prints_what_one_process_a_slew_prints(kit, runner, cells):
+    corner, cell = kitmod.corner("tt_27"), cells["sg13g2_ebufn_2"]
+    slews = SLEWS + (2000e-12,)
+    for arc in (arc for arc in cell.three_state_arcs() if arc.kind == "three_state_disable"):
+        packed = characterise.release_job(kit, corner, cell, arc, slews)
+        singles = [characterise.release_job(kit, corner, cell, arc, (slew,)) for slew in slews]
+        whole, *parts = runner.run([packed, *singles])
+        assert whole["points"] == [point for part in parts for point in part["points"]]

@@ -306,14 +306,14 @@ def test_window_follows_alterparam_at_reset():
         pool._windows(pool.fill(deck, INCLUDE="x.spice", FROM="0.1n", TO="{tstop}"), "deck.sp")
     deck = WINDOW.replace("tran 1p 1n", "alterparam tstop=2n\ntran 1p 1n")
     (window,) = pool._windows(pool.fill(deck, INCLUDE="x.spice", FROM="0.1n", TO="{tstop}"), "deck.sp")["q"]
-    assert dict(window)["to"] == pytest.approx(1e-9, rel=1e-12)
+    assert dict(window)["to"] == pytest.approx(1e-9, rel=1e-12, abs=0)
 
 
 def test_window_of_each_reset_within_its_own_transient():
     """Two runs of one deck, the second with a longer stop time and window: each window within its own transient."""
     deck = WINDOW.replace("tran 1p 1n", "tran 1p 1n\nalterparam tstop=2n tw=1.5n\nreset\ntran 1p 2n")
     windows = pool._windows(pool.fill(deck, INCLUDE="x.spice", FROM="0.1n", TO="{tw}"), "deck.sp")
-    assert [dict(window)["to"] for window in windows["q"]] == pytest.approx([0.5e-9, 1.5e-9], rel=1e-12)
+    assert [dict(window)["to"] for window in windows["q"]] == pytest.approx([0.5e-9, 1.5e-9], rel=1e-12, abs=0)
     late = WINDOW.replace("tran 1p 1n", "tran 1p 1n\nalterparam tw=1.5n\nreset\ntran 1p 1n")
     with pytest.raises(pool.RunError, match="to=1.5e-09 s lies past the transient's stop time 1e-09 s"):
         pool._windows(pool.fill(late, INCLUDE="x.spice", FROM="0.1n", TO="{tw}"), "deck.sp")

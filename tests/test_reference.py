@@ -203,9 +203,9 @@ def test_a_repeater_with_its_ties_keeps_the_edge(kit, cells):
 
 
 def test_an_unknown_cell_fails(kit, cells, tmp_path):
-    swap = lambda text: text.replace("sg13g2_xnor2_1", "sg13g2_inv_1")
+    swap = lambda text: text.replace("sg13g2_xnor2_1", "sg13g2_inv_2")
     folder = copy_case(tmp_path, "short_a", swap, swap)
-    with pytest.raises(reference.PlanError, match=r"case short_a: instance s0 is of cell sg13g2_inv_1, which "
+    with pytest.raises(reference.PlanError, match=r"case short_a: instance s0 is of cell sg13g2_inv_2, which "
                                                   r"cells.toml does not hold"):
         job_of(kit, cells, "short_a", folder=folder)
 

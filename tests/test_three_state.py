@@ -96,21 +96,18 @@ def test_a_left_out_entry_of_an_unknown_corner_stops_the_run(tmp_path, monkeypat
     assert "tt_72" in capsys.readouterr().err and not (tmp_path / "build").exists()
 
 
-# START AND SWAY
+# START AND HOLDS
 
 def runs_at(level):
     return [{"points": [{"vstart": level}]}]
 
 
-@pytest.mark.parametrize("kind, edge, level, ok", [
-    ("three_state_enable", "rise", 0.0599, True), ("three_state_enable", "rise", 0.0601, False),
-    ("three_state_enable", "fall", 1.1401, True), ("three_state_enable", "fall", 1.1399, False),
-    ("three_state_disable", "fall", 1.0201, True), ("three_state_disable", "fall", 1.0199, False),
-    ("three_state_disable", "rise", 0.1799, True), ("three_state_disable", "rise", 0.1801, False),
-])
-def test_the_start_check_just_inside_and_past_its_limit(kind, edge, level, ok):
-    """At 1.2 V: an enable starts within 5 % of vdd (0.06 V) of its rail, a disable within 15 % (0.18 V)."""
-    arc = next(arc for arc in logic.load_cells()[CELL].three_state_arcs() if (arc.kind, arc.out_edge) == (kind, edge))
+@pytest.mark.parametrize("edge, level, ok", [("rise", 0.0599, True), ("rise", 0.0601, False),
+                                             ("fall", 1.1401, True), ("fall", 1.1399, False)])
+def test_the_start_check_just_inside_and_past_its_limit(edge, level, ok):
+    """At 1.2 V: an enable starts within 5 % of vdd (0.06 V) of the rail opposite its driven level."""
+    arc = next(arc for arc in logic.load_cells()[CELL].three_state_arcs()
+               if (arc.kind, arc.out_edge) == ("three_state_enable", edge))
     if ok:
         characterise.check_start(runs_at(level), arc, 1.2)
     else:
@@ -118,27 +115,44 @@ def test_the_start_check_just_inside_and_past_its_limit(kind, edge, level, ok):
             characterise.check_start(runs_at(level), arc, 1.2)
 
 
-def sway_run(twice):
-    """A run() for pull_sway: each disable job at twice the resistor gives a delay of twice[edge] s."""
-    def run(jobs):
-        return [{"points": [{"tin": 0.0, "t50": twice["rise" if "rise" in job.name else "fall"],
-                             "tin20": 0.0, "tin80": characterise.REFERENCE_SLEW}]} for job in jobs]
-    return run
+def disable_arc(edge):
+    return next(arc for arc in logic.load_cells()[CELL].three_state_arcs()
+                if (arc.kind, arc.out_edge) == ("three_state_disable", edge))
 
 
-@pytest.mark.parametrize("rise, fall, missed", [
-    (104.9e-12, 95.1e-12, []), (105.1e-12, 100e-12, ["rise"]), (100e-12, 94.9e-12, ["fall"]), (94.9e-12, 105.2e-12, ["rise", "fall"]),
-])
-def test_the_pull_sway_just_inside_and_past_the_table_bound(kit, rise, fall, missed):
-    """Base delays 100 ps: twice the resistor may move each edge by 5 % (5 ps; 2 ps is less), in either direction."""
-    cell = ebufn(kit)
-    arcs = [arc for arc in cell.three_state_arcs() if arc.kind == "three_state_disable"]
-    slews, loads = characterise.SLEWS, characterise.loads_for(cell)
+@pytest.mark.parametrize("low, high, missed", [
+    ((-4.9e-12, 0.0), (4.9e-12, 0.0), False), ((0.0, 0.0), (5.1e-12, 0.0), True), ((-5.1e-12, 0.0), (0.0, 0.0), True),
+    ((0.0, 1.9e-12), (0.0, -1.9e-12), False), ((0.0, 2.1e-12), (0.0, 0.0), True), ((0.0, 0.0), (0.0, -2.1e-12), True)])
+def test_the_hold_sway_just_inside_and_past_the_table_bound(low, high, missed):
+    """Releases of 100 ps and -20 ps at two slews: the 0.4 and 0.6 holds may move each by 5 % (5 ps) or 2 ps, whichever
+    is more, in either direction; the miss names the hold, the slew and both figures."""
     import numpy as np
-    delay = {edge: np.full((len(slews), len(loads)), 100e-12) for edge in ("rise", "fall")}
-    found = characterise.pull_sway(sway_run({"rise": rise, "fall": fall}), kit, kitmod.corner("tt_27"), cell, arcs,
-                                   slews, loads, delay)
-    assert [text.split(":")[0] for text in found] == missed
+    slews = (96.6e-12, 2000e-12)
+    base = np.array([100e-12, -20e-12])
+    held = {0.5: base, 0.4: base + np.array(low), 0.6: base + np.array(high)}
+    found = characterise.hold_sway(disable_arc("fall"), slews, held)
+    assert bool(found) == missed
+    if missed:
+        assert re.match(r"fall: holding the output at 0\.[46] of vdd in place of 0\.5 moves the release by [-+]\d+\.\d\d ps "
+                        r"\((100\.00|-20\.00) ps against .* ps at (96\.6|2000) ps\)", found[0])
+
+
+def test_the_hold_sway_names_the_worst_slew_in_either_order():
+    """Two slews past the bound, the larger move first or last: the miss names the larger."""
+    import numpy as np
+    slews = (96.6e-12, 2000e-12)
+    base = np.array([100e-12, 100e-12])
+    for moves in ((8e-12, 6e-12), (6e-12, 8e-12)):
+        held = {0.5: base, 0.4: base, 0.6: base + np.array(moves)}
+        (found,) = characterise.hold_sway(disable_arc("rise"), slews, held)
+        assert "+8.00 ps" in found and f"at {slews[moves.index(8e-12)] * 1e12:.4g} ps" in found
+
+
+def test_release_delays_check_the_input_and_take_trel_less_tin():
+    points = [{"tin": 90.5e-12, "tin20": 42.2e-12, "tin80": 138.8e-12, "i0": 1e-4, "trel": 72.0e-12}]
+    assert characterise.release_delays({"points": points}, (96.6e-12,))[0] == pytest.approx(-18.5e-12, abs=1e-18)
+    with pytest.raises(characterise.InputError, match="20-80 % time"):
+        characterise.release_delays({"points": points}, (120e-12,))
 
 
 @pytest.mark.parametrize("value", ["[-5.0]", "[\"fast\"]", "2130.0", "[true]"])
@@ -183,21 +197,65 @@ def test_enable_starts_from_the_rail_against_a_deck_written_here(kit, runner):
     assert point["t50"] - point["tin"] == pytest.approx(plain["head"]["t50"] - plain["head"]["tin"], rel=0.01, abs=0)
 
 
-def test_disable_threshold_against_a_deck_written_here(kit, runner):
-    """The disable deck's delay for 1 to Z (A = 1, pull to ground) is where Z falls through vdd / 2, as a deck written
-    here with the same pull resistor measures it (0.5 %); the output starts within 15 % of vdd of its rail."""
+def test_the_enable_run_of_signoff_starts_the_inner_node_charged(kit, runner):
+    """tt_27, TE_B falling to Z rising (A = 1) at 290 ps and 3.396 fF: the table's run from rest, where the inner node
+    net2 between TE_B's p-device and Z's sits at 0.189 V, gives 86.19 ps; the same deck with that node set to 0.389 V,
+    as signoff's arcs check starts it, gives signoff's 81.82 ps (0.2 ps), so the node's charge is the whole
+    difference. The run with the node set is ours, not signoff's; its figure is printed by signoff."""
     corner = kitmod.corner("tt_27")
     cell = ebufn(kit)
-    arc = next(arc for arc in cell.three_state_arcs() if (arc.kind, arc.out_edge) == ("three_state_disable", "fall"))
+    arc = next(arc for arc in cell.three_state_arcs() if (arc.kind, arc.out_edge) == ("three_state_enable", "rise"))
+    job = characterise.three_state_job(kit, corner, cell, arc, 290e-12, (3.396e-15,))
+    probe = ".meas tran net2 find v(xdut.net2) at=1e-11\n"
+    rest = pool.Job(job.deck.replace(".meas tran tin when", probe + ".meas tran tin when", 1), needs=job.needs + ("net2",),
+                    points=job.points)
+    charged = pool.Job(rest.deck.replace(probe, ".ic v(xdut.net2)=0.389\n" + probe, 1), needs=rest.needs, points=job.points)
+    found = {}
+    for name, result in zip(("rest", "charged"), runner.run([rest, charged])):
+        (point,) = result["points"]
+        found[name] = (measure.cross_delay(point["tin"], point["t50"]), point["net2"])
+    assert found["rest"][1] == pytest.approx(0.189, abs=0.005) and found["charged"][1] == pytest.approx(0.389, abs=0.005)
+    assert found["rest"][0] == pytest.approx(86.19e-12, abs=0.05e-12)
+    assert found["charged"][0] == pytest.approx(81.82e-12, abs=0.2e-12)
+
+
+def test_the_enable_row_at_tt_27_is_signoffs():
+    """The enable group's row at tt_27, which the last run wrote from cells.toml, opens with 'tool:' and carries both
+    figures."""
+    reason = dict(pending.rows((ROOT / "signoff" / "pending").read_text()))[
+        f"brief:arc:{CELL}/TE_B/three_state_enable/tt_27"]
+    assert reason.startswith("tool: signoff's arcs check") and "81.82 ps" in reason and "86.19 ps" in reason
+
+
+def capacitor_deck(kit, corner, cell, arc):
+    """The second simulation of a release, written here: Z held by a 10 pF capacitor charged to vdd / 2 (an initial
+    condition) in place of the ideal source, its current read through a 0 V source."""
+    ports = " ".join(port.lower() for port in cell.ports)
     ramp = measure.ramp_time(SLEW)
-    body = "\n".join([f"vside_a a 0 {corner.vdd:g}", f"vin te_b 0 pwl(0 0 10p 0 {10e-12 + ramp!r} {corner.vdd:g})",
-                      f"cload z 0 {LOAD!r}", f"rpull z vss {characterise.PULL:g}"])
-    measures = [f".meas tran tin when v(te_b)={corner.vdd / 2:g} rise=1", f".meas tran t50 when v(z)={corner.vdd / 2:g} fall=1"]
-    product, plain = runner.run([characterise.three_state_job(kit, corner, cell, arc, SLEW, (LOAD,)),
-                                 pool.Job(plain_deck(kit, corner, cell, body, measures, 6e-9), needs=("tin", "t50"))])
-    (point,) = product["points"]
-    assert corner.vdd - point["vstart"] < 0.15 * corner.vdd
-    assert point["t50"] - point["tin"] == pytest.approx(plain["head"]["t50"] - plain["head"]["tin"], rel=0.005, abs=0)
+    return "\n".join([
+        f"* test deck: {CELL} release into 10 pF", kit.model_lines(corner), f".include {kit.cell_spice}",
+        f".temp {corner.temp:g}", ".option method=gear reltol=1e-6", f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0",
+        f"vside_a a 0 {corner.vdd * arc.driven:g}", f"vin te_b 0 pwl(0 0 10p 0 {10e-12 + ramp!r} {corner.vdd:g})",
+        f"xdut {ports} {CELL}", "vsense z zc 0", "chold zc 0 10p", f".ic v(zc)={corner.vdd / 2:g}",
+        f".meas tran tin when v(te_b)={corner.vdd / 2:g} rise=1", ".control", "set num_threads=1",
+        f"tran 1e-12 {10e-12 + ramp + 1e-9:g} 0 1e-12", "meas tran i0 find i(vsense) at=5e-12", "let half = i0 / 2",
+        "meas tran trel when i(vsense)=$&half cross=1", "quit", ".endc", ".end", ""])
+
+
+def test_release_against_a_capacitor_hold_written_here(kit, runner):
+    """tt_27, 96.6 ps: each edge's release with Z held by the ideal source equals the release into a 10 pF capacitor
+    at vdd / 2 within 1 ps; the two edges lie 63.5 ps apart (45.0 and -18.5 ps), so a swapped edge shows."""
+    corner = kitmod.corner("tt_27")
+    cell = ebufn(kit)
+    found = {}
+    for edge in ("rise", "fall"):
+        arc = disable_arc(edge)
+        product, plain = runner.run([characterise.release_job(kit, corner, cell, arc, (SLEW,)),
+                                     pool.Job(capacitor_deck(kit, corner, cell, arc), needs=("tin", "i0", "trel"))])
+        found[edge] = characterise.release_delays(product, (SLEW,))[0]
+        assert found[edge] == pytest.approx(plain["head"]["trel"] - plain["head"]["tin"], abs=1e-12)
+    assert found["rise"] == pytest.approx(45.0e-12, abs=0.5e-12) and found["fall"] == pytest.approx(-18.5e-12, abs=0.5e-12)
+    assert found["rise"] - found["fall"] > 60e-12
 
 
 # WRITTEN VIEWS
@@ -208,23 +266,78 @@ def cell_block(corner):
     return text[start:text.index("\n  cell (", start) if "\n  cell (" in text[start:] else len(text)]
 
 
+GROUPS = {"three_state_enable": "negative_unate", "three_state_disable": "positive_unate"}
+
+
 @pytest.mark.parametrize("corner", ["ff_m40", "tt_27", "ss_125"])
 def test_the_library_holds_the_three_state_groups(corner):
-    """Z is three-state on TE_B with its off capacitance; A to Z and the enable group are written. The disable group,
-    which the pull resistor sets, is left out, and its row stands on the pending list with its measured error."""
+    """Z is three-state on TE_B with its off capacitance; A to Z is written; each TE_B group is written, or is left
+    out and stands on the pending list and in the driver file with its measured error."""
     block = cell_block(corner)
     assert 'three_state : "TE_B";' in block
     groups = re.findall(r'related_pin : "(\w+)";\s+timing_sense : (\w+);\s+timing_type : (\w+);', block)
-    declared = {(pin, arc) for pin, arc, where, _ in logic.load_cells()[CELL].left_out if where == corner}
-    wanted = [("A", "positive_unate", "combinational")] + [("TE_B", "negative_unate", "three_state_enable")] * (
-        ("TE_B", "three_state_enable") not in declared)
-    assert sorted(groups) == wanted
-    for pin, arc in declared:
-        assert pending.listed(f"brief:arc:{CELL}/{pin}/{arc}/{corner}")
+    assert ("A", "positive_unate", "combinational") in groups
+    assert set(groups) <= {("A", "positive_unate", "combinational")} | {("TE_B", sense, kind) for kind, sense in GROUPS.items()}
+    for kind, sense in GROUPS.items():
+        if ("TE_B", sense, kind) not in groups:
+            assert pending.listed(f"brief:arc:{CELL}/TE_B/{kind}/{corner}")
+            assert drivers.Driver(BUILD / "drivers" / corner / f"{CELL}.toml").left_out[("TE_B", kind)]
     z = block[block.index("pin (Z)"):]
     assert re.search(r"capacitance : \d", z.split("timing ()")[0])
-    assert pending.listed(f"brief:arc:{CELL}/TE_B/three_state_disable/{corner}")
-    assert drivers.Driver(BUILD / "drivers" / corner / f"{CELL}.toml").left_out[("TE_B", "three_state_disable")]
+
+
+def written_disable():
+    """(corner, stored result) of the first corner whose library holds the disable group."""
+    cell = ebufn(kitmod.kit())
+    for corner in kitmod.corners():
+        result = outputs.load(BUILD / "results", corner, cell)
+        if any(group.timing_type == "three_state_disable" for group in result.groups):
+            return corner, result
+    pytest.fail("no corner's library holds the disable group; its rows stand on the pending list")
+
+
+def test_a_written_disable_group_repeats_its_release_and_carries_the_enable_transitions():
+    """Each row of a disable table is one release, the same at every load; its transitions are the enable group's at
+    the same points, edge for edge (Method, Three-state arcs)."""
+    corner, result = written_disable()
+    groups = {group.timing_type: group for group in result.groups}
+    disable, enable = groups["three_state_disable"], groups["three_state_enable"]
+    for edge in ("rise", "fall"):
+        rows = disable.delay[edge]
+        assert (rows == rows[:, :1]).all()
+        assert (disable.transition[edge] == enable.transition[edge]).all()
+    assert (disable.delay["fall"][-1] < 0).all() and (disable.delay["rise"] > 0).all()
+
+
+def test_the_disable_group_does_not_raise_zs_slew_on_a_data_path(tmp_path):
+    """A to Z with TE_B tied to 0, in OpenSTA on a corner's library that holds the disable group, and on the same
+    library without it: Z's slew is the same, so the enable transitions that the group carries do not reach a data
+    path (OpenSTA keeps the largest slew of all arcs at a pin, design review R32)."""
+    corner, _ = written_disable()
+    text = (BUILD / "lib" / f"cerise_{corner}.lib").read_text()
+    start = text.index("timing_type : three_state_disable;")
+    opened = text.rindex("timing ()", 0, start)
+    depth, at = 0, text.index("{", opened)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[at], 0)
+        if depth == 0:
+            break
+        at += 1
+    (tmp_path / "without.lib").write_text(text[:opened] + text[at + 1:])
+    (tmp_path / "with.lib").write_text(text)
+    (tmp_path / "t.v").write_text(f"module t (a, z);\n  input a;\n  output z;\n  {CELL} u (.A(a), .TE_B(1'b0), .Z(z));\nendmodule\n")
+    slews = {}
+    for name in ("with", "without"):
+        (tmp_path / f"{name}.tcl").write_text(
+            f"read_liberty {name}.lib\nread_verilog t.v\nlink_design -no_black_boxes t\n"
+            f"set_input_transition {characterise.REFERENCE_SLEW * 1e9:.6g} a\nset_load 0.02 z\n"
+            "report_checks -unconstrained -rise_from a -fields {slew} -digits 6\n"
+            "report_checks -unconstrained -fall_from a -fields {slew} -digits 6\n")
+        done = tools.run(["sta", "-no_init", "-no_splash", "-exit", f"{name}.tcl"], cwd=tmp_path)
+        assert done.returncode == 0 and not re.search(r"(?i)\b(warning|error)\b", done.stdout + done.stderr), done.stdout
+        slews[name] = re.findall(r"^\s*(\d+\.\d+)\s+\d+\.\d+\s+\d+\.\d+\s+[\^v]\s+u/Z", done.stdout, re.M)
+        assert len(slews[name]) == 2, done.stdout
+    assert slews["with"] == slews["without"]
 
 
 def test_the_enable_rise_table_is_the_run_that_drives_one(kit, runner):

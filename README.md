@@ -1,6 +1,6 @@
 # Cerise
 
-Cerise characterises SG13G2 standard cells (six built, a seventh to come) with ngspice, reduces RC nets to pi
+Cerise characterises seven SG13G2 standard cells with ngspice, reduces RC nets to pi
 models with fitted driver models, and proves both against ngspice and OpenSTA, per sink,
 per corner and per class of arc. Every number in its models comes from its own ngspice
 runs on the installed ihp-sg13g2 kit.
@@ -11,13 +11,14 @@ Two commands do all set-up:
     make test    # the same, then the tests, `signoff run signoff/cerise.toml` (whose benches run the proofs),
                  # the histograms in build/histograms/, and the pending list
 
-The cells built are those that `cerise/cells.toml` marks `built = true`: six of the seven,
-sg13g2_buf_8, sg13g2_a221oi_1, sg13g2_mux2_2, sg13g2_xnor2_1, sg13g2_nand2b_2 and sg13g2_ebufn_2, whose
-TE_B to Z arcs are three_state_enable and three_state_disable groups. The seventh, sg13g2_inv_1, is not
-built yet (its driver file holds its capacitances alone) and stands on `signoff/pending`. `make run` writes one NLDM Liberty per
+The cells built are those that `cerise/cells.toml` marks `built = true`: all seven, sg13g2_buf_8,
+sg13g2_a221oi_1, sg13g2_mux2_2, sg13g2_xnor2_1, sg13g2_nand2b_2, sg13g2_ebufn_2, whose TE_B to Z arcs are
+three_state_enable and three_state_disable groups (the disable delay is the driver's release), and
+sg13g2_inv_1, so that Yosys's ABC can map. `make run` writes one NLDM Liberty per
 corner (`build/lib/cerise_ff_m40.lib`, `build/lib/cerise_tt_27.lib`, `build/lib/cerise_ss_125.lib`),
 a driver file per cell and corner (`build/drivers/<corner>/<cell>.toml`), the same drivers as a
-`generic_cmos` library (`build/drivers/cerise_<corner>_linear.lib`), each characterised cell's tables
+table_lookup library whose delays are each slew's line d0 + Rd C (`build/drivers/cerise_<corner>_linear.lib`,
+the linear view, which OpenSTA and Yosys read like the NLDM library), each characterised cell's tables
 (`build/results/<corner>/<cell>.json`), and a per-sink Elmore table per case and corner
 (`build/reduced/<corner>/<case>.elmore.csv`), each net's moments and pi (`<case>.pi.csv`), the reduced
 SPEF (`<case>.spef`, one `*R_NET` a net), the same pi and Elmore as OpenSTA Tcl for both edges (`<case>.tcl`)
@@ -32,6 +33,7 @@ reduced, refused with its line and cause, or unmodelled with the cells that Ceri
 It exits 1 when a net was refused. An unmodelled net is listed and counted, and never given a zero
 pin capacitance; it does not fail the command.
 
+`prove kit` reads the pending list named with `--pending` (default `signoff/pending`).
 `python -m cerise.cli prove playback --corner C` plays every case back at one corner: each case's
 whole net at transistor level against the reduced pi with the fitted Thevenin driver, per sink, at
 three input slews and both edges. It writes `build/prove/playback/<corner>.csv` and prints each
@@ -80,7 +82,9 @@ Cerise runs from this folder as `.venv/bin/python -m cerise.cli COMMAND`, with t
 - `cerise/kit.py`: the kit's files and their readers (netlist ports, cell areas, the kit's Liberty of a
   corner); the corners, read from the locked `signoff/cerise.limits.toml`.
 - `cerise/units.py`: the SI size of every unit that Cerise writes or reads.
-- `cerise/cells.toml`: the six cells, their Liberty functions, pin classes and sink states.
+- `cerise/cells.toml`: the seven cells, their Liberty functions, pin classes and sink states. Each cell's
+  pins and output are its ports in the kit's netlist but VDD and VSS; a name that differs fails before any
+  run, naming `cerise/cells.toml` and the cell.
 - `cerise/spice/decks/*.sp`: ngspice deck templates; `delay_slew`, `enable`, `disable`, `pin_cap` and
   `timing_cap` characterise the cells, each delay deck running every slew and load of its arc, edge and
   side state in one process; `net` is a whole case at transistor level, `reduced` its reduced model.
