@@ -300,13 +300,44 @@ BOUND_SHARE = 0.05
 BOUND_TIME = 2e-12  # s
 
 
-def release_delays(result, slews):
-    """The release delays in s, one a slew, of a release_job's result: trel less the input's 50 %."""
+# A driver that holds its output sources or sinks at least this into the hold before the edge; leakage is
+# four orders of magnitude less (193 and 279 uA against about 15 nA at tt_27).
+DRIVEN_CURRENT = 1e-6  # A
+
+
+def release_delays(result, slews, arc):
+    """The release delays in s, one a slew, of a release_job's result: trel less the input's 50 %.
+
+    InputError where the input's slew is not the table's, or where the driver does not drive its level into the
+    hold before the edge: a driven 1 sources current into it (i0 > 0), a driven 0 sinks it (i0 < 0).
+    """
     delays = []
     for point, slew in zip(result["points"], slews, strict=True):
         check_input(point, slew)
+        sign = 1 if arc.driven else -1
+        if sign * point["i0"] < DRIVEN_CURRENT:
+            raise InputError(f"before the edge the driver puts {point['i0'] * 1e6:.4g} uA into the hold, where a driven "
+                             f"{arc.driven} {'sources' if arc.driven else 'sinks'} {DRIVEN_CURRENT * 1e6:g} uA or more")
         delays.append(measure.cross_delay(point["tin"], point["trel"]))
     return np.array(delays)
+
+
+def released_transitions(driven, slews):
+    """A disable group's transition tables (s), slews x loads, from the output's driven groups: at each load, the
+    least transition of any of them at any slew, by edge, in every row.
+
+    OpenSTA keeps the largest slew of all arcs at a pin (design review R32), so a disable group's transitions
+    would raise the output's slew on every path through it; tables no larger than any driven group's, at any
+    slew and load, never do, between the table's points too. A released output has no edge of its own.
+    """
+    found = {}
+    for edge in ("rise", "fall"):
+        tables = [np.asarray(group.transition[edge]) for group in driven if edge in group.transition]
+        if not tables:
+            raise ValueError(f"no driven group with a {edge} transition")
+        least = np.min([table.min(axis=0) for table in tables], axis=0)
+        found[edge] = np.repeat(least[None, :], slews, axis=0)
+    return found
 
 
 def hold_sway(arc, slews, held):
@@ -513,7 +544,7 @@ def characterise_cell(run, kit, corner, cell, slews=None, loads=None, tied=(), s
                                           {arc.out_edge(edge): full[arc, edge][1] for edge in EDGES}))
 
     # Three-state arcs
-    # An enable group is tabled first: a disable group carries its transitions (Method, Three-state arcs).
+    # An enable group is tabled first: a disable group's transitions are bounded by its (Method, Three-state arcs).
     enabled = {}
     for kind, arcs, declared, wait in three_state:
         if declared:
@@ -531,18 +562,19 @@ def characterise_cell(run, kit, corner, cell, slews=None, loads=None, tied=(), s
             if not missed:
                 enabled = transition
         else:
-            results = iter(wait())
-            for arc in arcs:
+            results = wait()
+            for count, arc in enumerate(arcs):
+                # Each arc's runs at every hold, taken together before any is checked
+                runs = dict(zip(HOLDS, results[count * len(HOLDS):(count + 1) * len(HOLDS)], strict=True))
                 try:
-                    held = {hold: release_delays(next(results), slews) for hold in HOLDS}
+                    held = {hold: release_delays(result, slews, arc) for hold, result in runs.items()}
                 except InputError as error:
                     missed.append(f"{arc.out_edge}: {error}")
                     continue
                 missed += hold_sway(arc, slews, held)
                 delay[arc.out_edge] = np.repeat(held[HOLDS[0]][:, None], len(loads), axis=1)
-            if not enabled:
-                missed.append(f"its transitions are the enable group's, which is left out at {corner.name}")
-            transition = dict(enabled)
+            transition = released_transitions([*groups, *([TimingGroup(arcs[0].pin, "", "", {}, enabled)] if enabled
+                                                          else [])], len(slews))
         if missed:
             left_out.append((arcs[0].pin, kind, "; ".join(missed)))
             continue

@@ -197,10 +197,7 @@ def left_out_rows(stage, table):
             if isinstance(item, outputs.LeftOut):
                 found.append((f"cerise:liberty:{name}/{corner}/present", f"left out by the last run: {item.error}"))
             elif item is not None:
-                # A miss that signoff's run makes and ours explains keeps its 'tool:' at the head of the row.
-                found += [(f"brief:arc:{name}/{pin}/{sense}/{corner}",
-                           f"{error} (left out by the last run)" if error.startswith("tool:")
-                           else f"left out by the last run: {error}")
+                found += [(f"brief:arc:{name}/{pin}/{sense}/{corner}", f"left out by the last run: {error}")
                           for pin, sense, error in item.left_out]
     return found
 
@@ -285,11 +282,39 @@ def say_finished(build, stages):
 
 def settled(build):
     """build/ with the swap of a stopped run finished, for a command that reads it; a swap under way is refused.
+    Returns the output folders as they are then (outputs.folders_seen), to be checked at the command's end.
 
     A stopped run had staged every output before it wrote its plan, so its swap is finished, not undone,
     as the next run would finish it (Method, section Outputs).
     """
     say_finished(Path(build).resolve(), outputs.settle(build))
+    return outputs.folders_seen(build)
+
+
+def read_build(args):
+    """`prove`, `histograms` or `reduce --spef`: the commands that read build/. Returns the exit code."""
+    if args.command == "prove":
+        if args.bench == "playback":
+            listed = args.pending or (PENDING if Path(args.build).resolve() == BUILD.resolve() else None)
+            playbackbench.bench(args.corner, args.build, RECIPES, CASES, out=print, workers=args.workers,
+                                pending_path=listed)
+        elif args.bench == "caps":
+            capsbench.bench(args.corner, args.build, RECIPES, CASES, out=print, workers=args.workers)
+        elif args.bench == "sta":
+            listed = args.pending or (PENDING if Path(args.build).resolve() == BUILD.resolve() else None)
+            stabench.bench(args.corner, args.build, RECIPES, CASES, out=print, workers=args.workers,
+                           pending_path=listed)
+        else:
+            kitbench.bench(args.corner, Path(args.build) / "drivers", out=print,
+                           pending_path=args.pending or kitbench.PENDING)
+        return 0
+    if args.command == "histograms":
+        written = histograms.write(Path(args.build) / "prove" / "playback",
+                                   Path(args.build) / "signoff" / "cerise" / "report.json", args.out,
+                                   args.run.replace("BUILD", args.build))
+        say(f"wrote {len(written)} files in {args.out}")
+        return 0
+    return reduce_file(args, args.corner or list(kitmod.corners()))
 
 
 # COMMAND LINE
@@ -353,36 +378,16 @@ def command(argv=None):
     try:
         # Commands that read build/ read one run's outputs
         if args.command in ("prove", "histograms") or (args.command == "reduce" and args.spef):
-            settled(args.build)
-        if args.command == "prove":
-            if args.bench == "playback":
-                listed = args.pending or (PENDING if Path(args.build).resolve() == BUILD.resolve() else None)
-                playbackbench.bench(args.corner, args.build, RECIPES, CASES, out=print, workers=args.workers,
-                                    pending_path=listed)
-            elif args.bench == "caps":
-                capsbench.bench(args.corner, args.build, RECIPES, CASES, out=print, workers=args.workers)
-            elif args.bench == "sta":
-                listed = args.pending or (PENDING if Path(args.build).resolve() == BUILD.resolve() else None)
-                stabench.bench(args.corner, args.build, RECIPES, CASES, out=print, workers=args.workers,
-                               pending_path=listed)
-            else:
-                kitbench.bench(args.corner, Path(args.build) / "drivers", out=print,
-                               pending_path=args.pending or kitbench.PENDING)
-            return 0
-        if args.command == "histograms":
-            written = histograms.write(Path(args.build) / "prove" / "playback",
-                                       Path(args.build) / "signoff" / "cerise" / "report.json", args.out,
-                                       args.run.replace("BUILD", args.build))
-            say(f"wrote {len(written)} files in {args.out}")
-            return 0
+            seen = settled(args.build)
+            code = read_build(args)
+            outputs.unswapped(args.build, seen)
+            return code
         if args.command == "cases":
             kit = kitmod.kit()
             names = casesmod.generate(RECIPES, CASES, kit.tech_lef, kit.cell_spice)
             say(f"wrote {len(names)} cases in {CASES}")
             return 0
         corners = args.corner or list(kitmod.corners())
-        if args.command == "reduce" and args.spef:
-            return reduce_file(args, corners)
         if args.command == "reduce":
             if args.verilog or args.net or args.out:
                 raise UsageError("--verilog, --net and --out go with --spef")

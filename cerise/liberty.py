@@ -144,23 +144,24 @@ def linear_library_text(name, corner, cells, driver_files, areas, generator):
     Each default arc's cell_rise and cell_fall hold, at each table slew, the arc's whole-axis line d0 + Rd C at
     the table's loads; a line interpolated linearly between two of its points is the line, so every load in
     range gives d0 + Rd C. The driver model has no transition, so rise_ and fall_transition are the NLDM
-    tables that the driver file holds. Only cells whose driver files hold arcs are written.
+    tables that the driver file holds. An edge that the driver file leaves out is left out; only cells whose
+    driver files hold arcs are written.
     """
     chosen = []
     for cell in cells:
         driver = driver_files[cell.name]
-        # An arc is written with both edges: one that a driver file leaves out on either edge is not written.
+        # Each arc with the edges that its driver file holds; an edge left out of the file is left out here.
         edges = {}
         for pin, sense, edge, *_ in driver.arcs:
-            edges.setdefault((pin, sense), set()).add(edge)
-        senses = [key for key, found in edges.items() if found == {"rise", "fall"}]
-        if senses:
-            grid = driver.table(*senses[0], "rise")
-            chosen.append((cell, driver, senses, tuple(grid.slews), tuple(grid.loads)))
+            edges.setdefault((pin, sense), []).append(edge)
+        if edges:
+            grid = driver.table(*next(iter(edges)), edges[next(iter(edges))][0])
+            chosen.append((cell, driver, edges, tuple(grid.slews), tuple(grid.loads)))
     lines = header(name, corner, list(dict.fromkeys((slews, loads) for *_, slews, loads in chosen)), generator).splitlines()
     lines[1] = ("/* The drivers of build/drivers/<corner>/<cell>.toml: cell_rise and cell_fall are each table slew's line "
-                "d0 + Rd C at the table's loads; rise_ and fall_transition are the NLDM tables. */")
-    for cell, driver, senses, slews, loads in chosen:
+                "d0 + Rd C at the table's loads; rise_ and fall_transition are the NLDM tables. A three-state cell's "
+                "enable and disable groups, which have no driver model, are not written. */")
+    for cell, driver, edges, slews, loads in chosen:
         template = template_name(slews, loads)
         lines += _cell_head(cell.name, areas[cell.name])
         for pin in cell.inputs:
@@ -169,11 +170,11 @@ def linear_library_text(name, corner, cells, driver_files, areas, generator):
         extra = [f'function : "{cell.function}";', f"max_capacitance : {loads[-1] / PF:.6g};"]
         extra += [f'three_state : "{cell.three_state}";'] * bool(cell.three_state)
         lines += _pin_lines(cell.output, "output", _driver_caps(driver, cell.output) if cell.three_state else None, extra)
-        for pin, sense in senses:
+        for (pin, sense), found in edges.items():
             lines += ["      timing () {", f'        related_pin : "{pin}";', f"        timing_sense : {sense};",
                       "        timing_type : combinational;"]
             text = ""
-            for edge in ("rise", "fall"):
+            for edge in (edge for edge in ("rise", "fall") if edge in found):
                 table = driver.table(pin, sense, edge)
                 if tuple(table.slews) != slews or tuple(table.loads) != loads:
                     raise LibertyError(f"{driver.path}: {pin} {sense} output {edge} has another grid than the cell's")

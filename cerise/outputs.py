@@ -133,14 +133,14 @@ class Stage:
                 raise OutputError(f"{path}: cannot be written: {error.strerror}") from None
             plan["files"].append([str(staged), str(path)])
         self.old.mkdir()
-        _write(self.root / SWAPPING, json.dumps(plan))
         try:
+            _write(self.root / SWAPPING, json.dumps(plan))
             _moves(self.build, self.root, plan)
         except BaseException as error:
             # A swap that this run cannot finish, or that Ctrl-C cuts short, is undone; an undo that
             # fails too leaves the plan for the next run to finish.
             _undo(self.build, self.root, plan)
-            (self.root / SWAPPING).unlink()
+            (self.root / SWAPPING).unlink(missing_ok=True)
             if not isinstance(error, OSError):
                 raise
             path, cause = _failure(error, self.build)
@@ -174,17 +174,17 @@ def _moves(build, root, plan):
             if target.exists():
                 target.rename(aside)
             staged.rename(target)
-    for staged, target in plan["files"]:
+    for count, (staged, target) in enumerate(plan["files"]):
         if Path(staged).is_file():
+            # The old text is kept beside the stage, so that an undo can put it back
+            if Path(target).is_file() and not (root / "old" / f"file-{count}").exists():
+                shutil.copyfile(target, root / "old" / f"file-{count}")
             os.replace(staged, target)
 
 
 def _undo(build, root, plan):
-    """Move each folder that the swap moved back to where it was, and drop the staged files.
-
-    A file already replaced stays: a plan's files are moved after its folders, and a run's plan holds
-    one file, the pending list, so no file is replaced before a move fails.
-    """
+    """Move each folder that the swap moved back to where it was, put back each file that it replaced, and drop
+    the staged files."""
     try:
         for name in reversed(plan["folders"]):
             staged, target, aside = root / "new" / name, build / name, root / "old" / name
@@ -192,7 +192,10 @@ def _undo(build, root, plan):
                 target.rename(staged)
             if aside.exists() and not target.exists():
                 aside.rename(target)
-        for staged, _ in plan["files"]:
+        for count, (staged, target) in enumerate(plan["files"]):
+            kept = root / "old" / f"file-{count}"
+            if not Path(staged).exists() and kept.is_file():
+                os.replace(kept, target)
             Path(staged).unlink(missing_ok=True)
     except OSError as error:
         path, cause = _failure(error, build)
@@ -240,6 +243,26 @@ def recover(build, locked=False):
             raise OutputError(f"{path}: the stage of a stopped run cannot be removed: {cause}; remove {root} "
                               f"by hand") from None
     return finished
+
+
+def folders_seen(build):
+    """{folder: inode or None} of build/'s output folders: a swap puts a new folder in each place."""
+    found = {}
+    for name in FOLDERS:
+        try:
+            found[name] = (Path(build) / name).stat().st_ino
+        except FileNotFoundError:
+            found[name] = None
+    return found
+
+
+def unswapped(build, seen):
+    """OutputError unless build/'s output folders are those of folders_seen's reading: a command that read build/
+    while a run swapped its outputs in read two runs' outputs."""
+    moved = [name for name, inode in folders_seen(build).items() if inode != seen[name]]
+    if moved:
+        raise OutputError(f"{Path(build).resolve()}: a run swapped {', '.join(moved)} in while this command read it, "
+                          f"so its figures may mix two runs' outputs; run it again")
 
 
 def settle(build, wait=10.0):

@@ -73,6 +73,12 @@ The reviews
   run the CI or signoff. We mended K1, K2, K4, K5, K6 and K8 in the next change, K3 with the
   outputs' probes, and K7 with tests.
 - **Our own finds** (X11 and X12), made while building the release and mapping.
+- **Review of the release bars** (D1 to D8). One reader read the change that builds issue 21
+  (bcd92ab) against the issue and the plan's sections 6 and 16. The reader ran the enable
+  deck with net2 at three starts, the release decks at three corners, holds and steps,
+  OpenSTA on copies of the ss_125 library and the tt_27 linear view, the mapping test, and
+  the flow on a linear view with one arc removed; D4, D5 and D8 are from reading. We mended
+  D1 to D7 in the next change; D8 stands as noted.
 
 Severity
 --------
@@ -1191,8 +1197,8 @@ Findings
      - signoff starts the inner node net2 at 0.389 V, left from Z floating at 1.098 V before a
        1.47 ns pull; from rest it is 0.189 V: 81.82 against 86.19 ps at 290 ps and 3.396 fF
      - medium
-     - The table keeps the state from rest; the group stays left out at tt_27 under a
-       ``tool:`` row (Method, section Three-state arcs)
+     - The table keeps the state from rest; the group stays left out at tt_27 with its
+       measured error and the cause (Method, section Three-state arcs; D2)
      - ``test_three_state.py::test_the_enable_run_of_signoff_starts_the_inner_node_charged``
    * - X12
      - Yosys's ABC hangs on a long TMPDIR, not on TERM alone
@@ -1201,3 +1207,67 @@ Findings
      - medium
      - OpenSTA and Yosys run with TERM=dumb and a TMPDIR of their own under /tmp
      - ``test_tools.py::test_yosys_maps_with_term_unset_from_a_long_folder``
+   * - D1
+     - The disable group raised Z's slew on a data path, and its test could not fail
+     - the test tied TE_B to 0, so no TE_B arc was used; with TE_B live (rise 2.5 ns), Z's
+       slew from A was 0.543 ns with the group against 0.178 ns without
+     - high
+     - The group carries, at each load and edge, the least transition of Z's driven groups at
+       any slew, in every row; the test runs with TE_B a live input
+     - ``test_three_state.py::test_the_disable_group_does_not_raise_zs_slew_on_a_data_path``,
+       ``::test_released_transitions_are_the_least_of_the_driven_groups``
+   * - D2
+     - The enable miss at tt_27 was filed as signoff's, which Liberty does not support
+     - both runs start Z at 0 V; Liberty says nothing of a cell's inner nodes, and a 20 ns
+       pull still leaves net2 at 0.312 V (83.60 ps)
+     - medium
+     - A plain row with the measured error and the cause; the test holds delay and transition
+     - ``test_three_state.py::test_the_enable_run_of_signoff_starts_the_inner_node_charged``,
+       ``::test_the_enable_row_at_tt_27_carries_the_miss_and_its_cause``
+   * - D3
+     - The holds table did not match the runs
+     - the 0 to Z column gave the 0.6 hold only; tt_27's 1 to Z largest move is 32.99 ps, and
+       1.27 ps at 96.6 ps, not 1.1
+     - low
+     - The table gives each edge's largest move at either hold and the entries past the bound
+     - Method, section Three-state arcs
+   * - D4
+     - A command reading build/ while a run swapped it was not told
+     - ``prove playback`` reading as a run swaps reads new ``drivers/`` beside old ``reduced/``
+     - medium
+     - A reading command notes its output folders at its start and fails, exit 2, if any was
+       swapped by its end
+     - ``test_probes_outputs.py::test_a_command_that_reads_build_fails_when_a_run_swaps_it_meanwhile``
+   * - D5
+     - Two gaps in undoing a swap on Ctrl-C
+     - Ctrl-C as the plan is written left it for the next command to finish; Ctrl-C after the
+       pending list was replaced kept the new list
+     - low
+     - The plan is written inside the undo's reach; the old list is kept beside the stage and
+       put back
+     - ``test_probes_outputs.py::test_a_ctrl_c_at_the_plan_or_after_the_list_is_undone``
+   * - D6
+     - The release had no guards, and a miss read the wrong runs
+     - no check of i0's sense or size; an input miss on one hold left that arc's other runs to
+       be read as the next arc's
+     - low
+     - A driver that puts less than 1 uA into the hold in its driven level's sense is a miss;
+       each arc's three runs are taken together. A release that never halves the current
+       still fails the run: the deck does not fit the cell, which no figure can stand for
+     - ``test_three_state.py::test_release_delays_check_the_input_and_the_drivers_current``
+   * - D7
+     - Gaps in the linear view and in the mapping check
+     - an arc left out on one edge left on both; the file did not say that the three-state
+       groups are not written; with nand2b_2's B arc cut the flow still mapped and proved
+     - low
+     - The surviving edge is written; the comment says what is not; the mapping test fails a
+       cell whose input has no arc. OpenSTA extrapolates past the table, as on the NLDM
+       library; the driver file refuses it
+     - ``test_playback.py::test_the_bench_leaves_a_missed_arc_out_of_its_files_and_lists_it``,
+       ``test_yosys_map.py::test_a_cell_whose_input_has_no_arc_fails``
+   * - D8
+     - The pins check takes SG13G2's supply names
+     - a kit with VPWR and VGND would fail with "lacks the port VPWR"
+     - low
+     - Noted: this kit's 84 subcircuits all use VDD and VSS
+     - By reading

@@ -356,38 +356,52 @@ TE_B = 0. Each has its own deck template.
   every slew of an edge; it has no autostop, since the input's measures are met before the
   release at fast slews.
 - **The disable group's transitions.** OpenSTA 3.1.0 warns on a disable group without
-  transition tables ("missing rise_transition"). The group carries the enable group's
-  transitions at the same points, edge for edge (disable rise with enable rise). A group
-  whose enable group is left out at a corner is left out with it. OpenSTA keeps the largest
-  slew of all arcs at a pin (design review R32), so a test times A to Z with TE_B tied to 0
-  on a library with the disable group and without it: Z's slew is the same.
+  transition tables ("missing rise_transition"), and it keeps the largest slew of all arcs
+  at a pin (design review R32), so any transition that the group carries can become Z's
+  slew on every path through Z. A released output has no edge of its own. The group
+  therefore carries, at each load and for each edge, the least transition of Z's driven
+  groups (A to Z and its ``when`` arcs, and the enable group where it is written) at any
+  slew, in every row: no larger than any of theirs at any slew and load, and so, with
+  linear interpolation, between the table's points too. The enable group's own
+  transitions, which the plan named, raised Z's slew from A to 0.543 ns against 0.178 ns
+  where TE_B's rise is 2.5 ns (design review D1). A test times A to Z in OpenSTA with TE_B a
+  live input (rising 2.5 ns, falling 18.6 ps) on a library with the group and without it:
+  Z's slew is the same on both edges.
 - **The holds.** Holding Z at 0.4 and 0.6 of vdd in place of 0.5 must move no entry past
-  the table bound (5 % or 2 ps); a group that moves further is left out with the figure.
-  At 96.6 ps it moves 1.1 ps at most. Under slow slews 1 to Z moves more:
+  the table bound (5 % or 2 ps, whichever is larger); a group that moves further is left out
+  with the figure. At 96.6 ps it moves 1.27 ps at most. Under slow slews 1 to Z moves more:
 
   .. list-table::
      :header-rows: 1
-     :widths: 14 26 30 30
+     :widths: 12 22 30 22 14
 
      * - corner
        - 0 to Z, largest move
        - 1 to Z, largest move
+       - 1 to Z, entries past the bound
        - written
      * - ff_m40
-       - -1.96 ps at 2,507 ps
-       - +37.36 ps at 2,507 ps (6.2 %); past at 200 to 2,507 ps
+       - +2.28 ps at 2,507 ps (hold 0.4)
+       - +37.36 ps at 2,507 ps (6.2 %, hold 0.6)
+       - 9, at 200 to 2,507 ps
        - no
      * - tt_27
-       - -1.93 ps at 2,507 ps
-       - +2.46 ps at 200 ps (5.1 %), the one entry past
-       - no (the enable group is left out too)
+       - +2.03 ps at 2,507 ps (hold 0.4)
+       - +32.99 ps at 2,507 ps (4.6 %, hold 0.6)
+       - 1: +2.46 ps at 200 ps against a bound of 2.41 ps
+       - no
      * - ss_125
-       - -2.16 ps at 2,507 ps
-       - +28.80 ps at 2,507 ps (3.6 %)
+       - +2.26 ps at 2,507 ps (hold 0.4)
+       - +28.80 ps at 2,507 ps (3.6 %, hold 0.6)
+       - none
        - yes
 
   These are one-off runs of the release decks at the three holds, at the commit that
   made them (this change); every run of ``characterise`` makes the check again.
+- **Guards.** A run whose input slew is not the table's, or whose driver does not put 1 uA
+  or more into the hold in the sense of its driven level before the edge (193 and 279 uA at
+  tt_27; leakage is about 15 nA), is a miss. A release that never halves the current within
+  the ramp and 1 ns fails the run.
 - **A second simulation.** A deck written in the tests holds Z with a 10 pF capacitor
   charged to vdd / 2 in place of the source, and reads its current through a 0 V source: at
   tt_27 and 96.6 ps both edges agree with the release deck within 1 ps, and the edges lie
@@ -395,19 +409,20 @@ TE_B = 0. Each has its own deck template.
   "entry types that are not simulated: three_state_disable"), so this is the project's own
   check. The earlier method, a pull resistor, has no limit as the resistor grows (692 to
   6,011 ps for 10 to 80 kohm at 102.8 fF; design review R37).
-- **The enable group at tt_27 is left out, and the row is signoff's.** signoff's ``arcs``
-  check, at tt_27, 290 ps and 3.396 fF, gives TE_B falling to Z rising (A = 1) 81.82 ps where
-  the table gives 86.19 ps (+5.3 %), and a transition of 62.88 ps against 59.49 ps (-5.4 %).
-  Both runs start Z at 0 V; they differ in the cell's inner node net2, between TE_B's
-  p-device and Z's. signoff's deck floats Z at the operating point, where leakage takes it
-  to 1.098 V with net2, then pulls Z to 0 V through 5.56 kohm for 1.47 ns and lets it float
-  0.28 ns before the edge; net2 is left at 0.389 V. Our deck starts from rest with Z held at
-  0 V, where net2 sits at 0.189 V. With net2 set to 0.389 V our deck gives 81.79 ps, and
-  signoff's own stimulus with a 20 ns pull leaves net2 at 0.312 V and gives 83.60 ps (runs
-  of both decks, this change). We keep the state from rest, which is a three-state output's
-  after a long time off, and the group stays left out at tt_27 with a pending row whose
-  reason starts with ``tool:``; the test of the inner node stands in for the item. At ff_m40
-  and ss_125 every item that signoff ran on the group passed.
+- **The enable group at tt_27 is left out.** signoff's ``arcs`` check, at tt_27, 290 ps and
+  3.396 fF, gives TE_B falling to Z rising (A = 1) 81.82 ps where the table gives 86.19 ps
+  (+5.3 %), and a transition of 62.88 ps against 59.49 ps (-5.4 %). Both runs start Z at 0 V;
+  they differ in the cell's inner node net2, between TE_B's p-device and Z's. signoff's deck
+  floats Z at the operating point, where leakage takes it to 1.098 V with net2, then pulls Z
+  to 0 V through 5.56 kohm for 1.47 ns and lets it float 0.28 ns before the edge; net2 is
+  left at 0.389 V. Our deck starts from rest with Z held at 0 V, where net2 sits at
+  0.189 V. With net2 set to 0.389 V our deck gives 81.80 ps and 63.02 ps, and signoff's own
+  stimulus with a 20 ns pull leaves net2 at 0.312 V and gives 83.60 ps (runs of both decks,
+  this change). Liberty's three_state_enable says nothing of a cell's inner nodes, so the
+  miss is the cell's history rather than a fault of either run. We keep the state from rest,
+  a three-state output's after a long time off, and the group stays left out at tt_27 with
+  its row and these figures (design review X11, D2). At ff_m40 and ss_125 every item that
+  signoff ran on the group passed.
 - **Z's capacitance in OpenSTA.** OpenSTA adds Z's own capacitance (its Liberty
   ``rise_capacitance``, 5.20 fF at tt_27 since the Liberty carries timing capacitances) to
   the load of the net that Z drives; the tables' load is the deck's, outside the cell, as
@@ -723,9 +738,8 @@ same case at transistor level, sink by sink. It is signoff's bench ``playback``.
 - **An arc that misses.** A driver arc is the case's first stage's cell, pin, sense,
   ``when`` and output edge. One whose worst sink, over every case, input edge and slew it
   drives at the corner, is past 1 is left out: its fits and tables leave the corner's driver
-  file (a ``[[left_out]]`` entry takes their place with the worst sink), its pin and sense
-  leave the linear library on both edges (its arcs hold both), and it is
-  listed on signoff/pending in the playback block, one corner at a time, as
+  file (a ``[[left_out]]`` entry takes their place with the worst sink), its edge leaves
+  the linear view, and it is listed on signoff/pending in the playback block, one corner at a time, as
   ``brief:arc:CELL/PIN/SENSE[/WHEN]/playback_EDGE/CORNER`` with that sink's error. Its sinks
   leave the gated figure; a case left with no driven sink is printed as having no driver
   model, and a bench run on such a file skips that case and edge by name. With no sink

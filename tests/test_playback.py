@@ -259,10 +259,12 @@ def test_the_bench_leaves_a_missed_arc_out_of_its_files_and_lists_it(copied, tmp
     assert "cell (sg13g2_nand2b_2)" in linear
     assert dict(pending.rows(listed.read_text()))["brief:arc:sg13g2_nand2b_2/B/negative_unate/playback_fall/tt_27"] \
         .startswith("left out of the driver file by playback: short_a s0:A input rise at 18.6 ps")
-    # The linear library's arc holds both edges, so B's negative_unate group leaves it.
+    # The linear library keeps B's rising edge and leaves its falling one out.
     nand = linear[linear.index("cell (sg13g2_nand2b_2)"):]
     nand = nand[:nand.index("\n  }\n") + 4]
-    assert 'related_pin : "A_N"' in nand and 'related_pin : "B"' not in nand
+    b = nand[nand.index('related_pin : "B"'):]
+    b = b[:b.index("\n      }\n")]
+    assert 'related_pin : "A_N"' in nand and "cell_rise" in b and "cell_fall" not in b and "fall_transition" not in b
 
 
 # ROWS

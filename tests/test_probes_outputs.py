@@ -141,6 +141,39 @@ def test_a_swap_that_fails_or_is_interrupted_halfway_is_undone(project, capsys, 
     assert not list(project.pending.parent.glob(f".{project.pending.name}.staged"))
 
 
+@pytest.mark.parametrize("where", ["plan", "list"])
+def test_a_ctrl_c_at_the_plan_or_after_the_list_is_undone(project, capsys, monkeypatch, where):
+    """Ctrl-C while the swap plan is written, or just after the pending list is replaced: the run exits 130, every
+    output and the list are as they were, and no plan is left for a later command to finish."""
+    assert command(project, "characterise", "--corner", "tt_27") == 0
+    before, listed = snapshot(project.build), project.pending.read_text()
+    project.scale = 2.0
+    if where == "plan":
+        real = outputs._write
+
+        def write(path, text):
+            if Path(path).name == outputs.SWAPPING:
+                raise KeyboardInterrupt
+            return real(path, text)
+
+        monkeypatch.setattr(outputs, "_write", write)
+    else:
+        real, listing, stopped = os.replace, project.pending.resolve(), []
+
+        def replace(source, target, *args, **kwargs):
+            real(source, target, *args, **kwargs)
+            # Once: the undo puts the old list back with os.replace too
+            if Path(target) == listing and not stopped:
+                stopped.append(target)
+                raise KeyboardInterrupt
+
+        monkeypatch.setattr(os, "replace", replace)
+    assert command(project, "characterise", "--corner", "tt_27") == 130
+    monkeypatch.undo()
+    assert snapshot(project.build) == before and project.pending.read_text() == listed
+    assert not list(project.build.parent.glob("build.stage-*"))
+
+
 # A SWAP CUT SHORT, AND THE COMMANDS THAT READ BUILD/
 
 # A run of made-up results killed as build/drivers has gone aside, before the new one comes in.
@@ -251,3 +284,24 @@ def test_an_output_or_a_port_that_does_not_match_the_netlist_fails(tmp_path, kit
     with pytest.raises(logic.FunctionError, match=re.escape(f"{logic.CELLS}: sg13g2_buf_8 lacks the port B of the "
                                                             "kit's netlist (X A B VDD VSS)")):
         logic.load_cells(ports=ports | {"sg13g2_buf_8": ("X", "A", "B", "VDD", "VSS")})
+
+
+def test_a_command_that_reads_build_fails_when_a_run_swaps_it_meanwhile(project, capsys, monkeypatch):
+    """`prove kit` while another run swaps build/lib in (its folder renamed aside, a new one put in place): the command
+    exits 2 naming the folder, since its figures may mix two runs' outputs; on a build left alone it exits 0."""
+    from cerise.prove import kit as kitbench
+    assert command(project, "characterise", "--corner", "tt_27") == 0
+    library = project.build / "lib"
+
+    def swapped(*args, **kwargs):
+        library.rename(project.build / "lib.old")
+        library.mkdir()
+
+    monkeypatch.setattr(kitbench, "bench", lambda *args, **kwargs: None)
+    assert cli.main(["prove", "kit", "--build", str(project.build)]) == 0
+    monkeypatch.setattr(kitbench, "bench", swapped)
+    capsys.readouterr()
+    assert cli.main(["prove", "kit", "--build", str(project.build)]) == 2
+    assert capsys.readouterr().err.splitlines()[-1] == (
+        f"cerise: {project.build.resolve()}: a run swapped lib in while this command read it, so its figures may mix "
+        f"two runs' outputs; run it again")

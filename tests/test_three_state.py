@@ -148,11 +148,36 @@ def test_the_hold_sway_names_the_worst_slew_in_either_order():
         assert "+8.00 ps" in found and f"at {slews[moves.index(8e-12)] * 1e12:.4g} ps" in found
 
 
-def test_release_delays_check_the_input_and_take_trel_less_tin():
-    points = [{"tin": 90.5e-12, "tin20": 42.2e-12, "tin80": 138.8e-12, "i0": 1e-4, "trel": 72.0e-12}]
-    assert characterise.release_delays({"points": points}, (96.6e-12,))[0] == pytest.approx(-18.5e-12, abs=1e-18)
-    with pytest.raises(characterise.InputError, match="20-80 % time"):
-        characterise.release_delays({"points": points}, (120e-12,))
+@pytest.mark.parametrize("edge, current, ok", [("fall", 1.01e-6, True), ("fall", 0.99e-6, False), ("fall", -2e-4, False),
+                                               ("rise", -1.01e-6, True), ("rise", -0.99e-6, False), ("rise", 2e-4, False)])
+def test_release_delays_check_the_input_and_the_drivers_current(edge, current, ok):
+    """trel less tin, where the input's slew is the table's and the driver puts 1 uA or more into the hold in the
+    sense of its driven level: a driven 1 (1 to Z, fall) sources it, a driven 0 (0 to Z, rise) sinks it."""
+    points = [{"tin": 90.5e-12, "tin20": 42.2e-12, "tin80": 138.8e-12, "i0": current, "trel": 72.0e-12}]
+    arc = disable_arc(edge)
+    if ok:
+        assert characterise.release_delays({"points": points}, (96.6e-12,), arc)[0] == pytest.approx(-18.5e-12, abs=1e-18)
+        with pytest.raises(characterise.InputError, match="20-80 % time"):
+            characterise.release_delays({"points": points}, (120e-12,), arc)
+    else:
+        with pytest.raises(characterise.InputError, match="before the edge the driver puts"):
+            characterise.release_delays({"points": points}, (96.6e-12,), arc)
+
+
+def test_released_transitions_are_the_least_of_the_driven_groups():
+    """Two driven groups of 2 slews x 3 loads whose entries all differ, the least at each load in either group and
+    at either slew: each row of the result is that least, by edge."""
+    import numpy as np
+    first = np.array([[10.0, 20.0, 35.0], [12.0, 19.0, 40.0]]) * 1e-12
+    second = np.array([[11.0, 21.0, 30.0], [9.0, 22.0, 33.0]]) * 1e-12
+    groups = [characterise.TimingGroup("A", "positive_unate", "", {}, {"rise": first, "fall": 2 * second}),
+              characterise.TimingGroup("TE_B", "negative_unate", "", {}, {"rise": second, "fall": 2 * first})]
+    found = characterise.released_transitions(groups, 4)
+    assert found["rise"].shape == (4, 3)
+    assert (found["rise"] == np.array([9.0, 19.0, 30.0]) * 1e-12).all()
+    assert (found["fall"] == np.array([18.0, 38.0, 60.0]) * 1e-12).all()
+    with pytest.raises(ValueError, match="no driven group"):
+        characterise.released_transitions([], 4)
 
 
 @pytest.mark.parametrize("value", ["[-5.0]", "[\"fast\"]", "2130.0", "[true]"])
@@ -200,8 +225,8 @@ def test_enable_starts_from_the_rail_against_a_deck_written_here(kit, runner):
 def test_the_enable_run_of_signoff_starts_the_inner_node_charged(kit, runner):
     """tt_27, TE_B falling to Z rising (A = 1) at 290 ps and 3.396 fF: the table's run from rest, where the inner node
     net2 between TE_B's p-device and Z's sits at 0.189 V, gives 86.19 ps; the same deck with that node set to 0.389 V,
-    as signoff's arcs check starts it, gives signoff's 81.82 ps (0.2 ps), so the node's charge is the whole
-    difference. The run with the node set is ours, not signoff's; its figure is printed by signoff."""
+    as signoff's arcs check starts it, gives signoff's 81.82 ps (0.2 ps); the transitions likewise (59.49 ps, and
+    signoff's 62.88 ps). The run with the node set is ours; signoff's figures are those its arcs check printed."""
     corner = kitmod.corner("tt_27")
     cell = ebufn(kit)
     arc = next(arc for arc in cell.three_state_arcs() if (arc.kind, arc.out_edge) == ("three_state_enable", "rise"))
@@ -213,18 +238,20 @@ def test_the_enable_run_of_signoff_starts_the_inner_node_charged(kit, runner):
     found = {}
     for name, result in zip(("rest", "charged"), runner.run([rest, charged])):
         (point,) = result["points"]
-        found[name] = (measure.cross_delay(point["tin"], point["t50"]), point["net2"])
-    assert found["rest"][1] == pytest.approx(0.189, abs=0.005) and found["charged"][1] == pytest.approx(0.389, abs=0.005)
-    assert found["rest"][0] == pytest.approx(86.19e-12, abs=0.05e-12)
-    assert found["charged"][0] == pytest.approx(81.82e-12, abs=0.2e-12)
+        found[name] = (measure.cross_delay(point["tin"], point["t50"]), measure.slew(point["t20"], point["t80"]),
+                       point["net2"])
+    assert found["rest"][2] == pytest.approx(0.189, abs=0.005) and found["charged"][2] == pytest.approx(0.389, abs=0.005)
+    assert found["rest"][:2] == pytest.approx((86.19e-12, 59.49e-12), abs=0.05e-12)
+    assert found["charged"][:2] == pytest.approx((81.82e-12, 62.88e-12), abs=0.2e-12)
 
 
-def test_the_enable_row_at_tt_27_is_signoffs():
-    """The enable group's row at tt_27, which the last run wrote from cells.toml, opens with 'tool:' and carries both
-    figures."""
+def test_the_enable_row_at_tt_27_carries_the_miss_and_its_cause():
+    """The enable group's row at tt_27, which the last run wrote from cells.toml, carries signoff's and the table's
+    figures, and the inner node's start that explains them."""
     reason = dict(pending.rows((ROOT / "signoff" / "pending").read_text()))[
         f"brief:arc:{CELL}/TE_B/three_state_enable/tt_27"]
-    assert reason.startswith("tool: signoff's arcs check") and "81.82 ps" in reason and "86.19 ps" in reason
+    assert reason.startswith("left out by the last run: signoff's arcs check at tt_27")
+    assert all(figure in reason for figure in ("81.82 ps", "86.19 ps", "+5.3 %", "net2 at 0.389 V"))
 
 
 def capacitor_deck(kit, corner, cell, arc):
@@ -252,7 +279,7 @@ def test_release_against_a_capacitor_hold_written_here(kit, runner):
         arc = disable_arc(edge)
         product, plain = runner.run([characterise.release_job(kit, corner, cell, arc, (SLEW,)),
                                      pool.Job(capacitor_deck(kit, corner, cell, arc), needs=("tin", "i0", "trel"))])
-        found[edge] = characterise.release_delays(product, (SLEW,))[0]
+        found[edge] = characterise.release_delays(product, (SLEW,), arc)[0]
         assert found[edge] == pytest.approx(plain["head"]["trel"] - plain["head"]["tin"], abs=1e-12)
     assert found["rise"] == pytest.approx(45.0e-12, abs=0.5e-12) and found["fall"] == pytest.approx(-18.5e-12, abs=0.5e-12)
     assert found["rise"] - found["fall"] > 60e-12
@@ -296,23 +323,27 @@ def written_disable():
     pytest.fail("no corner's library holds the disable group; its rows stand on the pending list")
 
 
-def test_a_written_disable_group_repeats_its_release_and_carries_the_enable_transitions():
-    """Each row of a disable table is one release, the same at every load; its transitions are the enable group's at
-    the same points, edge for edge (Method, Three-state arcs)."""
+def test_a_written_disable_group_repeats_its_release_and_bounds_its_transitions():
+    """Each row of a disable table is one release, the same at every load; its transitions are, at each load, no
+    larger than any driven group's at any slew, and equal to the least (Method, Three-state arcs)."""
     corner, result = written_disable()
-    groups = {group.timing_type: group for group in result.groups}
-    disable, enable = groups["three_state_disable"], groups["three_state_enable"]
+    disable = next(group for group in result.groups if group.timing_type == "three_state_disable")
+    driven = [group for group in result.groups if group.timing_type != "three_state_disable"]
     for edge in ("rise", "fall"):
         rows = disable.delay[edge]
         assert (rows == rows[:, :1]).all()
-        assert (disable.transition[edge] == enable.transition[edge]).all()
+        for group in driven:
+            assert (disable.transition[edge] <= group.transition[edge].min(axis=0)).all()
+        assert (disable.transition[edge][0] == [min(group.transition[edge][:, load].min() for group in driven)
+                                                for load in range(len(result.loads))]).all()
     assert (disable.delay["fall"][-1] < 0).all() and (disable.delay["rise"] > 0).all()
 
 
 def test_the_disable_group_does_not_raise_zs_slew_on_a_data_path(tmp_path):
-    """A to Z with TE_B tied to 0, in OpenSTA on a corner's library that holds the disable group, and on the same
-    library without it: Z's slew is the same, so the enable transitions that the group carries do not reach a data
-    path (OpenSTA keeps the largest slew of all arcs at a pin, design review R32)."""
+    """A to Z with TE_B a live input, its rising slew 2.5 ns and its falling one 18.6 ps, in OpenSTA on a corner's
+    library that holds the disable group and on the same library without it: Z's slew on the path from A is the
+    same on both edges (OpenSTA keeps the largest slew of all arcs at a pin, design review R32). With TE_B tied
+    off no TE_B arc is used, so the input is live."""
     corner, _ = written_disable()
     text = (BUILD / "lib" / f"cerise_{corner}.lib").read_text()
     start = text.index("timing_type : three_state_disable;")
@@ -325,12 +356,14 @@ def test_the_disable_group_does_not_raise_zs_slew_on_a_data_path(tmp_path):
         at += 1
     (tmp_path / "without.lib").write_text(text[:opened] + text[at + 1:])
     (tmp_path / "with.lib").write_text(text)
-    (tmp_path / "t.v").write_text(f"module t (a, z);\n  input a;\n  output z;\n  {CELL} u (.A(a), .TE_B(1'b0), .Z(z));\nendmodule\n")
+    (tmp_path / "t.v").write_text(f"module t (a, e, z);\n  input a, e;\n  output z;\n  {CELL} u (.A(a), .TE_B(e), .Z(z));\n"
+                                  "endmodule\n")
     slews = {}
     for name in ("with", "without"):
         (tmp_path / f"{name}.tcl").write_text(
             f"read_liberty {name}.lib\nread_verilog t.v\nlink_design -no_black_boxes t\n"
-            f"set_input_transition {characterise.REFERENCE_SLEW * 1e9:.6g} a\nset_load 0.02 z\n"
+            f"set_input_transition {characterise.REFERENCE_SLEW * 1e9:.6g} a\n"
+            "set_input_transition -rise 2.5 e\nset_input_transition -fall 0.0186 e\nset_load 0.02 z\n"
             "report_checks -unconstrained -rise_from a -fields {slew} -digits 6\n"
             "report_checks -unconstrained -fall_from a -fields {slew} -digits 6\n")
         done = tools.run(["sta", "-no_init", "-no_splash", "-exit", f"{name}.tcl"], cwd=tmp_path)

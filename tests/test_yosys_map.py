@@ -67,6 +67,23 @@ def count(gates, types, cells):
     return []
 
 
+def unarced(library, types):
+    """Problems of a mapping whose cells have an input pin with no arc to their output in the library: OpenSTA
+    would time no path through that pin, and a path left untimed fails no other check."""
+    from liberty.parser import parse_liberty
+    problems = []
+    for cell in parse_liberty(Path(library).read_text()).get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        if name not in types:
+            continue
+        pins = {str(pin.args[0]).strip('"'): pin for pin in cell.get_groups("pin")}
+        inputs = {pin for pin, group in pins.items() if str(group["direction"]) == "input"}
+        related = {str(timing["related_pin"]).strip('"') for group in pins.values() for timing in group.get_groups("timing")}
+        if inputs - related:
+            problems.append(f"{name}: input {', '.join(sorted(inputs - related))} has no arc in {Path(library).name}")
+    return problems
+
+
 def tally(types):
     return ", ".join(f"{kind} {types.count(kind)}" for kind in sorted(set(types)))
 
@@ -135,7 +152,7 @@ def flow(library, folder):
     gates, _ = netlist(folder / "design.json")
     types, _ = netlist(folder / "mapped.json")
     summary = f"{library.name}: the design's {len(gates)} gates map to {len(types)} cells ({tally(types)})"
-    problems = count(gates, types, library_cells(library))
+    problems = count(gates, types, library_cells(library)) + unarced(library, types)
     if problems:
         return problems, summary
     problems = prove(library, folder)
@@ -207,3 +224,22 @@ def test_a_missing_or_garbled_library_fails(tmp_path):
     garbled.write_text((ROOT / "build" / "lib" / "cerise_tt_27.lib").read_text()[:5000])
     problems, _ = flow(garbled, tmp_path / "garbled")
     assert problems and problems[0].startswith("Yosys cannot map with garbled.lib")
+
+
+def test_a_cell_whose_input_has_no_arc_fails(mapped, tmp_path):
+    """The library with nand2b_2's B to Y group cut out: the mapping uses nand2b_2, and its pin B has no arc."""
+    library, folder = mapped
+    types, _ = netlist(folder / "mapped.json")
+    assert "sg13g2_nand2b_2" in types and unarced(library, types) == []
+    text = library.read_text()
+    cell = text.index("cell (sg13g2_nand2b_2)")
+    start = text.rindex("timing ()", cell, text.index('related_pin : "B"', cell))
+    depth, at = 0, text.index("{", start)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[at], 0)
+        if depth == 0:
+            break
+        at += 1
+    cut = tmp_path / "cut.lib"
+    cut.write_text(text[:start] + text[at + 1:])
+    assert unarced(cut, types) == ["sg13g2_nand2b_2: input B has no arc in cut.lib"]
