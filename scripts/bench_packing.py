@@ -132,7 +132,7 @@ def floor_run(deck, label, needs, folder, kit):
         try:
             done = subprocess.run(["setpriv", "--pdeathsig", "KILL", "ngspice", "-b", "deck.sp"], cwd=folder, env=env,
                                   stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                  timeout=pool.BOUND_START + pool.BOUND_TRANSIENT)
+                                  timeout=pool.STALL)
         except subprocess.TimeoutExpired:
             raise FloorError(f"{folder.name}: ngspice ran past its bound") from None
     text = (folder / "deck.log").read_text(errors="replace")
