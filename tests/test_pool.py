@@ -511,3 +511,19 @@ def test_packed_deck_that_misses_one_point_fails_naming_it(tmp_path, runner):
     good = pool.Job(pool.fill(PACKED, LOAD="2e-13"), needs=("t50",), points=points[:1] + ("slew=1ps,load=2e-13",) + points[2:])
     (result,) = runner.run([good])
     assert [point["t50"] > 0 for point in result["points"]] == [True] * 4
+
+
+def test_a_cache_that_cannot_be_written_fails_the_job_and_the_worker_goes_on(tmp_path, kit, monkeypatch):
+    """A store that fails (a full or read-only disk) fails its job by name, with no figure; the next job runs."""
+    with pool.Pool(kit, build=tmp_path / "build", workers=1) as runner:
+        real = pool._write_atomic
+
+        def full(path, text):
+            raise OSError(28, "No space left on device", str(path))
+
+        monkeypatch.setattr(pool, "_write_atomic", full)
+        with pytest.raises(pool.RunError, match=r"cannot be stored in .*cache: No space left on device"):
+            runner.run([job(tmp_path)])
+        monkeypatch.setattr(pool, "_write_atomic", real)
+        (result,) = runner.run([job(tmp_path)])
+    assert result["head"]["t50"] > 0

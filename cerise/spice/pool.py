@@ -669,10 +669,16 @@ class Pool:
                                                    f"finished (killed or crashed)"))
             except BaseException as error:
                 task.future.set_exception(error)
-            else:
-                # Stored as it ends, so that a run cut short keeps what finished
+                continue
+            # Stored as it ends, so that a run cut short keeps what finished; a store that fails fails the job,
+            # and the worker goes on.
+            try:
                 self._store(task.key, figures)
-                task.future.set_result(figures)
+            except OSError as error:
+                task.future.set_exception(RunError(f"{_label(task.job)}: its figures cannot be stored in "
+                                                   f"{self.cache_dir}: {error.strerror}"))
+                continue
+            task.future.set_result(figures)
 
     def _start_workers(self):
         # Called with the lock held

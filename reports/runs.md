@@ -250,6 +250,31 @@ LEF and are the same at every corner; only the sink pin capacitances change.
   machine otherwise idle: 3,228 s (53.8 min): setup 37 s, characterise 2,400 s, reduce 5 s, pytest 195 s,
   signoff 578 s (SIGNOFF PASS; spec 214 s, faults 11 of 11 in 359 s), histograms 10 s.
 
+## Packed characterisation (2026-12-21)
+
+- Before and after: a cold `make run` of 3941645 (one process a slew, 4 workers) and a cold
+  `characterise` of the packed code of 76c4459 (3 workers), both on this machine with other work
+  beside them. Compared with `cmp`: every library, linear library, driver file and the sample, 43 files
+  and results, identical; the packed run adds the driver files of sg13g2_inv_1, not built then. The
+  result files differ only in what made them.
+- Processes: 3,150 a cold characterisation before (the CI log of 3941645), 476 after (160, 158 and 158
+  a corner at 76c4459).
+- `.ci/run` on a clean clone, empty HOME, 2 cores, at d5c8b2a: the cold characterisation took 1,670 s
+  (ff_m40 558.0 s wall and 1,104.1 s CPU, tt_27 519.7 s and 1,030.9 s, ss_125 590.4 s and 1,173.0 s;
+  14,079, 13,687 and 14,077 transients) against the budget of 1,800 s. The same run's pytest failed on two
+  tests that the next commits mend (a test of an unknown cell that named sg13g2_inv_1, now in cells.toml,
+  and two tolerances without `abs`), so its whole time is not a figure.
+- Where the time goes: the floor is the transients themselves. `scripts/bench_packing.py` at 3bd0e39
+  (`reports/bench_packing.txt`): sg13g2_nand2b_2 at tt_27, 8 packed processes of 760 transients took
+  39.5 s of ngspice CPU against 34.0 s of ngspice's own analysis time with each transient in a
+  process of its own, a ratio of 1.16; the CI's 0.078 s of CPU a transient is near the 0.09 s of the
+  plan's floor.
+- With sg13g2_inv_1 built (the code of bcd92ab, 4 workers): 444 processes and 41,636 transients a
+  characterisation with 46 cache hits (pin capacitance runs of a run before it); a warm one 490 cache
+  hits and no ngspice.
+- signoff with the code and build of bcd92ab (4 cores): SIGNOFF PASS; liberty 75, logic 21, arcs
+  1,048 (sg13g2_inv_1 at three corners among them), reference 3, spec 5, rebuilt 1, faults 11 of 11.
+
 ## Probes
 
 `reports/probe_*.txt`, each with its script under `scripts/` named in its first line.
