@@ -374,6 +374,9 @@ def test_dead_worker_of_a_process_executor_raises(tmp_path, kit, monkeypatch):
             assert result["head"]["t50"] > 0
             with pytest.raises(pool.RunError, match="^kill: the worker process died"):
                 runner.run([dataclasses.replace(job(tmp_path, part="r1 a b 5k"), name="kill")])
+            # Nothing is stored for the dead worker's job, and the pool's own worker lives on.
+            assert len(entries(runner)) == 1
+            assert all(thread.is_alive() for thread in runner._threads)
 
 
 def test_hung_ngspice_is_ended_at_its_bound(tmp_path, kit, monkeypatch, fake_ngspice):

@@ -667,6 +667,7 @@ class Pool:
             except concurrent.futures.process.BrokenProcessPool:
                 task.future.set_exception(RunError(f"{_label(task.job)}: the worker process died before the job "
                                                    f"finished (killed or crashed)"))
+                continue
             except BaseException as error:
                 task.future.set_exception(error)
                 continue
