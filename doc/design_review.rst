@@ -72,7 +72,8 @@ The reviews
   ``--version``, a SIGINT at the swap, and Yosys under short and long ``TMPDIR``; it did not
   run the CI or signoff. We mended K1, K2, K4, K5, K6 and K8 in the next change, K3 with the
   outputs' probes, and K7 with tests.
-- **Our own finds** (X11 and X12), made while building the release and mapping.
+- **Our own finds** (X11 to X14), made while building the release and mapping, and in the CI runs of
+  this change.
 - **Review of the release bars** (D1 to D8). One reader read the change that builds issue 21
   (bcd92ab) against the issue and the plan's sections 6 and 16. The reader ran the enable
   deck with net2 at three starts, the release decks at three corners, holds and steps,
@@ -1207,6 +1208,22 @@ Findings
      - medium
      - OpenSTA and Yosys run with TERM=dumb and a TMPDIR of their own under /tmp
      - ``test_tools.py::test_yosys_maps_with_term_unset_from_a_long_folder``
+   * - X13
+     - A worker whose external executor died stored the last job's figures under the dead job's key
+     - ``test_pool.py::test_dead_worker_of_a_process_executor_raises`` in a CI run at 99a1747:
+       pytest warned of an unhandled exception in thread cerise-worker-0 (a second
+       ``set_result``); the branch of a dead executor fell through to the store
+     - high
+     - The branch ends the job there; a thread that dies of an exception fails its test
+       (pytest's ``filterwarnings``)
+     - ``test_pool.py::test_dead_worker_of_a_process_executor_raises`` (nothing stored, the
+       worker alive)
+   * - X14
+     - A cache write that failed ended its worker thread and left the job's waiter waiting
+     - by reading: ``_store`` raised out of the worker's loop
+     - medium
+     - A store that fails fails its job by name; the worker goes on
+     - ``test_pool.py::test_a_cache_that_cannot_be_written_fails_the_job_and_the_worker_goes_on``
    * - D1
      - The disable group raised Z's slew on a data path, and its test could not fail
      - the test tied TE_B to 0, so no TE_B arc was used; with TE_B live (rise 2.5 ns), Z's
