@@ -50,7 +50,8 @@ Decks
   after its ``tran``, so start-up is paid once an arc, edge and state and memory stays flat.
   Each point prints ``cerise_point = slew=SLEWps,load=LOAD`` before its figures, and a
   failed measure names that point. The side-state samples run the same way, each sample
-  slew with its own loads. ``enable`` and ``disable`` are packed alike.
+  slew with its own loads. ``enable`` is packed alike; ``disable`` runs every slew of an edge
+  and hold in one process, one transient a slew (section Three-state arcs).
 
   - It stops on ``.option autostop`` once every ``.meas`` is met. A ``.meas`` still
     missing at the ceiling fails the run. The ceiling is 10 ps + 2 ramps + 40 ns.

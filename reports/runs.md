@@ -275,6 +275,19 @@ LEF and are the same at every corner; only the sink pin capacitances change.
 - signoff with the code and build of bcd92ab (4 cores): SIGNOFF PASS; liberty 75, logic 21, arcs
   1,048 (sg13g2_inv_1 at three corners among them), reference 3, spec 5, rebuilt 1, faults 11 of 11.
 
+## `.ci/run` after issues 20 and 21 (2026-12-21)
+
+- At 99a1747, clean clone, empty HOME, 2 cores, with another CI on the other six cores the whole time:
+  green, 2,810 s (46.8 min): setup 48 s, characterise 1,868 s (ff_m40 512.0 s, tt_27 575.5 s, ss_125
+  777.7 s wall; 42,007 transients in 490 processes, sg13g2_inv_1 among the cells), reduce 4 s, pytest
+  295 s (1,511 passed, 7 xfailed), signoff 581 s (SIGNOFF PASS: liberty 75, logic 21, arcs 1,048,
+  reference 3, spec 5, rebuilt 1, faults 11 of 11 in 373 s), histograms 11 s. The characterisation's CPU
+  a transient rose with the other run beside it (ss_125 1,474.7 s of CPU against 1,173.0 s at d5c8b2a),
+  so this run's times are not the budget's figure.
+- At 7d30660, clean clone, empty HOME, 6 cores: green, 1,325 s; characterise 690 s, pytest 290 s (1,511
+  passed, 7 xfailed), signoff 274 s (SIGNOFF PASS, faults 11 of 11). The histograms under
+  `reports/histograms/` are this run's; the playback figures are those of df15a69 to the digit.
+
 ## Probes
 
 `reports/probe_*.txt`, each with its script under `scripts/` named in its first line.
