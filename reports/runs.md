@@ -288,6 +288,18 @@ LEF and are the same at every corner; only the sink pin capacitances change.
   passed, 7 xfailed), signoff 274 s (SIGNOFF PASS, faults 11 of 11). The histograms under
   `reports/histograms/` are this run's; the playback figures are those of df15a69 to the digit.
 
+- At 444eb02, clean clone, empty HOME, 2 cores, the machine otherwise idle: green, 2,912 s (48.5 min)
+  of the plan's 50 and the specification's 60: setup 56 s, characterise 1,941 s (ff_m40 565.7 s,
+  tt_27 625.3 s, ss_125 747.2 s wall; 1,118.4, 1,237.9 and 1,482.9 s of CPU), reduce 4 s, pytest 313 s
+  (1,511 passed, 7 xfailed), signoff 587 s (SIGNOFF PASS; faults 11 of 11 in 349 s), histograms 9 s.
+- The plan's budget of 1,800 s for the cold characterisation was met at d5c8b2a (1,670 s) and missed at
+  444eb02 (1,941 s), with the same decks and 0.3 % more transients (sg13g2_inv_1): the CPU a transient
+  went from 0.078 to 0.092 s between the two runs on this machine (ss_125 from 0.083 to 0.105 s). The
+  time is the transients' own: 1.16 times their solve time in ngspice's own count (the benchmark above),
+  the rest being 490 process starts and the timing capacitance decks' resets. Left to take: the side-state
+  sample points that the full tables run again (five of a tabled state's 182 or 196 a table), whose
+  figures would then come from another process's state, which no test holds yet.
+
 ## Probes
 
 `reports/probe_*.txt`, each with its script under `scripts/` named in its first line.
