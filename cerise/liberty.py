@@ -178,7 +178,7 @@ def linear_library_text(name, corner, cells, driver_files, areas, generator):
                 table = driver.table(pin, sense, edge)
                 if tuple(table.slews) != slews or tuple(table.loads) != loads:
                     raise LibertyError(f"{driver.path}: {pin} {sense} output {edge} has another grid than the cell's")
-                delays = [[delay for delay in linear_row(driver, pin, sense, edge, slew, loads)] for slew in slews]
+                delays = [linear_row(driver, pin, sense, edge, slew, loads) for slew in slews]
                 text += _table(f"cell_{edge}", template, slews, loads, delays, 8)
                 text += _table(f"{edge}_transition", template, slews, loads, table.transition, 8)
             lines += [text.rstrip("\n"), "      }"]

@@ -36,3 +36,13 @@ def fake_ngspice(tmp_path, monkeypatch):
 
 # An ngspice that kills itself on a deck whose first line starts `* kill`, as an out-of-memory kill would.
 KILLED = 'head -n 1 deck.sp | grep -q "^\\* kill" && kill -9 $$'
+
+
+def without_group(text, start):
+    """Liberty text with the group that opens at index start (its name, as `timing ()`) cut out, braces matched."""
+    depth, at = 0, text.index("{", start)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[at], 0)
+        if depth == 0:
+            return text[:start] + text[at + 1:]
+        at += 1

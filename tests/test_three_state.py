@@ -9,6 +9,7 @@ import pytest
 from cerise import characterise, drivers, kit as kitmod, logic, outputs, pending, tools
 from cerise.spice import measure, pool
 from cerise.units import FF, PS
+from conftest import without_group
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -346,15 +347,8 @@ def test_the_disable_group_does_not_raise_zs_slew_on_a_data_path(tmp_path):
     off no TE_B arc is used, so the input is live."""
     corner, _ = written_disable()
     text = (BUILD / "lib" / f"cerise_{corner}.lib").read_text()
-    start = text.index("timing_type : three_state_disable;")
-    opened = text.rindex("timing ()", 0, start)
-    depth, at = 0, text.index("{", opened)
-    while True:
-        depth += {"{": 1, "}": -1}.get(text[at], 0)
-        if depth == 0:
-            break
-        at += 1
-    (tmp_path / "without.lib").write_text(text[:opened] + text[at + 1:])
+    opened = text.rindex("timing ()", 0, text.index("timing_type : three_state_disable;"))
+    (tmp_path / "without.lib").write_text(without_group(text, opened))
     (tmp_path / "with.lib").write_text(text)
     (tmp_path / "t.v").write_text(f"module t (a, e, z);\n  input a, e;\n  output z;\n  {CELL} u (.A(a), .TE_B(e), .Z(z));\n"
                                   "endmodule\n")

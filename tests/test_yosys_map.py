@@ -7,6 +7,7 @@ import pytest
 
 from cerise import characterise, kit as kitmod, tools
 from cerise.units import FF, NS, PF
+from conftest import without_group
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "tests" / "cases" / "map_small.v"
@@ -234,12 +235,6 @@ def test_a_cell_whose_input_has_no_arc_fails(mapped, tmp_path):
     text = library.read_text()
     cell = text.index("cell (sg13g2_nand2b_2)")
     start = text.rindex("timing ()", cell, text.index('related_pin : "B"', cell))
-    depth, at = 0, text.index("{", start)
-    while True:
-        depth += {"{": 1, "}": -1}.get(text[at], 0)
-        if depth == 0:
-            break
-        at += 1
     cut = tmp_path / "cut.lib"
-    cut.write_text(text[:start] + text[at + 1:])
+    cut.write_text(without_group(text, start))
     assert unarced(cut, types) == ["sg13g2_nand2b_2: input B has no arc in cut.lib"]
