@@ -141,11 +141,11 @@ def _driver_caps(driver, pin):
 def linear_library_text(name, corner, cells, driver_files, areas, generator):
     """A table_lookup library of the drivers, which OpenSTA and ABC read like the NLDM library.
 
-    Each default arc's cell_rise and cell_fall hold, at each table slew, the arc's whole-axis line d0 + Rd C at
-    the table's loads; a line interpolated linearly between two of its points is the line, so every load in
-    range gives d0 + Rd C. The driver model has no transition, so rise_ and fall_transition are the NLDM
-    tables that the driver file holds. An edge that the driver file leaves out is left out; only cells whose
-    driver files hold arcs are written.
+    Each default arc's cell_rise and cell_fall hold, at each table slew, the driver file's segments d0 + Rd C
+    between adjacent table loads, at the table's loads; a table interpolated linearly between two loads is the
+    segment between them, so every load in range gives the segment that holds it. The driver model has no
+    transition, so rise_ and fall_transition are the NLDM tables that the driver file holds. An edge that the
+    driver file leaves out is left out; only cells whose driver files hold arcs are written.
     """
     chosen = []
     for cell in cells:
@@ -158,9 +158,9 @@ def linear_library_text(name, corner, cells, driver_files, areas, generator):
             grid = driver.table(*next(iter(edges)), edges[next(iter(edges))][0])
             chosen.append((cell, driver, edges, tuple(grid.slews), tuple(grid.loads)))
     lines = header(name, corner, list(dict.fromkeys((slews, loads) for *_, slews, loads in chosen)), generator).splitlines()
-    lines[1] = ("/* The drivers of build/drivers/<corner>/<cell>.toml: cell_rise and cell_fall are each table slew's line "
-                "d0 + Rd C at the table's loads; rise_ and fall_transition are the NLDM tables. A three-state cell's "
-                "enable and disable groups, which have no driver model, are not written. */")
+    lines[1] = ("/* The drivers of build/drivers/<corner>/<cell>.toml: cell_rise and cell_fall are each table slew's "
+                "segments d0 + Rd C between adjacent loads, at the table's loads; rise_ and fall_transition are the NLDM "
+                "tables. A three-state cell's enable and disable groups, which have no driver model, are not written. */")
     for cell, driver, edges, slews, loads in chosen:
         template = template_name(slews, loads)
         lines += _cell_head(cell.name, areas[cell.name])
@@ -178,7 +178,7 @@ def linear_library_text(name, corner, cells, driver_files, areas, generator):
                 table = driver.table(pin, sense, edge)
                 if tuple(table.slews) != slews or tuple(table.loads) != loads:
                     raise LibertyError(f"{driver.path}: {pin} {sense} output {edge} has another grid than the cell's")
-                delays = [linear_row(driver, pin, sense, edge, slew, loads) for slew in slews]
+                delays = [segment_row(table, row) for row in range(len(slews))]
                 text += _table(f"cell_{edge}", template, slews, loads, delays, 8)
                 text += _table(f"{edge}_transition", template, slews, loads, table.transition, 8)
             lines += [text.rstrip("\n"), "      }"]
@@ -186,10 +186,12 @@ def linear_library_text(name, corner, cells, driver_files, areas, generator):
     return "\n".join(lines) + "\n}\n"
 
 
-def linear_row(driver, pin, sense, edge, slew, loads):
-    """The whole-axis line d0 + Rd C of an arc and output edge at one input slew (s), at each load (F), in s."""
-    resistance, delay = driver.model(pin, sense, edge, slew)
-    return [delay + resistance * load for load in loads]
+def segment_row(table, row):
+    """The segments d0 + Rd C of a driver Table at its table slew row, at each table load, in s: each load on the
+    segment that starts there, the last on the segment that ends there."""
+    loads = np.asarray(table.loads, float)
+    starts, slopes = np.asarray(table.starts[row], float), np.asarray(table.slopes[row], float)
+    return [*(starts + slopes * loads[:-1]), starts[-1] + slopes[-1] * loads[-1]]
 
 
 # READING

@@ -73,7 +73,7 @@ The reviews
   run the CI or signoff. We mended K1, K2, K4, K5, K6 and K8 in the next change, K3 with the
   outputs' probes, and K7 with tests.
 - **Our own finds** (X11 to X14), made while building the release and mapping, and in the CI runs of
-  this change.
+  this change; X15, from a run of the linear view at unseen points.
 - **Review of the release bars** (D1 to D8). One reader read the change that builds issue 21
   (bcd92ab) against the issue and the plan's sections 6 and 16. The reader ran the enable
   deck with net2 at three starts, the release decks at three corners, holds and steps,
@@ -1224,6 +1224,12 @@ Findings
      - medium
      - A store that fails fails its job by name; the worker goes on
      - ``test_pool.py::test_a_cache_that_cannot_be_written_fails_the_job_and_the_worker_goes_on``
+   * - X15
+     - The linear view's whole-axis lines missed the bound at unseen points
+     - ff_m40 nand2b_2 B rise, 355 ps, 126.79 fF: 215.49 against 259.48 ps
+     - high
+     - Its tables are the driver files' segments
+     - ``test_linear_view.py::test_linear_view_against_ngspice_at_unseen_points``
    * - D1
      - The disable group raised Z's slew on a data path, and its test could not fail
      - the test tied TE_B to 0, so no TE_B arc was used; with TE_B live (rise 2.5 ns), Z's

@@ -472,11 +472,40 @@ Driver fits
 - **The linear view.** The same drivers form a table_lookup library for each corner, which
   OpenSTA reads and ABC maps with like the NLDM library (ABC reads no generic_cmos library:
   "Templates are not defined"). Each default arc's ``cell_rise`` and ``cell_fall`` hold, at
-  each table slew, that slew's whole-axis line d0 + Rd C at the table's loads; a line
-  interpolated linearly between two of its points is the line, so every load in range gives
-  d0 + Rd C. The driver model has no transition, so ``rise_transition`` and
-  ``fall_transition`` are the NLDM tables that the driver file holds. The driver files stay
-  the primary output.
+  each table slew, the driver file's segments d0 + Rd C at the table's loads. A table
+  interpolated linearly between two loads is the segment between them, so the view gives
+  playback's driver model at every point in range, and the NLDM delay at the table's points.
+  Each slew's whole-axis line is not written: it is slow at light loads and fast at heavy
+  ones (R21). The driver model has no transition, so ``rise_transition`` and
+  ``fall_transition`` are the NLDM tables that the driver file holds. The view leaves out the three-state groups, the ``when`` arcs and every edge that the
+  driver file leaves out. The driver files stay the primary output.
+- **The linear view against ngspice.** ``tests/test_linear_view.py`` takes every delay table
+  of the view at four points midway between table slews and loads (the first interval of
+  both axes, the reference slew's, the middle one and the last), which no fit saw, and sets
+  each against fresh runs of every side state of its pin and sense (the slowest of them),
+  with the bound of 5 % or 2 ps, whichever is larger; a point past it fails the test. Its
+  cost is 72 processes and 288 transients a corner, 49 s for the three on 2 cores. A run of
+  this change, 144 points a corner, none past:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner
+       - worst error
+       - worst share of the bound
+       - median \|error\|
+     * - ff_m40
+       - -2.56 % (nand2b_2 B rise, 29.3 ps, 2.198 fF)
+       - 0.31
+       - 0.21 %
+     * - tt_27
+       - -2.37 % (nand2b_2 B rise, 29.3 ps, 2.198 fF)
+       - 0.29
+       - 0.14 %
+     * - ss_125
+       - -0.44 % (inv_1 A fall, 118.3 ps, 9.97 fF)
+       - 0.09
+       - 0.10 %
 
 Mapping
 -------
@@ -492,8 +521,8 @@ Mapping
   signals by name; OpenSTA then times every output with no warning. On the libraries of
   this change each maps the 40 gates to 60 cells (a221oi_1 1, inv_1 23, nand2b_2 28,
   xnor2_1 8), and the slowest output at 10 fF and 96.6 ps takes 0.439, 0.637 and
-  0.975 ns on the NLDM libraries of ff_m40, tt_27 and ss_125 and 0.443, 0.643 and
-  0.985 ns on the linear views (``tests/test_yosys_map.py``, a run of this change).
+  0.975 ns on the NLDM libraries of ff_m40, tt_27 and ss_125, and the same on the linear
+  views (``tests/test_yosys_map.py``, a run of this change).
 
 The model tree
 --------------

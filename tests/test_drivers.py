@@ -154,7 +154,7 @@ def run_tool(argv, cwd, text=None):
 @pytest.mark.parametrize("load", [50e-15, 0.59e-12])
 def test_linear_library_in_opensta_and_yosys(tmp_path, load):
     """The linear view, a table_lookup library: OpenSTA links it with no warning, and its delay of nand2b_2 B to Y
-    falling at 96.6 ps is the driver file's whole-axis line d0 + Rd C at an off-grid load and at one in the last
+    falling at 96.6 ps is the driver file's segment d0 + Rd C that holds an off-grid load, and one in the last
     interval; Yosys reads it."""
     lib = BUILD / "cerise_tt_27_linear.lib"
     assert lib.is_file() and "delay_model : table_lookup;" in lib.read_text()
@@ -169,29 +169,41 @@ def test_linear_library_in_opensta_and_yosys(tmp_path, load):
     delay = float(re.search(r"^\s*([\d.]+)\s+[\d.]+ v u/Y", done.stdout, re.M)[1]) * NS
     driver = drivers.Driver(BUILD / "tt_27" / "sg13g2_nand2b_2.toml")
     assert load not in driver.table("B", "negative_unate", "fall").loads
-    rd, d0 = driver.model("B", "negative_unate", "fall", characterise.REFERENCE_SLEW)
-    assert delay == pytest.approx(d0 + rd * load, rel=1e-4, abs=0)
+    segment, _ = driver.delay("B", "negative_unate", "fall", characterise.REFERENCE_SLEW, load)
+    assert delay == pytest.approx(segment, rel=1e-4, abs=0)
     done = run_tool(["yosys", "-q", "-p", f"read_liberty -lib {lib}"], tmp_path)
     assert done.returncode == 0, done.stderr
 
 
-def test_linear_library_tables_are_the_lines_and_the_nldm_transitions():
-    """Every cell_rise and cell_fall entry of the linear view is its slew's line at its load, and every transition
-    entry is the driver file's NLDM transition (buf_8 A, every point, both edges), to the Liberty's six digits."""
+def test_linear_library_tables_are_the_segments_and_the_nldm_tables():
+    """Every cell_rise and cell_fall entry of the linear view is its slew's segment at its load, and so the NLDM
+    library's delay there, and every transition entry is the driver file's NLDM transition (buf_8 A and a221oi_1 C1,
+    every point, both edges), to the Liberty's six digits."""
     from liberty.parser import parse_liberty
     library = parse_liberty((BUILD / "cerise_tt_27_linear.lib").read_text())
-    driver = drivers.Driver(BUILD / "tt_27" / "sg13g2_buf_8.toml")
-    (cell,) = [group for group in library.get_groups("cell") if group.args == ["sg13g2_buf_8"]]
-    (pin,) = [group for group in cell.get_groups("pin") if group.args == ["X"]]
-    (timing,) = pin.get_groups("timing")
-    for edge in ("rise", "fall"):
-        table = driver.table("A", "positive_unate", edge)
-        delays = timing.get_groups(f"cell_{edge}")[0].get_array("values") * NS
-        transitions = timing.get_groups(f"{edge}_transition")[0].get_array("values") * NS
-        for row, slew in enumerate(table.slews):
-            rd, d0 = driver.model("A", "positive_unate", edge, slew)
-            assert delays[row] == pytest.approx(d0 + rd * table.loads, rel=5.01e-6, abs=1e-18)
-        assert transitions == pytest.approx(table.transition, rel=5.01e-6, abs=1e-18)
+    nldm = parse_liberty((ROOT / "build" / "lib" / "cerise_tt_27.lib").read_text())
+    for name, output, pin, sense in (("sg13g2_buf_8", "X", "A", "positive_unate"),
+                                     ("sg13g2_a221oi_1", "Y", "C1", "negative_unate")):
+        driver = drivers.Driver(BUILD / "tt_27" / f"{name}.toml")
+        (timing,) = liberty_timings(library, name, output, pin)
+        (reference, *_) = [group for group in liberty_timings(nldm, name, output, pin) if group["when"] is None]
+        for edge in ("rise", "fall"):
+            table = driver.table(pin, sense, edge)
+            delays = timing.get_groups(f"cell_{edge}")[0].get_array("values") * NS
+            transitions = timing.get_groups(f"{edge}_transition")[0].get_array("values") * NS
+            for row, slew in enumerate(table.slews):
+                segments = [driver.delay(pin, sense, edge, slew, load)[0] for load in table.loads]
+                assert delays[row] == pytest.approx(segments, rel=5.01e-6, abs=1e-18)
+            assert delays == pytest.approx(reference.get_groups(f"cell_{edge}")[0].get_array("values") * NS,
+                                           rel=1.01e-5, abs=1e-18)
+            assert transitions == pytest.approx(table.transition, rel=5.01e-6, abs=1e-18)
+
+
+def liberty_timings(library, cell, output, related):
+    """The timing groups of a parsed library's cell output from a related pin."""
+    (found,) = [group for group in library.get_groups("cell") if group.args == [cell]]
+    (pin,) = [group for group in found.get_groups("pin") if group.args == [output]]
+    return [group for group in pin.get_groups("timing") if str(group["related_pin"]).strip('"') == related]
 
 
 KIT_HEAD = """library (k) {

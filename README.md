@@ -17,8 +17,10 @@ three_state_enable and three_state_disable groups (the disable delay is the driv
 sg13g2_inv_1, so that Yosys's ABC can map. `make run` writes one NLDM Liberty per
 corner (`build/lib/cerise_ff_m40.lib`, `build/lib/cerise_tt_27.lib`, `build/lib/cerise_ss_125.lib`),
 a driver file per cell and corner (`build/drivers/<corner>/<cell>.toml`), the same drivers as a
-table_lookup library whose delays are each slew's line d0 + Rd C (`build/drivers/cerise_<corner>_linear.lib`,
-the linear view, which OpenSTA and Yosys read like the NLDM library), each characterised cell's tables
+table_lookup library whose delays are each slew's segments d0 + Rd C between adjacent table loads, the NLDM
+delays at the table's points (`build/drivers/cerise_<corner>_linear.lib`, the linear view, which OpenSTA and
+Yosys read like the NLDM library; it leaves out the three-state groups, the `when` arcs and every edge that a
+driver file leaves out), each characterised cell's tables
 (`build/results/<corner>/<cell>.json`), and a per-sink Elmore table per case and corner
 (`build/reduced/<corner>/<case>.elmore.csv`), each net's moments and pi (`<case>.pi.csv`), the reduced
 SPEF (`<case>.spef`, one `*R_NET` a net), the same pi and Elmore as OpenSTA Tcl for both edges (`<case>.tcl`)
