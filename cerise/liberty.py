@@ -189,6 +189,8 @@ def linear_library_text(name, corner, cells, driver_files, areas, generator):
 def segment_row(table, row):
     """The segments d0 + Rd C of a driver Table at its table slew row, at each table load, in s: each load on the
     segment that starts there, the last on the segment that ends there."""
+    # The sum cancels (a term up to 20 times the delay, ff_m40 nand2b_2 B rise at 2507 ps): the driver file's
+    # 8 digits keep it within the Liberty's 6.
     loads = np.asarray(table.loads, float)
     starts, slopes = np.asarray(table.starts[row], float), np.asarray(table.slopes[row], float)
     return [*(starts + slopes * loads[:-1]), starts[-1] + slopes[-1] * loads[-1]]

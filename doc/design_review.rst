@@ -80,6 +80,12 @@ The reviews
   OpenSTA on copies of the ss_125 library and the tt_27 linear view, the mapping test, and
   the flow on a linear view with one arc removed; D4, D5 and D8 are from reading. We mended
   D1 to D7 in the next change; D8 stands as noted.
+- **Review of the linear view** (L1 to L6). One reader read the change of issue 30 (0340c44,
+  925df0f) against the issue. The reader ran the view's tests, every entry of the three views
+  against the NLDM libraries and the segments, OpenSTA at three points between the grid's,
+  the unseen-point runs with nine points a table, and the test's check on views altered in
+  memory; it did not run the full suite, ``make run`` or signoff. We mended L1, L2, L4 and
+  L5 in the next change; L3 and L6 stand as noted.
 
 Severity
 --------
@@ -1293,4 +1299,44 @@ Findings
      - a kit with VPWR and VGND would fail with "lacks the port VPWR"
      - low
      - Noted: this kit's 84 subcircuits all use VDD and VSS
+     - By reading
+   * - L1
+     - The unseen points lay on the diagonal, so a table and its transpose gave the same
+       figures, and slow slews at light loads went unseen
+     - ebufn_2's A to Z rise and fall tables transposed: 8 of 8 points passed at every corner
+     - medium
+     - Five points: the first and last intervals of each axis in their four pairs, and the
+       middle one; the worst point is now ff_m40 nand2b_2 B rise at 2129 ps and 2.198 fF
+     - ``test_linear_view.py::test_unseen_points_lie_midway_off_the_grid``
+   * - L2
+     - The view's tables were set against the segments for two arcs at tt_27 only
+     - by reading; the reader compared every entry of the three views in a script of its own
+     - medium
+     - Every cell, arc and edge at every corner, against the segments and the NLDM tables,
+       and the view holds every default edge of the driver files
+     - ``test_drivers.py::test_linear_library_tables_are_the_segments_and_the_nldm_tables``
+   * - L3
+     - Nothing leaves a missed arc out of the view and lists it
+     - by reading
+     - medium
+     - Noted: a miss fails the test; the view's delays are the NLDM library's, so it is that
+       table's miss too. Only playback takes an edge out of a driver file, and so the view
+     - ``test_linear_view.py::test_linear_view_against_ngspice_at_unseen_points``
+   * - L4
+     - The method note's table paired a worst error and a worst share of different points
+     - ff_m40: -2.56 % at 29.3 ps, 0.31 of the bound at 118.3 ps
+     - low
+     - The table names the worst point and gives its error
+     - By reading
+   * - L5
+     - A long line, an unneeded ``noqa`` and a misleading docstring
+     - by reading
+     - low
+     - Mended
+     - By reading
+   * - L6
+     - The segments' sum cancels, so a driver file of fewer digits would move the view
+     - by reasoning; a term is up to 20 times the delay (ff_m40 nand2b_2 B rise, 2507 ps)
+     - low
+     - Noted at the code: the driver file's 8 digits keep the sum within the Liberty's 6
      - By reading

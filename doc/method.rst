@@ -477,35 +477,37 @@ Driver fits
   playback's driver model at every point in range, and the NLDM delay at the table's points.
   Each slew's whole-axis line is not written: it is slow at light loads and fast at heavy
   ones (R21). The driver model has no transition, so ``rise_transition`` and
-  ``fall_transition`` are the NLDM tables that the driver file holds. The view leaves out the three-state groups, the ``when`` arcs and every edge that the
-  driver file leaves out. The driver files stay the primary output.
+  ``fall_transition`` are the NLDM tables that the driver file holds. The view leaves out
+  the three-state groups, the ``when`` arcs and every edge that the driver file leaves out.
+  The driver files stay the primary output.
 - **The linear view against ngspice.** ``tests/test_linear_view.py`` takes every delay table
-  of the view at four points midway between table slews and loads (the first interval of
-  both axes, the reference slew's, the middle one and the last), which no fit saw, and sets
-  each against fresh runs of every side state of its pin and sense (the slowest of them),
-  with the bound of 5 % or 2 ps, whichever is larger; a point past it fails the test. Its
-  cost is 72 processes and 288 transients a corner, 49 s for the three on 2 cores. A run of
-  this change, 144 points a corner, none past:
+  of the view at five points midway between table slews and loads, which no fit saw: the
+  first and last intervals of each axis in their four pairs, and the middle interval of
+  both. It sets each against fresh runs of every side state of its pin and sense (the
+  slowest of them), with the bound of 5 % or 2 ps, whichever is larger; a point past it
+  fails the test. Since the view's delays are the NLDM library's, a miss there is the NLDM
+  table's too. The cost is 72 processes and 360 transients a corner, 87 s for the three
+  corners on 2 cores. A run of this change, 180 points a corner, none past:
 
   .. list-table::
      :header-rows: 1
 
      * - corner
-       - worst error
-       - worst share of the bound
+       - worst point (share of the bound)
+       - error there
        - median \|error\|
      * - ff_m40
-       - -2.56 % (nand2b_2 B rise, 29.3 ps, 2.198 fF)
-       - 0.31
-       - 0.21 %
+       - nand2b_2 B rise, 2129 ps, 2.198 fF (0.47)
+       - -4.05 %
+       - 0.16 %
      * - tt_27
-       - -2.37 % (nand2b_2 B rise, 29.3 ps, 2.198 fF)
-       - 0.29
-       - 0.14 %
+       - nand2b_2 B rise, 2129 ps, 2.198 fF (0.33)
+       - -1.64 %
+       - 0.11 %
      * - ss_125
-       - -0.44 % (inv_1 A fall, 118.3 ps, 9.97 fF)
-       - 0.09
-       - 0.10 %
+       - nand2b_2 B rise, 2129 ps, 2.198 fF (0.27)
+       - -1.35 %
+       - 0.09 %
 
 Mapping
 -------

@@ -175,28 +175,38 @@ def test_linear_library_in_opensta_and_yosys(tmp_path, load):
     assert done.returncode == 0, done.stderr
 
 
-def test_linear_library_tables_are_the_segments_and_the_nldm_tables():
+@pytest.mark.parametrize("corner", ["ff_m40", "tt_27", "ss_125"])
+def test_linear_library_tables_are_the_segments_and_the_nldm_tables(corner):
     """Every cell_rise and cell_fall entry of the linear view is its slew's segment at its load, and so the NLDM
-    library's delay there, and every transition entry is the driver file's NLDM transition (buf_8 A and a221oi_1 C1,
-    every point, both edges), to the Liberty's six digits."""
+    library's delay there, and every transition entry is the driver file's NLDM transition: every cell, arc and
+    edge, to the Liberty's six digits. The view holds every default arc and edge that the driver file holds."""
     from liberty.parser import parse_liberty
-    library = parse_liberty((BUILD / "cerise_tt_27_linear.lib").read_text())
-    nldm = parse_liberty((ROOT / "build" / "lib" / "cerise_tt_27.lib").read_text())
-    for name, output, pin, sense in (("sg13g2_buf_8", "X", "A", "positive_unate"),
-                                     ("sg13g2_a221oi_1", "Y", "C1", "negative_unate")):
-        driver = drivers.Driver(BUILD / "tt_27" / f"{name}.toml")
-        (timing,) = liberty_timings(library, name, output, pin)
-        (reference, *_) = [group for group in liberty_timings(nldm, name, output, pin) if group["when"] is None]
-        for edge in ("rise", "fall"):
-            table = driver.table(pin, sense, edge)
-            delays = timing.get_groups(f"cell_{edge}")[0].get_array("values") * NS
-            transitions = timing.get_groups(f"{edge}_transition")[0].get_array("values") * NS
-            for row, slew in enumerate(table.slews):
-                segments = [driver.delay(pin, sense, edge, slew, load)[0] for load in table.loads]
-                assert delays[row] == pytest.approx(segments, rel=5.01e-6, abs=1e-18)
-            assert delays == pytest.approx(reference.get_groups(f"cell_{edge}")[0].get_array("values") * NS,
-                                           rel=1.01e-5, abs=1e-18)
-            assert transitions == pytest.approx(table.transition, rel=5.01e-6, abs=1e-18)
+    library = parse_liberty((BUILD / f"cerise_{corner}_linear.lib").read_text())
+    nldm = parse_liberty((ROOT / "build" / "lib" / f"cerise_{corner}.lib").read_text())
+    seen = set()
+    for cell in library.get_groups("cell"):
+        name = cell.args[0]
+        driver = drivers.Driver(BUILD / corner / f"{name}.toml")
+        (output,) = [pin for pin in cell.get_groups("pin") if str(pin["direction"]) == "output"]
+        for timing in output.get_groups("timing"):
+            pin, sense = str(timing["related_pin"]).strip('"'), str(timing["timing_sense"])
+            (reference,) = [group for group in liberty_timings(nldm, name, output.args[0], pin)
+                            if group["when"] is None and str(group["timing_sense"]) == sense]
+            for edge in ("rise", "fall"):
+                if not timing.get_groups(f"cell_{edge}"):
+                    continue
+                seen.add((name, pin, sense, edge))
+                table = driver.table(pin, sense, edge)
+                delays = timing.get_groups(f"cell_{edge}")[0].get_array("values") * NS
+                transitions = timing.get_groups(f"{edge}_transition")[0].get_array("values") * NS
+                segments = [[driver.delay(pin, sense, edge, slew, load)[0] for load in table.loads] for slew in table.slews]
+                assert delays == pytest.approx(np.array(segments), rel=5.01e-6, abs=1e-18), (name, pin, edge)
+                assert delays == pytest.approx(reference.get_groups(f"cell_{edge}")[0].get_array("values") * NS,
+                                               rel=1.01e-5, abs=1e-18), (name, pin, edge)
+                assert transitions == pytest.approx(table.transition, rel=5.01e-6, abs=1e-18), (name, pin, edge)
+    held = {(path.stem, pin, sense, edge) for path in sorted((BUILD / corner).glob("*.toml"))
+            for pin, sense, edge, *_ in drivers.Driver(path).arcs}
+    assert held and seen == held
 
 
 def liberty_timings(library, cell, output, related):

@@ -7,7 +7,7 @@ from cerise import characterise, kit as kitmod, logic
 from cerise.spice import measure
 from cerise.units import FF, NS, PF, PS
 
-from test_sta import bilinear  # noqa: E402
+from test_sta import bilinear
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "drivers"
@@ -22,16 +22,16 @@ def midway(axis, index):
 
 
 def unseen_points(slews, loads):
-    """(slew, load) midway in four intervals of both axes: the first, the reference slew's at the same load
-    interval, the middle one (as characterise's sample points take it) and the last. No fit saw them."""
-    reference = min(range(len(slews)), key=lambda index: abs(slews[index] - characterise.REFERENCE_SLEW))
-    intervals = [(0, 0), (reference, reference), (len(slews) // 2, len(loads) // 2), (len(slews) - 2, len(loads) - 2)]
+    """(slew, load) midway in five intervals: the first and last of each axis in their four pairs, as characterise's
+    sample points take the grid's corners, and the middle interval of both. No fit saw them."""
+    last_slew, last_load = len(slews) - 2, len(loads) - 2
+    intervals = [(0, 0), (0, last_load), (last_slew, 0), (last_slew, last_load), (len(slews) // 2, len(loads) // 2)]
     return [(midway(slews, row), midway(loads, column)) for row, column in intervals]
 
 
 def test_unseen_points_lie_midway_off_the_grid():
     slews, loads = [1.0, 2.0, 4.0, 8.0, 16.0], [10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
-    assert unseen_points(slews, loads) == [(1.5, 15.0), (1.5, 15.0), (6.0, 120.0), (12.0, 240.0)]
+    assert unseen_points(slews, loads) == [(1.5, 15.0), (1.5, 240.0), (12.0, 15.0), (12.0, 240.0), (6.0, 120.0)]
 
 
 def linear_tables(corner):
@@ -59,7 +59,7 @@ def linear_tables(corner):
 
 @pytest.mark.parametrize("corner_name", ["ff_m40", "tt_27", "ss_125"])
 def test_linear_view_against_ngspice_at_unseen_points(kit, runner, corner_name):
-    """Every delay table of the linear view, at four points midway between table slews and loads, against fresh
+    """Every delay table of the linear view, at five points midway between table slews and loads, against fresh
     ngspice runs of every side state of the arc's sense (the slowest of them): within 5 % or 2 ps, whichever is larger.
 
     The specification's bound is on the worst point, so each point of each arc and edge is held to it.
