@@ -73,7 +73,8 @@ The reviews
   run the CI or signoff. We mended K1, K2, K4, K5, K6 and K8 in the next change, K3 with the
   outputs' probes, and K7 with tests.
 - **Our own finds** (X11 to X14), made while building the release and mapping, and in the CI runs of
-  this change; X15, from a run of the linear view at unseen points.
+  this change; X15, from a run of the linear view at unseen points; X16, from runs of a table's history
+  and of OpenSTA on tree_d.
 - **Review of the release bars** (D1 to D8). One reader read the change that builds issue 21
   (bcd92ab) against the issue and the plan's sections 6 and 16. The reader ran the enable
   deck with net2 at three starts, the release decks at three corners, holds and steps,
@@ -1236,6 +1237,13 @@ Findings
      - high
      - Its tables are the driver files' segments
      - ``test_linear_view.py::test_linear_view_against_ngspice_at_unseen_points``
+   * - X16
+     - Method did not say tables start from rest, nor that OpenSTA gives a slew of 0 behind
+       a held-off three-state output
+     - tree_d, tt_27: s1/S's slew 0 in OpenSTA
+     - high
+     - Stated in Method, sections Decks and OpenSTA proof
+     - By reading
    * - D1
      - The disable group raised Z's slew on a data path, and its test could not fail
      - the test tied TE_B to 0, so no TE_B arc was used; with TE_B live (rise 2.5 ns), Z's

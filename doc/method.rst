@@ -43,7 +43,10 @@ Decks
 
 - **Input.** The input is a straight ramp whose 20-80 % time is the table's slew. The full
   ramp takes slew / 0.6 and starts at 10 ps. The side inputs are held at their rails, and
-  ``set num_threads=1`` keeps each ngspice run on one thread.
+  ``set num_threads=1`` keeps each ngspice run on one thread. Every point starts from rest,
+  at the DC operating point with the input at its first level. A cell whose input switched
+  shortly before holds another charge on its inner nodes and can be faster at fast slews and
+  light loads; the tables do not bound that.
 - **delay_slew.** One process runs one arc, one input edge and one side state, at every
   slew and every load of the table. It sets each slew's ramp with ``alter`` of the source's
   PWL and each load with ``alter`` of the load capacitor, and destroys each transient's plot
@@ -865,6 +868,9 @@ against the same reference run (a) that playback makes. It is signoff's bench ``
   The sum is set against the sink's t50 of (a) from the driver input's 50 %. On repeated_a
   the sum equals OpenSTA's own arrival in ``report_checks`` to 0.01 ps
   (``test_sta.py::test_the_summed_arcs_are_opensta_own_arrival_through_the_repeater``).
+  OpenSTA still takes a held-off three-state output on a net (tree_d's s0:Z) as a driver and
+  gives the net's sink pins a slew of 0, with the kit's Liberty as well, so a sink cell's
+  own arc on such a net is fast. The paths here stop at the sink pins and do not show it.
 - **Failures.** Any OpenSTA warning or error, an exit other than 0, a missing ``sta`` or
   a report line the bench does not read fails the bench. ``report_parasitic_annotation``
   may list only the input port and the outputs of sink cells, whose nets the case's SPEF
