@@ -299,6 +299,11 @@ LEF and are the same at every corner; only the sink pin capacitances change.
   the rest being 490 process starts and the timing capacitance decks' resets. Left to take: the side-state
   sample points that the full tables run again (five of a tabled state's 182 or 196 a table), whose
   figures would then come from another process's state, which no test holds yet.
+- At 913c677 (the linear view as the driver files' segments, and its test at unseen points), clean clone,
+  empty HOME, 2 cores, the machine otherwise idle: green, 2,670 s (44.5 min): setup 37 s, characterise
+  1,790 s (ff_m40 542.5 s, tt_27 556.6 s, ss_125 688.5 s wall; 1,076.3, 1,099.4 and 1,366.6 s of CPU),
+  reduce 3 s, pytest 336 s (1,517 passed, 7 xfailed), signoff 496 s (SIGNOFF PASS; faults 11 of 11 in
+  317 s), histograms 7 s.
 
 ## Probes
 
