@@ -334,6 +334,8 @@ class Driver:
         table = self.table(pin, sense, edge, when)
         row, share = _bracket(table.slews, slew, f"{self.cell} {pin}: input slew")
         column, _ = _bracket(table.loads, load, f"{self.cell} {pin}: load")
+        # The sum cancels (a term up to 20 times the delay, ff_m40 nand2b_2 B rise at 2507 ps): the driver
+        # file's 8 digits keep it within the linear view's 6.
         values = table.starts[row:row + 2, column] + table.slopes[row:row + 2, column] * load
         slopes = table.slopes[row:row + 2, column]
         return (1 - share) * values[0] + share * values[1], (1 - share) * slopes[0] + share * slopes[1]

@@ -178,22 +178,13 @@ def linear_library_text(name, corner, cells, driver_files, areas, generator):
                 table = driver.table(pin, sense, edge)
                 if tuple(table.slews) != slews or tuple(table.loads) != loads:
                     raise LibertyError(f"{driver.path}: {pin} {sense} output {edge} has another grid than the cell's")
-                delays = [segment_row(table, row) for row in range(len(slews))]
+                # Playback's driver model at each table point: the segment that starts at the load, or ends at the last.
+                delays = [[driver.delay(pin, sense, edge, slew, load)[0] for load in loads] for slew in slews]
                 text += _table(f"cell_{edge}", template, slews, loads, delays, 8)
                 text += _table(f"{edge}_transition", template, slews, loads, table.transition, 8)
             lines += [text.rstrip("\n"), "      }"]
         lines += ["    }", "  }"]
     return "\n".join(lines) + "\n}\n"
-
-
-def segment_row(table, row):
-    """The segments d0 + Rd C of a driver Table at its table slew row, at each table load, in s: each load on the
-    segment that starts there, the last on the segment that ends there."""
-    # The sum cancels (a term up to 20 times the delay, ff_m40 nand2b_2 B rise at 2507 ps): the driver file's
-    # 8 digits keep it within the Liberty's 6.
-    loads = np.asarray(table.loads, float)
-    starts, slopes = np.asarray(table.starts[row], float), np.asarray(table.slopes[row], float)
-    return [*(starts + slopes * loads[:-1]), starts[-1] + slopes[-1] * loads[-1]]
 
 
 # READING

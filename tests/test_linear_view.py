@@ -4,6 +4,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from cerise import characterise, kit as kitmod, logic
+from cerise.prove import playback
 from cerise.spice import measure
 from cerise.units import FF, NS, PF, PS
 
@@ -89,11 +90,12 @@ def test_linear_view_against_ngspice_at_unseen_points(kit, runner, corner_name):
                                                  for result in [next(results) for _ in range(count)]])]
         assert len(fresh) == len(points)
         for (slew, load, view), spice in zip(points, fresh):
-            error = view - spice
+            share = playback.normalised(view, spice)
             line = (f"{corner_name} {name} {pin} {sense} {edge} {slew / PS:.4g} ps {load / FF:.5g} fF: "
-                    f"view {view / PS:.5g} ps, ngspice {spice / PS:.5g} ps, {100 * error / spice:+.2f} %")
+                    f"view {view / PS:.5g} ps, ngspice {spice / PS:.5g} ps, {100 * (view - spice) / spice:+.2f} %, "
+                    f"{share:.3f} of the bound")
             lines.append(line)
-            if not abs(error) <= max(characterise.BOUND_SHARE * spice, characterise.BOUND_TIME):
+            if share > 1:
                 misses.append(line)
     print("\n".join(lines))
     assert not misses, f"{len(misses)} of {len(lines)} points past 5 % or 2 ps:\n" + "\n".join(misses)
